@@ -1,0 +1,120 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from mustick import layout, stick
+
+CASES = sorted(Path(__file__).parent.joinpath("cases", "stick").glob("*.stick"))
+CELL = Path(__file__).parents[1] / "cells" / "mustick_pn_inv_1" / "mustick_pn_inv_1.stick"
+
+
+def expectation(path):
+    first = path.read_text().splitlines()[0]
+    match = re.match(r"^# expect: (compiles|line (\d+): (.*))", first)
+    assert match, f"{path.name}: first line states no expectation"
+    return match
+
+
+@pytest.mark.parametrize("path", CASES, ids=[p.stem for p in CASES])
+def test_case(path):
+    match = expectation(path)
+    if match.group(1) == "compiles":
+        geometry = layout.compile_stick(stick.read(path))
+        assert geometry.shapes
+        return
+    with pytest.raises(stick.StickError) as error:
+        layout.compile_stick(stick.read(path))
+    assert error.value.line == int(match.group(2)), str(error.value)
+    assert match.group(3) in error.value.message
+    assert str(error.value).startswith(f"{path}:{match.group(2)}: ")
+
+
+def test_inverter_compiles_to_its_sites():
+    geometry = layout.compile_stick(stick.read(CELL))
+    assert geometry.width == pytest.approx(4 * 0.46)
+    assert geometry.pins == ["A", "Y"]
+    assert max(s.rect[2] for s in geometry.shapes if s.layer == "diff") <= geometry.width - 0.135 + 1e-9
+
+
+SERIES = """
+cell series
+sites 6
+ports A B VGND VNB VPB VPWR Y
+device NA nfet_01v8_lvt A w=0.42 l=0.15
+device NB nfet_01v8_lvt B w=0.42 l=0.15
+device MP pfet_01v8 VGND w=0.42 l=0.15
+p  .     .   .  .   .  .  Y  MP  VPWR
+n  VGND  NA  -  NB  Y  .  .  .   .
+pad NA   .   .  NB  .  .  .  .   MP
+li VGND 0:gnd 0:n
+li VGND 8:gnd 8:band
+li VPWR 8:p 8:pwr
+pin A 0:band 0:p
+pin B 3:band 3:p
+pin Y 4:n 6:n 6:p
+"""
+
+PARALLEL = """
+cell parallel
+sites 6
+ports A VGND VNB VPB VPWR Y
+device NA nfet_01v8_lvt A w=0.42 l=0.15
+device NA2 nfet_01v8_lvt A w=0.42 l=0.15
+device MP pfet_01v8 VGND w=0.42 l=0.15
+p  .     .   .  .    .     .  Y  MP  VPWR
+n  VGND  NA  Y  NA2  VGND  .  .  .   .
+pad NA   .   .  .    NA2   .  .  MP  .
+li VGND 0:gnd 0:n
+li VGND 4:gnd 4:n
+li VGND 7:gnd 7:band
+li VPWR 8:p 8:pwr
+pin A 0:band 0:p
+pin Y 2:n 2:p 6:p
+"""
+
+
+def test_series_strip():
+    geometry = layout.compile_stick(stick.parse(SERIES))
+    ndiff = [x for x in geometry.rects("diff") if x[1] < 1.0]
+    assert len(ndiff) == 1
+    # no contact on the shared node between the two pull-downs
+    contacts = sorted(s.rect[0] for s in geometry.shapes if s.layer == "licon" and s.rect[3] < 1.0)
+    assert len(contacts) == 2
+
+
+def test_parallel_strip():
+    geometry = layout.compile_stick(stick.parse(PARALLEL))
+    ndiff = [x for x in geometry.rects("diff") if x[1] < 1.0]
+    assert len(ndiff) == 1
+    gates = [x for x in geometry.rects("poly") if x[1] < 0.5]
+    assert len(gates) == 2
+    assert {s.net for s in geometry.shapes if s.layer == "licon" and s.rect[3] < 1.0} == {"VGND", "Y"}
+
+
+def test_shared_gate_needs_one_pad():
+    text = SERIES.replace("pad NA   .   .  NB", "pad .    .   .  NB")
+    with pytest.raises(stick.StickError, match="NA has no pad"):
+        layout.compile_stick(stick.parse(text))
+
+
+def test_gates_of_two_nets_in_one_column():
+    text = CELL.read_text().replace("sites 4", "sites 5")
+    text = text.replace("n         VGND  MN  Y   .   .", "n         .     .   Y   MN  VGND").replace("li VGND 0:gnd 0:n", "li VGND 4:gnd 4:n")
+    with pytest.raises(stick.StickError, match="gates of two nets"):
+        layout.compile_stick(stick.parse(text))
+
+
+def test_li_spacing_just_past_the_limit():
+    shapes = [layout.Shape("li", (0.0, 0.0, 0.17, 1.0), "a"), layout.Shape("li", (0.34, 0.0, 0.51, 1.0), "b")]
+    assert layout._conflicts(shapes, "li", 0.17) == []
+    shapes[1] = layout.Shape("li", (0.335, 0.0, 0.51, 1.0), "b")
+    assert layout._conflicts(shapes, "li", 0.17) == [("a", "b")]
+    # the same net may touch
+    shapes[1] = layout.Shape("li", (0.1, 0.0, 0.51, 1.0), "a")
+    assert layout._conflicts(shapes, "li", 0.17) == []
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        stick.read(Path(__file__).parent / "cases" / "stick" / "no_such_cell.stick")
