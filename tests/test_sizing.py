@@ -1,0 +1,144 @@
+from pathlib import Path
+
+import pytest
+
+from mustick import sizing
+from mustick.sizing import Candidate, Corner, Device, Result, SizingError
+
+CASES = Path(__file__).parent / "cases" / "sizing"
+GOOD = (CASES / "pn_inv_tt_dc.txt").read_text()
+TT = next(corner for corner in sizing.CORNERS if corner.process == "tt")
+CHOSEN = Candidate(Device("nfet_01v8_lvt", 0.5, 0.25, fingers=2), Device("pfet_01v8", 0.42, 0.2))
+
+
+# parsing
+
+def test_good_output_parses():
+    measures = sizing.parse_measures(GOOD, TT.dc_names())
+
+    assert set(measures) == set(TT.dc_names())
+    assert measures["vol_25"] == pytest.approx(0.00177655, rel=1e-9)
+    assert measures["vol_m40"] == pytest.approx(0.000295477, rel=1e-9)
+    assert measures["iload"] == pytest.approx(9.67758e-10, rel=1e-9)
+    assert measures["ipd"] == pytest.approx(2.17587e-08, rel=1e-9)
+
+
+@pytest.mark.parametrize("garbled", [
+    "mustick vol_25 0.0017x655",
+    "mustick vol_25",
+    "mustick vol_25 0.00177655 V",
+    "mustick vol_25 nan",
+])
+def test_garbled_line_raises(garbled):
+    text = GOOD.replace("mustick vol_25 0.00177655", garbled)
+    assert garbled in text
+
+    with pytest.raises(SizingError, match="vol_25"):
+        sizing.parse_measures(text, TT.dc_names())
+
+
+def test_missing_measure_raises():
+    text = GOOD.replace("mustick ipd 2.17587E-08\n", "")
+
+    with pytest.raises(SizingError, match="missing measures: ipd"):
+        sizing.parse_measures(text, TT.dc_names())
+
+
+def test_repeated_measure_raises():
+    text = GOOD + "mustick ipd 2.17587E-08\n"
+
+    with pytest.raises(SizingError, match="ipd printed twice"):
+        sizing.parse_measures(text, TT.dc_names())
+
+
+def test_ngspice_error_raises():
+    text = GOOD + "Error: measure  tpd_rise  trig(TRIG) : out of interval\n"
+
+    with pytest.raises(SizingError, match="out of interval"):
+        sizing.parse_measures(text, TT.dc_names())
+
+
+# worst over temperature
+
+@pytest.mark.parametrize("cold, hot", [(2.6, 32.0), (32.0, 2.6)])
+@pytest.mark.parametrize("hot_first", [False, True])
+def test_worst_picks_the_extreme_in_either_order(cold, hot, hot_first):
+    items = [(-40, cold), (25, 9.0), (100, hot)]
+    values = dict(reversed(items) if hot_first else items)
+    high, low = max(items, key=lambda item: item[1]), min(items, key=lambda item: item[1])
+
+    assert sizing.worst(values) == high
+    assert sizing.worst(values, highest=False) == low
+
+
+@pytest.mark.parametrize("hot_first", [False, True])
+def test_result_takes_highest_vol_and_lowest_voh(hot_first):
+    temps = [100, 25, -40] if hot_first else [-40, 25, 100]
+    vol = {-40: 0.0104, 25: 0.002, 100: 0.128}
+    voh = {-40: 0.372, 25: 0.399, 100: 0.4}
+    ss = {}
+    for temp in temps:
+        ss[sizing.level_name("vol", temp)] = vol[temp]
+        ss[sizing.level_name("voh", temp)] = voh[temp]
+    result = Result(CHOSEN, {"ss": ss})
+
+    assert result.worst_vol("ss") == (100, pytest.approx(32.0))
+    assert result.worst_voh("ss") == (-40, pytest.approx(93.0))
+
+
+# layout limits
+
+def test_sites_and_layout_limits():
+    assert CHOSEN.sites == 5
+    assert Candidate(Device("nfet_01v8_lvt", 0.5, 0.25), Device("pfet_01v8", 0.42, 0.2)).sites == 4
+    assert Candidate(Device("nfet_01v8_lvt", 0.5, 0.25, 2), Device("pfet_01v8", 0.42, 1.0)).sites == 7
+
+    with pytest.raises(ValueError, match="N finger"):
+        Candidate(Device("nfet_01v8_lvt", 1.0, 0.15), Device("pfet_01v8", 0.42, 0.2))
+    with pytest.raises(ValueError, match="load"):
+        Candidate(Device("nfet_01v8_lvt", 0.5, 0.15), Device("pfet_01v8", 1.3, 0.2))
+
+
+# one real run against the devices' own currents
+
+def probe(folder, load_drain, pulldown_drain):
+    lines = sizing.header("each device alone", "tt")
+    lines += sizing.probe_lines(CHOSEN, load_drain, pulldown_drain)
+    lines += [".control", "option temp=25", "op", *sizing.probe_measures(), ".endc", ".end", ""]
+    deck = folder / "probe.spice"
+    deck.write_text("\n".join(lines))
+    return sizing.parse_measures(sizing.run_deck(deck), ["iload", "ipd"])
+
+
+def test_vol_matches_the_device_currents(tmp_path):
+    """At the output-low level the saturated load and the pull-down in triode carry equal current."""
+    folder = sizing.prepare_folder(tmp_path / "worker0")
+    dc = sizing.simulate(CHOSEN, Corner("tt", (25,), 25, transient=False), folder)
+    vol = dc["vol_25"]
+    assert 0 < vol < 0.1 * sizing.VDD
+
+    at_vol = probe(folder, vol, vol)
+
+    # the load is saturated, so it delivers its saturation current at Vol
+    assert at_vol["iload"] == pytest.approx(dc["iload"], rel=0.02)
+
+    # the pull-down sinks that current in triode, far below its own saturation current
+    assert at_vol["ipd"] == pytest.approx(dc["iload"], rel=0.02)
+    assert at_vol["ipd"] < 0.2 * dc["ipd"]
+
+    # and that current is the cell's static current
+    assert dc["istatic"] == pytest.approx(at_vol["ipd"], rel=0.02)
+
+    # half or twice the level moves the pull-down's current far outside the 2% band
+    for factor in (0.5, 2.0):
+        off_vol = probe(folder, vol, factor * vol)
+        assert abs(off_vol["ipd"] / dc["iload"] - 1) > 0.2
+
+
+def test_transient_stops_at_the_step_limit(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "STEP_LIMIT", 50)
+    folder = sizing.prepare_folder(tmp_path / "worker0")
+    deck = sizing.write_transient_deck(CHOSEN, TT, 1e-5, folder)
+
+    with pytest.raises(SizingError, match="limit of 50 time points"):
+        sizing.run_deck(deck)
