@@ -28,6 +28,7 @@ class Shape:
     layer: str
     rect: tuple          # x0, y0, x1, y1 in um
     net: str = ""
+    line: int = 0        # the stick line that drew it, for routes
 
 
 @dataclass
@@ -47,10 +48,11 @@ class Geometry:
     pins: list                                   # signal pins, in port order
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    polygons: list = field(default_factory=list)      # (layer, points) of shapes that are no rectangles
 
-    def add(self, layer, x0, y0, x1, y1, net=""):
+    def add(self, layer, x0, y0, x1, y1, net="", line=0):
         rect = tuple(r.snap(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-        self.shapes.append(Shape(layer, rect, net))
+        self.shapes.append(Shape(layer, rect, net, line))
 
     def rects(self, layer, net=None):
         return [s.rect for s in self.shapes if s.layer == layer and (net is None or s.net == net)]
@@ -115,14 +117,20 @@ def _runs(stick, tokens):
             if len(vts) != 1:
                 raise StickError(stick.path, line, f"diffusion in columns {first} to {last} mixes threshold types")
             # a threshold layer keeps half its spacing from the rail edge, so flipped rows clear it
-            inset = r.VT_SPACE / 2 + r.VT_ENCLOSE_GATE if vts.pop() == "lvtn" else 0.0
+            vt = vts.pop()
+            inset = r.VT_SPACE / 2 + r.VT_ENCLOSE_GATE if vt == "lvtn" else 0.0
             if kind == "n":
                 y0 = max(r.NDIFF_BOTTOM, inset)
                 y1 = y0 + w
                 if y1 > PAD_LICON[0] - r.POLY_LICON_DIFF_SPACE + EPS:
                     raise StickError(stick.path, line, f"n width {w:g} does not fit under the pad band")
             else:
-                y1 = min(r.PDIFF_TOP, r.CELL_HEIGHT - inset)
+                if vt == "lvtn":
+                    raise StickError(stick.path, line, "an lvt p device cannot sit in the row's hvtp band")
+                y1 = r.PDIFF_TOP
+                if vt is None:
+                    # hvtp closes over the gate's hole, a full hvtp width below the rail
+                    y1 = r.CELL_HEIGHT - r.VT_WIDTH - r.VT_ENCLOSE_GATE
                 y0 = y1 - w
                 if y0 < r.NWELL_BOTTOM + r.NWELL_ENCLOSE_PDIFF - EPS:
                     raise StickError(stick.path, line, f"p width {w:g} does not fit in the n-well")
@@ -238,21 +246,25 @@ def compile_stick(stick):
         if any(x is None for x, _ in points):
             raise StickError(stick.path, route.line, "node column is past the strips")
         half_li = r.LI_WIDTH / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            add("li", min(xa, xb) - half_li, min(ya, yb) - half_li, max(xa, xb) + half_li, max(ya, yb) + half_li, route.net)
+        segments = list(zip(points, points[1:])) or [(points[0], points[0])]
+        for (xa, ya), (xb, yb) in segments:
+            add("li", min(xa, xb) - half_li, min(ya, yb) - half_li, max(xa, xb) + half_li, max(ya, yb) + half_li, route.net, route.line)
             if route.pin:
                 add("li_pin", min(xa, xb) - half_li, min(ya, yb) - half_li, max(xa, xb) + half_li, max(ya, yb) + half_li, route.net)
         if route.pin:
-            (xa, ya), (xb, yb) = points[0], points[1]
+            (xa, ya), (xb, yb) = segments[0]
             geometry.labels.append(Label("li_label", route.net, r.snap((xa + xb) / 2), r.snap((ya + yb) / 2)))
 
     # pad li last, so that it can turn away from the routes
+    drawn = set()
     for device in stick.devices.values():
-        if device.name in stick.pads:
+        if device.name in stick.pads and stick.pads[device.name][0] not in drawn:
+            drawn.add(stick.pads[device.name][0])
             _pad_li(geometry, stick, device)
 
     _row(geometry, stick, runs)
     _check_spacing(geometry, stick, "li", r.LI_SPACE)
+    _check_connected(geometry, stick)
     _check_spacing(geometry, stick, "poly", r.POLY_SPACE)
     return geometry
 
@@ -296,7 +308,43 @@ def _check_spacing(geometry, stick, layer, space):
     found = _conflicts(geometry.shapes, layer, space)
     if found:
         a, b = found[0]
-        raise StickError(stick.path, stick.sites_line, f"{layer} of nets {a} and {b} closer than {space} um")
+        line = stick.sites_line
+        for shape in geometry.shapes:
+            if shape.layer == layer and shape.net in (a, b) and shape.line and _conflicts(geometry.shapes, layer, space, shape):
+                line = max(line, shape.line)
+        raise StickError(stick.path, line, f"{layer} of nets {a} and {b} closer than {space} um")
+
+
+CONNECTS = {("li", "li"), ("poly", "poly"), ("met1", "met1"), ("licon", "li"), ("licon", "poly"), ("mcon", "li"), ("mcon", "met1")}
+
+
+def _touch(a, b):
+    return a[0] <= b[2] + EPS and b[0] <= a[2] + EPS and a[1] <= b[3] + EPS and b[1] <= a[3] + EPS
+
+
+def _check_connected(geometry, stick):
+    nets = {}
+    for shape in geometry.shapes:
+        if shape.net and shape.layer in ("li", "poly", "met1", "licon", "mcon"):
+            nets.setdefault(shape.net, []).append(shape)
+    for net, shapes in nets.items():
+        parent = list(range(len(shapes)))
+
+        def root(i):
+            while parent[i] != i:
+                parent[i] = parent[parent[i]]
+                i = parent[i]
+            return i
+
+        for i, a in enumerate(shapes):
+            for j in range(i + 1, len(shapes)):
+                b = shapes[j]
+                if ((a.layer, b.layer) in CONNECTS or (b.layer, a.layer) in CONNECTS) and _touch(a.rect, b.rect):
+                    parent[root(i)] = root(j)
+        pieces = len({root(i) for i in range(len(shapes))})
+        if pieces > 1:
+            line = next((route.line for route in stick.routes if route.net == net), stick.sites_line)
+            raise StickError(stick.path, line, f"net {net} is drawn in {pieces} pieces")
 
 
 def _row(geometry, stick, runs):
@@ -324,11 +372,7 @@ def _row(geometry, stick, runs):
         vt = r.DEVICES[device.model]["vt"]
         kind = r.DEVICES[device.model]["type"]
         gates.setdefault((kind, vt), []).append(device)
-    p_vts = {vt for kind, vt in gates if kind == "p"}
-    if "hvtp" in p_vts and len(p_vts) > 1:
-        raise StickError(stick.path, stick.strips["p"][1], "hvt and other p devices cannot share the hvtp band")
-    if "hvtp" in p_vts:
-        add("hvtp", 0, r.HVTP_BOTTOM, width, r.HVTP_TOP)
+    _hvtp(geometry, stick, runs, [d for (kind, vt), ds in gates.items() if kind == "p" and vt != "hvtp" for d in ds])
     for (kind, vt), devices in gates.items():
         if vt != "lvtn":
             continue
@@ -348,6 +392,25 @@ def _row(geometry, stick, runs):
             add(pin_layer, site - r.MCON / 2, y - r.MCON / 2, site + r.MCON / 2, y + r.MCON / 2, net)
 
 
+def _hvtp(geometry, stick, runs, plain):
+    # The row's hvtp band runs the full width, as in the kit's cells, so that flipped rows
+    # meet it edge to edge. Gates of other p devices sit in holes that keep hvtp.4 and
+    # leave hvtp.1 widths at the sides and above.
+    band = gdstk.rectangle((0, r.HVTP_BOTTOM), (geometry.width, r.HVTP_TOP))
+    holes = []
+    for device in plain:
+        x0, y0, x1, y1 = _gate_rect(geometry, stick, runs, device)
+        holes.append(gdstk.rectangle((x0 - r.VT_ENCLOSE_GATE, r.HVTP_BOTTOM - 1), (x1 + r.VT_ENCLOSE_GATE, y1 + r.VT_ENCLOSE_GATE)))
+    if holes:
+        holes = gdstk.offset(gdstk.offset(holes, r.VT_SPACE / 2, join="miter"), -r.VT_SPACE / 2, join="miter")
+        for hole in holes:
+            (x0, _), (x1, _) = hole.bounding_box()
+            if x0 < r.VT_WIDTH - EPS or x1 > geometry.width - r.VT_WIDTH + EPS:
+                raise StickError(stick.path, stick.strips["p"][1], "a p gate outside the hvtp band is too near the cell side")
+    for polygon in gdstk.boolean(band, holes, "not"):
+        geometry.polygons.append(("hvtp", [tuple(r.snap(v) for v in point) for point in polygon.points]))
+
+
 def _gate_rect(geometry, stick, runs, device):
     kind = r.DEVICES[device.model]["type"]
     tokens = stick.strips[kind][0]
@@ -365,6 +428,9 @@ def write_gds(geometry, path):
         layer, datatype = r.LAYER[shape.layer]
         x0, y0, x1, y1 = shape.rect
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    for name, points in geometry.polygons:
+        layer, datatype = r.LAYER[name]
+        cell.add(gdstk.Polygon(points, layer=layer, datatype=datatype))
     for label in geometry.labels:
         layer, datatype = r.LAYER[label.layer]
         cell.add(gdstk.Label(label.text, (label.x, label.y), layer=layer, texttype=datatype))

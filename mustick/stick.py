@@ -134,12 +134,14 @@ def parse(text, path="<stick>"):
             for column, token in enumerate(args):
                 if token == ".":
                     continue
-                if token in stick.pads:
-                    raise StickError(path, number, f"second pad for '{token}'")
-                stick.pads[token] = (column, number)
+                # devices joined by '+' share one pad
+                for name in token.split("+"):
+                    if name in stick.pads:
+                        raise StickError(path, number, f"second pad for '{name}'")
+                    stick.pads[name] = (column, number)
         elif key in ("li", "pin"):
-            if len(args) < 3:
-                raise StickError(path, number, f"{key} takes NET and at least two nodes")
+            if len(args) < (2 if key == "pin" else 3):
+                raise StickError(path, number, f"{key} takes NET and its nodes")
             nodes = [_node(path, number, a) for a in args[1:]]
             stick.routes.append(Route(args[0], nodes, key == "pin", number))
         else:

@@ -47,7 +47,7 @@ def test_moved_pin_shape_is_found(geometry):
 def test_rail_li_is_an_obstruction(geometry):
     text = lef.write(geometry, str(CELL))
     obs = text[text.index("  OBS"):]
-    assert "RECT 0.000 -0.085 1.840 0.085 ;" in obs
+    assert f"RECT 0.000 -0.085 {geometry.width:.3f} 0.085 ;" in obs
     assert lef.read_pins(text)["VGND"][0] == "met1"
 
 

@@ -32,7 +32,7 @@ def test_case(path):
 
 def test_inverter_compiles_to_its_sites():
     geometry = layout.compile_stick(stick.read(CELL))
-    assert geometry.width == pytest.approx(4 * 0.46)
+    assert geometry.width == pytest.approx(5 * 0.46)
     assert geometry.pins == ["A", "Y"]
     assert max(s.rect[2] for s in geometry.shapes if s.layer == "diff") <= geometry.width - 0.135 + 1e-9
 
@@ -58,18 +58,19 @@ pin Y 4:n 6:n 6:p
 PARALLEL = """
 cell parallel
 sites 6
-ports A VGND VNB VPB VPWR Y
+ports A B VGND VNB VPB VPWR Y
 device NA nfet_01v8_lvt A w=0.42 l=0.15
-device NA2 nfet_01v8_lvt A w=0.42 l=0.15
+device NB nfet_01v8_lvt B w=0.42 l=0.15
 device MP pfet_01v8 VGND w=0.42 l=0.15
-p  .     .   .  .    .     .  Y  MP  VPWR
-n  VGND  NA  Y  NA2  VGND  .  .  .   .
-pad NA   .   .  .    NA2   .  .  MP  .
+p  .     .   .  .   .     .  Y  MP  VPWR
+n  VGND  NA  Y  NB  VGND  .  .  .   .
+pad NA   .   .  .   NB    .  .  .   MP
 li VGND 0:gnd 0:n
 li VGND 4:gnd 4:n
-li VGND 7:gnd 7:band
+li VGND 8:gnd 8:band
 li VPWR 8:p 8:pwr
 pin A 0:band 0:p
+pin B 4:band
 pin Y 2:n 2:p 6:p
 """
 
@@ -90,6 +91,7 @@ def test_parallel_strip():
     gates = [x for x in geometry.rects("poly") if x[1] < 0.5]
     assert len(gates) == 2
     assert {s.net for s in geometry.shapes if s.layer == "licon" and s.rect[3] < 1.0} == {"VGND", "Y"}
+    assert {s.net for s in geometry.shapes if s.layer == "poly" and s.rect[1] < 0.5} == {"A", "B"}
 
 
 def test_shared_gate_needs_one_pad():
@@ -99,9 +101,8 @@ def test_shared_gate_needs_one_pad():
 
 
 def test_gates_of_two_nets_in_one_column():
-    text = CELL.read_text().replace("sites 4", "sites 5")
-    text = text.replace("n         VGND  MN  Y   .   .", "n         .     .   Y   MN  VGND").replace("li VGND 0:gnd 0:n", "li VGND 4:gnd 4:n")
-    with pytest.raises(stick.StickError, match="gates of two nets"):
+    text = PARALLEL.replace("p  .     .   .  .   .     .  Y  MP  VPWR", "p  .     .   Y  MP  VPWR  .  .  .   .")
+    with pytest.raises(stick.StickError, match="column 3 holds gates of two nets"):
         layout.compile_stick(stick.parse(text))
 
 

@@ -1,0 +1,76 @@
+# mustick
+
+mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
+
+The first cell is the pseudo-NMOS inverter mustick_pn_inv_1. Its sizing is provisional (see its notes), and its Liberty, Verilog, benches and test macro are still open in signoff/pending.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+```
+make          # both venvs, schematics, layouts, LEF, extraction
+make test     # the above, pytest, a whole signoff run, then the open items
+```
+
+`make views` copies the generated SPICE and LEF views into views/, where they are committed. The signoff run compares the committed views with the ones just built.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: `signoff run signoff/mustick.toml` runs DRC, abutment, LVS, extraction, LEF, originality, models, the specification rows and the faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. |
+| ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the project's own benches |
+| Python 3.11 | .venv holds the package with gdstk, numpy, matplotlib and pytest; .venv-hdl21 holds hdl21 7.0.0 and sky130-hdl21 7.0.0 for the schematics only |
+
+The process kit is sky130A under `$PDK_ROOT`.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| cells/NAME/ | schematic.py (Hdl21), NAME.stick (stick diagram), notes.md |
+| mustick/ | stick parser, layout compiler, rule table, LEF writer, schematic writer, sizing sweep |
+| views/ | committed generated views (spice, lef) |
+| signoff/ | mustick.toml, the locked mustick.limits.toml, and pending, the list of open items |
+| doc/ | design_review.rst |
+| tests/ | pytest suites, cases/ (inputs we write), fixtures/ (files taken from elsewhere), faults/ |
+
+## Stick diagrams
+
+A stick diagram places each transistor on a poly track of the N or P strip. Columns alternate between diffusion contacts (even columns) and poly tracks (odd columns). The compiler sets every column's x position from the rule table in mustick/rules.py, so the diagram holds topology only.
+
+```
+cell mustick_pn_inv_1
+sites 5
+ports A VGND VNB VPB VPWR Y
+
+device MN1 nfet_01v8_lvt A w=0.5 l=0.25
+device MN2 nfet_01v8_lvt A w=0.5 l=0.25
+device MP pfet_01v8 VGND w=0.42 l=0.2
+
+# column  0   1    2        3    4   5   6
+p         .   .    .        .    Y   MP  VPWR
+n         Y   MN1  VGND     MN2  Y   .   .
+pad       .   .    MN1+MN2  .    .   .   MP
+
+li VGND 2:gnd 2:n
+li VGND 6:gnd 6:band
+li VPWR 6:p 6:pwr
+li Y 0:n 0:p 4:p
+pin A 2:band
+pin Y 4:n 4:p
+```
+
+| line | meaning |
+|---|---|
+| `device NAME MODEL GATE w=W l=L` | a transistor of the kit (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt), sizes in um |
+| `n`, `p` | the strips, a token per column: a net or `-` (shared diffusion with no contact) in contact columns, a device in poly columns, `.` for nothing |
+| `pad` | the column of each gate's poly contact in the band between the strips; devices joined by `+` share one |
+| `li NET NODE NODE ...` | an li1 wire through nodes COLUMN:LEVEL, where LEVEL is gnd, n, band, p, pwr or a height in um |
+| `pin NET NODE ...` | an li1 wire that is also the net's pin (one node gives a pin on the pad alone) |
+| `nets` | internal nets |
+
+A gate column holds gates of one net only, so in a pseudo-NMOS cell the load sits beside the pull-down network. Series devices share a `-` node, and parallel devices share contacts. The compiler refuses, with the file and line, a garbled line, an unknown net, a device under its model's least width or length, strips wider than the stated sites, li1 or poly of two nets closer than their spacing rule, and a net drawn in more than one piece.
+
+The row keeps the kit's hvtp band over the p half. A p device that is not hvt sits in a hole of that band, so its diffusion ends 0.56 um below the cell top and its gate stays 0.56 um from the cell's sides. An lvt n device keeps its lvtn 0.19 um clear of the rail edge, so its diffusion starts at 0.37 um and a finger is at most 0.515 um wide. pfet_01v8_lvt does not fit this row and is refused.
