@@ -142,3 +142,70 @@ def test_transient_stops_at_the_step_limit(tmp_path, monkeypatch):
 
     with pytest.raises(SizingError, match="limit of 50 time points"):
         sizing.run_deck(deck)
+
+
+# delays against the waveform and a hand calculation
+
+def crossing(time, wave, level, rising):
+    """First time the waveform crosses the level in the given sense, interpolated."""
+    for k in range(1, len(time)):
+        a, b = wave[k - 1] - level, wave[k] - level
+        if (a < 0 <= b) if rising else (a > 0 >= b):
+            return time[k - 1] + (time[k] - time[k - 1]) * a / (a - b)
+    raise AssertionError("no crossing")
+
+
+def test_delay_measures_match_the_waveform(tmp_path):
+    """The deck's measures against crossings read from the same run's waveform, so a swapped edge shows."""
+    import numpy
+
+    folder = sizing.prepare_folder(tmp_path / "worker0")
+    dc = sizing.simulate(CHOSEN, Corner("tt", (25,), 25, transient=False), folder)
+    deck = sizing.write_transient_deck(CHOSEN, TT, sizing.transient_window(CHOSEN, dc), folder)
+    text = deck.read_text().replace(".endc", "wrdata wave.txt v(a) v(y)\n.endc")
+    deck.write_text(text)
+    measures = sizing.parse_measures(sizing.run_deck(deck), sizing.TRANSIENT_NAMES)
+
+    data = numpy.loadtxt(folder / "wave.txt")
+    time, a, y = data[:, 0], data[:, 1], data[:, 3]
+    half = sizing.VDD / 2
+    rise = crossing(time, y, half, True) - crossing(time, a, half, False)
+    fall = crossing(time, y, half, False) - crossing(time, a, half, True)
+    assert measures["tpd_rise"] == pytest.approx(rise, rel=0.01)
+    assert measures["tpd_fall"] == pytest.approx(fall, rel=0.01)
+    assert rise > fall > 0
+
+
+def test_rise_delay_against_charge_over_current(tmp_path):
+    """A step on the input against the integral of C dV / I over the output's swing from 0.025 V to VDD/2."""
+    folder = sizing.prepare_folder(tmp_path / "worker0")
+    cell = CHOSEN.subckt()
+    load = [f"X3 y 0 0 vpwr vpwr z {sizing.CELL}", f"CL y 0 {sizing.LOAD_CAP:g}"]
+
+    # step response: the input falls at 1 ns and the load alone charges the node; timing starts at
+    # 0.025 V, past the kick that the input's overlap capacitance gives the node
+    lines = sizing.header("step", "tt") + cell + ["VDD vpwr 0 0.4", "VIN in 0 pulse(0.4 0 1n 1p 1p 1 2)",
+                                                   f"X2 in 0 0 vpwr vpwr y {sizing.CELL}", *load]
+    lines += [".control", "option temp=25", "tran 2n 3u 0 2n", "meas tran t0 when v(y)=0.025 rise=1",
+              "meas tran t50 when v(y)=0.2 rise=1", "let tstep = t50 - t0", "echo mustick tstep $&tstep", ".endc", ".end", ""]
+    (folder / "step.spice").write_text("\n".join(lines))
+    step = sizing.parse_measures(sizing.run_deck(folder / "step.spice"), ["tstep"])["tstep"]
+
+    # the node held at points of its swing: charging current from DC, capacitance from AC
+    # (the AC figure holds the next stage's Miller gain at that point)
+    points = [0.0375 + 0.025 * k for k in range(7)]
+    lines = sizing.header("node", "tt") + cell + ["VDD vpwr 0 0.4", "VIN in 0 0",
+                                                  f"X2 in 0 0 vpwr vpwr y {sizing.CELL}", *load, "VY y 0 dc 0 ac 1"]
+    lines += [".control", "option temp=25"]
+    for k, volts in enumerate(points):
+        lines += [f"alter vy dc = {volts}", "op", f"let i{k} = i(vy)", f"echo mustick i{k} $&i{k}",
+                  "ac lin 1 1k 1k", f"let c{k} = real(abs(imag(i(vy))) / (2 * pi * 1k))", f"echo mustick c{k} $&c{k}"]
+    lines += [".endc", ".end", ""]
+    (folder / "node.spice").write_text("\n".join(lines))
+    names = [f"{kind}{k}" for k in range(len(points)) for kind in "ic"]
+    node = sizing.parse_measures(sizing.run_deck(folder / "node.spice"), names)
+
+    # t = integral of C dV / I from 0.025 V to VDD/2, by midpoints
+    hand = sum(node[f"c{k}"] / node[f"i{k}"] * 0.025 for k in range(len(points)))
+    assert all(node[f"c{k}"] > sizing.LOAD_CAP for k in range(len(points)))
+    assert step == pytest.approx(hand, rel=0.05)
