@@ -210,7 +210,7 @@ def compile_stick(stick):
             add("li", x0, lo - r.LI_ENCLOSE_LICON_END, x1, hi + r.LI_ENCLOSE_LICON_END, net)
 
     # gates and pads
-    half = r.POLY_ENCLOSE_LICON
+    gates = {}
     pad_poly = (PAD_LICON[0] - r.POLY_ENCLOSE_LICON_END, PAD_LICON[1] + r.POLY_ENCLOSE_LICON_END)
     for column in range(1, len(spans), 2):
         devices = [stick.devices[tokens[k][column]] for k in "np" if tokens[k][column] != "."]
@@ -222,6 +222,7 @@ def compile_stick(stick):
             kind = r.DEVICES[device.model]["type"]
             run = _run_at(runs, kind, column)
             g0, g1 = centre - device.l / 2, centre + device.l / 2
+            gates[device.name] = (g0, run.y0, g1, run.y1)
             if kind == "n":
                 add("poly", g0, run.y0 - r.POLY_ENDCAP, g1, pad_poly[1], device.gate)
             else:
@@ -237,7 +238,8 @@ def compile_stick(stick):
             p0, p1 = spans[pad_column]
             pad_centre = (p0 + p1) / 2
             lx0, lx1 = pad_centre - r.LICON / 2, pad_centre + r.LICON / 2
-            add("poly", min(lx0 - half, g0), pad_poly[0], max(lx1 + half, g1), pad_poly[1], device.gate)
+            side = r.POLY_ENCLOSE_LICON
+            add("poly", min(lx0 - side, g0), pad_poly[0], max(lx1 + side, g1), pad_poly[1], device.gate)
             add("licon", lx0, PAD_LICON[0], lx1, PAD_LICON[1], device.gate)
 
     # li routes
@@ -262,7 +264,7 @@ def compile_stick(stick):
             drawn.add(stick.pads[device.name][0])
             _pad_li(geometry, stick, device)
 
-    _row(geometry, stick, runs)
+    _row(geometry, stick, gates)
     _check_spacing(geometry, stick, "li", r.LI_SPACE)
     _check_connected(geometry, stick)
     _check_spacing(geometry, stick, "poly", r.POLY_SPACE)
@@ -347,7 +349,7 @@ def _check_connected(geometry, stick):
             raise StickError(stick.path, line, f"net {net} is drawn in {pieces} pieces")
 
 
-def _row(geometry, stick, runs):
+def _row(geometry, stick, gates):
     add, width, height = geometry.add, geometry.width, geometry.height
 
     # rails
@@ -366,22 +368,18 @@ def _row(geometry, stick, runs):
     add("areaid_sc", 0, 0, width, height)
     add("boundary", 0, 0, width, height)
 
-    # threshold adjust
-    gates = {}
-    for device in stick.devices.values():
-        vt = r.DEVICES[device.model]["vt"]
-        kind = r.DEVICES[device.model]["type"]
-        gates.setdefault((kind, vt), []).append(device)
-    _hvtp(geometry, stick, runs, [d for (kind, vt), ds in gates.items() if kind == "p" and vt != "hvtp" for d in ds])
-    for (kind, vt), devices in gates.items():
-        if vt != "lvtn":
-            continue
-        gate_rects = [_gate_rect(geometry, stick, runs, d) for d in devices]
-        x0 = min(g[0] for g in gate_rects) - r.VT_ENCLOSE_GATE
-        x1 = max(g[2] for g in gate_rects) + r.VT_ENCLOSE_GATE
-        y0 = min(g[1] for g in gate_rects) - r.VT_ENCLOSE_GATE
-        y1 = max(g[3] for g in gate_rects) + r.VT_ENCLOSE_GATE
-        add("lvtn", x0, y0, x1, y1)
+    # threshold adjust: the hvtp band, and one lvtn box over the lvt n gates
+    kinds = {name: (r.DEVICES[d.model]["type"], r.DEVICES[d.model]["vt"]) for name, d in stick.devices.items()}
+    _hvtp(geometry, stick, [gates[n] for n, (kind, vt) in kinds.items() if kind == "p" and vt != "hvtp"])
+    lvt = [gates[n] for n, (kind, vt) in kinds.items() if vt == "lvtn"]
+    if lvt:
+        grow = r.VT_ENCLOSE_GATE
+        box = (min(g[0] for g in lvt) - grow, min(g[1] for g in lvt) - grow,
+               max(g[2] for g in lvt) + grow, max(g[3] for g in lvt) + grow)
+        for name, (kind, vt) in kinds.items():
+            if vt != "lvtn" and _touch(box, tuple(v + d for v, d in zip(gates[name], (-grow, -grow, grow, grow)))):
+                raise StickError(stick.path, stick.devices[name].line, f"{name} lies within the lvtn of the lvt gates")
+        add("lvtn", *box)
 
     # labels and pins
     site = r.MCON_RAIL_X + r.MCON / 2
@@ -392,14 +390,13 @@ def _row(geometry, stick, runs):
             add(pin_layer, site - r.MCON / 2, y - r.MCON / 2, site + r.MCON / 2, y + r.MCON / 2, net)
 
 
-def _hvtp(geometry, stick, runs, plain):
+def _hvtp(geometry, stick, plain):
     # The row's hvtp band runs the full width, as in the kit's cells, so that flipped rows
     # meet it edge to edge. Gates of other p devices sit in holes that keep hvtp.4 and
     # leave hvtp.1 widths at the sides and above.
     band = gdstk.rectangle((0, r.HVTP_BOTTOM), (geometry.width, r.HVTP_TOP))
     holes = []
-    for device in plain:
-        x0, y0, x1, y1 = _gate_rect(geometry, stick, runs, device)
+    for x0, y0, x1, y1 in plain:
         holes.append(gdstk.rectangle((x0 - r.VT_ENCLOSE_GATE, r.HVTP_BOTTOM - 1), (x1 + r.VT_ENCLOSE_GATE, y1 + r.VT_ENCLOSE_GATE)))
     if holes:
         holes = gdstk.offset(gdstk.offset(holes, r.VT_SPACE / 2, join="miter"), -r.VT_SPACE / 2, join="miter")
@@ -409,16 +406,6 @@ def _hvtp(geometry, stick, runs, plain):
                 raise StickError(stick.path, stick.strips["p"][1], "a p gate outside the hvtp band is too near the cell side")
     for polygon in gdstk.boolean(band, holes, "not"):
         geometry.polygons.append(("hvtp", [tuple(r.snap(v) for v in point) for point in polygon.points]))
-
-
-def _gate_rect(geometry, stick, runs, device):
-    kind = r.DEVICES[device.model]["type"]
-    tokens = stick.strips[kind][0]
-    column = tokens.index(device.name)
-    _, spans = _columns(stick)
-    run = _run_at(runs, kind, column)
-    centre = sum(spans[column]) / 2
-    return (centre - device.l / 2, run.y0, centre + device.l / 2, run.y1)
 
 
 def write_gds(geometry, path):

@@ -119,3 +119,42 @@ def test_li_spacing_just_past_the_limit():
 def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
         stick.read(Path(__file__).parent / "cases" / "stick" / "no_such_cell.stick")
+
+
+LVT_AROUND = """
+cell lvt_around
+sites 9
+ports A B C VGND VNB VPB VPWR Y
+device NA nfet_01v8_lvt A w=0.42 l=0.15
+device NB nfet_01v8_lvt B w=0.42 l=0.15
+device NC nfet_01v8_lvt C w=0.42 l=0.15
+device MP pfet_01v8 VGND w=0.42 l=0.15
+p  .     .   .  .  .  .   .     .  .     .   Y  MP  VPWR
+n  VGND  NA  Y  .  Y  NB  VGND  .  VGND  NC  Y  .   .
+pad NA   .   .  .  .  .   NB    .  NC    .   .  .   MP
+li VGND 0:gnd 0:n
+li VGND 6:gnd 6:n
+li VGND 8:gnd 8:n
+li VGND 12:gnd 12:band
+li VPWR 12:p 12:pwr
+li Y 2:n 2:p 10:p
+li Y 4:n 4:p
+pin A 0:band
+pin B 6:band
+pin C 8:band
+pin Y 10:n 10:p
+"""
+
+
+def test_lvtn_covers_lvt_gates_only():
+    geometry = layout.compile_stick(stick.parse(LVT_AROUND))
+    assert len(geometry.rects("lvtn")) == 1
+    with pytest.raises(stick.StickError, match="NB lies within the lvtn") as error:
+        layout.compile_stick(stick.parse(LVT_AROUND.replace("device NB nfet_01v8_lvt", "device NB nfet_01v8")))
+    assert error.value.line == 6
+
+
+def test_mixed_threshold_run_refused():
+    text = SERIES.replace("device NB nfet_01v8_lvt", "device NB nfet_01v8")
+    with pytest.raises(stick.StickError, match="mixes threshold types"):
+        layout.compile_stick(stick.parse(text))
