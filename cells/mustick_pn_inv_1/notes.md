@@ -13,6 +13,12 @@ With A low the pull-down is off and the load charges Y to VPWR. With A high the 
 | VPWR | supply | 0.40 V |
 | Y | output | Y = !A |
 
+## Layout
+
+The cell is 5 sites wide (2.30 by 2.72 um) in the sky130_fd_sc_hd row. Its stick diagram places the two pull-down fingers with VGND shared in the middle and Y at both ends, and the load to their right. The fingers share one poly contact in the middle of the band, which is the pin A. The load's poly contact sits beside the VPWR contact and goes down to the VGND rail in li1. Y joins the two outer drains over the p half, and its pin is the li1 column that also reaches the load's drain.
+
+The lvtn of the fingers keeps 0.19 um from the rail edge, so a flipped row meets it at the full lvtn spacing. The load is a pfet_01v8 in a hole of the row's hvtp band (see below). In `make test` at source commit 6f54dfa, `signoff run signoff/mustick.toml` passed drc, abutment, lvs, pex, lef and original for the cell, with an area of 6.256 um2 and 2.37 fF of extracted wiring capacitance.
+
 ## Provisional sizing
 
 The sizes below are a first point taken from a short sweep at tt and ss. They are provisional. The final sizing against the mismatch rows comes with the characterisation work.
