@@ -165,6 +165,11 @@ inverted inputs in series. The figures show the size of each effect, not the
 values of the final cells. A case stays "not built yet" unless the run showed
 it to be wrong.
 
+The decks are in ``doc/second_review``, one folder for each case, with the
+stand-in cells and the model includes in ``common``. The figures below come
+from ``ngspice -b DECK`` in each case's folder at source commit 55c0b06, and
+for case 3 also from ``python3 analyse_stop.py`` after ``xor2_ring_stop.spice``.
+
 .. list-table:: Cases of the second review
    :header-rows: 1
    :widths: 5 19 38 24 14
