@@ -34,6 +34,8 @@ The sizes below are a first point taken from a short sweep at tt and ss. They ar
 | delay, rise and fall | 668 ns and 377 ns at 25 C | 143 us and 67.1 us at -40 C |
 | static current with Y low, 25 C | 0.967 nA | |
 
+These figures come from the sweep's code at source commit 7fcdf58, run on the chosen pair alone (`mustick.sizing.sweep` with a grid of one candidate), and agree with its row in the sweep table below.
+
 The output-low level is worst hot. Every candidate in the sweep has its highest level at 100 C, at tt and at ss, so we judge it at ss and 100 C. There the chosen pair gives 2.9% of VDD (11 mV), well inside the 10% limit. Delay is worst cold, so it is judged at ss and -40 C. The rising edge is the slow one, because only the load's current (4.45 pA at ss and -40 C) charges the node.
 
 In these models the lvt pull-down at L 0.25 carries more current than at L 0.15 at the same width, 2.7 times as much at 0.42 um at tt and 25 C and 11 times as much at ss and -40 C. The longer pull-down therefore lowers the output-low level at no cost in width, and the second finger doubles its current again. A finger is at most 0.5 um wide in this row, because the lvtn around it keeps half its spacing (0.19 um) from the rail edge so that flipped rows clear each other, which puts the diffusion between 0.37 um and the pad band.
