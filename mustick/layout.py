@@ -262,7 +262,7 @@ def compile_stick(stick):
     for device in stick.devices.values():
         if device.name in stick.pads and stick.pads[device.name][0] not in drawn:
             drawn.add(stick.pads[device.name][0])
-            _pad_li(geometry, stick, device)
+            _pad_li(geometry, stick, device, spans[stick.pads[device.name][0]])
 
     _row(geometry, stick, gates)
     _check_spacing(geometry, stick, "li", r.LI_SPACE)
@@ -271,10 +271,9 @@ def compile_stick(stick):
     return geometry
 
 
-def _pad_li(geometry, stick, device):
-    licon = [s for s in geometry.shapes if s.layer == "licon" and s.net == device.gate
-             and abs(s.rect[1] - PAD_LICON[0]) < EPS]
-    x0, y0, x1, y1 = licon[-1].rect
+def _pad_li(geometry, stick, device, span):
+    centre = (span[0] + span[1]) / 2
+    x0, y0, x1, y1 = r.snap(centre - r.LICON / 2), PAD_LICON[0], r.snap(centre + r.LICON / 2), PAD_LICON[1]
     ext = r.LI_ENCLOSE_LICON_END
     for rect in ((x0 - ext, y0, x1 + ext, y1), (x0, y0 - ext, x1, y1 + ext)):
         trial = Shape("li", rect, device.gate)

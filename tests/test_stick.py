@@ -158,3 +158,17 @@ def test_mixed_threshold_run_refused():
     text = SERIES.replace("device NB nfet_01v8_lvt", "device NB nfet_01v8")
     with pytest.raises(stick.StickError, match="mixes threshold types"):
         layout.compile_stick(stick.parse(text))
+
+
+def test_each_pad_of_a_net_gets_its_li():
+    text = SERIES.replace("device NB nfet_01v8_lvt B", "device NB nfet_01v8_lvt A")
+    text = text.replace("ports A B VGND", "ports A VGND").replace("pin B 3:band 3:p", "li A 0:p 3:p 3:band")
+    geometry = layout.compile_stick(stick.parse(text))
+    pads = [s.rect for s in geometry.shapes if s.layer == "licon" and s.net == "A"]
+    li = geometry.rects("li", "A")
+    assert len(pads) == 2
+    for x0, y0, x1, y1 in pads:
+        # li.5: 0.08 past the contact on two opposite sides
+        assert any(a <= x0 - 0.08 + 1e-9 and c >= x1 + 0.08 - 1e-9 and b <= y0 + 1e-9 and d >= y1 - 1e-9
+                   or b <= y0 - 0.08 + 1e-9 and d >= y1 + 0.08 - 1e-9 and a <= x0 + 1e-9 and c >= x1 - 1e-9
+                   for a, b, c, d in li)
