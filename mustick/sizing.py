@@ -11,18 +11,12 @@ from __future__ import annotations
 
 import argparse
 import math
-import multiprocessing
-import os
-import re
-import subprocess
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from mustick import rules
+from mustick import rules, spice
+from mustick.spice import SpiceError, echo, header, parse_measures, prepare_folder, run_deck, run_pool
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = "sky130A/libs.tech/combined/continuous"
 CELL = "mustick_pn_inv_1"
 VDD = 0.40
 LOAD_CAP = 1e-15
@@ -39,20 +33,9 @@ WIDTH_MIN = 0.42
 COX = 8.3e-3                      # F/m2
 JUNCTION_PER_WIDTH = 1e-9         # F/m
 WINDOW_MARGIN = 10
-STEP_LIMIT = 20000
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n"
-OPTIONS = ".option abstol=1e-16 gmin=1e-16 reltol=1e-4"
-MEASURE = re.compile(r"^mustick ([a-z0-9_]+) (\S+)$")
-NGSPICE_FAULT = re.compile(
-    r"error|fail|interrupted|abort|too small|singular|not available|unknown",
-    re.IGNORECASE,
-)
-# ngspice falls back to true gmin stepping after this notice, and a failure there is an error
-NGSPICE_NOTICES = ("Warning: Dynamic gmin stepping failed",)
 
 
-class SizingError(RuntimeError):
+class SizingError(SpiceError):
     pass
 
 
@@ -163,20 +146,6 @@ def candidates() -> list[Candidate]:
 
 # decks
 
-def header(title: str, process: str) -> list[str]:
-    models = PDK_ROOT / MODELS
-    return [
-        f"* {title}",
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {models}/parameters_fet_{process}.spice",
-        f".include {models}/parameters_res_nom.spice",
-        f".include {models}/parameters_cap_nom.spice",
-        f".include {models}/models_global.spice",
-        f".include {models}/models_fet.spice",
-        OPTIONS,
-    ]
-
-
 def probe_lines(candidate: Candidate, load_drain: float, pulldown_drain: float) -> list[str]:
     """Each device alone with its gate on and its drain held at the given voltage."""
     return [
@@ -196,10 +165,6 @@ def probe_measures() -> list[str]:
         "echo mustick iload $&iload",
         "echo mustick ipd $&ipd",
     ]
-
-
-def echo(name: str, expression: str) -> list[str]:
-    return [f"let {name} = {expression}", f"echo mustick {name} $&{name}"]
 
 
 def write_dc_deck(candidate: Candidate, corner: Corner, folder: Path) -> Path:
@@ -262,7 +227,7 @@ def write_transient_deck(candidate: Candidate, corner: Corner, window: float, fo
         "",
         ".control",
         f"option temp={corner.bench_temp}",
-        f"stop after {STEP_LIMIT}",
+        f"stop after {spice.STEP_LIMIT}",
         f"tran {tmax:.4g} {start + 2 * window:.4g} 0 {tmax:.4g}",
         f"meas tran tpd_rise trig v(a) val={half:g} fall=1 targ v(y) val={half:g} rise=1",
         f"meas tran tpd_fall trig v(a) val={half:g} rise=1 targ v(y) val={half:g} fall=1",
@@ -277,58 +242,7 @@ def write_transient_deck(candidate: Candidate, corner: Corner, window: float, fo
     return path
 
 
-# running and parsing
-
-def prepare_folder(folder: Path) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    return folder
-
-
-def run_deck(deck: Path) -> str:
-    """Run one deck in its own folder and return ngspice's stdout and stderr together."""
-    done = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-    )
-    text = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(text)
-    if done.returncode != 0:
-        raise SizingError(f"ngspice exited with {done.returncode}")
-    if re.search(r"condition met: stop\s+after", text):
-        raise SizingError(f"transient reached the limit of {STEP_LIMIT} time points")
-    return text
-
-
-def parse_measures(text: str, names) -> dict[str, float]:
-    measures: dict[str, float] = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if NGSPICE_FAULT.search(line) and line.strip() not in NGSPICE_NOTICES:
-            raise SizingError(f"line {number}: ngspice reported '{line.strip()}'")
-        if not line.startswith("mustick"):
-            continue
-        match = MEASURE.match(line.strip())
-        if not match:
-            raise SizingError(f"line {number}: garbled measure line '{line.strip()}'")
-        name, value = match.groups()
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise SizingError(f"line {number}: measure {name} is not a number: '{value}'") from None
-        if not math.isfinite(number_value):
-            raise SizingError(f"line {number}: measure {name} is not finite: '{value}'")
-        if name in measures:
-            raise SizingError(f"line {number}: measure {name} printed twice")
-        measures[name] = number_value
-
-    expected = set(names)
-    missing = sorted(expected - measures.keys())
-    if missing:
-        raise SizingError(f"missing measures: {', '.join(missing)}")
-    extra = sorted(measures.keys() - expected)
-    if extra:
-        raise SizingError(f"unexpected measures: {', '.join(extra)}")
-    return measures
-
+# running
 
 def switches(corner: Corner, dc: dict[str, float]) -> bool:
     """True when both static levels at the bench temperature lie outside 20 to 80% of VDD."""
@@ -346,26 +260,9 @@ def simulate(candidate: Candidate, corner: Corner, folder: Path) -> dict[str, fl
             window = transient_window(candidate, measures)
             deck = write_transient_deck(candidate, corner, window, folder)
             measures |= parse_measures(run_deck(deck), TRANSIENT_NAMES)
-    except SizingError as error:
+    except SpiceError as error:
         raise SizingError(f"{deck}: {error}") from None
     return measures
-
-
-# worker pool
-
-_worker_folder: Path | None = None
-
-
-def _start_worker(root: str, counter) -> None:
-    global _worker_folder
-    with counter.get_lock():
-        index = counter.value
-        counter.value += 1
-    _worker_folder = prepare_folder(Path(root) / f"worker{index}")
-
-
-def _simulate_in_worker(candidate: Candidate, corner: Corner) -> dict[str, float]:
-    return simulate(candidate, corner, _worker_folder)
 
 
 # figures
@@ -406,17 +303,10 @@ class Result:
 
 def sweep(jobs: int, out: Path, grid: list[Candidate] | None = None) -> list[Result]:
     grid = candidates() if grid is None else grid
-    counter = multiprocessing.Value("i", 0)
-    with ProcessPoolExecutor(jobs, initializer=_start_worker, initargs=(str(out), counter)) as pool:
-        futures = {
-            (candidate, corner.process): pool.submit(_simulate_in_worker, candidate, corner)
-            for candidate in grid
-            for corner in CORNERS
-        }
-        return [
-            Result(candidate, {c.process: futures[(candidate, c.process)].result() for c in CORNERS})
-            for candidate in grid
-        ]
+    pairs = [(candidate, corner) for candidate in grid for corner in CORNERS]
+    measures = dict(zip(((c, k.process) for c, k in pairs), run_pool(simulate, pairs, jobs, out)))
+    return [Result(candidate, {c.process: measures[(candidate, c.process)] for c in CORNERS})
+            for candidate in grid]
 
 
 def table(results: list[Result]) -> str:

@@ -2,60 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from mustick import sizing
-from mustick.sizing import Candidate, Corner, Device, Result, SizingError
+from mustick import sizing, spice
+from mustick.sizing import Candidate, Corner, Device, Result
+from mustick.spice import SpiceError
 
-CASES = Path(__file__).parent / "cases" / "sizing"
-GOOD = (CASES / "pn_inv_tt_dc.txt").read_text()
 TT = next(corner for corner in sizing.CORNERS if corner.process == "tt")
 CHOSEN = Candidate(Device("nfet_01v8_lvt", 0.5, 0.25, fingers=2), Device("pfet_01v8", 0.42, 0.2))
-
-
-# parsing
-
-def test_good_output_parses():
-    measures = sizing.parse_measures(GOOD, TT.dc_names())
-
-    assert set(measures) == set(TT.dc_names())
-    assert measures["vol_25"] == pytest.approx(0.00177655, rel=1e-9)
-    assert measures["vol_m40"] == pytest.approx(0.000295477, rel=1e-9)
-    assert measures["iload"] == pytest.approx(9.67758e-10, rel=1e-9)
-    assert measures["ipd"] == pytest.approx(2.17587e-08, rel=1e-9)
-
-
-@pytest.mark.parametrize("garbled", [
-    "mustick vol_25 0.0017x655",
-    "mustick vol_25",
-    "mustick vol_25 0.00177655 V",
-    "mustick vol_25 nan",
-])
-def test_garbled_line_raises(garbled):
-    text = GOOD.replace("mustick vol_25 0.00177655", garbled)
-    assert garbled in text
-
-    with pytest.raises(SizingError, match="vol_25"):
-        sizing.parse_measures(text, TT.dc_names())
-
-
-def test_missing_measure_raises():
-    text = GOOD.replace("mustick ipd 2.17587E-08\n", "")
-
-    with pytest.raises(SizingError, match="missing measures: ipd"):
-        sizing.parse_measures(text, TT.dc_names())
-
-
-def test_repeated_measure_raises():
-    text = GOOD + "mustick ipd 2.17587E-08\n"
-
-    with pytest.raises(SizingError, match="ipd printed twice"):
-        sizing.parse_measures(text, TT.dc_names())
-
-
-def test_ngspice_error_raises():
-    text = GOOD + "Error: measure  tpd_rise  trig(TRIG) : out of interval\n"
-
-    with pytest.raises(SizingError, match="out of interval"):
-        sizing.parse_measures(text, TT.dc_names())
 
 
 # worst over temperature
@@ -136,11 +88,11 @@ def test_vol_matches_the_device_currents(tmp_path):
 
 
 def test_transient_stops_at_the_step_limit(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizing, "STEP_LIMIT", 50)
+    monkeypatch.setattr(spice, "STEP_LIMIT", 50)
     folder = sizing.prepare_folder(tmp_path / "worker0")
     deck = sizing.write_transient_deck(CHOSEN, TT, 1e-5, folder)
 
-    with pytest.raises(SizingError, match="limit of 50 time points"):
+    with pytest.raises(SpiceError, match="limit of 50 time points"):
         sizing.run_deck(deck)
 
 

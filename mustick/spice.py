@@ -1,0 +1,140 @@
+"""ngspice decks, runs and measures shared by the sizing sweep, the characteriser and the benches.
+
+A deck includes the corner's model files directly, which loads in a fraction of the time
+that a `.lib` call of the combined library takes. Each worker of a pool has its own run
+folder with a .spiceinit that holds ngspice to one thread. Measures are echoed as
+`mustick NAME VALUE` lines, and a missing, repeated or garbled one, or any ngspice error,
+raises SpiceError.
+"""
+
+from __future__ import annotations
+
+import math
+import multiprocessing
+import os
+import re
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = "sky130A/libs.tech/combined/continuous"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n"
+OPTIONS = "abstol=1e-16 gmin=1e-16 reltol=1e-4"
+STEP_LIMIT = 20000
+
+MEASURE = re.compile(r"^mustick ([a-z0-9_]+) (\S+)$")
+NGSPICE_FAULT = re.compile(
+    r"error|fail|interrupted|abort|too small|singular|not available|unknown",
+    re.IGNORECASE,
+)
+# ngspice falls back to true gmin stepping after this notice, and a failure there is an error
+NGSPICE_NOTICES = ("Warning: Dynamic gmin stepping failed",)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def header(title: str, process: str, seed: int | None = None, options: str = OPTIONS) -> list[str]:
+    """Title, the corner's model files and the options; a seed turns on device mismatch."""
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process corner '{process}'")
+    models = PDK_ROOT / MODELS
+    mismatch = 0 if seed is None else 1
+    lines = [
+        f"* {title}",
+        f".param MC_MM_SWITCH={mismatch} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {models}/parameters_fet_{process}.spice",
+        f".include {models}/parameters_res_nom.spice",
+        f".include {models}/parameters_cap_nom.spice",
+        f".include {models}/models_global.spice",
+        f".include {models}/models_fet.spice",
+        f".option {options}" + ("" if seed is None else f" seed={seed}"),
+    ]
+    return lines
+
+
+def echo(name: str, expression: str) -> list[str]:
+    return [f"let {name} = {expression}", f"echo mustick {name} $&{name}"]
+
+
+def prepare_folder(folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def run_deck(deck: Path) -> str:
+    """Run one deck in its own folder and return ngspice's stdout and stderr together."""
+    done = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+    )
+    text = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(text)
+    if done.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {done.returncode}")
+    if re.search(r"condition met: stop\s+after", text):
+        raise SpiceError(f"{deck}: transient reached the limit of {STEP_LIMIT} time points")
+    return text
+
+
+def parse_measures(text: str, names) -> dict[str, float]:
+    """The `mustick NAME VALUE` lines of a run, exactly the names expected, each once."""
+    measures: dict[str, float] = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if NGSPICE_FAULT.search(line) and line.strip() not in NGSPICE_NOTICES:
+            raise SpiceError(f"line {number}: ngspice reported '{line.strip()}'")
+        if not line.startswith("mustick"):
+            continue
+        match = MEASURE.match(line.strip())
+        if not match:
+            raise SpiceError(f"line {number}: garbled measure line '{line.strip()}'")
+        name, value = match.groups()
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise SpiceError(f"line {number}: measure {name} is not a number: '{value}'") from None
+        if not math.isfinite(number_value):
+            raise SpiceError(f"line {number}: measure {name} is not finite: '{value}'")
+        if name in measures:
+            raise SpiceError(f"line {number}: measure {name} printed twice")
+        measures[name] = number_value
+
+    expected = set(names)
+    missing = sorted(expected - measures.keys())
+    if missing:
+        raise SpiceError(f"missing measures: {', '.join(missing)}")
+    extra = sorted(measures.keys() - expected)
+    if extra:
+        raise SpiceError(f"unexpected measures: {', '.join(extra)}")
+    return measures
+
+
+# worker pool, one run folder each
+
+_worker_folder: Path | None = None
+
+
+def _start_worker(root: str, counter) -> None:
+    global _worker_folder
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    _worker_folder = prepare_folder(Path(root) / f"worker{index}")
+
+
+def _call_in_worker(function, args):
+    return function(*args, _worker_folder)
+
+
+def run_pool(function, jobs: list[tuple], workers: int, out: Path) -> list:
+    """function(*args, folder) for each args of jobs, in a pool whose workers own a folder each."""
+    if workers < 1:
+        raise SpiceError("at least one worker is needed")
+    counter = multiprocessing.Value("i", 0)
+    with ProcessPoolExecutor(workers, initializer=_start_worker, initargs=(str(out), counter)) as pool:
+        futures = [pool.submit(_call_in_worker, function, args) for args in jobs]
+        return [future.result() for future in futures]

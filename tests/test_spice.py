@@ -1,0 +1,71 @@
+from pathlib import Path
+
+import pytest
+
+from mustick import sizing, spice
+from mustick.spice import SpiceError
+
+GOOD = (Path(__file__).parent / "cases" / "sizing" / "pn_inv_tt_dc.txt").read_text()
+TT = next(corner for corner in sizing.CORNERS if corner.process == "tt")
+
+
+# parsing
+
+def test_good_output_parses():
+    measures = spice.parse_measures(GOOD, TT.dc_names())
+
+    assert set(measures) == set(TT.dc_names())
+    assert measures["vol_25"] == pytest.approx(0.00177655, rel=1e-9)
+    assert measures["vol_m40"] == pytest.approx(0.000295477, rel=1e-9)
+    assert measures["iload"] == pytest.approx(9.67758e-10, rel=1e-9)
+    assert measures["ipd"] == pytest.approx(2.17587e-08, rel=1e-9)
+
+
+@pytest.mark.parametrize("garbled", [
+    "mustick vol_25 0.0017x655",
+    "mustick vol_25",
+    "mustick vol_25 0.00177655 V",
+    "mustick vol_25 nan",
+])
+def test_garbled_line_raises(garbled):
+    text = GOOD.replace("mustick vol_25 0.00177655", garbled)
+    assert garbled in text
+
+    with pytest.raises(SpiceError, match="vol_25"):
+        spice.parse_measures(text, TT.dc_names())
+
+
+def test_missing_measure_raises():
+    text = GOOD.replace("mustick ipd 2.17587E-08\n", "")
+
+    with pytest.raises(SpiceError, match="missing measures: ipd"):
+        spice.parse_measures(text, TT.dc_names())
+
+
+def test_repeated_measure_raises():
+    text = GOOD + "mustick ipd 2.17587E-08\n"
+
+    with pytest.raises(SpiceError, match="ipd printed twice"):
+        spice.parse_measures(text, TT.dc_names())
+
+
+def test_ngspice_error_raises():
+    text = GOOD + "Error: measure  tpd_rise  trig(TRIG) : out of interval\n"
+
+    with pytest.raises(SpiceError, match="out of interval"):
+        spice.parse_measures(text, TT.dc_names())
+
+
+
+def test_header_refuses_an_unknown_corner():
+    with pytest.raises(SpiceError, match="nokit"):
+        spice.header("title", "nokit")
+
+
+def test_header_turns_on_mismatch_with_a_seed():
+    plain = "\n".join(spice.header("title", "ss"))
+    sampled = "\n".join(spice.header("title", "ss", seed=7))
+
+    assert "MC_MM_SWITCH=0" in plain and "seed=" not in plain
+    assert "MC_MM_SWITCH=1" in sampled and sampled.splitlines()[-1].endswith("seed=7")
+    assert "parameters_fet_ss.spice" in sampled
