@@ -1,0 +1,1 @@
+"""Characteriser: NLDM tables, pin capacitance, leakage and internal energy from extracted netlists."""

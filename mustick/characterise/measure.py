@@ -1,0 +1,75 @@
+"""Table figures of one grid point, from the measures of its transient.
+
+Energy follows the arcs check's definition: the supply energy over an edge's window, less
+each state's static power for the part of the window that the cell spends in it (the state
+changes where the output crosses mid-supply), less the load's C VDD^2 on the edge that
+charges it.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+SETTLE_SHARE = 0.002              # of VDD, between 90% and the end of a window
+STATIC_AGREE = 0.02               # share of an edge's energy that the end state's unsettled current may move
+ENERGY_FLOOR = 1e-19              # J, below which that share does not matter
+
+
+NAMES = ("delay1", "slew1", "delay2", "slew2", "cross1", "cross2", "q1", "q2", "qin1", "qin2",
+         "ilead", "isecond", "iend", "ymid1", "yend1", "ymid2", "yend2")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Figures:
+    delay: dict[str, float]       # by output edge, rise or fall
+    slew: dict[str, float]
+    energy: dict[str, float]
+    input_capacitance: dict[str, float]   # by input edge
+
+
+def figures(m: dict[str, float], *, vdd: float, load: float, second_start: float, end: float,
+            first_rises: bool, where: str = "") -> Figures:
+    """Figures of one point; m holds the deck's TABLE_MEASURES for it, without the point's tag."""
+    if missing := [name for name in NAMES if name not in m]:
+        raise MeasureError(f"{where}: missing measures {', '.join(missing)}")
+    # a slow input can move the output past mid-supply before itself, so delays may be negative
+    for name in ("slew1", "slew2"):
+        if not m[name] > 0:
+            raise MeasureError(f"{where}: {name} is {m[name]:g} s, not positive")
+    for window, (mid, last) in enumerate((("ymid1", "yend1"), ("ymid2", "yend2")), 1):
+        if abs(m[mid] - m[last]) > SETTLE_SHARE * vdd:
+            raise MeasureError(f"{where}: output not settled in window {window} "
+                               f"({m[mid]:.6g} V at 90%, {m[last]:.6g} V at the end)")
+    if not 0 < m["cross1"] < second_start < m["cross2"] < end:
+        raise MeasureError(f"{where}: output crossings {m['cross1']:g} and {m['cross2']:g} s "
+                           f"lie outside their windows")
+
+    # supply current is negative into the source's positive node
+    power_first, power_second, power_end = (-vdd * m[k] for k in ("ilead", "isecond", "iend"))
+    charge_energy = load * vdd * vdd
+    first = (-vdd * m["q1"] - power_first * m["cross1"] - power_second * (second_start - m["cross1"])
+             - (charge_energy if first_rises else 0.0))
+    second = (-vdd * m["q2"] - power_second * (m["cross2"] - second_start) - power_end * (end - m["cross2"])
+              - (0.0 if first_rises else charge_energy))
+
+    # the end state is the lead state again; a current still moving there would tilt the energy
+    drift = abs(m["iend"] - m["ilead"]) * vdd * (end - m["cross2"])
+    if drift > max(STATIC_AGREE * abs(second), ENERGY_FLOOR):
+        raise MeasureError(f"{where}: static current {-m['ilead']:.6g} A before the first edge but "
+                           f"{-m['iend']:.6g} A in the same state at the end, {drift:.3g} J over the window")
+
+    one, two = ("rise", "fall") if first_rises else ("fall", "rise")
+    capacitance = {"rise": -m["qin1"] / vdd, "fall": m["qin2"] / vdd}
+    for edge, value in capacitance.items():
+        if not value > 0:
+            raise MeasureError(f"{where}: input {edge} capacitance {value:g} F is not positive")
+    return Figures(
+        delay={one: m["delay1"], two: m["delay2"]},
+        slew={one: m["slew1"], two: m["slew2"]},
+        energy={one: first, two: second},
+        input_capacitance=capacitance,
+    )

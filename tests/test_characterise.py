@@ -1,0 +1,227 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from mustick import spice
+from mustick.characterise import compare, corners, decks, grid, measure
+from mustick.characterise.corners import Corner, CornerError
+from mustick.characterise.decks import Arc, Cell, DeckError
+from mustick.characterise.grid import GridError
+from mustick.characterise.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+TT = Corner("tt_025C_0v40", "tt", 0.4, 25.0)
+INVERTING = Arc("A", "Y", "negative_unate")
+
+
+# one grid point of a resistor-and-switch inverter against its closed form
+
+RC = {"r": 1e6, "ron": 1e5, "cint": 2e-15, "cgate": 1e-15}
+
+
+def rc_hand(load, vdd):
+    """Delays, slews and energies of the switch inverter, with the switch at the input's 50%."""
+    c = RC["cint"] + load
+    vol = vdd * RC["ron"] / (RC["r"] + RC["ron"])
+    tau_rise = RC["r"] * c
+    tau_fall = RC["r"] * RC["ron"] / (RC["r"] + RC["ron"]) * c
+    delay_rise = tau_rise * math.log((vdd - vol) / (vdd / 2))
+    delay_fall = tau_fall * math.log((vdd - vol) / (vdd / 2 - vol))
+    slew_rise = tau_rise * math.log(4)
+    slew_fall = tau_fall * math.log((0.8 * vdd - vol) / (0.2 * vdd - vol))
+
+    # rise: the supply charges both capacitors from vol; the low state's static power is taken
+    # off until the output crosses mid-supply, and the load's C VDD^2 after that
+    static = vdd * (vdd - vol) / RC["r"]
+    rise = vdd * (vdd - vol) * c - static * delay_rise - load * vdd ** 2
+    # fall: the pull-up current grows towards the static one as the output falls
+    fall = static * (delay_fall - tau_fall)
+    return {"delay": {"rise": delay_rise, "fall": delay_fall}, "slew": {"rise": slew_rise, "fall": slew_fall},
+            "energy": {"rise": rise, "fall": fall}}
+
+
+def test_rc_fixture_against_hand_calculation(tmp_path):
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    cell = Cell("rc_inv", ("A",), ("Y",), (INVERTING,), CASES / "rc_inv.spice")
+    decks.check_ports(cell)
+    static = spice.parse_measures(spice.run_deck(decks.write_static(cell, TT, folder)), decks.static_names(cell))
+
+    slew, load = 1e-10, 4e-15
+    points = decks.table_points([slew], [load], static["cnode0"], TT.vdd, INVERTING, static["iup0"], static["idown0"])
+    deck = decks.write_table(cell, TT, INVERTING, points, folder)
+    measures = spice.parse_measures(spice.run_deck(deck), decks.table_names([slew], [load]))
+    p = points[0][0]
+    own = {name: measures[f"{name}_0_0"] for name in decks.TABLE_MEASURES}
+    result = measure.figures(own, vdd=TT.vdd, load=load, second_start=p.second_start, end=p.end, first_rises=False)
+
+    hand = rc_hand(load, TT.vdd)
+    for kind in ("delay", "slew", "energy"):
+        for edge in ("rise", "fall"):
+            assert getattr(result, kind)[edge] == pytest.approx(hand[kind][edge], rel=0.02), (kind, edge)
+    assert result.input_capacitance["rise"] == pytest.approx(RC["cgate"], rel=0.02)
+    assert result.input_capacitance["fall"] == pytest.approx(RC["cgate"], rel=0.02)
+
+    # the two edges differ by far more than the tolerance, so a swapped edge shows
+    assert hand["delay"]["rise"] > 4 * hand["delay"]["fall"]
+    assert hand["energy"]["rise"] < 4 * hand["energy"]["fall"]
+
+
+# figures of one point
+
+def good_measures():
+    return {"delay1": 1e-7, "slew1": 2e-7, "delay2": 5e-7, "slew2": 8e-7, "cross1": 2e-6, "cross2": 12e-6,
+            "q1": -4e-15, "q2": -3e-15, "qin1": -4e-16, "qin2": 4e-16, "ilead": -1e-13, "isecond": -1e-9,
+            "iend": -1e-13, "ymid1": 0.01, "yend1": 0.01, "ymid2": 0.4, "yend2": 0.4}
+
+
+def figures(m):
+    return measure.figures(m, vdd=0.4, load=1e-15, second_start=10e-6, end=30e-6, first_rises=False, where="here")
+
+
+def test_energy_by_definition():
+    m = good_measures()
+    result = figures(m)
+
+    fall = 0.4 * 4e-15 - 0.4e-13 * 2e-6 - 0.4e-9 * 8e-6
+    rise = 0.4 * 3e-15 - 0.4e-9 * 2e-6 - 0.4e-13 * 18e-6 - 1e-15 * 0.16
+    assert result.energy["fall"] == pytest.approx(fall)
+    assert result.energy["rise"] == pytest.approx(rise)
+    assert result.delay == {"fall": 1e-7, "rise": 5e-7}
+    assert result.input_capacitance == {"rise": pytest.approx(1e-15), "fall": pytest.approx(1e-15)}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"yend1": 0.01 + 0.0009}, "not settled in window 1"),
+    ({"ymid2": 0.4 - 0.0009}, "not settled in window 2"),
+    ({"cross2": 9.9e-6}, "outside their windows"),
+    ({"cross1": 10.1e-6}, "outside their windows"),
+    ({"slew2": 0.0}, "slew2"),
+    ({"qin2": -1e-18}, "fall capacitance"),
+    ({"iend": -8e-13}, "static current"),
+])
+def test_point_just_past_each_limit_fails(change, message):
+    with pytest.raises(MeasureError, match=message):
+        figures(good_measures() | change)
+
+
+def test_point_within_limits_passes():
+    m = good_measures() | {"yend1": 0.01 + 0.0007, "iend": -7e-13}
+    figures(m)
+
+
+def test_missing_measure_fails():
+    m = good_measures()
+    del m["q2"]
+    with pytest.raises(MeasureError, match="missing measures q2"):
+        figures(m)
+
+
+# grid
+
+@pytest.mark.parametrize("rise_first", [False, True])
+def test_slew_grid_holds_unequal_slews_in_either_order(rise_first):
+    rise, fall = [2e-4, 1.5e-3], [4e-5, 2.5e-4]
+    measured = {"cell rise": rise, "cell fall": fall} if rise_first else {"cell fall": fall[::-1], "cell rise": rise[::-1]}
+
+    slews = grid.slew_grid(measured)
+
+    assert slews[0] == pytest.approx(2e-5) and slews[-1] == pytest.approx(3e-3)
+    assert len(slews) == grid.POINTS and slews == sorted(slews)
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({}, "no measured slews"),
+    ({"cell rise": []}, "no measured slews"),
+    ({"cell rise": [1e-6, 0.0]}, "not a positive number"),
+    ({"cell rise": [1e-6, float("nan")]}, "not a positive number"),
+])
+def test_slew_grid_refuses_bad_input(measured, message):
+    with pytest.raises(GridError, match=message):
+        grid.slew_grid(measured)
+
+
+def test_log_points_refuses_reversed_or_equal_ends():
+    with pytest.raises(GridError):
+        grid.log_points(1e-6, 1e-6)
+    with pytest.raises(GridError):
+        grid.log_points(2e-6, 1e-6)
+
+
+def test_load_grid_scales_with_drive():
+    assert grid.load_grid(1)[-1] == pytest.approx(20e-15)
+    assert grid.load_grid(4)[0] == pytest.approx(2e-15)
+
+
+# decks
+
+def nand(when):
+    return Cell("nand", ("A", "B"), ("Y",), (Arc("A", "Y", "negative_unate", when),), CASES / "rc_inv.spice")
+
+
+def test_side_levels():
+    assert decks.side_levels(nand("B"), nand("B").arcs[0]) == {"B": True}
+    assert decks.side_levels(nand("!B"), nand("!B").arcs[0]) == {"B": False}
+    for when in ("", "C", "A&B", "B&!B&B", "B|C"):
+        with pytest.raises(DeckError):
+            decks.side_levels(nand(when), nand(when).arcs[0])
+
+
+def test_ports_of_the_netlist(tmp_path):
+    cell = Cell("rc_inv", ("A",), ("Y",), (INVERTING,), CASES / "rc_inv.spice")
+    decks.check_ports(cell)
+
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text((CASES / "rc_inv.spice").read_text().replace("VPB VPWR Y", "VPWR VPB Y"))
+    with pytest.raises(DeckError, match="expected A VGND VNB VPB VPWR Y"):
+        decks.check_ports(Cell("rc_inv", ("A",), ("Y",), (INVERTING,), swapped))
+    with pytest.raises(DeckError, match="no extracted netlist"):
+        decks.check_ports(Cell("rc_inv", ("A",), ("Y",), (INVERTING,), tmp_path / "none.spice"))
+
+
+# corners
+
+def test_corners_of_the_limits_file():
+    found = corners.read()
+    assert found["ss_n40C_0v40"] == Corner("ss_n40C_0v40", "ss", 0.4, -40.0)
+    assert set(found) == {"tt_025C_0v40", "ss_n40C_0v40"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "a"\nprocess = "nokit"\nvdd = 0.4\ntemp = 25\n', "unknown process"),
+    ('[[corner]]\nname = "a"\nprocess = "tt"\ntemp = 25\n', "missing or bad"),
+    ('[[corner]]\nname = "a"\nprocess = "tt"\nvdd = 4\ntemp = 25\n', "out of range"),
+    ('kind = "cells"\n', "no \\[\\[corner\\]\\]"),
+    ('[[corner\n', "mustick"),
+])
+def test_bad_limits_file_fails(tmp_path, text, message):
+    path = tmp_path / "mustick.limits.toml"
+    path.write_text(text)
+    with pytest.raises(CornerError, match=message):
+        corners.read(path)
+
+
+# comparison of two characterisations
+
+def characterisation(delay):
+    arc = {"related_pin": "A", "pin": "Y", "when": "", "slews_s": [1e-6, 2e-6], "loads_f": [1e-15],
+           "cell_rise_s": [[delay], [2e-6]], "cell_fall_s": [[1e-6], [-1e-9]]}
+    return {"cell": "c", "arcs": [arc]}
+
+
+@pytest.mark.parametrize("delay, passes", [(1.0099e-6, True), (1.0101e-6, False), (0.9899e-6, False)])
+def test_compare_limit(tmp_path, delay, passes):
+    for name, data in (("base", characterisation(1e-6)), ("other", characterisation(delay))):
+        (tmp_path / name / "tt").mkdir(parents=True)
+        (tmp_path / name / "tt" / "c.json").write_text(json.dumps(data))
+    assert (compare.main([str(tmp_path / "base"), str(tmp_path / "other")]) == 0) is passes
+
+
+def test_compare_refuses_another_grid_or_a_missing_arc():
+    other = characterisation(1e-6)
+    other["arcs"][0]["slews_s"] = [1e-6, 3e-6]
+    with pytest.raises(compare.CompareError, match="another grid"):
+        compare.changes(characterisation(1e-6), other)
+    with pytest.raises(compare.CompareError, match="missing"):
+        compare.changes(characterisation(1e-6), {"cell": "c", "arcs": []})
