@@ -32,12 +32,12 @@ def rc_hand(load, vdd):
     slew_rise = tau_rise * math.log(4)
     slew_fall = tau_fall * math.log((0.8 * vdd - vol) / (0.2 * vdd - vol))
 
-    # rise: the supply charges both capacitors from vol; the low state's static power is taken
-    # off until the output crosses mid-supply, and the load's C VDD^2 after that
+    # rise: once the switch opens the supply charges both capacitors from vol, and the high
+    # state draws nothing; the load's C VDD^2 is taken off
     static = vdd * (vdd - vol) / RC["r"]
-    rise = vdd * (vdd - vol) * c - static * delay_rise - load * vdd ** 2
-    # fall: the pull-up current grows towards the static one as the output falls
-    fall = static * (delay_fall - tau_fall)
+    rise = vdd * (vdd - vol) * c - load * vdd ** 2
+    # fall: from the switch on, the pull-up current only grows towards the static one
+    fall = -static * tau_fall
     return {"delay": {"rise": delay_rise, "fall": delay_fall}, "slew": {"rise": slew_rise, "fall": slew_fall},
             "energy": {"rise": rise, "fall": fall}}
 
@@ -63,15 +63,17 @@ def test_rc_fixture_against_hand_calculation(tmp_path):
     assert result.input_capacitance["rise"] == pytest.approx(RC["cgate"], rel=0.02)
     assert result.input_capacitance["fall"] == pytest.approx(RC["cgate"], rel=0.02)
 
-    # the two edges differ by far more than the tolerance, so a swapped edge shows
+    # the two edges differ by far more than the tolerance, and their energies in sign, so a
+    # swapped edge shows
     assert hand["delay"]["rise"] > 4 * hand["delay"]["fall"]
-    assert hand["energy"]["rise"] < 4 * hand["energy"]["fall"]
+    assert hand["energy"]["rise"] > 0 > hand["energy"]["fall"]
 
 
 # figures of one point
 
 def good_measures():
-    return {"delay1": 1e-7, "slew1": 2e-7, "delay2": 5e-7, "slew2": 8e-7, "cross1": 2e-6, "cross2": 12e-6,
+    return {"delay1": 1e-7, "slew1": 2e-7, "delay2": 5e-7, "slew2": 8e-7, "input1": 1.9e-6, "input2": 11.5e-6,
+            "cross1": 2e-6, "cross2": 12e-6,
             "q1": -4e-15, "q2": -3e-15, "qin1": -4e-16, "qin2": 4e-16, "ilead": -1e-13, "isecond": -1e-9,
             "iend": -1e-13, "ymid1": 0.01, "yend1": 0.01, "ymid2": 0.4, "yend2": 0.4}
 
@@ -84,8 +86,8 @@ def test_energy_by_definition():
     m = good_measures()
     result = figures(m)
 
-    fall = 0.4 * 4e-15 - 0.4e-13 * 2e-6 - 0.4e-9 * 8e-6
-    rise = 0.4 * 3e-15 - 0.4e-9 * 2e-6 - 0.4e-13 * 18e-6 - 1e-15 * 0.16
+    fall = 0.4 * 4e-15 - 0.4e-13 * 1.9e-6 - 0.4e-9 * 8.1e-6
+    rise = 0.4 * 3e-15 - 0.4e-9 * 1.5e-6 - 0.4e-13 * 18.5e-6 - 1e-15 * 0.16
     assert result.energy["fall"] == pytest.approx(fall)
     assert result.energy["rise"] == pytest.approx(rise)
     assert result.delay == {"fall": 1e-7, "rise": 5e-7}
@@ -97,9 +99,10 @@ def test_energy_by_definition():
     ({"ymid2": 0.4 - 0.0009}, "not settled in window 2"),
     ({"cross2": 9.9e-6}, "outside their windows"),
     ({"cross1": 10.1e-6}, "outside their windows"),
+    ({"input2": 30.1e-6}, "input crossings"),
     ({"slew2": 0.0}, "slew2"),
     ({"qin2": -1e-18}, "fall capacitance"),
-    ({"iend": -8e-13}, "static current"),
+    ({"iend": -1.3e-12}, "static current"),
 ])
 def test_point_just_past_each_limit_fails(change, message):
     with pytest.raises(MeasureError, match=message):
@@ -107,7 +110,7 @@ def test_point_just_past_each_limit_fails(change, message):
 
 
 def test_point_within_limits_passes():
-    m = good_measures() | {"yend1": 0.01 + 0.0007, "iend": -7e-13}
+    m = good_measures() | {"yend1": 0.01 + 0.0007, "iend": -1.2e-12}
     figures(m)
 
 

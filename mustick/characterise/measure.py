@@ -1,9 +1,10 @@
 """Table figures of one grid point, from the measures of its transient.
 
 Energy follows the arcs check's definition: the supply energy over an edge's window, less
-each state's static power for the part of the window that the cell spends in it (the state
-changes where the output crosses mid-supply), less the load's C VDD^2 on the edge that
-charges it.
+each input state's static power for the part of the window that the cell spends in it (the
+state changes where the input crosses mid-supply), less the load's C VDD^2 on the edge that
+charges it. A pseudo-NMOS load keeps charging the output after the input has fallen, so that
+current counts as the rising edge's energy and not as static power.
 """
 
 from __future__ import annotations
@@ -15,7 +16,7 @@ STATIC_AGREE = 0.02               # share of an edge's energy that the end state
 ENERGY_FLOOR = 1e-19              # J, below which that share does not matter
 
 
-NAMES = ("delay1", "slew1", "delay2", "slew2", "cross1", "cross2", "q1", "q2", "qin1", "qin2",
+NAMES = ("delay1", "slew1", "delay2", "slew2", "input1", "input2", "cross1", "cross2", "q1", "q2", "qin1", "qin2",
          "ilead", "isecond", "iend", "ymid1", "yend1", "ymid2", "yend2")
 
 
@@ -44,20 +45,21 @@ def figures(m: dict[str, float], *, vdd: float, load: float, second_start: float
         if abs(m[mid] - m[last]) > SETTLE_SHARE * vdd:
             raise MeasureError(f"{where}: output not settled in window {window} "
                                f"({m[mid]:.6g} V at 90%, {m[last]:.6g} V at the end)")
-    if not 0 < m["cross1"] < second_start < m["cross2"] < end:
-        raise MeasureError(f"{where}: output crossings {m['cross1']:g} and {m['cross2']:g} s "
-                           f"lie outside their windows")
+    for kind in ("input", "cross"):
+        if not 0 < m[f"{kind}1"] < second_start < m[f"{kind}2"] < end:
+            raise MeasureError(f"{where}: {kind} crossings {m[f'{kind}1']:g} and {m[f'{kind}2']:g} s "
+                               f"lie outside their windows")
 
     # supply current is negative into the source's positive node
     power_first, power_second, power_end = (-vdd * m[k] for k in ("ilead", "isecond", "iend"))
     charge_energy = load * vdd * vdd
-    first = (-vdd * m["q1"] - power_first * m["cross1"] - power_second * (second_start - m["cross1"])
+    first = (-vdd * m["q1"] - power_first * m["input1"] - power_second * (second_start - m["input1"])
              - (charge_energy if first_rises else 0.0))
-    second = (-vdd * m["q2"] - power_second * (m["cross2"] - second_start) - power_end * (end - m["cross2"])
+    second = (-vdd * m["q2"] - power_second * (m["input2"] - second_start) - power_end * (end - m["input2"])
               - (0.0 if first_rises else charge_energy))
 
     # the end state is the lead state again; a current still moving there would tilt the energy
-    drift = abs(m["iend"] - m["ilead"]) * vdd * (end - m["cross2"])
+    drift = abs(m["iend"] - m["ilead"]) * vdd * (end - m["input2"])
     if drift > max(STATIC_AGREE * abs(second), ENERGY_FLOOR):
         raise MeasureError(f"{where}: static current {-m['ilead']:.6g} A before the first edge but "
                            f"{-m['iend']:.6g} A in the same state at the end, {drift:.3g} J over the window")
