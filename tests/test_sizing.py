@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -161,3 +162,218 @@ def test_rise_delay_against_charge_over_current(tmp_path):
     hand = sum(node[f"c{k}"] / node[f"i{k}"] * 0.025 for k in range(len(points)))
     assert all(node[f"c{k}"] > sizing.LOAD_CAP for k in range(len(points)))
     assert step == pytest.approx(hand, rel=0.05)
+
+
+# mismatch spread
+
+def test_spread_figures():
+    levels = [0.004, 0.012, 0.008]
+
+    figures = sizing.spread(levels, first_sample=5)
+
+    assert figures.worst == pytest.approx(3.0)
+    assert figures.worst_sample == 6
+    assert figures.mean == pytest.approx(2.0)
+    assert figures.sigma == pytest.approx(1.0)
+    assert figures.count == 3
+
+
+@pytest.mark.parametrize("levels, sample", [([0.01, 0.03], 2), ([0.03, 0.01], 1)])
+def test_spread_takes_the_highest_in_either_order(levels, sample):
+    figures = sizing.spread(levels)
+    assert figures.worst == pytest.approx(7.5) and figures.worst_sample == sample
+
+
+@pytest.mark.parametrize("levels", [[], [0.01]])
+def test_spread_needs_two_samples(levels):
+    with pytest.raises(sizing.SizingError, match="at least two samples"):
+        sizing.spread(levels)
+
+
+def mismatch_output(samples, skip=None, replace=None):
+    lines = []
+    for temp in sizing.MISMATCH_TEMPS:
+        for k in range(samples):
+            name = sizing.sample_name(temp, k)
+            if name != skip:
+                lines.append(f"mustick {name} {replace if name == 'vol_100_1' and replace else 0.001 * (k + 1)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_mismatch_levels_from_output():
+    levels = sizing.mismatch_levels(mismatch_output(3), 3)
+    assert levels[100] == pytest.approx([0.001, 0.002, 0.003])
+    assert set(levels) == set(sizing.MISMATCH_TEMPS)
+
+
+def test_mismatch_levels_missing_sample_fails():
+    with pytest.raises(SpiceError, match="missing measures: vol_m40_2"):
+        sizing.mismatch_levels(mismatch_output(3, skip="vol_m40_2"), 3)
+
+
+def test_mismatch_levels_garbled_sample_fails():
+    with pytest.raises(SpiceError, match="vol_100_1"):
+        sizing.mismatch_levels(mismatch_output(3, replace="0.00x2"), 3)
+
+
+# selection
+
+FASTER = Candidate(Device("nfet_01v8_lvt", 0.5, 0.25, 3), Device("pfet_01v8", 0.42, 0.2))
+LARGER = Candidate(Device("nfet_01v8_lvt", 0.5, 0.35, 3), Device("pfet_01v8", 0.7, 0.3))
+
+
+def fake_result(candidate=CHOSEN, vol=3.0, voh=99.0, mismatch=(0.5, 6.0), slower=100e-6, hot_vol=None):
+    """A result with levels in % of VDD, the worst mismatch level at -40 and 100 C, and the ss delays."""
+    measures = {}
+    for corner in sizing.CORNERS:
+        levels = {}
+        for temp in corner.temps:
+            level = vol if temp == 100 else vol / 4
+            levels[sizing.level_name("vol", temp)] = level * sizing.VDD / 100
+            levels[sizing.level_name("voh", temp)] = voh * sizing.VDD / 100
+        measures[corner.process] = levels | {"iload": 1e-12, "ipd": 1e-10, "istatic": 1e-12}
+    measures["tt"] |= {"tpd_rise": 1e-6, "tpd_fall": 5e-7}
+    measures["ss"] |= {"tpd_rise": slower, "tpd_fall": slower / 2}
+    spreads = None
+    if mismatch is not None:
+        spreads = {t: sizing.Spread(w, 1, w / 3, w / 10, 200) for t, w in zip(sizing.MISMATCH_TEMPS, mismatch)}
+    return Result(candidate, measures, spreads)
+
+
+def test_a_sound_candidate_qualifies():
+    assert sizing.shortfalls(fake_result()) == []
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"mismatch": (0.5, 8.0)}, None),
+    ({"mismatch": (0.5, 8.01)}, "mismatch VOL 8.01% at ss 100 C"),
+    ({"mismatch": (8.01, 0.5)}, "mismatch VOL 8.01% at ss -40 C"),
+    ({"voh": 90.0}, None),
+    ({"voh": 89.99}, "VOH 90% at ss -40 C"),
+    ({"vol": 10.0}, None),
+    ({"vol": 10.01}, "VOL 10% at tt 100 C"),
+])
+def test_limits_just_past(changes, reason):
+    reasons = sizing.shortfalls(fake_result(**changes))
+
+    if reason is None:
+        assert reasons == []
+    else:
+        assert reason in reasons[0]
+
+
+def test_nominal_pass_without_mismatch_figures_fails():
+    with pytest.raises(sizing.SizingError, match="no mismatch figures"):
+        sizing.shortfalls(fake_result(mismatch=None))
+
+
+def test_nominal_fail_needs_no_mismatch_figures():
+    assert sizing.shortfalls(fake_result(vol=12.0, mismatch=None))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choose_takes_the_faster_in_either_order(reverse):
+    results = [fake_result(CHOSEN, slower=150e-6), fake_result(FASTER, slower=120e-6)]
+    results = results[::-1] if reverse else results
+    assert sizing.choose(results).candidate == FASTER
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choose_skips_a_faster_candidate_that_misses(reverse):
+    results = [fake_result(CHOSEN, slower=150e-6), fake_result(FASTER, slower=120e-6, mismatch=(0.5, 9.0))]
+    results = results[::-1] if reverse else results
+    assert sizing.choose(results).candidate == CHOSEN
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("larger_delay, chosen", [(100.9e-6, CHOSEN), (101.1e-6, CHOSEN), (98e-6, LARGER)])
+def test_a_tie_goes_to_the_smaller_cell(reverse, larger_delay, chosen):
+    # delays within 1% tie and the smaller cell wins; past 1% the faster one wins
+    assert CHOSEN.sites < LARGER.sites
+    results = [fake_result(CHOSEN, slower=100e-6), fake_result(LARGER, slower=larger_delay)]
+    results = results[::-1] if reverse else results
+    assert sizing.choose(results).candidate == chosen
+
+
+def test_choose_fails_when_none_qualifies():
+    with pytest.raises(sizing.SizingError, match="none of 2 candidates"):
+        sizing.choose([fake_result(mismatch=(0.5, 8.5)), fake_result(FASTER, voh=85.0)])
+
+
+# the committed sizing from a stick diagram
+
+CASES = Path(__file__).parent / "cases" / "sizing"
+
+
+def test_committed_sizing_from_stick():
+    assert sizing.committed(CASES / "two_fingers.stick") == CHOSEN
+
+
+def test_unequal_fingers_are_refused():
+    with pytest.raises(sizing.SizingError, match="equal pull-down fingers"):
+        sizing.committed(CASES / "unequal_fingers.stick")
+
+
+# one deck of many instances against one run per sample
+
+def log_stats(levels):
+    import statistics
+    logs = [math.log(v) for v in levels]
+    return statistics.mean(logs), statistics.stdev(logs)
+
+
+def test_instances_in_one_deck_spread_as_one_run_per_sample(tmp_path):
+    """One deck of 40 instances (seed 1) against 40 single-instance runs (seeds 1 to 40), at ss.
+
+    The level moves exponentially with the devices' threshold shifts, so its log is close to
+    normal and we compare the mean and standard deviation of the log. With n samples each way
+    the means differ by a standard error of s*sqrt(2/n), and the log of the ratio of the two
+    standard deviations by about 1/sqrt(n-1). Three standard errors at n = 40 allow 28% on
+    the median level and a sigma ratio of 0.62 to 1.62, so a factor of two in either shows.
+    """
+    samples = 40
+    folder = sizing.prepare_folder(tmp_path / "worker0")
+    deck = sizing.simulate_mismatch(CHOSEN, samples, 1, folder)
+    runs = {t: [] for t in sizing.MISMATCH_TEMPS}
+    for seed in range(1, samples + 1):
+        for temp, levels in sizing.simulate_mismatch(CHOSEN, 1, seed, folder).items():
+            runs[temp] += levels
+
+    for temp in sizing.MISMATCH_TEMPS:
+        # the deck's first instance draws exactly what the run with the same seed draws
+        assert deck[temp][0] == pytest.approx(runs[temp][0], rel=1e-3)
+        assert deck[temp][1] != pytest.approx(runs[temp][1], rel=1e-2)
+
+        deck_mean, deck_sigma = log_stats(deck[temp])
+        runs_mean, runs_sigma = log_stats(runs[temp])
+        assert abs(deck_mean - runs_mean) < 3 * math.sqrt((deck_sigma ** 2 + runs_sigma ** 2) / samples)
+        assert abs(math.log(deck_sigma / runs_sigma)) < 3 / math.sqrt(samples - 1)
+        assert deck_sigma > 0.1
+
+
+# a failed run fails its candidate
+
+FAILURE = "deck.spice: line 37: ngspice reported 'Warning: True gmin stepping failed'"
+
+
+def failing_run(folder):
+    raise sizing.SizingError(FAILURE)
+
+
+def test_attempt_returns_the_error():
+    assert sizing.attempt(failing_run, Path("worker0")) == (None, FAILURE)
+    assert sizing.attempt(lambda folder: 3, Path("worker0")) == (3, None)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_failed_candidate_cannot_be_chosen(reverse):
+    broken = Result(FASTER, {}, errors=["deck.spice: gmin stepping failed"])
+    results = [fake_result(CHOSEN, slower=150e-6), broken]
+    results = results[::-1] if reverse else results
+
+    assert sizing.shortfalls(broken) == ["run failed: deck.spice: gmin stepping failed"]
+    assert not sizing.nominal_vol_passes(broken)
+    assert sizing.choose(results).candidate == CHOSEN
+    rows = sizing.table(results).splitlines()[2:]
+    assert "run failed" in rows[results.index(broken)]
+    assert "run failed" not in rows[1 - results.index(broken)]
