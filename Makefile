@@ -1,6 +1,8 @@
 # mustick: cells, views and sign-off
 PYTHON ?= python3
 CELLS := mustick_pn_inv_1
+CORNERS := tt_025C_0v40 ss_n40C_0v40
+JOBS ?= $(shell nproc)
 VENV := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
 
@@ -8,12 +10,15 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/mustick__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := $(wildcard mustick/characterise/*.py) mustick/spice.py mustick/cell.py
 
-.PHONY: all venvs views extract test pytest signoff clean
+.PHONY: all venvs views extract characterise test pytest skew signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: venvs $(SPICE) $(GDS) $(LEF) extract
+all: venvs $(SPICE) $(GDS) $(LEF) extract characterise $(LIBS) $(VERILOG)
 
 venvs: .venv/stamp .venv-hdl21/stamp
 
@@ -47,20 +52,41 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice build/lef/%.lef signoff/mustick.toml
 	signoff extract signoff/mustick.toml $*
 
+# tables of every cell at every corner of the specification, from the extracted netlists
+characterise: build/char/stamp
+
+build/char/stamp: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/cell.toml) $(CHARACTERISER) signoff/mustick.limits.toml .venv/stamp
+	$(VENV) -m mustick.characterise --jobs $(JOBS) --out build/char $(CELLS)
+	touch $@
+
+build/lib/mustick__%.lib: build/char/stamp mustick/liberty.py mustick/cell.py
+	@mkdir -p $(@D)
+	$(VENV) -m mustick.liberty $* $@ $(CELLS:%=build/char/$*/%.json)
+
+build/verilog/%.v: $(LIBS) cells/%/cell.toml mustick/verilog.py mustick/liberty.py mustick/cell.py
+	@mkdir -p $(@D)
+	$(VENV) -m mustick.verilog $* $@ $(LIBS)
+
 # committed copies of the generated views; signoff's rebuilt check compares them
-views: $(SPICE) $(LEF)
-	mkdir -p views/spice views/lef
+views: $(SPICE) $(LEF) $(LIBS) $(VERILOG)
+	mkdir -p views/spice views/lef views/lib views/verilog
 	cp $(SPICE) views/spice/
 	cp $(LEF) views/lef/
+	cp $(LIBS) views/lib/
+	cp $(VERILOG) views/verilog/
 
-test: all pytest signoff
+test: all pytest skew signoff
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 pytest: .venv/stamp .venv-hdl21/stamp
 	$(VENV) -m pytest -q
 
-signoff: $(SPICE) $(GDS) $(LEF)
+# fails if a skew corner of the combined models ever has the other sense
+skew: .venv/stamp
+	$(VENV) -m mustick.skew --jobs $(JOBS) --out build/skew
+
+signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG)
 	signoff run signoff/mustick.toml
 
 clean:

@@ -2,25 +2,26 @@
 
 mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
 
-The first cell is the pseudo-NMOS inverter mustick_pn_inv_1. Its sizing is provisional (see its notes), and its Liberty, Verilog, benches and test macro are still open in signoff/pending.
+The first cell is the pseudo-NMOS inverter mustick_pn_inv_1. It is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog, and the vol bench holds its output-low rows. Its ring, delay chain and static-current bank in the test macro are still open in signoff/pending.
 
 ## Set-up
 
 On a fresh machine, from the repository's root:
 
 ```
-make          # both venvs, schematics, layouts, LEF, extraction
-make test     # the above, pytest, a whole signoff run, then the open items
+make          # both venvs, schematics, layouts, LEF, extraction, characterisation, Liberty, Verilog
+make test     # the above, pytest, the skew-corner bench, a whole signoff run, then the open items
 ```
 
-`make views` copies the generated SPICE and LEF views into views/, where they are committed. The signoff run compares the committed views with the ones just built.
+`make views` copies the generated SPICE, LEF, Liberty and Verilog views into views/, where they are committed. The signoff run compares the committed views with the ones just built. `JOBS=N` sets the characteriser's worker count (default: every core).
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | signoff | the project's sign-off: `signoff run signoff/mustick.toml` runs DRC, abutment, LVS, extraction, LEF, originality, models, the specification rows and the faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. |
-| ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the project's own benches |
+| ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the project's own benches and the characteriser |
+| OpenSTA (sta), Yosys, Icarus Verilog | the Liberty and Verilog writers' tests read and simulate the generated views with them |
 | Python 3.11 | .venv holds the package with gdstk, numpy, matplotlib and pytest; .venv-hdl21 holds hdl21 7.0.0 and sky130-hdl21 7.0.0 for the schematics only |
 
 The process kit is sky130A under `$PDK_ROOT`.
@@ -29,9 +30,10 @@ The process kit is sky130A under `$PDK_ROOT`.
 
 | folder | contents |
 |---|---|
-| cells/NAME/ | schematic.py (Hdl21), NAME.stick (stick diagram), notes.md |
-| mustick/ | stick parser, layout compiler, rule table, LEF writer, schematic writer, sizing sweep |
-| views/ | committed generated views (spice, lef) |
+| cells/NAME/ | cell.toml (function, ports, arcs), schematic.py (Hdl21), NAME.stick (stick diagram), notes.md |
+| mustick/ | stick parser, layout compiler, rule table, LEF writer, schematic writer, cell.toml reader, SPICE deck runner, characteriser, Liberty and Verilog writers, sizing sweep, skew-corner bench |
+| benches/ | ngspice decks of the specification's rows (vol.sp) |
+| views/ | committed generated views (spice, lef, lib, verilog) |
 | signoff/ | mustick.toml, the locked mustick.limits.toml, and pending, the list of open items |
 | doc/ | design_review.rst |
 | tests/ | pytest suites, cases/ (inputs we write), fixtures/ (files taken from elsewhere), faults/ |
@@ -42,24 +44,26 @@ A stick diagram places each transistor on a poly track of the N or P strip. Colu
 
 ```
 cell mustick_pn_inv_1
-sites 5
+sites 7
 ports A VGND VNB VPB VPWR Y
 
-device MN1 nfet_01v8_lvt A w=0.5 l=0.25
-device MN2 nfet_01v8_lvt A w=0.5 l=0.25
-device MP pfet_01v8 VGND w=0.42 l=0.2
+device MN1 nfet_01v8_lvt A w=0.5 l=0.35
+device MN2 nfet_01v8_lvt A w=0.5 l=0.35
+device MN3 nfet_01v8_lvt A w=0.5 l=0.35
+device MP pfet_01v8 VGND w=0.42 l=0.15
 
-# column  0   1    2        3    4   5   6
-p         .   .    .        .    Y   MP  VPWR
-n         Y   MN1  VGND     MN2  Y   .   .
-pad       .   .    MN1+MN2  .    .   .   MP
+# column  0     1    2   3    4            5    6   7   8
+p         .     .    .   .    .            .    Y   MP  VPWR
+n         VGND  MN1  Y   MN2  VGND         MN3  Y   .   .
+pad       .     .    .   .    MN1+MN2+MN3  .    .   .   MP
 
-li VGND 2:gnd 2:n
-li VGND 6:gnd 6:band
-li VPWR 6:p 6:pwr
-li Y 0:n 0:p 4:p
-pin A 2:band
-pin Y 4:n 4:p
+li VGND 0:gnd 0:n
+li VGND 4:gnd 4:n
+li VGND 8:gnd 8:band
+li VPWR 8:p 8:pwr
+li Y 2:n 2:p 6:p
+pin A 4:band
+pin Y 6:n 6:p
 ```
 
 | line | meaning |
