@@ -70,9 +70,10 @@ stands for it in the pending list until the test exists.
        (about 10 us to 2 ms at ss and -40 C). The ro post script fails when a
        stage's slew or load lies outside its table.
      - A post-script test with one stage just past the end of the table,
-       planned as ``planned:test:ro_post``. The grids in the Liberty files,
-       planned as ``planned:view:liberty`` for the first
-       cell.
+       planned as ``planned:test:ro_post``. The grids in the Liberty files
+       (7 us to 677 us of slew at ss and -40 C for the inverter), set by the
+       characteriser's grid chooser and its test
+       ``test_slew_grid_holds_unequal_slews_in_either_order``.
    * - DR-5
      - high
      - CI did not fit in 60 minutes on 2 cores. Loading the models took 4 to
@@ -111,9 +112,11 @@ stands for it in the pending list until the test exists.
      - The characteriser follows the arcs check's definition and subtracts
        each state's static current only for the time spent in that state.
        Its energy is compared once with the arcs check's energy item.
-     - A characteriser test against a hand calculation, planned as
-       ``planned:test:characteriser_energy``. The arcs check's energy items,
-       which come with ``planned:view:liberty``.
+     - The characteriser test ``test_rc_fixture_against_hand_calculation``,
+       the arcs check's energy items in every signoff run, and
+       ``test_energy_against_the_arcs_check``, which holds the committed
+       tables to one such item. The arcs check splits the states where the
+       input crosses VDD/2, and the characteriser does the same.
    * - DR-8
      - medium
      - Ring nets in an unconstrained placement run 10 to 20 um and add 1.7 to

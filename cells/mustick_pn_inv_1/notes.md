@@ -17,7 +17,7 @@ With A low the pull-down is off and the load charges Y to VPWR. With A high the 
 
 The cell is 7 sites wide (3.22 by 2.72 um) in the sky130_fd_sc_hd row. Its stick diagram places the three pull-down fingers between contacts that alternate VGND, Y, VGND, Y from the left, and the load to their right. The fingers share one poly contact in the band above the middle VGND contact, which is the pin A. The load's poly contact sits beside the VPWR contact and goes down to the VGND rail in li1. Y joins the two drain contacts over the p half, and its pin is the li1 column that also reaches the load's drain.
 
-The lvtn of the fingers keeps 0.19 um from the rail edge, so a flipped row meets it at the full lvtn spacing. The load is a pfet_01v8 in a hole of the row's hvtp band (see below). In `make test` at source commit SIZED_COMMIT, `signoff run signoff/mustick.toml` passed drc, abutment, lvs, pex, lef and original for the cell, with an area of 8.758 um2 and 3.08 fF of extracted wiring capacitance.
+The lvtn of the fingers keeps 0.19 um from the rail edge, so a flipped row meets it at the full lvtn spacing. The load is a pfet_01v8 in a hole of the row's hvtp band (see below). In `make test` at source commit 628be54, `signoff run signoff/mustick.toml` passed drc, abutment, lvs, pex, lef and original for the cell, with an area of 8.758 um2 and 3.08 fF of extracted wiring capacitance.
 
 ## Sizing
 
@@ -96,7 +96,7 @@ The sweep simulates each pair with the kit's combined models at VDD 0.40 V, from
 
 The grid covers nfet_01v8_lvt and nfet_01v8 pull-downs of one finger of 0.42 or 0.5 um and two or three fingers of 0.5 um, at L 0.15, 0.25 and 0.35, against pfet_01v8 loads of 0.42, 0.7 and 1.0 um at L 0.15, 0.2, 0.25, 0.3, 0.4 and 0.5 and pfet_01v8_hvt loads of 0.42 and 1.0 um at L 0.15, 0.2, 0.3 and 0.5. One candidate (nfet_01v8 0.42/0.35 with pfet_01v8_hvt 1.0/0.3) failed its ss operating point at -40 C, where gmin and source stepping both failed, and is listed as failed, not chosen. Its output-high level at ss and -40 C is near 49% of VDD in the transient operating point that ngspice fell back to, so it would not qualify.
 
-Run: `.venv/bin/python -m mustick.sizing --jobs 3` at source commit SOURCE_COMMIT, 8 min 21 s on 3 cores, with the whole table in build/sizing/table.md. The rows below are the useful part of it. The mismatch columns give worst, mean and sigma over 200 samples, and are empty where the nominal low levels fail.
+Run: `.venv/bin/python -m mustick.sizing --jobs 3` at source commit c3ab9b6, 8 min 21 s on 3 cores, with the whole table in build/sizing/table.md. A second run of the same commit with `--jobs 4` wrote the same table. The rows below are the useful part of it. The mismatch columns give worst, mean and sigma over 200 samples, and are empty where the nominal low levels fail.
 
 | pull-down W/L | load W/L | sites | VOL ss, % (C) | VOL tt, % (C) | VOH ss -40 C, % | tpd tt 25 C rise / fall, ns | tpd ss -40 C rise / fall, us | mismatch VOL ss -40 C worst / mean / sigma, % | mismatch VOL ss 100 C worst / mean / sigma, % | I static tt 25 C, nA | load/pull-down fs 25 C | VOL fs -40 / 25 / 100 C, % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ Run: `.venv/bin/python -m mustick.sizing --jobs 3` at source commit SOURCE_COMMI
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window long enough for the output to settle. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window long enough for the output to settle. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. The figures below come from `make` at source commit 628be54 (build/char, and views/lib as committed).
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
@@ -132,6 +132,6 @@ The slew index of each corner runs from half the fastest to twice the slowest ou
 Internal energy follows the arcs check's definition. It is the supply energy over each edge's window, less each input state's static power for the time spent in that state (the state changes where the input crosses VDD/2), less the load's C VDD^2 on the rising edge. The load keeps charging Y after A has fallen, and with A high the cell draws 4.57 nA at tt, so the rising edge carries most of the energy and the falling edge's figure is negative. Leakage is given for each input state with `when`, and the cell's leakage is their mean.
 
 The figures were checked against three other sources.
-- The arcs check of `signoff run signoff/mustick.toml` simulates one point of each table again. Delays, slews, pin capacitance and leakage agree within 1%. The rise plus fall energy at the smallest load is 0.2243 fJ in the Liberty file against 0.2242 fJ in signoff's ngspice at tt, and 0.2584 fJ against 0.2589 fJ at ss (run at source commit SIZED_COMMIT). The test `test_energy_against_the_arcs_check` holds the tt figure to that run's item.
+- The arcs check of `signoff run signoff/mustick.toml` simulates one point of each table again. Delays, slews, pin capacitance and leakage agree within 1%. The rise plus fall energy at the smallest load is 0.2243 fJ in the Liberty file against 0.2242 fJ in signoff's ngspice at tt, and 0.2584 fJ against 0.2589 fJ at ss (run at source commit 628be54). The test `test_energy_against_the_arcs_check` holds the tt figure to that run's item.
 - The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares delays, slews, energies and pin capacitance with their closed form within 2%.
-- Halving abstol and gmin moved no delay of either table by more than 0.0037%. Run: `.venv/bin/python -m mustick.characterise mustick_pn_inv_1 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit SIZED_COMMIT. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur.
+- Halving abstol and gmin moved no delay of either table by more than 0.0037%. Run: `.venv/bin/python -m mustick.characterise mustick_pn_inv_1 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 628be54. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur.
