@@ -71,7 +71,8 @@ stands for it in the pending list until the test exists.
        stage's slew or load lies outside its table.
      - A post-script test with one stage just past the end of the table,
        planned as ``planned:test:ro_post``. The grids in the Liberty files
-       (7 us to 677 us of slew at ss and -40 C for the inverter), set by the
+       (7 us to 677 us of slew at ss and -40 C for the inverter, from
+       ``make`` at source commit 628be54), set by the
        characteriser's grid chooser and its test
        ``test_slew_grid_holds_unequal_slews_in_either_order``.
    * - DR-5

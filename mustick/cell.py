@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import itertools
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -280,3 +281,16 @@ def read(path: str | Path) -> Cell:
 def find(name: str, cells: str | Path = "cells") -> Cell:
     """The cell.toml of a cell, under the cells folder."""
     return read(Path(cells) / name / "cell.toml")
+
+
+def cells_option(argv: list, usage: str, least: int) -> tuple[str, list] | None:
+    """The folder of an optional leading `--cells DIR` and the other words, or None after
+    printing the usage when fewer than least words remain."""
+    words, cells = list(argv), "cells"
+    if len(words) >= 2 and words[0] == "--cells":
+        cells, words = words[1], words[2:]
+    if len(words) < least:
+        print(f"usage: {usage}", file=sys.stderr)
+        return None
+    return cells, words
+

@@ -565,12 +565,10 @@ def time_scale(library: Group) -> float:
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    words, cells = list(argv), "cells"
-    if len(words) >= 2 and words[0] == "--cells":
-        cells, words = words[1], words[2:]
-    if len(words) < 3:
-        print("usage: python -m mustick.liberty [--cells DIR] CORNER OUT.lib CHAR.json...", file=sys.stderr)
+    found = cell_format.cells_option(argv, "python -m mustick.liberty [--cells DIR] CORNER OUT.lib CHAR.json...", 3)
+    if found is None:
         return 2
+    cells, words = found
     corner, output, sources = words[0], Path(words[1]), words[2:]
     try:
         chars = [load(source, cells) for source in sources]

@@ -128,12 +128,10 @@ def write(cell: cell_format.Cell, libraries: list, generated: str) -> str:
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    words, cells = list(argv), "cells"
-    if len(words) >= 2 and words[0] == "--cells":
-        cells, words = words[1], words[2:]
-    if len(words) < 3:
-        print("usage: python -m mustick.verilog [--cells DIR] CELL OUT.v LIB...", file=sys.stderr)
+    found = cell_format.cells_option(argv, "python -m mustick.verilog [--cells DIR] CELL OUT.v LIB...", 3)
+    if found is None:
         return 2
+    cells, words = found
     name, output, paths = words[0], Path(words[1]), words[2:]
     try:
         cell = cell_format.find(name, cells)
