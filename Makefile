@@ -1,6 +1,8 @@
 # mustick: cells, views and sign-off
 PYTHON ?= python3
-CELLS := mustick_pn_inv_1
+CELLS := mustick_pn_inv_1 mustick_cm_inv_1 mustick_cm_nand2_1 mustick_cm_nor2_1
+CM_CELLS := $(filter mustick_cm_%,$(CELLS))
+KIT_INV := sky130_fd_sc_hd__inv_1
 CORNERS := tt_025C_0v40 ss_n40C_0v40
 JOBS ?= $(shell nproc)
 VENV := .venv/bin/python
@@ -14,7 +16,7 @@ LIBS := $(CORNERS:%=build/lib/mustick__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard mustick/characterise/*.py) mustick/spice.py mustick/cell.py
 
-.PHONY: all venvs views extract characterise test pytest skew signoff clean
+.PHONY: all venvs views extract characterise test pytest skew settle ring signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -52,6 +54,10 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice build/lef/%.lef signoff/mustick.toml
 	signoff extract signoff/mustick.toml $*
 
+# the kit's inverter, for the ring comparison
+build/extracted/$(KIT_INV).spice: signoff/mustick.toml
+	signoff extract signoff/mustick.toml $(KIT_INV)
+
 # tables of every cell at every corner of the specification, from the extracted netlists
 characterise: build/char/stamp
 
@@ -75,16 +81,25 @@ views: $(SPICE) $(LEF) $(LIBS) $(VERILOG)
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
 
-test: all pytest skew signoff
+test: all pytest skew settle ring signoff
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-pytest: .venv/stamp .venv-hdl21/stamp
+pytest: .venv/stamp .venv-hdl21/stamp build/extracted/$(KIT_INV).spice
 	$(VENV) -m pytest -q
 
 # fails if a skew corner of the combined models ever has the other sense
 skew: .venv/stamp
 	$(VENV) -m mustick.skew --jobs $(JOBS) --out build/skew
+
+# fails if a cm cell's output does not settle within 10% of a rail at sf or fs
+settle: .venv/stamp $(CM_CELLS:%=build/extracted/%.spice) $(CM_CELLS:%=cells/%/cell.toml)
+	$(VENV) -m mustick.settle --jobs $(JOBS) --out build/settle $(CM_CELLS)
+
+# cm_inv_1 against the kit's inv_1 in the same 11-stage ring at tt, 25 C, 0.40 V
+ring: .venv/stamp build/extracted/mustick_cm_inv_1.spice build/extracted/$(KIT_INV).spice
+	$(VENV) -m mustick.ring --out build/ring --process tt --temp 25 --vdd 0.40 --stages 11 --wire 1f --jobs 1 \
+		--reference $(KIT_INV) mustick_cm_inv_1 $(KIT_INV)
 
 signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG)
 	signoff run signoff/mustick.toml

@@ -4,6 +4,7 @@ the spacings it owns, and writes GDS with gdstk. Every shape keeps its net, so t
 writer reads the same geometry.
 """
 
+import math
 import sys
 from dataclasses import dataclass, field
 
@@ -91,7 +92,40 @@ def _columns(stick):
         x += width
         if column % 2 == 1:
             x += r.LICON_GATE_SPACE
+
+    # a p gate in a hole of the hvtp band leaves a full hvtp width at the cell side
+    plain = _plain_p_columns(stick, tokens)
+    if plain:
+        first = plain[0]
+        edge = gate_edges(spans[first], stick.devices[tokens["p"][first]].l)[0]
+        steps = max(0, math.ceil(round((HOLE_SIDE - edge) / r.GRID, 6)))
+        spans = [(r.snap(a + steps * r.GRID), r.snap(b + steps * r.GRID)) for a, b in spans]
     return tokens, spans
+
+
+def gate_edges(span, length):
+    """A gate centred in its column, moved to the grid when half its length is off it."""
+    left = r.snap((span[0] + span[1]) / 2 - length / 2)
+    return left, r.snap(left + length)
+
+
+HOLE_SIDE = r.VT_WIDTH + r.VT_ENCLOSE_GATE
+
+
+def _plain_p_columns(stick, tokens):
+    return [column for column, token in enumerate(tokens["p"])
+            if column % 2 == 1 and token != "." and r.DEVICES[stick.devices[token].model]["vt"] is None]
+
+
+def needed_width(stick):
+    """The cell width that the strips need, in um, before rounding up to whole sites."""
+    tokens, spans = _columns(stick)
+    right = spans[-1][1] + r.DIFF_ENCLOSE_LICON_END + r.DIFF_SPACE / 2
+    plain = _plain_p_columns(stick, tokens)
+    if plain:
+        last = plain[-1]
+        right = max(right, gate_edges(spans[last], stick.devices[tokens["p"][last]].l)[1] + HOLE_SIDE)
+    return r.snap(right)
 
 
 def _runs(stick, tokens):
@@ -176,7 +210,7 @@ def _level_y(stick, runs, node):
 def compile_stick(stick):
     tokens, spans = _columns(stick)
     width = stick.sites * r.SITE_WIDTH
-    right = spans[-1][1] + r.DIFF_ENCLOSE_LICON_END + r.DIFF_SPACE / 2
+    right = needed_width(stick)
     if right > width + EPS:
         line = max(stick.strips.values(), key=lambda v: len(v[0]))[1]
         raise StickError(stick.path, line, f"strips need {right:.3f} um, wider than {stick.sites} sites ({width:.2f} um, line {stick.sites_line})")
@@ -221,7 +255,7 @@ def compile_stick(stick):
         for device in devices:
             kind = r.DEVICES[device.model]["type"]
             run = _run_at(runs, kind, column)
-            g0, g1 = centre - device.l / 2, centre + device.l / 2
+            g0, g1 = gate_edges((x0, x1), device.l)
             gates[device.name] = (g0, run.y0, g1, run.y1)
             if kind == "n":
                 add("poly", g0, run.y0 - r.POLY_ENDCAP, g1, pad_poly[1], device.gate)

@@ -54,7 +54,8 @@ def test_rc_fixture_against_hand_calculation(tmp_path):
     measures = spice.parse_measures(spice.run_deck(deck), decks.table_names([slew], [load]))
     p = points[0][0]
     own = {name: measures[f"{name}_0_0"] for name in decks.TABLE_MEASURES}
-    result = measure.figures(own, vdd=TT.vdd, load=load, second_start=p.second_start, end=p.end, first_rises=False)
+    result = measure.figures(own, vdd=TT.vdd, load=load, second_start=p.second_start, end=p.end, first_rises=False,
+                             start=p.start)
 
     hand = rc_hand(load, TT.vdd)
     for kind in ("delay", "slew", "energy"):
@@ -79,14 +80,15 @@ def good_measures():
 
 
 def figures(m):
-    return measure.figures(m, vdd=0.4, load=1e-15, second_start=10e-6, end=30e-6, first_rises=False, where="here")
+    return measure.figures(m, vdd=0.4, load=1e-15, second_start=10e-6, end=30e-6, first_rises=False, where="here",
+                           start=1e-6)
 
 
 def test_energy_by_definition():
     m = good_measures()
     result = figures(m)
 
-    fall = 0.4 * 4e-15 - 0.4e-13 * 1.9e-6 - 0.4e-9 * 8.1e-6
+    fall = 0.4 * 4e-15 - 0.4e-13 * 0.9e-6 - 0.4e-9 * 8.1e-6
     rise = 0.4 * 3e-15 - 0.4e-9 * 1.5e-6 - 0.4e-13 * 18.5e-6 - 1e-15 * 0.16
     assert result.energy["fall"] == pytest.approx(fall)
     assert result.energy["rise"] == pytest.approx(rise)
@@ -100,6 +102,8 @@ def test_energy_by_definition():
     ({"cross2": 9.9e-6}, "outside their windows"),
     ({"cross1": 10.1e-6}, "outside their windows"),
     ({"input2": 30.1e-6}, "input crossings"),
+    ({"input1": 0.99e-6}, "input crossings"),
+    ({"cross1": 0.99e-6}, "outside their windows"),
     ({"slew2": 0.0}, "slew2"),
     ({"qin2": -1e-18}, "fall capacitance"),
     ({"iend": -1.3e-12}, "static current"),

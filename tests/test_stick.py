@@ -172,3 +172,12 @@ def test_each_pad_of_a_net_gets_its_li():
         assert any(a <= x0 - 0.08 + 1e-9 and c >= x1 + 0.08 - 1e-9 and b <= y0 + 1e-9 and d >= y1 - 1e-9
                    or b <= y0 - 0.08 + 1e-9 and d >= y1 + 0.08 - 1e-9 and a <= x0 + 1e-9 and c >= x1 - 1e-9
                    for a, b, c, d in li)
+
+
+@pytest.mark.parametrize("length", [0.15, 0.175, 0.35])
+def test_gate_edges_lie_on_the_grid_at_the_drawn_length(length):
+    left, right = layout.gate_edges((0.52, 0.77), length)
+    assert right - left == pytest.approx(length)
+    for edge in (left, right):
+        assert edge / 0.005 == pytest.approx(round(edge / 0.005))
+    assert abs((left + right) / 2 - 0.645) <= 0.0025 + 1e-9

@@ -80,7 +80,7 @@ def table(cell: Cell, corner: Corner, index: int, slews: list[float], loads: lis
             own = {name: measures[name + tag] for name in decks.TABLE_MEASURES}
             where = f"{deck.name} slew {p.slew:g} s load {p.load:g} F"
             result = measure.figures(own, vdd=corner.vdd, load=p.load, second_start=p.second_start,
-                                     end=p.end, first_rises=rises, where=where)
+                                     end=p.end, first_rises=rises, where=where, start=p.start)
             for edge in ("rise", "fall"):
                 tables[f"cell_{edge}_s"][i][j] = result.delay[edge]
                 tables[f"{edge}_transition_s"][i][j] = result.slew[edge]

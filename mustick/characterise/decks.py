@@ -16,6 +16,7 @@ from pathlib import Path
 from mustick import spice
 from mustick.characterise import measure
 from mustick.characterise.corners import Corner
+from mustick.netlist import NetlistError, read_ports
 
 LITERAL = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -163,13 +164,26 @@ class Point:
     def ramp(self) -> float:
         return self.slew / RAMP_SHARE
 
+    # An identical conditioning cycle runs first, so that an inner node that is still moving
+    # at the end of the second window (the middle of a series stack) starts the measured
+    # cycle where it will end it, and the lead state's current equals the end state's.
     @property
     def lead(self) -> float:
         return LEAD_SHARE * self.first_window
 
     @property
+    def origin(self) -> float:
+        """Start of the measured cycle's first edge, a whole second window after the conditioning cycle's."""
+        return self.lead + self.first_window + self.second_window
+
+    @property
+    def start(self) -> float:
+        """Where the measured cycle's first window and its lead-in begin."""
+        return self.origin - self.lead
+
+    @property
     def second_start(self) -> float:
-        return self.lead + self.first_window
+        return self.origin + self.first_window
 
     @property
     def stop(self) -> float:
@@ -182,7 +196,8 @@ class Point:
 
     @property
     def max_step(self) -> float:
-        return max(min(self.ramp / 10, self.stop / 2000), self.stop / (2 * POINTS_PER_WINDOW))
+        cycle = self.stop - self.start
+        return max(min(self.ramp / 10, cycle / 2000), cycle / (2 * POINTS_PER_WINDOW))
 
 
 def edge_time(load: float, node: float, vdd: float, current: float) -> float:
@@ -202,8 +217,10 @@ def point(slew: float, load: float, node: float, vdd: float, first_current: floa
 
 
 def _set_point(p: Point) -> list[str]:
+    conditioning = p.lead + p.first_window
     return [f"alterparam {name}={value:.6g}" for name, value in
-            (("ramp", p.ramp), ("cl", p.load), ("lead", p.lead), ("second", p.second_start))] + ["reset"]
+            (("ramp", p.ramp), ("cl", p.load), ("lead", p.lead), ("second", conditioning),
+             ("origin", p.origin), ("second2", p.second_start))] + ["reset"]
 
 
 def _ramp_source(name: str, node: str, vdd: float) -> str:
@@ -211,8 +228,13 @@ def _ramp_source(name: str, node: str, vdd: float) -> str:
             f"{{second + ramp}} 0)")
 
 
-def _tran(p: Point) -> list[str]:
-    return [f"stop after {spice.STEP_LIMIT}", f"tran {p.max_step:.6g} {p.stop:.6g} 0 {p.max_step:.6g}"]
+def _cycles_source(name: str, node: str, vdd: float) -> str:
+    return (f"{name} {node} 0 pwl(0 0 {{lead}} 0 {{lead + ramp}} {vdd:g} {{second}} {vdd:g} {{second + ramp}} 0 "
+            f"{{origin}} 0 {{origin + ramp}} {vdd:g} {{second2}} {vdd:g} {{second2 + ramp}} 0)")
+
+
+def _tran(p: Point, cycles: int = 1) -> list[str]:
+    return [f"stop after {cycles * spice.STEP_LIMIT}", f"tran {p.max_step:.6g} {p.stop:.6g} 0 {p.max_step:.6g}"]
 
 
 def _edges(arc: Arc) -> tuple[str, str]:
@@ -231,7 +253,7 @@ def write_slew_sweep(cell: Cell, corner: Corner, loads: list[float], node: float
     arc = cell.arcs[0]
     vdd = corner.vdd
     lines = _preamble(f"{cell.name} output slews at {corner.name}", cell, corner, options)
-    lines += [".param ramp=1e-9 cl=1e-15 lead=1e-9 second=1e-6", _ramp_source("VIN", "in", vdd)]
+    lines += [".param ramp=1e-9 cl=1e-15 lead=1e-9 second=1e-6 origin=2e-6 second2=3e-6", _ramp_source("VIN", "in", vdd)]
     side = side_levels(cell, arc)
     lines += [f"VSIDE_{pin} side_{pin} 0 {vdd if level else 0:g}" for pin, level in side.items()]
 
@@ -278,7 +300,8 @@ def write_table(cell: Cell, corner: Corner, arc: Arc, points: list[list[Point]],
     vdd = corner.vdd
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines = _preamble(f"{cell.name} {arc.related} to {arc.pin} at {corner.name}", cell, corner, options)
-    lines += [".param ramp=1e-9 cl=1e-15 lead=1e-9 second=1e-6", _ramp_source("VIN", "in", vdd)]
+    lines += [".param ramp=1e-9 cl=1e-15 lead=1e-9 second=1e-6 origin=2e-6 second2=3e-6",
+              _cycles_source("VIN", "in", vdd)]
     side = side_levels(cell, arc)
     lines += [f"VSIDE_{pin} side_{pin} 0 {vdd if level else 0:g}" for pin, level in side.items()]
     nets = {pin: f"side_{pin}" for pin in side} | {arc.related: "in", arc.pin: "out"}
@@ -293,23 +316,24 @@ def write_table(cell: Cell, corner: Corner, arc: Arc, points: list[list[Point]],
             tag = f"_{i}_{j}"
             # static currents are averaged over the last tenth of each window after its ramp,
             # where the output has settled
-            mid1 = p.lead + p.ramp + 0.9 * (p.first_window - p.ramp)
+            mid0 = p.origin - 0.1 * (p.second_window - p.ramp)
+            mid1 = p.origin + p.ramp + 0.9 * (p.first_window - p.ramp)
             mid2 = p.second_start + p.ramp + 0.9 * (p.second_window - p.ramp)
-            lines += _set_point(p) + _tran(p)
+            lines += _set_point(p) + _tran(p, cycles=2)
             lines += [
-                f"meas tran delay1{tag} trig v(in) val={half:g} rise=1 targ v(out) val={half:g} {one}=1",
-                f"meas tran slew1{tag} trig v(out) val={span[one][0]:g} {one}=1 targ v(out) val={span[one][1]:g} {one}=1",
-                f"meas tran delay2{tag} trig v(in) val={half:g} fall=1 targ v(out) val={half:g} {two}=1",
-                f"meas tran slew2{tag} trig v(out) val={span[two][0]:g} {two}=1 targ v(out) val={span[two][1]:g} {two}=1",
-                f"meas tran input1{tag} when v(in)={half:g} rise=1",
-                f"meas tran input2{tag} when v(in)={half:g} fall=1",
-                f"meas tran cross1{tag} when v(out)={half:g} {one}=1",
-                f"meas tran cross2{tag} when v(out)={half:g} {two}=1",
-                f"meas tran q1{tag} integ i(vdd) from=0 to={p.second_start:.6g}",
+                f"meas tran delay1{tag} trig v(in) val={half:g} rise=2 targ v(out) val={half:g} {one}=2",
+                f"meas tran slew1{tag} trig v(out) val={span[one][0]:g} {one}=2 targ v(out) val={span[one][1]:g} {one}=2",
+                f"meas tran delay2{tag} trig v(in) val={half:g} fall=2 targ v(out) val={half:g} {two}=2",
+                f"meas tran slew2{tag} trig v(out) val={span[two][0]:g} {two}=2 targ v(out) val={span[two][1]:g} {two}=2",
+                f"meas tran input1{tag} when v(in)={half:g} rise=2",
+                f"meas tran input2{tag} when v(in)={half:g} fall=2",
+                f"meas tran cross1{tag} when v(out)={half:g} {one}=2",
+                f"meas tran cross2{tag} when v(out)={half:g} {two}=2",
+                f"meas tran q1{tag} integ i(vdd) from={p.start:.6g} to={p.second_start:.6g}",
                 f"meas tran q2{tag} integ i(vdd) from={p.second_start:.6g} to={p.end:.6g}",
-                f"meas tran qin1{tag} integ i(vin) from=0 to={p.second_start:.6g}",
+                f"meas tran qin1{tag} integ i(vin) from={p.start:.6g} to={p.second_start:.6g}",
                 f"meas tran qin2{tag} integ i(vin) from={p.second_start:.6g} to={p.end:.6g}",
-                f"meas tran ilead{tag} avg i(vdd) from=0 to={p.lead:.6g}",
+                f"meas tran ilead{tag} avg i(vdd) from={mid0:.6g} to={p.origin:.6g}",
                 f"meas tran isecond{tag} avg i(vdd) from={mid1:.6g} to={p.second_start:.6g}",
                 f"meas tran iend{tag} avg i(vdd) from={mid2:.6g} to={p.end:.6g}",
                 f"meas tran ymid1{tag} find v(out) at={mid1:.6g}",
@@ -327,12 +351,7 @@ def write_table(cell: Cell, corner: Corner, arc: Arc, points: list[list[Point]],
 
 def check_ports(cell: Cell) -> None:
     """The extracted netlist's subcircuit has the ports in the order the decks use."""
-    text = cell.netlist.read_text() if cell.netlist.exists() else None
-    if text is None:
-        raise DeckError(f"{cell.netlist}: no extracted netlist")
-    match = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise DeckError(f"{cell.netlist}: no .subckt {cell.name}")
-    ports = tuple(match.group(1).split())
-    if ports != cell.ports:
-        raise DeckError(f"{cell.netlist}: ports {' '.join(ports)}, expected {' '.join(cell.ports)}")
+    try:
+        read_ports(cell.netlist, cell.name, cell.ports)
+    except NetlistError as error:
+        raise DeckError(str(error)) from None

@@ -33,7 +33,7 @@ class Figures:
 
 
 def figures(m: dict[str, float], *, vdd: float, load: float, second_start: float, end: float,
-            first_rises: bool, where: str = "") -> Figures:
+            first_rises: bool, where: str = "", start: float = 0.0) -> Figures:
     """Figures of one point; m holds the deck's TABLE_MEASURES for it, without the point's tag."""
     if missing := [name for name in NAMES if name not in m]:
         raise MeasureError(f"{where}: missing measures {', '.join(missing)}")
@@ -46,14 +46,14 @@ def figures(m: dict[str, float], *, vdd: float, load: float, second_start: float
             raise MeasureError(f"{where}: output not settled in window {window} "
                                f"({m[mid]:.6g} V at 90%, {m[last]:.6g} V at the end)")
     for kind in ("input", "cross"):
-        if not 0 < m[f"{kind}1"] < second_start < m[f"{kind}2"] < end:
+        if not start < m[f"{kind}1"] < second_start < m[f"{kind}2"] < end:
             raise MeasureError(f"{where}: {kind} crossings {m[f'{kind}1']:g} and {m[f'{kind}2']:g} s "
                                f"lie outside their windows")
 
     # supply current is negative into the source's positive node
     power_first, power_second, power_end = (-vdd * m[k] for k in ("ilead", "isecond", "iend"))
     charge_energy = load * vdd * vdd
-    first = (-vdd * m["q1"] - power_first * m["input1"] - power_second * (second_start - m["input1"])
+    first = (-vdd * m["q1"] - power_first * (m["input1"] - start) - power_second * (second_start - m["input1"])
              - (charge_energy if first_rises else 0.0))
     second = (-vdd * m["q2"] - power_second * (m["input2"] - second_start) - power_end * (end - m["input2"])
               - (0.0 if first_rises else charge_energy))

@@ -2,7 +2,7 @@
 
 mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
 
-The first cell is the pseudo-NMOS inverter mustick_pn_inv_1. It is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog, and the vol bench holds its output-low rows. Its ring, delay chain and static-current bank in the test macro are still open in signoff/pending.
+The library holds the pseudo-NMOS inverter mustick_pn_inv_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. The vol bench holds the inverter's output-low rows, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs. The rings, delay chains and static-current banks of the test macro are still open in signoff/pending.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ On a fresh machine, from the repository's root:
 
 ```
 make          # both venvs, schematics, layouts, LEF, extraction, characterisation, Liberty, Verilog
-make test     # the above, pytest, the skew-corner bench, a whole signoff run, then the open items
+make test     # the above, pytest, the skew-corner, settling and ring benches, a whole signoff run, then the open items
 ```
 
 `make views` copies the generated SPICE, LEF, Liberty and Verilog views into views/, where they are committed. The signoff run compares the committed views with the ones just built. `JOBS=N` sets the characteriser's worker count (default: every core).
@@ -31,11 +31,11 @@ The process kit is sky130A under `$PDK_ROOT`.
 | folder | contents |
 |---|---|
 | cells/NAME/ | cell.toml (function, ports, arcs), schematic.py (Hdl21), NAME.stick (stick diagram), notes.md |
-| mustick/ | stick parser, layout compiler, rule table, LEF writer, schematic writer, cell.toml reader, SPICE deck runner, characteriser, Liberty and Verilog writers, sizing sweep, skew-corner bench |
+| mustick/ | stick parser, layout compiler, rule table, LEF writer, schematic writer, cell.toml reader, SPICE deck runner, extracted-netlist reader, characteriser, Liberty and Verilog writers, sizing sweeps (pseudo-NMOS and static CMOS), skew-corner bench, settling bench, ring bench |
 | benches/ | ngspice decks of the specification's rows (vol.sp) |
 | views/ | committed generated views (spice, lef, lib, verilog) |
 | signoff/ | mustick.toml, the locked mustick.limits.toml, and pending, the list of open items |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, cm_inv_vs_kit.md (the CMOS inverter against the kit's inv_1 in one ring bench) |
 | tests/ | pytest suites, cases/ (inputs we write), fixtures/ (files taken from elsewhere), faults/ |
 
 ## Stick diagrams
@@ -75,6 +75,6 @@ pin Y 6:n 6:p
 | `pin NET NODE ...` | an li1 wire that is also the net's pin (one node gives a pin on the pad alone) |
 | `nets` | internal nets |
 
-A gate column holds gates of one net only, so in a pseudo-NMOS cell the load sits beside the pull-down network. Series devices share a `-` node, and parallel devices share contacts. The compiler refuses, with the file and line, a garbled line, an unknown net, a device under its model's least width or length, strips wider than the stated sites, li1 or poly of two nets closer than their spacing rule, and a net drawn in more than one piece.
+A gate column holds gates of one net only, so in a pseudo-NMOS cell the load sits beside the pull-down network, while a static CMOS cell stacks each n device under its p partner on one shared gate. Series devices share a `-` node, and parallel devices share contacts. The compiler refuses, with the file and line, a garbled line, an unknown net, a device under its model's least width or length, strips wider than the stated sites, li1 or poly of two nets closer than their spacing rule, and a net drawn in more than one piece.
 
-The row keeps the kit's hvtp band over the p half. A p device that is not hvt sits in a hole of that band, so its diffusion ends 0.56 um below the cell top and its gate stays 0.56 um from the cell's sides. An lvt n device keeps its lvtn 0.19 um clear of the rail edge, so its diffusion starts at 0.37 um and a finger is at most 0.515 um wide. pfet_01v8_lvt does not fit this row and is refused.
+The row keeps the kit's hvtp band over the p half. A p device that is not hvt sits in a hole of that band, so its diffusion ends 0.56 um below the cell top and its gate stays 0.56 um from the cell's sides (the compiler moves the columns right where the first such gate would come nearer, and counts the same margin on the right). An lvt n device keeps its lvtn 0.19 um clear of the rail edge, so its diffusion starts at 0.37 um and a finger is at most 0.515 um wide. pfet_01v8_lvt does not fit this row and is refused.
