@@ -116,22 +116,22 @@ Run: `.venv/bin/python -m mustick.sizing --jobs 3` at source commit c3ab9b6, 8 m
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window long enough for the output to settle. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. The figures below come from `make` at source commit 628be54 (build/char, and views/lib as committed).
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window long enough for the output to settle. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. Each point runs one conditioning cycle before the measured one, which matters only for cells with inner nodes. The figures below come from `make test` at source commit 77e8ed2 (build/char, and views/lib as committed), where the slew index of each corner is shared with the static CMOS cells.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 46.8 ns to 3.16 us | 7.0 us to 677 us |
+| slew index | 29.5 ns to 5.15 us | 1.85 us to 945 us |
 | load index | 0.5 to 20 fF | 0.5 to 20 fF |
 | output slews of the cell driving itself, rise and fall | 0.31 to 1.58 us and 94 to 395 ns | 72 to 338 us and 14 to 57 us |
-| delay at the middle of the table, rise and fall | 110 ns and 279 ns (slew 385 ns, 3.16 fF) | 32.2 us and 40.8 us (slew 68.8 us, 3.16 fF) |
+| delay at the middle of the table, rise and fall | 108 ns and 282 ns (slew 390 ns, 3.16 fF) | 42.6 us and 26.7 us (slew 41.8 us, 3.16 fF) |
 | pin capacitance of A | 3.12 fF | 2.81 fF |
 | leakage with A low and A high | 0.234 pW and 1.83 nW | 0.229 fW and 8.72 pW |
 
-The slew index of each corner runs from half the fastest to twice the slowest output slew that the cell gives when it drives a copy of itself through each load of the load index, so the slews of its own rings and chains lie inside the tables. Delays are negative where a slow input meets a light load. The output rises as soon as A falls below the cell's switching point, which lies above VDD/2, so a falling input of 3.16 us at tt gives a rise delay of -1.16 us into 0.5 fF.
+The slew index of each corner runs from half the fastest to twice the slowest output slew that any cell of the library gives when it drives a copy of itself through each load of the load index, so the slews of every cell's rings and chains lie inside the tables. Delays are negative where a slow input meets a light load. The output rises as soon as A falls below the cell's switching point, which lies above VDD/2, so a falling input of 5.15 us at tt gives a rise delay of -2.02 us into 0.5 fF.
 
 Internal energy follows the arcs check's definition. It is the supply energy over each edge's window, less each input state's static power for the time spent in that state (the state changes where the input crosses VDD/2), less the load's C VDD^2 on the rising edge. The load keeps charging Y after A has fallen, and with A high the cell draws 4.57 nA at tt, so the rising edge carries most of the energy and the falling edge's figure is negative. Leakage is given for each input state with `when`, and the cell's leakage is their mean.
 
 The figures were checked against three other sources.
-- The arcs check of `signoff run signoff/mustick.toml` simulates one point of each table again. Delays, slews, pin capacitance and leakage agree within 1%. The rise plus fall energy at the smallest load is 0.2243 fJ in the Liberty file against 0.2242 fJ in signoff's ngspice at tt, and 0.2584 fJ against 0.2589 fJ at ss (run at source commit 628be54). The test `test_energy_against_the_arcs_check` holds the tt figure to that run's item.
+- The arcs check of `signoff run signoff/mustick.toml` simulates one point of each table again. Delays, slews, pin capacitance and leakage agree within 1%. The rise plus fall energy at the smallest slew and load is 0.2641 fJ in the Liberty file against 0.2639 fJ in signoff's ngspice at tt, and 0.3201 fJ against 0.3230 fJ at ss (`make test` at source commit 77e8ed2). The test `test_energy_against_the_arcs_check` holds the tables to that run's items within 2%.
 - The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares delays, slews, energies and pin capacitance with their closed form within 2%.
-- Halving abstol and gmin moved no delay of either table by more than 0.0037%. Run: `.venv/bin/python -m mustick.characterise mustick_pn_inv_1 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 628be54. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur.
+- Halving abstol and gmin moved no delay of any cell's tables by more than 0.032% (the largest, a fall delay of mustick_cm_nand2_1 from B). Run: `.venv/bin/python -m mustick.characterise --jobs 3 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` with the four cells and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 77e8ed2. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur.
