@@ -64,19 +64,24 @@ class Device:
     fingers: int = 1
 
     @property
-    def label(self) -> str:
+    def size(self) -> str:
         width = f"{self.fingers}x{self.w:g}" if self.fingers > 1 else f"{self.w:g}"
-        return f"{self.model} {width}/{self.l:g}"
+        return f"{width}/{self.l:g}"
+
+    @property
+    def label(self) -> str:
+        return f"{self.model} {self.size}"
 
     @property
     def key(self) -> str:
         return f"{self.model}_{self.fingers}x{self.w:g}_{self.l:g}"
 
+    def line(self, name: str, d: str, g: str, s: str, b: str) -> str:
+        """One finger as a kit subcircuit instance."""
+        return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{self.model} w={self.w:g} l={self.l:g}"
+
     def lines(self, name: str, d: str, g: str, s: str, b: str) -> list[str]:
-        return [
-            f"X{name}{k} {d} {g} {s} {b} sky130_fd_pr__{self.model} w={self.w:g} l={self.l:g}"
-            for k in range(self.fingers)
-        ]
+        return [self.line(f"{name}{k}", d, g, s, b) for k in range(self.fingers)]
 
 
 @dataclass(frozen=True)
@@ -345,13 +350,13 @@ def attempt(function, *args):
 
 # figures
 
-def worst(values: dict[int, float], highest: bool = True) -> tuple[int, float]:
-    """Temperature and value of the highest entry, or of the lowest one."""
+def worst(values: dict, highest: bool = True) -> tuple:
+    """Key (a temperature, a vector) and value of the highest entry, or of the lowest one."""
     if not values:
         raise SizingError("no values to choose the worst from")
     pick = max if highest else min
-    temp = pick(values, key=lambda t: values[t])
-    return temp, values[temp]
+    key = pick(values, key=lambda k: values[k])
+    return key, values[key]
 
 
 @dataclass(frozen=True)

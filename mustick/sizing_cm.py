@@ -19,6 +19,7 @@ from functools import cached_property
 from pathlib import Path
 
 from mustick import layout, rules, spice, stick
+from mustick.sizing import Device, SizingError, attempt, worst
 from mustick.spice import SpiceError, header, parse_measures, run_deck, run_pool
 
 VDD = 0.40
@@ -62,10 +63,6 @@ Selection rule (choose):
   2. Balanced: rise/fall at tt 25 C between 1/{BALANCE_LIMIT:g} and {BALANCE_LIMIT:g}.
   3. Shortest slower delay at ss -40 C; delays within {100 * DELAY_TIE:g}% of it tie, and then
      fewer sites, then smaller gate area win."""
-
-
-class SizingError(SpiceError):
-    pass
 
 
 class Unbalanced(SizingError):
@@ -119,26 +116,6 @@ CELLS = {
 
 
 @dataclass(frozen=True)
-class Device:
-    model: str
-    w: float
-    l: float
-    fingers: int = 1
-
-    @property
-    def label(self) -> str:
-        width = f"{self.fingers}x{self.w:g}" if self.fingers > 1 else f"{self.w:g}"
-        return f"{width}/{self.l:g}"
-
-    @property
-    def key(self) -> str:
-        return f"{self.fingers}x{self.w:g}_{self.l:g}"
-
-    def line(self, name: str, d: str, g: str, s: str, b: str) -> str:
-        return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{self.model} w={self.w:g} l={self.l:g}"
-
-
-@dataclass(frozen=True)
 class Candidate:
     cell: str
     n: Device
@@ -168,7 +145,7 @@ class Candidate:
 
     @property
     def name(self) -> str:
-        return f"{self.cell.removeprefix('mustick_')}__n{self.n.key}__p{self.p.key}"
+        return f"{self.cell.removeprefix('mustick_')}__{self.n.key}__{self.p.key}"
 
     @property
     def gate_area(self) -> float:
@@ -401,24 +378,7 @@ def simulate_transient(candidate: Candidate, process: str, up: float, down: floa
         raise SizingError(f"{deck}: {error}") from None
 
 
-def attempt(function, *args):
-    """The function's value and no error, or no value and the error; the last argument is the folder."""
-    try:
-        return function(*args), None
-    except SizingError as error:
-        return None, str(error)
-
-
 # figures
-
-def worst(values: dict, highest: bool = True) -> tuple:
-    """Key and value of the highest entry, or of the lowest one."""
-    if not values:
-        raise SizingError("no values to choose the worst from")
-    pick = max if highest else min
-    key = pick(values, key=lambda k: values[k])
-    return key, values[key]
-
 
 @dataclass
 class Result:
@@ -584,7 +544,7 @@ def table(results: list[Result]) -> str:
     ]
     for result in results:
         candidate = result.candidate
-        cells = [candidate.n.label, candidate.p.label, str(candidate.sites), f"{candidate.gate_area:.4g}"]
+        cells = [candidate.n.size, candidate.p.size, str(candidate.sites), f"{candidate.gate_area:.4g}"]
         try:
             for process, scale in (("tt", 1e9), ("ss", 1e6)):
                 cells.append(" / ".join(f"{d * scale:.4g}" for d in result.delays(process)))
@@ -603,7 +563,7 @@ def describe(result: Result) -> str:
     rise_tt, fall_tt = result.delays("tt")
     rise_ss, fall_ss = result.delays("ss")
     lines = [
-        f"n nfet_01v8_lvt {candidate.n.label}, p pfet_01v8 {candidate.p.label}, {candidate.sites} sites, "
+        f"n nfet_01v8_lvt {candidate.n.size}, p pfet_01v8 {candidate.p.size}, {candidate.sites} sites, "
         f"gate area {candidate.gate_area:.4g} um2",
         f"  tt 25 C: rise {rise_tt * 1e9:.4g} ns, fall {fall_tt * 1e9:.4g} ns, rise/fall {result.balance():.3g}",
         f"  ss -40 C: rise {rise_ss * 1e6:.4g} us, fall {fall_ss * 1e6:.4g} us",
