@@ -19,7 +19,7 @@ from functools import cached_property
 from pathlib import Path
 
 from mustick import layout, rules, spice, stick
-from mustick.sizing import Device, SizingError, attempt, worst
+from mustick.sizing import COX, JUNCTION_PER_WIDTH, WINDOW_MARGIN, Device, SizingError, attempt, worst
 from mustick.spice import SpiceError, header, parse_measures, run_deck, run_pool
 
 VDD = 0.40
@@ -44,9 +44,6 @@ DELAY_TIE = 0.01
 GROUP = 72
 
 # transient window
-COX = 8.3e-3                      # F/m2
-JUNCTION_PER_WIDTH = 1e-9         # F/m
-WINDOW_MARGIN = 10
 RAMP = 1e-3                       # of the window
 # At 2000 steps a window the delays moved by up to 1%, the tie band; 4000 stay within 0.3% of 8000.
 STEPS_PER_WINDOW = 4000
