@@ -16,11 +16,11 @@ LIBS := $(CORNERS:%=build/lib/mustick__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard mustick/characterise/*.py) mustick/spice.py mustick/cell.py
 
-.PHONY: all venvs views extract characterise test pytest skew settle ring signoff clean
+.PHONY: all venvs views decks extract characterise test pytest skew settle ring routed-rings signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: venvs $(SPICE) $(GDS) $(LEF) extract characterise $(LIBS) $(VERILOG)
+all: venvs $(SPICE) $(GDS) $(LEF) extract characterise $(LIBS) $(VERILOG) block
 
 venvs: .venv/stamp .venv-hdl21/stamp
 
@@ -47,6 +47,31 @@ build/gds/%.gds: cells/$$*/$$*.stick mustick/stick.py mustick/layout.py mustick/
 build/lef/%.lef: cells/$$*/$$*.stick mustick/stick.py mustick/layout.py mustick/rules.py mustick/lef.py .venv/stamp
 	@mkdir -p $(@D)
 	$(VENV) -m mustick.lef $< $@
+
+# the test macro: netlist and plan, our own OpenROAD flow, then the GDS from the DEF and every cell's own GDS
+BLOCK := build/block
+KIT_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LEFS = $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT_HD)/lef/sky130_fd_sc_hd.lef
+OPENROAD ?= openroad
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: block
+block: .venv/stamp $(GDS) $(LEF)
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(BLOCK)/mustick_macro.gds && echo "make block: $$(( $$(date +%s) - start )) s"
+
+$(BLOCK)/mustick_macro.v $(BLOCK)/plan.tcl &: mustick/block.py mustick/cell.py $(LEF) $(CELLS:%=cells/%/cell.toml) .venv/stamp
+	$(VENV) -m mustick.block build/lef $(BLOCK) $(CELLS)
+
+# The flow's log stays in build/block/flow.log, and its last lines are shown when it fails.
+$(BLOCK)/mustick_macro.odb: flow/macro.tcl flow/steps.tcl $(BLOCK)/mustick_macro.v $(BLOCK)/plan.tcl $(LEF)
+	rm -f $@ $(BLOCK)/mustick_macro.def $(BLOCK)/mustick_macro.spef $(BLOCK)/mustick_macro.gds
+	BLOCK_DIR=$(BLOCK) OWN_LEFS="$(LEF)" $(OPENROAD) -exit -no_init flow/macro.tcl > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -20 $(BLOCK)/flow.log; exit 1; }
+	@grep '^die ' $(BLOCK)/flow.log
+
+$(BLOCK)/mustick_macro.gds: flow/stream.py $(BLOCK)/mustick_macro.odb $(GDS) $(LEF)
+	$(KLAYOUT_PYTHON) flow/stream.py $(BLOCK)/mustick_macro.def $@ --tech $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt \
+		$(addprefix --lef ,$(KIT_LEFS) $(LEF)) $(addprefix --gds ,$(GDS) $(KIT_HD)/gds/sky130_fd_sc_hd.gds)
 
 # netlists with parasitics, from signoff's own extraction
 extract: $(EXTRACTED)
@@ -81,7 +106,11 @@ views: $(SPICE) $(LEF) $(LIBS) $(VERILOG)
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
 
-test: all pytest skew settle ring signoff
+# the ro bench's deck, committed; a test compares it with the generator's
+decks: .venv/stamp
+	$(VENV) -m mustick.ro deck benches/ro.sp $(filter mustick_pn_%,$(CELLS))
+
+test: all pytest skew settle ring routed-rings signoff
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
@@ -101,7 +130,14 @@ ring: .venv/stamp build/extracted/mustick_cm_inv_1.spice build/extracted/$(KIT_I
 	$(VENV) -m mustick.ring --out build/ring --process tt --temp 25 --vdd 0.40 --stages 11 --wire 1f --jobs 1 \
 		--reference $(KIT_INV) mustick_cm_inv_1 $(KIT_INV)
 
-signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG)
+# the ro bench's rings with the stated wire load and with each ring net's capacitance from the routed block
+routed-rings: build/ro/report.md
+
+build/ro/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(LIBS) mustick/ro.py mustick/block.py .venv/stamp
+	$(VENV) -m mustick.ro run --out build/ro --spef build/block/mustick_macro.spef --report $@ --jobs $(JOBS) \
+		$(filter mustick_pn_%,$(CELLS))
+
+signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG) block
 	signoff run signoff/mustick.toml
 
 clean:

@@ -29,11 +29,13 @@ stands for it in the pending list until the test exists.
        ring's static current is added back as its number of low stages times
        one stage's static current, which a 16-cell bank per pseudo-NMOS cell
        gives as its current step over 16. The study uses the same definition.
-     - A test of the energy calculation against a hand calculation, planned as
-       ``planned:test:energy_per_cycle``. The banks come with the macro,
-       planned as ``planned:structure:bank_pn_inv``,
-       ``planned:structure:bank_pn_nand2``, ``planned:structure:bank_pn_nor2``,
-       ``planned:structure:bank_pn_xor2`` and ``planned:block:mustick_macro``.
+     - ``tests/test_energy.py``, which takes the design review's own
+       five-stage ring through the calculation and gets 8.76 fJ by hand, and
+       counts the six conducting loads of the stopped pn_inv ring. The
+       pn_inv bank is in the routed macro. The banks of the later pn cells
+       are planned as ``planned:structure:bank_pn_nand2``,
+       ``planned:structure:bank_pn_nor2`` and
+       ``planned:structure:bank_pn_xor2``.
    * - DR-2
      - high
      - The TH22 Muller ring had no enable. From all-0 or all-1 it deadlocks,
@@ -59,7 +61,9 @@ stands for it in the pending list until the test exists.
        cm_nand2 and cm_nor2, moved into release 1). Rings have at least 11
        stages. The readout bench holds the frequency at ``out`` to within 1%
        of the ring's at every corner.
-     - The readout bench row, planned as ``planned:bench:readout``.
+     - The readout bench's rows ``readout_frequency`` and
+       ``readout_deselected_stopped`` in every signoff run, at both corners,
+       with the whole macro.
    * - DR-4
      - high
      - The Liberty slew index ended at 20 us. A minimum pn ring at ss and
@@ -69,8 +73,8 @@ stands for it in the pending list until the test exists.
      - Each corner gets its own index grid from a measured output-slew sweep
        (about 10 us to 2 ms at ss and -40 C). The ro post script fails when a
        stage's slew or load lies outside its table.
-     - A post-script test with one stage just past the end of the table,
-       planned as ``planned:test:ro_post``. The grids in the Liberty files
+     - The post-script tests in ``tests/test_ro.py``, one stage just past
+       the end of the table among them. The grids in the Liberty files
        (7 us to 677 us of slew at ss and -40 C for the inverter, from
        ``make`` at source commit 628be54), set by the
        characteriser's grid chooser and its test
@@ -97,12 +101,13 @@ stands for it in the pending list until the test exists.
      - The ro deck counts crossings in a fixed window and lists its period
        measures under may_fail. The post script prints an error of 100 when
        fewer than two periods occur.
-     - The four ``[[fault]]`` entries, planned as
-       ``planned:fault:pn_inv_load_gate_to_output``,
+     - The ``[[fault]]`` entry ``tests/faults/pn_inv_load_gate_to_output.patch``,
+       caught by ``pn_inv_ro_agreement`` with an error of 100, and the
+       post-script test of the path with no oscillation in
+       ``tests/test_ro.py``. The other three faults are planned as
        ``planned:fault:pn_nand2_load_gate_to_output``,
        ``planned:fault:pn_nor2_load_gate_to_output`` and
-       ``planned:fault:pn_xor2_load_gate_to_output``. A post-script test of
-       the path with no oscillation, planned as ``planned:test:ro_post``.
+       ``planned:fault:pn_xor2_load_gate_to_output``.
    * - DR-7
      - medium
      - Liberty internal energy was the supply charge less the final state's
@@ -127,9 +132,9 @@ stands for it in the pending list until the test exists.
      - Each ring and chain is placed as one abutted group in one row. The
        routed block's extraction gives each ring net's capacitance, and a
        second ring-bench run with those loads is the silicon prediction.
-     - The second ring-bench run, reported in the datasheets, planned as
-       ``planned:bench:ro``, ``planned:block:mustick_macro`` and
-       ``planned:doc:datasheets``.
+     - The second ring-bench run, ``python -m mustick.ro run`` with the
+       routed block's SPEF, reported in ``doc/macro.md``. The datasheets
+       that will carry it are planned as ``planned:doc:datasheets``.
    * - DR-9
      - medium
      - ``make`` wrote the datasheets from the signoff report, which only
@@ -151,7 +156,9 @@ stands for it in the pending list until the test exists.
      - ``sel[3:0]`` gives 16 codes. Release 1 needs 20 structures, and
        release 2 brings the total to 28.
      - ``sel[4:0]`` with 32 codes.
-     - The macro's port list, planned as ``planned:block:mustick_macro``.
+     - The macro's port list in ``mustick/block.py``, and the decoder test in
+       ``tests/test_block.py``, which drives all 32 codes. The second review
+       widens it to ``sel[5:0]``, planned as ``planned:block:mustick_macro``.
 
 Second review of the plan
 -------------------------

@@ -183,22 +183,23 @@ def write_chain_deck(netlist: Netlist, settings: Settings, slew_rise: float, sle
 
 # waveform and figures
 
-def read_wave(path: Path) -> tuple[list[float], list[float], list[float]]:
-    """time, v(n0) and i(vring) from wrdata's table, with time strictly increasing."""
+def read_wave(path: Path, names: tuple[str, ...] = WAVE_NAMES) -> tuple[list[float], ...]:
+    """The named columns of wrdata's table (time, v(n0) and i(vring) unless told), with time
+    first and strictly increasing."""
     try:
         rows = path.read_text().splitlines()
     except OSError as error:
         raise RingError(f"{path}: {error}") from None
-    if not rows or tuple(rows[0].split()) != WAVE_NAMES:
-        raise RingError(f"{path}: header is not '{' '.join(WAVE_NAMES)}'")
-    columns: tuple[list[float], ...] = ([], [], [])
+    if not rows or tuple(rows[0].split()) != tuple(names):
+        raise RingError(f"{path}: header is not '{' '.join(names)}'")
+    columns: tuple[list[float], ...] = tuple([] for _ in names)
     for number, row in enumerate(rows[1:], 2):
         words = row.split()
         try:
             values = [float(word) for word in words]
         except ValueError:
             values = []
-        if len(values) != 3 or not all(math.isfinite(v) for v in values):
+        if len(values) != len(names) or not all(math.isfinite(v) for v in values):
             raise RingError(f"{path}:{number}: garbled row '{row.strip()}'")
         if columns[0] and values[0] <= columns[0][-1]:
             raise RingError(f"{path}:{number}: time {values[0]:g} does not increase")

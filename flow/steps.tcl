@@ -1,0 +1,133 @@
+# Group placement and the flow's own checks, for flow/macro.tcl
+
+# Places each {name row {instances}} left to right from its row's left end, abutted, in the row's
+# orientation, stepping over the row's tap cells. Returns {instance x y orient} of every one placed.
+proc place_groups {groups tap} {
+  set block [ord::get_db_block]
+  set rows [lsort -command compare_rows [$block getRows]]
+  set placed {}
+  foreach group $groups {
+    if {[llength $group] != 3} {
+      error "group '$group' is not {name row {instances}}"
+    }
+    lassign $group name row_index members
+    if {![string is integer -strict $row_index] || $row_index < 0 || $row_index >= [llength $rows]} {
+      error "group $name: row '$row_index' is not one of the [llength $rows] rows"
+    }
+    set row [lindex $rows $row_index]
+    set box [$row getBBox]
+    set y [$box yMin]
+    set right [$box xMax]
+    set orient [$row getOrient]
+
+    # taps of this row, left to right
+    set taps {}
+    foreach inst [$block getInsts] {
+      if {[[$inst getMaster] getName] eq $tap && [[$inst getBBox] yMin] == $y} {
+        lappend taps [list [[$inst getBBox] xMin] [[$inst getBBox] xMax]]
+      }
+    }
+    set taps [lsort -integer -index 0 $taps]
+
+    set x [$box xMin]
+    foreach member $members {
+      set inst [$block findInst $member]
+      if {$inst eq "NULL"} {
+        error "group $name: no instance $member"
+      }
+      if {[$inst isPlaced]} {
+        error "group $name: $member is placed already"
+      }
+      set width [[$inst getMaster] getWidth]
+      foreach span $taps {
+        lassign $span left_edge right_edge
+        if {$x < $right_edge && $x + $width > $left_edge} {
+          set x $right_edge
+        }
+      }
+      if {$x + $width > $right} {
+        error "group $name: $member ends [ord::dbu_to_microns [expr {$x + $width - $right}]] um past the end of row $row_index"
+      }
+      $inst setOrient $orient
+      $inst setLocation $x $y
+      $inst setPlacementStatus FIRM
+      lappend placed [list $member $x $y $orient]
+      set x [expr {$x + $width}]
+    }
+  }
+  return $placed
+}
+
+proc compare_rows {a b} {
+  set first [[$a getBBox] yMin]
+  set second [[$b getBBox] yMin]
+  if {$first != $second} {
+    return [expr {$first < $second ? -1 : 1}]
+  }
+  return [expr {[[$a getBBox] xMin] - [[$b getBBox] xMin]}]
+}
+
+# Records each instance's master, to be compared at the end.
+proc netlist_masters {} {
+  set masters [dict create]
+  foreach inst [[ord::get_db_block] getInsts] {
+    dict set masters [$inst getName] [[$inst getMaster] getName]
+  }
+  return $masters
+}
+
+# Fails unless every instance of the netlist is still there on its own master, every other one
+# is of an extra master (taps and fill), and every grouped one is where place_groups put it.
+proc check_unchanged {placed masters extras} {
+  set block [ord::get_db_block]
+  set faults {}
+  dict for {name master} $masters {
+    set inst [$block findInst $name]
+    if {$inst eq "NULL"} {
+      lappend faults "$name was removed"
+    } elseif {[[$inst getMaster] getName] ne $master} {
+      lappend faults "$name is now a [[$inst getMaster] getName], not a $master"
+    }
+  }
+  foreach inst [$block getInsts] {
+    set name [$inst getName]
+    if {![dict exists $masters $name] && [[$inst getMaster] getName] ni $extras} {
+      lappend faults "$name ([[$inst getMaster] getName]) was inserted"
+    }
+  }
+  foreach entry $placed {
+    lassign $entry name x y orient
+    set inst [$block findInst $name]
+    if {$inst eq "NULL"} {
+      continue
+    }
+    set now [list {*}[$inst getLocation] [$inst getOrient] [$inst getPlacementStatus]]
+    if {$now ne [list $x $y $orient FIRM]} {
+      lappend faults "$name moved from {$x $y $orient FIRM} to {$now}"
+    }
+  }
+  if {$faults ne ""} {
+    error "the netlist or the groups changed: [join [lrange $faults 0 5] {; }][expr {[llength $faults] > 6 ? " and [expr {[llength $faults] - 6}] more" : ""}]"
+  }
+}
+
+# Fails unless each net is a block pin with a placed shape: signoff's LVS takes the supplies from them.
+proc check_supply_pins {nets} {
+  foreach name $nets {
+    set net [[ord::get_db_block] findNet $name]
+    if {$net eq "NULL"} {
+      error "no net $name"
+    }
+    set shapes 0
+    foreach bterm [$net getBTerms] {
+      foreach bpin [$bterm getBPins] {
+        if {[$bpin getPlacementStatus] ne "NONE"} {
+          incr shapes [llength [$bpin getBoxes]]
+        }
+      }
+    }
+    if {$shapes == 0} {
+      error "$name is no block pin: the power grid has no strap of it"
+    }
+  }
+}

@@ -1,0 +1,428 @@
+"""Test macro: the structural netlist of mustick_macro, its placement plan and its rings.
+
+Every cell gets a ring oscillator and a delay chain, and every pseudo-NMOS cell a static-current
+bank. A decoder on sel picks one structure: it gates that ring's enable, passes chain_in to that
+chain or bank alone, and a NAND/NOR mux tree of the static CMOS cells carries its output to out.
+The one description here writes the Verilog, the flow's placement plan and the benches' rings.
+"""
+
+from __future__ import annotations
+
+import itertools
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from mustick import cell as cell_format
+
+TOP = "mustick_macro"
+SEL_BITS = 5
+RING_STAGES = 13                  # inverting stages of every ring, the enable stage included
+CHAIN_STAGES = 16
+BANK_CELLS = 16
+SITE_UM = 0.46
+ROW_UM = 2.72
+
+INV = "mustick_cm_inv_1"
+NAND = "mustick_cm_nand2_1"
+NOR = "mustick_cm_nor2_1"
+READOUT = (INV, NAND, NOR)
+
+# plan: sites left free in each group row for taps and the placer, and the logic rows' fill
+ROW_SPARE_SITES = 12
+LOGIC_UTILISATION = 0.5
+LEAST_LOGIC_ROWS = 2
+
+
+class BlockError(ValueError):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict                    # signal pin -> net
+
+
+@dataclass
+class Structure:
+    name: str                     # ring_pn_inv
+    kind: str                     # ring, chain or bank
+    cell: str
+    code: int
+    instances: list = field(default_factory=list)    # in placement order
+    output: str = ""              # the net that the readout takes
+    loop: list = field(default_factory=list)         # rings: (instance, driven pin), the first fed by the last
+    stopped: dict = field(default_factory=dict)      # rings: net -> level with the enable low
+
+
+@dataclass
+class Macro:
+    cells: list                   # library cells with structures, in code order
+    structures: list
+    logic: list                   # decoder, gating and mux instances
+    inputs: list                  # ports: (name, width)
+    outputs: list
+
+    @property
+    def instances(self) -> list:
+        return [one for structure in self.structures for one in structure.instances] + self.logic
+
+    def loads(self, net: str, ports: dict) -> list:
+        """(cell, pin) of every input pin on the net."""
+        return [(one.cell, pin) for one in self.instances for pin, on in one.pins.items()
+                if on == net and pin in ports[one.cell][0]]
+
+
+# cells
+
+def short(cell: str) -> str:
+    match = re.fullmatch(r"mustick_(\w+)_\d+", cell)
+    if not match:
+        raise BlockError(f"{cell} is not a mustick cell name")
+    return match[1]
+
+
+def read_cells(names: list, cells_dir: str | Path) -> dict:
+    """name -> (inputs, outputs, function tree of the one output)."""
+    found = {}
+    for name in dict.fromkeys([*names, *READOUT]):
+        try:
+            parsed = cell_format.find(name, cells_dir)
+        except cell_format.CellError as error:
+            raise BlockError(str(error)) from None
+        if len(parsed.outputs) != 1:
+            raise BlockError(f"{name} has {len(parsed.outputs)} outputs; a structure takes cells of one")
+        found[name] = (parsed.inputs, parsed.outputs, parsed.functions[parsed.outputs[0]][1])
+    return found
+
+
+def ring_style(name: str, ports: dict) -> tuple:
+    """("inverter", None) for a one-input inverter; ("spare", level) for a two-input cell that
+    inverts A while B is at level and holds Y still while B is at the other level."""
+    inputs, _, tree = ports[name]
+
+    def value(a, b=None):
+        return cell_format.evaluate(tree, {inputs[0]: a} | ({inputs[1]: b} if b is not None else {}))
+
+    if len(inputs) == 1 and value(0) == 1 and value(1) == 0:
+        return "inverter", None
+    if len(inputs) == 2:
+        for level in (1, 0):
+            inverts = value(0, level) == 1 and value(1, level) == 0
+            holds = value(0, 1 - level) == value(1, 1 - level)
+            if inverts and holds:
+                return "spare", level
+    raise BlockError(f"{name}: no ring of this macro suits its function")
+
+
+# decoder
+
+class Decoder:
+    """Select lines made on demand: sel_C is high and selb_C low while sel holds code C."""
+
+    def __init__(self, logic: list):
+        self.logic, self.made = logic, set()
+
+    def add(self, name: str, cell: str, pins: dict) -> str:
+        if name not in self.made:
+            self.made.add(name)
+            self.logic.append(Instance(f"dec_{name}", cell, pins | {"Y": name}))
+        return name
+
+    def literal(self, bit: int, level: int) -> str:
+        if level:
+            return f"sel[{bit}]"
+        return self.add(f"selb{bit}", INV, {"A": f"sel[{bit}]"})
+
+    def predecode(self, group: int, value: int) -> str:
+        low, high = 2 * group, 2 * group + 1
+        return self.add(f"pre{group}b_{value}", NAND, {"A": self.literal(low, value & 1),
+                                                       "B": self.literal(high, value >> 1 & 1)})
+
+    def select_low(self, code: int) -> str:
+        both = self.add(f"pre_{code & 3}_{code >> 2 & 3}", NOR,
+                        {"A": self.predecode(0, code & 3), "B": self.predecode(1, code >> 2 & 3)})
+        return self.add(f"selb_{code}", NAND, {"A": both, "B": self.literal(4, code >> 4 & 1)})
+
+    def select_high(self, code: int) -> str:
+        return self.add(f"sel_{code}", INV, {"A": self.select_low(code)})
+
+    def inverse(self, port: str) -> str:
+        return self.add(f"{port}_b", INV, {"A": port})
+
+
+# structures
+
+def _ring(name: str, cell: str, code: int, ports: dict, decoder: Decoder) -> Structure:
+    style, level = ring_style(cell, ports)
+    ring = Structure(f"ring_{name}", "ring", cell, code)
+    nets = [f"{ring.name}_n{k:02d}" for k in range(RING_STAGES)]
+    if style == "spare" and level == 0:
+        enable = decoder.add(f"enb_{code}", NAND, {"A": "en", "B": decoder.select_high(code)})
+    else:
+        enable = decoder.add(f"en_{code}", NOR, {"A": decoder.inverse("en"), "B": decoder.select_low(code)})
+    stages = []
+    for k in range(RING_STAGES):
+        source = nets[k - 1]
+        if style == "inverter" and k == 0:
+            stage = Instance(f"{ring.name}_s00", NAND, {"A": source, "B": enable, "Y": nets[0]})
+        elif style == "inverter":
+            stage = Instance(f"{ring.name}_s{k:02d}", cell, {"A": source, "Y": nets[k]})
+        else:
+            stage = Instance(f"{ring.name}_s{k:02d}", cell, {"A": source, "B": enable, "Y": nets[k]})
+        stages.append(stage)
+    ring.loop = [(stage, "A") for stage in stages]
+
+    # Folded order from the tap's stage: each stage lies next to or one cell from the next.
+    order = [index for pair in zip(reversed(range(RING_STAGES)), range(RING_STAGES)) for index in pair]
+    ring.instances = [stages[index] for index in dict.fromkeys(order[:RING_STAGES])]
+    ring.output = nets[-1]
+
+    # The enable's stage drives its output to a level that does not depend on the loop, and
+    # every later stage inverts it.
+    held = 1 if style == "inverter" or level == 1 else 0
+    for net in nets:
+        ring.stopped[net] = held
+        held = 1 - held if style == "inverter" else held
+    return ring
+
+
+def _chain(name: str, cell: str, code: int, ports: dict, decoder: Decoder, drive: str) -> Structure:
+    style, level = ring_style(cell, ports)
+    chain = Structure(f"chain_{name}", "chain", cell, code)
+    source = drive
+    for k in range(CHAIN_STAGES):
+        net = f"{chain.name}_n{k:02d}"
+        pins = {"A": source, "Y": net}
+        if style == "spare":
+            pins["B"] = decoder.select_high(code) if level == 1 else decoder.select_low(code)
+        chain.instances.append(Instance(f"{chain.name}_s{k:02d}", cell, pins))
+        source = net
+    chain.output = source
+    return chain
+
+
+def _bank(name: str, cell: str, code: int, drive: str) -> Structure:
+    bank = Structure(f"bank_{name}", "bank", cell, code)
+    bank.output = f"{bank.name}_y"
+    bank.instances = [Instance(f"{bank.name}_s{k:02d}", cell, {"A": drive, "Y": bank.output}) for k in range(BANK_CELLS)]
+    return bank
+
+
+def _chain_input(code: int, decoder: Decoder) -> str:
+    return decoder.add(f"cin_{code}", NOR, {"A": decoder.inverse("chain_in"), "B": decoder.select_low(code)})
+
+
+def _mux(structures: list, decoder: Decoder, logic: list) -> None:
+    """Leaves NAND each output with its select line. Levels then alternate NAND2 and NOR2,
+    each an OR of its inputs in the sense it receives; an odd one out goes through an inverter."""
+    level, low, depth = [], True, 0
+    for structure in structures:
+        leaf = f"mux_{structure.name}"
+        logic.append(Instance(leaf, NAND, {"A": structure.output, "B": decoder.select_high(structure.code), "Y": leaf}))
+        level.append(leaf)
+    while len(level) > 1:
+        depth += 1
+        merged = []
+        if len(level) % 2:
+            passed = f"mux_l{depth}_pass"
+            logic.append(Instance(passed, INV, {"A": level.pop(), "Y": passed}))
+            odd = passed
+        else:
+            odd = None
+        for k in range(0, len(level), 2):
+            net = f"mux_l{depth}_{k // 2}"
+            logic.append(Instance(net, NAND if low else NOR, {"A": level[k], "B": level[k + 1], "Y": net}))
+            merged.append(net)
+        if odd:
+            merged.append(odd)
+        level, low = merged, not low
+    if low:
+        logic.append(Instance("mux_out", INV, {"A": level[0], "Y": "out"}))
+    else:
+        last = logic[-1]
+        last.pins["Y"] = "out"
+        for one in logic:
+            one.pins = {pin: "out" if net == level[0] else net for pin, net in one.pins.items()}
+
+
+def build(cells: list, cells_dir: str | Path = "cells") -> Macro:
+    if not cells:
+        raise BlockError("no cells given")
+    if codes(cells) > 2 ** SEL_BITS:
+        raise BlockError(f"{codes(cells)} structures do not fit the {2 ** SEL_BITS} codes of sel")
+    ports = read_cells(cells, cells_dir)
+    logic: list = []
+    decoder = Decoder(logic)
+    structures, code = [], 0
+    for cell in cells:
+        name = short(cell)
+        structures.append(_ring(name, cell, code, ports, decoder))
+        structures.append(_chain(name, cell, code + 1, ports, decoder, _chain_input(code + 1, decoder)))
+        code += 2
+        if name.startswith("pn_"):
+            structures.append(_bank(name, cell, code, _chain_input(code, decoder)))
+            code += 1
+    _mux(structures, decoder, logic)
+    macro = Macro(list(cells), structures, logic, [("sel", SEL_BITS), ("en", 1), ("chain_in", 1)], [("out", 1)])
+    _check(macro, ports)
+    return macro
+
+
+def codes(cells: list) -> int:
+    """Structures of the cells: a ring and a chain each, and a bank for a pseudo-NMOS cell."""
+    return sum(3 if short(cell).startswith("pn_") else 2 for cell in cells)
+
+
+def conducting_loads(ring: Structure) -> int:
+    """Loads that conduct in the stopped ring: the pseudo-NMOS stages whose output is low."""
+    return sum(short(stage.cell).startswith("pn_") and ring.stopped[stage.pins["Y"]] == 0 for stage, _ in ring.loop)
+
+
+def static_levels(macro: Macro, ports: dict, given: dict) -> dict:
+    """net -> 0 or 1 wherever the given nets fix it. An output is known once its function takes one
+    value over every level of its unknown inputs, so a stopped ring's loop is found from its enable."""
+    levels, changed = dict(given), True
+    while changed:
+        changed = False
+        for one in macro.instances:
+            inputs, outputs, tree = ports[one.cell]
+            if one.pins[outputs[0]] in levels:
+                continue
+            known = {pin: levels[one.pins[pin]] for pin in inputs if one.pins[pin] in levels}
+            free = [pin for pin in inputs if pin not in known]
+            values = {cell_format.evaluate(tree, known | dict(zip(free, choice)))
+                      for choice in itertools.product((0, 1), repeat=len(free))}
+            if len(values) == 1:
+                levels[one.pins[outputs[0]]] = values.pop()
+                changed = True
+    return levels
+
+
+def _check(macro: Macro, ports: dict) -> None:
+    """Every pin is on a net, every net has one driver or is an input port, and every driven
+    net but out has a load."""
+    drivers, loads = {}, {}
+    names = [one.name for one in macro.instances]
+    if len(set(names)) != len(names):
+        raise BlockError("two instances share a name")
+    for one in macro.instances:
+        inputs, outputs, _ = ports[one.cell]
+        if set(one.pins) != set(inputs) | set(outputs):
+            raise BlockError(f"{one.name}: pins {sorted(one.pins)} are not those of {one.cell}")
+        for pin, net in one.pins.items():
+            (drivers if pin in outputs else loads).setdefault(net, []).append(one.name)
+    port_nets = {f"sel[{bit}]" for bit in range(SEL_BITS)} | {"en", "chain_in"}
+    for net, driving in drivers.items():
+        if len(driving) > 1 and not net.startswith("bank_"):
+            raise BlockError(f"net {net} has {len(driving)} drivers")
+        if net in port_nets:
+            raise BlockError(f"input port {net} is driven inside")
+    if undriven := sorted(set(loads) - set(drivers) - port_nets):
+        raise BlockError(f"nets with no driver: {', '.join(undriven)}")
+    if unread := sorted(set(drivers) - set(loads) - {"out"}):
+        raise BlockError(f"nets with no load: {', '.join(unread)}")
+
+
+# views
+
+def verilog(macro: Macro, generated: str) -> str:
+    lines = [f"// {generated}", f"module {TOP} ({', '.join(name for name, _ in macro.inputs + macro.outputs)});"]
+    for kind, group in (("input", macro.inputs), ("output", macro.outputs)):
+        lines += [f"  {kind} {f'[{width - 1}:0] ' if width > 1 else ''}{name};" for name, width in group]
+    ports = {name for name, _ in macro.inputs + macro.outputs}
+    nets = dict.fromkeys(net for one in macro.instances for net in one.pins.values()
+                         if net not in ports and not net.startswith("sel["))
+    lines += [f"  wire {net};" for net in nets] + [""]
+    for one in macro.instances:
+        lines.append(f"  {one.cell} {one.name} (" + ", ".join(f".{pin}({net})" for pin, net in one.pins.items()) + ");")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def spice_name(net: str) -> str:
+    return net.replace("[", "").replace("]", "")
+
+
+def spice_subckt(macro: Macro, ports: dict) -> str:
+    """The macro as one subcircuit over the cells, in each cell's kit port order."""
+    pins = [f"sel{bit}" for bit in range(SEL_BITS)] + ["en", "chain_in", "out", "vpwr", "vgnd"]
+    lines = [f".subckt {TOP} {' '.join(pins)}"]
+    for one in macro.instances:
+        inputs, outputs, _ = ports[one.cell]
+        nodes = [spice_name(one.pins[pin]) for pin in inputs] + ["vgnd", "vgnd", "vpwr", "vpwr"]
+        nodes += [spice_name(one.pins[pin]) for pin in outputs]
+        lines.append(f"x{one.name} {' '.join(nodes)} {one.cell}")
+    lines.append(f".ends {TOP}")
+    return "\n".join(lines) + "\n"
+
+
+def lef_width(path: Path) -> float:
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BlockError(f"{path}: {error}") from None
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    if not match:
+        raise BlockError(f"{path}: no SIZE line")
+    return float(match[1])
+
+
+def sites(cell: str, lef_dir: Path) -> int:
+    width = lef_width(lef_dir / f"{cell}.lef") / SITE_UM
+    if abs(width - round(width)) > 1e-6:
+        raise BlockError(f"{cell} is {width:g} sites wide")
+    return round(width)
+
+
+def group(structure: Structure, leaves: dict) -> list:
+    """A structure's cells in row order, with the readout's first gate beside its output's driver:
+    left of a ring, whose folded order starts at the tap's stage, and right of a chain or bank."""
+    leaf = leaves[f"mux_{structure.name}"]
+    return [leaf, *structure.instances] if structure.kind == "ring" else [*structure.instances, leaf]
+
+
+def plan(macro: Macro, lef_dir: Path, generated: str) -> str:
+    """Tcl for the flow: core rows and sites, and each group's row and order."""
+    width = {cell: sites(cell, lef_dir) for cell in dict.fromkeys(one.cell for one in macro.instances)}
+    leaves = {one.name: one for one in macro.logic}
+    groups = [sum(width[one.cell] for one in group(structure, leaves)) for structure in macro.structures]
+    row_sites = max(groups) + ROW_SPARE_SITES
+    grouped = {one.name for structure in macro.structures for one in group(structure, leaves)}
+    logic_sites = sum(width[one.cell] for one in macro.logic if one.name not in grouped)
+    logic_rows = max(LEAST_LOGIC_ROWS, math.ceil(logic_sites / (row_sites * LOGIC_UTILISATION)))
+    lines = [f"# {generated}", f"set plan(rows) {len(macro.structures) + logic_rows}", f"set plan(sites) {row_sites}",
+             "set plan(groups) {"]
+    leaves = {one.name: one for one in macro.logic}
+    for row, structure in enumerate(macro.structures):
+        lines.append(f"  {{{structure.name} {row} {{{' '.join(one.name for one in group(structure, leaves))}}}}}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    found = cell_format.cells_option(argv, "python -m mustick.block [--cells DIR] LEF_DIR OUT_DIR CELL...", 3)
+    if found is None:
+        return 2
+    cells_dir, words = found
+    lef_dir, out, cells = Path(words[0]), Path(words[1]), words[2:]
+    generated = f"Generated by `python -m mustick.block {' '.join(argv)}`; do not edit."
+    try:
+        macro = build(cells, cells_dir)
+        texts = {f"{TOP}.v": verilog(macro, generated), "plan.tcl": plan(macro, lef_dir, generated)}
+    except BlockError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (out / name).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,349 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = next(folder for folder in Path(__file__).resolve().parents if (folder / "Makefile").is_file())
+FLOW = ROOT / "flow"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+LYT = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "sky130hd" / "sky130hd.lyt"
+INV = "sky130_fd_sc_hd__inv_1"
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+SITE = 460
+ROW = 2720
+CORE = (2760, 2720)     # core origin in nm: 6 sites, 1 row
+ROW_SITES = 19
+TAP_SITE = 3            # the tap in row 0; six inverters of 3 sites then fill the row
+
+
+def tiny_verilog(count: int) -> str:
+    nets = ["a"] + [f"n{k}" for k in range(count - 1)] + ["y"]
+    lines = ["module tiny (a, y);", "  input a;", "  output y;"]
+    lines += [f"  wire {net};" for net in nets[1:-1]]
+    lines += [f"  {INV} u{k} (.A({nets[k]}), .Y({nets[k + 1]}));" for k in range(count)]
+    return "\n".join(lines + ["endmodule"]) + "\n"
+
+
+def openroad(folder: Path, body: str, count: int = 7) -> subprocess.CompletedProcess:
+    """Runs body after a two-row floorplan of count inverters with one tap in row 0."""
+    (folder / "tiny.v").write_text(tiny_verilog(count))
+    width = CORE[0] * 2 + ROW_SITES * SITE
+    height = CORE[1] * 2 + 2 * ROW
+    script = f"""
+source {FLOW / 'steps.tcl'}
+read_lef {KIT / 'techlef' / 'sky130_fd_sc_hd__nom.tlef'}
+read_lef {KIT / 'lef' / 'sky130_fd_sc_hd.lef'}
+read_verilog {folder / 'tiny.v'}
+link_design tiny
+initialize_floorplan -site unithd -die_area {{0 0 {width / 1000} {height / 1000}}} \\
+  -core_area {{{CORE[0] / 1000} {CORE[1] / 1000} {(CORE[0] + ROW_SITES * SITE) / 1000} {(CORE[1] + 2 * ROW) / 1000}}}
+set block [ord::get_db_block]
+set tap [odb::dbInst_create $block [[ord::get_db] findMaster {TAP}] tap_0]
+$tap setOrient R0
+$tap setLocation {CORE[0] + TAP_SITE * SITE} {CORE[1]}
+$tap setPlacementStatus FIRM
+proc where {{name}} {{
+  set inst [[ord::get_db_block] findInst $name]
+  return "[$inst getLocation] [$inst getOrient] [$inst getPlacementStatus]"
+}}
+{body}
+"""
+    (folder / "case.tcl").write_text(script)
+    return subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(folder / "case.tcl")],
+                          capture_output=True, text=True, timeout=120)
+
+
+def placed(output: str) -> dict:
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] == "at":
+            found[words[1]] = (int(words[2]), int(words[3]), words[4], words[5])
+    return found
+
+
+def report(names) -> str:
+    return "\n".join(f'puts "at {name} [where {name}]"' for name in names)
+
+
+# group placement
+
+def test_group_steps_over_the_tap_and_fills_the_row_exactly(tmp_path):
+    names = [f"u{k}" for k in range(6)]
+    run = openroad(tmp_path, f"place_groups {{{{g0 0 {{{' '.join(names)}}}}} {{g1 1 {{u6}}}}}} {TAP}\n" + report(names + ["u6"]))
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = placed(run.stdout)
+    steps = [0, 4, 7, 10, 13, 16]
+    for name, step in zip(names, steps):
+        assert found[name] == (CORE[0] + step * SITE, CORE[1], "R0", "FIRM")
+    assert found["u6"] == (CORE[0], CORE[1] + ROW, "MX", "FIRM")
+
+
+def test_group_one_cell_past_the_row_fails(tmp_path):
+    names = [f"u{k}" for k in range(7)]
+    run = openroad(tmp_path, f"place_groups {{{{g0 0 {{{' '.join(names)}}}}}}} {TAP}")
+    assert run.returncode != 0
+    assert "u6 ends 1.38 um past the end of row 0" in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("groups, message", [
+    ("{{g0 0 {u0 u1}} {g1 1 {u1}}}", "group g1: u1 is placed already"),
+    ("{{g0 0 {u0 nothing}}}", "group g0: no instance nothing"),
+    ("{{g0 2 {u0}}}", "group g0: row '2' is not one of the 2 rows"),
+    ("{{g0 -1 {u0}}}", "group g0: row '-1' is not one of the 2 rows"),
+    ("{{g0 x {u0}}}", "group g0: row 'x' is not one of the 2 rows"),
+    ("{{g0 {u0}}}", "is not {name row {instances}}"),
+])
+def test_bad_groups_fail(tmp_path, groups, message):
+    run = openroad(tmp_path, f"place_groups {groups} {TAP}")
+    assert run.returncode != 0
+    assert message in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_rows_sort_upward_from_either_order(tmp_path, order):
+    body = """
+proc box {y x} {
+  set name box_[incr ::boxes]
+  proc $name {method} "return \\[expr {\\$method eq \\"yMin\\" ? $y : $x}\\]"
+  return $name
+}
+proc fake_row {name y x} {
+  proc $name {method} "return \\[box $y $x\\]"
+  return $name
+}
+set rows [dict create low [fake_row low 2720 0] high [fake_row high 5440 0]]
+puts "sorted [lsort -command compare_rows [list [dict get $rows %s] [dict get $rows %s]]]"
+""" % order
+    run = openroad(tmp_path, body)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "sorted low high" in run.stdout
+
+
+# netlist check at the end of the flow
+
+PLACE = f"set placed [place_groups {{{{g0 0 {{u0 u1 u2}}}}}} {TAP}]\nset masters [netlist_masters]\n"
+EXTRAS = f"[list {TAP} sky130_fd_sc_hd__fill_1]"
+
+
+@pytest.mark.parametrize("change, message", [
+    ("", None),
+    (f"odb::dbInst_create $block [[ord::get_db] findMaster sky130_fd_sc_hd__fill_1] fill_0", None),
+    ("[$block findInst u1] setPlacementStatus PLACED\n"
+     "[$block findInst u1] setLocation [expr {[lindex [[$block findInst u1] getLocation] 0] + 460}] 2720",
+     "u1 moved from"),
+    ("[$block findInst u2] setPlacementStatus PLACED\n[$block findInst u2] setOrient MX", "u2 moved from"),
+    ("[$block findInst u0] setPlacementStatus PLACED", "u0 moved from"),
+    ("odb::dbInst_destroy [$block findInst u5]", "u5 was removed"),
+    ("odb::dbInst_create $block [[ord::get_db] findMaster sky130_fd_sc_hd__buf_1] buffer_0",
+     "buffer_0 (sky130_fd_sc_hd__buf_1) was inserted"),
+    ("[$block findInst u4] swapMaster [[ord::get_db] findMaster sky130_fd_sc_hd__inv_2]",
+     "u4 is now a sky130_fd_sc_hd__inv_2, not a sky130_fd_sc_hd__inv_1"),
+])
+def test_check_unchanged(tmp_path, change, message):
+    run = openroad(tmp_path, PLACE + change + f"\ncheck_unchanged $placed $masters {EXTRAS}\nputs unchanged\n")
+    if message is None:
+        assert run.returncode == 0, run.stdout + run.stderr
+        assert "unchanged" in run.stdout.split()
+    else:
+        assert run.returncode != 0
+        assert message in run.stdout + run.stderr
+
+
+SUPPLY = """
+proc supply {name placed} {
+  set net [odb::dbNet_create $::block $name]
+  set bpin [odb::dbBPin_create [odb::dbBTerm_create $net $name]]
+  odb::dbBox_create $bpin [[ord::get_db_tech] findLayer met4] 0 0 1600 10000
+  if {$placed} {
+    $bpin setPlacementStatus FIRM
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("supplies, message", [
+    ("supply VPWR 1\nsupply VGND 1", None),
+    ("supply VPWR 1\nsupply VGND 0", "VGND is no block pin"),
+    ("supply VPWR 0\nsupply VGND 1", "VPWR is no block pin"),
+    ("supply VPWR 1\nodb::dbNet_create $block VGND", "VGND is no block pin"),
+    ("supply VPWR 1", "no net VGND"),
+])
+def test_supply_pins(tmp_path, supplies, message):
+    run = openroad(tmp_path, SUPPLY + supplies + "\ncheck_supply_pins {VPWR VGND}\nputs supplied\n")
+    if message is None:
+        assert run.returncode == 0, run.stdout + run.stderr
+        assert "supplied" in run.stdout.split()
+    else:
+        assert run.returncode != 0
+        assert message in run.stdout + run.stderr
+
+
+# the whole flow on a small macro of our cells
+
+SMALL = """module mustick_macro (a, y);
+  input a;
+  output y;
+  wire n0;
+  wire n1;
+  mustick_cm_inv_1 u0 (.A(a), .Y(n0));
+  mustick_cm_nand2_1 u1 (.A(n0), .B(a), .Y(n1));
+  mustick_pn_inv_1 u2 (.A(n1), .Y(y));
+endmodule
+"""
+
+
+def flow(folder: Path, plan: str) -> subprocess.CompletedProcess:
+    (folder / "mustick_macro.v").write_text(SMALL)
+    (folder / "plan.tcl").write_text(plan)
+    lefs = " ".join(str(path) for path in sorted((ROOT / "views" / "lef").glob("mustick_*.lef")))
+    return subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "macro.tcl")],
+                          capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"BLOCK_DIR": str(folder), "OWN_LEFS": lefs})
+
+
+def test_flow_routes_a_small_macro(tmp_path):
+    run = flow(tmp_path, "set plan(rows) 2\nset plan(sites) 64\nset plan(groups) {{g0 1 {u0 u1}}}\n")
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr
+    assert "die 40.48 x 16.32 um" in run.stdout
+    for suffix in ("odb", "def", "spef"):
+        assert (tmp_path / f"mustick_macro.{suffix}").stat().st_size > 0
+    text = (tmp_path / "mustick_macro.def").read_text()
+    assert "- VPWR + NET VPWR + SPECIAL + DIRECTION INOUT + USE POWER" in text
+    assert "- VGND + NET VGND + SPECIAL + DIRECTION INOUT + USE GROUND" in text
+    assert "- u0 mustick_cm_inv_1 + FIXED ( 5520 8160 ) FS ;" in text
+    assert "- u1 mustick_cm_nand2_1 + FIXED ( 7360 8160 ) FS ;" in text
+    assert "decap" not in text
+
+
+@pytest.mark.parametrize("plan, message", [
+    ("set plan(rows) 2\nset plan(sites) 64\n", 'can\'t read "plan(groups)"'),
+    ("set plan(rows) 2\nset plan(sites) 64\nset plan(groups) {{g0 1 {u0 u9}}}\n", "group g0: no instance u9"),
+    ("set plan(rows) 2\nset plan(sites) 62\nset plan(groups) {}\n", "Insufficient width"),
+])
+def test_flow_with_a_bad_plan_fails(tmp_path, plan, message):
+    run = flow(tmp_path, plan)
+    assert run.returncode != 0
+    assert message in run.stdout + run.stderr
+    assert not (tmp_path / "mustick_macro.odb").exists()
+
+
+def test_flow_without_its_settings_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key not in ("BLOCK_DIR", "OWN_LEFS")}
+    run = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "macro.tcl")],
+                         capture_output=True, text=True, timeout=60, env=environment, cwd=tmp_path)
+    assert run.returncode != 0
+    assert "BLOCK_DIR is not set" in run.stdout + run.stderr
+
+
+# stream
+
+@pytest.fixture(scope="module")
+def tiny_def(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tiny")
+    run = openroad(folder, f"place_groups {{{{g0 0 {{u0 u1 u2 u3 u4 u5}}}} {{g1 1 {{u6}}}}}} {TAP}\n"
+                           f"write_def {folder / 'tiny.def'}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "tiny.def"
+
+
+def klayout_python(script: str, *args) -> subprocess.CompletedProcess:
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE (a Python with klayout.db) is not set"
+    return subprocess.run([python, "-c", script, *map(str, args)], capture_output=True, text=True, timeout=120)
+
+
+def stream(tiny_def, out, layouts, def_file=None):
+    lefs = [KIT / "techlef" / "sky130_fd_sc_hd__nom.tlef", KIT / "lef" / "sky130_fd_sc_hd.lef"]
+    words = [str(def_file or tiny_def), str(out), "--tech", str(LYT)]
+    words += [word for lef in lefs for word in ("--lef", str(lef))]
+    words += [word for path in layouts for word in ("--gds", str(path))]
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE (a Python with klayout.db) is not set"
+    return subprocess.run([python, str(FLOW / "stream.py"), *words], capture_output=True, text=True, timeout=120)
+
+
+CELLS = """
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cells()
+print("tops", *[cell.name for cell in top])
+for index in top[0].called_cells():
+    cell = layout.cell(index)
+    print("cell", cell.name, cell.is_ghost_cell(), cell.bbox().width(), cell.bbox().height())
+"""
+
+
+BOX = """
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+box = layout.cell(sys.argv[2]).bbox()
+print(box.width(), box.height())
+"""
+
+
+def cells_of(path) -> dict:
+    run = klayout_python(CELLS, path)
+    assert run.returncode == 0, run.stderr
+    lines = [line.split() for line in run.stdout.splitlines()]
+    assert [line for line in lines if line[0] == "tops"] == [["tops", "tiny"]]
+    names = [line[1] for line in lines if line[0] == "cell"]
+    assert len(names) == len(set(names))
+    return {line[1]: (line[2], int(line[3]), int(line[4])) for line in lines if line[0] == "cell"}
+
+
+def test_stream_takes_each_cell_from_its_gds(tiny_def, tmp_path):
+    run = stream(tiny_def, tmp_path / "tiny.gds", [KIT / "gds" / "sky130_fd_sc_hd.gds"])
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = cells_of(tmp_path / "tiny.gds")
+    kit = klayout_python(BOX, KIT / "gds" / "sky130_fd_sc_hd.gds", INV)
+    assert kit.returncode == 0, kit.stderr
+    assert found[INV] == ("False", *map(int, kit.stdout.split()))
+    assert found[TAP][0] == "False"
+    assert not [name for name in found if name.startswith("sky130_fd_sc_hd__") and name not in (INV, TAP)]
+
+
+MARKED = """
+import sys, klayout.db as db
+layout = db.Layout()
+cell = layout.create_cell(sys.argv[2])
+cell.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, int(sys.argv[3]), 2720))
+layout.write(sys.argv[1])
+"""
+
+
+@pytest.mark.parametrize("first, second", [(1000, 2000), (2000, 1000)])
+def test_stream_takes_the_first_gds_that_holds_a_cell(tiny_def, tmp_path, first, second):
+    for width in (first, second):
+        assert klayout_python(MARKED, tmp_path / f"inv_{width}.gds", INV, width).returncode == 0
+    run = stream(tiny_def, tmp_path / "tiny.gds",
+                 [tmp_path / f"inv_{first}.gds", tmp_path / f"inv_{second}.gds", KIT / "gds" / "sky130_fd_sc_hd.gds"])
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert cells_of(tmp_path / "tiny.gds")[INV] == ("False", first, 2720)
+
+
+def test_stream_without_a_cell_fails(tiny_def, tmp_path):
+    assert klayout_python(MARKED, tmp_path / "tap.gds", TAP, 460).returncode == 0
+    run = stream(tiny_def, tmp_path / "tiny.gds", [tmp_path / "tap.gds"])
+    assert run.returncode != 0
+    assert f"no GDS holds {INV}" in run.stderr
+    assert not (tmp_path / "tiny.gds").exists()
+
+
+def test_stream_of_a_cut_def_fails(tiny_def, tmp_path):
+    text = tiny_def.read_text()
+    cut = tmp_path / "cut.def"
+    # cut between sections, where KLayout's own reader sees no fault
+    cut.write_text(text[:text.index("END COMPONENTS")] + "END COMPONENTS\n")
+    run = stream(tiny_def, tmp_path / "tiny.gds", [KIT / "gds" / "sky130_fd_sc_hd.gds"], def_file=cut)
+    assert run.returncode != 0
+    assert "does not end with END DESIGN" in run.stderr
+
+
+def test_stream_of_a_missing_file_fails(tiny_def, tmp_path):
+    run = stream(tiny_def, tmp_path / "tiny.gds", [tmp_path / "nothing.gds"])
+    assert run.returncode != 0
+    assert "nothing.gds: no such file" in run.stderr

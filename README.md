@@ -2,18 +2,18 @@
 
 mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
 
-The library holds the pseudo-NMOS inverter mustick_pn_inv_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. The vol bench holds the inverter's output-low rows, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs. The rings, delay chains and static-current banks of the test macro are still open in signoff/pending.
+The library holds the pseudo-NMOS inverter mustick_pn_inv_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. The vol bench holds the inverter's output-low rows, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for the pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds the inverter's ring to the period that its Liberty tables predict, and the readout bench holds the frequency at the macro's output to the selected ring's own.
 
 ## Set-up
 
 On a fresh machine, from the repository's root:
 
 ```
-make          # both venvs, schematics, layouts, LEF, extraction, characterisation, Liberty, Verilog
-make test     # the above, pytest, the skew-corner, settling and ring benches, a whole signoff run, then the open items
+make          # both venvs, schematics, layouts, LEF, extraction, characterisation, Liberty, Verilog, the routed macro
+make test     # the above, pytest, the skew-corner, settling and ring benches, the rings with routed loads, a whole signoff run, then the open items
 ```
 
-`make views` copies the generated SPICE, LEF, Liberty and Verilog views into views/, where they are committed. The signoff run compares the committed views with the ones just built. `JOBS=N` sets the characteriser's worker count (default: every core).
+`make views` copies the generated SPICE, LEF, Liberty and Verilog views into views/, where they are committed, and `make decks` rewrites the ro bench's deck, which is generated from the macro's rings and the slow corner's Liberty. `make block` places and routes the macro alone (about 10 s). The signoff run compares the committed views with the ones just built. `JOBS=N` sets the characteriser's worker count (default: every core).
 
 ## Tools
 
@@ -21,6 +21,7 @@ make test     # the above, pytest, the skew-corner, settling and ring benches, a
 |---|---|
 | signoff | the project's sign-off: `signoff run signoff/mustick.toml` runs DRC, abutment, LVS, extraction, LEF, originality, models, the specification rows and the faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. |
 | ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the project's own benches and the characteriser |
+| OpenROAD, KLayout's Python module | the macro's flow (flow/macro.tcl) and its GDS stream (flow/stream.py), with the sky130hd platform files under `$FLOW_HOME` |
 | OpenSTA (sta), Yosys, Icarus Verilog | the Liberty and Verilog writers' tests read and simulate the generated views with them |
 | Python 3.11 | .venv holds the package with gdstk, numpy, matplotlib and pytest; .venv-hdl21 holds hdl21 7.0.0 and sky130-hdl21 7.0.0 for the schematics only |
 
@@ -31,11 +32,12 @@ The process kit is sky130A under `$PDK_ROOT`.
 | folder | contents |
 |---|---|
 | cells/NAME/ | cell.toml (function, ports, arcs), schematic.py (Hdl21), NAME.stick (stick diagram), notes.md |
-| mustick/ | stick parser, layout compiler, rule table, LEF writer, schematic writer, cell.toml reader, SPICE deck runner, extracted-netlist reader, characteriser, Liberty and Verilog writers, sizing sweeps (pseudo-NMOS and static CMOS), skew-corner bench, settling bench, ring bench |
-| benches/ | ngspice decks of the specification's rows (vol.sp) |
+| mustick/ | stick parser, layout compiler, rule table, LEF writer, schematic writer, cell.toml reader, SPICE deck runner, extracted-netlist reader, characteriser, Liberty and Verilog writers, sizing sweeps (pseudo-NMOS and static CMOS), skew-corner bench, settling bench, ring bench, the test macro's netlist writer (block.py), the ro bench and its post script (ro.py), the readout bench (readout.py), the energy-per-cycle calculation (energy.py) |
+| flow/ | the macro's OpenROAD Tcl and its KLayout GDS stream |
+| benches/ | ngspice decks of the specification's rows (vol.sp, and ro.sp, generated) |
 | views/ | committed generated views (spice, lef, lib, verilog) |
 | signoff/ | mustick.toml, the locked mustick.limits.toml, and pending, the list of open items |
-| doc/ | design_review.rst, cm_inv_vs_kit.md (the CMOS inverter against the kit's inv_1 in one ring bench) |
+| doc/ | design_review.rst, cm_inv_vs_kit.md (the CMOS inverter against the kit's inv_1 in one ring bench), macro.md (the test macro) |
 | tests/ | pytest suites, cases/ (inputs we write), fixtures/ (files taken from elsewhere), faults/ |
 
 ## Stick diagrams
