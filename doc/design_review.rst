@@ -102,8 +102,11 @@ stands for it in the pending list until the test exists.
        measures under may_fail. The post script prints an error of 100 when
        fewer than two periods occur.
      - The ``[[fault]]`` entry ``tests/faults/pn_inv_load_gate_to_output.patch``,
-       caught by ``pn_inv_ro_agreement`` with an error of 100, and the
-       post-script test of the path with no oscillation in
+       caught by ``pn_inv_ro_agreement``. With our inverter's sizing the
+       faulted ring has no edge at ss and reads 100, and at tt it still
+       swings from about 0.02 to 0.33 V at an eighth of the predicted
+       frequency and reads 87 (``make test`` at source commit 71a7d77). The
+       post script's path with no oscillation is tested in
        ``tests/test_ro.py``. The other three faults are planned as
        ``planned:fault:pn_nand2_load_gate_to_output``,
        ``planned:fault:pn_nor2_load_gate_to_output`` and

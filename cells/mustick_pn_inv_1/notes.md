@@ -135,3 +135,9 @@ The figures were checked against three other sources.
 - The arcs check of `signoff run signoff/mustick.toml` simulates one point of each table again. Delays, slews, pin capacitance and leakage agree within 1%. The rise plus fall energy at the smallest slew and load is 0.2641 fJ in the Liberty file against 0.2639 fJ in signoff's ngspice at tt, and 0.3201 fJ against 0.3230 fJ at ss (`make test` at source commit 77e8ed2). The test `test_energy_against_the_arcs_check` holds the tables to that run's items within 2%.
 - The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares delays, slews, energies and pin capacitance with their closed form within 2%.
 - Halving abstol and gmin moved no delay of any cell's tables by more than 0.032% (the largest, a fall delay of mustick_cm_nand2_1 from B). Run: `.venv/bin/python -m mustick.characterise --jobs 3 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` with the four cells and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 77e8ed2. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur.
+
+## Ring oscillator
+
+In the test macro the cell's ring has 12 stages of the cell and one cm_nand2 enable stage, with the readout's first gate on the last stage's output. From the extracted cells with 1 fF on every ring node, its period is 7.572 us at tt and 25 C and 1.358 ms at ss and -40 C, 6.5% and 5.6% faster than the Liberty tables predict. With each ring net's capacitance from the routed macro (1.02 fF on average) the periods are 7.593 us and 1.360 ms, which is the silicon prediction. The figures are from `signoff run signoff/mustick.toml` and `make routed-rings` at source commit 71a7d77, and doc/macro.md gives the benches.
+
+Stopped, the ring holds its enable stage high and the cell's stages at alternate levels, so 6 of the 12 loads conduct. On silicon that count times the bank's current step over 16 is added back to the ring's running-less-stopped current to give its energy per cycle.

@@ -1,0 +1,85 @@
+# Test macro
+
+mustick_macro puts every cell of the library on silicon in structures that a tester can measure through one output. Each cell gets a ring oscillator and a 16-stage delay chain, and the pseudo-NMOS inverter also gets a 16-cell static-current bank. A decoder on `sel` picks one structure, gates that ring's enable, passes `chain_in` to that chain or bank alone, and a mux tree carries its output to `out`. The decoder and mux are built from our static CMOS cells, because the kit's cells do not hold their levels at 0.40 V. mustick/block.py writes the structural Verilog, the placement plan and the rings that the benches simulate, all from one description.
+
+| port | direction | function |
+|---|---|---|
+| sel[4:0] | input | selects one structure by its code |
+| en | input | high starts the selected ring, low stops every ring |
+| chain_in | input | drives the selected chain or bank |
+| out | output | the selected structure's output |
+| VPWR, VGND | supply | one test supply, 0.40 V; met4 straps |
+
+## Structures
+
+| code | structure | cells | stopped state |
+|---|---|---|---|
+| 0 | ring_pn_inv | 12 mustick_pn_inv_1 and a cm_nand2 enable stage | alternate levels, enable stage high, 6 pn stages low |
+| 1 | chain_pn_inv | 16 mustick_pn_inv_1 | |
+| 2 | bank_pn_inv | 16 mustick_pn_inv_1, inputs and outputs joined | |
+| 3 | ring_cm_inv | 12 mustick_cm_inv_1 and a cm_nand2 enable stage | alternate levels, enable stage high |
+| 4 | chain_cm_inv | 16 mustick_cm_inv_1 | |
+| 5 | ring_cm_nand2 | 13 mustick_cm_nand2_1, enable on every B | every output high |
+| 6 | chain_cm_nand2 | 16 mustick_cm_nand2_1, B on the select line | |
+| 7 | ring_cm_nor2 | 13 mustick_cm_nor2_1, inverted enable on every B | every output low |
+| 8 | chain_cm_nor2 | 16 mustick_cm_nor2_1, B on the inverted select line | |
+
+Codes 9 to 31 select nothing and hold `out` low. Later cells join in the Makefile's order, so their codes follow.
+
+Every ring has 13 inverting stages. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for the NAND2, low for the NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage and so has 12 stages of the cell. The NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line (a NAND2 of `en` and the select line for the NOR2 ring).
+
+The decoder predecodes sel[1:0] and sel[3:2] into four active-low lines each (NAND2), joins one of each in a NOR2 and takes sel[4] in a last NAND2, which gives the active-low select line of each used code and, through an inverter, the active-high one. `chain_in` reaches a chain or bank through a NOR2 with its active-low select line, so a deselected chain's input stays low and toggling `chain_in` changes no other structure.
+
+The readout NANDs each structure's output with its select line. The tree above it alternates NAND2 and NOR2 levels, each of which is an OR in the sense that it receives, and an odd one out at a level passes through an inverter. Nine structures make four levels and a last inverter onto `out`. tests/test_block.py drives all 32 codes with `en` and `chain_in` at both levels and checks that `out` follows the selected structure alone, that only the selected ring's enable is on, and that only the selected chain or bank sees `chain_in`.
+
+On silicon a ring's energy per cycle is its whole supply energy per period. The supply feeds the whole macro, so the running current less the current with the ring stopped leaves only the ring's dynamic part, and the stopped ring's own static current is added back as its conducting loads times one load's current. mustick/energy.py does this sum, with one load's current taken as the bank's current step over 16, and `conducting_loads` in mustick/block.py counts the stopped ring's low pseudo-NMOS stages (6 for ring_pn_inv).
+
+## Placement and routing
+
+flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/block.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. A ring's stages go in folded order (12, 0, 11, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits at the row's left end beside the tap's stage. A chain's or bank's first readout gate sits at the right end beside its last stage. The placer takes the decoder and mux, the kit's fill cells close the rows, and the router uses met1 to met4. The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
+
+`make block` at source commit 71a7d77 gives a die of 69.92 by 46.24 um with 203 of our cells, 30 taps and 158 fill cells, in about 10 s. In `make test` at that commit (CI on a clean clone), signoff's routed check passed: KLayout's and Magic's DRC of the whole GDS, LVS of its 608 merged devices against our schematics, and every cell used as now drawn.
+
+The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules) gives each ring net's wire capacitance:
+
+| ring | least (fF) | most (fF) | mean (fF) | tap (fF) |
+|---|---|---|---|---|
+| ring_pn_inv | 0.72 | 1.64 | 1.02 | 0.84 |
+| ring_cm_inv | 0.23 | 1.15 | 0.68 | 0.67 |
+| ring_cm_nand2 | 0.48 | 1.24 | 0.83 | 0.95 |
+| ring_cm_nor2 | 0.64 | 1.27 | 0.84 | 0.72 |
+
+The readout's own nets are longer. The first readout gate's output of a ring runs to the mux tree (9.2 fF for ring_pn_inv), and the largest net of the block is 13.3 fF. The readout bench below still uses a stated 1 fF on every net.
+
+## Ring agreement
+
+The ro bench (benches/ro.sp, written by `python -m mustick.ro deck`) holds the inverter's ring exactly as the macro builds it, from the extracted cells, with 1 fF on every ring node and the readout's first gate on the tap. `en` is low at the operating point and rises after 10 ns, and one fixed window of 12 ms (8 periods that the ss Liberty predicts) is stored. The post script takes the period from the tap's rising mid-supply crossings, after dropping the first two, and predicts it from the corner's Liberty tables. Each stage's delay and output slew are looked up at its load, with its input slew the previous stage's output slew, until the slews repeat round the loop. The error is the difference of the two frequencies over the predicted one, and a ring with fewer than two whole periods reads 100. A stage whose slew or load lies outside its table fails the run.
+
+| corner | simulated period | Liberty's prediction | error | stopped state, farthest node from its level |
+|---|---|---|---|---|
+| tt_025C_0v40 | 7.572 us | 8.064 us | 6.49% | 0.79% of VDD |
+| ss_n40C_0v40 | 1.358 ms | 1.434 ms | 5.58% | 0.11% of VDD |
+
+The specification's limit on the error is 10%. These figures are from `signoff run signoff/mustick.toml` in `make test` at source commit 71a7d77. ngspice's own period measure in the same runs agrees with the post script's.
+
+The fault entry tests/faults/pn_inv_load_gate_to_output.patch ties the inverter's load gate to Y in the schematic and the stick diagram. In that run the fault was caught: at ss the ring has no edge and the error reads 100, and at tt the ring still swings between about 0.02 and 0.33 V, with a period of 62.3 us and an error of 87%.
+
+The second run of the same deck, `make routed-rings` (`python -m mustick.ro run` with the block's SPEF) at source commit 71a7d77, puts each ring net's routed capacitance in place of the stated 1 fF. It is the silicon prediction.
+
+| corner | simulated period, stated load | simulated period, routed load | Liberty's prediction, routed load | error, routed load |
+|---|---|---|---|---|
+| tt_025C_0v40 | 7.572 us | 7.593 us | 8.081 us | 6.43% |
+| ss_n40C_0v40 | 1.358 ms | 1.360 ms | 1.437 ms | 5.61% |
+
+The routed ring nets average 1.02 fF, so silicon should run within 0.3% of the stated-load figure. That is the reason for placing each ring as one folded, abutted group.
+
+## Readout
+
+The readout bench (mustick/readout.py, run by signoff once per corner) simulates the whole macro from the extracted cells, with 1 fF on every net and 2 fF on `out`. It selects each ring in turn and raises `en` after the operating point, for 6 periods that the corner's Liberty predicts, and compares the frequency at `out` with the frequency at the ring's tap over the last 5. Every other ring's tap must stay within 10% of VDD of its stopped level. At ss and -40 C ngspice's operating point did not converge in its 100 iterations, and its fallbacks left nets between the rails that took about a millisecond to settle, so the deck starts every net at its logic level and allows 500 iterations.
+
+| corner | largest frequency error at out | deselected taps, farthest from their stopped level |
+|---|---|---|
+| tt_025C_0v40 | 0.0013% | 0.040% of VDD |
+| ss_n40C_0v40 | 0.0022% | 0.018% of VDD |
+
+These figures are from the same signoff run. The bench's limits are 1% and 10% of VDD. At ss the readout's delay from a ring's tap to `out` is about 330 us, against a cm_inv ring period of 503 us, so the readout keeps the frequency but not the duty cycle. The readout rule, the 100 fF load at `out` with its taper, and the routed readout loads are still open in signoff/pending.
