@@ -66,10 +66,8 @@ def deck(macro: block.Macro, ports: dict, ring: block.Structure, period: float, 
 
 def frequency(time: list, values: list, vdd: float, after: float) -> float | None:
     """From the rising mid-supply crossings after a time; None with fewer than two periods."""
-    rises = [t for t in crossings(time, values, vdd / 2, True) if t >= after]
-    if len(rises) < 3:
-        return None
-    return (len(rises) - 1) / (rises[-1] - rises[0])
+    period = ro.whole_period([t for t in crossings(time, values, vdd / 2, True) if t >= after])
+    return None if period is None else 1 / period
 
 
 def error_pct(at_out: float | None, own: float | None) -> float:

@@ -508,12 +508,16 @@ class Figures:
         return found
 
 
-def measured_period(rises: list) -> float | None:
-    """(last - first) / (count - 1) of the crossings after start-up, or None under two whole periods."""
-    kept = rises[START_CROSSINGS:]
-    if len(kept) < 3:
+def whole_period(rises: list) -> float | None:
+    """(last - first) / (count - 1) of rising crossings, or None under two whole periods."""
+    if len(rises) < 3:
         return None
-    return (kept[-1] - kept[0]) / (len(kept) - 1)
+    return (rises[-1] - rises[0]) / (len(rises) - 1)
+
+
+def measured_period(rises: list) -> float | None:
+    """The period of the crossings after start-up."""
+    return whole_period(rises[START_CROSSINGS:])
 
 
 def figures(deck: Path, folder: Path, library: Library, vdd: float, prefix: str = "",

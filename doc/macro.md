@@ -40,7 +40,7 @@ flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cel
 
 `make block` at source commit 71a7d77 gives a die of 69.92 by 46.24 um with 203 of our cells, 30 taps and 158 fill cells, in about 10 s. In `make test` at that commit (CI on a clean clone), signoff's routed check passed: KLayout's and Magic's DRC of the whole GDS, LVS of its 608 merged devices against our schematics, and every cell used as now drawn.
 
-The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules) gives each ring net's wire capacitance:
+The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules, in the same `make block`) gives each ring net's wire capacitance:
 
 | ring | least (fF) | most (fF) | mean (fF) | tap (fF) |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The routed block's extraction (OpenROAD's extract_parasitics with the platform's
 | ring_cm_nand2 | 0.48 | 1.24 | 0.83 | 0.95 |
 | ring_cm_nor2 | 0.64 | 1.27 | 0.84 | 0.72 |
 
-The readout's own nets are longer. The first readout gate's output of a ring runs to the mux tree (9.2 fF for ring_pn_inv), and the largest net of the block is 13.3 fF. The readout bench below still uses a stated 1 fF on every net.
+The readout's own nets are longer. In the same extraction the first readout gate's output of a ring runs to the mux tree (9.2 fF for ring_pn_inv), and the largest net of the block is 13.3 fF. The readout bench below still uses a stated 1 fF on every net.
 
 ## Ring agreement
 
@@ -82,4 +82,4 @@ The readout bench (mustick/readout.py, run by signoff once per corner) simulates
 | tt_025C_0v40 | 0.0013% | 0.040% of VDD |
 | ss_n40C_0v40 | 0.0022% | 0.018% of VDD |
 
-These figures are from the same signoff run. The bench's limits are 1% and 10% of VDD. At ss the readout's delay from a ring's tap to `out` is about 330 us, against a cm_inv ring period of 503 us, so the readout keeps the frequency but not the duty cycle. The readout rule, the 100 fF load at `out` with its taper, and the routed readout loads are still open in signoff/pending.
+These figures are from the same signoff run. The bench's limits are 1% and 10% of VDD. In that run's ss waves of the cm_inv ring, the rising delay from the tap to `out` is 327 us against a period of 503 us, so the readout keeps the frequency but not the duty cycle. The readout rule, the 100 fF load at `out` with its taper, and the routed readout loads are still open in signoff/pending.
