@@ -16,7 +16,7 @@ LIBS := $(CORNERS:%=build/lib/mustick__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard mustick/characterise/*.py) mustick/spice.py mustick/cell.py
 
-.PHONY: all venvs views decks extract characterise test pytest skew settle ring routed-rings signoff clean
+.PHONY: all venvs views extract characterise test pytest skew settle ring routed-rings signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -25,28 +25,30 @@ all: venvs $(SPICE) $(GDS) $(LEF) extract characterise $(LIBS) $(VERILOG) block
 venvs: .venv/stamp .venv-hdl21/stamp
 
 .venv/stamp: pyproject.toml
+	@echo "make: .venv, the package with gdstk, numpy, matplotlib and pytest (about a minute)"
 	$(PYTHON) -m venv .venv
 	.venv/bin/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
 .venv-hdl21/stamp:
+	@echo "make: .venv-hdl21, hdl21 and sky130-hdl21 for the schematics (about a minute)"
 	$(PYTHON) -m venv .venv-hdl21
 	.venv-hdl21/bin/pip install --quiet --no-cache-dir hdl21==7.0.0 sky130-hdl21==7.0.0
 	touch $@
 
 # schematics, in the Hdl21 venv only
-build/spice/%.spice: cells/%/schematic.py mustick/schematic.py .venv-hdl21/stamp
+build/spice/%.spice: cells/%/schematic.py mustick/views/schematic.py .venv-hdl21/stamp
 	@mkdir -p $(@D)
-	PYTHONPATH=. $(HDL21) -m mustick.schematic $< $* $@
+	PYTHONPATH=. $(HDL21) -m mustick.views.schematic $< $* $@
 
 # layouts and abstracts from the stick diagrams
-build/gds/%.gds: cells/$$*/$$*.stick mustick/stick.py mustick/layout.py mustick/rules.py .venv/stamp
+build/gds/%.gds: cells/$$*/$$*.stick mustick/draw/stick.py mustick/draw/layout.py mustick/draw/rules.py .venv/stamp
 	@mkdir -p $(@D)
-	$(VENV) -m mustick.layout $< $@
+	$(VENV) -m mustick.draw.layout $< $@
 
-build/lef/%.lef: cells/$$*/$$*.stick mustick/stick.py mustick/layout.py mustick/rules.py mustick/lef.py .venv/stamp
+build/lef/%.lef: cells/$$*/$$*.stick mustick/draw/stick.py mustick/draw/layout.py mustick/draw/rules.py mustick/views/lef.py .venv/stamp
 	@mkdir -p $(@D)
-	$(VENV) -m mustick.lef $< $@
+	$(VENV) -m mustick.views.lef $< $@
 
 # the test macro: netlist and plan, our own OpenROAD flow, then the GDS from the DEF and every cell's own GDS
 BLOCK := build/block
@@ -59,15 +61,15 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 block: .venv/stamp $(GDS) $(LEF)
 	@start=$$(date +%s); $(MAKE) --no-print-directory $(BLOCK)/mustick_macro.gds && echo "make block: $$(( $$(date +%s) - start )) s"
 
-$(BLOCK)/mustick_macro.v $(BLOCK)/plan.tcl &: mustick/block.py mustick/cell.py $(LEF) $(CELLS:%=cells/%/cell.toml) .venv/stamp
-	$(VENV) -m mustick.block build/lef $(BLOCK) $(CELLS)
+$(BLOCK)/mustick_macro.v $(BLOCK)/plan.tcl &: mustick/macro/block.py mustick/cell.py $(LEF) $(CELLS:%=cells/%/cell.toml) .venv/stamp
+	$(VENV) -m mustick.macro.block build/lef $(BLOCK) $(CELLS)
 
 # The flow's log stays in build/block/flow.log, and its last lines are shown when it fails.
 $(BLOCK)/mustick_macro.odb: flow/macro.tcl flow/steps.tcl $(BLOCK)/mustick_macro.v $(BLOCK)/plan.tcl $(LEF)
 	rm -f $@ $(BLOCK)/mustick_macro.def $(BLOCK)/mustick_macro.spef $(BLOCK)/mustick_macro.gds
 	BLOCK_DIR=$(BLOCK) OWN_LEFS="$(LEF)" $(OPENROAD) -exit -no_init flow/macro.tcl > $(BLOCK)/flow.log 2>&1 \
 		|| { tail -20 $(BLOCK)/flow.log; exit 1; }
-	@grep '^die ' $(BLOCK)/flow.log
+	@grep -E '^(die|antenna check)' $(BLOCK)/flow.log
 
 $(BLOCK)/mustick_macro.gds: flow/stream.py $(BLOCK)/mustick_macro.odb $(GDS) $(LEF)
 	$(KLAYOUT_PYTHON) flow/stream.py $(BLOCK)/mustick_macro.def $@ --tech $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt \
@@ -90,13 +92,13 @@ build/char/stamp: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/cell.toml) $(CHARACTERIS
 	$(VENV) -m mustick.characterise --jobs $(JOBS) --out build/char $(CELLS)
 	touch $@
 
-build/lib/mustick__%.lib: build/char/stamp mustick/liberty.py mustick/cell.py
+build/lib/mustick__%.lib: build/char/stamp mustick/views/liberty.py mustick/cell.py
 	@mkdir -p $(@D)
-	$(VENV) -m mustick.liberty $* $@ $(CELLS:%=build/char/$*/%.json)
+	$(VENV) -m mustick.views.liberty $* $@ $(CELLS:%=build/char/$*/%.json)
 
-build/verilog/%.v: $(LIBS) cells/%/cell.toml mustick/verilog.py mustick/liberty.py mustick/cell.py
+build/verilog/%.v: $(LIBS) cells/%/cell.toml mustick/views/verilog.py mustick/views/liberty.py mustick/cell.py
 	@mkdir -p $(@D)
-	$(VENV) -m mustick.verilog $* $@ $(LIBS)
+	$(VENV) -m mustick.views.verilog $* $@ $(LIBS)
 
 # committed copies of the generated views; signoff's rebuilt check compares them
 views: $(SPICE) $(LEF) $(LIBS) $(VERILOG)
@@ -105,10 +107,6 @@ views: $(SPICE) $(LEF) $(LIBS) $(VERILOG)
 	cp $(LEF) views/lef/
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
-
-# the ro bench's deck, committed; a test compares it with the generator's
-decks: .venv/stamp
-	$(VENV) -m mustick.ro deck benches/ro.sp $(filter mustick_pn_%,$(CELLS))
 
 test: all pytest skew settle ring routed-rings signoff
 	@echo "signoff/pending:"
@@ -119,22 +117,22 @@ pytest: .venv/stamp .venv-hdl21/stamp build/extracted/$(KIT_INV).spice
 
 # fails if a skew corner of the combined models ever has the other sense
 skew: .venv/stamp
-	$(VENV) -m mustick.skew --jobs $(JOBS) --out build/skew
+	$(VENV) -m mustick.benches.skew --jobs $(JOBS) --out build/skew
 
 # fails if a cm cell's output does not settle within 10% of a rail at sf or fs
 settle: .venv/stamp $(CM_CELLS:%=build/extracted/%.spice) $(CM_CELLS:%=cells/%/cell.toml)
-	$(VENV) -m mustick.settle --jobs $(JOBS) --out build/settle $(CM_CELLS)
+	$(VENV) -m mustick.benches.settle --jobs $(JOBS) --out build/settle $(CM_CELLS)
 
 # cm_inv_1 against the kit's inv_1 in the same 11-stage ring at tt, 25 C, 0.40 V
 ring: .venv/stamp build/extracted/mustick_cm_inv_1.spice build/extracted/$(KIT_INV).spice
-	$(VENV) -m mustick.ring --out build/ring --process tt --temp 25 --vdd 0.40 --stages 11 --wire 1f --jobs 1 \
+	$(VENV) -m mustick.benches.ring --out build/ring --process tt --temp 25 --vdd 0.40 --stages 11 --wire 1f --jobs 1 \
 		--reference $(KIT_INV) mustick_cm_inv_1 $(KIT_INV)
 
 # the ro bench's rings with the stated wire load and with each ring net's capacitance from the routed block
 routed-rings: build/ro/report.md
 
-build/ro/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(LIBS) mustick/ro.py mustick/block.py .venv/stamp
-	$(VENV) -m mustick.ro run --out build/ro --spef build/block/mustick_macro.spef --report $@ --jobs $(JOBS) \
+build/ro/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(LIBS) $(wildcard mustick/benches/ro/*.py) mustick/macro/block.py .venv/stamp
+	$(VENV) -m mustick.benches.ro run --out build/ro --spef build/block/mustick_macro.spef --report $@ --jobs $(JOBS) \
 		$(filter mustick_pn_%,$(CELLS))
 
 signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG) block

@@ -3,11 +3,53 @@ Design review
 
 mustick compares sub-threshold pseudo-NMOS, static CMOS and threshold gates
 on silicon through a routed test macro. Before any of it was built, the design
-review of the architecture found eleven ways in which the plan could fail. The
-architecture carries the fix for each of them, and the table below gives the
-findings in our words together with the test or run that covers each fix.
-Where that test comes with a later step, the row names the planned key that
-stands for it in the pending list until the test exists.
+review of the architecture found eleven ways in which the plan could fail
+(DR-1 to DR-11). Three later reviews of the changed plan found twelve more:
+four in the readout and robustness changes that followed the second review
+below (DR-12 to DR-15), five in the TH22 ring, the bench windows and the
+budget (DR-16 to DR-20), and three in the rule for sizing under mismatch
+(DR-21 to DR-23). The architecture carries the fix for each of the 23, and the
+table below gives the findings in our words together with the test or run that
+covers each fix. Where that test comes with a later step, the row names the
+planned key that stands for it in the pending list until the test exists.
+
+The ring figures of DR-1 and DR-3 come from one run of the cells as they are
+sized now, from their extracted netlists. The ring has one mustick_cm_nand2_1
+enable stage (B on ``en``) and four mustick_pn_inv_1 stages, with 1 fF on
+every ring node, at tt, 25 C and 0.40 V. The same deck holds a copy of the
+ring with ``en`` low and single pn_inv stages, each on its own supply. The
+run is ``.venv/bin/python doc/design_review/dr1_ring.py`` at source commit
+1580067 with uncommitted changes. The first design review gave 3.2 fJ against
+8.7 fJ and a 3.8 us period for a five-stage ring of the plan's minimum
+devices.
+
+.. list-table:: Five-stage pn_inv ring at tt, 25 C and 0.40 V
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Period, the mean of 31 whole periods
+     - 3.118 us (320.7 kHz)
+   * - Running supply current, averaged over whole periods
+     - 11.549 nA
+   * - Stopped supply current, ``en`` low
+     - 9.145 nA
+   * - Conducting loads in the stopped ring (pn_inv stages with their
+       output low)
+     - 2
+   * - One pn_inv stage's static current, output low and output high
+     - 4.572 nA and 0.58 pA
+   * - True energy per cycle, VDD I\ :sub:`run` / f
+     - 14.405 fJ
+   * - Running less stopped, VDD (I\ :sub:`run` - I\ :sub:`stop`) / f
+     - 2.998 fJ (4.80x too low)
+   * - With the add-back, VDD (I\ :sub:`run` - I\ :sub:`stop` + 2
+       I\ :sub:`load`) / f
+     - 14.403 fJ (0.01% below the true figure)
+
+The add-back leaves out only the leakage of the stages that do not conduct.
+In this run that is the stopped current less two loads' current, 1.4 pA.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -22,17 +64,20 @@ stands for it in the pending list until the test exists.
      - high
      - Ring energy on silicon was taken as the running current minus the
        stopped current, over the frequency. Because pseudo-NMOS stages draw
-       static current in both states, a five-stage pn_inv ring at tt came out
-       at 3.2 fJ per cycle against a true 8.7 fJ. That favours pseudo-NMOS by
-       2.7x, more than the effect we want to measure.
+       static current in both states, the five-stage pn_inv ring above
+       (stopped with two stages low) came out at 3.00 fJ per cycle against a
+       true 14.41 fJ. That favours pseudo-NMOS by 4.8x, more than the effect
+       we want to measure.
      - Energy per cycle is the whole supply energy per period. The stopped
        ring's static current is added back as its number of low stages times
        one stage's static current, which a 16-cell bank per pseudo-NMOS cell
        gives as its current step over 16. The study uses the same definition.
-     - ``tests/test_energy.py``, which takes the design review's own
-       five-stage ring through the calculation and gets 8.76 fJ by hand, and
-       counts the six conducting loads of the stopped pn_inv ring. The
-       pn_inv bank is in the routed macro. The banks of the later pn cells
+     - The ring run above, where the add-back of two loads gives the true
+       figure within 0.01%. ``tests/test_energy.py``, which takes that run's
+       currents and frequency through the calculation and gets 14.403 fJ by
+       hand, and counts the six conducting loads of the macro's stopped
+       pn_inv ring. The pn_inv bank is in the routed macro. The banks of the
+       later pn cells
        are planned as ``planned:structure:bank_pn_nand2``,
        ``planned:structure:bank_pn_nor2`` and
        ``planned:structure:bank_pn_xor2``.
@@ -46,38 +91,43 @@ stands for it in the pending list until the test exists.
      - ``en`` enters the TH22 ring through gating stages that hold one fixed
        state while it is low and release one stated token pattern when it
        rises. The NOR2 ring takes the inverted enable.
-     - The ro bench started from all-0 and from all-1 node states, planned as
-       ``planned:bench:ro`` and, for the TH22 itself,
-       ``planned:cell:mustick_th22_1``. A readout bench check that a
-       deselected ring is stopped, planned as ``planned:bench:readout``.
+     - The ro bench's starts of the TH22 ring, which come with the row
+       ``mustick:spec:th22_ro_agreement``, the ring
+       (``planned:structure:ring_th22``) and the cell
+       (``planned:cell:mustick_th22_1``). After DR-19 the ring starts from
+       c = 10101 and c = 00101 instead of all-0 and all-1. The readout
+       bench's row ``readout_deselected_stopped``, from one whole-macro run
+       per corner with the fastest ring selected, which fails when it
+       measures no deselected tap.
    * - DR-3
      - high
      - The kit's cells cannot build the readout at 0.40 V. Their
        pfet_01v8_hvt carries about 18 fA at ss and -40 C, and
        sky130_fd_sc_hd__mux2_1 then settles at 0.356 V for a logic 0. At tt
-       two mux levels take 29 us to rise, while a five-stage pn ring has a
-       period of 3.8 us.
+       two mux levels take 29 us to rise, while the five-stage pn_inv ring
+       above has a period of 3.118 us.
      - The decoder and mux are built from our static CMOS cells (cm_inv,
        cm_nand2 and cm_nor2, moved into release 1). Rings have at least 11
        stages. The readout bench holds the frequency at ``out`` to within 1%
        of the ring's at every corner.
      - The readout bench's rows ``readout_frequency`` and
        ``readout_deselected_stopped`` in every signoff run, at both corners,
-       with the whole macro.
+       with a reduced deck for each ring and one whole-macro run per corner.
    * - DR-4
      - high
      - The Liberty slew index ended at 20 us. A minimum pn ring at ss and
        -40 C has rising slews of 148 to 212 us and falling slews of 42 to
        55 us. The ring prediction and the Verilog delays would have read far
        past the tables, where the arcs check does not look.
-     - Each corner gets its own index grid from a measured output-slew sweep
-       (about 10 us to 2 ms at ss and -40 C). The ro post script fails when a
-       stage's slew or load lies outside its table.
+     - Each corner gets its own index grid from a measured output-slew
+       sweep. The ro post script fails when a stage's slew or load lies
+       outside its table.
      - The post-script tests in ``tests/test_ro.py``, one stage just past
        the end of the table among them. The grids in the Liberty files
-       (7 us to 677 us of slew at ss and -40 C for the inverter, from
-       ``make`` at source commit 628be54), set by the
-       characteriser's grid chooser and its test
+       (1.85 us to 945 us of slew at ss and -40 C, one index for all four
+       cells, in the committed file that ``python -m mustick.liberty
+       ss_n40C_0v40`` wrote from ``make`` at source commit 77e8ed2), set by
+       the characteriser's grid chooser and its test
        ``test_slew_grid_holds_unequal_slews_in_either_order``.
    * - DR-5
      - high
@@ -122,10 +172,10 @@ stands for it in the pending list until the test exists.
        each state's static current only for the time spent in that state.
        Its energy is compared once with the arcs check's energy item.
      - The characteriser test ``test_rc_fixture_against_hand_calculation``,
-       the arcs check's energy items in every signoff run, and
-       ``test_energy_against_the_arcs_check``, which holds the committed
-       tables to one such item. The arcs check splits the states where the
-       input crosses VDD/2, and the characteriser does the same.
+       and the arcs check's energy items in every signoff run, which hold the
+       tables to signoff's own simulation within its bound. The arcs check
+       splits the states where the input crosses VDD/2, and the characteriser
+       does the same.
    * - DR-8
      - medium
      - Ring nets in an unconstrained placement run 10 to 20 um and add 1.7 to
@@ -135,8 +185,8 @@ stands for it in the pending list until the test exists.
      - Each ring and chain is placed as one abutted group in one row. The
        routed block's extraction gives each ring net's capacitance, and a
        second ring-bench run with those loads is the silicon prediction.
-     - The second ring-bench run, ``python -m mustick.ro run`` with the
-       routed block's SPEF, reported in ``doc/macro.md``. The datasheets
+     - The second ring-bench run, ``python -m mustick.benches.ro run`` with
+       the routed block's SPEF, reported in ``doc/macro.md``. The datasheets
        that will carry it are planned as ``planned:doc:datasheets``.
    * - DR-9
      - medium
@@ -159,9 +209,173 @@ stands for it in the pending list until the test exists.
      - ``sel[3:0]`` gives 16 codes. Release 1 needs 20 structures, and
        release 2 brings the total to 28.
      - ``sel[4:0]`` with 32 codes.
-     - The macro's port list in ``mustick/block.py``, and the decoder test in
-       ``tests/test_block.py``, which drives all 32 codes. The second review
+     - The macro's port list in ``mustick/macro/block.py``, and the decoder
+       test in ``tests/test_block.py``, which drives all 32 codes. DR-15
        widens it to ``sel[5:0]``, planned as ``planned:block:mustick_macro``.
+   * - DR-12
+     - medium
+     - The taper at ``out`` was sized against the slowest ring. An 11-stage
+       ring of the built pn_inv with 3 fF a node has a period of 20.7 us at
+       tt. Behind ten stand-in cm_nand2 readout levels (nfet_01v8 0.42/0.15)
+       with 3 fF each, the last node stays at 4.4 mV. With the cm_nand2
+       enable stage the ring's tap is high for only 9.1 of 26.8 us, and a
+       taper placed straight on the tap swings only from 0.201 to 0.403 V.
+     - Every readout stage's slow-edge delay with its routed load was to be
+       at most a tenth of the shortest half-period of any ring at every
+       corner. Rings get at least 11 stages, and more where the readout
+       needs them. The readout cells use nfet_01v8_lvt pull-downs. The
+       pn_inv and XOR2 rings are the readout bench's worst cases. DR-16
+       replaces the delay rule by a swing rule.
+     - The readout bench at every corner with the routed loads and 100 fF at
+       ``out``. It runs today with the routed loads and a bare pin at
+       ``out``. The rest comes with the readout issue, planned as
+       ``planned:rule:readout_speed`` and ``planned:rule:out_load_driver``.
+   * - DR-13
+     - high
+     - Skew-robust sizing was defined by the output-low level at fs alone.
+       Nominally, only an inverter load length between 0.31 and 0.32 um
+       meets both fs (low level 9.4% at 100 C) and sf (high level 79.7% at
+       -40 C). At 0.32 um, 22 to 28 of 60 mismatch samples fail at fs and 25
+       to 30 of 60 at sf. The study would have priced a sizing that does not
+       work.
+     - Skew-robust means a low level of at most 10% at fs and a high level of
+       at least 90% at sf from -40 to 100 C, in each of the 200 mismatch
+       samples of the slow-corner rows. The sweep covers device area as well
+       as load length. If no sizing qualifies, the study says so.
+     - The study's robustness table, from the sweep's recorded run, planned
+       as ``planned:study:power_delay``.
+   * - DR-14
+     - high
+     - The skew corners were to be Liberty corners with every cell at each.
+       At fs the released inverter's low level is 68%, 93% and 96% of VDD at
+       -40, 25 and 100 C, its ring cannot toggle and no 50% crossing exists.
+       No fs Liberty file could be written, and CI would fail for good.
+     - fs is not a Liberty corner of the library. The later Liberty corners
+       are 0.50 V, ff and sf. Every cell is still simulated at fs by our own
+       benches. The static CMOS and threshold cells must settle within 10%
+       of a rail there, and each pseudo-NMOS cell's fs levels are given in
+       its datasheet and in the study as a corner where the style fails.
+     - The skew bench (``make skew``, ``mustick/benches/skew.py``), which
+       fails when fs is not the slow-NMOS, fast-PMOS corner, and the settling
+       bench (``make settle``), which holds each static CMOS cell's output
+       within 10% of a rail at fs and sf. Each datasheet's corner table,
+       planned as ``planned:doc:datasheets``.
+   * - DR-15
+     - medium
+     - cm_inv_4 and cm_inv_16 are library cells, so each gets a ring and a
+       chain. Release 1 becomes 10 cells and 24 structures, release 2 fills
+       all 32 codes of ``sel[4:0]``, and the load index stopped at 20 fF while
+       cm_inv_16 drives 100 fF.
+     - ``sel[5:0]``, the structure counts and the CI budget updated, and load
+       indices scaled to each cell's drive.
+     - The macro's port list, planned as ``planned:block:mustick_macro``. The
+       characteriser's load grid and its test
+       ``test_load_grid_scales_with_drive``, and the driver cells' Liberty
+       grids, which come with ``planned:cell:mustick_cm_inv_4`` and
+       ``planned:cell:mustick_cm_inv_16``.
+   * - DR-16
+     - high
+     - The readout rule of DR-12 cannot be met. The cm_inv ring's half-period
+       is 1.85 us at tt and 192 us at ss, so a tenth is 185 ns and 19.2 us,
+       while the first readout gate (cm_nand2_1 with 9.2 fF routed) takes
+       0.96 us and 166 us. Meeting the rule would take a cm_inv ring of
+       about 113 stages.
+     - Every readout node swings to within 10% of both rails with its routed
+       load while the fastest ring runs, at every corner, and the frequency
+       at ``out`` matches the ring's within 1%. The alternating NAND and NOR
+       levels of the mux tree cancel most of the narrowing of the high and
+       low times.
+     - The readout bench's frequency row ``readout_frequency`` in every
+       signoff run. Its swing row comes with the readout issue, planned as
+       ``planned:rule:readout_speed``, and the 100 fF at ``out`` with
+       ``planned:rule:out_load_driver``.
+   * - DR-17
+     - medium
+     - An energy window that waits for every internal node would be about
+       1 ms at tt and 0.5 s at ss, for cm_nand2_1's middle node. The coarser
+       time step that such a window allows moved a rise slew from 228.5 ns to
+       261.0 ns (+14%, past the arcs check's 5%).
+     - Energy is taken over the same window of 20 estimated edge times as
+       delay and slew. The middle node's slow tail counts as leakage, and the
+       characterisation notes say so.
+     - The characteriser test ``test_rc_fixture_against_hand_calculation``,
+       and the Characterisation section of each cell's notes. With the
+       extracted cell, the node comes within 1 mV of its final level after
+       0.32 ms at tt and 0.25 s at ss
+       (``.venv/bin/python doc/design_review/dr17_middle_node.py`` at source
+       commit 1580067 with uncommitted changes).
+   * - DR-18
+     - medium
+     - The budget gave the readout bench 8 min for release 1. A whole-macro
+       transient per ring and corner cost 0.75 min a ring, and with ten
+       rings in a macro 2.7x larger that comes to about 40 min, which puts CI
+       at 42 to 67 min. A trimmed deck would also have reported 0%
+       deselected drift, through ``max(..., default=0.0)``, with nothing
+       measured.
+     - Each ring gets a reduced deck with its own path to ``out``. One
+       whole-macro run per corner checks the deselected rings, and it fails
+       when it measures no deselected tap.
+     - The readout bench's tests in ``tests/test_readout.py``, among them
+       ``test_path_deck_holds_the_ring_and_its_path_to_out`` for the reduced
+       deck of one ring and ``test_a_macro_of_one_ring_has_no_deselected_drift``,
+       where a macro with one ring is an error. The 2-core CI time that each
+       issue records.
+   * - DR-19
+     - medium
+     - Starting the TH22 ring from all-0 and all-1 shows nothing about its
+       gating, because both reach the one-token orbit even with no gating.
+       With ``en`` high from power-up, c = 10101 and 01010 deadlock, and 328
+       of the 772 states passed through while ``en`` is briefly low can lead
+       to those modes.
+     - The ro bench starts the ring from c = 10101 and from c = 00101, with
+       ``en`` low for one predicted period. The datasheet states that ``en``
+       must be low at power-up for that long.
+     - The ro bench's two starts, judged by
+       ``mustick:spec:th22_ro_agreement``, and the state-graph test of the
+       ring's netlist with its planted variant of a plain inverter, both
+       coming with the ring as ``planned:structure:ring_th22``.
+   * - DR-20
+     - low
+     - The plan counted ten transitions in the TH22 ring's period but listed
+       twelve arcs. The two NOR2 arcs are 9.1% (tt) and 10.3% (ss) of the
+       period, so leaving them out would fail the 10% agreement row.
+     - The period is the sum of twelve arcs, the NOR2's two included.
+     - The Muller-ring prediction tests, which come with
+       ``planned:structure:ring_th22``, and the row
+       ``mustick:spec:th22_ro_agreement``.
+   * - DR-21
+     - high
+     - A margin on the worst of 200 samples does not bound the tail. The draw
+       that chose the released inverter at 7.06% (ss, 100 C) reaches 11.52%
+       at its 299th sample, and a cell that fails 0.3% of the time passes
+       200 samples with a probability of 0.55.
+     - The sweep confirms its finalists on 1,000 samples, with seeds other
+       than signoff's 1 to 200, at each judged corner, with no sample over
+       the limit. CI keeps the 200 samples as a regression check.
+     - The sweep's recorded 1,000-sample confirmation in each cell's notes,
+       planned as ``planned:sizing:mismatch_yield``.
+   * - DR-22
+     - medium
+     - The rule named tt and ss only, but ff is a planned Liberty corner where
+       the low-level rows will apply. At ff and 100 C the released inverter
+       has 11 of signoff's 200 samples over 10% (worst 19.2%) and 43 of 1,000
+       (worst 47.6%).
+     - Every Liberty corner of the library, present and planned, is judged
+       under mismatch from -40 to 100 C, and the static CMOS and threshold
+       cells also at fs.
+     - The sweep's tables, planned as ``planned:sizing:mismatch_yield``, and
+       an ff mismatch row when the ff corner lands
+       (``planned:corner:ff``).
+   * - DR-23
+     - medium
+     - The settling bench under mismatch at fs and sf, at both temperatures,
+       costs 0.36 to 0.59 s a deck. That is about 10 min on 2 cores for three
+       cells and 19 min for six, which puts CI near 55 of its 60 min.
+     - Samples are taken at 100 C only (at -40 C the levels sit near
+       0.04%), as operating points, since the settled level equals the
+       operating point.
+     - The CI time recorded with the mismatch-yield issue, planned as
+       ``planned:sizing:mismatch_yield``.
 
 Second review of the plan
 -------------------------

@@ -102,6 +102,12 @@ if {$violations != 0} {
   error "the router left $violations violations (see $block_dir/route_drc.rpt)"
 }
 
+# antennas: a stale report is removed first, so that a checker that writes none fails
+set antenna_report $block_dir/antenna.rpt
+file delete $antenna_report
+set antenna_violations [check_antennas -verbose -report_file $antenna_report]
+puts [check_antenna_report $antenna_report $antenna_violations [routed_gate_pins]]
+
 # nothing resized, inserted, removed or moved
 check_unchanged $placed $masters [list $tap {*}$fills]
 

@@ -131,3 +131,77 @@ proc check_supply_pins {nets} {
     }
   }
 }
+
+# Reads a report of check_antennas -verbose. Returns {nets gates violated}: the nets listed, the
+# gate pins checked on them and the nets with a violated ratio. Fails on a missing file and on any
+# line it cannot read.
+proc read_antenna_report {path} {
+  if {![file isfile $path]} {
+    error "no antenna report $path"
+  }
+  set handle [open $path]
+  set lines [split [read $handle] "\n"]
+  close $handle
+  set number 0
+  set nets 0
+  set gates 0
+  set violated [dict create]
+  set net ""
+  set pin ""
+  set layer ""
+  foreach line $lines {
+    incr number
+    if {[regexp {^Net: (\S+)$} $line -> net]} {
+      incr nets
+      set pin ""
+      set layer ""
+    } elseif {$net ne "" && [regexp {^  Pin: +(\S+/\S+) \(\S+\)$} $line -> pin]} {
+      incr gates
+      set layer ""
+    } elseif {$pin ne "" && [regexp {^    Layer: (\S+)$} $line -> layer]} {
+    } elseif {$layer ne "" && [regexp {^      (Partial|Cumulative) area ratio: +[0-9]+\.[0-9]+$} $line]} {
+    } elseif {$layer ne "" && [regexp {^      Required ratio: +[0-9]+\.[0-9]+ \((Gate|Cumulative|Side|Cumulative side) area\) ?(\(VIOLATED\))?$} $line -> kind flag]} {
+      if {$flag ne ""} {
+        dict set violated $net 1
+      }
+    } elseif {$line ne ""} {
+      error "$path:$number: cannot read '$line'"
+    }
+  }
+  return [list $nets $gates [dict size $violated]]
+}
+
+# Fails unless the antenna report agrees with the count of violating nets that check_antennas
+# returned, checks each of the gates expected, and lists no violation. Returns a line for the log.
+proc check_antenna_report {path count gates} {
+  lassign [read_antenna_report $path] nets checked violated
+  if {![string is integer -strict $count] || $count != $violated} {
+    error "check_antennas counted '$count' violating nets, but its report $path lists $violated"
+  }
+  if {$gates == 0} {
+    error "no routed gate pin for the antenna check"
+  }
+  if {$checked != $gates} {
+    error "the antenna report $path checks $checked of $gates gate pins: a cell LEF may lack ANTENNAGATEAREA"
+  }
+  if {$violated != 0} {
+    error "the antenna check found $violated violating nets (see $path)"
+  }
+  return "antenna check: 0 violations, $checked gate pins on $nets nets"
+}
+
+# The input pins on routed signal nets, each a gate that the antenna check must see.
+proc routed_gate_pins {} {
+  set count 0
+  foreach net [[ord::get_db_block] getNets] {
+    if {[$net getSigType] ne "SIGNAL" || [$net getWire] eq "NULL"} {
+      continue
+    }
+    foreach iterm [$net getITerms] {
+      if {[[$iterm getMTerm] getIoType] eq "INPUT"} {
+        incr count
+      }
+    }
+  }
+  return $count
+}

@@ -14,7 +14,7 @@ import multiprocessing
 import os
 import re
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -130,11 +130,17 @@ def _call_in_worker(function, args):
     return function(*args, _worker_folder)
 
 
-def run_pool(function, jobs: list[tuple], workers: int, out: Path) -> list:
-    """function(*args, folder) for each args of jobs, in a pool whose workers own a folder each."""
+def run_pool(function, jobs: list[tuple], workers: int, out: Path, finished=None) -> list:
+    """function(*args, folder) for each args of jobs, in a pool whose workers own a folder each.
+    finished(index), where given, is called in this process as each job ends."""
     if workers < 1:
         raise SpiceError("at least one worker is needed")
     counter = multiprocessing.Value("i", 0)
     with ProcessPoolExecutor(workers, initializer=_start_worker, initargs=(str(out), counter)) as pool:
         futures = [pool.submit(_call_in_worker, function, args) for args in jobs]
+        if finished:
+            index = {future: k for k, future in enumerate(futures)}
+            for future in as_completed(futures):
+                future.result()
+                finished(index[future])
         return [future.result() for future in futures]

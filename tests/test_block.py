@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from mustick import cell as cell_format
-from mustick.block import (RING_STAGES, SEL_BITS, BlockError, build, codes, lef_width, plan, read_cells,
+from mustick.macro.block import (RING_STAGES, SEL_BITS, BlockError, build, codes, lef_width, plan, read_cells,
                            ring_style, sites, spice_subckt, static_levels, verilog)
 
 ALL = ["mustick_pn_inv_1", "mustick_cm_inv_1", "mustick_cm_nand2_1", "mustick_cm_nor2_1"]

@@ -1,23 +1,30 @@
 import pytest
 
-from mustick.block import build, conducting_loads
-from mustick.energy import EnergyError, energy_per_cycle, load_current
+from mustick.macro.block import build, conducting_loads
+from mustick.macro.energy import EnergyError, energy_per_cycle, load_current
 
-# The design review's five-stage pn_inv ring at tt: 3.04 nA running, 1.93 nA stopped with two
-# stages low, and a (I_run - I_stop)/f figure of 3.2 fJ, so f = 1.11 nA * 0.40 V / 3.2 fJ.
+# The design review's five-stage ring (one cm_nand2_1 enable stage and four pn_inv_1, 1 fF a node)
+# at tt, 25 C and 0.40 V, from `.venv/bin/python doc/design_review/dr1_ring.py` at source commit
+# 1580067 with uncommitted changes: the running and stopped supply currents, the frequency, and
+# one pn_inv stage's static current with its output low. Stopped, two pn_inv stages are low.
 VDD = 0.40
-RUNNING, STOPPED = 3.04e-9, 1.93e-9
-FREQUENCY = 1.11e-9 * VDD / 3.2e-15
+RUNNING, STOPPED = 11.5485e-9, 9.1452e-9
+FREQUENCY = 320.6815e3
+LOAD = 4.5719e-9
 
 
 def test_hand_calculation():
-    # Each of the two low stages draws half the stopped current, so a 16-load bank steps 16 times that.
-    load = load_current(16 * STOPPED / 2)
-    assert load == pytest.approx(0.965e-9)
+    # A bank of 16 stages with their outputs low steps by 16 load currents.
+    load = load_current(16 * LOAD)
+    assert load == pytest.approx(4.5719e-9)
     energy = energy_per_cycle(VDD, FREQUENCY, RUNNING, STOPPED, 2, load)
-    # by hand: 0.40 V * (3.04 - 1.93 + 2 * 0.965) nA / 138.75 kHz = 8.764 fJ
-    assert energy == pytest.approx(8.764e-15, rel=1e-3)
-    assert energy / ((RUNNING - STOPPED) * VDD / FREQUENCY) == pytest.approx(2.74, rel=1e-2)
+    # by hand: 0.40 V * (11.5485 - 9.1452 + 2 * 4.5719) nA / 320.6815 kHz
+    #        = 0.40 V * 11.5471 nA / 320.6815 kHz = 4.61884 nW / 320.6815 kHz = 14.403 fJ
+    assert energy == pytest.approx(14.403e-15, rel=1e-3)
+    # the whole supply energy, 0.40 V * 11.5485 nA / 320.6815 kHz = 14.405 fJ
+    assert energy == pytest.approx(VDD * RUNNING / FREQUENCY, rel=1e-3)
+    # running less stopped alone, 0.40 V * 2.4033 nA / 320.6815 kHz = 2.998 fJ, is 4.80x too low
+    assert energy / ((RUNNING - STOPPED) * VDD / FREQUENCY) == pytest.approx(4.80, rel=1e-2)
 
 
 def test_each_conducting_load_adds_one_load_current():
@@ -27,8 +34,8 @@ def test_each_conducting_load_adds_one_load_current():
 
 
 def test_running_and_stopped_are_not_interchangeable():
-    forward = energy_per_cycle(VDD, FREQUENCY, RUNNING, STOPPED, 2, 0.965e-9)
-    backward = energy_per_cycle(VDD, FREQUENCY, STOPPED, RUNNING, 2, 0.965e-9)
+    forward = energy_per_cycle(VDD, FREQUENCY, RUNNING, STOPPED, 2, LOAD)
+    backward = energy_per_cycle(VDD, FREQUENCY, STOPPED, RUNNING, 2, LOAD)
     assert forward - backward == pytest.approx(2 * (RUNNING - STOPPED) * VDD / FREQUENCY)
 
 

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from mustick.views import lef
+
 ROOT = next(folder for folder in Path(__file__).resolve().parents if (folder / "Makefile").is_file())
 FLOW = ROOT / "flow"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -180,6 +182,89 @@ def test_supply_pins(tmp_path, supplies, message):
         assert message in run.stdout + run.stderr
 
 
+# antenna check
+
+def antenna_pin(pin, side, flag=""):
+    return (f"  Pin:   {pin} (sky130_fd_sc_hd__inv_1)\n"
+            "    Layer: met1\n"
+            "      Partial area ratio:  113.38\n"
+            "      Required ratio:    0.00 (Gate area) \n"
+            f"      Partial area ratio:  {side}\n"
+            f"      Required ratio:  400.00 (Side area) {flag}\n"
+            "      Cumulative area ratio:  567.00\n"
+            "      Required ratio:    0.00 (Cumulative side area) \n\n\n")
+
+
+def antenna_net(net, pin, side, flag=""):
+    return f"Net: {net}\n" + antenna_pin(pin, side, flag)
+
+
+CLEAN = antenna_net("n0", "u1/A", "99.00") + antenna_net("n1", "u2/A", "399.99")
+VIOLATED = antenna_net("n0", "u1/A", "99.00") + antenna_net("n1", "u2/A", "400.01", "(VIOLATED)")
+
+
+def check_report(folder: Path, text, count, gates) -> subprocess.CompletedProcess:
+    path = folder / "antenna.rpt"
+    if text is not None:
+        path.write_text(text)
+    return openroad(folder, f"puts [check_antenna_report {path} {{{count}}} {gates}]")
+
+
+@pytest.mark.parametrize("text, count, gates, message", [
+    (CLEAN, 0, 2, None),
+    (VIOLATED, 1, 2, "the antenna check found 1 violating nets"),
+    (antenna_net("n0", "u1/A", "400.01", "(VIOLATED)") + antenna_pin("u2/A", "400.01", "(VIOLATED)"), 1, 2,
+     "the antenna check found 1 violating nets"),
+    (CLEAN, 1, 2, "check_antennas counted '1' violating nets, but its report"),
+    (VIOLATED, 0, 2, "check_antennas counted '0' violating nets, but its report"),
+    (CLEAN, "", 2, "check_antennas counted '' violating nets"),
+    (CLEAN, 0, 3, "checks 2 of 3 gate pins"),
+    (CLEAN, 0, 1, "checks 2 of 1 gate pins"),
+    ("", 0, 2, "checks 0 of 2 gate pins"),
+    ("Net: n0\n\n", 0, 0, "no routed gate pin for the antenna check"),
+    (None, 0, 2, "no antenna report"),
+    (CLEAN.replace("99.00", "inf"), 0, 2, "cannot read '      Partial area ratio:  inf'"),
+    (CLEAN.replace("(Gate area) ", "(Gate area"), 0, 2, "cannot read '      Required ratio:    0.00 (Gate area'"),
+    (CLEAN.replace("Net: n1\n  Pin:   u2/A (sky130_fd_sc_hd__inv_1)\n", "Net: n1\n"), 0, 2, "cannot read '    Layer: met1'"),
+    (CLEAN + "Found 1 net violations.\n", 0, 2, "cannot read 'Found 1 net violations.'"),
+])
+def test_antenna_report(tmp_path, text, count, gates, message):
+    run = check_report(tmp_path, text, count, gates)
+    if message is None:
+        assert run.returncode == 0, run.stdout + run.stderr
+        assert "antenna check: 0 violations, 2 gate pins on 2 nets" in run.stdout
+    else:
+        assert run.returncode != 0
+        assert message in run.stdout + run.stderr
+
+
+# A met1 wire of the given length rises from u0's A at the centre of its li1 pin
+ANTENNA = """
+set tech [ord::get_db_tech]
+set encoder [odb::dbWireEncoder]
+$encoder begin [odb::dbWire_create [$block findNet a]]
+$encoder newPath [$tech findLayer li1] ROUTED
+$encoder addPoint 3245 3915
+$encoder addTechVia [$tech findVia L1M1_PR_MR]
+$encoder addPoint 3245 [expr {3915 + %d}]
+$encoder end
+set found [check_antennas -verbose -report_file %s]
+puts [check_antenna_report %s $found [routed_gate_pins]]
+"""
+
+
+@pytest.mark.parametrize("length, message", [(20000, None), (200000, "the antenna check found 1 violating nets")])
+def test_antenna_check_of_a_wire(tmp_path, length, message):
+    path = tmp_path / "antenna.rpt"
+    run = openroad(tmp_path, PLACE + ANTENNA % (length, path, path))
+    if message is None:
+        assert run.returncode == 0, run.stdout + run.stderr
+        assert "antenna check: 0 violations, 1 gate pins on 1 nets" in run.stdout
+    else:
+        assert run.returncode != 0
+        assert message in run.stdout + run.stderr
+
+
 # the whole flow on a small macro of our cells
 
 SMALL = """module mustick_macro (a, y);
@@ -194,10 +279,19 @@ endmodule
 """
 
 
-def flow(folder: Path, plan: str) -> subprocess.CompletedProcess:
+def flow(folder: Path, plan: str, without_gates: str = "") -> subprocess.CompletedProcess:
+    """Runs the flow on SMALL with LEFs from the sticks, without_gates naming a cell whose
+    LEF loses its ANTENNAGATEAREA lines."""
     (folder / "mustick_macro.v").write_text(SMALL)
     (folder / "plan.tcl").write_text(plan)
-    lefs = " ".join(str(path) for path in sorted((ROOT / "views" / "lef").glob("mustick_*.lef")))
+    lefs = []
+    for stick in sorted((ROOT / "cells").glob("mustick_*/mustick_*.stick")):
+        lefs.append(folder / f"{stick.stem}.lef")
+        assert lef.main([str(stick), str(lefs[-1])]) == 0
+        if stick.stem == without_gates:
+            text = lefs[-1].read_text()
+            lefs[-1].write_text("".join(line for line in text.splitlines(True) if "ANTENNAGATEAREA" not in line))
+    lefs = " ".join(map(str, lefs))
     return subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "macro.tcl")],
                           capture_output=True, text=True, timeout=300,
                           env=os.environ | {"BLOCK_DIR": str(folder), "OWN_LEFS": lefs})
@@ -207,6 +301,8 @@ def test_flow_routes_a_small_macro(tmp_path):
     run = flow(tmp_path, "set plan(rows) 2\nset plan(sites) 64\nset plan(groups) {{g0 1 {u0 u1}}}\n")
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr
     assert "die 40.48 x 16.32 um" in run.stdout
+    assert "antenna check: 0 violations" in run.stdout
+    assert (tmp_path / "antenna.rpt").stat().st_size > 0
     for suffix in ("odb", "def", "spef"):
         assert (tmp_path / f"mustick_macro.{suffix}").stat().st_size > 0
     text = (tmp_path / "mustick_macro.def").read_text()
@@ -215,6 +311,14 @@ def test_flow_routes_a_small_macro(tmp_path):
     assert "- u0 mustick_cm_inv_1 + FIXED ( 5520 8160 ) FS ;" in text
     assert "- u1 mustick_cm_nand2_1 + FIXED ( 7360 8160 ) FS ;" in text
     assert "decap" not in text
+
+
+def test_flow_with_a_cell_lef_without_gate_areas_fails(tmp_path):
+    run = flow(tmp_path, "set plan(rows) 2\nset plan(sites) 64\nset plan(groups) {{g0 1 {u0 u1}}}\n", "mustick_cm_nand2_1")
+    assert run.returncode != 0
+    # u1's two inputs drop out of the four gate pins on routed nets
+    assert "checks 2 of 4 gate pins: a cell LEF may lack ANTENNAGATEAREA" in run.stdout + run.stderr
+    assert not (tmp_path / "mustick_macro.odb").exists()
 
 
 @pytest.mark.parametrize("plan, message", [

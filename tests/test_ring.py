@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from mustick import ring
-from mustick.ring import Result, Ring, RingError, Settings
+from mustick.benches import ring
+from mustick.benches.ring import Result, Ring, RingError, Settings
 from mustick.spice import SpiceError, prepare_folder
 
 CASES = Path(__file__).parent / "cases" / "ring"

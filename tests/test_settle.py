@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from mustick import cell as cell_format
-from mustick import settle
-from mustick.settle import Run, SettleError
+from mustick.benches import settle
+from mustick.benches.settle import Run, SettleError
 from mustick.spice import echo, header, parse_measures, prepare_folder, run_deck
 
 CASES = Path(__file__).parent / "cases" / "settle"

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from mustick import sizing, spice
-from mustick.sizing import Candidate, Corner, Device, Result
+from mustick.sizing import pn as sizing
+from mustick import spice
+from mustick.sizing.pn import Candidate, Corner, Device, Result
 from mustick.spice import SpiceError
 
 TT = next(corner for corner in sizing.CORNERS if corner.process == "tt")

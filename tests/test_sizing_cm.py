@@ -3,8 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from mustick import layout, sizing_cm, spice, stick
-from mustick.sizing_cm import Candidate, Device, Result, SizingError
+from mustick.draw import layout, stick
+from mustick.sizing import cm as sizing_cm
+from mustick import spice
+from mustick.sizing.cm import Candidate, Device, Result, SizingError
 from mustick.spice import SpiceError
 
 INV = "mustick_cm_inv_1"

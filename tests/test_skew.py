@@ -1,7 +1,7 @@
 import pytest
 
-from mustick import skew
-from mustick.skew import Probe, SkewError
+from mustick.benches import skew
+from mustick.benches.skew import Probe, SkewError
 from mustick.spice import SpiceError, prepare_folder
 
 NFET = Probe("nfet_01v8_lvt", 0.42, 0.15)

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from mustick import sizing, spice
+from mustick.sizing import pn as sizing
+from mustick import spice
 from mustick.spice import SpiceError
 
 GOOD = (Path(__file__).parent / "cases" / "sizing" / "pn_inv_tt_dc.txt").read_text()
@@ -69,3 +70,14 @@ def test_header_turns_on_mismatch_with_a_seed():
     assert "MC_MM_SWITCH=0" in plain and "seed=" not in plain
     assert "MC_MM_SWITCH=1" in sampled and sampled.splitlines()[-1].endswith("seed=7")
     assert "parameters_fet_ss.spice" in sampled
+
+
+def _square(value, folder):
+    return value * value
+
+
+def test_pool_reports_each_job_once_as_it_ends(tmp_path):
+    seen = []
+
+    assert spice.run_pool(_square, [(k,) for k in range(5)], 2, tmp_path, seen.append) == [0, 1, 4, 9, 16]
+    assert sorted(seen) == [0, 1, 2, 3, 4]

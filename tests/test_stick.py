@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from mustick import layout, stick
+from mustick.draw import layout, stick
 
 CASES = sorted(Path(__file__).parent.joinpath("cases", "stick").glob("*.stick"))
 CELL = Path(__file__).parents[1] / "cells" / "mustick_pn_inv_1" / "mustick_pn_inv_1.stick"

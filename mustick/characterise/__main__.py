@@ -14,6 +14,7 @@ import json
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 from mustick import cell as cell_format
@@ -156,7 +157,20 @@ def characterise(names: list[str], corners: list[Corner], jobs: int, out: Path, 
     jobs_list = [(cells[name], corner, index, slews[corner.name], first[(name, corner.name)]["loads"],
                   first[(name, corner.name)]["static"], options)
                  for corner in corners for name in names for index in range(len(cells[name].arcs))]
-    results = spice.run_pool(table, jobs_list, jobs, out / "runs")
+    left = {(name, corner.name): len(cells[name].arcs) for corner in corners for name in names}
+    began = time.monotonic()
+
+    def finished(index: int) -> None:
+        key = (jobs_list[index][0].name, jobs_list[index][1].name)
+        left[key] -= 1
+        if not left[key]:
+            done = sum(not count for count in left.values())
+            print(f"{COMMAND}: {key[0]} at {key[1]} done, {done} of {len(left)}, "
+                  f"{time.monotonic() - began:.0f} s", flush=True)
+
+    print(f"{COMMAND}: slew index of {len(corners)} corners set from {len(work)} static runs; "
+          f"{len(jobs_list)} tables to sweep", flush=True)
+    results = spice.run_pool(table, jobs_list, jobs, out / "runs", finished)
 
     written = {}
     for corner in corners:

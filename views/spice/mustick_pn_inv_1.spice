@@ -1,4 +1,4 @@
-* Generated from cells/mustick_pn_inv_1/schematic.py by `python -m mustick.schematic` with Hdl21; do not edit.
+* Generated from cells/mustick_pn_inv_1/schematic.py by `python -m mustick.views.schematic` with Hdl21; do not edit.
 .SUBCKT mustick_pn_inv_1
 + A VGND VNB VPB VPWR Y 
 

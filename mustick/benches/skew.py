@@ -14,7 +14,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from mustick import stick
+from mustick.draw import stick
 from mustick.spice import SpiceError, echo, header, parse_measures, prepare_folder, run_deck, run_pool
 
 VDD = 0.40
@@ -177,7 +177,7 @@ def parse_probe(text: str) -> Probe:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m mustick.skew", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m mustick.benches.skew", description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=3, help="worker processes (default 3)")
     parser.add_argument("--out", type=Path, default=Path("build/skew"), help="run folder root")
     parser.add_argument("--device", type=parse_probe, action="append", default=[],

@@ -16,7 +16,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mustick import rules, spice, stick
+from mustick.draw import rules, stick
+from mustick import spice
 from mustick.spice import SpiceError, echo, header, parse_measures, prepare_folder, run_deck, run_pool
 
 CELL = "mustick_pn_inv_1"
@@ -535,7 +536,7 @@ def spread_line(label: str, value: Spread) -> str:
 
 
 def main(argv: list[str] | None = None) -> None:
-    parser = argparse.ArgumentParser(prog="python -m mustick.sizing", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m mustick.sizing.pn", description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=3, help="worker processes (default 3)")
     parser.add_argument("--out", type=Path, default=Path("build/sizing"), help="run folder root")
     parser.add_argument("--samples", type=int, default=MISMATCH_SAMPLES, help="mismatch samples per deck")

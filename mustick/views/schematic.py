@@ -6,7 +6,7 @@ import sys
 
 import hdl21 as h
 
-HEADER = "* Generated from {source} by `python -m mustick.schematic` with Hdl21; do not edit.\n"
+HEADER = "* Generated from {source} by `python -m mustick.views.schematic` with Hdl21; do not edit.\n"
 
 
 def load(source, name):
@@ -26,7 +26,7 @@ def netlist(source, name):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
-        print("usage: python -m mustick.schematic cells/NAME/schematic.py NAME OUT.spice", file=sys.stderr)
+        print("usage: python -m mustick.views.schematic cells/NAME/schematic.py NAME OUT.spice", file=sys.stderr)
         return 2
     source, name, out = argv
     text = netlist(source, name)

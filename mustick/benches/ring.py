@@ -408,7 +408,7 @@ def ratios(results: list[Result], reference: str) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m mustick.ring", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m mustick.benches.ring", description=__doc__.splitlines()[0])
     parser.add_argument("cells", nargs="+", metavar="CELL", help="cells with an extracted netlist CELL.spice")
     parser.add_argument("--out", type=Path, default=Path("build/ring"), help="run folder root")
     parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the extracted netlists")

@@ -19,11 +19,11 @@ from pathlib import Path
 from mustick import cell as cell_format
 from mustick import spice
 from mustick.netlist import Netlist, NetlistError, kit_ports, read_netlist
-from mustick.sizing import COX, JUNCTION_PER_WIDTH
-from mustick.skew import temp_name
+from mustick.sizing.pn import COX, JUNCTION_PER_WIDTH
+from mustick.benches.skew import temp_name
 from mustick.spice import SpiceError, echo, header, parse_measures, run_deck, run_pool
 
-COMMAND = "python -m mustick.settle"
+COMMAND = "python -m mustick.benches.settle"
 VDD = 0.40
 LIMIT = 10.0                      # % of VDD
 JUDGED = ("sf", "fs")

@@ -18,8 +18,9 @@ from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
-from mustick import layout, rules, spice, stick
-from mustick.sizing import COX, JUNCTION_PER_WIDTH, WINDOW_MARGIN, Device, SizingError, attempt, worst
+from mustick.draw import layout, rules, stick
+from mustick import spice
+from mustick.sizing.pn import COX, JUNCTION_PER_WIDTH, WINDOW_MARGIN, Device, SizingError, attempt, worst
 from mustick.spice import SpiceError, header, parse_measures, run_deck, run_pool
 
 VDD = 0.40
@@ -601,7 +602,7 @@ def report(cell: str, results: list[Result]) -> str:
 
 
 def main(argv: list[str] | None = None) -> None:
-    parser = argparse.ArgumentParser(prog="python -m mustick.sizing_cm", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m mustick.sizing.cm", description=__doc__.splitlines()[0])
     parser.add_argument("cells", nargs="*", default=list(CELLS), help=f"cells (default: {' '.join(CELLS)})")
     parser.add_argument("--jobs", type=int, default=4, help="worker processes (default 4)")
     parser.add_argument("--out", type=Path, default=Path("build/sizing_cm"), help="run folder root")

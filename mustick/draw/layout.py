@@ -10,9 +10,9 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from mustick import rules as r
-from mustick import stick as stick_format
-from mustick.stick import StickError
+from mustick.draw import rules as r
+from mustick.draw import stick as stick_format
+from mustick.draw.stick import StickError
 
 RAILS = {"VGND": 0.0, "VPWR": r.CELL_HEIGHT}
 PAD_LICON = (1.075, 1.245)                            # licon.9: centred in the npc band
@@ -460,7 +460,7 @@ def write_gds(geometry, path):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python -m mustick.layout CELL.stick OUT.gds", file=sys.stderr)
+        print("usage: python -m mustick.draw.layout CELL.stick OUT.gds", file=sys.stderr)
         return 2
     try:
         geometry = compile_stick(stick_format.read(argv[0]))

@@ -10,7 +10,7 @@ li lines draw local interconnect between nodes COLUMN:LEVEL.
 import re
 from dataclasses import dataclass, field
 
-from mustick import rules
+from mustick.draw import rules
 
 LEVELS = ("gnd", "n", "band", "p", "pwr")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")

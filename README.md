@@ -13,7 +13,22 @@ make          # both venvs, schematics, layouts, LEF, extraction, characterisati
 make test     # the above, pytest, the skew-corner, settling and ring benches, the rings with routed loads, a whole signoff run, then the open items
 ```
 
-`make views` copies the generated SPICE, LEF, Liberty and Verilog views into views/, where they are committed, and `make decks` rewrites the ro bench's deck, which is generated from the macro's rings and the slow corner's Liberty. `make block` places and routes the macro alone (about 10 s). The signoff run compares the committed views with the ones just built. `JOBS=N` sets the characteriser's worker count (default: every core).
+Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-flow-scripts' flow directory, for the sky130hd platform files), `signoff`, ngspice, Magic, Netgen, KLayout, OpenROAD, OpenSTA, Yosys and Icarus Verilog on the PATH, Python 3.11 as `python3` (or `PYTHON=...`), and KLayout's Python module in `$PYTHON_EXE` or `python3`. .ci/run shows the set-up that CI uses.
+
+`make` writes everything into build/: the schematic netlists (build/spice), layouts (build/gds), LEF (build/lef), signoff's extracted netlists (build/extracted), the characteriser's tables (build/char), Liberty (build/lib), Verilog (build/verilog) and the routed macro (build/block). It prints a line as each venv is made and as the characteriser finishes each cell at each corner. `make views` copies the generated SPICE, LEF, Liberty and Verilog views into views/, where they are committed, and the signoff run compares the committed views with the ones just built. `make block` places and routes the macro alone. `JOBS=N` sets the worker count of the characteriser and the benches (default: every core).
+
+| step, on 2 cores | time |
+|---|---|
+| `make` on a fresh clone | TIME_MAKE |
+| `make test` after it | TIME_TEST |
+| `make block` alone | TIME_BLOCK |
+
+These times are from RUN_NAME.
+
+## Known limits
+
+- A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
+- The readout passes the cm_inv ring's edges only with light loads. With the routed readout nets the first readout gate of that ring swings only 0 to 0.31 V at tt, so its frequency never reaches `out` (mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
 
 ## Tools
 
@@ -22,7 +37,7 @@ make test     # the above, pytest, the skew-corner, settling and ring benches, t
 | signoff | the project's sign-off: `signoff run signoff/mustick.toml` runs DRC, abutment, LVS, extraction, LEF, originality, models, the specification rows and the faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. |
 | ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the project's own benches and the characteriser |
 | OpenROAD, KLayout's Python module | the macro's flow (flow/macro.tcl) and its GDS stream (flow/stream.py), with the sky130hd platform files under `$FLOW_HOME` |
-| OpenSTA (sta), Yosys, Icarus Verilog | the Liberty and Verilog writers' tests read and simulate the generated views with them |
+| Icarus Verilog | the Verilog writer's tests simulate the generated models with it |
 | Python 3.11 | .venv holds the package with gdstk, numpy, matplotlib and pytest; .venv-hdl21 holds hdl21 7.0.0 and sky130-hdl21 7.0.0 for the schematics only |
 
 The process kit is sky130A under `$PDK_ROOT`.
@@ -32,17 +47,23 @@ The process kit is sky130A under `$PDK_ROOT`.
 | folder | contents |
 |---|---|
 | cells/NAME/ | cell.toml (function, ports, arcs), schematic.py (Hdl21), NAME.stick (stick diagram), notes.md |
-| mustick/ | stick parser, layout compiler, rule table, LEF writer, schematic writer, cell.toml reader, SPICE deck runner, extracted-netlist reader, characteriser, Liberty and Verilog writers, sizing sweeps (pseudo-NMOS and static CMOS), skew-corner bench, settling bench, ring bench, the test macro's netlist writer (block.py), the ro bench and its post script (ro.py), the readout bench (readout.py), the energy-per-cycle calculation (energy.py) |
+| mustick/draw/ | stick parser, layout compiler and the rule table |
+| mustick/views/ | schematic, LEF, Liberty and Verilog writers, and the Liberty tables read back for look-ups (tables.py) |
+| mustick/characterise/ | the characteriser |
+| mustick/sizing/ | sizing sweeps, pseudo-NMOS (pn.py) and static CMOS (cm.py) |
+| mustick/macro/ | the test macro's netlist writer (block.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
+| mustick/benches/ | the ro bench (ro/), the readout bench, the skew-corner, settling and ring benches |
+| mustick/ | cell.toml reader, SPICE deck runner and extracted-netlist reader, which every stage uses |
 | flow/ | the macro's OpenROAD Tcl and its KLayout GDS stream |
-| benches/ | ngspice decks of the specification's rows (vol.sp, and ro.sp, generated) |
+| benches/ | ngspice decks of the specification's rows (vol.sp); the ro and readout benches are commands in mustick/benches |
 | views/ | committed generated views (spice, lef, lib, verilog) |
 | signoff/ | mustick.toml, the locked mustick.limits.toml, and pending, the list of open items |
 | doc/ | design_review.rst, cm_inv_vs_kit.md (the CMOS inverter against the kit's inv_1 in one ring bench), macro.md (the test macro) |
-| tests/ | pytest suites, cases/ (inputs we write), fixtures/ (files taken from elsewhere), faults/ |
+| tests/ | pytest suites, cases/ (inputs we write), faults/ |
 
 ## Stick diagrams
 
-A stick diagram places each transistor on a poly track of the N or P strip. Columns alternate between diffusion contacts (even columns) and poly tracks (odd columns). The compiler sets every column's x position from the rule table in mustick/rules.py, so the diagram holds topology only.
+A stick diagram places each transistor on a poly track of the N or P strip. Columns alternate between diffusion contacts (even columns) and poly tracks (odd columns). The compiler sets every column's x position from the rule table in mustick/draw/rules.py, so the diagram holds topology only.
 
 ```
 cell mustick_pn_inv_1

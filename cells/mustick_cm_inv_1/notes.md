@@ -76,4 +76,6 @@ The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that
 | pin capacitance of A | 2.04 fF | 1.92 fF |
 | leakage with A low and A high | 0.067 pW and 3.86 pW | 0.067 fW and 0.38 fW |
 
-signoff's arcs check simulates one point of each table again. Its rise plus fall energy at the smallest slew and load is 0.2209 fJ at tt and 0.2198 fJ at ss, against 0.2223 fJ and 0.2203 fJ in the tables, and the test `test_energy_against_the_arcs_check` holds the tables to those items within 2%.
+Energy is taken over the same window as delay and slew (20 estimated edge times), as the notes of mustick_pn_inv_1 describe. The inverter has no inner node, so nothing of an edge falls outside that window.
+
+signoff's arcs check simulates one point of each table again. Its rise plus fall energy at the smallest slew and load is 0.2209 fJ at tt and 0.2198 fJ at ss, against 0.2223 fJ and 0.2203 fJ in the tables (`make test` at source commit 77e8ed2).

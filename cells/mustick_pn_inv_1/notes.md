@@ -84,7 +84,7 @@ The cell works at tt and ss from -40 to 100 C. It fails at fs, which in the comb
 
 ### Skew-corner sense
 
-The skew bench (`.venv/bin/python -m mustick.skew`, code in mustick/skew.py, run by `make test`) simulates each device type alone with gate and drain 0.40 V from the source, at tt, ss, ff, sf and fs at -40, 25 and 100 C, and reads the channel current at the source. It probes nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt at W 0.42 with L 0.15 to 1.0 and at W 1.0 with L 0.15 and 0.5, and the drawn cell's devices. It fails if any NMOS is not slower at fs than at tt or any PMOS not faster, or the other way round at sf, and if ss is not slower or ff not faster than tt for the types of the cell (nfet_01v8_lvt and pfet_01v8, or those given with `--judge`).
+The skew bench (`.venv/bin/python -m mustick.benches.skew`, code in mustick/benches/skew.py, run by `make test`) simulates each device type alone with gate and drain 0.40 V from the source, at tt, ss, ff, sf and fs at -40, 25 and 100 C, and reads the channel current at the source. It probes nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt at W 0.42 with L 0.15 to 1.0 and at W 1.0 with L 0.15 and 0.5, and the drawn cell's devices. It fails if any NMOS is not slower at fs than at tt or any PMOS not faster, or the other way round at sf, and if ss is not slower or ff not faster than tt for the types of the cell (nfet_01v8_lvt and pfet_01v8, or those given with `--judge`).
 
 Every probed device has the expected sense at fs and sf at every temperature. At fs the NMOS types carry 0.017 to 0.45 times their tt current and the PMOS types 3.3 to 293 times. ss is slower and ff faster than tt for nfet_01v8, nfet_01v8_lvt and pfet_01v8 at every probed size and temperature, with ss at 0.03 to 0.95 of tt. The run passes with `--device nfet_01v8_lvt:0.5/0.35` for the chosen finger as well.
 
@@ -116,7 +116,7 @@ Run: `.venv/bin/python -m mustick.sizing --jobs 3` at source commit c3ab9b6, 8 m
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window long enough for the output to settle. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. Each point runs one conditioning cycle before the measured one, which matters only for cells with inner nodes. The figures below come from `make test` at source commit 77e8ed2 (build/char, and views/lib as committed), where the slew index of each corner is shared with the static CMOS cells.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window of 20 estimated edge times, in which the output settles. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. Each point runs one conditioning cycle before the measured one, which matters only for cells with inner nodes. The figures below come from `make test` at source commit 77e8ed2 (build/char, and views/lib as committed), where the slew index of each corner is shared with the static CMOS cells.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
@@ -131,8 +131,10 @@ The slew index of each corner runs from half the fastest to twice the slowest ou
 
 Internal energy follows the arcs check's definition. It is the supply energy over each edge's window, less each input state's static power for the time spent in that state (the state changes where the input crosses VDD/2), less the load's C VDD^2 on the rising edge. The load keeps charging Y after A has fallen, and with A high the cell draws 4.57 nA at tt, so the rising edge carries most of the energy and the falling edge's figure is negative. Leakage is given for each input state with `when`, and the cell's leakage is their mean.
 
+Energy is taken over the same window as delay and slew, 20 estimated edge times after each input edge, and whatever a cell draws after it counts as leakage. The inverter has no inner node, and its output settles inside the window. A series stack's middle node keeps moving much longer. In mustick_cm_nand2_1 it keeps charging after the output has settled, for about 0.3 ms at tt and 0.25 s at ss, as its notes describe, and that tail counts as leakage. The window is not lengthened for it, because the coarser time step that such a window needs moved a rise slew from 228.5 ns to 261.0 ns (+14%, Design review, DR-17).
+
 The figures were checked against three other sources.
-- The arcs check of `signoff run signoff/mustick.toml` simulates one point of each table again. Delays, slews, pin capacitance and leakage agree within 1%. The rise plus fall energy at the smallest slew and load is 0.2641 fJ in the Liberty file against 0.2639 fJ in signoff's ngspice at tt, and 0.3201 fJ against 0.3230 fJ at ss (`make test` at source commit 77e8ed2). The test `test_energy_against_the_arcs_check` holds the tables to that run's items within 2%.
+- The arcs check of `signoff run signoff/mustick.toml` simulates one point of each table again. Delays, slews, pin capacitance and leakage agree within 1%. The rise plus fall energy at the smallest slew and load is 0.2641 fJ in the Liberty file against 0.2639 fJ in signoff's ngspice at tt, and 0.3201 fJ against 0.3230 fJ at ss (`make test` at source commit 77e8ed2).
 - The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares delays, slews, energies and pin capacitance with their closed form within 2%.
 - Halving abstol and gmin moved no delay of any cell's tables by more than 0.032% (the largest, a fall delay of mustick_cm_nand2_1 from B). Run: `.venv/bin/python -m mustick.characterise --jobs 3 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` with the four cells and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 77e8ed2. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur.
 
