@@ -228,7 +228,7 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        replaces the delay rule by a swing rule.
      - The readout bench at every corner with the routed loads and 100 fF at
        ``out``. It runs today with the routed loads and a bare pin at
-       ``out``. The rest comes with the readout issue, planned as
+       ``out``, and fails for the cm_inv ring (DR-16). The rest comes with the readout issue, planned as
        ``planned:rule:readout_speed`` and ``planned:rule:out_load_driver``.
    * - DR-13
      - high
@@ -286,7 +286,11 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        levels of the mux tree cancel most of the narrowing of the high and
        low times.
      - The readout bench's frequency row ``readout_frequency`` in every
-       signoff run. Its swing row comes with the readout issue, planned as
+       signoff run. With the routed loads it fails for the cm_inv ring at
+       both corners, whose first readout gate swings only 0 to 0.31 V at tt,
+       so the row stands in the pending list as
+       ``mustick:spec:readout_frequency``. Its swing row comes with the
+       readout issue, planned as
        ``planned:rule:readout_speed``, and the 100 fF at ``out`` with
        ``planned:rule:out_load_driver``.
    * - DR-17

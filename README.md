@@ -19,11 +19,11 @@ Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-f
 
 | step, on 2 cores | time |
 |---|---|
-| `make` on a fresh clone | TIME_MAKE |
-| `make test` after it | TIME_TEST |
-| `make block` alone | TIME_BLOCK |
+| `make` on a fresh clone | 4 min 21 s, about 1.5 min of it characterisation |
+| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 9 min 4 s, 3 min 7 s of it the signoff specification rows |
+| `make block` alone | 18 to 21 s |
 
-These times are from RUN_NAME.
+These times are from source commit 2e7066d on an 8-core machine held to two cores with `taskset` (`make`, and `bash .ci/run` with an empty HOME, each in its own clean clone).
 
 ## Known limits
 

@@ -1,6 +1,6 @@
 # Test macro
 
-mustick_macro puts every cell of the library on silicon in structures that a tester can measure through one output. Each cell gets a ring oscillator and a 16-stage delay chain, and the pseudo-NMOS inverter also gets a 16-cell static-current bank. A decoder on `sel` picks one structure, gates that ring's enable, passes `chain_in` to that chain or bank alone, and a mux tree carries its output to `out`. The decoder and mux are built from our static CMOS cells, because the kit's cells do not hold their levels at 0.40 V. mustick/block.py writes the structural Verilog, the placement plan and the rings that the benches simulate, all from one description.
+mustick_macro puts every cell of the library on silicon in structures that a tester can measure through one output. Each cell gets a ring oscillator and a 16-stage delay chain, and the pseudo-NMOS inverter also gets a 16-cell static-current bank. A decoder on `sel` picks one structure, gates that ring's enable, passes `chain_in` to that chain or bank alone, and a mux tree carries its output to `out`. The decoder and mux are built from our static CMOS cells, because the kit's cells do not hold their levels at 0.40 V. mustick/macro/block.py writes the structural Verilog and the placement plan, and mustick/macro/rings.py gives the benches the same rings, all from one description.
 
 | port | direction | function |
 |---|---|---|
@@ -32,11 +32,11 @@ The decoder predecodes sel[1:0] and sel[3:2] into four active-low lines each (NA
 
 The readout NANDs each structure's output with its select line. The tree above it alternates NAND2 and NOR2 levels, each of which is an OR in the sense that it receives, and an odd one out at a level passes through an inverter. Nine structures make four levels and a last inverter onto `out`. tests/test_block.py drives all 32 codes with `en` and `chain_in` at both levels and checks that `out` follows the selected structure alone, that only the selected ring's enable is on, and that only the selected chain or bank sees `chain_in`.
 
-On silicon a ring's energy per cycle is its whole supply energy per period. The supply feeds the whole macro, so the running current less the current with the ring stopped leaves only the ring's dynamic part, and the stopped ring's own static current is added back as its conducting loads times one load's current. mustick/energy.py does this sum, with one load's current taken as the bank's current step over 16, and `conducting_loads` in mustick/block.py counts the stopped ring's low pseudo-NMOS stages (6 for ring_pn_inv).
+On silicon a ring's energy per cycle is its whole supply energy per period. The supply feeds the whole macro, so the running current less the current with the ring stopped leaves only the ring's dynamic part, and the stopped ring's own static current is added back as its conducting loads times one load's current. mustick/macro/energy.py does this sum, with one load's current taken as the bank's current step over 16, and `conducting_loads` in mustick/macro/block.py counts the stopped ring's low pseudo-NMOS stages (6 for ring_pn_inv).
 
 ## Placement and routing
 
-flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/block.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. A ring's stages go in folded order (12, 0, 11, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits at the row's left end beside the tap's stage. A chain's or bank's first readout gate sits at the right end beside its last stage. The placer takes the decoder and mux, the kit's fill cells close the rows, and the router uses met1 to met4. The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
+flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/block.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. A ring's stages go in folded order (12, 0, 11, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits at the row's left end beside the tap's stage. A chain's or bank's first readout gate sits at the right end beside its last stage. The placer takes the decoder and mux, the kit's fill cells close the rows, and the router uses met1 to met4. The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. OpenROAD's antenna check then reads the gate and diffusion areas that our LEF gives each pin, and the flow stops on any violation, on a report it cannot read, and on a routed input pin that the check did not see (a cell LEF without ANTENNAGATEAREA). flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
 
 `make block` at source commit 71a7d77 gives a die of 69.92 by 46.24 um with 203 of our cells, 30 taps and 158 fill cells, in about 10 s. In `make test` at that commit (CI on a clean clone), signoff's routed check passed: KLayout's and Magic's DRC of the whole GDS, LVS of its 608 merged devices against our schematics, and every cell used as now drawn.
 
@@ -49,37 +49,45 @@ The routed block's extraction (OpenROAD's extract_parasitics with the platform's
 | ring_cm_nand2 | 0.48 | 1.24 | 0.83 | 0.95 |
 | ring_cm_nor2 | 0.64 | 1.27 | 0.84 | 0.72 |
 
-The readout's own nets are longer. In the same extraction the first readout gate's output of a ring runs to the mux tree (9.2 fF for ring_pn_inv), and the largest net of the block is 13.3 fF. The readout bench below still uses a stated 1 fF on every net.
+The readout's own nets are longer. In the same extraction the first readout gate's output of a ring runs to the mux tree (9.2 fF for ring_pn_inv), and the largest net of the block is 13.3 fF. The readout bench below uses every net's routed capacitance.
 
 ## Ring agreement
 
-The ro bench (benches/ro.sp, written by `python -m mustick.ro deck`) holds the inverter's ring exactly as the macro builds it, from the extracted cells, with 1 fF on every ring node and the readout's first gate on the tap. `en` is low at the operating point and rises after 10 ns, and one fixed window of 12 ms (8 periods that the ss Liberty predicts) is stored. The post script takes the period from the tap's rising mid-supply crossings, after dropping the first two, and predicts it from the corner's Liberty tables. Each stage's delay and output slew are looked up at its load, with its input slew the previous stage's output slew, until the slews repeat round the loop. The error is the difference of the two frequencies over the predicted one, and a ring with fewer than two whole periods reads 100. A stage whose slew or load lies outside its table fails the run.
+The ro bench (mustick/benches/ro, run by signoff once per corner as `python -m mustick.benches.ro bench`) holds the inverter's ring exactly as the macro builds it, from the extracted cells, with 1 fF on every ring node and the readout's first gate on the tap. `en` is low at the operating point and rises after 10 ns. Each corner's window comes from that corner's own Liberty prediction: 8 periods of the slowest ring, with the largest time step a hundredth of the fastest ring's period. The bench takes the period from the tap's rising mid-supply crossings, after dropping the first two, and predicts it from the corner's Liberty tables. Each stage's delay and output slew are looked up at its load, with its input slew the previous stage's output slew, until the slews repeat round the loop. The error is the difference of the two frequencies over the predicted one, and a ring with fewer than two whole periods reads 100. A stage whose slew or load lies outside its table fails the run.
 
-| corner | simulated period | Liberty's prediction | error | stopped state, farthest node from its level |
-|---|---|---|---|---|
-| tt_025C_0v40 | 7.572 us | 8.064 us | 6.49% | 0.79% of VDD |
-| ss_n40C_0v40 | 1.358 ms | 1.434 ms | 5.58% | 0.11% of VDD |
+| corner | window | largest step | simulated period | Liberty's prediction | error | stopped state, farthest node from its level |
+|---|---|---|---|---|---|---|
+| tt_025C_0v40 | 65 us | 81 ns | 7.566 us | 8.064 us | 6.58% | 0.79% of VDD |
+| ss_n40C_0v40 | 12 ms | 14 us | 1.359 ms | 1.434 ms | 5.50% | 0.11% of VDD |
 
-The specification's limit on the error is 10%. These figures are from `signoff run signoff/mustick.toml` in `make test` at source commit 71a7d77. ngspice's own period measure in the same runs agrees with the post script's.
+The specification's limit on the error is 10%. These figures are from `signoff run signoff/mustick.toml` in `make test` at source commit 2e7066d (CI on a clean clone, 2 cores). The tt run covers 8 periods where a window sized from ss alone covered about 1,600, and each corner's run now takes about 3 s.
 
-The fault entry tests/faults/pn_inv_load_gate_to_output.patch ties the inverter's load gate to Y in the schematic and the stick diagram. In that run the fault was caught: at ss the ring has no edge and the error reads 100, and at tt the ring still swings between about 0.02 and 0.33 V, with a period of 62.3 us and an error of 87%.
+The fault entry tests/faults/pn_inv_load_gate_to_output.patch ties the inverter's load gate to Y in the schematic and the stick diagram. In that run the fault was caught with an error of 100 at both corners. At ss the ring has no edge, and at tt its period (62.3 us in `make test` at 71a7d77) leaves fewer than two whole periods after start-up in the 65 us window.
 
-The second run of the same deck, `make routed-rings` (`python -m mustick.ro run` with the block's SPEF) at source commit 71a7d77, puts each ring net's routed capacitance in place of the stated 1 fF. It is the silicon prediction.
+The second run of the same rings, `make routed-rings` (`python -m mustick.benches.ro run` with the block's SPEF), puts each ring net's routed capacitance in place of the stated 1 fF. It is the silicon prediction. The same command with `--finer 2` halves the largest time step.
 
-| corner | simulated period, stated load | simulated period, routed load | Liberty's prediction, routed load | error, routed load |
-|---|---|---|---|---|
-| tt_025C_0v40 | 7.572 us | 7.593 us | 8.081 us | 6.43% |
-| ss_n40C_0v40 | 1.358 ms | 1.360 ms | 1.437 ms | 5.61% |
+| corner | simulated period, stated load | simulated period, routed load | Liberty's prediction, routed load | error, routed load | period with half the step, stated / routed |
+|---|---|---|---|---|---|
+| tt_025C_0v40 | 7.566 us | 7.583 us | 8.081 us | 6.57% | -0.002% / +0.009% |
+| ss_n40C_0v40 | 1.359 ms | 1.361 ms | 1.437 ms | 5.55% | -0.013% / +0.056% |
+
+These are from `make routed-rings` in the same CI run, and the last column from `python -m mustick.benches.ro run --spef build/block/mustick_macro.spef --finer 1` and `--finer 2` on the same build at 2e7066d, read from the waves at six figures. Halving the step moves no period by more than 0.06%.
 
 The routed ring nets average 1.02 fF, so silicon should run within 0.3% of the stated-load figure. That is the reason for placing each ring as one folded, abutted group.
 
 ## Readout
 
-The readout bench (mustick/readout.py, run by signoff once per corner) simulates the whole macro from the extracted cells, with 1 fF on every net and 2 fF on `out`. It selects each ring in turn and raises `en` after the operating point, for 6 periods that the corner's Liberty predicts, and compares the frequency at `out` with the frequency at the ring's tap over the last 5. Every other ring's tap must stay within 10% of VDD of its stopped level. At ss and -40 C ngspice's operating point did not converge in its 100 iterations, and its fallbacks left nets between the rails that took about a millisecond to settle, so the deck starts every net at its logic level and allows 500 iterations.
+The readout bench (mustick/benches/readout.py, run by signoff once per corner) works from the extracted cells and the routed block's SPEF, with 2 fF for a bare pin on top of the routed load of `out`. Each ring gets a reduced deck: the ring, its readout path up to `out` and every gate that loads those nets, with each other input of those gates held by a source at the level that the ring's select code gives, and every net at its routed capacitance. The ring's enable steps high after the operating point, and the deck runs for 6 periods that the corner's Liberty predicts with the routed loads. The frequency at `out` is compared with the frequency at the ring's tap over the last 5. One run of the whole macro per corner then selects the fastest ring, for 6 of its periods or 2 of the slowest ring's, whichever is longer, and every other ring's tap must stay within 10% of VDD of its stopped level. A macro with one ring is an error there, because no deselected tap would be measured. At ss and -40 C ngspice's operating point did not converge in its 100 iterations, and its fallbacks left nets between the rails that took about a millisecond to settle, so every deck starts each net at its logic level and allows 500 iterations.
 
-| corner | largest frequency error at out | deselected taps, farthest from their stopped level |
-|---|---|---|
-| tt_025C_0v40 | 0.0013% | 0.040% of VDD |
-| ss_n40C_0v40 | 0.0022% | 0.018% of VDD |
+| ring | predicted period, tt | error at out, tt | predicted period, ss | error at out, ss |
+|---|---|---|---|---|
+| ring_pn_inv | 8.081 us | 0.0004% | 1.437 ms | 0.0025% |
+| ring_cm_inv | 3.721 us | 100% | 437.3 us | 100% |
+| ring_cm_nand2 | 12.42 us | 0.0006% | 1.795 ms | 0.010% |
+| ring_cm_nor2 | 7.701 us | 0.0003% | 1.160 ms | 0.014% |
 
-These figures are from the same signoff run. The bench's limits are 1% and 10% of VDD. In that run's ss waves of the cm_inv ring, the rising delay from the tap to `out` is 327 us against a period of 503 us, so the readout keeps the frequency but not the duty cycle. The readout rule, the 100 fF load at `out` with its taper, and the routed readout loads are still open in signoff/pending.
+With ring_cm_inv running, the deselected taps sat at most 0.037% of VDD (tt) and 0.014% (ss) from their stopped levels.
+
+These figures are from the same signoff run, in `make test` at source commit 2e7066d (CI on a clean clone, 2 cores). The bench's limits are 1% and 10% of VDD. The cm_inv ring fails. Its first readout gate, a cm_nand2_1, drives a routed net of 11.9 fF to the mux tree, and behind the ring's period that net swings only from 0 to 0.31 V at tt and 0 to 0.23 V at ss, so the next NAND never falls and `out` stays high (the run's own reduced deck rerun with those nodes probed, after the first sixth of its window). With the stated 1 fF on every net of the earlier bench every ring read within 0.0013% (`make test` at 71a7d77). The row stands in signoff/pending until the readout for silicon (read_en, the taper into 100 fF and the swing rule) replaces this readout.
+
+Each ring's reduced deck took about 2 s a corner and the whole-macro run 37 s (tt) and 51 s (ss) in that run, where the earlier bench ran the whole macro for each ring.
