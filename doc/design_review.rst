@@ -19,7 +19,7 @@ enable stage (B on ``en``) and four mustick_pn_inv_1 stages, with 1 fF on
 every ring node, at tt, 25 C and 0.40 V. The same deck holds a copy of the
 ring with ``en`` low and single pn_inv stages, each on its own supply. The
 run is ``.venv/bin/python doc/design_review/dr1_ring.py`` at source commit
-1580067 with uncommitted changes. The first design review gave 3.2 fJ against
+2e7066d. The first design review gave 3.2 fJ against
 8.7 fJ and a 3.8 us period for a five-stage ring of the plan's minimum
 devices.
 
@@ -307,7 +307,7 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        extracted cell, the node comes within 1 mV of its final level after
        0.32 ms at tt and 0.25 s at ss
        (``.venv/bin/python doc/design_review/dr17_middle_node.py`` at source
-       commit 1580067 with uncommitted changes).
+       commit 2e7066d).
    * - DR-18
      - medium
      - The budget gave the readout bench 8 min for release 1. A whole-macro

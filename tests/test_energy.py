@@ -5,7 +5,7 @@ from mustick.macro.energy import EnergyError, energy_per_cycle, load_current
 
 # The design review's five-stage ring (one cm_nand2_1 enable stage and four pn_inv_1, 1 fF a node)
 # at tt, 25 C and 0.40 V, from `.venv/bin/python doc/design_review/dr1_ring.py` at source commit
-# 1580067 with uncommitted changes: the running and stopped supply currents, the frequency, and
+# 2e7066d: the running and stopped supply currents, the frequency, and
 # one pn_inv stage's static current with its output low. Stopped, two pn_inv stages are low.
 VDD = 0.40
 RUNNING, STOPPED = 11.5485e-9, 9.1452e-9

@@ -69,6 +69,6 @@ The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that
 
 Each input's arcs are taken with the other input high, the only side state that lets Y move. With A high and B low, the middle node of the stack follows Y up through the A device, slowly and still moving at the end of a window, so the characteriser runs one conditioning cycle before the measured one. The middle node then starts the measured cycle where it ends it, and the lead state's current equals the end state's.
 
-Energy is taken over the same window as delay and slew, 20 estimated edge times after each input edge. What the stack's middle node does after that falls outside it. With A high, a fast fall of B and 1 fF on Y, the node reads 0.25 V 10 us after the edge and comes within 1 mV of its final 0.32 V only after 0.32 ms at tt and 25 C. At ss and -40 C it reads 0.21 V after 1 ms and comes within 1 mV of its final 0.31 V after 0.25 s (`.venv/bin/python doc/design_review/dr17_middle_node.py` at source commit 1580067 with uncommitted changes). That tail counts as leakage. The window is not lengthened for it, because the coarser time step that a window of that length needs moved a rise slew from 228.5 ns to 261.0 ns (+14%, Design review, DR-17).
+Energy is taken over the same window as delay and slew, 20 estimated edge times after each input edge. What the stack's middle node does after that falls outside it. With A high, a fast fall of B and 1 fF on Y, the node reads 0.25 V 10 us after the edge and comes within 1 mV of its final 0.32 V only after 0.32 ms at tt and 25 C. At ss and -40 C it reads 0.21 V after 1 ms and comes within 1 mV of its final 0.31 V after 0.25 s (`.venv/bin/python doc/design_review/dr17_middle_node.py` at source commit 2e7066d). That tail counts as leakage. The window is not lengthened for it, because the coarser time step that a window of that length needs moved a rise slew from 228.5 ns to 261.0 ns (+14%, Design review, DR-17).
 
 signoff's arcs check simulates one point of each table again and passes. Its rise plus fall energy from B at the smallest slew and load is 0.3187 fJ at tt and 0.3034 fJ at ss, against 0.3298 fJ and 0.3114 fJ in the tables (`make test` at source commit 77e8ed2). That is 3.5% and 2.6%, while the two inverters agree within 1%. The gap comes from the window. With A high and B falling, the stack's middle node keeps charging through the A device long after Y has settled, and that charge counts in the edge's energy for as long as the window runs. A copy of the characteriser without the conditioning cycle, run on the same grid at tt, gives 0.3308 fJ with the usual window of 20 estimated edge times (9.2 us after the rising edge of Y here), 0.3254 fJ with 10 and 0.3199 fJ with 5, and the arcs check's window ends about 2.2 us after its edge. The conditioning cycle itself moves the figure by 0.3% (0.3308 against 0.3298 fJ).
