@@ -287,7 +287,8 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        low times.
      - The readout bench's frequency row ``readout_frequency`` in every
        signoff run. With the routed loads it fails for the cm_inv ring at
-       both corners, whose first readout gate swings only 0 to 0.31 V at tt,
+       both corners, whose first readout gate swings only 0 to 0.31 V at tt
+       (``make test`` at source commit 2e7066d, in the macro notes),
        so the row stands in the pending list as
        ``mustick:spec:readout_frequency``. Its swing row comes with the
        readout issue, planned as

@@ -57,6 +57,21 @@ def header(title: str, process: str, seed: int | None = None, options: str = OPT
     return lines
 
 
+def signoff_environment() -> dict:
+    """The variables that signoff sets for a command bench, with SIGNOFF_VDD read as a supply."""
+    names = ("CORNER", "DIR", "VDD", "HEADER", "NETLIST")
+    if missing := [f"SIGNOFF_{name}" for name in names if f"SIGNOFF_{name}" not in os.environ]:
+        raise SpiceError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    found = {name: os.environ[f"SIGNOFF_{name}"] for name in names}
+    try:
+        found["VDD"] = float(found["VDD"])
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD '{found['VDD']}' is not a number") from None
+    if not math.isfinite(found["VDD"]) or found["VDD"] <= 0:
+        raise SpiceError(f"SIGNOFF_VDD {found['VDD']} is not a supply")
+    return found
+
+
 def echo(name: str, expression: str) -> list[str]:
     return [f"let {name} = {expression}", f"echo mustick {name} $&{name}"]
 

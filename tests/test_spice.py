@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from mustick.sizing import pn as sizing
 from mustick import spice
+from mustick.sizing import pn as sizing
 from mustick.spice import SpiceError
 
 GOOD = (Path(__file__).parent / "cases" / "sizing" / "pn_inv_tt_dc.txt").read_text()
@@ -81,3 +81,34 @@ def test_pool_reports_each_job_once_as_it_ends(tmp_path):
 
     assert spice.run_pool(_square, [(k,) for k in range(5)], 2, tmp_path, seen.append) == [0, 1, 4, 9, 16]
     assert sorted(seen) == [0, 1, 2, 3, 4]
+
+
+SIGNOFF = {"CORNER": "tt_025C_0v40", "DIR": "run", "VDD": "0.4", "HEADER": "header.spice", "NETLIST": "cells.spice"}
+
+
+def signoff_variables(monkeypatch, **changes):
+    for name, value in (SIGNOFF | changes).items():
+        if value is None:
+            monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+        else:
+            monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+def test_signoff_environment_reads_the_supply(monkeypatch):
+    signoff_variables(monkeypatch)
+
+    assert spice.signoff_environment() == SIGNOFF | {"VDD": 0.4}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"HEADER": None}, "SIGNOFF_HEADER not set"),
+    ({"CORNER": None, "DIR": None}, "SIGNOFF_CORNER, SIGNOFF_DIR not set"),
+    ({"VDD": "0.4V"}, "'0.4V' is not a number"),
+    ({"VDD": "nan"}, "nan is not a supply"),
+    ({"VDD": "0"}, "0.0 is not a supply"),
+])
+def test_signoff_environment_refused(monkeypatch, changes, message):
+    signoff_variables(monkeypatch, **changes)
+
+    with pytest.raises(SpiceError, match=message):
+        spice.signoff_environment()

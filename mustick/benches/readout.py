@@ -11,8 +11,6 @@ and readout_deselected_pct.
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import sys
 import time as clock
 from pathlib import Path
@@ -24,7 +22,7 @@ from mustick.benches.ro.predict import predict
 from mustick.macro import block
 from mustick.macro.rings import macro_ring
 from mustick.macro.spef import SpefError, net_loads, read_spef
-from mustick.spice import STEP_LIMIT, SpiceError, prepare_folder, run_deck
+from mustick.spice import STEP_LIMIT, SpiceError, prepare_folder, run_deck, signoff_environment
 from mustick.views.tables import Library, TableError
 
 OUT_LOAD = 2e-15                  # a bare pin, on top of the routed net
@@ -206,14 +204,12 @@ def main(argv=None) -> int:
     parser.add_argument("names", nargs="+", metavar="CELL")
     options = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "readout"
-        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise ValueError(f"SIGNOFF_VDD {vdd} is not a supply")
-    except (KeyError, ValueError) as error:
-        print(f"error: the bench runs under signoff, which sets SIGNOFF_*: {error}", file=sys.stderr)
+        environment = signoff_environment()
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
+    folder, corner, vdd = Path(environment["DIR"]) / "readout", environment["CORNER"], environment["VDD"]
+    header, netlist = environment["HEADER"], environment["NETLIST"]
     try:
         library = Library(Path(options.lib_dir) / f"mustick__{corner}.lib")
         lines = bench(options.names, options.cells, library, options.spef, vdd, prepare_folder(folder), header, netlist)

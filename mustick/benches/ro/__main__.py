@@ -5,38 +5,28 @@ of the limits file, once with the stated wire load and once with the routed bloc
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import sys
-import tomllib
 from pathlib import Path
 
 from mustick.benches.ro import RoError
 from mustick.benches.ro import deck as ro_deck
 from mustick.benches.ro.figures import figures
+from mustick.characterise.corners import Corner, CornerError
+from mustick.characterise.corners import read as read_corners
 from mustick.macro.block import NAND, BlockError
 from mustick.macro.rings import rings
 from mustick.macro.spef import SpefError, net_loads, read_spef
-from mustick.spice import SpiceError, header, prepare_folder, run_deck, run_pool
+from mustick.spice import SpiceError, header, prepare_folder, run_deck, run_pool, signoff_environment
 from mustick.views.tables import Library, TableError
 
 LIBRARY = "{lib_dir}/mustick__{corner}.lib"
 LIMITS = Path("signoff/mustick.limits.toml")
 NETLISTS = Path("build/extracted")
-SIGNOFF = ("CORNER", "DIR", "VDD", "HEADER", "NETLIST")
-
-
-def corners(path: Path = LIMITS) -> list:
-    try:
-        data = tomllib.loads(path.read_text())
-        return [(one["name"], one["process"], float(one["temp"]), float(one["vdd"])) for one in data["corner"]]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise RoError(f"{path}: cannot read the corners: {error}") from None
 
 
 def signoff_bench(cells: list, cells_dir: str, lib_dir: str, environment: dict) -> list:
     """One corner under signoff: the deck in $SIGNOFF_DIR/ro, its figures as printed lines."""
-    corner, folder, vdd = environment["CORNER"], Path(environment["DIR"]), float(environment["VDD"])
+    corner, folder, vdd = environment["CORNER"], Path(environment["DIR"]), environment["VDD"]
     library = Library(LIBRARY.format(lib_dir=lib_dir, corner=corner))
     found = rings(cells, cells_dir)
     wire = {net: ro_deck.WIRE for ring in found for net in ring.nets}
@@ -52,9 +42,9 @@ def signoff_bench(cells: list, cells_dir: str, lib_dir: str, environment: dict) 
     return lines
 
 
-def run_one(cells: list, corner: tuple, kind: str, wire: float | dict, cells_dir: str, netlists: str, lib_dir: str,
+def run_one(cells: list, corner: Corner, kind: str, wire: float | dict, cells_dir: str, netlists: str, lib_dir: str,
             finer: int, folder: Path) -> list:
-    name, process, temp, vdd = corner
+    name, process, temp, vdd = corner.name, corner.process, corner.temp, corner.vdd
     library = Library(LIBRARY.format(lib_dir=lib_dir, corner=name))
     found = rings(cells, cells_dir)
     loads = wire if isinstance(wire, dict) else {net: wire for ring in found for net in ring.nets}
@@ -90,10 +80,8 @@ def table(results: dict, found: list, names: list, kinds: list) -> str:
 
 def _bench_command(args) -> int:
     try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in SIGNOFF}
-        if not math.isfinite(vdd := float(environment["VDD"])) or vdd <= 0:
-            raise ValueError(f"SIGNOFF_VDD {vdd} is not a supply")
-    except (KeyError, ValueError) as error:
+        environment = signoff_environment()
+    except SpiceError as error:
         print(f"ro bench FAIL: the bench runs under signoff, which sets SIGNOFF_*: {error}", file=sys.stderr)
         return 2
     print("\n".join(signoff_bench(args.cells, args.cells_dir, args.lib_dir, environment)))
@@ -109,13 +97,13 @@ def _run_command(args) -> int:
     if routed:
         kinds.append("routed")
     names = []
-    for corner in corners():
-        names.append(corner[0])
+    for corner in read_corners(LIMITS).values():
+        names.append(corner.name)
         common = (str(args.cells_dir), str(args.netlists), args.lib_dir, args.finer)
         jobs.append((args.cells, corner, "stated", ro_deck.WIRE, *common))
         if routed:
             jobs.append((args.cells, corner, "routed", routed, *common))
-    results = dict(zip([(job[1][0], job[2]) for job in jobs], run_pool(run_one, jobs, args.jobs, args.out)))
+    results = dict(zip([(job[1].name, job[2]) for job in jobs], run_pool(run_one, jobs, args.jobs, args.out)))
     text = f"Stated wire load {ro_deck.WIRE * 1e15:g} fF on every ring node"
     if routed:
         text += f", routed loads the total capacitance of each ring net in {args.spef}"
@@ -151,7 +139,7 @@ def main(argv: list | None = None) -> int:
         if args.command == "bench":
             return _bench_command(args)
         return _run_command(args)
-    except (RoError, TableError, BlockError, SpefError, SpiceError) as error:
+    except (RoError, TableError, BlockError, SpefError, SpiceError, CornerError) as error:
         print(f"ro {args.command} FAIL: {error}", file=sys.stderr)
         return 1
 

@@ -27,8 +27,8 @@ These times are from source commit 2e7066d on an 8-core machine held to two core
 
 ## Known limits
 
-- A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
-- The readout passes the cm_inv ring's edges only with light loads. With the routed readout nets the first readout gate of that ring swings only 0 to 0.31 V at tt, so its frequency never reaches `out` (mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
+- A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
+- The readout passes the cm_inv ring's edges only with light loads. With the routed readout nets the first readout gate of that ring swings only 0 to 0.31 V at tt, so its frequency never reaches `out` (the readout bench in `make test` at 2e7066d, given in doc/macro.md, and mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
 
 ## Tools
 
