@@ -248,6 +248,7 @@ def test_command_prints_failures_and_exits_1(monkeypatch, capsys, tmp_path):
                 for p in processes for t in temps]
 
     monkeypatch.setattr(settle, "measure", fake_measure)
+    monkeypatch.setattr(settle, "measure_mismatch", lambda benches, count, jobs, out: fake_samples(benches[0], count))
 
     code = settle.main(["--cells", str(CELLS), "--extracted", str(EXTRACTED), "--out", str(tmp_path), INV])
     out = capsys.readouterr().out
@@ -261,15 +262,20 @@ def test_command_prints_failures_and_exits_1(monkeypatch, capsys, tmp_path):
 # real runs of the hand inverter
 
 def test_real_run_settles_at_100(tmp_path, capsys):
+    # seed 15 is the hand inverter's worst of signoff's 200 at fs, 9.73% of VDD
     code = settle.main(["--cells", str(CELLS), "--extracted", str(EXTRACTED), "--out", str(tmp_path),
-                        "--temp", "100", "--jobs", "1", INV])
+                        "--temp", "100", "--jobs", "2", "--samples", "15", INV])
     out = capsys.readouterr().out
 
     assert code == 0, out
-    assert "settle bench PASS" in out
-    rows = [line for line in out.splitlines() if line.startswith("| hand_inv | ")]
-    assert [row.split("|")[2].strip() for row in rows] == ["sf", "fs"]
-    assert all(float(row.split("|")[5]) <= settle.LIMIT for row in rows)
+    assert "settle bench PASS" in out and "note: 15 mismatch samples, not the gate's 200" in out
+    rows = [line.split("|") for line in out.splitlines() if line.startswith("| hand_inv | ")]
+    nominal, mismatch = rows[:2], rows[2:]
+    assert [row[2].strip() for row in nominal] == ["sf", "fs"]
+    assert all(float(row[5]) <= settle.LIMIT for row in nominal)
+    assert [(row[2].strip(), row[3].strip(), row[4].strip(), row[5].strip(), row[6].strip()) for row in mismatch] == [
+        ("sf", "100", "15", "0", "0"), ("fs", "100", "15", "0", "0")]
+    assert mismatch[1][7].strip() == "15" and 9.5 < float(mismatch[1][9]) <= settle.LIMIT
 
 
 def test_window_against_the_time_to_settle(inverter, tmp_path):
@@ -296,3 +302,201 @@ def test_window_against_the_time_to_settle(inverter, tmp_path):
     for name, vector in (("down", (1,)), ("up", (0,))):
         ratio = timed[name] / estimate[vector]
         assert 1 / 3 <= ratio <= 3, f"{name}: {timed[name]:.3g} s against {estimate[vector]:.3g} s"
+
+
+# operating points under mismatch
+
+def fake_sample(bench, process, seed, levels):
+    return settle.Sample(bench.name, process, seed, dict(zip(bench.vectors, levels)))
+
+
+def fake_samples(bench, count, levels=(1.0, 2.0), changes=None):
+    changes = changes or {}
+    return [fake_sample(bench, process, seed, changes.get((process, seed), levels))
+            for process in settle.JUDGED for seed in range(1, count + 1)]
+
+
+def spread_of(spreads, process):
+    return next(spread for spread in spreads if spread.process == process)
+
+
+def test_mismatch_constants():
+    assert (settle.MISMATCH_SAMPLES, settle.MISMATCH_TEMP) == (200, 100)
+    assert settle.seeds(3) == [1, 2, 3]
+
+
+def test_mismatch_deck(tmp_path):
+    bench = settle.load_bench(INV, CELLS, EXTRACTED)
+    text = settle.write_mismatch(bench, "fs", 37, tmp_path).read_text()
+    lines = text.splitlines()
+
+    assert any(line.startswith(".option ") and line.endswith(" seed=37") for line in lines)
+    assert any(line.startswith(".param MC_MM_SWITCH=1 ") for line in lines)
+    assert ".temp 100" in lines and "parameters_fet_fs.spice" in text
+    assert "VIN_A in_A 0 0" in lines
+    assert [line for line in lines if line.startswith(("op", "alter"))] == ["op", "alter vin_a dc = 0.4", "op"]
+    assert "XLOAD y 0 0 vpwr vpwr xload_out hand_inv" in lines and "CXLOAD y 0 1e-15" in lines
+
+
+def nand2_folder(folder):
+    (folder / "hand_nand2.spice").write_text(
+        ".subckt hand_nand2 A B VGND VNB VPB VPWR Y\n"
+        "X0 Y A n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35\n"
+        "X1 n1 B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35\n"
+        "X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15\n"
+        "X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15\n"
+        ".ends hand_nand2\n")
+    return folder
+
+
+def test_mismatch_deck_alters_each_vector_in_turn(tmp_path):
+    bench = settle.load_bench("hand_nand2", CELLS, nand2_folder(tmp_path))
+    lines = settle.write_mismatch(bench, "sf", 1, tmp_path).read_text().splitlines()
+    steps = [line for line in lines if line.startswith(("op", "alter"))]
+
+    assert "VIN_A in_A 0 0" in lines and "VIN_B in_B 0 0" in lines
+    assert steps == ["op",
+                     "alter vin_a dc = 0", "alter vin_b dc = 0.4", "op",
+                     "alter vin_a dc = 0.4", "alter vin_b dc = 0", "op",
+                     "alter vin_a dc = 0.4", "alter vin_b dc = 0.4", "op"]
+    assert [line for line in lines if line.startswith("X")] == [
+        "XDUT in_A in_B 0 0 vpwr vpwr y hand_nand2", "XLOAD y vpwr 0 0 vpwr vpwr xload_out hand_nand2"]
+
+
+@pytest.mark.parametrize("figure, fails", [(10.01, True), (9.99, False), (10.0, False)])
+def test_mismatch_limit(inverter, figure, fails):
+    samples = fake_samples(inverter, 5, changes={("fs", 3): (1.0, figure)})
+
+    spreads, failures = settle.judge_mismatch([inverter], samples, 5)
+    spread = spread_of(spreads, "fs")
+
+    assert (spread.seed, spread.vector, spread.figure) == (3, "A=1", figure)
+    if fails:
+        assert spread.over == [3] and len(failures) == 1
+        assert "hand_inv at fs 100 C under mismatch: 1 of 5 samples end over 10% of VDD" in failures[0]
+        assert "worst seed 3 with A=1 at 10%" in failures[0]
+    else:
+        assert spread.over == [] and failures == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_sample_either_order(inverter, order):
+    figures = (6.0, 8.5)[::order]
+    samples = fake_samples(inverter, 4, changes={("sf", 2): (figures[0], 1.0), ("sf", 4): (1.0, figures[1])})
+
+    spreads, failures = settle.judge_mismatch([inverter], samples, 4)
+    spread = spread_of(spreads, "sf")
+
+    worst = (4, "A=1", 8.5) if order == 1 else (2, "A=0", 8.5)
+    assert failures == [] and (spread.seed, spread.vector, spread.figure) == worst
+    assert spread_of(spreads, "fs").figure == 2.0
+
+
+def test_count_over_the_limit_and_seeds(inverter):
+    samples = fake_samples(inverter, 6, changes={("fs", 2): (12.0, 1.0), ("fs", 5): (1.0, 30.0),
+                                                 ("sf", 6): (10.5, 1.0)})
+
+    spreads, failures = settle.judge_mismatch([inverter], samples, 6)
+
+    assert spread_of(spreads, "fs").over == [2, 5] and spread_of(spreads, "sf").over == [6]
+    assert len(failures) == 2
+    assert "fs 100 C under mismatch: 2 of 6 samples" in " ".join(failures)
+    assert "worst seed 5 with A=1 at 30%" in " ".join(failures) and "(seeds over: 2 5)" in " ".join(failures)
+
+
+@pytest.mark.parametrize("spoil, error", [
+    (lambda samples: samples.pop(2), "seed 3: no run"),
+    (lambda samples: setattr(samples[2], "error", "deck.spice: ngspice exited with 1"), "seed 3: deck.spice: ngspice exited"),
+    (lambda samples: samples[2].levels.pop((1,)), "seed 3: no level for A=1"),
+    (lambda samples: samples[2].levels.update({(0,): math.nan}), "seed 3: no level for A=0"),
+])
+def test_missing_or_failed_sample_fails(inverter, spoil, error):
+    samples = fake_samples(inverter, 4)
+    spoil(samples)
+
+    spreads, failures = settle.judge_mismatch([inverter], samples, 4)
+
+    assert len(failures) == 1 and "hand_inv at sf 100 C under mismatch" in failures[0] and error in failures[0]
+    assert spread_of(spreads, "sf").failed == [3]
+
+
+def test_no_sample_at_all_fails(inverter):
+    spreads, failures = settle.judge_mismatch([inverter], [], 2)
+
+    assert len(failures) == 4 and all(s.seed is None and len(s.failed) == 2 for s in spreads)
+    assert "| hand_inv | fs | 100 | 2 | 2 | 0 | - | - | - |" in settle.mismatch_table(spreads)
+
+
+@pytest.mark.parametrize("text, error", [
+    ("mustick level0 0.399\n", "missing measures: level1"),
+    ("mustick level0 0.399\nmustick level1 0.0x\n", "not a number"),
+    ("mustick level0 0.399\nmustick level1\n", "garbled measure line"),
+    ("mustick level0 0.399\nmustick level1 0.002\nError: no convergence\n", "ngspice reported"),
+])
+def test_garbled_sample_output_fails(inverter, tmp_path, monkeypatch, text, error):
+    monkeypatch.setattr(settle, "run_deck", lambda deck: text)
+
+    sample = settle.simulate_sample(inverter, "fs", 1, prepare_folder(tmp_path))
+
+    assert error in sample.error and "_seed1.spice" in sample.error and sample.levels == {}
+    _, failures = settle.judge_mismatch([inverter], [sample], 1)
+    assert any("fs 100 C under mismatch, seed 1: " in f for f in failures)
+
+
+def test_failed_ngspice_run_fails_the_sample(inverter, tmp_path, monkeypatch):
+    def fail(deck):
+        raise settle.SpiceError(f"{deck}: ngspice exited with 1")
+
+    monkeypatch.setattr(settle, "run_deck", fail)
+
+    sample = settle.simulate_sample(inverter, "sf", 4, prepare_folder(tmp_path))
+
+    assert "ngspice exited with 1" in sample.error
+
+
+def test_sample_levels_from_the_run(inverter, tmp_path, monkeypatch):
+    monkeypatch.setattr(settle, "run_deck", lambda deck: "mustick level0 0.36\nmustick level1 0.004\n")
+
+    sample = settle.simulate_sample(inverter, "fs", 1, prepare_folder(tmp_path))
+
+    assert sample.error is None and sample.levels == {(0,): pytest.approx(10.0), (1,): pytest.approx(1.0)}
+
+
+def test_command_fails_on_mismatch_alone(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(settle, "measure", lambda benches, processes, temps, jobs, out:
+                        [fake_run(benches[0], p, t, (1.0, 1.0)) for p in processes for t in temps])
+    monkeypatch.setattr(settle, "measure_mismatch", lambda benches, count, jobs, out:
+                        fake_samples(benches[0], count, changes={("fs", 7): (1.0, 10.01)}))
+
+    code = settle.main(["--cells", str(CELLS), "--extracted", str(EXTRACTED), "--out", str(tmp_path), INV])
+    out = capsys.readouterr().out
+
+    assert code == 1
+    assert "| hand_inv | fs | 100 | 200 | 0 | 1 | 7 | A=1 | 10 |" in out
+    assert "FAIL: hand_inv at fs 100 C under mismatch: 1 of 200 samples" in out
+    assert "settle bench FAIL: 1 failures" in out
+
+
+@pytest.mark.parametrize("count", ["0", "-3"])
+def test_sample_count_below_one_is_refused(count, tmp_path):
+    with pytest.raises(SystemExit):
+        settle.main(["--cells", str(CELLS), "--extracted", str(EXTRACTED), "--out", str(tmp_path),
+                     "--samples", count, INV])
+
+
+def test_real_samples_keep_their_draw_across_vectors(inverter, tmp_path):
+    """The altered deck's level at A=1 equals that of a deck whose source starts at A=1 with
+    the same seed, and differs from another seed's."""
+    folder = prepare_folder(tmp_path)
+    altered = settle.simulate_sample(inverter, "fs", 5, folder)
+    deck = settle.write_mismatch(inverter, "fs", 5, folder)
+    text = deck.read_text().replace("VIN_A in_A 0 0\n", "VIN_A in_A 0 0.4\n")
+    text = text.split(".control")[0] + ".control\nop\nlet level0 = v(y)\necho mustick level0 $&level0\n.endc\n.end\n"
+    direct = folder / "direct.spice"
+    direct.write_text(text)
+    level = parse_measures(run_deck(direct), ["level0"])["level0"]
+    other = settle.simulate_sample(inverter, "fs", 6, folder)
+
+    assert altered.error is None and other.error is None
+    assert altered.levels[(1,)] == pytest.approx(100 * level / settle.VDD, rel=1e-6)
+    assert altered.levels[(1,)] != pytest.approx(other.levels[(1,)], rel=1e-3)

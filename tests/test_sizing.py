@@ -3,13 +3,23 @@ from pathlib import Path
 
 import pytest
 
+from mustick.draw import layout, stick
+from mustick.sizing import judged
 from mustick.sizing import pn as sizing
 from mustick import spice
-from mustick.sizing.pn import Candidate, Corner, Device, Result
+from mustick.sizing.pn import Candidate, Corner, Device, Draw, Result
 from mustick.spice import SpiceError
 
-TT = next(corner for corner in sizing.CORNERS if corner.process == "tt")
+TT, SS, FF, SF, TT050 = sizing.JUDGED
+FS = judged.SKEW[0]
 CHOSEN = Candidate(Device("nfet_01v8_lvt", 0.5, 0.25, fingers=2), Device("pfet_01v8", 0.42, 0.2))
+
+
+def test_corners_are_the_judged_ones():
+    assert set(sizing.JUDGED) == {Corner("tt", 0.4), Corner("ss", 0.4), Corner("ff", 0.4), Corner("sf", 0.4),
+                                  Corner("tt", 0.5)}
+    assert FS not in sizing.JUDGED and FS in sizing.NOMINAL
+    assert sizing.TYPICAL == TT and sizing.SLOW == SS
 
 
 # worst over temperature
@@ -34,10 +44,24 @@ def test_result_takes_highest_vol_and_lowest_voh(hot_first):
     for temp in temps:
         ss[sizing.level_name("vol", temp)] = vol[temp]
         ss[sizing.level_name("voh", temp)] = voh[temp]
-    result = Result(CHOSEN, {"ss": ss})
+    result = Result(CHOSEN, {SS: ss})
 
-    assert result.worst_vol("ss") == (100, pytest.approx(32.0))
-    assert result.worst_voh("ss") == (-40, pytest.approx(93.0))
+    assert result.worst_vol(SS) == (100, pytest.approx(32.0))
+    assert result.worst_voh(SS) == (-40, pytest.approx(93.0))
+
+
+def test_levels_are_in_percent_of_the_corners_own_supply():
+    measures = {sizing.level_name(side, t): volts for t in judged.TEMPS for side, volts in (("vol", 0.04), ("voh", 0.45))}
+    result = Result(CHOSEN, {TT050: measures})
+    assert result.worst_vol(TT050)[1] == pytest.approx(8.0)
+    assert result.worst_voh(TT050)[1] == pytest.approx(90.0)
+
+
+def test_a_missing_corner_or_level_fails():
+    with pytest.raises(sizing.SizingError, match="no figures at ff 0.40 V"):
+        Result(CHOSEN, {}).worst_vol(FF)
+    with pytest.raises(sizing.SizingError, match="no vol_100 at tt 0.40 V"):
+        Result(CHOSEN, {TT: {"vol_m40": 0.001, "vol_25": 0.001}}).worst_vol(TT)
 
 
 # layout limits
@@ -46,18 +70,79 @@ def test_sites_and_layout_limits():
     assert CHOSEN.sites == 5
     assert Candidate(Device("nfet_01v8_lvt", 0.5, 0.25), Device("pfet_01v8", 0.42, 0.2)).sites == 4
     assert Candidate(Device("nfet_01v8_lvt", 0.5, 0.25, 2), Device("pfet_01v8", 0.42, 1.0)).sites == 7
+    assert CHOSEN.area == pytest.approx(5 * 0.46 * 2.72)
 
     with pytest.raises(ValueError, match="N finger"):
         Candidate(Device("nfet_01v8_lvt", 1.0, 0.15), Device("pfet_01v8", 0.42, 0.2))
     with pytest.raises(ValueError, match="load"):
         Candidate(Device("nfet_01v8_lvt", 0.5, 0.15), Device("pfet_01v8", 1.3, 0.2))
 
+    # a pfet_01v8 load in the hvtp hole, and an hvt load in the band
+    Candidate(Device("nfet_01v8_lvt", 0.5, 0.35, 2), Device("pfet_01v8", 0.675, 0.2))
+    Candidate(Device("nfet_01v8_lvt", 0.5, 0.35, 2), Device("pfet_01v8_hvt", 1.0, 0.2))
+    with pytest.raises(ValueError, match="load"):
+        Candidate(Device("nfet_01v8_lvt", 0.5, 0.35, 2), Device("pfet_01v8", 0.68, 0.2))
+    with pytest.raises(ValueError, match="load"):
+        Candidate(Device("nfet_01v8_lvt", 0.5, 0.35, 2), Device("pfet_01v8_hvt", 1.005, 0.2))
+
+
+def stick_text(candidate):
+    """The pull-down fingers and then the load, placed as in the committed cell's stick diagram."""
+    fingers = candidate.pulldown.fingers
+    n = ["VGND"] + [t for k in range(fingers) for t in (f"MN{k + 1}", ("Y", "VGND")[k % 2])]
+    p = ["."] * (2 * fingers) + ["Y", "MP", "VPWR"]
+    lines = ["cell mustick_pn_inv_1", "sites 1", "ports A VGND VNB VPB VPWR Y"]
+    lines += [f"device MN{k + 1} {candidate.pulldown.model} A w={candidate.pulldown.w:g} l={candidate.pulldown.l:g}"
+              for k in range(fingers)]
+    lines += [f"device MP {candidate.load.model} VGND w={candidate.load.w:g} l={candidate.load.l:g}"]
+    return "\n".join(lines + ["n " + " ".join(n), "p " + " ".join(p), ""])
+
+
+def test_sites_match_the_stick_compiler_over_the_grid():
+    grid = sizing.candidates()
+    assert {c.pulldown.l for c in grid} >= {0.5}
+    for candidate in grid:
+        width = layout.needed_width(stick.parse(stick_text(candidate), candidate.name))
+        assert candidate.sites == math.ceil(round(width / sizing.SITE, 6)), candidate.name
+
+
+def test_committed_sites_match_its_stick():
+    path = Path("cells") / sizing.CELL / f"{sizing.CELL}.stick"
+    assert sizing.committed(path).sites == stick.read(path).sites == 7
+
+
+# decks at the corner's own supply
+
+def test_the_050_deck_runs_supply_and_input_at_050(tmp_path):
+    folder = sizing.prepare_folder(tmp_path / "worker0")
+    lines = sizing.write_dc_deck(CHOSEN, TT050, folder).read_text().splitlines()
+
+    # input-high copy: input and supply on vs; input-low copy: supply on vh
+    assert "VS vs 0 0.5" in lines and "VH vh 0 0.5" in lines
+    assert f"XL vs 0 0 vs vs yl {sizing.CELL}" in lines
+    assert f"XH 0 0 0 vh vh yh {sizing.CELL}" in lines
+    assert "VPL pl 0 0.5" in lines and "VNG ng 0 0.5" in lines
+    assert not [line for line in lines if " 0.4" in line]
+
+    lines = sizing.write_mismatch_deck(CHOSEN, TT050, 3, 7, folder).read_text().splitlines()
+    assert "VH vh 0 0.5" in lines
+    assert [line for line in lines if line.startswith("X") and " vh " in line] == [
+        f"X{k} vh 0 0 vh vh y{k} {sizing.CELL}" for k in range(3)]
+    assert any(line.startswith(".option") and "seed=7" in line for line in lines)
+
+
+def test_the_050_corner_runs_at_050(tmp_path):
+    folder = sizing.prepare_folder(tmp_path / "worker0")
+    low, high = (sizing.simulate(CHOSEN, corner, folder)["voh_25"] for corner in (TT, TT050))
+    assert low == pytest.approx(0.4, abs=0.005)
+    assert high == pytest.approx(0.5, abs=0.005)
+
 
 # one real run against the devices' own currents
 
 def probe(folder, load_drain, pulldown_drain):
     lines = sizing.header("each device alone", "tt")
-    lines += sizing.probe_lines(CHOSEN, load_drain, pulldown_drain)
+    lines += sizing.probe_lines(CHOSEN, TT.vdd, load_drain, pulldown_drain)
     lines += [".control", "option temp=25", "op", *sizing.probe_measures(), ".endc", ".end", ""]
     deck = folder / "probe.spice"
     deck.write_text("\n".join(lines))
@@ -67,9 +152,9 @@ def probe(folder, load_drain, pulldown_drain):
 def test_vol_matches_the_device_currents(tmp_path):
     """At the output-low level the saturated load and the pull-down in triode carry equal current."""
     folder = sizing.prepare_folder(tmp_path / "worker0")
-    dc = sizing.simulate(CHOSEN, Corner("tt", (25,), 25, transient=False), folder)
+    dc = sizing.simulate(CHOSEN, TT, folder)
     vol = dc["vol_25"]
-    assert 0 < vol < 0.1 * sizing.VDD
+    assert 0 < vol < 0.1 * TT.vdd
 
     at_vol = probe(folder, vol, vol)
 
@@ -114,19 +199,20 @@ def test_delay_measures_match_the_waveform(tmp_path):
     import numpy
 
     folder = sizing.prepare_folder(tmp_path / "worker0")
-    dc = sizing.simulate(CHOSEN, Corner("tt", (25,), 25, transient=False), folder)
-    deck = sizing.write_transient_deck(CHOSEN, TT, sizing.transient_window(CHOSEN, dc), folder)
+    dc = sizing.simulate(CHOSEN, TT, folder)
+    deck = sizing.write_transient_deck(CHOSEN, TT, sizing.transient_window(CHOSEN, TT, dc), folder)
     text = deck.read_text().replace(".endc", "wrdata wave.txt v(a) v(y)\n.endc")
     deck.write_text(text)
     measures = sizing.parse_measures(sizing.run_deck(deck), sizing.TRANSIENT_NAMES)
 
     data = numpy.loadtxt(folder / "wave.txt")
     time, a, y = data[:, 0], data[:, 1], data[:, 3]
-    half = sizing.VDD / 2
+    half = TT.vdd / 2
     rise = crossing(time, y, half, True) - crossing(time, a, half, False)
     fall = crossing(time, y, half, False) - crossing(time, a, half, True)
     assert measures["tpd_rise"] == pytest.approx(rise, rel=0.01)
     assert measures["tpd_fall"] == pytest.approx(fall, rel=0.01)
+    assert measures["tpd_rise"] == pytest.approx(dc["tpd_rise"], rel=0.01)
     assert rise > fall > 0
 
 
@@ -165,35 +251,11 @@ def test_rise_delay_against_charge_over_current(tmp_path):
     assert step == pytest.approx(hand, rel=0.05)
 
 
-# mismatch spread
-
-def test_spread_figures():
-    levels = [0.004, 0.012, 0.008]
-
-    figures = sizing.spread(levels, first_sample=5)
-
-    assert figures.worst == pytest.approx(3.0)
-    assert figures.worst_sample == 6
-    assert figures.mean == pytest.approx(2.0)
-    assert figures.sigma == pytest.approx(1.0)
-    assert figures.count == 3
-
-
-@pytest.mark.parametrize("levels, sample", [([0.01, 0.03], 2), ([0.03, 0.01], 1)])
-def test_spread_takes_the_highest_in_either_order(levels, sample):
-    figures = sizing.spread(levels)
-    assert figures.worst == pytest.approx(7.5) and figures.worst_sample == sample
-
-
-@pytest.mark.parametrize("levels", [[], [0.01]])
-def test_spread_needs_two_samples(levels):
-    with pytest.raises(sizing.SizingError, match="at least two samples"):
-        sizing.spread(levels)
-
+# mismatch levels from a run
 
 def mismatch_output(samples, skip=None, replace=None):
     lines = []
-    for temp in sizing.MISMATCH_TEMPS:
+    for temp in judged.TEMPS:
         for k in range(samples):
             name = sizing.sample_name(temp, k)
             if name != skip:
@@ -204,7 +266,7 @@ def mismatch_output(samples, skip=None, replace=None):
 def test_mismatch_levels_from_output():
     levels = sizing.mismatch_levels(mismatch_output(3), 3)
     assert levels[100] == pytest.approx([0.001, 0.002, 0.003])
-    assert set(levels) == set(sizing.MISMATCH_TEMPS)
+    assert set(levels) == set(judged.TEMPS)
 
 
 def test_mismatch_levels_missing_sample_fails():
@@ -212,33 +274,97 @@ def test_mismatch_levels_missing_sample_fails():
         sizing.mismatch_levels(mismatch_output(3, skip="vol_m40_2"), 3)
 
 
+def test_mismatch_levels_missing_temperature_fails():
+    text = "".join(line + "\n" for line in mismatch_output(3).splitlines() if not line.startswith("mustick vol_25_"))
+    with pytest.raises(SpiceError, match="missing measures: vol_25_0"):
+        sizing.mismatch_levels(text, 3)
+
+
 def test_mismatch_levels_garbled_sample_fails():
     with pytest.raises(SpiceError, match="vol_100_1"):
         sizing.mismatch_levels(mismatch_output(3, replace="0.00x2"), 3)
 
 
+def test_mismatch_levels_garbled_line_fails():
+    with pytest.raises(SpiceError, match="garbled measure line"):
+        sizing.mismatch_levels(mismatch_output(3).replace("mustick vol_25_1 ", "mustick vol_25_1: "), 3)
+
+
+# draws
+
+def fake_draw(peaks=(), base=1.0, samples=4, seed=1, corners=sizing.JUDGED):
+    """A draw of `base` % everywhere but at the peaks, each (corner, temp, index, value)."""
+    levels = {c: {t: [base] * samples for t in judged.TEMPS} for c in corners}
+    for corner, temp, index, value in peaks:
+        levels[corner][temp][index] = value
+    return Draw(samples, seed, levels)
+
+
+def test_draw_from_volts_uses_each_corners_supply():
+    volts = {c: {t: [0.02, 0.04] for t in judged.TEMPS} for c in sizing.JUDGED}
+    draw = Draw.from_volts(2, 1, volts)
+    assert draw.worst(TT050).value == pytest.approx(8.0)
+    assert draw.worst(SF).value == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("high, low", [((FF, 100, 3), (TT050, -40, 0)), ((TT050, -40, 0), (FF, 100, 3))])
+def test_draw_worst_across_corners_and_temperatures(reverse, high, low):
+    peaks = [(*high, 9.0), (*low, 7.0)]
+    draw = fake_draw(peaks[::-1] if reverse else peaks)
+    if reverse:
+        draw = Draw(draw.samples, draw.seed, dict(reversed(list(draw.levels.items()))))
+
+    worst = draw.worst()
+    assert (worst.corner, worst.temp, worst.index, worst.value) == (*high, 9.0)
+    assert draw.worst(low[0]).value == 7.0
+    assert draw.worst(high[0], low[1]).value == 1.0
+    assert str(worst) == f"9% at {high[0].label} {high[1]} C, sample X{high[2]}"
+
+
+def test_draw_counts_over_the_limit():
+    draw = fake_draw([(FF, 100, 1, 10.01), (FF, 25, 1, 10.5), (FF, 100, 2, 10.0), (FF, -40, 3, 12.0)])
+    assert draw.over(judged.LIMIT, FF) == 2
+    assert draw.over(judged.LIMIT, FF, 100) == 1
+    assert draw.over(judged.LIMIT, TT) == 0
+
+
+def test_draw_missing_a_corner_fails():
+    with pytest.raises(sizing.SizingError, match="no figures at tt 0.50 V"):
+        fake_draw(corners=sizing.JUDGED[:-1])
+
+
+def test_draw_missing_a_temperature_or_sample_fails():
+    levels = {c: {t: [1.0] * 4 for t in judged.TEMPS} for c in sizing.JUDGED}
+    del levels[SS][25]
+    with pytest.raises(sizing.SizingError, match="ss 0.40 V has temperatures"):
+        Draw(4, 1, levels)
+    levels[SS][25] = [1.0] * 3
+    with pytest.raises(sizing.SizingError, match="ss 0.40 V 25 C has 3 samples"):
+        Draw(4, 1, levels)
+
+
 # selection
 
 FASTER = Candidate(Device("nfet_01v8_lvt", 0.5, 0.25, 3), Device("pfet_01v8", 0.42, 0.2))
-LARGER = Candidate(Device("nfet_01v8_lvt", 0.5, 0.35, 3), Device("pfet_01v8", 0.7, 0.3))
+LARGER = Candidate(Device("nfet_01v8_lvt", 0.5, 0.35, 3), Device("pfet_01v8", 0.675, 0.3))
+SMALL = Candidate(Device("nfet_01v8_lvt", 0.5, 0.25), Device("pfet_01v8", 0.42, 0.2))
 
 
-def fake_result(candidate=CHOSEN, vol=3.0, voh=99.0, mismatch=(0.5, 6.0), slower=100e-6, hot_vol=None):
-    """A result with levels in % of VDD, the worst mismatch level at -40 and 100 C, and the ss delays."""
+def fake_result(candidate=CHOSEN, vol=3.0, voh=99.0, mismatch=(), slower=100e-6, draw=True, corner=TT):
+    """A result with levels in % of VDD (the worst VOL and the lowest VOH at 100 C of `corner`),
+    a draw of 1% with the given peaks, and the ss delays."""
     measures = {}
-    for corner in sizing.CORNERS:
+    for each in sizing.NOMINAL:
         levels = {}
-        for temp in corner.temps:
-            level = vol if temp == 100 else vol / 4
-            levels[sizing.level_name("vol", temp)] = level * sizing.VDD / 100
-            levels[sizing.level_name("voh", temp)] = voh * sizing.VDD / 100
-        measures[corner.process] = levels | {"iload": 1e-12, "ipd": 1e-10, "istatic": 1e-12}
-    measures["tt"] |= {"tpd_rise": 1e-6, "tpd_fall": 5e-7}
-    measures["ss"] |= {"tpd_rise": slower, "tpd_fall": slower / 2}
-    spreads = None
-    if mismatch is not None:
-        spreads = {t: sizing.Spread(w, 1, w / 3, w / 10, 200) for t, w in zip(sizing.MISMATCH_TEMPS, mismatch)}
-    return Result(candidate, measures, spreads)
+        for temp in judged.TEMPS:
+            hot = each == corner and temp == 100
+            levels[sizing.level_name("vol", temp)] = (vol if hot else 1.0) * each.vdd / 100
+            levels[sizing.level_name("voh", temp)] = (voh if hot else 99.5) * each.vdd / 100
+        measures[each] = levels | {"iload": 1e-12, "ipd": 1e-10, "istatic": 1e-12}
+    measures[TT] |= {"tpd_rise": 1e-6, "tpd_fall": 5e-7}
+    measures[SS] |= {"tpd_rise": slower, "tpd_fall": slower / 2}
+    return Result(candidate, measures, fake_draw(mismatch, samples=judged.SAMPLES) if draw else None)
 
 
 def test_a_sound_candidate_qualifies():
@@ -246,13 +372,14 @@ def test_a_sound_candidate_qualifies():
 
 
 @pytest.mark.parametrize("changes, reason", [
-    ({"mismatch": (0.5, 8.0)}, None),
-    ({"mismatch": (0.5, 8.01)}, "mismatch VOL 8.01% at ss 100 C"),
-    ({"mismatch": (8.01, 0.5)}, "mismatch VOL 8.01% at ss -40 C"),
-    ({"voh": 90.0}, None),
-    ({"voh": 89.99}, "VOH 90% at ss -40 C"),
-    ({"vol": 10.0}, None),
-    ({"vol": 10.01}, "VOL 10% at tt 100 C"),
+    ({"mismatch": [(SF, 100, 5, 8.0)]}, None),
+    ({"mismatch": [(SF, 100, 5, 8.01)]}, "mismatch VOL 8.01% at sf 0.40 V 100 C, sample X5"),
+    ({"mismatch": [(TT050, -40, 199, 8.01)]}, "mismatch VOL 8.01% at tt 0.50 V -40 C, sample X199"),
+    ({"voh": 90.0, "corner": FF}, None),
+    ({"voh": 89.99, "corner": FF}, "VOH 89.99% at ff 0.40 V 100 C"),
+    ({"vol": 10.0, "corner": TT050}, None),
+    ({"vol": 10.01, "corner": TT050}, "VOL 10.01% at tt 0.50 V 100 C"),
+    ({"vol": 10.01, "corner": SF}, "VOL 10.01% at sf 0.40 V 100 C"),
 ])
 def test_limits_just_past(changes, reason):
     reasons = sizing.shortfalls(fake_result(**changes))
@@ -260,16 +387,29 @@ def test_limits_just_past(changes, reason):
     if reason is None:
         assert reasons == []
     else:
-        assert reason in reasons[0]
+        assert reasons == [reason]
+
+
+def test_fs_is_reported_but_not_judged():
+    result = fake_result(vol=60.0, corner=FS)
+    assert result.worst_vol(FS)[1] == pytest.approx(60.0)
+    assert sizing.shortfalls(result) == []
 
 
 def test_nominal_pass_without_mismatch_figures_fails():
     with pytest.raises(sizing.SizingError, match="no mismatch figures"):
-        sizing.shortfalls(fake_result(mismatch=None))
+        sizing.shortfalls(fake_result(draw=False))
 
 
 def test_nominal_fail_needs_no_mismatch_figures():
-    assert sizing.shortfalls(fake_result(vol=12.0, mismatch=None))
+    assert sizing.shortfalls(fake_result(vol=12.0, draw=False))
+
+
+def test_a_missing_nominal_corner_fails():
+    result = fake_result()
+    del result.measures[SF]
+    with pytest.raises(sizing.SizingError, match="no figures at sf 0.40 V"):
+        sizing.shortfalls(result)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -281,7 +421,7 @@ def test_choose_takes_the_faster_in_either_order(reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_choose_skips_a_faster_candidate_that_misses(reverse):
-    results = [fake_result(CHOSEN, slower=150e-6), fake_result(FASTER, slower=120e-6, mismatch=(0.5, 9.0))]
+    results = [fake_result(CHOSEN, slower=150e-6), fake_result(FASTER, slower=120e-6, mismatch=[(FF, 100, 0, 9.0)])]
     results = results[::-1] if reverse else results
     assert sizing.choose(results).candidate == CHOSEN
 
@@ -296,9 +436,85 @@ def test_a_tie_goes_to_the_smaller_cell(reverse, larger_delay, chosen):
     assert sizing.choose(results).candidate == chosen
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_selection_order_repeats_the_rule(reverse):
+    # LARGER is fastest, CHOSEN ties it within 1% and is smaller, SMALL is slower still
+    results = [fake_result(LARGER, slower=100e-6), fake_result(CHOSEN, slower=100.5e-6),
+               fake_result(SMALL, slower=130e-6), fake_result(FASTER, slower=90e-6, vol=11.0)]
+    results = results[::-1] if reverse else results
+    assert [r.candidate for r in sizing.selection_order(results)] == [CHOSEN, LARGER, SMALL]
+
+
 def test_choose_fails_when_none_qualifies():
     with pytest.raises(sizing.SizingError, match="none of 2 candidates"):
-        sizing.choose([fake_result(mismatch=(0.5, 8.5)), fake_result(FASTER, voh=85.0)])
+        sizing.choose([fake_result(mismatch=[(TT, 25, 0, 8.5)]), fake_result(FASTER, voh=85.0)])
+
+
+# confirmation
+
+def confirmations(draws):
+    """A confirmation that hands out the given (draw, error) per candidate and notes each call."""
+    calls = []
+
+    def confirmation(candidate):
+        calls.append(candidate)
+        return draws[candidate]
+    return confirmation, calls
+
+
+def confirm_draw(peaks=()):
+    return fake_draw(peaks, samples=judged.CONFIRM_SAMPLES, seed=judged.CONFIRM_SEED), None
+
+
+@pytest.mark.parametrize("value, confirmed", [(10.0, True), (10.01, False)])
+def test_confirmation_limit_just_past(value, confirmed):
+    draw, _ = confirm_draw([(TT050, 100, 999, value)])
+    assert sizing.Trial(fake_result(), draw).confirmed == confirmed
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_finalist_failing_confirmation_is_dropped(reverse):
+    results = [fake_result(FASTER, slower=90e-6), fake_result(CHOSEN, slower=100e-6), fake_result(LARGER, slower=120e-6)]
+    results = results[::-1] if reverse else results
+    confirmation, calls = confirmations({
+        FASTER: confirm_draw([(FF, 100, 412, 10.01)]),
+        CHOSEN: confirm_draw([(FF, 100, 3, 10.0)]),
+        LARGER: confirm_draw(),
+    })
+
+    chosen, tried = sizing.confirm(results, confirmation)
+
+    assert chosen.candidate == CHOSEN and calls == [FASTER, CHOSEN]
+    assert [t.confirmed for t in tried] == [False, True]
+    assert str(tried[0].draw.worst()) == "10.01% at ff 0.40 V 100 C, sample X412"
+    assert "| 0 / 0 / 1 / 0 / 0 | no |" in sizing.trial_table(tried)
+
+
+def test_a_finalist_whose_confirmation_run_fails_is_dropped():
+    results = [fake_result(FASTER, slower=90e-6), fake_result(CHOSEN, slower=100e-6)]
+    confirmation, _ = confirmations({FASTER: (None, "deck.spice: gmin stepping failed"), CHOSEN: confirm_draw()})
+
+    chosen, tried = sizing.confirm(results, confirmation)
+
+    assert chosen.candidate == CHOSEN and not tried[0].confirmed
+    assert "run failed: deck.spice: gmin stepping failed" in sizing.trial_table(tried)
+
+
+def test_none_confirmed_raises_after_the_finalist_count():
+    results = [fake_result(FASTER, slower=90e-6), fake_result(CHOSEN, slower=100e-6), fake_result(LARGER, slower=120e-6)]
+    confirmation, calls = confirmations({c: confirm_draw([(SS, -40, 0, 11.0)]) for c in (FASTER, CHOSEN, LARGER)})
+
+    with pytest.raises(sizing.Unconfirmed, match="none of 2 finalists") as error:
+        sizing.confirm(results, confirmation, count=2)
+    assert calls == [FASTER, CHOSEN]
+    assert [t.result.candidate for t in error.value.tried] == [FASTER, CHOSEN]
+
+
+def test_none_qualified_raises_before_confirmation():
+    confirmation, calls = confirmations({})
+    with pytest.raises(sizing.SizingError, match="none of 1 candidates"):
+        sizing.confirm([fake_result(vol=12.0, draw=False)], confirmation)
+    assert calls == []
 
 
 # the committed sizing from a stick diagram
@@ -334,13 +550,13 @@ def test_instances_in_one_deck_spread_as_one_run_per_sample(tmp_path):
     """
     samples = 40
     folder = sizing.prepare_folder(tmp_path / "worker0")
-    deck = sizing.simulate_mismatch(CHOSEN, samples, 1, folder)
-    runs = {t: [] for t in sizing.MISMATCH_TEMPS}
+    deck = sizing.simulate_mismatch(CHOSEN, SS, samples, 1, folder)
+    runs = {t: [] for t in judged.TEMPS}
     for seed in range(1, samples + 1):
-        for temp, levels in sizing.simulate_mismatch(CHOSEN, 1, seed, folder).items():
+        for temp, levels in sizing.simulate_mismatch(CHOSEN, SS, 1, seed, folder).items():
             runs[temp] += levels
 
-    for temp in sizing.MISMATCH_TEMPS:
+    for temp in (-40, 100):
         # the deck's first instance draws exactly what the run with the same seed draws
         assert deck[temp][0] == pytest.approx(runs[temp][0], rel=1e-3)
         assert deck[temp][1] != pytest.approx(runs[temp][1], rel=1e-2)
@@ -350,6 +566,19 @@ def test_instances_in_one_deck_spread_as_one_run_per_sample(tmp_path):
         assert abs(deck_mean - runs_mean) < 3 * math.sqrt((deck_sigma ** 2 + runs_sigma ** 2) / samples)
         assert abs(math.log(deck_sigma / runs_sigma)) < 3 / math.sqrt(samples - 1)
         assert deck_sigma > 0.1
+
+
+def test_klu_gives_the_levels_of_the_default_solver(tmp_path, monkeypatch):
+    folder = sizing.prepare_folder(tmp_path / "worker0")
+    klu = sizing.simulate_mismatch(CHOSEN, FF, 20, 5, folder)
+    log = folder / f"{CHOSEN.name}_{FF.name}_mismatch_20_seed5.log"
+    assert "Using KLU" in log.read_text()
+    monkeypatch.setattr(sizing, "MISMATCH_OPTIONS", spice.OPTIONS)
+    sparse = sizing.simulate_mismatch(CHOSEN, FF, 20, 5, folder)
+    assert "Using SPARSE" in log.read_text()
+    for temp in judged.TEMPS:
+        assert klu[temp] == pytest.approx(sparse[temp], rel=1e-6)
+        assert len(set(klu[temp])) == 20
 
 
 # a failed run fails its candidate
@@ -373,8 +602,20 @@ def test_a_failed_candidate_cannot_be_chosen(reverse):
     results = results[::-1] if reverse else results
 
     assert sizing.shortfalls(broken) == ["run failed: deck.spice: gmin stepping failed"]
-    assert not sizing.nominal_vol_passes(broken)
+    assert not sizing.nominal_passes(broken)
     assert sizing.choose(results).candidate == CHOSEN
     rows = sizing.table(results).splitlines()[2:]
     assert "run failed" in rows[results.index(broken)]
     assert "run failed" not in rows[1 - results.index(broken)]
+
+
+def test_a_failed_mismatch_corner_fails_the_candidate(tmp_path, monkeypatch):
+    def simulate_mismatch(candidate, corner, samples, seed, folder):
+        if corner == SF:
+            raise sizing.SizingError("sf deck: missing measures: vol_100_3")
+        return {t: [0.001] * samples for t in judged.TEMPS}
+
+    monkeypatch.setattr(sizing, "simulate_mismatch", simulate_mismatch)
+    monkeypatch.setattr(sizing, "run_pool", lambda function, jobs, workers, out: [function(*args, out) for args in jobs])
+    draws = sizing.draw_runs([CHOSEN], 4, 1, 1, tmp_path)
+    assert draws[CHOSEN] == (None, "sf deck: missing measures: vol_100_3")

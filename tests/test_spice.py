@@ -7,15 +7,14 @@ from mustick.sizing import pn as sizing
 from mustick.spice import SpiceError
 
 GOOD = (Path(__file__).parent / "cases" / "sizing" / "pn_inv_tt_dc.txt").read_text()
-TT = next(corner for corner in sizing.CORNERS if corner.process == "tt")
 
 
 # parsing
 
 def test_good_output_parses():
-    measures = spice.parse_measures(GOOD, TT.dc_names())
+    measures = spice.parse_measures(GOOD, sizing.dc_names())
 
-    assert set(measures) == set(TT.dc_names())
+    assert set(measures) == set(sizing.dc_names())
     assert measures["vol_25"] == pytest.approx(0.00177655, rel=1e-9)
     assert measures["vol_m40"] == pytest.approx(0.000295477, rel=1e-9)
     assert measures["iload"] == pytest.approx(9.67758e-10, rel=1e-9)
@@ -33,28 +32,28 @@ def test_garbled_line_raises(garbled):
     assert garbled in text
 
     with pytest.raises(SpiceError, match="vol_25"):
-        spice.parse_measures(text, TT.dc_names())
+        spice.parse_measures(text, sizing.dc_names())
 
 
 def test_missing_measure_raises():
     text = GOOD.replace("mustick ipd 2.17587E-08\n", "")
 
     with pytest.raises(SpiceError, match="missing measures: ipd"):
-        spice.parse_measures(text, TT.dc_names())
+        spice.parse_measures(text, sizing.dc_names())
 
 
 def test_repeated_measure_raises():
     text = GOOD + "mustick ipd 2.17587E-08\n"
 
     with pytest.raises(SpiceError, match="ipd printed twice"):
-        spice.parse_measures(text, TT.dc_names())
+        spice.parse_measures(text, sizing.dc_names())
 
 
 def test_ngspice_error_raises():
     text = GOOD + "Error: measure  tpd_rise  trig(TRIG) : out of interval\n"
 
     with pytest.raises(SpiceError, match="out of interval"):
-        spice.parse_measures(text, TT.dc_names())
+        spice.parse_measures(text, sizing.dc_names())
 
 
 

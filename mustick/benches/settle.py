@@ -6,6 +6,8 @@ the cell and 1 fF. Every vector is held for a window of 20 times C*VDD/I, where 
 weakest current that an operating point with the output held at VDD/2 finds pulling the
 output towards its expected rail, and C is the estimate given by node_capacitance. The figure
 per vector is the distance of the output from its expected rail at the end of its windows.
+Under mismatch the cells are held to the same limit at 100 C as operating points, one run per
+cell, corner and seed, in which the same instance takes every vector in turn.
 """
 
 from __future__ import annotations
@@ -13,6 +15,7 @@ from __future__ import annotations
 import argparse
 import math
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,6 +37,9 @@ WINDOWS = 20                      # C*VDD/I per held vector
 EDGE_SHARE = 1e-3                 # input step time, as a share of the window
 POINTS_PER_WINDOW = 200           # least time points per window
 SUPPLY_NETS = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+# signoff's fixed samples are its seeds 1 to 200, one run each
+MISMATCH_SAMPLES = 200
+MISMATCH_TEMP = 100
 
 
 class SettleError(SpiceError):
@@ -166,8 +172,8 @@ def _load(name: str, bench: Bench, node: str) -> list[str]:
     return [_instance(name, bench, nets), f"C{name} {node} 0 {LOAD_CAP:g}"]
 
 
-def _preamble(bench: Bench, title: str, process: str, temp: int) -> list[str]:
-    return [*header(f"{bench.name} {title} at {process} {temp} C, {VDD:g} V", process),
+def _preamble(bench: Bench, title: str, process: str, temp: int, seed: int | None = None) -> list[str]:
+    return [*header(f"{bench.name} {title} at {process} {temp} C, {VDD:g} V", process, seed=seed),
             f".temp {temp}", f".include {bench.netlist.path.resolve()}", f"VDD vpwr 0 {VDD:g}", ""]
 
 
@@ -372,6 +378,150 @@ def vector_table(benches: list[Bench], runs: list[Run]) -> str:
     return "\n".join(lines)
 
 
+# operating points under mismatch
+
+def mismatch_names(bench: Bench) -> list[str]:
+    return [f"level{k}" for k in range(len(bench.vectors))]
+
+
+def write_mismatch(bench: Bench, process: str, seed: int, folder: Path) -> Path:
+    """One mismatch sample: the cell and its load as in the op deck, with the inputs altered
+    from vector to vector between operating points so that every vector meets the same draw."""
+    lines = _preamble(bench, f"operating points, mismatch seed {seed},", process, MISMATCH_TEMP, seed)
+    first = bench.vectors[0]
+    lines += [f"VIN_{pin} in_{pin} 0 {level * VDD:g}" for pin, level in zip(bench.inputs, first)]
+    nets = {pin: f"in_{pin}" for pin in bench.inputs} | {bench.output: "y"}
+    lines += [_instance("XDUT", bench, nets), *_load("XLOAD", bench, "y"), "", ".control"]
+    for k, vector in enumerate(bench.vectors):
+        if k:
+            lines += [f"alter vin_{pin.lower()} dc = {level * VDD:g}" for pin, level in zip(bench.inputs, vector)]
+        lines += ["op", *echo(f"level{k}", "v(y)")]
+    lines += [".endc", ".end", ""]
+    path = folder / f"{bench.name}_{process}_{temp_name(MISMATCH_TEMP)}_seed{seed}.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+@dataclass
+class Sample:
+    cell: str
+    process: str
+    seed: int
+    levels: dict = field(default_factory=dict)      # vector -> % of VDD from the rail
+    error: str | None = None
+
+    @property
+    def key(self) -> tuple[str, str, int]:
+        return (self.cell, self.process, self.seed)
+
+
+def simulate_sample(bench: Bench, process: str, seed: int, folder: Path) -> Sample:
+    sample = Sample(bench.name, process, seed)
+    deck = None
+    try:
+        deck = write_mismatch(bench, process, seed, folder)
+        measures = parse_measures(run_deck(deck), mismatch_names(bench))
+        for k, vector in enumerate(bench.vectors):
+            sample.levels[vector] = distance(bench, vector, measures[f"level{k}"])
+    except (SpiceError, OSError) as error:
+        sample.error = f"{deck}: {error}" if deck and str(deck) not in str(error) else str(error)
+        sample.levels = {}
+    return sample
+
+
+def seeds(count: int) -> list[int]:
+    return list(range(1, count + 1))
+
+
+def measure_mismatch(benches: list[Bench], count: int, jobs: int, out: Path) -> list[Sample]:
+    tasks = [(bench, process, seed) for bench in benches for process in JUDGED for seed in seeds(count)]
+    return run_pool(simulate_sample, tasks, jobs, out)
+
+
+@dataclass(frozen=True)
+class Spread:
+    cell: str
+    process: str
+    samples: int
+    over: list               # seeds with a vector over the limit
+    failed: list             # seeds without a figure for every vector
+    seed: int | None = None  # worst sample
+    vector: str = "-"
+    figure: float = math.nan
+
+
+def _sample_problem(bench: Bench, sample: Sample | None) -> str | None:
+    if sample is None:
+        return "no run"
+    if sample.error:
+        return sample.error
+    for vector in bench.vectors:
+        if not _finite(sample.levels.get(vector)):
+            return f"no level for {bench.label(vector)}"
+    return None
+
+
+def judge_mismatch(benches: list[Bench], samples: list[Sample], count: int) -> tuple[list[Spread], list[str]]:
+    """Per cell and judged corner, the worst sample and the seeds over the limit; every sample
+    that is missing or failed and every corner with a sample over the limit is a failure."""
+    spreads, failures = [], []
+    found = {sample.key: sample for sample in samples}
+    for bench in benches:
+        for process in JUDGED:
+            where = f"{bench.name} at {process} {MISMATCH_TEMP} C under mismatch"
+            over, failed, worst = [], [], None
+            for seed in seeds(count):
+                sample = found.get((bench.name, process, seed))
+                if problem := _sample_problem(bench, sample):
+                    failed.append(seed)
+                    failures.append(f"{where}, seed {seed}: {problem}")
+                    continue
+                vector = max(bench.vectors, key=sample.levels.get)
+                figure = sample.levels[vector]
+                if figure > LIMIT:
+                    over.append(seed)
+                if worst is None or figure > worst[2]:
+                    worst = (seed, bench.label(vector), figure)
+            spread = Spread(bench.name, process, count, over, failed, *(worst or ()))
+            spreads.append(spread)
+            if over:
+                failures.append(f"{where}: {len(over)} of {count} samples end over {LIMIT:g}% of VDD from "
+                                f"their rail, worst seed {spread.seed} with {spread.vector} at {spread.figure:.3g}% "
+                                f"(seeds over: {' '.join(map(str, over))})")
+    return spreads, failures
+
+
+def mismatch_table(spreads: list[Spread]) -> str:
+    lines = [f"| cell | process | temperature, C | samples | failed runs | over {LIMIT:g}% | worst seed | worst vector "
+             "| worst, % of VDD from rail |", "|---|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {s.cell} | {s.process} | {MISMATCH_TEMP} | {s.samples} | {len(s.failed)} | {len(s.over)} | "
+              f"{s.seed if s.seed is not None else '-'} | {s.vector} | {_figure(s.figure)} |" for s in spreads]
+    return "\n".join(lines)
+
+
+def sample_table(benches: list[Bench], samples: list[Sample]) -> str:
+    lines = ["| cell | process | temperature, C | seed | vector | expected | level, % of VDD from rail |",
+             "|---|---|---|---|---|---|---|"]
+    by_name = {bench.name: bench for bench in benches}
+    for sample in samples:
+        bench = by_name[sample.cell]
+        for vector in bench.vectors:
+            lines.append(f"| {sample.cell} | {sample.process} | {MISMATCH_TEMP} | {sample.seed} | {bench.label(vector)} "
+                         f"| {bench.expected[vector]} | {_level_figure(sample.levels.get(vector))} |")
+    return "\n".join(lines)
+
+
+def _level_figure(value) -> str:
+    return f"{value:.4f}" if _finite(value) else "-"
+
+
+def _count(text: str) -> int:
+    count = int(text)
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"at least one sample is needed, not {count}")
+    return count
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__.splitlines()[0])
     parser.add_argument("cells", nargs="+", help="cell names")
@@ -380,6 +530,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--process", action="append", default=[], choices=PROCESSES,
                         help=f"another process corner to report (repeatable); {' and '.join(JUDGED)} always run and are judged")
     parser.add_argument("--temp", action="append", type=int, help="temperature in C (repeatable; default -40 25 100)")
+    parser.add_argument("--samples", type=_count, default=MISMATCH_SAMPLES,
+                        help=f"mismatch samples, seeds 1 to N, at {' and '.join(JUDGED)} {MISMATCH_TEMP} C "
+                             f"(default and gate {MISMATCH_SAMPLES})")
     parser.add_argument("--cells", dest="cell_folder", type=Path, default=Path("cells"), help="folder of cell.toml")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), help="folder of extracted netlists")
     args = parser.parse_args(argv)
@@ -388,10 +541,18 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         benches = [load_bench(name, args.cell_folder, args.extracted) for name in dict.fromkeys(args.cells)]
+        start = time.monotonic()
         runs = measure(benches, processes, temps, args.jobs, args.out)
+        nominal_time = time.monotonic() - start
         rows, failures, reported = judge(benches, runs, processes, temps)
         args.out.mkdir(parents=True, exist_ok=True)
         (args.out / "vectors.md").write_text(vector_table(benches, runs) + "\n")
+
+        start = time.monotonic()
+        samples = measure_mismatch(benches, args.samples, args.jobs, args.out)
+        mismatch_time = time.monotonic() - start
+        spreads, mismatch_failures = judge_mismatch(benches, samples, args.samples)
+        (args.out / "mismatch.md").write_text(sample_table(benches, samples) + "\n")
     except (SpiceError, OSError) as error:
         print(f"settle bench FAIL: {error}", file=sys.stderr)
         return 1
@@ -404,13 +565,21 @@ def main(argv: list[str] | None = None) -> int:
     for cell, row in worst_rows(rows).items():
         print(f"worst of {cell}: {row.settled:.3g}% at {row.process} {row.temp} C, {row.vector}")
     print(f"every vector per run in {args.out / 'vectors.md'}")
+    print(f"\noperating points under mismatch, seeds 1 to {args.samples}, one run per cell, corner and seed\n")
+    print(mismatch_table(spreads))
+    print(f"every vector per sample in {args.out / 'mismatch.md'}")
+    print(f"wall time: {nominal_time:.0f} s nominal, {mismatch_time:.0f} s under mismatch, on {args.jobs} workers")
+    if args.samples != MISMATCH_SAMPLES:
+        print(f"note: {args.samples} mismatch samples, not the gate's {MISMATCH_SAMPLES}")
     for message in reported:
         print(f"reported: {message}")
-    for message in failures:
+    for message in failures + mismatch_failures:
         print(f"FAIL: {message}")
+    failures += mismatch_failures
     print(f"\nsettle bench {'FAIL' if failures else 'PASS'}: {len(failures)} failures, {len(reported)} reported, "
           f"{len(benches)} cells at {' '.join(processes)} and {' '.join(map(str, temps))} C, "
-          f"limit {LIMIT:g}% of VDD at {' and '.join(JUDGED)}")
+          f"limit {LIMIT:g}% of VDD at {' and '.join(JUDGED)}, and at {' and '.join(JUDGED)} {MISMATCH_TEMP} C "
+          f"in {args.samples} mismatch samples")
     return 1 if failures else 0
 
 

@@ -1,56 +1,79 @@
 """Sizing sweep for the pseudo-NMOS inverter mustick_pn_inv_1.
 
-Each candidate pair of pull-down and load gets a DC deck per process corner for its static
-levels and device currents and, where the cell can switch, a transient deck that times it
-between two copies of itself. A candidate whose nominal output-low levels pass then gets one
-mismatch deck at ss holding 200 instances of the cell with the input high, each of which
-draws its own device mismatch. The chosen candidate is the fastest at ss and -40 C of those
-that keep the low level with margin in every sample. Decks run in a pool with one ngspice
-thread and one run folder per worker, and a missing or garbled measure stops the sweep.
+Each candidate pair of pull-down and load gets a DC deck per corner, each at its own supply,
+for its static levels and device currents, and a transient deck at tt and ss that times it
+between two copies of itself. A candidate whose nominal levels pass gets one mismatch deck
+per judged corner of 200 instances with the input high, each drawing its own mismatch, and
+qualifies when every sample keeps the margin. The qualified candidates are then confirmed on
+1,000 samples in the order of the selection rule, and the first with no sample over the limit
+is chosen. Decks run in a pool with one ngspice thread and one run folder per worker, and a
+missing or garbled measure fails its candidate.
 """
 
 from __future__ import annotations
 
 import argparse
+import itertools
 import math
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from mustick.draw import rules, stick
 from mustick import spice
+from mustick.sizing import judged
+from mustick.sizing.judged import Corner
 from mustick.spice import SpiceError, echo, header, parse_measures, prepare_folder, run_deck, run_pool
 
 CELL = "mustick_pn_inv_1"
-VDD = 0.40
 LOAD_CAP = 1e-15
 
+# corners: the judged ones, and fs, where a pseudo-NMOS gate has no low level to keep
+JUDGED = judged.PSEUDO_NMOS
+NOMINAL = judged.PSEUDO_NMOS + judged.SKEW
+TEMPS = judged.TEMPS
+TYPICAL = Corner("tt", 0.40)
+SLOW = Corner("ss", 0.40)
+# delay benches and their temperatures; other corners take their currents at 25 C
+BENCHES = {TYPICAL: 25, SLOW: -40}
+CURRENT_TEMP = 25
+
 # layout limits
-SITE = 0.46
+SITE = rules.SITE_WIDTH
 # An lvt finger keeps its lvtn half a spacing from the rail, so its diffusion runs from
 # 0.37 um up to the pad band at 0.885 um.
 N_FINGER_MAX = 0.5
-P_WIDTH_MAX = 1.0
+# A pfet_01v8 sits in a hole of the row's hvtp band, which leaves it 0.675 um of the n-well.
+P_WIDTH_MAX = {"pfet_01v8": 0.675, "pfet_01v8_hvt": 1.0}
 WIDTH_MIN = 0.42
-
-# specification rows and the sweep's margin, in % of VDD
-VOL_LIMIT = 10.0
-VOL_MARGIN = 8.0
-VOH_LIMIT = 90.0
-
-# mismatch runs
-MISMATCH_PROCESS = "ss"
-MISMATCH_TEMPS = (-40, 100)
-MISMATCH_SAMPLES = 200
-MISMATCH_SEED = 1
 
 # Slower delays within 1% of the fastest count as a tie, which the smaller cell wins;
 # the transient's time step is a thousandth of its window, so closer figures are noise.
 DELAY_TIE = 0.01
 
+# finalists confirmed before the sweep gives up
+FINALISTS = 12
+
+# Sparse 1.3 spent 20 s reordering the matrix of a 1,000-instance deck at each operating
+# point, and KLU 0.02 s with the same levels to the last digit.
+MISMATCH_OPTIONS = f"klu {spice.OPTIONS}"
+
 # transient window
 COX = 8.3e-3                      # F/m2
 JUNCTION_PER_WIDTH = 1e-9         # F/m
 WINDOW_MARGIN = 10
+
+RULE = f"""\
+Selection rule:
+  1. Nominal: VOL at most {judged.LIMIT:g}% and VOH at least {100 - judged.LIMIT:g}% of VDD at
+     {', '.join(c.label for c in JUDGED)}, at {', '.join(str(t) for t in TEMPS)} C.
+  2. Mismatch: in {judged.SAMPLES} samples (seed {judged.SEED}) at each of those corners and
+     temperatures, the worst VOL at most {judged.MARGIN:g}% of VDD.
+  3. Order: shortest slower delay at ss -40 C; delays within {100 * DELAY_TIE:g}% of it tie, and then
+     fewer sites, then smaller gate area win.
+  4. Confirmation: in that order, the first with no sample over {judged.LIMIT:g}% of VDD in
+     {judged.CONFIRM_SAMPLES} samples (seed {judged.CONFIRM_SEED}) at each corner and temperature;
+     at most {FINALISTS} finalists."""
 
 
 class SizingError(SpiceError):
@@ -95,12 +118,17 @@ class Candidate:
             raise ValueError(f"{self.name}: pull-down must be an nfet and the load a pfet")
         if not WIDTH_MIN <= self.pulldown.w <= N_FINGER_MAX:
             raise ValueError(f"{self.name}: N finger width outside {WIDTH_MIN} to {N_FINGER_MAX} um")
-        if self.load.fingers != 1 or not WIDTH_MIN <= self.load.w <= P_WIDTH_MAX:
-            raise ValueError(f"{self.name}: load must be one device {WIDTH_MIN} to {P_WIDTH_MAX} um wide")
+        widest = P_WIDTH_MAX.get(self.load.model, 0.0)
+        if self.load.fingers != 1 or not WIDTH_MIN <= self.load.w <= widest + 1e-9:
+            raise ValueError(f"{self.name}: load must be one {self.load.model} {WIDTH_MIN} to {widest} um wide")
 
     @property
     def name(self) -> str:
         return f"{self.pulldown.key}__{self.load.key}"
+
+    @property
+    def label(self) -> str:
+        return f"{self.pulldown.label} with {self.load.label}"
 
     @property
     def sites(self) -> int:
@@ -112,6 +140,10 @@ class Candidate:
         if rules.DEVICES[self.load.model]["vt"] != "hvtp":
             width = max(width, load_right + rules.VT_ENCLOSE_GATE + rules.VT_WIDTH)
         return math.ceil(round(width / SITE, 6))
+
+    @property
+    def area(self) -> float:
+        return self.sites * SITE * rules.CELL_HEIGHT
 
     def subckt(self) -> list[str]:
         return [
@@ -127,29 +159,10 @@ class Candidate:
 
     def node_capacitance(self) -> float:
         """Rough upper estimate of the output node's capacitance in a chain, for the window."""
-        gate_area = (self.pulldown.w * self.pulldown.fingers * self.pulldown.l
-                     + self.load.w * self.load.l) * 1e-12
         width = (self.pulldown.w * self.pulldown.fingers + self.load.w) * 1e-6
-        return LOAD_CAP + COX * gate_area + JUNCTION_PER_WIDTH * width
+        return LOAD_CAP + COX * self.gate_area * 1e-12 + JUNCTION_PER_WIDTH * width
 
 
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    temps: tuple[int, ...]
-    bench_temp: int
-    transient: bool
-
-    def dc_names(self) -> list[str]:
-        levels = [level_name(side, t) for side in ("vol", "voh") for t in self.temps]
-        return levels + ["iload", "ipd", "istatic"]
-
-
-CORNERS = (
-    Corner("tt", (-40, 25, 100), 25, True),
-    Corner("ss", (-40, 25, 100), -40, True),
-    Corner("fs", (-40, 25, 100), 25, False),
-)
 TRANSIENT_NAMES = ("tpd_rise", "tpd_fall")
 
 
@@ -157,15 +170,20 @@ def level_name(side: str, temp: int) -> str:
     return f"{side}_m{-temp}" if temp < 0 else f"{side}_{temp}"
 
 
+def dc_names() -> list[str]:
+    levels = [level_name(side, t) for side in ("vol", "voh") for t in TEMPS]
+    return levels + ["iload", "ipd", "istatic"]
+
+
 def candidates() -> list[Candidate]:
     pulldowns = [
         Device(model, w, l, fingers)
         for model in ("nfet_01v8_lvt", "nfet_01v8")
         for w, fingers in ((0.42, 1), (0.5, 1), (0.5, 2), (0.5, 3))
-        for l in (0.15, 0.25, 0.35)
+        for l in (0.15, 0.25, 0.35, 0.5)
     ]
     loads = [
-        Device("pfet_01v8", w, l) for w in (0.42, 0.7, 1.0) for l in (0.15, 0.2, 0.25, 0.3, 0.4, 0.5)
+        Device("pfet_01v8", w, l) for w in (0.42, 0.55, 0.675) for l in (0.15, 0.2, 0.25, 0.3, 0.4, 0.5)
     ] + [
         Device("pfet_01v8_hvt", w, l) for w in (0.42, 1.0) for l in (0.15, 0.2, 0.3, 0.5)
     ]
@@ -185,13 +203,13 @@ def committed(stick_path: Path = Path("cells") / CELL / f"{CELL}.stick") -> Cand
 
 # decks
 
-def probe_lines(candidate: Candidate, load_drain: float, pulldown_drain: float) -> list[str]:
+def probe_lines(candidate: Candidate, vdd: float, load_drain: float, pulldown_drain: float) -> list[str]:
     """Each device alone with its gate on and its drain held at the given voltage."""
     return [
-        f"VPL pl 0 {VDD}",
+        f"VPL pl 0 {vdd:g}",
         f"VLY ly 0 {load_drain:.9g}",
         *candidate.load.lines("PL", "ly", "0", "pl", "pl"),
-        f"VNG ng 0 {VDD}",
+        f"VNG ng 0 {vdd:g}",
         f"VNY ny 0 {pulldown_drain:.9g}",
         *candidate.pulldown.lines("PN", "ny", "ng", "0", "0"),
     ]
@@ -207,55 +225,57 @@ def probe_measures() -> list[str]:
 
 
 def write_dc_deck(candidate: Candidate, corner: Corner, folder: Path) -> Path:
-    lines = header(f"{CELL} levels and currents, {candidate.name} at {corner.process}", corner.process)
+    vdd = corner.vdd
+    lines = header(f"{CELL} levels and currents, {candidate.name} at {corner.label}", corner.process)
     lines += ["", *candidate.subckt()]
 
-    # static copies, input high and input low
+    # static copies, input high and input low, input and supply at the corner's VDD
     lines += [
         "",
-        f"VS vs 0 {VDD}",
+        f"VS vs 0 {vdd:g}",
         f"XL vs 0 0 vs vs yl {CELL}",
-        f"VH vh 0 {VDD}",
+        f"VH vh 0 {vdd:g}",
         f"XH 0 0 0 vh vh yh {CELL}",
     ]
 
     # saturation currents, the load's drain low and the pull-down's drain high
-    lines += ["", *probe_lines(candidate, 0.0, VDD)]
+    lines += ["", *probe_lines(candidate, vdd, 0.0, vdd)]
 
     lines += ["", ".control"]
-    for temp in corner.temps:
+    for temp in TEMPS:
         lines += [f"option temp={temp}", "op"]
         lines += echo(level_name("vol", temp), "v(yl)")
         lines += echo(level_name("voh", temp), "v(yh)")
-        if temp == corner.bench_temp:
+        if temp == BENCHES.get(corner, CURRENT_TEMP):
             lines += probe_measures()
             lines += echo("istatic", "-i(vs)")
     lines += [".endc", ".end", ""]
 
-    path = folder / f"{candidate.name}_{corner.process}_dc.spice"
+    path = folder / f"{candidate.name}_{corner.name}_dc.spice"
     path.write_text("\n".join(lines))
     return path
 
 
-def transient_window(candidate: Candidate, dc: dict[str, float]) -> float:
+def transient_window(candidate: Candidate, corner: Corner, dc: dict[str, float]) -> float:
     """A margin times the full-swing time of both edges, from the saturation currents."""
     if dc["ipd"] <= dc["iload"]:
-        raise SizingError(f"{candidate.name}: the load outruns the pull-down, no falling edge")
-    swing = candidate.node_capacitance() * VDD
+        raise SizingError(f"{candidate.name}: the load outruns the pull-down at {corner.label}, no falling edge")
+    swing = candidate.node_capacitance() * corner.vdd
     return WINDOW_MARGIN * (swing / dc["iload"] + swing / (dc["ipd"] - dc["iload"]))
 
 
 def write_transient_deck(candidate: Candidate, corner: Corner, window: float, folder: Path) -> Path:
+    vdd = corner.vdd
     start, ramp, tmax = window / 20, window / 1000, window / 1000
-    half = VDD / 2
-    lines = header(f"{CELL} delay, {candidate.name} at {corner.process}", corner.process)
+    half = vdd / 2
+    lines = header(f"{CELL} delay, {candidate.name} at {corner.label}", corner.process)
     lines += ["", *candidate.subckt()]
 
     # driver, cell under test and its load
     lines += [
         "",
-        f"VDD vpwr 0 {VDD}",
-        f"VIN in 0 pulse(0 {VDD} {start:.4g} {ramp:.4g} {ramp:.4g} {window:.4g} {4 * window:.4g})",
+        f"VDD vpwr 0 {vdd:g}",
+        f"VIN in 0 pulse(0 {vdd:g} {start:.4g} {ramp:.4g} {ramp:.4g} {window:.4g} {4 * window:.4g})",
         f"X1 in 0 0 vpwr vpwr a {CELL}",
         f"X2 a 0 0 vpwr vpwr y {CELL}",
         f"X3 y 0 0 vpwr vpwr z {CELL}",
@@ -265,7 +285,7 @@ def write_transient_deck(candidate: Candidate, corner: Corner, window: float, fo
     lines += [
         "",
         ".control",
-        f"option temp={corner.bench_temp}",
+        f"option temp={BENCHES[corner]}",
         f"stop after {spice.STEP_LIMIT}",
         f"tran {tmax:.4g} {start + 2 * window:.4g} 0 {tmax:.4g}",
         f"meas tran tpd_rise trig v(a) val={half:g} fall=1 targ v(y) val={half:g} rise=1",
@@ -276,7 +296,7 @@ def write_transient_deck(candidate: Candidate, corner: Corner, window: float, fo
         "",
     ]
 
-    path = folder / f"{candidate.name}_{corner.process}_tran.spice"
+    path = folder / f"{candidate.name}_{corner.name}_tran.spice"
     path.write_text("\n".join(lines))
     return path
 
@@ -285,47 +305,47 @@ def sample_name(temp: int, index: int) -> str:
     return f"{level_name('vol', temp)}_{index}"
 
 
-def write_mismatch_deck(candidate: Candidate, samples: int, seed: int, folder: Path) -> Path:
+def write_mismatch_deck(candidate: Candidate, corner: Corner, samples: int, seed: int, folder: Path) -> Path:
     """Instances of the cell with the input high; each instance draws its own mismatch."""
-    lines = header(f"{CELL} output-low level in {samples} mismatch samples, {candidate.name}",
-                   MISMATCH_PROCESS, seed=seed)
+    lines = header(f"{CELL} output-low level in {samples} mismatch samples, {candidate.name} at {corner.label}",
+                   corner.process, seed=seed, options=MISMATCH_OPTIONS)
     lines += ["", *candidate.subckt()]
-    lines += ["", f"VH vh 0 {VDD}", *[f"X{k} vh 0 0 vh vh y{k} {CELL}" for k in range(samples)]]
+    lines += ["", f"VH vh 0 {corner.vdd:g}", *[f"X{k} vh 0 0 vh vh y{k} {CELL}" for k in range(samples)]]
 
     lines += ["", ".control"]
-    for temp in MISMATCH_TEMPS:
+    for temp in TEMPS:
         lines += [f"option temp={temp}", "op"]
         lines += [f"echo mustick {sample_name(temp, k)} $&v(y{k})" for k in range(samples)]
     lines += [".endc", ".end", ""]
 
-    path = folder / f"{candidate.name}_{MISMATCH_PROCESS}_mismatch_{samples}_seed{seed}.spice"
+    path = folder / f"{candidate.name}_{corner.name}_mismatch_{samples}_seed{seed}.spice"
     path.write_text("\n".join(lines))
     return path
 
 
 def mismatch_levels(text: str, samples: int) -> dict[int, list[float]]:
     """Each instance's output-low level in volts, per temperature, from a mismatch run."""
-    names = [sample_name(t, k) for t in MISMATCH_TEMPS for k in range(samples)]
+    names = [sample_name(t, k) for t in TEMPS for k in range(samples)]
     measures = parse_measures(text, names)
-    return {t: [measures[sample_name(t, k)] for k in range(samples)] for t in MISMATCH_TEMPS}
+    return {t: [measures[sample_name(t, k)] for k in range(samples)] for t in TEMPS}
 
 
 # running
 
 def switches(corner: Corner, dc: dict[str, float]) -> bool:
     """True when both static levels at the bench temperature lie outside 20 to 80% of VDD."""
-    vol = dc[level_name("vol", corner.bench_temp)]
-    voh = dc[level_name("voh", corner.bench_temp)]
-    return vol < 0.2 * VDD and voh > 0.8 * VDD
+    vol = dc[level_name("vol", BENCHES[corner])]
+    voh = dc[level_name("voh", BENCHES[corner])]
+    return vol < 0.2 * corner.vdd and voh > 0.8 * corner.vdd
 
 
 def simulate(candidate: Candidate, corner: Corner, folder: Path) -> dict[str, float]:
-    """DC levels and currents, then the delays where the cell can switch."""
+    """DC levels and currents, then the delays where the corner has a bench and the cell can switch."""
     deck = write_dc_deck(candidate, corner, folder)
     try:
-        measures = parse_measures(run_deck(deck), corner.dc_names())
-        if corner.transient and switches(corner, measures):
-            window = transient_window(candidate, measures)
+        measures = parse_measures(run_deck(deck), dc_names())
+        if corner in BENCHES and switches(corner, measures):
+            window = transient_window(candidate, corner, measures)
             deck = write_transient_deck(candidate, corner, window, folder)
             measures |= parse_measures(run_deck(deck), TRANSIENT_NAMES)
     except SpiceError as error:
@@ -333,8 +353,9 @@ def simulate(candidate: Candidate, corner: Corner, folder: Path) -> dict[str, fl
     return measures
 
 
-def simulate_mismatch(candidate: Candidate, samples: int, seed: int, folder: Path) -> dict[int, list[float]]:
-    deck = write_mismatch_deck(candidate, samples, seed, folder)
+def simulate_mismatch(candidate: Candidate, corner: Corner, samples: int, seed: int,
+                      folder: Path) -> dict[int, list[float]]:
+    deck = write_mismatch_deck(candidate, corner, samples, seed, folder)
     try:
         return mismatch_levels(run_deck(deck), samples)
     except SpiceError as error:
@@ -361,153 +382,261 @@ def worst(values: dict, highest: bool = True) -> tuple:
 
 
 @dataclass(frozen=True)
-class Spread:
-    """Output-low levels of a set of mismatch samples, in % of VDD."""
-    worst: float
-    worst_sample: int
-    mean: float
-    sigma: float
-    count: int
+class Sample:
+    """One instance's output-low level, in % of its corner's VDD."""
+    value: float
+    corner: Corner
+    temp: int
+    index: int                    # instance in the deck, X0 first
+
+    def __str__(self) -> str:
+        return f"{self.value:.4g}% at {self.corner.label} {self.temp} C, sample X{self.index}"
 
 
-def spread(levels: list[float], first_sample: int = 1) -> Spread:
-    """Highest level, its sample number, mean and sample standard deviation, in % of VDD."""
-    if len(levels) < 2:
-        raise SizingError(f"a spread needs at least two samples, got {len(levels)}")
-    pct = [100 * v / VDD for v in levels]
-    index = max(range(len(pct)), key=lambda k: pct[k])
-    mean = sum(pct) / len(pct)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in pct) / (len(pct) - 1))
-    return Spread(pct[index], first_sample + index, mean, sigma, len(pct))
+@dataclass(frozen=True)
+class Draw:
+    """Output-low levels of one mismatch draw at every judged corner and temperature, in % of VDD."""
+    samples: int
+    seed: int
+    levels: dict[Corner, dict[int, list[float]]]
+
+    def __post_init__(self):
+        missing = [c.label for c in JUDGED if c not in self.levels]
+        if missing:
+            raise SizingError(f"draw of seed {self.seed} has no figures at {', '.join(missing)}")
+        for corner in JUDGED:
+            if set(self.levels[corner]) != set(TEMPS):
+                raise SizingError(f"draw of seed {self.seed} at {corner.label} has temperatures "
+                                  f"{sorted(self.levels[corner])}, not {list(TEMPS)}")
+            for temp, values in self.levels[corner].items():
+                if len(values) != self.samples:
+                    raise SizingError(f"draw of seed {self.seed} at {corner.label} {temp} C has "
+                                      f"{len(values)} samples, not {self.samples}")
+
+    @classmethod
+    def from_volts(cls, samples: int, seed: int, volts: dict[Corner, dict[int, list[float]]]) -> Draw:
+        return cls(samples, seed, {corner: {t: [100 * v / corner.vdd for v in values] for t, values in by_temp.items()}
+                                   for corner, by_temp in volts.items()})
+
+    def worst(self, corner: Corner | None = None, temp: int | None = None) -> Sample:
+        """The highest sample over every judged corner and temperature, or at the ones given."""
+        values = {(c, t, k): v
+                  for c in JUDGED if corner in (None, c)
+                  for t in TEMPS if temp in (None, t)
+                  for k, v in enumerate(self.levels[c][t])}
+        (c, t, k), value = worst(values)
+        return Sample(value, c, t, k)
+
+    def over(self, limit: float, corner: Corner, temp: int | None = None) -> int:
+        """Samples over the limit at the corner, at one temperature or at any of them."""
+        temps = TEMPS if temp is None else (temp,)
+        return sum(any(self.levels[corner][t][k] > limit for t in temps) for k in range(self.samples))
 
 
 @dataclass
 class Result:
     candidate: Candidate
-    measures: dict[str, dict[str, float]]
-    mismatch: dict[int, Spread] | None = None
+    measures: dict[Corner, dict[str, float]]
+    mismatch: Draw | None = None
     errors: list[str] = field(default_factory=list)
 
-    def level_pct(self, side: str, process: str) -> dict[int, float]:
-        corner = next(c for c in CORNERS if c.process == process)
-        return {t: 100 * self.measures[process][level_name(side, t)] / VDD for t in corner.temps}
+    def level_pct(self, side: str, corner: Corner) -> dict[int, float]:
+        measures = self.measures.get(corner)
+        if measures is None:
+            raise SizingError(f"{self.candidate.name}: no figures at {corner.label}")
+        names = {t: level_name(side, t) for t in TEMPS}
+        if missing := [n for n in names.values() if n not in measures]:
+            raise SizingError(f"{self.candidate.name}: no {', '.join(missing)} at {corner.label}")
+        return {t: 100 * measures[n] / corner.vdd for t, n in names.items()}
 
-    def worst_vol(self, process: str) -> tuple[int, float]:
-        return worst(self.level_pct("vol", process))
+    def worst_vol(self, corner: Corner) -> tuple[int, float]:
+        return worst(self.level_pct("vol", corner))
 
-    def worst_voh(self, process: str) -> tuple[int, float]:
-        return worst(self.level_pct("voh", process), highest=False)
+    def worst_voh(self, corner: Corner) -> tuple[int, float]:
+        return worst(self.level_pct("voh", corner), highest=False)
 
-    def delays(self, process: str) -> tuple[float, float] | None:
-        measures = self.measures[process]
+    def delays(self, corner: Corner) -> tuple[float, float] | None:
+        measures = self.measures[corner]
         if "tpd_rise" not in measures:
             return None
         return measures["tpd_rise"], measures["tpd_fall"]
 
     def slower_delay(self) -> float | None:
-        """The slower of the two edges at ss and -40 C."""
-        delays = self.delays("ss")
+        """The slower of the two edges at ss and -40 C.
+
+        A very slow cell's fall delay can be negative, its output crossing VDD/2 before its
+        slowly rising input does because its trip point lies far below VDD/2; the rise is
+        then the slower edge."""
+        delays = self.delays(SLOW)
         return None if delays is None else max(delays)
 
-    def ratio(self, process: str) -> float:
-        return self.measures[process]["iload"] / self.measures[process]["ipd"]
+    def ratio(self, corner: Corner) -> float:
+        return self.measures[corner]["iload"] / self.measures[corner]["ipd"]
 
 
 # selection
 
-def nominal_vol_passes(result: Result) -> bool:
-    return not result.errors and all(result.worst_vol(process)[1] <= VOL_LIMIT for process in ("tt", "ss"))
+def level_shortfalls(result: Result) -> list[str]:
+    """The nominal level rows that a candidate misses, the worst temperature of each corner."""
+    reasons = []
+    for corner in JUDGED:
+        temp, value = result.worst_vol(corner)
+        if value > judged.LIMIT:
+            reasons.append(f"VOL {value:.4g}% at {corner.label} {temp} C")
+        temp, value = result.worst_voh(corner)
+        if value < 100 - judged.LIMIT:
+            reasons.append(f"VOH {value:.4g}% at {corner.label} {temp} C")
+    return reasons
+
+
+def nominal_passes(result: Result) -> bool:
+    return not result.errors and not level_shortfalls(result)
 
 
 def shortfalls(result: Result) -> list[str]:
-    """Why a candidate cannot be chosen; empty when it qualifies."""
+    """Why a candidate cannot be a finalist; empty when it qualifies."""
     if result.errors:
         return [f"run failed: {error}" for error in result.errors]
-    reasons = []
-    for process in ("tt", "ss"):
-        temp, value = result.worst_vol(process)
-        if value > VOL_LIMIT:
-            reasons.append(f"VOL {value:.3g}% at {process} {temp} C")
-    voh = result.level_pct("voh", "ss")[-40]
-    if voh < VOH_LIMIT:
-        reasons.append(f"VOH {voh:.3g}% at ss -40 C")
+    reasons = level_shortfalls(result)
     if reasons:
         return reasons
 
     # nominal levels pass, so the mismatch figures must be there
-    if result.mismatch is None or set(result.mismatch) != set(MISMATCH_TEMPS):
-        raise SizingError(f"{result.candidate.name}: no mismatch figures at {MISMATCH_TEMPS} C")
-    for temp in MISMATCH_TEMPS:
-        level = result.mismatch[temp].worst
-        if level > VOL_MARGIN:
-            reasons.append(f"mismatch VOL {level:.3g}% at ss {temp} C")
+    if result.mismatch is None:
+        raise SizingError(f"{result.candidate.name}: no mismatch figures")
+    sample = result.mismatch.worst()
+    if sample.value > judged.MARGIN:
+        reasons.append(f"mismatch VOL {sample}")
     if result.slower_delay() is None:
         reasons.append("no delay at ss -40 C")
     return reasons
 
 
+def selection_order(results: list[Result]):
+    """The qualified candidates, each the one that the rule picks once those before it are dropped."""
+    remaining = [r for r in results if not shortfalls(r)]
+    if not remaining:
+        raise SizingError(f"none of {len(results)} candidates keeps the nominal and mismatch rows")
+    while remaining:
+        fastest = min(r.slower_delay() for r in remaining)
+        tied = [r for r in remaining if r.slower_delay() <= fastest * (1 + DELAY_TIE)]
+        chosen = min(tied, key=lambda r: (r.candidate.sites, r.candidate.gate_area, r.slower_delay()))
+        yield chosen
+        remaining = [r for r in remaining if r is not chosen]
+
+
 def choose(results: list[Result]) -> Result:
     """The qualifying candidate with the shortest slower delay at ss -40 C; ties go to the smaller cell."""
-    qualified = [r for r in results if not shortfalls(r)]
-    if not qualified:
-        raise SizingError(f"none of {len(results)} candidates keeps both low-level rows with margin")
-    fastest = min(r.slower_delay() for r in qualified)
-    tied = [r for r in qualified if r.slower_delay() <= fastest * (1 + DELAY_TIE)]
-    return min(tied, key=lambda r: (r.candidate.sites, r.candidate.gate_area, r.slower_delay()))
+    return next(selection_order(results))
+
+
+@dataclass
+class Trial:
+    """A finalist's confirmation draw, or the error of its run."""
+    result: Result
+    draw: Draw | None
+    error: str | None = None
+
+    @property
+    def confirmed(self) -> bool:
+        return self.draw is not None and self.draw.worst().value <= judged.LIMIT
+
+
+class Unconfirmed(SizingError):
+    def __init__(self, message: str, tried: list[Trial]):
+        super().__init__(message)
+        self.tried = tried
+
+
+def confirm(results: list[Result], confirmation, count: int = FINALISTS) -> tuple[Result, list[Trial]]:
+    """The first finalist in selection order whose confirmation draw keeps the limit, and the trials.
+    confirmation(candidate) gives (draw, error) as attempt does."""
+    tried = []
+    for result in itertools.islice(selection_order(results), count):
+        trial = Trial(result, *confirmation(result.candidate))
+        tried.append(trial)
+        if trial.confirmed:
+            return result, tried
+    raise Unconfirmed(f"none of {len(tried)} finalists keeps every one of {judged.CONFIRM_SAMPLES} samples "
+                      f"within {judged.LIMIT:g}% of VDD", tried)
 
 
 # sweeps
 
-def sweep(jobs: int, out: Path, grid: list[Candidate] | None = None,
-          samples: int = MISMATCH_SAMPLES, seed: int = MISMATCH_SEED) -> list[Result]:
+def draw_runs(grid: list[Candidate], samples: int, seed: int, jobs: int, out: Path) -> dict[Candidate, tuple]:
+    """One mismatch deck per judged corner for each candidate, as (draw, error) per candidate."""
+    runs = [(simulate_mismatch, candidate, corner, samples, seed) for candidate in grid for corner in JUDGED]
+    found = {candidate: ({}, []) for candidate in grid}
+    for (_, candidate, corner, _, _), (levels, error) in zip(runs, run_pool(attempt, runs, jobs, out)):
+        volts, errors = found[candidate]
+        if error:
+            errors.append(error)
+        else:
+            volts[corner] = levels
+    draws = {}
+    for candidate, (volts, errors) in found.items():
+        if errors:
+            draws[candidate] = (None, "; ".join(errors))
+        else:
+            draws[candidate] = (Draw.from_volts(samples, seed, volts), None)
+    return draws
+
+
+def sweep(jobs: int, out: Path, grid: list[Candidate] | None = None) -> list[Result]:
     grid = candidates() if grid is None else grid
 
     # A run that fails (an operating point that does not converge, say) fails its candidate,
     # which then stays in the table with the error and cannot be chosen.
     results = {candidate: Result(candidate, {}) for candidate in grid}
-    pairs = [(simulate, candidate, corner) for candidate in grid for corner in CORNERS]
+    pairs = [(simulate, candidate, corner) for candidate in grid for corner in NOMINAL]
     for (_, candidate, corner), (measures, error) in zip(pairs, run_pool(attempt, pairs, jobs, out)):
         if error:
             results[candidate].errors.append(error)
         else:
-            results[candidate].measures[corner.process] = measures
+            results[candidate].measures[corner] = measures
 
-    # mismatch only where the nominal low levels pass
-    passing = [r for r in results.values() if nominal_vol_passes(r)]
-    runs = [(simulate_mismatch, r.candidate, samples, seed) for r in passing]
-    for result, (levels, error) in zip(passing, run_pool(attempt, runs, jobs, out)):
+    # mismatch only where the nominal levels pass
+    passing = [r for r in results.values() if nominal_passes(r)]
+    draws = draw_runs([r.candidate for r in passing], judged.SAMPLES, judged.SEED, jobs, out)
+    for result in passing:
+        draw, error = draws[result.candidate]
         if error:
             result.errors.append(error)
         else:
-            result.mismatch = {t: spread(levels[t]) for t in MISMATCH_TEMPS}
+            result.mismatch = draw
     return list(results.values())
 
 
-def one_per_run(candidate: Candidate, seeds: list[int], jobs: int, out: Path) -> dict[int, list[float]]:
-    """Each seed's single instance in a run of its own, as the mismatch row samples it."""
-    runs = run_pool(simulate_mismatch, [(candidate, 1, s) for s in seeds], jobs, out)
-    return {t: [run[t][0] for run in runs] for t in MISMATCH_TEMPS}
+class Confirmations:
+    """Confirmation draws run in the pool and kept, so that several candidates can share one pool."""
 
+    def __init__(self, jobs: int, out: Path):
+        self.jobs, self.out, self.found = jobs, out, {}
 
-def draws(candidate: Candidate, seeds: list[int], samples: int, jobs: int, out: Path) -> dict[int, list[Spread]]:
-    """The spread of one mismatch deck per seed, to show how the worst of a draw moves."""
-    runs = run_pool(simulate_mismatch, [(candidate, samples, s) for s in seeds], jobs, out)
-    return {t: [spread(run[t]) for run in runs] for t in MISMATCH_TEMPS}
+    def run(self, grid: list[Candidate]) -> None:
+        grid = [c for c in dict.fromkeys(grid) if c not in self.found]
+        if grid:
+            self.found |= draw_runs(grid, judged.CONFIRM_SAMPLES, judged.CONFIRM_SEED, self.jobs, self.out)
+
+    def __call__(self, candidate: Candidate) -> tuple[Draw | None, str | None]:
+        self.run([candidate])
+        return self.found[candidate]
 
 
 # reports
 
-def spread_cell(value: Spread | None) -> str:
-    return "" if value is None else f"{value.worst:.3g} / {value.mean:.3g} / {value.sigma:.3g}"
+def corner_cells(result: Result, figure) -> str:
+    return " / ".join(figure(result, corner) for corner in JUDGED)
 
 
 def table(results: list[Result]) -> str:
+    corners = " / ".join(c.label for c in JUDGED)
     rows = [
-        "| pull-down W/L | load W/L | sites | VOL ss, % (C) | VOL tt, % (C) | VOH ss -40 C, % "
-        "| tpd tt 25 C rise / fall, ns | tpd ss -40 C rise / fall, us "
-        "| mismatch VOL ss -40 C worst / mean / sigma, % | mismatch VOL ss 100 C worst / mean / sigma, % "
-        "| I static tt 25 C, nA | load/pull-down fs 25 C | VOL fs -40 / 25 / 100 C, % |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        f"| pull-down W/L | load W/L | sites | worst VOL ({corners}), % | lowest VOH, % (corner C) "
+        f"| tpd tt 25 C rise / fall, ns | tpd ss -40 C rise / fall, us "
+        f"| mismatch worst of {judged.SAMPLES} ({corners}), % | I static tt 25 C, nA "
+        "| load/pull-down fs 25 C | VOL fs -40 / 25 / 100 C, % |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         candidate = result.candidate
@@ -515,80 +644,173 @@ def table(results: list[Result]) -> str:
         if result.errors:
             rows.append("| " + " | ".join(cells) + f" | run failed, see {len(result.errors)} error(s) |")
             continue
-        for temp, value in (result.worst_vol("ss"), result.worst_vol("tt")):
-            cells.append(f"{value:.3g} ({temp})")
-        cells.append(f"{result.level_pct('voh', 'ss')[-40]:.3g}")
-        for process, scale in (("tt", 1e9), ("ss", 1e6)):
-            delays = result.delays(process)
+        cells.append(corner_cells(result, lambda r, c: f"{r.worst_vol(c)[1]:.3g}"))
+        lowest = {(c, t): v for c in JUDGED for t, v in result.level_pct("voh", c).items()}
+        (corner, temp), voh = worst(lowest, highest=False)
+        cells.append(f"{voh:.4g} ({corner.label} {temp})")
+        for corner, scale in ((TYPICAL, 1e9), (SLOW, 1e6)):
+            delays = result.delays(corner)
             cells.append("no swing" if delays is None else " / ".join(f"{d * scale:.3g}" for d in delays))
-        for temp in MISMATCH_TEMPS:
-            cells.append(spread_cell(None if result.mismatch is None else result.mismatch[temp]))
-        cells.append(f"{result.measures['tt']['istatic'] * 1e9:.3g}")
-        cells.append(f"{result.ratio('fs'):.3g}")
-        cells.append(" / ".join(f"{v:.3g}" for v in result.level_pct("vol", "fs").values()))
+        if result.mismatch is None:
+            cells.append("")
+        else:
+            cells.append(" / ".join(f"{result.mismatch.worst(c).value:.3g}" for c in JUDGED))
+        cells.append(f"{result.measures[TYPICAL]['istatic'] * 1e9:.3g}")
+        fs = judged.SKEW[0]
+        cells.append(f"{result.ratio(fs):.3g}")
+        cells.append(" / ".join(f"{v:.3g}" for v in result.level_pct("vol", fs).values()))
         rows.append("| " + " | ".join(cells) + " |")
     return "\n".join(rows)
 
 
-def spread_line(label: str, value: Spread) -> str:
-    return (f"{label}: worst {value.worst:.3g}% (sample {value.worst_sample}), "
-            f"mean {value.mean:.3g}%, sigma {value.sigma:.3g}% over {value.count}")
+def trial_table(tried: list[Trial]) -> str:
+    rows = [
+        f"| finalist | sites | slower delay ss -40 C, us | worst of {judged.CONFIRM_SAMPLES} "
+        f"| samples over {judged.LIMIT:g}% ({' / '.join(c.label for c in JUDGED)}) | confirmed |",
+        "|---|---|---|---|---|---|",
+    ]
+    for trial in tried:
+        candidate = trial.result.candidate
+        cells = [candidate.label, str(candidate.sites), f"{trial.result.slower_delay() * 1e6:.3g}"]
+        if trial.draw is None:
+            cells += [f"run failed: {trial.error}", "", "no"]
+        else:
+            cells.append(str(trial.draw.worst()))
+            cells.append(" / ".join(str(trial.draw.over(judged.LIMIT, c)) for c in JUDGED))
+            cells.append("yes" if trial.confirmed else "no")
+        rows.append("| " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def draw_grid(draw: Draw) -> str:
+    """Worst sample and the count over the limit at each judged corner and temperature."""
+    rows = [
+        f"| corner | " + " | ".join(f"{t} C worst, % (sample) | over {judged.LIMIT:g}%" for t in TEMPS) + " |",
+        "|---|" + "---|---|" * len(TEMPS),
+    ]
+    for corner in JUDGED:
+        cells = [corner.label]
+        for temp in TEMPS:
+            sample = draw.worst(corner, temp)
+            cells += [f"{sample.value:.4g} (X{sample.index})", str(draw.over(judged.LIMIT, corner, temp))]
+        rows.append("| " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def cost_table(chosen: Result, current: Result, confirmations: dict[Candidate, tuple]) -> str:
+    rows = ["| | chosen | committed |", "|---|---|---|"]
+
+    def row(label, figure):
+        rows.append(f"| {label} | {figure(chosen)} | {figure(current)} |")
+
+    def delays(corner, scale):
+        return lambda r: "no swing" if r.delays(corner) is None else " / ".join(f"{d * scale:.3g}" for d in r.delays(corner))
+
+    def confirmation(corner):
+        def figure(result):
+            draw, error = confirmations[result.candidate]
+            if draw is None:
+                return f"run failed: {error}"
+            sample = draw.worst(corner)
+            return f"{sample.value:.4g}% at {sample.temp} C, {draw.over(judged.LIMIT, corner)} over {judged.LIMIT:g}%"
+        return figure
+
+    row("pull-down", lambda r: r.candidate.pulldown.label)
+    row("load", lambda r: r.candidate.load.label)
+    row("sites", lambda r: str(r.candidate.sites))
+    row("area, um2", lambda r: f"{r.candidate.area:.3g}")
+    row("tpd tt 0.40 V 25 C rise / fall, ns", delays(TYPICAL, 1e9))
+    row("tpd ss 0.40 V -40 C rise / fall, us", delays(SLOW, 1e6))
+    row("I static, Y low, tt 0.40 V 25 C, nA", lambda r: f"{r.measures[TYPICAL]['istatic'] * 1e9:.3g}")
+    row(f"mismatch worst of {judged.SAMPLES}", lambda r: "not run" if r.mismatch is None else str(r.mismatch.worst()))
+    for corner in JUDGED:
+        row(f"confirmation {corner.label}, worst of {judged.CONFIRM_SAMPLES}", confirmation(corner))
+    return "\n".join(rows)
+
+
+def model_counts(results: list[Result]) -> list[str]:
+    """Candidates that pass the nominal rows and that qualify, per pull-down model and load model."""
+    lines = []
+    for part in ("pulldown", "load"):
+        models = dict.fromkeys(getattr(r.candidate, part).model for r in results)
+        for model in models:
+            group = [r for r in results if getattr(r.candidate, part).model == model]
+            nominal = [r for r in group if nominal_passes(r)]
+            qualified = [r for r in group if not shortfalls(r)]
+            lines.append(f"  {part} {model}: {len(group)} candidates, {len(nominal)} pass the nominal rows, "
+                         f"{len(qualified)} qualify")
+    return lines
 
 
 def main(argv: list[str] | None = None) -> None:
+    started = time.perf_counter()
     parser = argparse.ArgumentParser(prog="python -m mustick.sizing.pn", description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=3, help="worker processes (default 3)")
     parser.add_argument("--out", type=Path, default=Path("build/sizing"), help="run folder root")
-    parser.add_argument("--samples", type=int, default=MISMATCH_SAMPLES, help="mismatch samples per deck")
-    parser.add_argument("--draws", type=int, default=10, help="mismatch decks, seeds 1 to N, for the chosen and committed sizings")
     args = parser.parse_args(argv)
-
-    results = sweep(args.jobs, args.out, samples=args.samples)
     args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / "table.md").write_text(table(results) + "\n")
-    print(f"{len(results)} candidates, {sum(r.mismatch is not None for r in results)} with mismatch runs; "
-          f"whole table in {args.out / 'table.md'}")
+    report = []
+
+    def say(text: str = "") -> None:
+        print(text, flush=True)
+        report.append(text)
+
+    def elapsed() -> str:
+        return f"{(time.perf_counter() - started) / 60:.1f} min"
+
+    say(RULE)
+    current = committed()
+    grid = candidates()
+    if current not in grid:
+        grid.append(current)
+    results = sweep(args.jobs, args.out, grid)
+    by_candidate = {r.candidate: r for r in results}
+    (args.out / "candidates.md").write_text(table(results) + "\n")
+
+    say(f"\n{len(results)} candidates, {sum(nominal_passes(r) for r in results)} pass the nominal rows and got "
+        f"mismatch runs ({elapsed()}); whole table in {args.out / 'candidates.md'}")
     failed = [r for r in results if r.errors]
-    print(f"{len(failed)} candidates failed a run and cannot be chosen:")
+    say(f"{len(failed)} candidates failed a run and cannot be chosen:")
     for result in failed:
         for error in result.errors:
-            print(f"  FAILED {result.candidate.name}: {error}")
+            say(f"  FAILED {result.candidate.name}: {error}")
+    for line in model_counts(results):
+        say(line)
 
-    # qualifying candidates, fastest first
-    qualified = sorted((r for r in results if not shortfalls(r)), key=Result.slower_delay)
-    print(f"\n{len(qualified)} candidates keep both low-level rows with margin and VOH at ss -40 C:\n")
-    print(table(qualified))
+    qualified = [r for r in results if not shortfalls(r)]
+    say(f"\n{len(qualified)} candidates qualify, in selection order:\n")
+    say(table(list(selection_order(results))) if qualified else "(none)")
 
-    chosen = choose(results)
-    current = committed()
-    print(f"\nchosen: {chosen.candidate.pulldown.label} with {chosen.candidate.load.label}, "
-          f"{chosen.candidate.sites} sites, slower delay at ss -40 C {chosen.slower_delay() * 1e6:.3g} us")
-    by_name = {r.candidate: r for r in results}
-    if chosen.candidate == current:
-        print("the chosen sizing is the committed one")
-    elif current in by_name:
-        reasons = shortfalls(by_name[current])
-        print(f"committed: {current.pulldown.label} with {current.load.label}, "
-              f"{'qualifies' if not reasons else 'misses: ' + '; '.join(reasons)}")
+    # confirmation, the committed sizing sharing the first finalist's pool
+    confirmations = Confirmations(args.jobs, args.out / "confirm")
+    finalists = [r.candidate for r in itertools.islice(selection_order(results), 1)] if qualified else []
+    confirmations.run([current, *finalists])
+    try:
+        chosen, tried = confirm(results, confirmations)
+    except Unconfirmed as error:
+        say(f"\nfinalists on {judged.CONFIRM_SAMPLES} samples, seed {judged.CONFIRM_SEED}:\n")
+        say(trial_table(error.tried))
+        (args.out / "table.md").write_text("\n".join(report) + "\n")
+        raise SystemExit(f"error: {error} ({elapsed()})")
+    say(f"\nfinalists on {judged.CONFIRM_SAMPLES} samples, seed {judged.CONFIRM_SEED} ({elapsed()}):\n")
+    say(trial_table(tried))
 
-    # one deck of many instances against one run per sample, as the mismatch row samples it
-    seeds = list(range(1, args.samples + 1))
-    for candidate in dict.fromkeys((current, chosen.candidate)):
-        folder = prepare_folder(args.out / "compare")
-        deck = simulate_mismatch(candidate, args.samples, MISMATCH_SEED, folder)
-        runs = one_per_run(candidate, seeds, args.jobs, args.out / "compare")
-        print(f"\n{candidate.pulldown.label} with {candidate.load.label} at ss:")
-        for temp in MISMATCH_TEMPS:
-            print(spread_line(f"  {temp} C, one deck of {args.samples}, seed {MISMATCH_SEED}", spread(deck[temp])))
-            print(spread_line(f"  {temp} C, one run per sample, seeds 1 to {args.samples}", spread(runs[temp])))
-
-    # how far the worst of 200 moves between draws
-    for candidate in dict.fromkeys((chosen.candidate, current)):
-        spreads = draws(candidate, list(range(1, args.draws + 1)), args.samples, args.jobs, args.out / "draws")
-        print(f"\n{candidate.pulldown.label} with {candidate.load.label}, {args.draws} decks of {args.samples} at ss:")
-        for temp in MISMATCH_TEMPS:
-            worsts = ", ".join(f"{s.worst:.3g}" for s in spreads[temp])
-            print(f"  {temp} C worst per deck: {worsts}")
+    say(f"\nchosen: {chosen.candidate.label}, {chosen.candidate.sites} sites")
+    say(f"\nchosen, worst of {judged.CONFIRM_SAMPLES} at each corner and temperature:\n")
+    say(draw_grid(confirmations.found[chosen.candidate][0]))
+    draw, error = confirmations.found[current]
+    say(f"\ncommitted ({current.label}), worst of {judged.CONFIRM_SAMPLES} at each corner and temperature:\n")
+    say(f"run failed: {error}" if draw is None else draw_grid(draw))
+    committed_result = by_candidate[current]
+    if committed_result.errors:
+        say(f"\ncommitted sizing's nominal runs failed: {'; '.join(committed_result.errors)}")
+    else:
+        reasons = shortfalls(committed_result)
+        say(f"\ncommitted sizing in the sweep: {'qualifies' if not reasons else 'misses: ' + '; '.join(reasons)}")
+        say("\ncost against the committed sizing:\n")
+        say(cost_table(chosen, committed_result, confirmations.found))
+    say(f"\nwall time {elapsed()}")
+    (args.out / "table.md").write_text("\n".join(report) + "\n")
 
 
 if __name__ == "__main__":
