@@ -1,18 +1,22 @@
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from mustick.draw import layout, stick
 from mustick.sizing import cm as sizing_cm
+from mustick.sizing import judged
 from mustick import spice
-from mustick.sizing.cm import Candidate, Device, Result, SizingError
+from mustick.sizing.cm import Candidate, Corner, Device, Draw, Result, SizingError
 from mustick.spice import SpiceError
 
 INV = "mustick_cm_inv_1"
 NAND2 = "mustick_cm_nand2_1"
 NOR2 = "mustick_cm_nor2_1"
 VDD = sizing_cm.VDD
+TT, SS, SF, FS = Corner("tt", 0.40), Corner("ss", 0.40), Corner("sf", 0.40), Corner("fs", 0.40)
+TT50 = Corner("tt", 0.50)
 
 
 def n(w=0.42, l=0.15, fingers=1):
@@ -28,26 +32,43 @@ WIDER = Candidate(INV, n(), p(fingers=2))               # 4 sites
 TOO_WIDE = Candidate(INV, n(), p(l=0.25, fingers=2))    # 5 sites
 
 
-def fake_result(candidate=NARROW, tt=(1e-7, 1e-7), ss=(3e-5, 3e-5), offsets=None, drop=None):
-    """Levels 0.5% of VDD off their rails, delays per input as given, and offsets {(process, vector, temp): %}."""
+def level(topology, corner, vector, off):
+    """The level off% of the corner's VDD from the rail that the vector drives Y to."""
+    vdd = corner.vdd
+    return vdd - off * vdd / 100 if topology.output(vector) else off * vdd / 100
+
+
+def fake_draw(topology, corner, samples=3, offsets=None, seed=1):
+    """Every sample 0.5% of VDD off its rail, and offsets {(sample, vector, temp): %}."""
+    levels = {(v, t): [level(topology, corner, v, (offsets or {}).get((k, v, t), 0.5)) for k in range(samples)]
+              for v in topology.vectors for t in sizing_cm.TEMPS}
+    return Draw(corner, seed, samples, levels)
+
+
+def fake_draws(topology, offsets=None, samples=3):
+    """A draw at every judged corner, with offsets {(corner, sample, vector, temp): %}."""
+    return {c: fake_draw(topology, c, samples, {key[1:]: v for key, v in (offsets or {}).items() if key[0] == c})
+            for c in sizing_cm.CORNERS}
+
+
+def fake_result(candidate=NARROW, tt=(1e-7, 1e-7), ss=(3e-5, 3e-5), offsets=None, drop=None,
+                mismatch=None, confirmation=None):
+    """Levels 0.5% of VDD off their rails, delays per input as given, offsets {(corner, vector, temp): %},
+    and mismatch and confirmation draws that pass, with offsets {(corner, sample, vector, temp): %}."""
     topology = candidate.topology
     measures = {}
-    for process in sizing_cm.PROCESSES:
-        values = {}
-        for vector in topology.vectors:
-            high = topology.output(vector)
-            for temp in sizing_cm.TEMPS:
-                off = (offsets or {}).get((process, vector, temp), 0.5) * VDD / 100
-                values[sizing_cm.level_name(vector, temp)] = VDD - off if high else off
-        measures[process] = values
-    measures["tt"] |= {sizing_cm.leakage_name(v): 1e-12 for v in topology.vectors}
-    for process, (rise, fall) in (("tt", tt), ("ss", ss)):
+    for corner in sizing_cm.CORNERS:
+        measures[corner] = {sizing_cm.level_name(v, t): level(topology, corner, v, (offsets or {}).get((corner, v, t), 0.5))
+                            for v in topology.vectors for t in sizing_cm.TEMPS}
+    measures[TT] |= {sizing_cm.leakage_name(v): 1e-12 for v in topology.vectors}
+    for corner, (rise, fall) in ((TT, tt), (SS, ss)):
         for pin in topology.inputs:
-            measures[process] |= {f"tpd_rise_{pin.lower()}": rise, f"tpd_fall_{pin.lower()}": fall}
+            measures[corner] |= {f"tpd_rise_{pin.lower()}": rise, f"tpd_fall_{pin.lower()}": fall}
     if drop:
-        process, name = drop
-        del measures[process][name]
-    return Result(candidate, measures)
+        corner, name = drop
+        del measures[corner][name]
+    return Result(candidate, measures, mismatch=fake_draws(topology, mismatch),
+                  confirmation=fake_draws(topology, confirmation, samples=5))
 
 
 # cells and candidates
@@ -107,28 +128,40 @@ def test_sites_of_the_fake_candidates():
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_worst_over_vectors(reverse):
-    offsets = {("fs", "11", 100): 3.0, ("fs", "01", 100): 4.0}
+    offsets = {(FS, "11", 100): 3.0, (FS, "01", 100): 4.0}
     result = fake_result(Candidate(NAND2, n(), p()), offsets=offsets)
     if reverse:
-        result.measures["fs"] = dict(reversed(list(result.measures["fs"].items())))
+        result.measures[FS] = dict(reversed(list(result.measures[FS].items())))
 
-    vector, temp, value = result.worst_level("fs")
+    vector, temp, value = result.worst_level(FS)
     assert (vector, temp) == ("01", 100) and value == pytest.approx(4.0)
 
 
 @pytest.mark.parametrize("cold, hot", [(4.0, 3.0), (3.0, 4.0)])
 def test_worst_over_temperatures(cold, hot):
-    offsets = {("sf", "0", -40): cold, ("sf", "0", 100): hot}
-    vector, temp, value = fake_result(offsets=offsets).worst_level("sf")
+    offsets = {(SF, "0", -40): cold, (SF, "0", 100): hot}
+    vector, temp, value = fake_result(offsets=offsets).worst_level(SF)
     assert (vector, temp) == ("0", -40 if cold > hot else 100) and value == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("corner, volts, distance", [(TT, 0.38, 5.0), (TT, 0.02, 95.0), (TT50, 0.475, 5.0), (TT50, 0.45, 10.0)])
+def test_a_high_level_is_judged_from_vdd(corner, volts, distance):
+    # A=0 drives Y high: 95% of VDD is 5% from its rail, and 5% of VDD is 95% from it
+    result = fake_result()
+    result.measures[corner]["y0_25"] = volts
+    assert result.levels(corner)[("0", 25)] == pytest.approx(distance)
+
+    draw = fake_draw(NARROW.topology, corner)
+    draw.levels[("0", 25)][1] = volts
+    assert sizing_cm.worst_sample(sizing_cm.distances(draw, NARROW.topology)).distance == pytest.approx(distance)
 
 
 @pytest.mark.parametrize("slower", ["a", "b"])
 def test_delays_take_the_slowest_input(slower):
     result = fake_result(Candidate(NOR2, n(), p()))
-    result.measures["ss"][f"tpd_rise_{slower}"] = 5e-5
-    result.measures["ss"][f"tpd_fall_{slower}"] = 4e-5
-    assert result.delays("ss") == (5e-5, 4e-5)
+    result.measures[SS][f"tpd_rise_{slower}"] = 5e-5
+    result.measures[SS][f"tpd_fall_{slower}"] = 4e-5
+    assert result.delays(SS) == (5e-5, 4e-5)
     assert result.slower_delay() == 5e-5
 
 
@@ -150,19 +183,32 @@ def test_a_sound_candidate_qualifies():
     assert sizing_cm.shortfalls(fake_result()) == []
 
 
-@pytest.mark.parametrize("process", sizing_cm.PROCESSES)
+def test_the_judged_corners():
+    assert [c.label for c in sizing_cm.CORNERS] == ["tt 0.40 V", "ss 0.40 V", "ff 0.40 V", "sf 0.40 V", "tt 0.50 V", "fs 0.40 V"]
+    assert sizing_cm.TEMPS == (-40, 25, 100)
+
+
+@pytest.mark.parametrize("corner", sizing_cm.CORNERS)
 @pytest.mark.parametrize("offset, fails", [(4.99, False), (5.01, True)])
-def test_level_limit(process, offset, fails):
-    result = fake_result(Candidate(NAND2, n(), p()), offsets={(process, "10", 25): offset})
+def test_level_limit(corner, offset, fails):
+    result = fake_result(Candidate(NAND2, n(), p()), offsets={(corner, "10", 25): offset})
     reasons = sizing_cm.shortfalls(result)
     assert bool(reasons) == fails
     if fails:
-        assert reasons == [f"level 5.01% off its rail at {process} 25 C, AB=10"]
+        assert reasons == [f"level 5.01% off its rail at {corner.label} 25 C, AB=10"]
 
 
 def test_sites_limit():
     assert sizing_cm.shortfalls(fake_result(WIDER)) == []
     assert sizing_cm.shortfalls(fake_result(TOO_WIDE)) == ["5 sites"]
+
+
+def test_a_two_input_cell_may_take_a_fifth_site():
+    five = Candidate(NAND2, n(0.5, 0.25), p(0.675, 0.2))
+    six = Candidate(NAND2, n(0.5, 0.5), p(0.675, 0.5))
+    assert (five.sites, six.sites) == (5, 6)
+    assert sizing_cm.static_shortfalls(fake_result(five)) == []
+    assert sizing_cm.static_shortfalls(fake_result(six)) == ["6 sites"]
 
 
 @pytest.mark.parametrize("tt, ok", [
@@ -203,35 +249,38 @@ def test_no_balanced_candidate_is_said():
     results = [fake_result(tt=(2e-7, 1e-7)), fake_result(WIDER, tt=(1e-7, 1.5e-7))]
     with pytest.raises(sizing_cm.Unbalanced, match="best-balanced has 1.5"):
         sizing_cm.choose(results)
-    assert "no sizing chosen" in sizing_cm.report(INV, results)
+    text = sizing_cm.report(sizing_cm.CellRun(INV, results, results[0], 3, mismatch_pool=results))
+    assert "no sizing chosen" in text
+    # the best-balanced that passes mismatch and confirmation is reported, not chosen
+    assert "best-balanced candidate that passes mismatch and confirmation (not chosen): n nfet_01v8_lvt 0.42/0.15, p pfet_01v8 2x0.42/0.15" in text
 
 
 def test_none_qualifies():
     with pytest.raises(SizingError, match="none of 2 candidates qualifies"):
-        sizing_cm.choose([fake_result(TOO_WIDE), fake_result(offsets={("fs", "1", 100): 48.8})])
+        sizing_cm.choose([fake_result(TOO_WIDE), fake_result(offsets={(FS, "1", 100): 48.8})])
 
 
 # missing, garbled and failed figures fail the candidate
 
-@pytest.mark.parametrize("drop", [("fs", "y1_100"), ("ss", "tpd_fall_a"), ("tt", "tpd_rise_a")])
+@pytest.mark.parametrize("drop", [(FS, "y1_100"), (TT50, "y0_m40"), (SS, "tpd_fall_a"), (TT, "tpd_rise_a")])
 def test_a_missing_measure_fails_the_candidate(drop):
     broken = fake_result(drop=drop)
     reasons = sizing_cm.shortfalls(broken)
-    assert len(reasons) == 1 and f"measure {drop[1]} at {drop[0]} is missing" in reasons[0]
+    assert len(reasons) == 1 and f"measure {drop[1]} at {drop[0].label} is missing" in reasons[0]
     assert sizing_cm.choose([broken, fake_result(WIDER)]).candidate == WIDER
 
 
 @pytest.mark.parametrize("value", [float("nan"), "0.4x", None])
 def test_a_garbled_measure_fails_the_candidate(value):
     broken = fake_result()
-    broken.measures["sf"]["y0_m40"] = value
+    broken.measures[SF]["y0_m40"] = value
     assert "figures incomplete" in sizing_cm.shortfalls(broken)[0]
 
 
-def static_output(cell, process, count, skip=None, replace=None):
+def static_output(cell, corner, count, skip=None, replace=None):
     lines = []
     for k in range(count):
-        for name in sizing_cm.static_names(sizing_cm.CELLS[cell], process):
+        for name in sizing_cm.static_names(sizing_cm.CELLS[cell], corner):
             full = f"c{k}_{name}"
             if full != skip:
                 lines.append(f"mustick {full} {replace if full == 'c1_y0_25' and replace else 0.2}")
@@ -239,19 +288,19 @@ def static_output(cell, process, count, skip=None, replace=None):
 
 
 def test_static_measures_per_candidate():
-    measures = sizing_cm.static_measures(static_output(INV, "tt", 2), INV, "tt", 2)
+    measures = sizing_cm.static_measures(static_output(INV, TT, 2), INV, TT, 2)
     assert len(measures) == 2
     assert set(measures[1]) == {"y0_m40", "y0_25", "y0_100", "y1_m40", "y1_25", "y1_100", "i0", "i1", "up0", "dn1"}
 
 
 def test_static_measures_missing_fails():
     with pytest.raises(SpiceError, match="missing measures: c1_dn11"):
-        sizing_cm.static_measures(static_output(NAND2, "ss", 2, skip="c1_dn11"), NAND2, "ss", 2)
+        sizing_cm.static_measures(static_output(NAND2, SS, 2, skip="c1_dn11"), NAND2, SS, 2)
 
 
 def test_static_measures_garbled_fails():
     with pytest.raises(SpiceError, match="c1_y0_25"):
-        sizing_cm.static_measures(static_output(INV, "sf", 2, replace="0.0x1"), INV, "sf", 2)
+        sizing_cm.static_measures(static_output(INV, SF, 2, replace="0.0x1"), INV, SF, 2)
 
 
 FAILURE = "deck.spice: line 12: ngspice reported 'Error: no such vector tpd_rise_a'"
@@ -280,6 +329,322 @@ def test_a_failed_candidate_cannot_be_chosen(reverse):
     assert "run failed" not in rows[1 - results.index(broken)]
 
 
+# mismatch and confirmation
+
+NAND = Candidate(NAND2, n(), p())
+
+
+@pytest.mark.parametrize("corner", sizing_cm.CORNERS)
+@pytest.mark.parametrize("offset, fails", [(7.99, False), (8.01, True)])
+def test_mismatch_margin(corner, offset, fails):
+    result = fake_result(NAND, mismatch={(corner, 2, "01", 100): offset})
+    reasons = sizing_cm.shortfalls(result)
+    assert bool(reasons) == fails
+    if fails:
+        assert reasons == [f"mismatch: 1 of 3 samples over 8%, worst 8.01% at {corner.label} 100 C, AB=01, sample 2"]
+
+
+@pytest.mark.parametrize("corner", sizing_cm.CORNERS)
+@pytest.mark.parametrize("offset, fails", [(9.99, False), (10.01, True)])
+def test_confirmation_limit(corner, offset, fails):
+    result = fake_result(NAND, confirmation={(corner, 4, "11", -40): offset})
+    reasons = sizing_cm.confirmation_shortfalls(result)
+    assert bool(reasons) == fails
+    if fails:
+        assert reasons == [f"confirmation: 1 of 5 samples over 10%, worst 10% at {corner.label} -40 C, AB=11, sample 4"]
+
+
+def test_samples_over_the_limit_are_counted_once_per_sample():
+    offsets = {(FS, 1, "11", 100): 12.0, (FS, 1, "11", 25): 11.0, (FS, 3, "00", -40): 30.0, (SF, 0, "10", 25): 10.5}
+    result = fake_result(NAND, confirmation=offsets)
+    figures = sizing_cm.draw_figures(result.confirmation, NAND.topology, judged.LIMIT, "confirmation")
+    assert [figures[c].over for c in sizing_cm.CORNERS] == [0, 0, 0, 1, 0, 2]
+    assert (figures[FS].worst.distance, figures[FS].worst.index, figures[FS].worst.vector) == (pytest.approx(30.0), 3, "00")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("first, second", [(9.0, 9.5), (9.5, 9.0)])
+def test_worst_sample_in_either_order(reverse, first, second):
+    result = fake_result(NAND, confirmation={(SF, 0, "01", 25): first, (FS, 3, "10", 100): second})
+    samples = [s for c in sizing_cm.CORNERS for s in sizing_cm.distances(result.confirmation[c], NAND.topology)]
+    samples = samples[::-1] if reverse else samples
+    found = sizing_cm.worst_sample(samples)
+    assert found.distance == pytest.approx(max(first, second))
+    assert (found.corner, found.index) == ((SF, 0) if first > second else (FS, 3))
+
+
+@pytest.mark.parametrize("cold, hot", [(6.0, 7.0), (7.0, 6.0)])
+def test_worst_per_temperature(cold, hot):
+    draw = fake_draw(NAND.topology, FS, offsets={(0, "11", -40): cold, (2, "00", -40): hot, (1, "01", 100): 3.0})
+    found = sizing_cm.worst_per_temp(draw, NAND.topology)
+    assert found[-40].distance == pytest.approx(7.0) and found[-40].index == (2 if hot > cold else 0)
+    assert found[100].distance == pytest.approx(3.0) and found[25].distance == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("what", ["mismatch", "confirmation"])
+@pytest.mark.parametrize("corner", [FS, TT50])
+def test_a_missing_corner_fails(what, corner):
+    result = fake_result(NAND)
+    del getattr(result, what)[corner]
+    reasons = sizing_cm.mismatch_shortfalls(result) if what == "mismatch" else sizing_cm.confirmation_shortfalls(result)
+    assert reasons == [f"{what} figures incomplete: no {what} figures at {corner.label}"]
+
+
+@pytest.mark.parametrize("damage", ["drop vector", "short", "nan", "text"])
+def test_a_damaged_draw_fails(damage):
+    result = fake_result(NAND)
+    levels = result.mismatch[SF].levels
+    if damage == "drop vector":
+        del levels[("10", 100)]
+    elif damage == "short":
+        levels[("10", 100)].pop()
+    else:
+        levels[("10", 100)][1] = float("nan") if damage == "nan" else "0.01x"
+    reasons = sizing_cm.shortfalls(result)
+    assert len(reasons) == 1 and reasons[0].startswith("mismatch figures incomplete")
+
+
+def test_no_mismatch_run_does_not_qualify():
+    result = fake_result(NAND)
+    result.mismatch = {}
+    assert sizing_cm.shortfalls(result) == ["no mismatch run"]
+    result.mismatch_errors.append(FAILURE)
+    assert sizing_cm.shortfalls(result) == [f"mismatch run failed: {FAILURE}"]
+
+
+def mismatch_output(topology, samples, skip=None, replace=None):
+    lines = []
+    for vector in topology.vectors:
+        for temp in sizing_cm.TEMPS:
+            for k in range(samples):
+                name = sizing_cm.sample_name(k, vector, temp)
+                if name != skip:
+                    lines.append(f"mustick {name} {replace if replace and name == 's1_01_100' else 0.01}")
+    return "\n".join(lines) + "\n"
+
+
+def test_mismatch_measures_read_back():
+    draw = sizing_cm.mismatch_draw(mismatch_output(NAND.topology, 3), NAND.topology, FS, 3, 7)
+    assert (draw.corner, draw.seed, draw.samples) == (FS, 7, 3)
+    assert set(draw.levels) == {(v, t) for v in ("00", "01", "10", "11") for t in (-40, 25, 100)}
+    assert all(values == [0.01] * 3 for values in draw.levels.values())
+
+
+def test_mismatch_measure_missing_fails():
+    with pytest.raises(SpiceError, match="missing measures: s2_11_m40"):
+        sizing_cm.mismatch_draw(mismatch_output(NAND.topology, 3, skip="s2_11_m40"), NAND.topology, FS, 3, 1)
+
+
+@pytest.mark.parametrize("value", ["0.0x1", "nan"])
+def test_mismatch_measure_garbled_fails(value):
+    with pytest.raises(SpiceError, match="s1_01_100"):
+        sizing_cm.mismatch_draw(mismatch_output(NAND.topology, 3, replace=value), NAND.topology, FS, 3, 1)
+
+
+def control(deck):
+    text = deck.read_text()
+    return text[:text.index(".control")].splitlines(), text[text.index(".control"):].splitlines()
+
+
+def test_the_050_decks_use_050(tmp_path):
+    body, commands = control(sizing_cm.write_mismatch_deck(NAND, TT50, 3, 1, tmp_path))
+    assert "VPWR vpwr 0 0.5" in body and "VIN_A in_a 0 0" in body and "VIN_B in_b 0 0" in body
+    assert [line for line in commands if line.startswith("alter")] == [
+        "alter vin_a dc = 0", "alter vin_b dc = 0", "alter vin_a dc = 0", "alter vin_b dc = 0.5",
+        "alter vin_a dc = 0.5", "alter vin_b dc = 0", "alter vin_a dc = 0.5", "alter vin_b dc = 0.5"]
+    assert not any("0.4" in line for line in body if line.startswith("V"))
+
+    body = sizing_cm.write_static_deck(NAND2, TT50, [NAND], tmp_path).read_text().splitlines()
+    sources = [line for line in body if line.startswith("V")]
+    assert "VHI hi 0 0.5" in sources and "VPWR vpwr 0 0.5" in sources
+    assert all(line.endswith(" 0.5") for line in sources)
+    assert [line for line in sizing_cm.write_static_deck(NAND2, TT, [NAND], tmp_path).read_text().splitlines()
+            if line.startswith("VHI")] == ["VHI hi 0 0.4"]
+
+
+def test_the_mismatch_deck_gives_every_vector_to_the_same_instances(tmp_path):
+    deck = sizing_cm.write_mismatch_deck(NAND, FS, 3, 20261220, tmp_path)
+    body, commands = control(deck)
+    assert ".option klu abstol=1e-16 gmin=1e-16 reltol=1e-4 seed=20261220" in body
+    assert ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1" in body
+    assert [line.split()[0] for line in body if line.startswith("X")] == ["XNB", "XNA", "XPB", "XPA", "X0", "X1", "X2"]
+    assert all(line.split()[1:7] == ["in_a", "in_b", "0", "0", "vpwr", "vpwr"] for line in body if line.startswith(("X0", "X1", "X2")))
+
+    # per vector, both inputs set, then an operating point at each temperature read from y0 to y2
+    steps, vector = [], None
+    for line in commands:
+        if line.startswith("alter vin_a"):
+            vector = str(int(float(line.split()[-1]) > 0))
+        elif line.startswith("alter vin_b"):
+            vector += str(int(float(line.split()[-1]) > 0))
+        elif line.startswith("option temp="):
+            steps.append((vector, int(line.removeprefix("option temp=")), []))
+        elif line.startswith("echo"):
+            steps[-1][2].append(line.split()[2:])
+    assert [(v, t) for v, t, _ in steps] == [(v, t) for v in ("00", "01", "10", "11") for t in (-40, 25, 100)]
+    for v, t, echoes in steps:
+        assert echoes == [[sizing_cm.sample_name(k, v, t), f"$&v(y{k})"] for k in range(3)]
+    assert commands.count("op") == 12 and commands.count("destroy all") == 12
+
+
+# finalists
+
+def balanced_results(count, confirmation=None):
+    """Balanced candidates that pass nominal and mismatch, the first the fastest at ss -40 C."""
+    found = []
+    for k in range(count):
+        result = fake_result(WIDER if k % 2 else NARROW, ss=(30e-6 * 1.1 ** k, 30e-6 * 1.1 ** k),
+                             confirmation=(confirmation or {}).get(k))
+        found.append(result)
+    return found
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_finalist_failing_confirmation_is_dropped(reverse):
+    results = balanced_results(3, {0: {(FS, 2, "1", 100): 10.01}})
+    first, second = results[0], results[1]
+    results = results[::-1] if reverse else results
+    assert sizing_cm.ranking(results)[:2] == [first, second]
+    assert sizing_cm.choose(results) is second
+    assert sizing_cm.tried(sizing_cm.ranking(results)) == [first, second]
+
+
+def test_a_finalist_without_a_confirmation_run_fails():
+    results = balanced_results(2, {0: {(FS, 2, "1", 100): 12.0}})
+    results[1].confirmation = {}
+    with pytest.raises(SizingError, match="finalist has no confirmation run"):
+        sizing_cm.choose(results)
+    results[1].confirmation_errors.append(FAILURE)
+    with pytest.raises(SizingError, match="none of 2 finalists keeps every one of 1000 samples within 10%"):
+        sizing_cm.choose(results)
+
+
+def test_none_confirmed_raises():
+    results = balanced_results(3, {k: {(TT50, 0, "0", -40): 40.0} for k in range(3)})
+    with pytest.raises(SizingError, match="none of 3 finalists keeps every one of 1000 samples within 10%"):
+        sizing_cm.choose(results)
+
+
+def test_the_finalists_stop_at_the_fixed_count():
+    count = sizing_cm.FINALISTS
+    results = balanced_results(count + 1, {k: {(FS, 0, "1", 100): 11.0} for k in range(count)})
+    assert not sizing_cm.confirmation_shortfalls(results[count])
+    with pytest.raises(SizingError, match=f"none of {count} finalists"):
+        sizing_cm.choose(results)
+
+
+def test_the_confirmation_rounds(monkeypatch):
+    """The first finalist fails and is dropped, the second is confirmed, the third never runs,
+    and the committed sizing runs once in the first round."""
+    results = balanced_results(3, {0: {(FS, 2, "1", 100): 10.5}})
+    committed = fake_result(Candidate(INV, n(l=0.35), p(0.55, fingers=2)), offsets={(FS, "1", 100): 6.0},
+                            confirmation={(FS, 1, "1", 100): 20.0})
+    planned = {id(r): r.confirmation for r in [*results, committed]}
+    for result in [*results, committed]:
+        result.confirmation = {}
+    calls = []
+
+    def fake_run(runs, samples, seed, jobs, out):
+        assert (samples, seed) == (1000, 20261220)
+        calls.append([(r, c) for r, c in runs])
+        return [(planned[id(r)][c], None) for r, c in runs]
+
+    monkeypatch.setattr(sizing_cm, "run_draws", fake_run)
+    run = sizing_cm.CellRun(INV, results, committed, 4)
+    sizing_cm.confirm([run], 4, Path("unused"), 0.0)
+
+    assert [[r for r, _ in call[::len(sizing_cm.CORNERS)]] for call in calls] == [[results[0], committed], [results[1]]]
+    assert sizing_cm.choose(results) is results[1] and results[2].confirmation == {}
+    text = sizing_cm.report(run)
+    assert "dropped: " + results[0].candidate.name in text and "confirmed: " + results[1].candidate.name in text
+    assert "| fs 0.40 V | 20 (100 C, A=1, 1) | 1 |" in text
+    assert "misses: level 6% off its rail at fs 0.40 V 100 C, A=1" in text
+
+
+def test_mismatch_runs_for_every_balanced_candidate_at_once():
+    results = [fake_result(tt=(1e-7, 1e-7)), fake_result(WIDER, tt=(1.5e-7, 1e-7)), fake_result(TOO_WIDE)]
+    assert sizing_cm.mismatch_batch(results, []) == [results[0]]
+    assert sizing_cm.mismatch_batch(results, [results[0]]) == []
+
+
+def test_without_a_balanced_candidate_mismatch_runs_in_batches_until_one_passes():
+    count = sizing_cm.FINALISTS
+    ratios = [1.3 + 0.01 * k for k in range(2 * count + 3)]
+    results = [fake_result(tt=(ratio * 1e-7, 1e-7), mismatch={(FS, 0, "1", 100): 9.0}) for ratio in ratios[::-1]]
+    first = sizing_cm.mismatch_batch(results, [])
+    assert first == results[::-1][:count]
+    second = sizing_cm.mismatch_batch(results, first)
+    assert second == results[::-1][count:2 * count]
+    second[4].mismatch = fake_draws(NARROW.topology)
+    assert sizing_cm.mismatch_batch(results, first + second) == []
+    order, is_balanced = sizing_cm.finalists(results)
+    assert order == [second[4]] and not is_balanced
+
+
+def test_when_no_balanced_candidate_keeps_the_margin_the_best_balanced_follow():
+    failing = {(FS, 0, "1", 100): 8.01}
+    balanced_ones = [fake_result(tt=(1.1e-7, 1e-7), mismatch=failing), fake_result(WIDER, tt=(1.15e-7, 1e-7), mismatch=failing)]
+    unbalanced = [fake_result(tt=(ratio * 1e-7, 1e-7), mismatch={(FS, 0, "1", 100): 7.99}) for ratio in (1.5, 1.3)]
+    results = balanced_ones + unbalanced
+    first = sizing_cm.mismatch_batch(results, [])
+    assert first == balanced_ones
+    second = sizing_cm.mismatch_batch(results, first)
+    assert second == unbalanced[::-1]
+    with pytest.raises(sizing_cm.Unbalanced, match="none of 2 balanced qualifying candidates keeps"):
+        sizing_cm.ranking(results)
+    order, is_balanced = sizing_cm.finalists(results)
+    assert order == unbalanced[::-1] and not is_balanced
+
+
+# committed sizing
+
+COMMITTED = [
+    (INV, n(0.42, 0.35), p(0.55, 0.15, fingers=2)),
+    (NAND2, n(0.5, 0.25), p(0.675, 0.175)),
+    (NOR2, n(0.5, 0.25), p(0.675, 0.15)),
+]
+
+
+def git(root, *args):
+    subprocess.run(["git", "-C", str(root), *args], check=True, capture_output=True)
+
+
+@pytest.fixture
+def drawn(tmp_path):
+    """The sizings of the brief committed in a repository of their own, and a new inverter in its working tree."""
+    root = tmp_path / "cells"
+    for cell, nfet, pfet in COMMITTED:
+        (root / cell).mkdir(parents=True)
+        (root / cell / f"{cell}.stick").write_text(Candidate(cell, nfet, pfet).stick_text().replace("sites 1", "sites 4"))
+    git(root, "init", "-q")
+    git(root, "add", ".")
+    git(root, "-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", "cells")
+    (root / INV / f"{INV}.stick").write_text(Candidate(INV, n(0.42, 0.5), p(0.675)).stick_text().replace("sites 1", "sites 3"))
+    return root
+
+
+@pytest.mark.parametrize("cell, nfet, pfet", COMMITTED)
+def test_the_committed_sizing_is_read_from_the_stick(drawn, cell, nfet, pfet):
+    assert sizing_cm.committed(cell, drawn) == (Candidate(cell, nfet, pfet), 4)
+
+
+def test_the_working_tree_is_read_when_asked(drawn):
+    assert sizing_cm.committed(INV, drawn, None) == (Candidate(INV, n(0.42, 0.5), p(0.675)), 3)
+    assert sizing_cm.committed(NAND2, drawn, None) == (Candidate(NAND2, n(0.5, 0.25), p(0.675, 0.175)), 4)
+
+
+def test_a_missing_revision_fails(drawn):
+    with pytest.raises(SizingError, match="at nosuchrev"):
+        sizing_cm.committed(INV, drawn, "nosuchrev")
+
+
+def test_unequal_committed_devices_fail(drawn):
+    source = drawn / NAND2 / f"{NAND2}.stick"
+    source.write_text(source.read_text().replace("device NB nfet_01v8_lvt B w=0.5 l=0.25", "device NB nfet_01v8_lvt B w=0.5 l=0.35"))
+    with pytest.raises(SizingError, match="expected nfet devices of one model and size"):
+        sizing_cm.committed(NAND2, drawn, None)
+
+
 # real runs
 
 RISE_SLOW = Candidate(INV, n(), p(0.42, 0.25))
@@ -289,7 +654,7 @@ FALL_SLOW = Candidate(INV, n(), p(0.675, 0.15, fingers=3))
 @pytest.fixture(scope="module")
 def static_tt(tmp_path_factory):
     folder = spice.prepare_folder(tmp_path_factory.mktemp("static") / "worker0")
-    return folder, sizing_cm.simulate_static(INV, "tt", [RISE_SLOW, FALL_SLOW], folder)
+    return folder, sizing_cm.simulate_static(INV, TT, [RISE_SLOW, FALL_SLOW], folder)
 
 
 def test_static_levels_at_tt(static_tt):
@@ -354,7 +719,7 @@ def test_tt_delays_against_charge_over_current(static_tt):
     capacitances = node_capacitance([RISE_SLOW, FALL_SLOW], folder)
     for candidate, measured, (rising, falling) in zip([RISE_SLOW, FALL_SLOW], measures, capacitances):
         up, down = sizing_cm.on_currents(candidate.topology, measured)
-        delays = sizing_cm.simulate_transient(candidate, "tt", up, down, folder)
+        delays = sizing_cm.simulate_transient(candidate, TT, up, down, folder)
         hand = {"rise": rising * VDD / 2 / up, "fall": falling * VDD / 2 / down}
         slow, fast = ("rise", "fall") if up < down else ("fall", "rise")
         assert max(up, down) > 4 * min(up, down)
@@ -367,7 +732,19 @@ def test_tt_delays_against_charge_over_current(static_tt):
 def test_transient_stops_at_the_step_limit(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "STEP_LIMIT", 50)
     folder = spice.prepare_folder(tmp_path / "worker0")
-    deck = sizing_cm.write_transient_deck(NARROW, "tt", 1e-5, folder)
+    deck = sizing_cm.write_transient_deck(NARROW, TT, 1e-5, folder)
 
     with pytest.raises(SpiceError, match="limit of 50 time points"):
         spice.run_deck(deck)
+
+
+def test_the_first_sample_of_a_deck_is_the_single_draw_of_its_seed(tmp_path):
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    one = sizing_cm.simulate_mismatch(NARROW, TT, 1, 5, folder)
+    three = sizing_cm.simulate_mismatch(NARROW, TT, 3, 5, folder)
+    nominal = sizing_cm.simulate_static(INV, TT, [NARROW], folder)[0]
+    for key, values in one.levels.items():
+        assert three.levels[key][0] == values[0]
+    # the low level at 100 C moves between samples and away from the nominal level
+    low = three.levels[("1", 100)]
+    assert len(set(low)) == 3 and nominal["y1_100"] not in low
