@@ -141,8 +141,8 @@ def test_views(tmp_path):
 
 
 def test_lef_widths(tmp_path):
-    assert sites("mustick_pn_inv_1", Path("views/lef")) == 7
-    assert lef_width(Path("views/lef/mustick_cm_inv_1.lef")) == pytest.approx(1.84)
+    assert sites("mustick_pn_inv_1", Path("views/lef")) == 6
+    assert lef_width(Path("views/lef/mustick_cm_inv_1.lef")) == pytest.approx(1.38)
     with pytest.raises(BlockError, match="no SIZE"):
         lef_width(Path("tests/cases/block/no_size.lef"))
     with pytest.raises(BlockError, match="no such file|No such file"):

@@ -232,3 +232,48 @@ def test_compare_refuses_another_grid_or_a_missing_arc():
         compare.changes(characterisation(1e-6), other)
     with pytest.raises(compare.CompareError, match="missing"):
         compare.changes(characterisation(1e-6), {"cell": "c", "arcs": []})
+
+
+# static-current averages beside a coarse step
+
+def test_average_takes_the_last_tenth_of_a_long_tail():
+    assert decks.average_start(1.0, 0.5, 1e-3) == pytest.approx(0.95)
+
+
+def test_average_widens_to_its_least_steps_on_a_short_tail():
+    # the pn_inv ss arc whose tenth of 42.8 us held one step of 3.7 us
+    start = decks.average_start(7.44483e-3, 42.8e-6, 3.68e-6)
+    assert 7.44483e-3 - start == pytest.approx(decks.AVERAGE_STEPS * 3.68e-6)
+
+
+@pytest.mark.parametrize("tail, ok", [(4.01e-6, True), (4.0e-6, False), (1e-6, False)])
+def test_average_fails_where_the_tail_holds_too_few_steps(tail, ok):
+    if ok:
+        assert decks.average_start(1.0, tail, 1e-6) == pytest.approx(1.0 - 4e-6)
+    else:
+        with pytest.raises(decks.DeckError, match="fewer than 4 steps"):
+            decks.average_start(1.0, tail, 1e-6)
+
+
+# time step beside a short edge
+
+def test_step_follows_the_shorter_edge_down_to_the_floor():
+    # slow rise, fast fall: 38.5 us ramp, windows of 80 us and 7.28 ms
+    long = decks.Point(23.1e-6, 3.16e-15, 80e-6, 7.28e-3)
+    assert long.max_step == pytest.approx((long.stop - long.start) / 2000)
+    short = decks.Point(23.1e-6, 3.16e-15, 80e-6, 7.28e-3, edge=4e-6)
+    cycle = short.stop - short.start
+    assert short.max_step == pytest.approx(cycle / (2 * decks.POINTS_PER_WINDOW))
+    assert short.max_step < long.max_step / 4
+
+
+@pytest.mark.parametrize("edge, expected", [(1e-6, 1e-6 / 20), (2e-5, 1e-5 / 10)])
+def test_step_takes_the_least_bound(edge, expected):
+    # ramp 1e-5 / 0.6, cycle about 2e-3
+    point = decks.Point(0.6e-5, 1e-15, 1e-3, 1e-3, edge=edge)
+    assert point.max_step == pytest.approx(max(expected, (point.stop - point.start) / 10000))
+
+
+def test_point_takes_the_shorter_edge():
+    point = decks.point(1e-6, 1e-15, 1e-15, 0.4, first_current=1e-9, second_current=1e-10)
+    assert point.edge == pytest.approx(2e-15 * 0.4 / 1e-9)

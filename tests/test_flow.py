@@ -309,7 +309,7 @@ def test_flow_routes_a_small_macro(tmp_path):
     assert "- VPWR + NET VPWR + SPECIAL + DIRECTION INOUT + USE POWER" in text
     assert "- VGND + NET VGND + SPECIAL + DIRECTION INOUT + USE GROUND" in text
     assert "- u0 mustick_cm_inv_1 + FIXED ( 5520 8160 ) FS ;" in text
-    assert "- u1 mustick_cm_nand2_1 + FIXED ( 7360 8160 ) FS ;" in text
+    assert "- u1 mustick_cm_nand2_1 + FIXED ( 6900 8160 ) FS ;" in text
     assert "decap" not in text
 
 

@@ -7,8 +7,10 @@ from mustick.draw import layout, stick
 from mustick.views import lef
 
 CELLS = Path(__file__).parents[1] / "cells"
-CELL = CELLS / "mustick_pn_inv_1" / "mustick_pn_inv_1.stick"
-NAND = CELLS / "mustick_cm_nand2_1" / "mustick_cm_nand2_1.stick"
+# the hand figures below are of these two layouts, the cells as sized at source commit 5b61280
+CASES = Path(__file__).parent / "cases" / "lef"
+CELL = CASES / "pn_inv_seven_sites.stick"
+NAND = CASES / "cm_nand2_four_sites.stick"
 
 
 @pytest.fixture(scope="module")

@@ -27,7 +27,7 @@ def test_kit_port_order_and_header(tmp_path):
     lines = out.read_text().splitlines()
     assert lines[0] == f"* Generated from {SOURCE} by `python -m mustick.views.schematic` with Hdl21; do not edit."
     assert lines[1:3] == [".SUBCKT mustick_pn_inv_1", "+ A VGND VNB VPB VPWR Y "]
-    assert sum(line.strip() == "+ sky130_fd_pr__nfet_01v8_lvt" for line in lines) == 3
+    assert sum(line.strip() == "+ sky130_fd_pr__nfet_01v8_lvt" for line in lines) == 2
     assert sum(line.strip() == "+ sky130_fd_pr__pfet_01v8" for line in lines) == 1
 
 

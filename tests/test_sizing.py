@@ -108,7 +108,7 @@ def test_sites_match_the_stick_compiler_over_the_grid():
 
 def test_committed_sites_match_its_stick():
     path = Path("cells") / sizing.CELL / f"{sizing.CELL}.stick"
-    assert sizing.committed(path).sites == stick.read(path).sites == 7
+    assert sizing.committed(path).sites == stick.read(path).sites == 6
 
 
 # decks at the corner's own supply

@@ -32,7 +32,7 @@ def test_case(path):
 
 def test_inverter_compiles_to_its_sites():
     geometry = layout.compile_stick(stick.read(CELL))
-    assert geometry.width == pytest.approx(7 * 0.46)
+    assert geometry.width == pytest.approx(6 * 0.46)
     assert geometry.pins == ["A", "Y"]
     assert max(s.rect[2] for s in geometry.shapes if s.layer == "diff") <= geometry.width - 0.135 + 1e-9
 

@@ -4,8 +4,8 @@ from sky130_hdl21 import Sky130MosParams as Mos
 from sky130_hdl21 import primitives as sky130
 
 # sizes from the sizing sweep, see notes.md
-PULL_DOWN = Mos(w=0.42, l=0.35)
-PULL_UP_FINGER = Mos(w=0.55, l=0.15)
+PULL_DOWN = Mos(w=0.42, l=0.5)
+PULL_UP = Mos(w=0.675, l=0.15)
 
 
 @h.module
@@ -16,6 +16,4 @@ class mustick_cm_inv_1:
 
     mn = sky130.NMOS_1p8V_LOW(PULL_DOWN)(d=Y, g=A, s=VGND, b=VNB)
 
-    # pull-up, two fingers
-    mp1 = sky130.PMOS_1p8V_STD(PULL_UP_FINGER)(d=Y, g=A, s=VPWR, b=VPB)
-    mp2 = sky130.PMOS_1p8V_STD(PULL_UP_FINGER)(d=Y, g=A, s=VPWR, b=VPB)
+    mp = sky130.PMOS_1p8V_STD(PULL_UP)(d=Y, g=A, s=VPWR, b=VPB)

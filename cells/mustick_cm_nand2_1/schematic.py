@@ -4,7 +4,7 @@ from sky130_hdl21 import Sky130MosParams as Mos
 from sky130_hdl21 import primitives as sky130
 
 # sizes from the sizing sweep, see notes.md
-PULL_DOWN = Mos(w=0.5, l=0.25)
+PULL_DOWN = Mos(w=0.5, l=0.35)
 PULL_UP = Mos(w=0.675, l=0.175)
 
 

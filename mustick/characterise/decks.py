@@ -9,6 +9,8 @@ edge followed by a window long enough for the output to settle.
 
 from __future__ import annotations
 
+import math
+
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +27,8 @@ SETTLE_WINDOWS = 20               # estimated edge times after each input edge
 LEAD_SHARE = 0.02                 # steady time before the first edge, as a share of its window
 SETTLE_SHARE = 0.25               # least settling time after a ramp, as a share of the ramp
 POINTS_PER_WINDOW = 5000          # least step, as a share of a window
+AVERAGE_STEPS = 4                 # least time steps in a static-current average
+EDGE_STEPS = 20                   # time steps in the shorter estimated edge time
 
 
 class DeckError(ValueError):
@@ -159,6 +163,7 @@ class Point:
     load: float
     first_window: float           # from the first edge's start to the second's
     second_window: float          # from the second edge's start to the end
+    edge: float = math.inf        # the shorter estimated edge time of the two
 
     @property
     def ramp(self) -> float:
@@ -196,8 +201,10 @@ class Point:
 
     @property
     def max_step(self) -> float:
+        # A slow rise beside a fast fall (the pseudo-NMOS inverter at ss) makes the cycle long,
+        # and a step of cycle/2000 then spans the whole fall: its 20-80% slew read 28% long.
         cycle = self.stop - self.start
-        return max(min(self.ramp / 10, cycle / 2000), cycle / (2 * POINTS_PER_WINDOW))
+        return max(min(self.ramp / 10, cycle / 2000, self.edge / EDGE_STEPS), cycle / (2 * POINTS_PER_WINDOW))
 
 
 def edge_time(load: float, node: float, vdd: float, current: float) -> float:
@@ -211,9 +218,19 @@ def point(slew: float, load: float, node: float, vdd: float, first_current: floa
     """Each window is its ramp and then the settling time, at least a quarter of the ramp,
     so that the settled tail holds enough time points beside a slow ramp."""
     ramp = slew / RAMP_SHARE
-    windows = [ramp + max(SETTLE_WINDOWS * stages * edge_time(load, node, vdd, current), SETTLE_SHARE * ramp)
-               for current in (first_current, second_current)]
-    return Point(slew, load, *windows)
+    edges = [edge_time(load, node, vdd, current) for current in (first_current, second_current)]
+    windows = [ramp + max(SETTLE_WINDOWS * stages * edge, SETTLE_SHARE * ramp) for edge in edges]
+    return Point(slew, load, *windows, edge=min(edges))
+
+
+def average_start(end: float, tail: float, step: float) -> float:
+    """Start of a static-current average that ends at end: the last tenth of the settled tail
+    after the ramp, widened to AVERAGE_STEPS time steps. Beside a much longer other window the
+    step is coarse, and a tenth of a short tail held one point, where ngspice's avg fails."""
+    span = max(0.1 * tail, AVERAGE_STEPS * step)
+    if not span < tail:
+        raise DeckError(f"a settled tail of {tail:.3g} s holds fewer than {AVERAGE_STEPS} steps of {step:.3g} s")
+    return end - span
 
 
 def _set_point(p: Point) -> list[str]:
@@ -314,11 +331,9 @@ def write_table(cell: Cell, corner: Corner, arc: Arc, points: list[list[Point]],
     for i, row in enumerate(points):
         for j, p in enumerate(row):
             tag = f"_{i}_{j}"
-            # static currents are averaged over the last tenth of each window after its ramp,
-            # where the output has settled
-            mid0 = p.origin - 0.1 * (p.second_window - p.ramp)
-            mid1 = p.origin + p.ramp + 0.9 * (p.first_window - p.ramp)
-            mid2 = p.second_start + p.ramp + 0.9 * (p.second_window - p.ramp)
+            mid0 = average_start(p.origin, p.second_window - p.ramp, p.max_step)
+            mid1 = average_start(p.second_start, p.first_window - p.ramp, p.max_step)
+            mid2 = average_start(p.end, p.second_window - p.ramp, p.max_step)
             lines += _set_point(p) + _tran(p, cycles=2)
             lines += [
                 f"meas tran delay1{tag} trig v(in) val={half:g} rise=2 targ v(out) val={half:g} {one}=2",

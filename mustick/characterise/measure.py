@@ -11,7 +11,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-SETTLE_SHARE = 0.002              # of VDD, between 90% and the end of a window
+SETTLE_SHARE = 0.002              # of VDD, over the static-current average at the end of a window
 STATIC_AGREE = 0.02               # share of an edge's energy that the end state's unsettled current may move
 ENERGY_FLOOR = 1e-19              # J, below which that share does not matter
 
@@ -44,7 +44,7 @@ def figures(m: dict[str, float], *, vdd: float, load: float, second_start: float
     for window, (mid, last) in enumerate((("ymid1", "yend1"), ("ymid2", "yend2")), 1):
         if abs(m[mid] - m[last]) > SETTLE_SHARE * vdd:
             raise MeasureError(f"{where}: output not settled in window {window} "
-                               f"({m[mid]:.6g} V at 90%, {m[last]:.6g} V at the end)")
+                               f"({m[mid]:.6g} V where the static average starts, {m[last]:.6g} V at the end)")
     for kind in ("input", "cross"):
         if not start < m[f"{kind}1"] < second_start < m[f"{kind}2"] < end:
             raise MeasureError(f"{where}: {kind} crossings {m[f'{kind}1']:g} and {m[f'{kind}2']:g} s "

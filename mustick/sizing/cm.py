@@ -1072,9 +1072,14 @@ def report(run: CellRun) -> str:
     count = sum(balanced(r.balance()) for r in nominal)
     pool = run.mismatch_pool
     lines.append(f"{len(nominal)} candidates qualify on nominal levels, delays and sites, {count} of them balanced.")
-    if count:
+    extra = sum(not balanced(r.balance()) for r in pool)
+    if count and not extra:
         lines.append(f"Mismatch decks ran for those {len(pool)} balanced candidates only, since no other can be "
                      f"chosen; the other {len(results) - len(pool)} were skipped.")
+    elif count:
+        lines.append(f"Mismatch decks ran for the {count} balanced candidates, and since none kept the margin, for "
+                     f"{extra} best-balanced others, {FINALISTS} at a time in order of balance until one kept it; "
+                     f"the other {len(results) - len(pool)} were skipped.")
     else:
         lines.append(f"None is balanced, so mismatch decks ran for the {len(pool)} best-balanced nominal qualifiers, "
                      f"{FINALISTS} at a time in order of balance until one kept the margin; the other "

@@ -27,8 +27,8 @@ module mustick_cm_inv_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 390 ns and 3.16 fF in the first library, at the same index in the others
-        (A -=> Y) = (291.065:291.065:39180.900, 319.894:319.894:30505.300);
+        // A to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
+        (A -=> Y) = (446.800:446.800:67429.200, 410.079:410.079:43077.100);
     endspecify
 endmodule
 `endcelldefine

@@ -29,10 +29,10 @@ module mustick_cm_nand2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 390 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (633.665:633.665:100425.000, 459.124:459.124:41013.100);
-        // B to Y: cell_rise and cell_fall at 390 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (675.765:675.765:106378.000, 493.172:493.172:43084.000);
+        // A to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
+        if (B) (A -=> Y) = (739.951:739.951:120966.000, 473.247:473.247:50107.300);
+        // B to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
+        if (A) (B -=> Y) = (798.386:798.386:128938.000, 498.274:498.274:52298.000);
     endspecify
 endmodule
 `endcelldefine

@@ -29,10 +29,10 @@ module mustick_cm_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 390 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (457.095:457.095:73357.700, 365.894:365.894:35725.200);
-        // B to Y: cell_rise and cell_fall at 390 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (518.989:518.989:79836.900, 374.564:374.564:35945.900);
+        // A to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (537.984:537.984:90021.200, 436.800:436.800:48603.900);
+        // B to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (610.571:610.571:98476.400, 444.515:444.515:49005.300);
     endspecify
 endmodule
 `endcelldefine

@@ -27,8 +27,8 @@ module mustick_pn_inv_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 390 ns and 3.16 fF in the first library, at the same index in the others
-        (A -=> Y) = (107.705:107.705:42624.500, 281.632:281.632:26709.400);
+        // A to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
+        (A -=> Y) = (793.521:793.521:151733.000, 393.971:393.971:44027.000);
     endspecify
 endmodule
 `endcelldefine
