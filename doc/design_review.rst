@@ -10,11 +10,13 @@ below (DR-12 to DR-15), five in the TH22 ring, the bench windows and the
 budget (DR-16 to DR-20), and three in the rule for sizing under mismatch
 (DR-21 to DR-23). The architecture carries the fix for each of the 23, and the
 table below gives the findings in our words together with the test or run that
-covers each fix. Where that test comes with a later step, the row names the
+covers each fix. A fresh mismatch draw of the built cells found one more
+weakness, MY-1, at the end of the table. Where that test comes with a later step, the row names the
 planned key that stands for it in the pending list until the test exists.
 
-The ring figures of DR-1 and DR-3 come from one run of the cells as they are
-sized now, from their extracted netlists. The ring has one mustick_cm_nand2_1
+The ring figures of DR-1 and DR-3 come from one run of the cells as they were
+sized at source commit 2e7066d (mustick_pn_inv_1 with three lvt fingers of
+0.5/0.35 and a 0.42/0.15 load), from their extracted netlists. The ring has one mustick_cm_nand2_1
 enable stage (B on ``en``) and four mustick_pn_inv_1 stages, with 1 fF on
 every ring node, at tt, 25 C and 0.40 V. The same deck holds a copy of the
 ring with ``en`` low and single pn_inv stages, each on its own supply. The
@@ -357,8 +359,13 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
      - The sweep confirms its finalists on 1,000 samples, with seeds other
        than signoff's 1 to 200, at each judged corner, with no sample over
        the limit. CI keeps the 200 samples as a regression check.
-     - The sweep's recorded 1,000-sample confirmation in each cell's notes,
-       planned as ``planned:sizing:mismatch_yield``.
+     - The sweeps' 1,000-sample confirmation of seed 20261220, recorded in
+       each cell's notes: ``python -m mustick.sizing.pn --jobs 4`` and
+       ``python -m mustick.sizing.cm --jobs 6`` on the trees of source
+       commits 89f14d1 and d6e496e. The resized pn_inv_1 has no sample over
+       10% at any judged corner (worst 6.85%, ss at 100 C). The rows
+       ``pn_inv_vol_mismatch`` and our own ``pn_inv_vol_mismatch_tt`` keep
+       signoff's 200 samples in CI.
    * - DR-22
      - medium
      - The rule named tt and ss only, but ff is a planned Liberty corner where
@@ -368,9 +375,10 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
      - Every Liberty corner of the library, present and planned, is judged
        under mismatch from -40 to 100 C, and the static CMOS and threshold
        cells also at fs.
-     - The sweep's tables, planned as ``planned:sizing:mismatch_yield``, and
-       an ff mismatch row when the ff corner lands
-       (``planned:corner:ff``).
+     - The sweeps' tables, which judge tt, ss, ff and sf at 0.40 V and tt at
+       0.50 V from -40 to 100 C, and fs for the static CMOS cells (same runs
+       as DR-21). The ff mismatch rows come with the ff corner
+       (``planned:spec:pn_vol_mismatch_ff``).
    * - DR-23
      - medium
      - The settling bench under mismatch at fs and sf, at both temperatures,
@@ -379,8 +387,39 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
      - Samples are taken at 100 C only (at -40 C the levels sit near
        0.04%), as operating points, since the settled level equals the
        operating point.
-     - The CI time recorded with the mismatch-yield issue, planned as
-       ``planned:sizing:mismatch_yield``.
+     - The settling bench's mismatch part in ``make test``, one operating
+       point run per cell, corner and seed (1,200 runs for three cells), which
+       took 84 to 100 s on 2 cores on the cells before the resize. The CI time
+       with it is in the README.
+   * - MY-1
+     - high
+     - A fresh draw of the extracted cells at source commit 1580067 (one
+       ngspice run a sample with the kit's combined models and mismatch on)
+       and a run on signoff's seeds 1 to 200 found what the fixed rows did not
+       see. mustick_pn_inv_1 lost its low level at tt and 100 C (3 of 1,000
+       samples over 10% of VDD, worst 11.62%, and 2 of signoff's 200, worst
+       10.50%) and at ff and 100 C (11 of signoff's 200, worst 19.2%). The
+       CMOS cells lost theirs at fs and 100 C: cm_inv_1 in 28 of 500 samples
+       (worst 44.09%), and in signoff's 200 cm_inv_1, cm_nand2_1 and
+       cm_nor2_1 in 13, 5 and 18, up to 68%.
+     - The sweeps judge every Liberty corner and fs under mismatch (DR-21,
+       DR-22) and the four cells were resized from them. mustick_pn_inv_1 now
+       has two lvt fingers of 0.5/0.35 and a 0.55/0.2 load in 6 sites.
+       cm_inv_1 has 0.42/0.5 under 0.675/0.15 in 3 sites, and cm_nand2_1 and
+       cm_nor2_1 have pull-downs of 0.5/0.35 in 5 sites. Our own row
+       ``pn_inv_vol_mismatch_tt`` and the settling bench under mismatch hold
+       them in CI.
+     - The sweeps' confirmation (same runs as DR-21): no sample over 10% in
+       1,000 at any judged corner, with worsts of 6.85% (pn_inv_1, ss at
+       100 C), 5.09% (cm_inv_1), 4.97% (cm_nand2_1) and 7.37% (cm_nor2_1), the
+       last three at fs and 100 C. ``signoff sim signoff/mustick.toml vol``
+       with 200 samples at 100 C on the resized inverter gave 4.23% at
+       tt_025C_0v40 and 5.51% at ss_n40C_0v40 (the tree of source commit
+       d6e496e with the new cells, uncommitted). The settling bench's
+       mismatch part passes for the three CMOS cells in ``make test``. The
+       NAND2's and NOR2's balance, which the resize costs, stands in the
+       pending list as ``planned:sizing:cm_nand2_1_balance`` and
+       ``planned:sizing:cm_nor2_1_balance``.
 
 Second review of the plan
 -------------------------

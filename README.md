@@ -2,7 +2,7 @@
 
 mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
 
-The library holds the pseudo-NMOS inverter mustick_pn_inv_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. The vol bench holds the inverter's output-low rows, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for the pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds the inverter's ring to the period that its Liberty tables predict, and the readout bench holds the frequency at the macro's output to the selected ring's own.
+The library holds the pseudo-NMOS inverter mustick_pn_inv_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the inverter's output-low rows, with our own row of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for the pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds the inverter's ring to the period that its Liberty tables predict, and the readout bench holds the frequency at the macro's output to the selected ring's own.
 
 ## Set-up
 
