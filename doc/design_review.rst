@@ -388,9 +388,10 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        0.04%), as operating points, since the settled level equals the
        operating point.
      - The settling bench's mismatch part in ``make test``, one operating
-       point run per cell, corner and seed (1,200 runs for three cells), which
-       took 84 to 100 s on 2 cores on the cells before the resize. The CI time
-       with it is in the README.
+       point run per cell, corner and seed (1,200 runs for three cells). In
+       ``.ci/run`` on a clean clone of source commit 5b4848c, held to 2 cores,
+       it took 95 s of the bench's 100 s, and the whole run 13 min 14 s (the
+       README gives the other steps).
    * - MY-1
      - high
      - A fresh draw of the extracted cells at source commit 1580067 (one
@@ -412,11 +413,12 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
      - The sweeps' confirmation (same runs as DR-21): no sample over 10% in
        1,000 at any judged corner, with worsts of 6.85% (pn_inv_1, ss at
        100 C), 5.09% (cm_inv_1), 4.97% (cm_nand2_1) and 7.37% (cm_nor2_1), the
-       last three at fs and 100 C. ``signoff sim signoff/mustick.toml vol``
-       with 200 samples at 100 C on the resized inverter gave 4.23% at
-       tt_025C_0v40 and 5.51% at ss_n40C_0v40 (the tree of source commit
-       d6e496e with the new cells, uncommitted). The settling bench's
-       mismatch part passes for the three CMOS cells in ``make test``. The
+       last three at fs and 100 C. In the same CI run, signoff's rows gave
+       the resized inverter 4.23% (``pn_inv_vol_mismatch_tt``) and 5.51%
+       (``pn_inv_vol_mismatch``) in its worst sample at 100 C, where the
+       released inverter had 10.50% at tt, and the settling bench's worst samples at fs and
+       100 C were 4.53% (cm_inv_1), 4.55% (cm_nand2_1) and 7.42%
+       (cm_nor2_1). The
        NAND2's and NOR2's balance, which the resize costs, stands in the
        pending list as ``planned:sizing:cm_nand2_1_balance`` and
        ``planned:sizing:cm_nor2_1_balance``.

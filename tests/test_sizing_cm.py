@@ -611,7 +611,7 @@ def git(root, *args):
 
 @pytest.fixture
 def drawn(tmp_path):
-    """The sizings of the brief committed in a repository of their own, and a new inverter in its working tree."""
+    """The cells as sized before the mismatch resize, committed in a repository of their own, and a new inverter in its working tree."""
     root = tmp_path / "cells"
     for cell, nfet, pfet in COMMITTED:
         (root / cell).mkdir(parents=True)

@@ -19,16 +19,20 @@ Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-f
 
 | step, on 2 cores | time |
 |---|---|
-| `make` on a fresh clone | 4 min 21 s, about 1.5 min of it characterisation |
-| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 9 min 4 s, 3 min 7 s of it the signoff specification rows |
-| `make block` alone | 18 to 21 s |
+| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 13 min 14 s, of which `make test` 789 s |
+| characterisation, within it | 169 s |
+| the settling bench, within it | 100 s, 95 s of it the 1,200 operating points under mismatch |
+| the signoff specification rows, within it | 253 s |
+| the vol bench's mismatch rows alone (`signoff sim signoff/mustick.toml vol`, 200 samples at ss_n40C_0v40 at -40 and 100 C, then at tt_025C_0v40 at 100 C) | 95 s and 46 s |
+| `make` on a fresh clone, at 2e7066d before the resize | 4 min 21 s, about 1.5 min of it characterisation |
+| `make block` alone | 11 s |
 
-These times are from source commit 2e7066d on an 8-core machine held to two cores with `taskset` (`make`, and `bash .ci/run` with an empty HOME, each in its own clean clone).
+These times are from source commit 5b4848c on an 8-core machine held to two cores with `taskset` (`bash .ci/run` with an empty HOME in a clean clone, and the two vol runs on two other cores while it ran), except the `make` row, which is from 2e7066d. The resized inverter's slower rise makes its characterisation cycles longer, and the step of each table point now follows the shorter edge, which is why characterisation takes longer than before.
 
 ## Known limits
 
 - A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
-- The readout passes the cm_inv ring's edges only with light loads. With the routed readout nets the first readout gate of that ring swings only 0 to 0.31 V at tt, so its frequency never reaches `out` (the readout bench in `make test` at 2e7066d, given in doc/macro.md, and mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
+- The readout passes the cm_inv ring's edges at ss only with light loads. With the routed readout nets the first readout gate of that ring swings only 0 to 0.31 V at ss_n40C_0v40, so its frequency never reaches `out` there, while at tt it reads within 0.009% (the readout bench in `make test` at 951d152, given in doc/macro.md, and mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
 
 ## Tools
 

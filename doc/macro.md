@@ -38,18 +38,18 @@ On silicon a ring's energy per cycle is its whole supply energy per period. The 
 
 flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/block.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. A ring's stages go in folded order (12, 0, 11, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits at the row's left end beside the tap's stage. A chain's or bank's first readout gate sits at the right end beside its last stage. The placer takes the decoder and mux, the kit's fill cells close the rows, and the router uses met1 to met4. The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. OpenROAD's antenna check then reads the gate and diffusion areas that our LEF gives each pin, and the flow stops on any violation, on a report it cannot read, and on a routed input pin that the check did not see (a cell LEF without ANTENNAGATEAREA). flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
 
-`make block` at source commit 71a7d77 gives a die of 69.92 by 46.24 um with 203 of our cells, 30 taps and 158 fill cells, in about 10 s. In `make test` at that commit (CI on a clean clone), signoff's routed check passed: KLayout's and Magic's DRC of the whole GDS, LVS of its 608 merged devices against our schematics, and every cell used as now drawn.
+The block that `make test` at source commit 951d152 used (its `make block` found the block up to date with the resized cells) has a die of 63.02 by 48.96 um with 203 of our cells, 24 taps and 133 fill cells. In that run signoff's routed check passed: KLayout's and Magic's DRC of the whole GDS, LVS of its 672 merged devices against our schematics, and every cell used as now drawn.
 
-The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules, in the same `make block`) gives each ring net's wire capacitance:
+The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules, in the same `make block`) gives each ring net's wire capacitance, read from build/block/mustick_macro.spef with the reader that the benches use:
 
 | ring | least (fF) | most (fF) | mean (fF) | tap (fF) |
 |---|---|---|---|---|
-| ring_pn_inv | 0.72 | 1.64 | 1.02 | 0.84 |
-| ring_cm_inv | 0.23 | 1.15 | 0.68 | 0.67 |
-| ring_cm_nand2 | 0.48 | 1.24 | 0.83 | 0.95 |
-| ring_cm_nor2 | 0.64 | 1.27 | 0.84 | 0.72 |
+| ring_pn_inv | 0.59 | 1.50 | 0.94 | 0.72 |
+| ring_cm_inv | 0.12 | 1.17 | 0.55 | 0.75 |
+| ring_cm_nand2 | 0.56 | 1.47 | 1.02 | 1.21 |
+| ring_cm_nor2 | 0.62 | 1.29 | 1.04 | 1.11 |
 
-The readout's own nets are longer. In the same extraction the first readout gate's output of a ring runs to the mux tree (9.2 fF for ring_pn_inv), and the largest net of the block is 13.3 fF. The readout bench below uses every net's routed capacitance.
+The readout's own nets are longer. In the same extraction the first readout gate's output of a ring runs to the mux tree (10.9 fF for ring_pn_inv and 8.8 fF for ring_cm_inv), and the ring_pn_inv one is the largest net of the block. The readout bench below uses every net's routed capacitance.
 
 ## Ring agreement
 
@@ -57,23 +57,23 @@ The ro bench (mustick/benches/ro, run by signoff once per corner as `python -m m
 
 | corner | window | largest step | simulated period | Liberty's prediction | error | stopped state, farthest node from its level |
 |---|---|---|---|---|---|---|
-| tt_025C_0v40 | 65 us | 81 ns | 7.566 us | 8.064 us | 6.58% | 0.79% of VDD |
-| ss_n40C_0v40 | 12 ms | 14 us | 1.359 ms | 1.434 ms | 5.50% | 0.11% of VDD |
+| tt_025C_0v40 | 170 us | 210 ns | 19.34 us | 20.61 us | 6.58% | 0.30% of VDD |
+| ss_n40C_0v40 | 27 ms | 34 us | 3.220 ms | 3.374 ms | 4.80% | 0.050% of VDD |
 
-The specification's limit on the error is 10%. These figures are from `signoff run signoff/mustick.toml` in `make test` at source commit 2e7066d (CI on a clean clone, 2 cores). The tt run covers 8 periods where a window sized from ss alone covered about 1,600, and each corner's run now takes about 3 s.
+The specification's limit on the error is 10%. These figures are from `signoff run signoff/mustick.toml` in `make test` at source commit 951d152. With the previous sizing (`make test` at 2e7066d) the periods were 7.566 us and 1.359 ms and the errors 6.58% and 5.50%. The tt run covers 8 periods where a window sized from ss alone would cover about 1,400.
 
-The fault entry tests/faults/pn_inv_load_gate_to_output.patch ties the inverter's load gate to Y in the schematic and the stick diagram. In that run the fault was caught with an error of 100 at both corners. At ss the ring has no edge, and at tt its period (62.3 us in `make test` at 71a7d77) leaves fewer than two whole periods after start-up in the 65 us window.
+The fault entry tests/faults/pn_inv_load_gate_to_output.patch ties the inverter's load gate to Y in the schematic and the stick diagram. In that run the fault was caught with an error of 100 at both corners, since the tap made no rising mid-supply crossing after the two start-up ones in either window.
 
 The second run of the same rings, `make routed-rings` (`python -m mustick.benches.ro run` with the block's SPEF), puts each ring net's routed capacitance in place of the stated 1 fF. It is the silicon prediction. The same command with `--finer 2` halves the largest time step.
 
 | corner | simulated period, stated load | simulated period, routed load | Liberty's prediction, routed load | error, routed load | period with half the step, stated / routed |
 |---|---|---|---|---|---|
-| tt_025C_0v40 | 7.566 us | 7.583 us | 8.081 us | 6.57% | -0.002% / +0.009% |
-| ss_n40C_0v40 | 1.359 ms | 1.361 ms | 1.437 ms | 5.55% | -0.013% / +0.056% |
+| tt_025C_0v40 | 19.34 us | 19.11 us | 20.37 us | 6.56% | +0.056% / -0.028% |
+| ss_n40C_0v40 | 3.220 ms | 3.182 ms | 3.332 ms | 4.71% | +0.028% / -0.077% |
 
-These are from `make routed-rings` in the same CI run, and the last column from `python -m mustick.benches.ro run --spef build/block/mustick_macro.spef --finer 1` and `--finer 2` on the same build at 2e7066d, read from the waves at six figures. Halving the step moves no period by more than 0.06%.
+These are from `make routed-rings` in the same `make test` run at 951d152, and the last column from `.venv/bin/python -m mustick.benches.ro run --spef build/block/mustick_macro.spef --finer 1` and `--finer 2` (with `--out` in /tmp) on the same build at 951d152, read from the waves at six figures. The `--finer 1` run gave the same periods as `make routed-rings` to six figures. Halving the step moves no period by more than 0.08%.
 
-The routed ring nets average 1.02 fF, so silicon should run within 0.3% of the stated-load figure. That is the reason for placing each ring as one folded, abutted group.
+The inverter's routed ring nets average 0.94 fF, and with them its ring runs 1.2% faster than with the stated 1 fF at both corners. Keeping the ring nets this short is the reason for placing each ring as one folded, abutted group.
 
 ## Readout
 
@@ -81,13 +81,13 @@ The readout bench (mustick/benches/readout.py, run by signoff once per corner) w
 
 | ring | predicted period, tt | error at out, tt | predicted period, ss | error at out, ss |
 |---|---|---|---|---|
-| ring_pn_inv | 8.081 us | 0.0004% | 1.437 ms | 0.0025% |
-| ring_cm_inv | 3.721 us | 100% | 437.3 us | 100% |
-| ring_cm_nand2 | 12.42 us | 0.0006% | 1.795 ms | 0.010% |
-| ring_cm_nor2 | 7.701 us | 0.0003% | 1.160 ms | 0.014% |
+| ring_pn_inv | 20.37 us | 0.0053% | 3.332 ms | 0.011% |
+| ring_cm_inv | 4.237 us | 0.0088% | 551.4 us | 100% |
+| ring_cm_nand2 | 11.92 us | 0.0010% | 1.773 ms | 0.0015% |
+| ring_cm_nor2 | 7.743 us | 0.0011% | 1.176 ms | 0.0038% |
 
-With ring_cm_inv running, the deselected taps sat at most 0.037% of VDD (tt) and 0.014% (ss) from their stopped levels.
+With ring_cm_inv running, the deselected taps sat at most 0.021% of VDD (tt) and 0.0098% (ss) from their stopped levels.
 
-These figures are from the same signoff run, in `make test` at source commit 2e7066d (CI on a clean clone, 2 cores). The bench's limits are 1% and 10% of VDD. The cm_inv ring fails. Its first readout gate, a cm_nand2_1, drives a routed net of 11.9 fF to the mux tree, and behind the ring's period that net swings only from 0 to 0.31 V at tt and 0 to 0.23 V at ss, so the next NAND never falls and `out` stays high (the run's own reduced deck rerun with those nodes probed, after the first sixth of its window). With the stated 1 fF on every net of the earlier bench every ring read within 0.0013% (`make test` at 71a7d77). The row stands in signoff/pending until the readout for silicon (read_en, the taper into 100 fF and the swing rule) replaces this readout.
+These figures are from the same signoff run, in `make test` at source commit 951d152. The bench's limits are 1% and 10% of VDD. The cm_inv ring now reads at tt and still fails at ss. Its first readout gate, a cm_nand2_1, drives a routed net of 8.8 fF to the mux tree. Behind the ring's period that net swings from 0 to 0.39 V at tt, but only from 0 to 0.31 V at ss, where the next NAND's output falls no lower than 0.13 V, so the NOR2 above it never rises and `out` stays high (the run's own reduced decks rerun with those nodes probed, over the last five sixths of each window, at 951d152). With the previous sizing (`make test` at 2e7066d) the ring's predicted period was 3.72 us at tt, its net 11.9 fF, and it failed at both corners. With the stated 1 fF on every net of the earlier bench every ring read within 0.0013% (`make test` at 71a7d77, previous sizing). The row stands in signoff/pending until the readout for silicon (read_en, the taper into 100 fF and the swing rule) replaces this readout.
 
-Each ring's reduced deck took about 2 s a corner and the whole-macro run 37 s (tt) and 51 s (ss) in that run, where the earlier bench ran the whole macro for each ring.
+Each ring's reduced deck took 1 to 2.5 s a corner and the whole-macro run 46 s (tt) and 79 s (ss) in that run, where the earlier bench ran the whole macro for each ring.

@@ -17,7 +17,7 @@ With A low the pull-down is off and the load charges Y to VPWR. With A high the 
 
 The cell is 6 sites wide (2.76 by 2.72 um) in the sky130_fd_sc_hd row. Its stick diagram places the two pull-down fingers either side of a shared VGND contact, with Y contacts at both ends, and the load to their right. The fingers share one poly contact in the band above the VGND contact, which is the pin A. The load's poly contact sits beside the VPWR contact and goes down to the VGND rail in li1. Y joins the two drain contacts over the p half, and its pin is the li1 column that also reaches the load's drain.
 
-The lvtn of the fingers keeps 0.19 um from the rail edge, so a flipped row meets it at the full lvtn spacing. The load is a pfet_01v8 in a hole of the row's hvtp band, which leaves it at most 0.675 um of width. In `signoff run signoff/mustick.toml --only drc,abutment,lvs` on the tree of this sizing (source commit 89f14d1 with the new stick diagram, uncommitted), drc, abutment and lvs passed for the cell, with an area of 7.507 um2.
+The lvtn of the fingers keeps 0.19 um from the rail edge, so a flipped row meets it at the full lvtn spacing. The load is a pfet_01v8 in a hole of the row's hvtp band, which leaves it at most 0.675 um of width. In `make test` at source commit 951d152, `signoff run signoff/mustick.toml` passed drc, abutment, lvs, pex, lef and original for the cell, with an area of 7.507 um2 and 2.65 fF of extracted wiring capacitance.
 
 ## Sizing
 
@@ -85,30 +85,30 @@ ss is not slower than tt for pfet_01v8_hvt at W 0.42 and L 0.4 and 0.5. There ss
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window of 20 estimated edge times, in which the output settles. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. Each point runs one conditioning cycle before the measured one, which matters only for cells with inner nodes. The figures below come from `make test` at source commit 77e8ed2 (build/char, and views/lib as committed), where the slew index of each corner is shared with the static CMOS cells.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window of 20 estimated edge times, in which the output settles. The largest time step is at most a twentieth of the shorter of the point's two estimated edge times, so that a fast fall beside a slow rise, as in this cell at ss, still holds enough time points. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. Each point runs one conditioning cycle before the measured one, which matters only for cells with inner nodes. The figures below come from views/lib at source commit 951d152, written by that commit's characterisation (`python -m mustick.characterise`, build/char), which `make test` at 951d152 used unchanged. The slew index of each corner is shared with the static CMOS cells.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 29.5 ns to 5.15 us | 1.85 us to 945 us |
+| slew index | 27.8 ns to 11.5 us | 2.40 us to 2.14 ms |
 | load index | 0.5 to 20 fF | 0.5 to 20 fF |
-| output slews of the cell driving itself, rise and fall | 0.31 to 1.58 us and 94 to 395 ns | 72 to 338 us and 14 to 57 us |
-| delay at the middle of the table, rise and fall | 108 ns and 282 ns (slew 390 ns, 3.16 fF) | 42.6 us and 26.7 us (slew 41.8 us, 3.16 fF) |
-| pin capacitance of A | 3.12 fF | 2.81 fF |
-| leakage with A low and A high | 0.234 pW and 1.83 nW | 0.229 fW and 8.72 pW |
+| output slews of the cell driving itself, rise and fall | 1.01 to 5.74 us and 231 ns to 1.20 us | 196 us to 1.07 ms and 35 to 175 us |
+| delay at the middle of the table, rise and fall | 794 ns and 394 ns (slew 566 ns, 3.16 fF) | 152 us and 44.0 us (slew 71.7 us, 3.16 fF) |
+| pin capacitance of A | 2.12 fF | 1.91 fF |
+| leakage with A low and A high | 0.156 pW and 0.479 nW | 0.153 fW and 2.75 pW |
 
-The slew index of each corner runs from half the fastest to twice the slowest output slew that any cell of the library gives when it drives a copy of itself through each load of the load index, so the slews of every cell's rings and chains lie inside the tables. Delays are negative where a slow input meets a light load. The output rises as soon as A falls below the cell's switching point, which lies above VDD/2, so a falling input of 5.15 us at tt gives a rise delay of -2.02 us into 0.5 fF.
+The slew index of each corner runs from half the fastest to twice the slowest output slew that any cell of the library gives when it drives a copy of itself through each load of the load index, so the slews of every cell's rings and chains lie inside the tables. This cell's rise into 20 fF is the slowest at both corners, so it sets the top of each index. Delays are negative where a slow input meets a light load. The output rises as soon as A falls below the cell's switching point, which lies above VDD/2, so a falling input of 11.5 us at tt gives a rise delay of -2.71 us into 0.5 fF.
 
-Internal energy follows the arcs check's definition. It is the supply energy over each edge's window, less each input state's static power for the time spent in that state (the state changes where the input crosses VDD/2), less the load's C VDD^2 on the rising edge. The load keeps charging Y after A has fallen, and with A high the cell draws 4.57 nA at tt, so the rising edge carries most of the energy and the falling edge's figure is negative. Leakage is given for each input state with `when`, and the cell's leakage is their mean.
+Internal energy follows the arcs check's definition. It is the supply energy over each edge's window, less each input state's static power for the time spent in that state (the state changes where the input crosses VDD/2), less the load's C VDD^2 on the rising edge. The load keeps charging Y after A has fallen, and with A high the cell draws 1.20 nA at tt, so the rising edge carries most of the energy. The falling edge's figure is small, and it is negative from an input slew of 207 ns at tt and 71.7 us at ss. The rising edge's figure is negative at the slowest input slews. A figure is negative where the static power taken off over the window exceeds what the supplies give beyond it. Leakage is given for each input state with `when`, and the cell's leakage is their mean.
 
-Energy is taken over the same window as delay and slew, 20 estimated edge times after each input edge, and whatever a cell draws after it counts as leakage. The inverter has no inner node, and its output settles inside the window. A series stack's middle node keeps moving much longer. In mustick_cm_nand2_1 it keeps charging after the output has settled, for about 0.3 ms at tt and 0.25 s at ss, as its notes describe, and that tail counts as leakage. The window is not lengthened for it, because the coarser time step that such a window needs moved a rise slew from 228.5 ns to 261.0 ns (+14%, Design review, DR-17).
+Energy is taken over the same window as delay and slew, 20 estimated edge times after each input edge, and whatever a cell draws after it counts as leakage. The inverter has no inner node, and its output settles inside the window. A series stack's middle node keeps moving much longer. In mustick_cm_nand2_1 it keeps charging after the output has settled, for about 0.25 ms at tt and 0.17 s at ss, as its notes describe, and that tail counts as leakage. The window is not lengthened for it, because the coarser time step that such a window needs moved a rise slew from 228.5 ns to 261.0 ns (+14%, Design review, DR-17).
 
 The figures were checked against three other sources.
-- The arcs check of `signoff run signoff/mustick.toml` simulates one point of each table again. Delays, slews, pin capacitance and leakage agree within 1%. The rise plus fall energy at the smallest slew and load is 0.2641 fJ in the Liberty file against 0.2639 fJ in signoff's ngspice at tt, and 0.3201 fJ against 0.3230 fJ at ss (`make test` at source commit 77e8ed2).
-- The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares delays, slews, energies and pin capacitance with their closed form within 2%.
-- Halving abstol and gmin moved no delay of any cell's tables by more than 0.032% (the largest, a fall delay of mustick_cm_nand2_1 from B). Run: `.venv/bin/python -m mustick.characterise --jobs 3 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` with the four cells and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 77e8ed2. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur.
+- The arcs check of `signoff run signoff/mustick.toml` simulates several points of each table again (`make test` at source commit 951d152). Pin capacitance and leakage agree within 0.3%. Delays and slews agree within 1.4% at tt. At ss the fall at the fastest input slews differs most, with a delay of 2.73 us in the table against 2.85 us in signoff's ngspice (-4.1%, slew 2.4 us, 3.16 fF) and a slew of 1.48 us against 1.42 us (+4.7%, slew 7.45 us, 3.16 fF). The rise plus fall energy at the smallest slew and load is 0.3011 fJ in the Liberty file against 0.3007 fJ in signoff's ngspice at tt, and 0.3064 fJ against 0.3079 fJ at ss.
+- The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares delays, slews, energies and pin capacitance with their closed form within 2%. It passed in `make test` at source commit 951d152.
+- On the previous sizing of all four cells (this one's three fingers of 0.5/0.35 against a 0.42/0.15 load), halving abstol and gmin moved no delay of any cell's tables by more than 0.032% (the largest, a fall delay of mustick_cm_nand2_1 from B). Run: `.venv/bin/python -m mustick.characterise --jobs 3 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` with the four cells and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 77e8ed2. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur. It was not repeated on the present sizing.
 
 ## Ring oscillator
 
-In the test macro the cell's ring has 12 stages of the cell and one cm_nand2 enable stage, with the readout's first gate on the last stage's output. From the extracted cells with 1 fF on every ring node, its period is 7.572 us at tt and 25 C and 1.358 ms at ss and -40 C, 6.5% and 5.6% faster than the Liberty tables predict. With each ring net's capacitance from the routed macro (1.02 fF on average) the periods are 7.593 us and 1.360 ms, which is the silicon prediction. The figures are from `signoff run signoff/mustick.toml` and `make routed-rings` at source commit 71a7d77, and doc/macro.md gives the benches.
+In the test macro the cell's ring has 12 stages of the cell and one cm_nand2 enable stage, with the readout's first gate on the last stage's output. From the extracted cells with 1 fF on every ring node, its period is 19.34 us at tt and 25 C and 3.220 ms at ss and -40 C, 6.6% and 4.8% faster than the Liberty tables predict. With each ring net's capacitance from the routed macro (0.94 fF on average) the periods are 19.11 us and 3.182 ms, which is the silicon prediction. The figures are from `signoff run signoff/mustick.toml` and `make routed-rings` in `make test` at source commit 951d152, and the Test macro document (Ring agreement) gives the benches. With the previous sizing the periods were 7.57 us and 1.358 ms, so the period is now 2.6 times as long at tt and 2.4 times at ss.
 
 Stopped, the ring holds its enable stage high and the cell's stages at alternate levels, so 6 of the 12 loads conduct. On silicon that count times the bank's current step over 16 is added back to the ring's running-less-stopped current to give its energy per cycle.
