@@ -573,7 +573,7 @@ def test_klu_gives_the_levels_of_the_default_solver(tmp_path, monkeypatch):
     klu = sizing.simulate_mismatch(CHOSEN, FF, 20, 5, folder)
     log = folder / f"{CHOSEN.name}_{FF.name}_mismatch_20_seed5.log"
     assert "Using KLU" in log.read_text()
-    monkeypatch.setattr(sizing, "MISMATCH_OPTIONS", spice.OPTIONS)
+    monkeypatch.setattr(judged, "MISMATCH_OPTIONS", spice.OPTIONS)
     sparse = sizing.simulate_mismatch(CHOSEN, FF, 20, 5, folder)
     assert "Using SPARSE" in log.read_text()
     for temp in judged.TEMPS:

@@ -45,8 +45,6 @@ LEVEL_LIMIT = 5.0
 # the pfet_01v8's leakage lets the low level hold at fs and 100 C under mismatch.
 SITES_LIMIT = {"mustick_cm_inv_1": 4, "mustick_cm_nand2_1": 5, "mustick_cm_nor2_1": 5}
 BALANCE_LIMIT = 1.2
-# Slower delays within 1% of the fastest count as a tie, which the narrower cell wins.
-DELAY_TIE = 0.01
 
 # finalists confirmed before the sweep gives up on a cell
 FINALISTS = 12
@@ -73,7 +71,7 @@ Selection rule (choose):
   2. Balanced: rise/fall at tt 25 C between 1/{BALANCE_LIMIT:g} and {BALANCE_LIMIT:g}.
   3. Mismatch: in {judged.SAMPLES} samples of seed {judged.SEED}, each sample within {judged.MARGIN:g}% of VDD of its rail
      at every corner, temperature and vector of step 1.
-  4. Order: shortest slower delay at ss -40 C; delays within {100 * DELAY_TIE:g}% of it tie, and then
+  4. Order: shortest slower delay at ss -40 C; delays within {100 * judged.DELAY_TIE:g}% of it tie, and then
      fewer sites, then smaller gate area win.
   5. Confirmation: in that order, the first of at most {FINALISTS} finalists whose {judged.CONFIRM_SAMPLES} samples
      of seed {judged.CONFIRM_SEED} all stay within {judged.LIMIT:g}% of VDD of their rail wherever step 3 looks."""
@@ -414,7 +412,7 @@ def write_mismatch_deck(candidate: Candidate, corner: Corner, samples: int, seed
     # KLU, and a destroy after each read: with SPARSE's reorder and the plots kept, a deck of
     # 1,000 instances ran for over 10 min, and with both changes in 74 s, with equal levels.
     lines = header(f"{candidate.cell} levels in {samples} mismatch samples, {candidate.name} at {corner.label}",
-                   corner.process, seed=seed, options=f"klu {spice.OPTIONS}")
+                   corner.process, seed=seed, options=judged.MISMATCH_OPTIONS)
     lines += ["", *candidate.subckt(sub), "", f"VPWR vpwr 0 {vdd:g}"]
     first = topology.vectors[0]
     lines += [f"VIN_{pin} in_{pin.lower()} 0 {vdd * int(bit):g}" for pin, bit in zip(topology.inputs, first)]
@@ -652,14 +650,7 @@ def ranking(results: list[Result]) -> list[Result]:
     if not remaining:
         raise Unbalanced(f"none of {len(candidates_left)} balanced qualifying candidates keeps every one of "
                          f"{judged.SAMPLES} samples within {judged.MARGIN:g}% of its rail")
-    order = []
-    while remaining:
-        fastest = min(r.slower_delay() for r in remaining)
-        tied = [r for r in remaining if r.slower_delay() <= fastest * (1 + DELAY_TIE)]
-        pick = min(tied, key=lambda r: (r.candidate.sites, r.candidate.gate_area, r.slower_delay()))
-        order.append(pick)
-        remaining = [r for r in remaining if r is not pick]
-    return order
+    return judged.rule_order(remaining)
 
 
 def fallback_order(results: list[Result]) -> list[Result]:
@@ -725,9 +716,9 @@ def tried(order: list[Result]) -> list[Result]:
 
 def why(chosen: Result, runner: Result) -> str:
     fast, slow = chosen.slower_delay(), runner.slower_delay()
-    if slow > fast * (1 + DELAY_TIE):
+    if slow > fast * (1 + judged.DELAY_TIE):
         return f"the runner-up's slower delay at ss -40 C is {100 * (slow / fast - 1):.3g}% longer"
-    tie = f"slower delays at ss -40 C within {100 * DELAY_TIE:g}% ({fast * 1e6:.4g} and {slow * 1e6:.4g} us) tie"
+    tie = f"slower delays at ss -40 C within {100 * judged.DELAY_TIE:g}% ({fast * 1e6:.4g} and {slow * 1e6:.4g} us) tie"
     if chosen.candidate.sites != runner.candidate.sites:
         return f"{tie}, and the chosen cell has {chosen.candidate.sites} sites against {runner.candidate.sites}"
     if chosen.candidate.gate_area != runner.candidate.gate_area:

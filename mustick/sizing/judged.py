@@ -10,6 +10,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from mustick import spice
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -43,3 +45,24 @@ SEED = 1
 # others continue its random sequence, none of them a sample of signoff's seeds 1 to 200
 CONFIRM_SAMPLES = 1000
 CONFIRM_SEED = 20261220
+
+# Sparse 1.3 spent about 20 s reordering the matrix of a 1,000-instance deck at each operating
+# point, and KLU a fraction of a second, with the same levels to the last printed digit.
+MISMATCH_OPTIONS = f"klu {spice.OPTIONS}"
+
+# Slower delays within 1% of the fastest count as a tie, which the narrower cell wins;
+# the delay benches' step puts closer figures in the noise.
+DELAY_TIE = 0.01
+
+
+def rule_order(qualified: list) -> list:
+    """Qualified results in the order of the selection rule: the shortest slower delay at ss
+    -40 C, with delays within DELAY_TIE of it tied, then fewer sites, then smaller gate area."""
+    remaining, order = list(qualified), []
+    while remaining:
+        fastest = min(r.slower_delay() for r in remaining)
+        tied = [r for r in remaining if r.slower_delay() <= fastest * (1 + DELAY_TIE)]
+        pick = min(tied, key=lambda r: (r.candidate.sites, r.candidate.gate_area, r.slower_delay()))
+        order.append(pick)
+        remaining = [r for r in remaining if r is not pick]
+    return order

@@ -47,16 +47,8 @@ N_FINGER_MAX = 0.5
 P_WIDTH_MAX = {"pfet_01v8": 0.675, "pfet_01v8_hvt": 1.0}
 WIDTH_MIN = 0.42
 
-# Slower delays within 1% of the fastest count as a tie, which the smaller cell wins;
-# the transient's time step is a thousandth of its window, so closer figures are noise.
-DELAY_TIE = 0.01
-
 # finalists confirmed before the sweep gives up
 FINALISTS = 12
-
-# Sparse 1.3 spent 20 s reordering the matrix of a 1,000-instance deck at each operating
-# point, and KLU 0.02 s with the same levels to the last digit.
-MISMATCH_OPTIONS = f"klu {spice.OPTIONS}"
 
 # transient window
 COX = 8.3e-3                      # F/m2
@@ -69,7 +61,7 @@ Selection rule:
      {', '.join(c.label for c in JUDGED)}, at {', '.join(str(t) for t in TEMPS)} C.
   2. Mismatch: in {judged.SAMPLES} samples (seed {judged.SEED}) at each of those corners and
      temperatures, the worst VOL at most {judged.MARGIN:g}% of VDD.
-  3. Order: shortest slower delay at ss -40 C; delays within {100 * DELAY_TIE:g}% of it tie, and then
+  3. Order: shortest slower delay at ss -40 C; delays within {100 * judged.DELAY_TIE:g}% of it tie, and then
      fewer sites, then smaller gate area win.
   4. Confirmation: in that order, the first with no sample over {judged.LIMIT:g}% of VDD in
      {judged.CONFIRM_SAMPLES} samples (seed {judged.CONFIRM_SEED}) at each corner and temperature;
@@ -308,7 +300,7 @@ def sample_name(temp: int, index: int) -> str:
 def write_mismatch_deck(candidate: Candidate, corner: Corner, samples: int, seed: int, folder: Path) -> Path:
     """Instances of the cell with the input high; each instance draws its own mismatch."""
     lines = header(f"{CELL} output-low level in {samples} mismatch samples, {candidate.name} at {corner.label}",
-                   corner.process, seed=seed, options=MISMATCH_OPTIONS)
+                   corner.process, seed=seed, options=judged.MISMATCH_OPTIONS)
     lines += ["", *candidate.subckt()]
     lines += ["", f"VH vh 0 {corner.vdd:g}", *[f"X{k} vh 0 0 vh vh y{k} {CELL}" for k in range(samples)]]
 
@@ -517,12 +509,7 @@ def selection_order(results: list[Result]):
     remaining = [r for r in results if not shortfalls(r)]
     if not remaining:
         raise SizingError(f"none of {len(results)} candidates keeps the nominal and mismatch rows")
-    while remaining:
-        fastest = min(r.slower_delay() for r in remaining)
-        tied = [r for r in remaining if r.slower_delay() <= fastest * (1 + DELAY_TIE)]
-        chosen = min(tied, key=lambda r: (r.candidate.sites, r.candidate.gate_area, r.slower_delay()))
-        yield chosen
-        remaining = [r for r in remaining if r is not chosen]
+    yield from judged.rule_order(remaining)
 
 
 def choose(results: list[Result]) -> Result:
