@@ -1,4 +1,4 @@
-"""ngspice decks, runs and measures shared by the sizing sweep, the characteriser and the benches.
+"""ngspice decks, runs, measures and waveforms shared by the sizing sweep, the characteriser and the benches.
 
 A deck includes the corner's model files directly, which loads in a fraction of the time
 that a `.lib` call of the combined library takes. Each worker of a pool has its own run
@@ -126,6 +126,46 @@ def parse_measures(text: str, names) -> dict[str, float]:
     if extra:
         raise SpiceError(f"unexpected measures: {', '.join(extra)}")
     return measures
+
+
+# waveforms
+
+def read_wave(path: Path, names: tuple[str, ...]) -> tuple[list[float], ...]:
+    """The named columns of a wrdata table written with wr_singlescale and wr_vecnames, time
+    first and strictly increasing."""
+    try:
+        rows = path.read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"{path}: {error}") from None
+    if not rows or tuple(rows[0].split()) != tuple(names):
+        raise SpiceError(f"{path}: header is not '{' '.join(names)}'")
+    columns: tuple[list[float], ...] = tuple([] for _ in names)
+    for number, row in enumerate(rows[1:], 2):
+        words = row.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(names) or not all(math.isfinite(v) for v in values):
+            raise SpiceError(f"{path}:{number}: garbled row '{row.strip()}'")
+        if columns[0] and values[0] <= columns[0][-1]:
+            raise SpiceError(f"{path}:{number}: time {values[0]:g} does not increase")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise SpiceError(f"{path}: fewer than two time points")
+    return columns
+
+
+def crossings(time: list[float], values: list[float], level: float, rising: bool) -> list[float]:
+    """Times where values pass level in one direction, interpolated between points."""
+    found = []
+    for k in range(1, len(time)):
+        before, after = values[k - 1], values[k]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[k - 1] + share * (time[k] - time[k - 1]))
+    return found
 
 
 # worker pool, one run folder each

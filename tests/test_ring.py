@@ -4,6 +4,7 @@ import pytest
 
 from mustick.benches import ring
 from mustick.benches.ring import Result, Ring, RingError, Settings
+from mustick import spice
 from mustick.spice import SpiceError, prepare_folder
 
 CASES = Path(__file__).parent / "cases" / "ring"
@@ -48,8 +49,8 @@ def test_other_transistor_model_fails(tmp_path):
 def test_crossings_interpolate_both_directions():
     time, values = [0, 1, 2, 3, 4], [0, 0.4, 0, 0.4, 0]
 
-    assert ring.crossings(time, values, 0.2, rising=True) == pytest.approx([0.5, 2.5])
-    assert ring.crossings(time, values, 0.1, rising=False) == pytest.approx([1.75, 3.75])
+    assert spice.crossings(time, values, 0.2, rising=True) == pytest.approx([0.5, 2.5])
+    assert spice.crossings(time, values, 0.1, rising=False) == pytest.approx([1.75, 3.75])
 
 
 @pytest.mark.parametrize("gaps", [[3, 5] * 6, [5, 3] * 6, [3] * 6 + [5] * 6, [5] * 6 + [3] * 6])
@@ -185,13 +186,13 @@ def test_garbled_wave_fails(tmp_path, text, message):
     path = tmp_path / "wave.txt"
     path.write_text(text)
 
-    with pytest.raises(RingError, match=message):
-        ring.read_wave(path)
+    with pytest.raises(SpiceError, match=message):
+        spice.read_wave(path, ring.WAVE_NAMES)
 
 
 def test_missing_wave_fails(tmp_path):
-    with pytest.raises(RingError, match="No such file"):
-        ring.read_wave(tmp_path / "wave.txt")
+    with pytest.raises(SpiceError, match="No such file"):
+        spice.read_wave(tmp_path / "wave.txt", ring.WAVE_NAMES)
 
 
 # measures of a run

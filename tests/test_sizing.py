@@ -7,11 +7,16 @@ from mustick.draw import layout, stick
 from mustick.sizing import judged
 from mustick.sizing import pn as sizing
 from mustick import spice
-from mustick.sizing.pn import Candidate, Corner, Device, Draw, Result
+from mustick.sizing import pn_cells as cells
+from mustick.sizing import pn_decks as decks
+from mustick.sizing.judged import Corner
+from mustick.sizing.pn import Draw, Result
+from mustick.sizing.pn_cells import Candidate, Device
 from mustick.spice import SpiceError
 
 TT, SS, FF, SF, TT050 = sizing.JUDGED
 FS = judged.SKEW[0]
+INVERTER = cells.CELLS[cells.INVERTER]
 CHOSEN = Candidate(Device("nfet_01v8_lvt", 0.5, 0.25, fingers=2), Device("pfet_01v8", 0.42, 0.2))
 
 
@@ -19,7 +24,7 @@ def test_corners_are_the_judged_ones():
     assert set(sizing.JUDGED) == {Corner("tt", 0.4), Corner("ss", 0.4), Corner("ff", 0.4), Corner("sf", 0.4),
                                   Corner("tt", 0.5)}
     assert FS not in sizing.JUDGED and FS in sizing.NOMINAL
-    assert sizing.TYPICAL == TT and sizing.SLOW == SS
+    assert decks.TYPICAL == TT and decks.SLOW == SS
 
 
 # worst over temperature
@@ -42,8 +47,8 @@ def test_result_takes_highest_vol_and_lowest_voh(hot_first):
     voh = {-40: 0.372, 25: 0.399, 100: 0.4}
     ss = {}
     for temp in temps:
-        ss[sizing.level_name("vol", temp)] = vol[temp]
-        ss[sizing.level_name("voh", temp)] = voh[temp]
+        ss[decks.level_name("vol", temp)] = vol[temp]
+        ss[decks.level_name("voh", temp)] = voh[temp]
     result = Result(CHOSEN, {SS: ss})
 
     assert result.worst_vol(SS) == (100, pytest.approx(32.0))
@@ -51,7 +56,7 @@ def test_result_takes_highest_vol_and_lowest_voh(hot_first):
 
 
 def test_levels_are_in_percent_of_the_corners_own_supply():
-    measures = {sizing.level_name(side, t): volts for t in judged.TEMPS for side, volts in (("vol", 0.04), ("voh", 0.45))}
+    measures = {decks.level_name(side, t): volts for t in judged.TEMPS for side, volts in (("vol", 0.04), ("voh", 0.45))}
     result = Result(CHOSEN, {TT050: measures})
     assert result.worst_vol(TT050)[1] == pytest.approx(8.0)
     assert result.worst_voh(TT050)[1] == pytest.approx(90.0)
@@ -99,41 +104,41 @@ def stick_text(candidate):
 
 
 def test_sites_match_the_stick_compiler_over_the_grid():
-    grid = sizing.candidates()
+    grid = cells.candidates()
     assert {c.pulldown.l for c in grid} >= {0.5}
     for candidate in grid:
         width = layout.needed_width(stick.parse(stick_text(candidate), candidate.name))
-        assert candidate.sites == math.ceil(round(width / sizing.SITE, 6)), candidate.name
+        assert candidate.sites == math.ceil(round(width / cells.SITE, 6)), candidate.name
 
 
 def test_committed_sites_match_its_stick():
-    path = Path("cells") / sizing.CELL / f"{sizing.CELL}.stick"
-    assert sizing.committed(path).sites == stick.read(path).sites == 6
+    path = Path("cells") / cells.INVERTER / f"{cells.INVERTER}.stick"
+    assert cells.committed(stick_path=path).sites == stick.read(path).sites == 6
 
 
 # decks at the corner's own supply
 
 def test_the_050_deck_runs_supply_and_input_at_050(tmp_path):
-    folder = sizing.prepare_folder(tmp_path / "worker0")
-    lines = sizing.write_dc_deck(CHOSEN, TT050, folder).read_text().splitlines()
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    lines = decks.write_dc_deck(CHOSEN, TT050, folder).read_text().splitlines()
 
-    # input-high copy: input and supply on vs; input-low copy: supply on vh
-    assert "VS vs 0 0.5" in lines and "VH vh 0 0.5" in lines
-    assert f"XL vs 0 0 vs vs yl {sizing.CELL}" in lines
-    assert f"XH 0 0 0 vh vh yh {sizing.CELL}" in lines
+    # input-high copy: input and supply on sl; input-low copy: supply on sh
+    assert "VSl sl 0 0.5" in lines and "VSh sh 0 0.5" in lines
+    assert f"Xl sl 0 0 sl sl yl {cells.INVERTER}" in lines
+    assert f"Xh 0 0 0 sh sh yh {cells.INVERTER}" in lines
     assert "VPL pl 0 0.5" in lines and "VNG ng 0 0.5" in lines
     assert not [line for line in lines if " 0.4" in line]
 
-    lines = sizing.write_mismatch_deck(CHOSEN, TT050, 3, 7, folder).read_text().splitlines()
-    assert "VH vh 0 0.5" in lines
+    lines = decks.write_mismatch_deck(CHOSEN, TT050, 3, 7, folder).read_text().splitlines()
+    assert "VH vh 0 0.5" in lines and "VIN_A in_a 0 0.5" in lines
     assert [line for line in lines if line.startswith("X") and " vh " in line] == [
-        f"X{k} vh 0 0 vh vh y{k} {sizing.CELL}" for k in range(3)]
+        f"X{k} in_a 0 0 vh vh y{k} {cells.INVERTER}" for k in range(3)]
     assert any(line.startswith(".option") and "seed=7" in line for line in lines)
 
 
 def test_the_050_corner_runs_at_050(tmp_path):
-    folder = sizing.prepare_folder(tmp_path / "worker0")
-    low, high = (sizing.simulate(CHOSEN, corner, folder)["voh_25"] for corner in (TT, TT050))
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    low, high = (decks.simulate(CHOSEN, corner, folder)["voh_25"] for corner in (TT, TT050))
     assert low == pytest.approx(0.4, abs=0.005)
     assert high == pytest.approx(0.5, abs=0.005)
 
@@ -141,18 +146,18 @@ def test_the_050_corner_runs_at_050(tmp_path):
 # one real run against the devices' own currents
 
 def probe(folder, load_drain, pulldown_drain):
-    lines = sizing.header("each device alone", "tt")
-    lines += sizing.probe_lines(CHOSEN, TT.vdd, load_drain, pulldown_drain)
-    lines += [".control", "option temp=25", "op", *sizing.probe_measures(), ".endc", ".end", ""]
+    lines = spice.header("each device alone", "tt")
+    lines += decks.probe_lines(CHOSEN, TT.vdd, load_drain, pulldown_drain)
+    lines += [".control", "option temp=25", "op", *decks.probe_measures(), ".endc", ".end", ""]
     deck = folder / "probe.spice"
     deck.write_text("\n".join(lines))
-    return sizing.parse_measures(sizing.run_deck(deck), ["iload", "ipd"])
+    return spice.parse_measures(spice.run_deck(deck), ["iload", "ipd"])
 
 
 def test_vol_matches_the_device_currents(tmp_path):
     """At the output-low level the saturated load and the pull-down in triode carry equal current."""
-    folder = sizing.prepare_folder(tmp_path / "worker0")
-    dc = sizing.simulate(CHOSEN, TT, folder)
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    dc = decks.simulate(CHOSEN, TT, folder)
     vol = dc["vol_25"]
     assert 0 < vol < 0.1 * TT.vdd
 
@@ -176,11 +181,11 @@ def test_vol_matches_the_device_currents(tmp_path):
 
 def test_transient_stops_at_the_step_limit(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "STEP_LIMIT", 50)
-    folder = sizing.prepare_folder(tmp_path / "worker0")
-    deck = sizing.write_transient_deck(CHOSEN, TT, 1e-5, folder)
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    deck = decks.write_transient_deck(CHOSEN, TT, 1e-5, folder)
 
     with pytest.raises(SpiceError, match="limit of 50 time points"):
-        sizing.run_deck(deck)
+        spice.run_deck(deck)
 
 
 # delays against the waveform and a hand calculation
@@ -198,12 +203,12 @@ def test_delay_measures_match_the_waveform(tmp_path):
     """The deck's measures against crossings read from the same run's waveform, so a swapped edge shows."""
     import numpy
 
-    folder = sizing.prepare_folder(tmp_path / "worker0")
-    dc = sizing.simulate(CHOSEN, TT, folder)
-    deck = sizing.write_transient_deck(CHOSEN, TT, sizing.transient_window(CHOSEN, TT, dc), folder)
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    dc = decks.simulate(CHOSEN, TT, folder)
+    deck = decks.write_transient_deck(CHOSEN, TT, decks.transient_window(CHOSEN, TT, dc), folder)
     text = deck.read_text().replace(".endc", "wrdata wave.txt v(a) v(y)\n.endc")
     deck.write_text(text)
-    measures = sizing.parse_measures(sizing.run_deck(deck), sizing.TRANSIENT_NAMES)
+    measures = spice.parse_measures(spice.run_deck(deck), decks.delay_names(CHOSEN.topology))
 
     data = numpy.loadtxt(folder / "wave.txt")
     time, a, y = data[:, 0], data[:, 1], data[:, 3]
@@ -218,24 +223,24 @@ def test_delay_measures_match_the_waveform(tmp_path):
 
 def test_rise_delay_against_charge_over_current(tmp_path):
     """A step on the input against the integral of C dV / I over the output's swing from 0.025 V to VDD/2."""
-    folder = sizing.prepare_folder(tmp_path / "worker0")
+    folder = spice.prepare_folder(tmp_path / "worker0")
     cell = CHOSEN.subckt()
-    load = [f"X3 y 0 0 vpwr vpwr z {sizing.CELL}", f"CL y 0 {sizing.LOAD_CAP:g}"]
+    load = [f"X3 y 0 0 vpwr vpwr z {cells.INVERTER}", f"CL y 0 {cells.LOAD_CAP:g}"]
 
     # step response: the input falls at 1 ns and the load alone charges the node; timing starts at
     # 0.025 V, past the kick that the input's overlap capacitance gives the node
-    lines = sizing.header("step", "tt") + cell + ["VDD vpwr 0 0.4", "VIN in 0 pulse(0.4 0 1n 1p 1p 1 2)",
-                                                   f"X2 in 0 0 vpwr vpwr y {sizing.CELL}", *load]
+    lines = spice.header("step", "tt") + cell + ["VDD vpwr 0 0.4", "VIN in 0 pulse(0.4 0 1n 1p 1p 1 2)",
+                                                   f"X2 in 0 0 vpwr vpwr y {cells.INVERTER}", *load]
     lines += [".control", "option temp=25", "tran 2n 3u 0 2n", "meas tran t0 when v(y)=0.025 rise=1",
               "meas tran t50 when v(y)=0.2 rise=1", "let tstep = t50 - t0", "echo mustick tstep $&tstep", ".endc", ".end", ""]
     (folder / "step.spice").write_text("\n".join(lines))
-    step = sizing.parse_measures(sizing.run_deck(folder / "step.spice"), ["tstep"])["tstep"]
+    step = spice.parse_measures(spice.run_deck(folder / "step.spice"), ["tstep"])["tstep"]
 
     # the node held at points of its swing: charging current from DC, capacitance from AC
     # (the AC figure holds the next stage's Miller gain at that point)
     points = [0.0375 + 0.025 * k for k in range(7)]
-    lines = sizing.header("node", "tt") + cell + ["VDD vpwr 0 0.4", "VIN in 0 0",
-                                                  f"X2 in 0 0 vpwr vpwr y {sizing.CELL}", *load, "VY y 0 dc 0 ac 1"]
+    lines = spice.header("node", "tt") + cell + ["VDD vpwr 0 0.4", "VIN in 0 0",
+                                                  f"X2 in 0 0 vpwr vpwr y {cells.INVERTER}", *load, "VY y 0 dc 0 ac 1"]
     lines += [".control", "option temp=25"]
     for k, volts in enumerate(points):
         lines += [f"alter vy dc = {volts}", "op", f"let i{k} = i(vy)", f"echo mustick i{k} $&i{k}",
@@ -243,11 +248,11 @@ def test_rise_delay_against_charge_over_current(tmp_path):
     lines += [".endc", ".end", ""]
     (folder / "node.spice").write_text("\n".join(lines))
     names = [f"{kind}{k}" for k in range(len(points)) for kind in "ic"]
-    node = sizing.parse_measures(sizing.run_deck(folder / "node.spice"), names)
+    node = spice.parse_measures(spice.run_deck(folder / "node.spice"), names)
 
     # t = integral of C dV / I from 0.025 V to VDD/2, by midpoints
     hand = sum(node[f"c{k}"] / node[f"i{k}"] * 0.025 for k in range(len(points)))
-    assert all(node[f"c{k}"] > sizing.LOAD_CAP for k in range(len(points)))
+    assert all(node[f"c{k}"] > cells.LOAD_CAP for k in range(len(points)))
     assert step == pytest.approx(hand, rel=0.05)
 
 
@@ -257,37 +262,37 @@ def mismatch_output(samples, skip=None, replace=None):
     lines = []
     for temp in judged.TEMPS:
         for k in range(samples):
-            name = sizing.sample_name(temp, k)
+            name = decks.sample_name(temp, k)
             if name != skip:
                 lines.append(f"mustick {name} {replace if name == 'vol_100_1' and replace else 0.001 * (k + 1)}")
     return "\n".join(lines) + "\n"
 
 
 def test_mismatch_levels_from_output():
-    levels = sizing.mismatch_levels(mismatch_output(3), 3)
+    levels = decks.mismatch_levels(mismatch_output(3), 3, INVERTER)
     assert levels[100] == pytest.approx([0.001, 0.002, 0.003])
     assert set(levels) == set(judged.TEMPS)
 
 
 def test_mismatch_levels_missing_sample_fails():
     with pytest.raises(SpiceError, match="missing measures: vol_m40_2"):
-        sizing.mismatch_levels(mismatch_output(3, skip="vol_m40_2"), 3)
+        decks.mismatch_levels(mismatch_output(3, skip="vol_m40_2"), 3, INVERTER)
 
 
 def test_mismatch_levels_missing_temperature_fails():
     text = "".join(line + "\n" for line in mismatch_output(3).splitlines() if not line.startswith("mustick vol_25_"))
     with pytest.raises(SpiceError, match="missing measures: vol_25_0"):
-        sizing.mismatch_levels(text, 3)
+        decks.mismatch_levels(text, 3, INVERTER)
 
 
 def test_mismatch_levels_garbled_sample_fails():
     with pytest.raises(SpiceError, match="vol_100_1"):
-        sizing.mismatch_levels(mismatch_output(3, replace="0.00x2"), 3)
+        decks.mismatch_levels(mismatch_output(3, replace="0.00x2"), 3, INVERTER)
 
 
 def test_mismatch_levels_garbled_line_fails():
     with pytest.raises(SpiceError, match="garbled measure line"):
-        sizing.mismatch_levels(mismatch_output(3).replace("mustick vol_25_1 ", "mustick vol_25_1: "), 3)
+        decks.mismatch_levels(mismatch_output(3).replace("mustick vol_25_1 ", "mustick vol_25_1: "), 3, INVERTER)
 
 
 # draws
@@ -359,8 +364,8 @@ def fake_result(candidate=CHOSEN, vol=3.0, voh=99.0, mismatch=(), slower=100e-6,
         levels = {}
         for temp in judged.TEMPS:
             hot = each == corner and temp == 100
-            levels[sizing.level_name("vol", temp)] = (vol if hot else 1.0) * each.vdd / 100
-            levels[sizing.level_name("voh", temp)] = (voh if hot else 99.5) * each.vdd / 100
+            levels[decks.level_name("vol", temp)] = (vol if hot else 1.0) * each.vdd / 100
+            levels[decks.level_name("voh", temp)] = (voh if hot else 99.5) * each.vdd / 100
         measures[each] = levels | {"iload": 1e-12, "ipd": 1e-10, "istatic": 1e-12}
     measures[TT] |= {"tpd_rise": 1e-6, "tpd_fall": 5e-7}
     measures[SS] |= {"tpd_rise": slower, "tpd_fall": slower / 2}
@@ -523,12 +528,12 @@ CASES = Path(__file__).parent / "cases" / "sizing"
 
 
 def test_committed_sizing_from_stick():
-    assert sizing.committed(CASES / "two_fingers.stick") == CHOSEN
+    assert cells.committed(stick_path=CASES / "two_fingers.stick") == CHOSEN
 
 
 def test_unequal_fingers_are_refused():
     with pytest.raises(sizing.SizingError, match="equal pull-down fingers"):
-        sizing.committed(CASES / "unequal_fingers.stick")
+        cells.committed(stick_path=CASES / "unequal_fingers.stick")
 
 
 # one deck of many instances against one run per sample
@@ -549,11 +554,11 @@ def test_instances_in_one_deck_spread_as_one_run_per_sample(tmp_path):
     the median level and a sigma ratio of 0.62 to 1.62, so a factor of two in either shows.
     """
     samples = 40
-    folder = sizing.prepare_folder(tmp_path / "worker0")
-    deck = sizing.simulate_mismatch(CHOSEN, SS, samples, 1, folder)
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    deck = decks.simulate_mismatch(CHOSEN, SS, samples, 1, folder)
     runs = {t: [] for t in judged.TEMPS}
     for seed in range(1, samples + 1):
-        for temp, levels in sizing.simulate_mismatch(CHOSEN, SS, 1, seed, folder).items():
+        for temp, levels in decks.simulate_mismatch(CHOSEN, SS, 1, seed, folder).items():
             runs[temp] += levels
 
     for temp in (-40, 100):
@@ -569,12 +574,12 @@ def test_instances_in_one_deck_spread_as_one_run_per_sample(tmp_path):
 
 
 def test_klu_gives_the_levels_of_the_default_solver(tmp_path, monkeypatch):
-    folder = sizing.prepare_folder(tmp_path / "worker0")
-    klu = sizing.simulate_mismatch(CHOSEN, FF, 20, 5, folder)
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    klu = decks.simulate_mismatch(CHOSEN, FF, 20, 5, folder)
     log = folder / f"{CHOSEN.name}_{FF.name}_mismatch_20_seed5.log"
     assert "Using KLU" in log.read_text()
     monkeypatch.setattr(judged, "MISMATCH_OPTIONS", spice.OPTIONS)
-    sparse = sizing.simulate_mismatch(CHOSEN, FF, 20, 5, folder)
+    sparse = decks.simulate_mismatch(CHOSEN, FF, 20, 5, folder)
     assert "Using SPARSE" in log.read_text()
     for temp in judged.TEMPS:
         assert klu[temp] == pytest.approx(sparse[temp], rel=1e-6)
@@ -619,3 +624,170 @@ def test_a_failed_mismatch_corner_fails_the_candidate(tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "run_pool", lambda function, jobs, workers, out: [function(*args, out) for args in jobs])
     draws = sizing.draw_runs([CHOSEN], 4, 1, 1, tmp_path)
     assert draws[CHOSEN] == (None, "sf deck: missing measures: vol_100_3")
+
+
+# two-input cells
+
+NAND2 = Candidate(Device("nfet_01v8_lvt", 0.5, 0.35), Device("pfet_01v8", 0.42, 0.25), "mustick_pn_nand2_1")
+NOR2 = Candidate(Device("nfet_01v8_lvt", 0.5, 0.35), Device("pfet_01v8", 0.42, 0.3), "mustick_pn_nor2_1")
+
+
+def test_two_input_vectors():
+    assert NAND2.topology.low == ["11"] and NAND2.topology.high == ["00", "01", "10"]
+    assert NOR2.topology.low == ["01", "10", "11"] and NOR2.topology.high == ["00"]
+    assert decks.level_name("vol", -40, "01") == "vol_01_m40" and decks.level_name("vol", -40) == "vol_m40"
+
+
+def compiles(text, sites):
+    parsed = stick.parse(text.replace("sites 1", f"sites {sites}"), "<case>")
+    try:
+        layout.compile_stick(parsed)
+    except stick.StickError:
+        return False
+    return True
+
+
+@pytest.mark.parametrize("cell", ["mustick_pn_nand2_1", "mustick_pn_nor2_1"])
+def test_two_input_sites_are_the_least_that_the_compiler_draws(cell):
+    for candidate in cells.candidates(cell)[::9]:
+        texts = candidate.stick_texts()
+        assert any(compiles(text, candidate.sites) for text in texts), candidate.name
+        assert not any(compiles(text, candidate.sites - 1) for text in texts), candidate.name
+
+
+def test_nand2_crosses_over_a_long_load_only():
+    short = Candidate(Device("nfet_01v8_lvt", 0.5, 0.35), Device("pfet_01v8", 0.42, 0.3), "mustick_pn_nand2_1")
+    long = Candidate(Device("nfet_01v8_lvt", 0.5, 0.35), Device("pfet_01v8", 0.42, 0.4), "mustick_pn_nand2_1")
+    assert short.sites == 7 and long.sites == 6
+    assert not compiles(short.stick_texts()[0], 6) and compiles(long.stick_texts()[0], 6)
+
+
+def test_an_arrangement_that_cannot_be_drawn_is_refused(monkeypatch):
+    broken = {"nor": [cells.ARRANGEMENTS["nor"][0].replace("li Y 2:n 2:p 6:p", "li Y 2:n 2:p 6:p\nli VGND 2:band 4:band")]}
+    monkeypatch.setattr(cells, "ARRANGEMENTS", broken)
+    with pytest.raises(ValueError, match="no stick diagram"):
+        Candidate(Device("nfet_01v8_lvt", 0.5, 0.35), Device("pfet_01v8", 0.42, 0.3), "mustick_pn_nor2_1")
+
+
+@pytest.mark.parametrize("cell", ["mustick_pn_nand2_1", "mustick_pn_nor2_1"])
+def test_two_input_committed_stick_is_an_arrangement(cell):
+    path = Path("cells") / cell / f"{cell}.stick"
+    drawn = stick.read(path)
+    candidate = cells.committed(cell)
+    assert candidate.sites == drawn.sites
+
+    def shape(parsed):
+        routes = [(r.net, [(n.column, n.level) for n in r.nodes], r.pin) for r in parsed.routes]
+        return ({k: tokens for k, (tokens, _) in parsed.strips.items()}, {k: c for k, (c, _) in parsed.pads.items()},
+                routes, {k: (d.model, d.gate, d.w, d.l) for k, d in parsed.devices.items()})
+
+    assert any(shape(stick.parse(text, "<arrangement>")) == shape(drawn) for text in candidate.stick_texts())
+
+
+def test_two_input_cell_takes_one_finger_per_input():
+    with pytest.raises(ValueError, match="one pull-down finger per input"):
+        Candidate(Device("nfet_01v8_lvt", 0.5, 0.35, 2), Device("pfet_01v8", 0.42, 0.3), "mustick_pn_nor2_1")
+    with pytest.raises(ValueError, match="unknown cell"):
+        Candidate(Device("nfet_01v8_lvt", 0.5, 0.35), Device("pfet_01v8", 0.42, 0.3), "mustick_pn_xor2_1")
+
+
+def test_two_input_committed_needs_a_finger_on_each_input(tmp_path):
+    text = Path("cells/mustick_pn_nor2_1/mustick_pn_nor2_1.stick").read_text()
+    path = tmp_path / "both_on_a.stick"
+    path.write_text(text.replace("device MNB nfet_01v8_lvt B", "device MNB nfet_01v8_lvt A"))
+    with pytest.raises(sizing.SizingError, match="each of A, B"):
+        cells.committed("mustick_pn_nor2_1", path)
+
+
+def nor2_measures(levels, temps=judged.TEMPS):
+    """DC measures of a NOR2 with the given output-low level per vector, in volts, at every temperature."""
+    found = {decks.level_name("voh", t, "00"): 0.399 for t in temps}
+    found |= {decks.level_name("vol", t, vector): volts for t in temps for vector, volts in levels.items()}
+    return found
+
+
+@pytest.mark.parametrize("levels", [{"01": 0.004, "10": 0.03, "11": 0.002}, {"01": 0.03, "10": 0.004, "11": 0.002}])
+def test_vol_is_the_highest_over_the_low_vectors(levels):
+    result = Result(NOR2, {TT: nor2_measures(levels)})
+    assert result.worst_vol(TT)[1] == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("low_first", [False, True])
+def test_voh_is_the_lowest_over_the_high_vectors(low_first):
+    levels = [("00", 0.398), ("01", 0.35), ("10", 0.396)]
+    levels = levels[::-1] if low_first else levels
+    measures = {decks.level_name("vol", t, "11"): 0.001 for t in judged.TEMPS}
+    measures |= {decks.level_name("voh", t, vector): volts for t in judged.TEMPS for vector, volts in levels}
+    assert Result(NAND2, {TT: measures}).worst_voh(TT)[1] == pytest.approx(87.5)
+
+
+def test_a_missing_vector_fails():
+    measures = nor2_measures({"01": 0.004, "11": 0.002})
+    with pytest.raises(sizing.SizingError, match="no vol_10_m40"):
+        Result(NOR2, {TT: measures}).worst_vol(TT)
+
+
+@pytest.mark.parametrize("a_slower", [False, True])
+def test_delays_take_the_slower_input(a_slower):
+    slow, fast = (2e-6, 1e-6), (1.5e-6, 0.5e-6)
+    a, b = (slow, fast) if a_slower else (fast, slow)
+    measures = {"tpd_rise_a": a[0], "tpd_fall_a": a[1], "tpd_rise_b": b[0], "tpd_fall_b": b[1]}
+    assert decks.delays(measures, NAND2.topology) == slow
+    assert decks.delays({}, NAND2.topology) is None
+
+
+def nor2_output(samples, values):
+    """A NOR2 mismatch run with values[vector][index] at every temperature."""
+    lines = [f"mustick {decks.sample_name(t, k, vector)} {values[vector][k]}"
+             for vector in NOR2.topology.low for t in judged.TEMPS for k in range(samples)]
+    return "\n".join(lines) + "\n"
+
+
+def test_mismatch_level_is_each_samples_highest_vector():
+    values = {"01": [0.004, 0.03], "10": [0.02, 0.005], "11": [0.002, 0.0025]}
+    levels = decks.mismatch_levels(nor2_output(2, values), 2, NOR2.topology)
+    assert levels[100] == pytest.approx([0.02, 0.03])
+
+
+def test_mismatch_level_missing_vector_fails():
+    text = "".join(line + "\n" for line in nor2_output(2, {v: [0.001, 0.002] for v in NOR2.topology.low}).splitlines()
+                   if "vol_10_" not in line)
+    with pytest.raises(SpiceError, match="missing measures: vol_10_100_0, .*vol_10_m40_1"):
+        decks.mismatch_levels(text, 2, NOR2.topology)
+
+
+def test_alter_keeps_each_instances_mismatch(tmp_path):
+    """The NOR2 deck with its later vectors replaced by the first: every instance reads the same
+    level each time, so alter changes the inputs and draws no new mismatch."""
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    deck = decks.write_mismatch_deck(NOR2, TT, 6, 3, folder)
+    text = deck.read_text()
+    assert "alter vin_a dc = 0.4" in text and "alter vin_b dc = 0" in text
+    deck.write_text(text.replace("alter vin_a dc = 0.4", "alter vin_a dc = 0").replace("alter vin_b dc = 0\n", "alter vin_b dc = 0.4\n"))
+    names = [decks.sample_name(t, k, v) for v in NOR2.topology.low for t in judged.TEMPS for k in range(6)]
+    measures = spice.parse_measures(spice.run_deck(deck), names)
+    for k in range(6):
+        first = measures[decks.sample_name(100, k, "01")]
+        assert measures[decks.sample_name(100, k, "10")] == first == measures[decks.sample_name(100, k, "11")]
+    assert len({measures[decks.sample_name(100, k, "01")] for k in range(6)}) == 6
+
+
+def test_nand2_vol_matches_the_stack_current(tmp_path):
+    """At the NAND2's output-low level the saturated load and the series stack carry equal current."""
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    dc = decks.simulate(NAND2, TT, folder)
+    vol = dc["vol_11_25"]
+    assert 0 < vol < 0.1 * TT.vdd
+
+    def probe(drain):
+        lines = spice.header("each part alone", "tt") + decks.probe_lines(NAND2, TT.vdd, vol, drain)
+        lines += [".control", "option temp=25", "op", *decks.probe_measures(), ".endc", ".end", ""]
+        (folder / "probe.spice").write_text("\n".join(lines))
+        return spice.parse_measures(spice.run_deck(folder / "probe.spice"), ["iload", "ipd"])
+
+    at_vol = probe(vol)
+    assert at_vol["iload"] == pytest.approx(dc["iload"], rel=0.02)
+    assert at_vol["ipd"] == pytest.approx(dc["iload"], rel=0.02)
+    assert dc["istatic"] == pytest.approx(at_vol["ipd"], rel=0.02)
+    for factor in (0.5, 2.0):
+        assert abs(probe(factor * vol)["ipd"] / dc["iload"] - 1) > 0.2

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from mustick import spice
-from mustick.sizing import pn as sizing
+from mustick.sizing import pn_cells, pn_decks
 from mustick.spice import SpiceError
 
 GOOD = (Path(__file__).parent / "cases" / "sizing" / "pn_inv_tt_dc.txt").read_text()
@@ -12,9 +12,9 @@ GOOD = (Path(__file__).parent / "cases" / "sizing" / "pn_inv_tt_dc.txt").read_te
 # parsing
 
 def test_good_output_parses():
-    measures = spice.parse_measures(GOOD, sizing.dc_names())
+    measures = spice.parse_measures(GOOD, pn_decks.dc_names(pn_cells.CELLS[pn_cells.INVERTER]))
 
-    assert set(measures) == set(sizing.dc_names())
+    assert set(measures) == set(pn_decks.dc_names(pn_cells.CELLS[pn_cells.INVERTER]))
     assert measures["vol_25"] == pytest.approx(0.00177655, rel=1e-9)
     assert measures["vol_m40"] == pytest.approx(0.000295477, rel=1e-9)
     assert measures["iload"] == pytest.approx(9.67758e-10, rel=1e-9)
@@ -32,28 +32,28 @@ def test_garbled_line_raises(garbled):
     assert garbled in text
 
     with pytest.raises(SpiceError, match="vol_25"):
-        spice.parse_measures(text, sizing.dc_names())
+        spice.parse_measures(text, pn_decks.dc_names(pn_cells.CELLS[pn_cells.INVERTER]))
 
 
 def test_missing_measure_raises():
     text = GOOD.replace("mustick ipd 2.17587E-08\n", "")
 
     with pytest.raises(SpiceError, match="missing measures: ipd"):
-        spice.parse_measures(text, sizing.dc_names())
+        spice.parse_measures(text, pn_decks.dc_names(pn_cells.CELLS[pn_cells.INVERTER]))
 
 
 def test_repeated_measure_raises():
     text = GOOD + "mustick ipd 2.17587E-08\n"
 
     with pytest.raises(SpiceError, match="ipd printed twice"):
-        spice.parse_measures(text, sizing.dc_names())
+        spice.parse_measures(text, pn_decks.dc_names(pn_cells.CELLS[pn_cells.INVERTER]))
 
 
 def test_ngspice_error_raises():
     text = GOOD + "Error: measure  tpd_rise  trig(TRIG) : out of interval\n"
 
     with pytest.raises(SpiceError, match="out of interval"):
-        spice.parse_measures(text, sizing.dc_names())
+        spice.parse_measures(text, pn_decks.dc_names(pn_cells.CELLS[pn_cells.INVERTER]))
 
 
 

@@ -15,14 +15,13 @@ import sys
 import time as clock
 from pathlib import Path
 
-from mustick.benches.ring import RingError, crossings, read_wave
 from mustick.benches.ro import RoError
 from mustick.benches.ro.figures import whole_period
 from mustick.benches.ro.predict import predict
 from mustick.macro import block
 from mustick.macro.rings import macro_ring
 from mustick.macro.spef import SpefError, net_loads, read_spef
-from mustick.spice import STEP_LIMIT, SpiceError, prepare_folder, run_deck, signoff_environment
+from mustick.spice import STEP_LIMIT, SpiceError, crossings, prepare_folder, read_wave, run_deck, signoff_environment
 from mustick.views.tables import Library, TableError
 
 OUT_LOAD = 2e-15                  # a bare pin, on top of the routed net
@@ -107,7 +106,7 @@ def path_error(path: Path, ring: block.Structure, period: float, vdd: float) -> 
     """Frequency at out against the tap's, counted after the settling periods."""
     try:
         time, out, tap = read_wave(path, ("time", "v(out)", f"v({block.spice_name(ring.output)})"))
-    except RingError as error:
+    except SpiceError as error:
         raise ReadoutError(str(error)) from None
     after = (START + SETTLE_PERIODS) * period
     return error_pct(frequency(time, out, vdd, after), frequency(time, tap, vdd, after))
@@ -154,7 +153,7 @@ def deselected_drift(path: Path, macro: block.Macro, ring: block.Structure, vdd:
         raise ReadoutError(f"{ring.name} is the macro's only ring, so no deselected tap is measured")
     try:
         _, *taps = read_wave(path, ("time", *probes(macro, ring)))
-    except RingError as error:
+    except SpiceError as error:
         raise ReadoutError(str(error)) from None
     return max(drift_pct(values, one.stopped[one.output], vdd) for one, values in zip(others, taps))
 

@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mustick.netlist import SUPPLIES, Device, Netlist, NetlistError, kit_ports, read_netlist, spice_number
-from mustick.spice import STEP_LIMIT, SpiceError, echo, header, parse_measures, run_deck, run_pool
+from mustick.spice import STEP_LIMIT, SpiceError, crossings, echo, header, parse_measures, read_wave, run_deck, run_pool
 
 PORTS = kit_ports(("A",), ("Y",))
 FETS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")
@@ -183,44 +183,6 @@ def write_chain_deck(netlist: Netlist, settings: Settings, slew_rise: float, sle
 
 # waveform and figures
 
-def read_wave(path: Path, names: tuple[str, ...] = WAVE_NAMES) -> tuple[list[float], ...]:
-    """The named columns of wrdata's table (time, v(n0) and i(vring) unless told), with time
-    first and strictly increasing."""
-    try:
-        rows = path.read_text().splitlines()
-    except OSError as error:
-        raise RingError(f"{path}: {error}") from None
-    if not rows or tuple(rows[0].split()) != tuple(names):
-        raise RingError(f"{path}: header is not '{' '.join(names)}'")
-    columns: tuple[list[float], ...] = tuple([] for _ in names)
-    for number, row in enumerate(rows[1:], 2):
-        words = row.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(math.isfinite(v) for v in values):
-            raise RingError(f"{path}:{number}: garbled row '{row.strip()}'")
-        if columns[0] and values[0] <= columns[0][-1]:
-            raise RingError(f"{path}:{number}: time {values[0]:g} does not increase")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise RingError(f"{path}: fewer than two time points")
-    return columns
-
-
-def crossings(time: list[float], values: list[float], level: float, rising: bool) -> list[float]:
-    """Times where values pass level in one direction, interpolated between points."""
-    found = []
-    for k in range(1, len(time)):
-        before, after = values[k - 1], values[k]
-        if (rising and before < level <= after) or (not rising and before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(time[k - 1] + share * (time[k] - time[k - 1]))
-    return found
-
-
 def whole_periods(rises: list[float]) -> int:
     """Periods between the first and last rising crossing; fewer than two means no ring."""
     periods = len(rises) - 1
@@ -356,7 +318,7 @@ def simulate(cell: str, settings: Settings, netlists: Path, folder: Path) -> Res
     deck = write_ring_deck(netlist, settings, folder)
     try:
         measures = parse_measures(run_deck(deck), STATIC_NAMES)
-        ring = ring_figures(cell, settings, measures, read_wave(folder / f"{cell}_ring_wave.txt"))
+        ring = ring_figures(cell, settings, measures, read_wave(folder / f"{cell}_ring_wave.txt", WAVE_NAMES))
         chain = write_chain_deck(netlist, settings, ring.slew_rise, ring.slew_fall, ring.period, folder)
         delays = parse_measures(run_deck(chain), CHAIN_NAMES)
     except SpiceError as error:

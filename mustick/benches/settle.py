@@ -22,7 +22,7 @@ from pathlib import Path
 from mustick import cell as cell_format
 from mustick import spice
 from mustick.netlist import Netlist, NetlistError, kit_ports, read_netlist
-from mustick.sizing.pn import COX, JUNCTION_PER_WIDTH
+from mustick.sizing.pn_cells import COX, JUNCTION_PER_WIDTH
 from mustick.benches.skew import temp_name
 from mustick.spice import SpiceError, echo, header, parse_measures, run_deck, run_pool
 

@@ -25,7 +25,8 @@ from mustick.draw import layout, rules, stick
 from mustick import spice
 from mustick.sizing import judged
 from mustick.sizing.judged import Corner
-from mustick.sizing.pn import COX, JUNCTION_PER_WIDTH, WINDOW_MARGIN, Device, SizingError, attempt, worst
+from mustick.sizing.pn import attempt, worst
+from mustick.sizing.pn_cells import COX, JUNCTION_PER_WIDTH, WINDOW_MARGIN, Device, SizingError
 from mustick.spice import SpiceError, header, parse_measures, run_deck, run_pool
 
 VDD = 0.40

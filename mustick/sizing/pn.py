@@ -1,357 +1,49 @@
-"""Sizing sweep for the pseudo-NMOS inverter mustick_pn_inv_1.
+"""Sizing sweep for the pseudo-NMOS cells mustick_pn_inv_1, mustick_pn_nand2_1 and mustick_pn_nor2_1.
 
 Each candidate pair of pull-down and load gets a DC deck per corner, each at its own supply,
-for its static levels and device currents, and a transient deck at tt and ss that times it
-between two copies of itself. A candidate whose nominal levels pass gets one mismatch deck
-per judged corner of 200 instances with the input high, each drawing its own mismatch, and
-qualifies when every sample keeps the margin. The qualified candidates are then confirmed on
-1,000 samples in the order of the selection rule, and the first with no sample over the limit
-is chosen. Decks run in a pool with one ngspice thread and one run folder per worker, and a
-missing or garbled measure fails its candidate.
+for its static levels over every input vector and its device currents, and a transient deck at
+tt and ss that times each input between two copies of the cell. A candidate whose nominal levels
+pass gets one mismatch deck per judged corner of 200 instances, each drawing its own mismatch,
+with every vector that pulls Y low applied in turn, and qualifies when every sample keeps the
+margin. The qualified candidates are then confirmed on 1,000 samples in the order of the
+selection rule, and the first with no sample over the limit is chosen. Decks run in a pool with
+one ngspice thread and one run folder per worker, and a missing or garbled measure fails its
+candidate.
 """
 
 from __future__ import annotations
 
 import argparse
 import itertools
-import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mustick.draw import rules, stick
-from mustick import spice
 from mustick.sizing import judged
 from mustick.sizing.judged import Corner
-from mustick.spice import SpiceError, echo, header, parse_measures, prepare_folder, run_deck, run_pool
-
-CELL = "mustick_pn_inv_1"
-LOAD_CAP = 1e-15
+from mustick.sizing.pn_cells import CELLS, INVERTER, Candidate, SizingError, candidates, committed
+from mustick.sizing.pn_decks import SLOW, TYPICAL, delays, level_pct, simulate, simulate_mismatch
+from mustick.spice import run_pool
 
 # corners: the judged ones, and fs, where a pseudo-NMOS gate has no low level to keep
 JUDGED = judged.PSEUDO_NMOS
 NOMINAL = judged.PSEUDO_NMOS + judged.SKEW
 TEMPS = judged.TEMPS
-TYPICAL = Corner("tt", 0.40)
-SLOW = Corner("ss", 0.40)
-# delay benches and their temperatures; other corners take their currents at 25 C
-BENCHES = {TYPICAL: 25, SLOW: -40}
-CURRENT_TEMP = 25
-
-# layout limits
-SITE = rules.SITE_WIDTH
-# An lvt finger keeps its lvtn half a spacing from the rail, so its diffusion runs from
-# 0.37 um up to the pad band at 0.885 um.
-N_FINGER_MAX = 0.5
-# A pfet_01v8 sits in a hole of the row's hvtp band, which leaves it 0.675 um of the n-well.
-P_WIDTH_MAX = {"pfet_01v8": 0.675, "pfet_01v8_hvt": 1.0}
-WIDTH_MIN = 0.42
 
 # finalists confirmed before the sweep gives up
 FINALISTS = 12
 
-# transient window
-COX = 8.3e-3                      # F/m2
-JUNCTION_PER_WIDTH = 1e-9         # F/m
-WINDOW_MARGIN = 10
-
 RULE = f"""\
 Selection rule:
-  1. Nominal: VOL at most {judged.LIMIT:g}% and VOH at least {100 - judged.LIMIT:g}% of VDD at
-     {', '.join(c.label for c in JUDGED)}, at {', '.join(str(t) for t in TEMPS)} C.
+  1. Nominal: VOL at most {judged.LIMIT:g}% of VDD over every vector that pulls Y low, and VOH at least
+     {100 - judged.LIMIT:g}% over every other vector, at {', '.join(c.label for c in JUDGED)}, at {', '.join(str(t) for t in TEMPS)} C.
   2. Mismatch: in {judged.SAMPLES} samples (seed {judged.SEED}) at each of those corners and
-     temperatures, the worst VOL at most {judged.MARGIN:g}% of VDD.
-  3. Order: shortest slower delay at ss -40 C; delays within {100 * judged.DELAY_TIE:g}% of it tie, and then
-     fewer sites, then smaller gate area win.
+     temperatures, every low vector applied to the same instances, the worst VOL at most {judged.MARGIN:g}% of VDD.
+  3. Order: shortest slower delay over the inputs at ss -40 C; delays within {100 * judged.DELAY_TIE:g}% of it tie,
+     and then fewer sites, then smaller gate area win.
   4. Confirmation: in that order, the first with no sample over {judged.LIMIT:g}% of VDD in
      {judged.CONFIRM_SAMPLES} samples (seed {judged.CONFIRM_SEED}) at each corner and temperature;
      at most {FINALISTS} finalists."""
-
-
-class SizingError(SpiceError):
-    pass
-
-
-@dataclass(frozen=True)
-class Device:
-    model: str
-    w: float
-    l: float
-    fingers: int = 1
-
-    @property
-    def size(self) -> str:
-        width = f"{self.fingers}x{self.w:g}" if self.fingers > 1 else f"{self.w:g}"
-        return f"{width}/{self.l:g}"
-
-    @property
-    def label(self) -> str:
-        return f"{self.model} {self.size}"
-
-    @property
-    def key(self) -> str:
-        return f"{self.model}_{self.fingers}x{self.w:g}_{self.l:g}"
-
-    def line(self, name: str, d: str, g: str, s: str, b: str) -> str:
-        """One finger as a kit subcircuit instance."""
-        return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{self.model} w={self.w:g} l={self.l:g}"
-
-    def lines(self, name: str, d: str, g: str, s: str, b: str) -> list[str]:
-        return [self.line(f"{name}{k}", d, g, s, b) for k in range(self.fingers)]
-
-
-@dataclass(frozen=True)
-class Candidate:
-    pulldown: Device
-    load: Device
-
-    def __post_init__(self):
-        if not self.pulldown.model.startswith("nfet") or not self.load.model.startswith("pfet"):
-            raise ValueError(f"{self.name}: pull-down must be an nfet and the load a pfet")
-        if not WIDTH_MIN <= self.pulldown.w <= N_FINGER_MAX:
-            raise ValueError(f"{self.name}: N finger width outside {WIDTH_MIN} to {N_FINGER_MAX} um")
-        widest = P_WIDTH_MAX.get(self.load.model, 0.0)
-        if self.load.fingers != 1 or not WIDTH_MIN <= self.load.w <= widest + 1e-9:
-            raise ValueError(f"{self.name}: load must be one {self.load.model} {WIDTH_MIN} to {widest} um wide")
-
-    @property
-    def name(self) -> str:
-        return f"{self.pulldown.key}__{self.load.key}"
-
-    @property
-    def label(self) -> str:
-        return f"{self.pulldown.label} with {self.load.label}"
-
-    @property
-    def sites(self) -> int:
-        # pull-down fingers, then the load and its VPWR contact, as the stick compiler places them
-        fingers, contact, gap = self.pulldown.fingers, rules.LICON, rules.LICON_GATE_SPACE
-        edge = rules.DIFF_SPACE / 2 + rules.DIFF_ENCLOSE_LICON_END
-        load_right = edge + (fingers + 1) * contact + fingers * (self.pulldown.l + 2 * gap) + gap + self.load.l
-        width = load_right + gap + contact + edge
-        if rules.DEVICES[self.load.model]["vt"] != "hvtp":
-            width = max(width, load_right + rules.VT_ENCLOSE_GATE + rules.VT_WIDTH)
-        return math.ceil(round(width / SITE, 6))
-
-    @property
-    def area(self) -> float:
-        return self.sites * SITE * rules.CELL_HEIGHT
-
-    def subckt(self) -> list[str]:
-        return [
-            f".subckt {CELL} A VGND VNB VPB VPWR Y",
-            *self.pulldown.lines("N", "Y", "A", "VGND", "VNB"),
-            *self.load.lines("P", "Y", "VGND", "VPWR", "VPB"),
-            ".ends",
-        ]
-
-    @property
-    def gate_area(self) -> float:
-        return self.pulldown.w * self.pulldown.fingers * self.pulldown.l + self.load.w * self.load.l
-
-    def node_capacitance(self) -> float:
-        """Rough upper estimate of the output node's capacitance in a chain, for the window."""
-        width = (self.pulldown.w * self.pulldown.fingers + self.load.w) * 1e-6
-        return LOAD_CAP + COX * self.gate_area * 1e-12 + JUNCTION_PER_WIDTH * width
-
-
-TRANSIENT_NAMES = ("tpd_rise", "tpd_fall")
-
-
-def level_name(side: str, temp: int) -> str:
-    return f"{side}_m{-temp}" if temp < 0 else f"{side}_{temp}"
-
-
-def dc_names() -> list[str]:
-    levels = [level_name(side, t) for side in ("vol", "voh") for t in TEMPS]
-    return levels + ["iload", "ipd", "istatic"]
-
-
-def candidates() -> list[Candidate]:
-    pulldowns = [
-        Device(model, w, l, fingers)
-        for model in ("nfet_01v8_lvt", "nfet_01v8")
-        for w, fingers in ((0.42, 1), (0.5, 1), (0.5, 2), (0.5, 3))
-        for l in (0.15, 0.25, 0.35, 0.5)
-    ]
-    loads = [
-        Device("pfet_01v8", w, l) for w in (0.42, 0.55, 0.675) for l in (0.15, 0.2, 0.25, 0.3, 0.4, 0.5)
-    ] + [
-        Device("pfet_01v8_hvt", w, l) for w in (0.42, 1.0) for l in (0.15, 0.2, 0.3, 0.5)
-    ]
-    return [Candidate(n, p) for n in pulldowns for p in loads]
-
-
-def committed(stick_path: Path = Path("cells") / CELL / f"{CELL}.stick") -> Candidate:
-    """The sizing drawn in the cell's stick diagram, with equal pull-down fingers."""
-    devices = list(stick.read(stick_path).devices.values())
-    nfets = [d for d in devices if d.model.startswith("nfet")]
-    pfets = [d for d in devices if d.model.startswith("pfet")]
-    if len(pfets) != 1 or not nfets or len({(d.model, d.w, d.l) for d in nfets}) != 1:
-        raise SizingError(f"{stick_path}: expected equal pull-down fingers and one load")
-    finger, load = nfets[0], pfets[0]
-    return Candidate(Device(finger.model, finger.w, finger.l, len(nfets)), Device(load.model, load.w, load.l))
-
-
-# decks
-
-def probe_lines(candidate: Candidate, vdd: float, load_drain: float, pulldown_drain: float) -> list[str]:
-    """Each device alone with its gate on and its drain held at the given voltage."""
-    return [
-        f"VPL pl 0 {vdd:g}",
-        f"VLY ly 0 {load_drain:.9g}",
-        *candidate.load.lines("PL", "ly", "0", "pl", "pl"),
-        f"VNG ng 0 {vdd:g}",
-        f"VNY ny 0 {pulldown_drain:.9g}",
-        *candidate.pulldown.lines("PN", "ny", "ng", "0", "0"),
-    ]
-
-
-def probe_measures() -> list[str]:
-    return [
-        "let iload = i(vly)",
-        "let ipd = -i(vny)",
-        "echo mustick iload $&iload",
-        "echo mustick ipd $&ipd",
-    ]
-
-
-def write_dc_deck(candidate: Candidate, corner: Corner, folder: Path) -> Path:
-    vdd = corner.vdd
-    lines = header(f"{CELL} levels and currents, {candidate.name} at {corner.label}", corner.process)
-    lines += ["", *candidate.subckt()]
-
-    # static copies, input high and input low, input and supply at the corner's VDD
-    lines += [
-        "",
-        f"VS vs 0 {vdd:g}",
-        f"XL vs 0 0 vs vs yl {CELL}",
-        f"VH vh 0 {vdd:g}",
-        f"XH 0 0 0 vh vh yh {CELL}",
-    ]
-
-    # saturation currents, the load's drain low and the pull-down's drain high
-    lines += ["", *probe_lines(candidate, vdd, 0.0, vdd)]
-
-    lines += ["", ".control"]
-    for temp in TEMPS:
-        lines += [f"option temp={temp}", "op"]
-        lines += echo(level_name("vol", temp), "v(yl)")
-        lines += echo(level_name("voh", temp), "v(yh)")
-        if temp == BENCHES.get(corner, CURRENT_TEMP):
-            lines += probe_measures()
-            lines += echo("istatic", "-i(vs)")
-    lines += [".endc", ".end", ""]
-
-    path = folder / f"{candidate.name}_{corner.name}_dc.spice"
-    path.write_text("\n".join(lines))
-    return path
-
-
-def transient_window(candidate: Candidate, corner: Corner, dc: dict[str, float]) -> float:
-    """A margin times the full-swing time of both edges, from the saturation currents."""
-    if dc["ipd"] <= dc["iload"]:
-        raise SizingError(f"{candidate.name}: the load outruns the pull-down at {corner.label}, no falling edge")
-    swing = candidate.node_capacitance() * corner.vdd
-    return WINDOW_MARGIN * (swing / dc["iload"] + swing / (dc["ipd"] - dc["iload"]))
-
-
-def write_transient_deck(candidate: Candidate, corner: Corner, window: float, folder: Path) -> Path:
-    vdd = corner.vdd
-    start, ramp, tmax = window / 20, window / 1000, window / 1000
-    half = vdd / 2
-    lines = header(f"{CELL} delay, {candidate.name} at {corner.label}", corner.process)
-    lines += ["", *candidate.subckt()]
-
-    # driver, cell under test and its load
-    lines += [
-        "",
-        f"VDD vpwr 0 {vdd:g}",
-        f"VIN in 0 pulse(0 {vdd:g} {start:.4g} {ramp:.4g} {ramp:.4g} {window:.4g} {4 * window:.4g})",
-        f"X1 in 0 0 vpwr vpwr a {CELL}",
-        f"X2 a 0 0 vpwr vpwr y {CELL}",
-        f"X3 y 0 0 vpwr vpwr z {CELL}",
-        f"CL y 0 {LOAD_CAP:g}",
-    ]
-
-    lines += [
-        "",
-        ".control",
-        f"option temp={BENCHES[corner]}",
-        f"stop after {spice.STEP_LIMIT}",
-        f"tran {tmax:.4g} {start + 2 * window:.4g} 0 {tmax:.4g}",
-        f"meas tran tpd_rise trig v(a) val={half:g} fall=1 targ v(y) val={half:g} rise=1",
-        f"meas tran tpd_fall trig v(a) val={half:g} rise=1 targ v(y) val={half:g} fall=1",
-        *[f"echo mustick {name} $&{name}" for name in TRANSIENT_NAMES],
-        ".endc",
-        ".end",
-        "",
-    ]
-
-    path = folder / f"{candidate.name}_{corner.name}_tran.spice"
-    path.write_text("\n".join(lines))
-    return path
-
-
-def sample_name(temp: int, index: int) -> str:
-    return f"{level_name('vol', temp)}_{index}"
-
-
-def write_mismatch_deck(candidate: Candidate, corner: Corner, samples: int, seed: int, folder: Path) -> Path:
-    """Instances of the cell with the input high; each instance draws its own mismatch."""
-    lines = header(f"{CELL} output-low level in {samples} mismatch samples, {candidate.name} at {corner.label}",
-                   corner.process, seed=seed, options=judged.MISMATCH_OPTIONS)
-    lines += ["", *candidate.subckt()]
-    lines += ["", f"VH vh 0 {corner.vdd:g}", *[f"X{k} vh 0 0 vh vh y{k} {CELL}" for k in range(samples)]]
-
-    lines += ["", ".control"]
-    for temp in TEMPS:
-        lines += [f"option temp={temp}", "op"]
-        lines += [f"echo mustick {sample_name(temp, k)} $&v(y{k})" for k in range(samples)]
-    lines += [".endc", ".end", ""]
-
-    path = folder / f"{candidate.name}_{corner.name}_mismatch_{samples}_seed{seed}.spice"
-    path.write_text("\n".join(lines))
-    return path
-
-
-def mismatch_levels(text: str, samples: int) -> dict[int, list[float]]:
-    """Each instance's output-low level in volts, per temperature, from a mismatch run."""
-    names = [sample_name(t, k) for t in TEMPS for k in range(samples)]
-    measures = parse_measures(text, names)
-    return {t: [measures[sample_name(t, k)] for k in range(samples)] for t in TEMPS}
-
-
-# running
-
-def switches(corner: Corner, dc: dict[str, float]) -> bool:
-    """True when both static levels at the bench temperature lie outside 20 to 80% of VDD."""
-    vol = dc[level_name("vol", BENCHES[corner])]
-    voh = dc[level_name("voh", BENCHES[corner])]
-    return vol < 0.2 * corner.vdd and voh > 0.8 * corner.vdd
-
-
-def simulate(candidate: Candidate, corner: Corner, folder: Path) -> dict[str, float]:
-    """DC levels and currents, then the delays where the corner has a bench and the cell can switch."""
-    deck = write_dc_deck(candidate, corner, folder)
-    try:
-        measures = parse_measures(run_deck(deck), dc_names())
-        if corner in BENCHES and switches(corner, measures):
-            window = transient_window(candidate, corner, measures)
-            deck = write_transient_deck(candidate, corner, window, folder)
-            measures |= parse_measures(run_deck(deck), TRANSIENT_NAMES)
-    except SpiceError as error:
-        raise SizingError(f"{deck}: {error}") from None
-    return measures
-
-
-def simulate_mismatch(candidate: Candidate, corner: Corner, samples: int, seed: int,
-                      folder: Path) -> dict[int, list[float]]:
-    deck = write_mismatch_deck(candidate, corner, samples, seed, folder)
-    try:
-        return mismatch_levels(run_deck(deck), samples)
-    except SpiceError as error:
-        raise SizingError(f"{deck}: {error}") from None
 
 
 def attempt(function, *args):
@@ -436,10 +128,7 @@ class Result:
         measures = self.measures.get(corner)
         if measures is None:
             raise SizingError(f"{self.candidate.name}: no figures at {corner.label}")
-        names = {t: level_name(side, t) for t in TEMPS}
-        if missing := [n for n in names.values() if n not in measures]:
-            raise SizingError(f"{self.candidate.name}: no {', '.join(missing)} at {corner.label}")
-        return {t: 100 * measures[n] / corner.vdd for t, n in names.items()}
+        return level_pct(measures, self.candidate.topology, side, corner, self.candidate.name)
 
     def worst_vol(self, corner: Corner) -> tuple[int, float]:
         return worst(self.level_pct("vol", corner))
@@ -448,10 +137,8 @@ class Result:
         return worst(self.level_pct("voh", corner), highest=False)
 
     def delays(self, corner: Corner) -> tuple[float, float] | None:
-        measures = self.measures[corner]
-        if "tpd_rise" not in measures:
-            return None
-        return measures["tpd_rise"], measures["tpd_fall"]
+        """The slowest rise and fall over the inputs."""
+        return delays(self.measures[corner], self.candidate.topology)
 
     def slower_delay(self) -> float | None:
         """The slower of the two edges at ss and -40 C.
@@ -570,7 +257,7 @@ def draw_runs(grid: list[Candidate], samples: int, seed: int, jobs: int, out: Pa
 
 
 def sweep(jobs: int, out: Path, grid: list[Candidate] | None = None) -> list[Result]:
-    grid = candidates() if grid is None else grid
+    grid = candidates(INVERTER) if grid is None else grid
 
     # A run that fails (an operating point that does not converge, say) fails its candidate,
     # which then stays in the table with the error and cannot be chosen.
@@ -732,6 +419,7 @@ def model_counts(results: list[Result]) -> list[str]:
 def main(argv: list[str] | None = None) -> None:
     started = time.perf_counter()
     parser = argparse.ArgumentParser(prog="python -m mustick.sizing.pn", description=__doc__.splitlines()[0])
+    parser.add_argument("--cell", choices=list(CELLS), default=INVERTER, help=f"cell to size (default {INVERTER})")
     parser.add_argument("--jobs", type=int, default=3, help="worker processes (default 3)")
     parser.add_argument("--out", type=Path, default=Path("build/sizing"), help="run folder root")
     args = parser.parse_args(argv)
@@ -746,8 +434,9 @@ def main(argv: list[str] | None = None) -> None:
         return f"{(time.perf_counter() - started) / 60:.1f} min"
 
     say(RULE)
-    current = committed()
-    grid = candidates()
+    say(f"cell: {args.cell}")
+    current = committed(args.cell)
+    grid = candidates(args.cell)
     if current not in grid:
         grid.append(current)
     results = sweep(args.jobs, args.out, grid)

@@ -6,11 +6,11 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from mustick.benches.ring import RingError, crossings, read_wave
 from mustick.benches.ro import RoError
 from mustick.benches.ro.deck import wave_names
 from mustick.benches.ro.predict import predict
 from mustick.macro.rings import Ring
+from mustick.spice import SpiceError, crossings, read_wave
 from mustick.views.tables import Library
 
 # The first rising tap crossing ends the edge that the enable's step launched, and the second
@@ -67,7 +67,7 @@ def figures(found: list, wire: dict, stop: float, folder: Path, library: Library
         path = folder / f"{prefix}{ring.name}.txt"
         try:
             time, *nodes = read_wave(path, wave_names(ring))
-        except RingError as error:
+        except SpiceError as error:
             raise RoError(str(error)) from None
         if time[0] != 0:
             raise RoError(f"{path}: starts at {time[0]:g} s, not at 0")
