@@ -791,3 +791,51 @@ def test_nand2_vol_matches_the_stack_current(tmp_path):
     assert dc["istatic"] == pytest.approx(at_vol["ipd"], rel=0.02)
     for factor in (0.5, 2.0):
         assert abs(probe(factor * vol)["ipd"] / dc["iload"] - 1) > 0.2
+
+
+# output-high levels under mismatch, reported
+
+def nand2_high_output(samples, values):
+    lines = [f"mustick {decks.sample_name(t, k, vector, 'voh')} {values[vector][k]}"
+             for vector in NAND2.topology.high for t in judged.TEMPS for k in range(samples)]
+    return "\n".join(lines) + "\n"
+
+
+def test_high_level_is_each_samples_lowest_vector():
+    values = {"00": [0.399, 0.398], "01": [0.35, 0.397], "10": [0.396, 0.02]}
+    levels = decks.mismatch_levels(nand2_high_output(2, values), 2, NAND2.topology, "voh")
+    assert levels[-40] == pytest.approx([0.35, 0.02])
+    with pytest.raises(SpiceError, match="missing measures: voh_00_100_0"):
+        decks.mismatch_levels(nand2_high_output(2, values).replace("mustick voh_00_100_0 ", "mustick other "), 2,
+                              NAND2.topology, "voh")
+
+
+def test_high_draw_holds_the_distance_below_vdd():
+    volts = {c: {t: [0.9 * c.vdd, 0.99 * c.vdd] for t in judged.TEMPS} for c in sizing.JUDGED}
+    volts[SF][-40] = [0.3, 0.396]
+    draw = Draw.from_high_volts(2, 7, volts)
+    worst = draw.worst()
+    assert (worst.corner, worst.temp, worst.index) == (SF, -40, 0) and worst.value == pytest.approx(25.0)
+    assert draw.over(judged.LIMIT, SF) == 1 and draw.over(judged.LIMIT, TT) == 0
+
+
+def test_high_draw_runs_pass_the_side(tmp_path, monkeypatch):
+    seen = []
+
+    def simulate_mismatch(candidate, corner, samples, seed, folder, side="vol"):
+        seen.append(side)
+        return {t: [0.5 * corner.vdd] * samples for t in judged.TEMPS}
+
+    monkeypatch.setattr(sizing, "simulate_mismatch", simulate_mismatch)
+    monkeypatch.setattr(sizing, "run_pool", lambda function, jobs, workers, out: [function(*args, out) for args in jobs])
+    draw, error = sizing.draw_runs([NAND2], 3, 1, 1, tmp_path, side="voh")[NAND2]
+    assert error is None and set(seen) == {"voh"} and draw.worst().value == pytest.approx(50.0)
+
+
+def test_the_high_deck_applies_every_high_vector(tmp_path):
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    lines = decks.write_mismatch_deck(NAND2, TT, 4, 3, folder, "voh").read_text().splitlines()
+    assert "VIN_A in_a 0 0" in lines and "VIN_B in_b 0 0" in lines
+    assert [line for line in lines if line.startswith("alter")] == [
+        "alter vin_a dc = 0", "alter vin_b dc = 0.4", "alter vin_a dc = 0.4", "alter vin_b dc = 0"]
+    assert sum(line.startswith("echo mustick voh_10_m40_") for line in lines) == 4

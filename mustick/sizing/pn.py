@@ -16,6 +16,7 @@ from __future__ import annotations
 import argparse
 import itertools
 import time
+from functools import partial
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -100,6 +101,12 @@ class Draw:
     @classmethod
     def from_volts(cls, samples: int, seed: int, volts: dict[Corner, dict[int, list[float]]]) -> Draw:
         return cls(samples, seed, {corner: {t: [100 * v / corner.vdd for v in values] for t, values in by_temp.items()}
+                                   for corner, by_temp in volts.items()})
+
+    @classmethod
+    def from_high_volts(cls, samples: int, seed: int, volts: dict[Corner, dict[int, list[float]]]) -> Draw:
+        """A draw of output-high levels, each as its distance below VDD, so that the worst is the highest."""
+        return cls(samples, seed, {corner: {t: [100 - 100 * v / corner.vdd for v in values] for t, values in by_temp.items()}
                                    for corner, by_temp in volts.items()})
 
     def worst(self, corner: Corner | None = None, temp: int | None = None) -> Sample:
@@ -237,9 +244,11 @@ def confirm(results: list[Result], confirmation, count: int = FINALISTS) -> tupl
 
 # sweeps
 
-def draw_runs(grid: list[Candidate], samples: int, seed: int, jobs: int, out: Path) -> dict[Candidate, tuple]:
-    """One mismatch deck per judged corner for each candidate, as (draw, error) per candidate."""
-    runs = [(simulate_mismatch, candidate, corner, samples, seed) for candidate in grid for corner in JUDGED]
+def draw_runs(grid: list[Candidate], samples: int, seed: int, jobs: int, out: Path, side: str = "vol") -> dict[Candidate, tuple]:
+    """One mismatch deck per judged corner for each candidate, as (draw, error) per candidate. A draw
+    of the output-high side holds each level's distance below VDD."""
+    function = simulate_mismatch if side == "vol" else partial(simulate_mismatch, side=side)
+    runs = [(function, candidate, corner, samples, seed) for candidate in grid for corner in JUDGED]
     found = {candidate: ({}, []) for candidate in grid}
     for (_, candidate, corner, _, _), (levels, error) in zip(runs, run_pool(attempt, runs, jobs, out)):
         volts, errors = found[candidate]
@@ -247,12 +256,13 @@ def draw_runs(grid: list[Candidate], samples: int, seed: int, jobs: int, out: Pa
             errors.append(error)
         else:
             volts[corner] = levels
+    convert = Draw.from_volts if side == "vol" else Draw.from_high_volts
     draws = {}
     for candidate, (volts, errors) in found.items():
         if errors:
             draws[candidate] = (None, "; ".join(errors))
         else:
-            draws[candidate] = (Draw.from_volts(samples, seed, volts), None)
+            draws[candidate] = (convert(samples, seed, volts), None)
     return draws
 
 
@@ -474,6 +484,12 @@ def main(argv: list[str] | None = None) -> None:
     say(f"\nchosen: {chosen.candidate.label}, {chosen.candidate.sites} sites")
     say(f"\nchosen, worst of {judged.CONFIRM_SAMPLES} at each corner and temperature:\n")
     say(draw_grid(confirmations.found[chosen.candidate][0]))
+    # The rule judges the high level nominally; its spread under mismatch is shown, not judged.
+    high, error = draw_runs([chosen.candidate], judged.CONFIRM_SAMPLES, judged.CONFIRM_SEED, args.jobs,
+                            args.out / "high", side="voh")[chosen.candidate]
+    say(f"\nchosen, output-high level in the same {judged.CONFIRM_SAMPLES} samples, as its distance below VDD "
+        f"over every vector that leaves Y high (reported, not judged):\n")
+    say(f"run failed: {error}" if high is None else draw_grid(high))
     draw, error = confirmations.found[current]
     say(f"\ncommitted ({current.label}), worst of {judged.CONFIRM_SAMPLES} at each corner and temperature:\n")
     say(f"run failed: {error}" if draw is None else draw_grid(draw))

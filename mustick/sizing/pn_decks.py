@@ -48,8 +48,8 @@ def delay_names(topology: Topology) -> list[str]:
     return [f"tpd_{edge}{'_' + tag if tag else ''}" for tag in delay_tags(topology) for edge in ("rise", "fall")]
 
 
-def sample_name(temp: int, index: int, label: str = "") -> str:
-    return f"{level_name('vol', temp, label)}_{index}"
+def sample_name(temp: int, index: int, label: str = "", side: str = "vol") -> str:
+    return f"{level_name(side, temp, label)}_{index}"
 
 
 # DC deck
@@ -187,40 +187,47 @@ def delays(measures: dict[str, float], topology: Topology) -> tuple[float, float
 
 # mismatch deck
 
-def write_mismatch_deck(candidate: Candidate, corner: Corner, samples: int, seed: int, folder: Path) -> Path:
+def write_mismatch_deck(candidate: Candidate, corner: Corner, samples: int, seed: int, folder: Path,
+                        side: str = "vol") -> Path:
     """Instances of the cell on one supply and one set of inputs, each drawing its own mismatch;
-    every vector that pulls Y low is applied to the same instances in turn."""
+    every vector of the side (those that pull Y low, or those that leave it high) is applied to
+    the same instances in turn."""
     topology, vdd, cell = candidate.topology, corner.vdd, candidate.cell
-    lines = header(f"{cell} output-low level in {samples} mismatch samples, {candidate.name} at {corner.label}",
+    vectors = side_vectors(topology, side)
+    what = "output-low" if side == "vol" else "output-high"
+    lines = header(f"{cell} {what} level in {samples} mismatch samples, {candidate.name} at {corner.label}",
                    corner.process, seed=seed, options=judged.MISMATCH_OPTIONS)
     lines += ["", *candidate.subckt()]
-    first = topology.low[0]
+    first = vectors[0]
     lines += ["", f"VH vh 0 {vdd:g}"]
     lines += [f"VIN_{pin} in_{pin.lower()} 0 {vdd * int(bit):g}" for pin, bit in zip(topology.inputs, first)]
     pins = " ".join(f"in_{pin.lower()}" for pin in topology.inputs)
     lines += [f"X{k} {pins} 0 0 vh vh y{k} {cell}" for k in range(samples)]
 
     lines += ["", ".control"]
-    for vector in topology.low:
+    for vector in vectors:
         if vector != first:
             lines += [f"alter vin_{pin.lower()} dc = {vdd * int(bit):g}" for pin, bit in zip(topology.inputs, vector)]
         for temp in TEMPS:
             lines += [f"option temp={temp}", "op"]
-            lines += [f"echo mustick {sample_name(temp, k, topology.label(vector))} $&v(y{k})" for k in range(samples)]
+            lines += [f"echo mustick {sample_name(temp, k, topology.label(vector), side)} $&v(y{k})" for k in range(samples)]
             lines.append("destroy all")
     lines += [".endc", ".end", ""]
 
-    path = folder / f"{candidate.name}_{corner.name}_mismatch_{samples}_seed{seed}.spice"
+    tag = "" if side == "vol" else "_high"
+    path = folder / f"{candidate.name}_{corner.name}_mismatch{tag}_{samples}_seed{seed}.spice"
     path.write_text("\n".join(lines))
     return path
 
 
-def mismatch_levels(text: str, samples: int, topology: Topology) -> dict[int, list[float]]:
-    """Each instance's highest output-low level over the low vectors, in volts, per temperature."""
-    labels = [topology.label(v) for v in topology.low]
-    names = [sample_name(t, k, label) for label in labels for t in TEMPS for k in range(samples)]
+def mismatch_levels(text: str, samples: int, topology: Topology, side: str = "vol") -> dict[int, list[float]]:
+    """Each instance's worst level over the side's vectors, in volts, per temperature: the highest
+    output-low level, or the lowest output-high one."""
+    labels = [topology.label(v) for v in side_vectors(topology, side)]
+    names = [sample_name(t, k, label, side) for label in labels for t in TEMPS for k in range(samples)]
     measures = parse_measures(text, names)
-    return {t: [max(measures[sample_name(t, k, label)] for label in labels) for k in range(samples)] for t in TEMPS}
+    pick = max if side == "vol" else min
+    return {t: [pick(measures[sample_name(t, k, label, side)] for label in labels) for k in range(samples)] for t in TEMPS}
 
 
 # running
@@ -249,9 +256,9 @@ def simulate(candidate: Candidate, corner: Corner, folder: Path) -> dict[str, fl
 
 
 def simulate_mismatch(candidate: Candidate, corner: Corner, samples: int, seed: int,
-                      folder: Path) -> dict[int, list[float]]:
-    deck = write_mismatch_deck(candidate, corner, samples, seed, folder)
+                      folder: Path, side: str = "vol") -> dict[int, list[float]]:
+    deck = write_mismatch_deck(candidate, corner, samples, seed, folder, side)
     try:
-        return mismatch_levels(run_deck(deck), samples, candidate.topology)
+        return mismatch_levels(run_deck(deck), samples, candidate.topology, side)
     except SpiceError as error:
         raise SizingError(f"{deck}: {error}") from None
