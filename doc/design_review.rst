@@ -11,7 +11,8 @@ budget (DR-16 to DR-20), and three in the rule for sizing under mismatch
 (DR-21 to DR-23). The architecture carries the fix for each of the 23, and the
 table below gives the findings in our words together with the test or run that
 covers each fix. A fresh mismatch draw of the built cells found one more
-weakness, MY-1, at the end of the table. Where that test comes with a later step, the row names the
+weakness, MY-1, and the draw of the pseudo-NMOS NAND2's high level another,
+MY-2, both at the end of the table. Where that test comes with a later step, the row names the
 planned key that stands for it in the pending list until the test exists.
 
 The ring figures of DR-1 and DR-3 come from one run of the cells as they were
@@ -422,6 +423,24 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        NAND2's and NOR2's balance, which the resize costs, stands in the
        pending list as ``planned:sizing:cm_nand2_1_balance`` and
        ``planned:sizing:cm_nor2_1_balance``.
+   * - MY-2
+     - medium
+     - The sizing rule judges the output-high level nominally. The
+       pseudo-NMOS NAND2 that the rule chose (0.42/0.35 lvt in series, a
+       0.42/0.3 load) holds 91.75% of VDD at sf and -40 C nominally, with A
+       high and B low. At sf the pfet_01v8 load is slow and the lvt device
+       fast, and at -40 C the load carries 58 fA while an off pull-down leaks
+       17 fA, so mismatch takes the level down: 472 of the sweep's 1,000
+       confirmation samples fall below 90% there, down to 4.42%. The NOR2
+       and the inverter keep theirs everywhere (7.73% and less below VDD).
+     - The pseudo-NMOS sweep reports the chosen cell's high level in its
+       1,000 samples at every judged corner. sf is a Liberty corner of
+       release 2, and the resize that it needs (more pull-down area than
+       one finger per input) stands in the pending list as
+       ``planned:sizing:pn_nand2_1_high_level``.
+     - ``.venv/bin/python -m mustick.sizing.pn --cell mustick_pn_nand2_1``
+       at source commit a598ade, the sweep's reported table of the chosen
+       cell's high level.
 
 Second review of the plan
 -------------------------

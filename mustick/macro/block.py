@@ -206,10 +206,12 @@ def _chain(name: str, cell: str, code: int, ports: dict, decoder: Decoder, drive
     return chain
 
 
-def _bank(name: str, cell: str, code: int, drive: str) -> Structure:
+def _bank(name: str, cell: str, code: int, ports: dict, drive: str) -> Structure:
+    """Copies of the cell with every input on the drive, so that each copy's output is low while it is high."""
     bank = Structure(f"bank_{name}", "bank", cell, code)
     bank.output = f"{bank.name}_y"
-    bank.instances = [Instance(f"{bank.name}_s{k:02d}", cell, {"A": drive, "Y": bank.output}) for k in range(BANK_CELLS)]
+    inputs = {pin: drive for pin in ports[cell][0]}
+    bank.instances = [Instance(f"{bank.name}_s{k:02d}", cell, inputs | {"Y": bank.output}) for k in range(BANK_CELLS)]
     return bank
 
 
@@ -265,7 +267,7 @@ def build(cells: list, cells_dir: str | Path = "cells") -> Macro:
         structures.append(_chain(name, cell, code + 1, ports, decoder, _chain_input(code + 1, decoder)))
         code += 2
         if name.startswith("pn_"):
-            structures.append(_bank(name, cell, code, _chain_input(code, decoder)))
+            structures.append(_bank(name, cell, code, ports, _chain_input(code, decoder)))
             code += 1
     _mux(structures, decoder, logic)
     macro = Macro(list(cells), structures, logic, [("sel", SEL_BITS), ("en", 1), ("chain_in", 1)], [("out", 1)])

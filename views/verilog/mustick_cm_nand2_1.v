@@ -29,10 +29,10 @@ module mustick_cm_nand2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (739.951:739.951:120966.000, 473.247:473.247:50107.300);
-        // B to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (798.386:798.386:128938.000, 498.274:498.274:52298.000);
+        // A to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
+        if (B) (A -=> Y) = (1172.910:1172.910:226392.000, 889.645:889.645:127965.000);
+        // B to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
+        if (A) (B -=> Y) = (1231.350:1231.350:234419.000, 940.573:940.573:135007.000);
     endspecify
 endmodule
 `endcelldefine

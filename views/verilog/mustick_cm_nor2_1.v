@@ -29,10 +29,10 @@ module mustick_cm_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (537.984:537.984:90021.200, 436.800:436.800:48603.900);
-        // B to Y: cell_rise and cell_fall at 566 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (610.571:610.571:98476.400, 444.515:444.515:49005.300);
+        // A to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (834.555:834.555:179107.000, 852.737:852.737:126063.000);
+        // B to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (960.491:960.491:196314.000, 874.008:874.008:127904.000);
     endspecify
 endmodule
 `endcelldefine

@@ -2,7 +2,7 @@
 
 mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
 
-The library holds the pseudo-NMOS inverter mustick_pn_inv_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the inverter's output-low rows, with our own row of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for the pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds the inverter's ring to the period that its Liberty tables predict, and the readout bench holds the frequency at the macro's output to the selected ring's own.
+The library holds the pseudo-NMOS cells mustick_pn_inv_1, mustick_pn_nand2_1 and mustick_pn_nor2_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the output-low rows of the three pseudo-NMOS cells in one deck, every vector that pulls a cell's output low applied to the same instance, with our own row for each of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for each pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds each pseudo-NMOS cell's ring to the period that the Liberty tables predict, and the readout bench holds the frequency at the macro's output to the selected ring's own.
 
 ## Set-up
 
@@ -54,10 +54,10 @@ The process kit is sky130A under `$PDK_ROOT`.
 | mustick/draw/ | stick parser, layout compiler and the rule table |
 | mustick/views/ | schematic, LEF, Liberty and Verilog writers, and the Liberty tables read back for look-ups (tables.py) |
 | mustick/characterise/ | the characteriser |
-| mustick/sizing/ | sizing sweeps, pseudo-NMOS (pn.py) and static CMOS (cm.py) |
+| mustick/sizing/ | sizing sweeps: the pseudo-NMOS one (pn.py, with its cells and grid in pn_cells.py and its decks in pn_decks.py) and the static CMOS one (cm.py), and the corners and draws both judge at (judged.py) |
 | mustick/macro/ | the test macro's netlist writer (block.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
 | mustick/benches/ | the ro bench (ro/), the readout bench, the skew-corner, settling and ring benches |
-| mustick/ | cell.toml reader, SPICE deck runner and extracted-netlist reader, which every stage uses |
+| mustick/ | cell.toml reader, the ngspice deck runner with its measure and waveform readers (spice.py), and the extracted-netlist reader, which every stage uses |
 | flow/ | the macro's OpenROAD Tcl and its KLayout GDS stream |
 | benches/ | ngspice decks of the specification's rows (vol.sp); the ro and readout benches are commands in mustick/benches |
 | views/ | committed generated views (spice, lef, lib, verilog) |
@@ -71,26 +71,24 @@ A stick diagram places each transistor on a poly track of the N or P strip. Colu
 
 ```
 cell mustick_pn_inv_1
-sites 7
+sites 6
 ports A VGND VNB VPB VPWR Y
 
 device MN1 nfet_01v8_lvt A w=0.5 l=0.35
 device MN2 nfet_01v8_lvt A w=0.5 l=0.35
-device MN3 nfet_01v8_lvt A w=0.5 l=0.35
-device MP pfet_01v8 VGND w=0.42 l=0.15
+device MP pfet_01v8 VGND w=0.55 l=0.2
 
-# column  0     1    2   3    4            5    6   7   8
-p         .     .    .   .    .            .    Y   MP  VPWR
-n         VGND  MN1  Y   MN2  VGND         MN3  Y   .   .
-pad       .     .    .   .    MN1+MN2+MN3  .    .   .   MP
+# column  0   1    2        3    4   5   6
+p         .   .    .        .    Y   MP  VPWR
+n         Y   MN1  VGND     MN2  Y   .   .
+pad       .   .    MN1+MN2  .    .   .   MP
 
-li VGND 0:gnd 0:n
-li VGND 4:gnd 4:n
-li VGND 8:gnd 8:band
-li VPWR 8:p 8:pwr
-li Y 2:n 2:p 6:p
-pin A 4:band
-pin Y 6:n 6:p
+li VGND 2:gnd 2:n
+li VGND 6:gnd 6:band
+li VPWR 6:p 6:pwr
+li Y 0:n 0:p 4:p
+pin A 2:band
+pin Y 4:n 4:p
 ```
 
 | line | meaning |
