@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -277,3 +278,34 @@ def test_step_takes_the_least_bound(edge, expected):
 def test_point_takes_the_shorter_edge():
     point = decks.point(1e-6, 1e-15, 1e-15, 0.4, first_current=1e-9, second_current=1e-10)
     assert point.edge == pytest.approx(2e-15 * 0.4 / 1e-9)
+
+
+# table points against the same deck at a twentieth of the step
+
+FAST_FALL = ("pn_nand2", ("A", "B"), Arc("A", "Y", "negative_unate", "B"), 2.4e-6, 3.16e-15)
+SLOW_RAMP = ("cm_inv", ("A",), INVERTING, 4.86e-3, 0.5e-15)
+
+
+@pytest.mark.parametrize("name, inputs, arc, slew, load", [FAST_FALL, SLOW_RAMP])
+def test_table_point_against_a_finer_step(tmp_path, name, inputs, arc, slew, load):
+    """At ss: the NAND2's fall beside its millisecond rise, where the step floor is a ten-thousandth
+    of the cycle and about as long as the fall, and the CMOS inverter under its slowest ramp, the
+    point where signoff's arcs check reads 8% off with its looser tolerances."""
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    cell = Cell(name, inputs, ("Y",), (arc,), CASES / f"{name}.spice")
+    ss = Corner("ss_n40C_0v40", "ss", 0.4, -40.0)
+    static = spice.parse_measures(spice.run_deck(decks.write_static(cell, ss, folder)), decks.static_names(cell))
+    points = decks.table_points([slew], [load], static["cnode0"], ss.vdd, arc, static["iup0"], static["idown0"])
+    p = points[0][0]
+
+    deck = decks.write_table(cell, ss, arc, points, folder)
+    names = decks.table_names([slew], [load])
+    coarse = spice.parse_measures(spice.run_deck(deck), names)
+    fine_step = p.max_step / 20
+    text = deck.read_text().replace(f"tran {p.max_step:.6g} {p.stop:.6g} 0 {p.max_step:.6g}",
+                                    f"tran {fine_step:.6g} {p.stop:.6g} 0 {fine_step:.6g}")
+    text = re.sub(r"stop after (\d+)", lambda m: f"stop after {40 * int(m[1])}", text)
+    deck.write_text(text)
+    fine = spice.parse_measures(spice.run_deck(deck), names)
+    for measure in ("delay1_0_0", "slew1_0_0", "delay2_0_0", "slew2_0_0"):
+        assert coarse[measure] == pytest.approx(fine[measure], rel=0.02), measure

@@ -839,3 +839,20 @@ def test_the_high_deck_applies_every_high_vector(tmp_path):
     assert [line for line in lines if line.startswith("alter")] == [
         "alter vin_a dc = 0", "alter vin_b dc = 0.4", "alter vin_a dc = 0.4", "alter vin_b dc = 0"]
     assert sum(line.startswith("echo mustick voh_10_m40_") for line in lines) == 4
+
+
+def test_high_draw_against_one_run_per_vector(tmp_path):
+    """The high deck's first instance at sf, its lowest level over the three vectors, against three
+    one-instance decks of the same seed, each holding one vector."""
+    folder = spice.prepare_folder(tmp_path / "worker0")
+    deck = decks.simulate_mismatch(NAND2, SF, 3, 5, folder, "voh")
+    singles = []
+    for vector in NAND2.topology.high:
+        lines = spice.header("one vector", "sf", seed=5, options=judged.MISMATCH_OPTIONS) + NAND2.subckt()
+        lines += ["VH vh 0 0.4", f"VA a 0 {0.4 * int(vector[0]):g}", f"VB b 0 {0.4 * int(vector[1]):g}",
+                  f"X0 a b 0 0 vh vh y0 {NAND2.cell}", ".control", "option temp=-40", "op",
+                  "echo mustick level $&v(y0)", ".endc", ".end", ""]
+        (folder / "single.spice").write_text("\n".join(lines))
+        singles.append(spice.parse_measures(spice.run_deck(folder / "single.spice"), ["level"])["level"])
+    assert deck[-40][0] == pytest.approx(min(singles), rel=1e-6)
+    assert max(singles) > min(singles)

@@ -29,6 +29,9 @@ SETTLE_SHARE = 0.25               # least settling time after a ramp, as a share
 POINTS_PER_WINDOW = 5000          # least step, as a share of a window
 AVERAGE_STEPS = 4                 # least time steps in a static-current average
 EDGE_STEPS = 20                   # time steps in the shorter estimated edge time
+# ngspice's default trtol of 7 let the floor step of a long cycle cross a fast edge in two steps:
+# mustick_pn_nand2_1's fall slew at ss read 14% long. At 0.5 the steps follow the edges.
+TRUNCATION_TOLERANCE = 0.5
 
 
 class DeckError(ValueError):
@@ -100,6 +103,7 @@ def _instance(name: str, cell: Cell, nets: dict[str, str]) -> str:
 def _preamble(title: str, cell: Cell, corner: Corner, options: str) -> list[str]:
     return [
         *spice.header(title, corner.process, options=options),
+        f".option trtol={TRUNCATION_TOLERANCE:g}",
         f".temp {corner.temp:g}",
         f".include {cell.netlist.resolve()}",
         f".param vdd={corner.vdd:g}",
