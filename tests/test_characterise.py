@@ -43,8 +43,10 @@ def rc_hand(load, vdd):
             "energy": {"rise": rise, "fall": fall}}
 
 
-def test_rc_fixture_against_hand_calculation(tmp_path):
-    folder = spice.prepare_folder(tmp_path / "worker0")
+@pytest.fixture(scope="module")
+def rc_point(tmp_path_factory):
+    """One table point of the fixture, characterised, and its closed form."""
+    folder = spice.prepare_folder(tmp_path_factory.mktemp("rc") / "worker0")
     cell = Cell("rc_inv", ("A",), ("Y",), (INVERTING,), CASES / "rc_inv.spice")
     decks.check_ports(cell)
     static = spice.parse_measures(spice.run_deck(decks.write_static(cell, TT, folder)), decks.static_names(cell))
@@ -57,11 +59,17 @@ def test_rc_fixture_against_hand_calculation(tmp_path):
     own = {name: measures[f"{name}_0_0"] for name in decks.TABLE_MEASURES}
     result = measure.figures(own, vdd=TT.vdd, load=load, second_start=p.second_start, end=p.end, first_rises=False,
                              start=p.start)
+    return result, rc_hand(load, TT.vdd)
 
-    hand = rc_hand(load, TT.vdd)
-    for kind in ("delay", "slew", "energy"):
-        for edge in ("rise", "fall"):
-            assert getattr(result, kind)[edge] == pytest.approx(hand[kind][edge], rel=0.02), (kind, edge)
+
+@pytest.mark.parametrize("kind, edge", [(k, e) for k in ("delay", "slew", "energy") for e in ("rise", "fall")])
+def test_rc_fixture_against_hand_calculation(rc_point, kind, edge):
+    result, hand = rc_point
+    assert getattr(result, kind)[edge] == pytest.approx(hand[kind][edge], rel=0.02)
+
+
+def test_rc_fixture_input_capacitance(rc_point):
+    result, hand = rc_point
     assert result.input_capacitance["rise"] == pytest.approx(RC["cgate"], rel=0.02)
     assert result.input_capacitance["fall"] == pytest.approx(RC["cgate"], rel=0.02)
 
