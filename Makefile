@@ -61,8 +61,8 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 block: .venv/stamp $(GDS) $(LEF)
 	@start=$$(date +%s); $(MAKE) --no-print-directory $(BLOCK)/mustick_macro.gds && echo "make block: $$(( $$(date +%s) - start )) s"
 
-$(BLOCK)/mustick_macro.v $(BLOCK)/plan.tcl &: mustick/macro/block.py mustick/cell.py $(LEF) $(CELLS:%=cells/%/cell.toml) .venv/stamp
-	$(VENV) -m mustick.macro.block build/lef $(BLOCK) $(CELLS)
+$(BLOCK)/mustick_macro.v $(BLOCK)/plan.tcl &: mustick/macro/block.py mustick/macro/views.py mustick/cell.py $(LEF) $(CELLS:%=cells/%/cell.toml) .venv/stamp
+	$(VENV) -m mustick.macro.views build/lef $(BLOCK) $(CELLS)
 
 # The flow's log stays in build/block/flow.log, and its last lines are shown when it fails.
 $(BLOCK)/mustick_macro.odb: flow/macro.tcl flow/steps.tcl $(BLOCK)/mustick_macro.v $(BLOCK)/plan.tcl $(LEF)

@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from mustick import cell as cell_format
-from mustick.macro.block import (RING_STAGES, SEL_BITS, BlockError, build, codes, lef_width, plan, read_cells,
-                           ring_style, sites, spice_subckt, static_levels, verilog)
+from mustick.macro.block import RING_STAGES, SEL_BITS, BlockError, build, codes, read_cells, ring_style, static_levels
+from mustick.macro.views import lef_width, plan, sites, spice_subckt, verilog
 
 ALL = ["mustick_pn_inv_1", "mustick_pn_nand2_1", "mustick_pn_nor2_1", "mustick_cm_inv_1", "mustick_cm_nand2_1", "mustick_cm_nor2_1"]
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mustick.macro import block
+from mustick.macro import block, views
 from mustick.benches.readout import (OUT_LOAD, ReadoutError, deselected_drift, drift_pct, error_pct, frequency,
                                      macro_deck, main, path_deck, path_error)
 
@@ -103,7 +103,7 @@ PERIOD = 1e-5
 def path_wave(path, ring, ratio, names=None):
     """8 periods of the tap at 1/PERIOD, and out at ratio times that."""
     time = [k * PERIOD / 500 for k in range(8 * 500 + 1)]
-    names = names or ("time", "v(out)", f"v({block.spice_name(ring.output)})")
+    names = names or ("time", "v(out)", f"v({views.spice_name(ring.output)})")
     return write_wave(path, names, [time, sine(time, ratio / PERIOD), sine(time, 1 / PERIOD)])
 
 
@@ -171,7 +171,7 @@ def macro_wave(path, macro, ring, drifts):
         level = one.stopped[one.output] * VDD
         towards = -1 if one.stopped[one.output] else 1
         columns.append([level + (towards * drift / 100 * VDD if k == 120 else 0) for k in range(len(time))])
-    names = ["time"] + [f"v(xm.{block.spice_name(one.output)})" for one in others]
+    names = ["time"] + [f"v(xm.{views.spice_name(one.output)})" for one in others]
     return write_wave(path, names, columns)
 
 

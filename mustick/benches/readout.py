@@ -18,7 +18,7 @@ from pathlib import Path
 from mustick.benches.ro import RoError
 from mustick.benches.ro.figures import whole_period
 from mustick.benches.ro.predict import predict
-from mustick.macro import block
+from mustick.macro import block, views
 from mustick.macro.rings import macro_ring
 from mustick.macro.spef import SpefError, net_loads, read_spef
 from mustick.spice import STEP_LIMIT, SpiceError, crossings, prepare_folder, read_wave, run_deck, signoff_environment
@@ -70,7 +70,7 @@ def path_deck(macro: block.Macro, ports: dict, ring: block.Structure, loads: dic
     lines = [f"* readout bench: {ring.name} (code {ring.code}) and its path to out", f'.include "{header}"',
              f'.include "{netlist}"', "", "vpwr vpwr 0 {vdd}"]
     for net in held:
-        name = block.spice_name(net)
+        name = views.spice_name(net)
         if off.get(net, on[net]) != on[net]:
             lines.append(f"v_{name} {name} 0 pwl(0 {source(off[net])} {start:.6g} {source(off[net])} "
                          f"{2 * start:.6g} {source(on[net])})")
@@ -78,14 +78,14 @@ def path_deck(macro: block.Macro, ports: dict, ring: block.Structure, loads: dic
             lines.append(f"v_{name} {name} 0 {source(on[net])}")
     for one in chosen:
         inputs, outputs, _ = ports[one.cell]
-        nodes = [block.spice_name(one.pins[pin]) for pin in inputs] + ["0", "0", "vpwr", "vpwr"]
-        lines.append(f"x{one.name} {' '.join(nodes + [block.spice_name(one.pins[outputs[0]])])} {one.cell}")
+        nodes = [views.spice_name(one.pins[pin]) for pin in inputs] + ["0", "0", "vpwr", "vpwr"]
+        lines.append(f"x{one.name} {' '.join(nodes + [views.spice_name(one.pins[outputs[0]])])} {one.cell}")
     for net in sorted(driven):
         load = loads[net] + (OUT_LOAD if net == "out" else 0)
-        lines.append(f"cw_{block.spice_name(net)} {block.spice_name(net)} 0 {load:.6g}")
+        lines.append(f"cw_{views.spice_name(net)} {views.spice_name(net)} 0 {load:.6g}")
     lines += ["", f".option itl1={OP_ITERATIONS}",
-              *(f".nodeset v({block.spice_name(net)})={off[net] * vdd:g}" for net in sorted(driven) if net in off)]
-    return "\n".join(lines + _control(period / STEPS_PER_PERIOD, stop, wave, ["v(out)", f"v({block.spice_name(ring.output)})"]))
+              *(f".nodeset v({views.spice_name(net)})={off[net] * vdd:g}" for net in sorted(driven) if net in off)]
+    return "\n".join(lines + _control(period / STEPS_PER_PERIOD, stop, wave, ["v(out)", f"v({views.spice_name(ring.output)})"]))
 
 
 def frequency(time: list, values: list, vdd: float, after: float) -> float | None:
@@ -105,7 +105,7 @@ def error_pct(at_out: float | None, own: float | None) -> float:
 def path_error(path: Path, ring: block.Structure, period: float, vdd: float) -> float:
     """Frequency at out against the tap's, counted after the settling periods."""
     try:
-        time, out, tap = read_wave(path, ("time", "v(out)", f"v({block.spice_name(ring.output)})"))
+        time, out, tap = read_wave(path, ("time", "v(out)", f"v({views.spice_name(ring.output)})"))
     except SpiceError as error:
         raise ReadoutError(str(error)) from None
     after = (START + SETTLE_PERIODS) * period
@@ -116,9 +116,9 @@ def path_error(path: Path, ring: block.Structure, period: float, vdd: float) -> 
 
 def macro_deck(macro: block.Macro, ports: dict, ring: block.Structure, loads: dict, stop: float, step: float,
                start: float, vdd: float, header: str, netlist: str, wave: str) -> str:
-    subckt = block.spice_subckt(macro, ports).splitlines()
+    subckt = views.spice_subckt(macro, ports).splitlines()
     nets = sorted({net for one in macro.instances for net in one.pins.values()} - INPUTS)
-    subckt[-1:-1] = [f"cw_{block.spice_name(net)} {block.spice_name(net)} vgnd "
+    subckt[-1:-1] = [f"cw_{views.spice_name(net)} {views.spice_name(net)} vgnd "
                      f"{loads[net] + (OUT_LOAD if net == 'out' else 0):.6g}" for net in nets]
     lines = [f"* readout bench: the whole macro, {ring.name} selected (code {ring.code})", f'.include "{header}"',
              f'.include "{netlist}"', *subckt, "",
@@ -130,13 +130,13 @@ def macro_deck(macro: block.Macro, ports: dict, ring: block.Structure, loads: di
     # from there Newton's method converges within 500 iterations.
     levels = block.static_levels(macro, ports, given(ring, 0))
     lines += ["", f".option itl1={OP_ITERATIONS}",
-              *(f".nodeset v({'out' if net == 'out' else f'xm.{block.spice_name(net)}'})={level * vdd:g}"
+              *(f".nodeset v({'out' if net == 'out' else f'xm.{views.spice_name(net)}'})={level * vdd:g}"
                 for net, level in sorted(levels.items()) if net not in INPUTS)]
     return "\n".join(lines + _control(step, stop, wave, probes(macro, ring)))
 
 
 def probes(macro: block.Macro, ring: block.Structure) -> list:
-    return [f"v(xm.{block.spice_name(one.output)})" for one in macro.structures if one.kind == "ring" and one is not ring]
+    return [f"v(xm.{views.spice_name(one.output)})" for one in macro.structures if one.kind == "ring" and one is not ring]
 
 
 def drift_pct(values: list, level: int, vdd: float) -> float:

@@ -1,17 +1,16 @@
-"""Test macro: the structural netlist of mustick_macro, its placement plan and its rings.
+"""Test macro: the one description of mustick_macro's structures, decoder and mux.
 
 Every cell gets a ring oscillator and a delay chain, and every pseudo-NMOS cell a static-current
 bank. A decoder on sel picks one structure: it gates that ring's enable, passes chain_in to that
 chain or bank alone, and a NAND/NOR mux tree of the static CMOS cells carries its output to out.
-The one description here writes the Verilog, the flow's placement plan and the benches' rings.
+mustick/macro/views.py writes the Verilog, the SPICE subcircuit and the flow's placement plan from
+it, and mustick/macro/rings.py the benches' rings.
 """
 
 from __future__ import annotations
 
 import itertools
-import math
 import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,18 +21,11 @@ SEL_BITS = 5
 RING_STAGES = 13                  # inverting stages of every ring, the enable stage included
 CHAIN_STAGES = 16
 BANK_CELLS = 16
-SITE_UM = 0.46
-ROW_UM = 2.72
 
 INV = "mustick_cm_inv_1"
 NAND = "mustick_cm_nand2_1"
 NOR = "mustick_cm_nor2_1"
 READOUT = (INV, NAND, NOR)
-
-# plan: sites left free in each group row for taps and the placer, and the logic rows' fill
-ROW_SPARE_SITES = 12
-LOGIC_UTILISATION = 0.5
-LEAST_LOGIC_ROWS = 2
 
 
 class BlockError(ValueError):
@@ -328,103 +320,3 @@ def _check(macro: Macro, ports: dict) -> None:
         raise BlockError(f"nets with no driver: {', '.join(undriven)}")
     if unread := sorted(set(drivers) - set(loads) - {"out"}):
         raise BlockError(f"nets with no load: {', '.join(unread)}")
-
-
-# views
-
-def verilog(macro: Macro, generated: str) -> str:
-    lines = [f"// {generated}", f"module {TOP} ({', '.join(name for name, _ in macro.inputs + macro.outputs)});"]
-    for kind, group in (("input", macro.inputs), ("output", macro.outputs)):
-        lines += [f"  {kind} {f'[{width - 1}:0] ' if width > 1 else ''}{name};" for name, width in group]
-    ports = {name for name, _ in macro.inputs + macro.outputs}
-    nets = dict.fromkeys(net for one in macro.instances for net in one.pins.values()
-                         if net not in ports and not net.startswith("sel["))
-    lines += [f"  wire {net};" for net in nets] + [""]
-    for one in macro.instances:
-        lines.append(f"  {one.cell} {one.name} (" + ", ".join(f".{pin}({net})" for pin, net in one.pins.items()) + ");")
-    lines.append("endmodule")
-    return "\n".join(lines) + "\n"
-
-
-def spice_name(net: str) -> str:
-    return net.replace("[", "").replace("]", "")
-
-
-def spice_subckt(macro: Macro, ports: dict) -> str:
-    """The macro as one subcircuit over the cells, in each cell's kit port order."""
-    pins = [f"sel{bit}" for bit in range(SEL_BITS)] + ["en", "chain_in", "out", "vpwr", "vgnd"]
-    lines = [f".subckt {TOP} {' '.join(pins)}"]
-    for one in macro.instances:
-        inputs, outputs, _ = ports[one.cell]
-        nodes = [spice_name(one.pins[pin]) for pin in inputs] + ["vgnd", "vgnd", "vpwr", "vpwr"]
-        nodes += [spice_name(one.pins[pin]) for pin in outputs]
-        lines.append(f"x{one.name} {' '.join(nodes)} {one.cell}")
-    lines.append(f".ends {TOP}")
-    return "\n".join(lines) + "\n"
-
-
-def lef_width(path: Path) -> float:
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BlockError(f"{path}: {error}") from None
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
-    if not match:
-        raise BlockError(f"{path}: no SIZE line")
-    return float(match[1])
-
-
-def sites(cell: str, lef_dir: Path) -> int:
-    width = lef_width(lef_dir / f"{cell}.lef") / SITE_UM
-    if abs(width - round(width)) > 1e-6:
-        raise BlockError(f"{cell} is {width:g} sites wide")
-    return round(width)
-
-
-def group(structure: Structure, leaves: dict) -> list:
-    """A structure's cells in row order, with the readout's first gate beside its output's driver:
-    left of a ring, whose folded order starts at the tap's stage, and right of a chain or bank."""
-    leaf = leaves[f"mux_{structure.name}"]
-    return [leaf, *structure.instances] if structure.kind == "ring" else [*structure.instances, leaf]
-
-
-def plan(macro: Macro, lef_dir: Path, generated: str) -> str:
-    """Tcl for the flow: core rows and sites, and each group's row and order."""
-    width = {cell: sites(cell, lef_dir) for cell in dict.fromkeys(one.cell for one in macro.instances)}
-    leaves = {one.name: one for one in macro.logic}
-    groups = [sum(width[one.cell] for one in group(structure, leaves)) for structure in macro.structures]
-    row_sites = max(groups) + ROW_SPARE_SITES
-    grouped = {one.name for structure in macro.structures for one in group(structure, leaves)}
-    logic_sites = sum(width[one.cell] for one in macro.logic if one.name not in grouped)
-    logic_rows = max(LEAST_LOGIC_ROWS, math.ceil(logic_sites / (row_sites * LOGIC_UTILISATION)))
-    lines = [f"# {generated}", f"set plan(rows) {len(macro.structures) + logic_rows}", f"set plan(sites) {row_sites}",
-             "set plan(groups) {"]
-    leaves = {one.name: one for one in macro.logic}
-    for row, structure in enumerate(macro.structures):
-        lines.append(f"  {{{structure.name} {row} {{{' '.join(one.name for one in group(structure, leaves))}}}}}")
-    lines.append("}")
-    return "\n".join(lines) + "\n"
-
-
-def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    found = cell_format.cells_option(argv, "python -m mustick.macro.block [--cells DIR] LEF_DIR OUT_DIR CELL...", 3)
-    if found is None:
-        return 2
-    cells_dir, words = found
-    lef_dir, out, cells = Path(words[0]), Path(words[1]), words[2:]
-    generated = f"Generated by `python -m mustick.macro.block {' '.join(argv)}`; do not edit."
-    try:
-        macro = build(cells, cells_dir)
-        texts = {f"{TOP}.v": verilog(macro, generated), "plan.tcl": plan(macro, lef_dir, generated)}
-    except BlockError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    out.mkdir(parents=True, exist_ok=True)
-    for name, text in texts.items():
-        (out / name).write_text(text)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
