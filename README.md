@@ -32,7 +32,9 @@ These times are from source commit 5b4848c on an 8-core machine held to two core
 ## Known limits
 
 - A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
-- The readout passes the cm_inv ring's edges at ss only with light loads. With the routed readout nets the first readout gate of that ring swings only 0 to 0.31 V at ss_n40C_0v40, so its frequency never reaches `out` there, while at tt it reads within 0.009% (the readout bench in `make test` at 951d152, given in doc/macro.md, and mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
+- The readout passes the cm_inv ring's edges at ss only with light loads. With the routed readout nets the first readout gate of that ring swung only 0 to 0.31 V at ss_n40C_0v40 in `make test` at 951d152, and its frequency still never reaches `out` there, while at tt it reads within 0.006% (the readout bench in `make test` at d6d6b60, given in doc/macro.md, and mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
+- mustick_pn_nand2_1 holds its high level under mismatch at every corner of release 1, but not at sf and -40 C, a Liberty corner of release 2: 472 of the sizing sweep's 1,000 samples fall below 90% of VDD there with A high and B low (`python -m mustick.sizing.pn --cell mustick_pn_nand2_1` at a598ade, the cell's notes and planned:sizing:pn_nand2_1_high_level in signoff/pending). The sweep judges the high level nominally and reports its spread.
+- Two points of mustick_cm_inv_1's ss tables (the 4.86 ms input slew into 0.5 fF) stand open in signoff/pending as signoff's own: its arcs deck runs with reltol 1e-3 and abstol 4.5e-15 and reads the fall 8% off, and the same deck at our tolerances gives the table's figures.
 
 ## Tools
 
@@ -55,7 +57,7 @@ The process kit is sky130A under `$PDK_ROOT`.
 | mustick/views/ | schematic, LEF, Liberty and Verilog writers, and the Liberty tables read back for look-ups (tables.py) |
 | mustick/characterise/ | the characteriser |
 | mustick/sizing/ | sizing sweeps: the pseudo-NMOS one (pn.py, with its cells and grid in pn_cells.py and its decks in pn_decks.py) and the static CMOS one (cm.py), and the corners and draws both judge at (judged.py) |
-| mustick/macro/ | the test macro's netlist writer (block.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
+| mustick/macro/ | the test macro's description (block.py), its Verilog, SPICE subcircuit and placement plan (views.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
 | mustick/benches/ | the ro bench (ro/), the readout bench, the skew-corner, settling and ring benches |
 | mustick/ | cell.toml reader, the ngspice deck runner with its measure and waveform readers (spice.py), and the extracted-netlist reader, which every stage uses |
 | flow/ | the macro's OpenROAD Tcl and its KLayout GDS stream |

@@ -88,18 +88,18 @@ In one 11-stage ring bench at tt, 25 C and 0.40 V with 1 fF on every stage, the 
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner. The figures come from views/lib at source commit 951d152, written by that commit's characterisation (`python -m mustick.characterise`, build/char), which `make test` at 951d152 used unchanged.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner. The figures come from views/lib as committed at source commit d6d6b60, written by the characterisation with the decks at trtol 0.5 (`python -m mustick.characterise`, build/char, on the tree of source commit 8dba780), which `make test` at d6d6b60 used unchanged.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 27.8 ns to 11.5 us | 2.40 us to 2.14 ms |
+| slew index | 27.8 ns to 63.9 us | 2.40 us to 22.3 ms |
 | output slews of the cell driving itself through 0.5 to 20 fF, rise and fall | 132 to 953 ns and 56 to 382 ns | 21.3 to 155 us and 4.80 to 32.5 us |
-| delay at the middle of the table (slew and load), rise and fall | 447 ns and 410 ns (566 ns, 3.16 fF) | 67.4 us and 43.1 us (71.7 us, 3.16 fF) |
+| delay at the middle of the table (slew and load), rise and fall | 738 ns and 794 ns (1.33 us, 3.16 fF) | 162 us and 110 us (231 us, 3.16 fF) |
 | pin capacitance of A | 1.79 fF | 1.64 fF |
 | leakage with A low and A high | 0.068 pW and 2.35 pW | 0.077 fW and 0.185 fW |
 
-The middle of the table lies at a slower input slew than in the previous tables (390 ns and 41.8 us), because mustick_pn_inv_1 now gives slower output slews, so middle delays of the two sizings cannot be compared directly.
+The middle of the table lies at a slower input slew than in the tables at source commit 951d152 (566 ns and 71.7 us), because the slow rise of mustick_pn_nand2_1 now sets the top of the slew index, so middle delays of the two cannot be compared directly.
 
 Energy is taken over the same window as delay and slew (20 estimated edge times), as the notes of mustick_pn_inv_1 describe. The inverter has no inner node, so nothing of an edge falls outside that window.
 
-signoff's arcs check simulates several points of each table again and passes. Its rise plus fall energy at the smallest slew and load is 0.2205 fJ at tt and 0.2111 fJ at ss, against 0.2211 fJ and 0.2125 fJ in the tables (`make test` at source commit 951d152).
+signoff's arcs check simulates several points of each table again. In `make test` at source commit d6d6b60 every item of this cell passed except two at ss, the fall delay and fall slew under a 4.86 ms input slew into 0.5 fF, a point that entered the table when the index widened. The table gives 459.2 us and 533.0 us there, and signoff's deck for the point, which runs at reltol 1e-3 and abstol 4.5e-15, reads 423.4 us and 570.3 us (+8.4% and -6.5%). The same deck at reltol 1e-4 and abstol 1e-16 gives 458.0 us and 534.2 us, and at a 2 us step 459.2 us and 533.0 us, the table's figures. The two items stand in signoff/pending as the tool's own looser tolerances (reasons starting "tool:"), and `test_table_point_against_a_finer_step` stands in for them with the characteriser's deck for this point against a twentieth of its step (see the notes of mustick_pn_inv_1). It passed in the same run. The other items agree within 1.3%. The rise plus fall energy at the smallest slew and load is 0.2205 fJ at tt and 0.2111 fJ at ss in signoff's ngspice, against 0.2211 fJ and 0.2125 fJ in the tables.

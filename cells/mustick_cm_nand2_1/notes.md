@@ -84,21 +84,21 @@ These figures come from `make test` at source commit 951d152 (`python -m mustick
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner. The figures come from views/lib at source commit 951d152, written by that commit's characterisation (`python -m mustick.characterise`, build/char), which `make test` at 951d152 used unchanged.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner. The figures come from views/lib as committed at source commit d6d6b60, written by the characterisation with the decks at trtol 0.5 (`python -m mustick.characterise`, build/char, on the tree of source commit 8dba780), which `make test` at d6d6b60 used unchanged.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 27.8 ns to 11.5 us | 2.40 us to 2.14 ms |
+| slew index | 27.8 ns to 63.9 us | 2.40 us to 22.3 ms |
 | output slews of the cell driving itself through 0.5 to 20 fF, rise and fall | 0.39 to 2.61 us and 149 to 976 ns | 73 to 477 us and 16.3 to 101 us |
-| delay from A (B high) at the middle of the table, rise and fall | 740 ns and 473 ns (566 ns, 3.16 fF) | 121 us and 50.1 us (71.7 us, 3.16 fF) |
-| delay from B (A high) at the middle of the table, rise and fall | 798 ns and 498 ns | 129 us and 52.3 us |
+| delay from A (B high) at the middle of the table, rise and fall | 1.17 us and 890 ns (1.33 us, 3.16 fF) | 226 us and 128 us (231 us, 3.16 fF) |
+| delay from B (A high) at the middle of the table, rise and fall | 1.23 us and 941 ns | 234 us and 135 us |
 | pin capacitance of A and B | 1.80 fF and 1.71 fF | 1.69 fF and 1.59 fF |
 | leakage with AB = 00, 01, 10, 11 | 0.036, 0.078, 0.075 and 0.61 pW | 0.045, 0.080, 0.100 and 0.080 fW |
 
-The middle of the table lies at a slower input slew than in the previous tables (390 ns and 41.8 us), because mustick_pn_inv_1 now gives slower output slews, so middle delays of the two sizings cannot be compared directly.
+The middle of the table lies at a slower input slew than in the tables at source commit 951d152 (566 ns and 71.7 us), because the slow rise of mustick_pn_nand2_1 now sets the top of the slew index, so middle delays of the two cannot be compared directly.
 
 Each input's arcs are taken with the other input high, the only side state that lets Y move. With A high and B low, the middle node of the stack follows Y up through the A device, slowly and still moving at the end of a window, so the characteriser runs one conditioning cycle before the measured one. The middle node then starts the measured cycle where it ends it, and the lead state's current equals the end state's.
 
 Energy is taken over the same window as delay and slew, 20 estimated edge times after each input edge. What the stack's middle node does after that falls outside it. With A high, a fast fall of B and 1 fF on Y, the node reads 0.26 V 10 us after the edge and comes within 1 mV of its final 0.32 V only after 0.25 ms at tt and 25 C. At ss and -40 C it reads 0.23 V after 1 ms and comes within 1 mV of its final 0.32 V after 0.17 s (`.venv/bin/python doc/design_review/dr17_middle_node.py --out /tmp/dr17` on the extracted netlist of `make test` at source commit 951d152). That tail counts as leakage. The window is not lengthened for it, because the coarser time step that a window of that length needs moved a rise slew from 228.5 ns to 261.0 ns (+14%, Design review, DR-17).
 
-signoff's arcs check simulates several points of each table again and passes. Its rise plus fall energy from B at the smallest slew and load is 0.3544 fJ at tt and 0.3287 fJ at ss, against 0.3663 fJ and 0.3368 fJ in the tables (`make test` at source commit 951d152). That is 3.4% and 2.5%, while the two inverters agree within 1%. On the previous sizing, where the gap was 3.5% and 2.6%, it was traced at tt to the window. With A high and B falling, the stack's middle node keeps charging through the A device long after Y has settled, and that charge counts in the edge's energy for as long as the window runs, while the arcs check's window is shorter. The runs that traced it, a copy of the characteriser with shorter windows and without the conditioning cycle, were not repeated on the present sizing, so their figures are left out here.
+signoff's arcs check simulates several points of each table again and passes (`make test` at source commit d6d6b60). Its largest difference lies at the top of the ss slew index, where the check adds a hundredth of the input slew to its 5%. With a 22.3 ms ramp on B into 0.925 fF the table gives a fall delay of 635 us against 530 us in signoff's ngspice (+20%). Its rise plus fall energy from B at the smallest slew and load is 0.3544 fJ at tt and 0.3287 fJ at ss, against 0.3666 fJ and 0.3368 fJ in the tables. That is 3.4% and 2.5%, while the two inverters agree within 1%. On the previous sizing, where the gap was 3.5% and 2.6%, it was traced at tt to the window. With A high and B falling, the stack's middle node keeps charging through the A device long after Y has settled, and that charge counts in the edge's energy for as long as the window runs, while the arcs check's window is shorter. The runs that traced it, a copy of the characteriser with shorter windows and without the conditioning cycle, were not repeated on the present sizing, so their figures are left out here.

@@ -73,21 +73,21 @@ These figures come from `make test` at source commit 951d152 (`python -m mustick
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner. The figures come from views/lib at source commit 951d152, written by that commit's characterisation (`python -m mustick.characterise`, build/char), which `make test` at 951d152 used unchanged.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner. The figures come from views/lib as committed at source commit d6d6b60, written by the characterisation with the decks at trtol 0.5 (`python -m mustick.characterise`, build/char, on the tree of source commit 8dba780), which `make test` at d6d6b60 used unchanged.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 27.8 ns to 11.5 us | 2.40 us to 2.14 ms |
+| slew index | 27.8 ns to 63.9 us | 2.40 us to 22.3 ms |
 | output slews of the cell driving itself through 0.5 to 20 fF, rise and fall | 0.26 to 1.75 us and 96 to 603 ns | 45 to 310 us and 9.9 to 61 us |
-| delay from A (B low) at the middle of the table, rise and fall | 538 ns and 437 ns (566 ns, 3.16 fF) | 90.0 us and 48.6 us (71.7 us, 3.16 fF) |
-| delay from B (A low) at the middle of the table, rise and fall | 611 ns and 445 ns | 98.5 us and 49.0 us |
+| delay from A (B low) at the middle of the table, rise and fall | 835 ns and 853 ns (1.33 us, 3.16 fF) | 179 us and 126 us (231 us, 3.16 fF) |
+| delay from B (A low) at the middle of the table, rise and fall | 960 ns and 874 ns | 196 us and 128 us |
 | pin capacitance of A and B | 1.76 fF and 1.69 fF | 1.62 fF and 1.55 fF |
 | leakage with AB = 00, 01, 10, 11 | 0.16, 1.83, 2.34 and 0.70 pW | 0.16, 0.17, 0.19 and 0.068 fW |
 
-The middle of the table lies at a slower input slew than in the previous tables (390 ns and 41.8 us), because mustick_pn_inv_1 now gives slower output slews, so middle delays of the two sizings cannot be compared directly.
+The middle of the table lies at a slower input slew than in the tables at source commit 951d152 (566 ns and 71.7 us), because the slow rise of mustick_pn_nand2_1 now sets the top of the slew index, so middle delays of the two cannot be compared directly.
 
 Each input's arcs are taken with the other input low, the only side state that lets Y move. The stack's middle node is conditioned by one cycle before the measured one, as for mustick_cm_nand2_1.
 
 Energy is taken over the same window as delay and slew (20 estimated edge times), as the notes of mustick_pn_inv_1 describe. Whatever the stack's middle node still draws after that window counts as leakage, as for mustick_cm_nand2_1.
 
-signoff's arcs check simulates several points of each table again and passes. Its rise plus fall energy from B at the smallest slew and load is 0.3454 fJ at tt and 0.3151 fJ at ss, against 0.3383 fJ and 0.2955 fJ in the tables (`make test` at source commit 951d152). Ours is the lower figure at both corners, by 2.1% at tt and 6.2% at ss, while the two inverters agree within 1%. On the previous sizing the ss gap was 3.4%. The NAND2's gap was traced to the window over which its middle node keeps moving, as its notes describe. The NOR2's gap was not traced by a run, on either sizing.
+signoff's arcs check simulates several points of each table again and passes (`make test` at source commit d6d6b60). Its largest difference is a rise slew from B at ss under a 231 us ramp into 0.5 fF, 45.6 us in the table against 41.9 us in signoff's ngspice (+8.8%), at a point where the check adds a hundredth of the input slew to its 5%. Its rise plus fall energy from B at the smallest slew and load is 0.3454 fJ at tt and 0.3151 fJ at ss, against 0.3383 fJ and 0.2955 fJ in the tables. Ours is the lower figure at both corners, by 2.1% at tt and 6.2% at ss, while the two inverters agree within 1%. On the previous sizing the ss gap was 3.4%. The NAND2's gap was traced to the window over which its middle node keeps moving, as its notes describe. The NOR2's gap was not traced by a run, on either sizing.

@@ -85,30 +85,31 @@ ss is not slower than tt for pfet_01v8_hvt at W 0.42 and L 0.4 and 0.5. There ss
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window of 20 estimated edge times, in which the output settles. The largest time step is at most a twentieth of the shorter of the point's two estimated edge times, so that a fast fall beside a slow rise, as in this cell at ss, still holds enough time points. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. Each point runs one conditioning cycle before the measured one, which matters only for cells with inner nodes. The figures below come from views/lib at source commit 951d152, written by that commit's characterisation (`python -m mustick.characterise`, build/char), which `make test` at 951d152 used unchanged. The slew index of each corner is shared with the static CMOS cells.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes (build/extracted), with the corner's model files of the combined library. The input is a straight ramp, delay is taken between the 50% points of input and output, and output slew between 20% and 80% of VDD. Each table point is one transient in which the input rises and then falls, each edge followed by a window of 20 estimated edge times, in which the output settles. The largest time step is at most a twentieth of the shorter of the point's two estimated edge times, so that a fast fall beside a slow rise, as in this cell at ss, still holds enough time points. The decks run ngspice with trtol at 0.5 instead of its default of 7 (TRUNCATION_TOLERANCE in mustick/characterise/decks.py). At the default, the least step of a long cycle could cross a fast edge in two steps, and the fall slew of mustick_pn_nand2_1 at ss read long. One ngspice process sweeps the whole 7 by 7 table of a corner with `alterparam` and `reset`. Each point runs one conditioning cycle before the measured one, which matters only for cells with inner nodes. The figures below come from views/lib as committed at source commit d6d6b60. The characterisation that wrote them (`python -m mustick.characterise`, build/char, with the output slews in build/char/CORNER/grid.json) ran on the tree of source commit 8dba780 before it was committed, and `make test` at d6d6b60 used its tables unchanged, with its rebuilt check passing. The slew index of each corner is shared by every cell of the library.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 27.8 ns to 11.5 us | 2.40 us to 2.14 ms |
+| slew index | 27.8 ns to 63.9 us | 2.40 us to 22.3 ms |
 | load index | 0.5 to 20 fF | 0.5 to 20 fF |
 | output slews of the cell driving itself, rise and fall | 1.01 to 5.74 us and 231 ns to 1.20 us | 196 us to 1.07 ms and 35 to 175 us |
-| delay at the middle of the table, rise and fall | 794 ns and 394 ns (slew 566 ns, 3.16 fF) | 152 us and 44.0 us (slew 71.7 us, 3.16 fF) |
+| delay at the middle of the table, rise and fall | 570 ns and 785 ns (slew 1.33 us, 3.16 fF) | 111 us and 116 us (slew 231 us, 3.16 fF) |
 | pin capacitance of A | 2.12 fF | 1.91 fF |
 | leakage with A low and A high | 0.156 pW and 0.479 nW | 0.153 fW and 2.75 pW |
 
-The slew index of each corner runs from half the fastest to twice the slowest output slew that any cell of the library gives when it drives a copy of itself through each load of the load index, so the slews of every cell's rings and chains lie inside the tables. This cell's rise into 20 fF is the slowest at both corners, so it sets the top of each index. Delays are negative where a slow input meets a light load. The output rises as soon as A falls below the cell's switching point, which lies above VDD/2, so a falling input of 11.5 us at tt gives a rise delay of -2.71 us into 0.5 fF.
+The slew index of each corner runs from half the fastest to twice the slowest output slew that any cell of the library gives when it drives a copy of itself through each load of the load index, so the slews of every cell's rings and chains lie inside the tables. The rise of mustick_pn_nand2_1 into 20 fF (31.9 us at tt and 11.1 ms at ss) is the slowest at both corners, so it sets the top of each index. Before the NAND2 joined the library this cell's rise set it, and in the tables at source commit 951d152 the index ended at 11.5 us and 2.14 ms. The middle of the table now lies at a slower input slew than there (566 ns and 71.7 us), so middle delays of the two tables cannot be compared directly. Delays are negative where a slow input meets a light load. The output rises as soon as A falls below the cell's switching point, which lies above VDD/2, so a falling input of 63.9 us at tt gives a rise delay of -18.5 us into 0.5 fF. For the same reason the rise delay at the middle of the table is now the shorter at both corners.
 
-Internal energy follows the arcs check's definition. It is the supply energy over each edge's window, less each input state's static power for the time spent in that state (the state changes where the input crosses VDD/2), less the load's C VDD^2 on the rising edge. The load keeps charging Y after A has fallen, and with A high the cell draws 1.20 nA at tt, so the rising edge carries most of the energy. The falling edge's figure is small, and it is negative from an input slew of 207 ns at tt and 71.7 us at ss. The rising edge's figure is negative at the slowest input slews. A figure is negative where the static power taken off over the window exceeds what the supplies give beyond it. Leakage is given for each input state with `when`, and the cell's leakage is their mean.
+Internal energy follows the arcs check's definition. It is the supply energy over each edge's window, less each input state's static power for the time spent in that state (the state changes where the input crosses VDD/2), less the load's C VDD^2 on the rising edge. The load keeps charging Y after A has fallen, and with A high the cell draws 1.20 nA at tt, so the rising edge carries most of the energy. The falling edge's figure is small, and it is negative from an input slew of 367 ns at tt and 50.4 us at ss. The rising edge's figure is negative at the slowest input slews, from 4.84 us at tt and 1.06 ms at ss. A figure is negative where the static power taken off over the window exceeds what the supplies give beyond it. Leakage is given for each input state with `when`, and the cell's leakage is their mean.
 
 Energy is taken over the same window as delay and slew, 20 estimated edge times after each input edge, and whatever a cell draws after it counts as leakage. The inverter has no inner node, and its output settles inside the window. A series stack's middle node keeps moving much longer. In mustick_cm_nand2_1 it keeps charging after the output has settled, for about 0.25 ms at tt and 0.17 s at ss, as its notes describe, and that tail counts as leakage. The window is not lengthened for it, because the coarser time step that such a window needs moved a rise slew from 228.5 ns to 261.0 ns (+14%, Design review, DR-17).
 
-The figures were checked against three other sources.
-- The arcs check of `signoff run signoff/mustick.toml` simulates several points of each table again (`make test` at source commit 951d152). Pin capacitance and leakage agree within 0.3%. Delays and slews agree within 1.4% at tt. At ss the fall at the fastest input slews differs most, with a delay of 2.73 us in the table against 2.85 us in signoff's ngspice (-4.1%, slew 2.4 us, 3.16 fF) and a slew of 1.48 us against 1.42 us (+4.7%, slew 7.45 us, 3.16 fF). The rise plus fall energy at the smallest slew and load is 0.3011 fJ in the Liberty file against 0.3007 fJ in signoff's ngspice at tt, and 0.3064 fJ against 0.3079 fJ at ss.
-- The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares delays, slews, energies and pin capacitance with their closed form within 2%. It passed in `make test` at source commit 951d152.
-- On the previous sizing of all four cells (this one's three fingers of 0.5/0.35 against a 0.42/0.15 load), halving abstol and gmin moved no delay of any cell's tables by more than 0.032% (the largest, a fall delay of mustick_cm_nand2_1 from B). Run: `.venv/bin/python -m mustick.characterise --jobs 3 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` with the four cells and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 77e8ed2. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur. It was not repeated on the present sizing.
+The figures were checked against four other sources.
+- The arcs check of `signoff run signoff/mustick.toml` simulates several points of each table again (`make test` at source commit d6d6b60). Pin capacitance and leakage agree within 0.3%. Delays and slews agree within 1.4% at tt and within 1.1% at ss, where the fall slew under a 1.06 ms input slew into 0.5 fF differs most (99.4 us in the table against 100.4 us in signoff's ngspice, -1.0%). The rise plus fall energy at the smallest slew and load is 0.3011 fJ in the Liberty file against 0.3007 fJ in signoff's ngspice at tt, and 0.3064 fJ against 0.3079 fJ at ss.
+- The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares its delays, slews and energies with their closed form within 2%, one case per figure. In `make test` at source commit d6d6b60 five of its six cases passed, and `test_rc_fixture_input_capacitance`, which compares pin capacitance the same way, passed as well. The fall-delay case is a listed miss in signoff/pending (tests:case:test_rc_fixture_against_hand_calculation[delay-fall]). The fixture's ideal switch closes at the first time point past 0.2 V, so its fall delay moves with the step grid. As that row gives, at trtol 0.5 the deck's 26.8 ps step reads 425.1 ps against the closed form's 435.5 ps (-2.4%), and a tenth of the step 435.2 ps. The transistor cells have no such event.
+- The test `test_table_point_against_a_finer_step` runs two table points at ss again with the same deck at a twentieth of the step and compares delays and slews within 2%. One is a fall of the pseudo-NMOS NAND2 beside its slow rise (2.4 us, 3.16 fF), and the other the CMOS inverter under a 4.86 ms ramp into 0.5 fF, both from schematics with the drawn devices. It passed in `make test` at source commit d6d6b60.
+- On the previous sizing of all four cells (this one's three fingers of 0.5/0.35 against a 0.42/0.15 load), halving abstol and gmin moved no delay of any cell's tables by more than 0.032% (the largest, a fall delay of mustick_cm_nand2_1 from B). Run: `.venv/bin/python -m mustick.characterise --jobs 3 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` with the four cells and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 77e8ed2. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur. It was not repeated on the present sizing, nor on the present tables at trtol 0.5.
 
 ## Ring oscillator
 
-In the test macro the cell's ring has 12 stages of the cell and one cm_nand2 enable stage, with the readout's first gate on the last stage's output. From the extracted cells with 1 fF on every ring node, its period is 19.34 us at tt and 25 C and 3.220 ms at ss and -40 C, 6.6% and 4.8% faster than the Liberty tables predict. With each ring net's capacitance from the routed macro (0.94 fF on average) the periods are 19.11 us and 3.182 ms, which is the silicon prediction. The figures are from `signoff run signoff/mustick.toml` and `make routed-rings` in `make test` at source commit 951d152, and the Test macro document (Ring agreement) gives the benches. With the previous sizing the periods were 7.57 us and 1.358 ms, so the period is now 2.6 times as long at tt and 2.4 times at ss.
+In the test macro the cell's ring has 12 stages of the cell and one cm_nand2 enable stage, with the readout's first gate on the last stage's output. From the extracted cells with 1 fF on every ring node, its period is 19.33 us at tt and 25 C and 3.222 ms at ss and -40 C, 6.99% and 4.66% faster than the Liberty tables predict (20.68 us and 3.372 ms). With each ring net's capacitance from the routed macro (0.96 fF on average) the periods are 19.16 us and 3.191 ms, which is the silicon prediction. The figures are from `signoff run signoff/mustick.toml` and `make routed-rings` in `make test` at source commit d6d6b60, and the Test macro document (Ring agreement) gives the benches. With the previous sizing the periods were 7.57 us and 1.358 ms, so the period is now 2.6 times as long at tt and 2.4 times at ss.
 
 Stopped, the ring holds its enable stage high and the cell's stages at alternate levels, so 6 of the 12 loads conduct. On silicon that count times the bank's current step over 16 is added back to the ring's running-less-stopped current to give its energy per cycle.
