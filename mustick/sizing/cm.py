@@ -26,6 +26,7 @@ from mustick import spice
 from mustick.sizing import judged
 from mustick.sizing.judged import Corner
 from mustick.sizing.pn import attempt, worst
+from mustick.sizing.pn_decks import delay_bench, delay_measures
 from mustick.sizing.pn_cells import COX, JUNCTION_PER_WIDTH, WINDOW_MARGIN, Device, SizingError
 from mustick.spice import SpiceError, header, parse_measures, run_deck, run_pool
 
@@ -355,29 +356,11 @@ def write_transient_deck(candidate: Candidate, corner: Corner, window: float, fo
     lines += ["", *candidate.subckt(sub), "", f"VDD vpwr 0 {vdd:g}",
               f"VIN in 0 pulse(0 {vdd:g} {start:.4g} {ramp:.4g} {ramp:.4g} {window:.4g} {4 * window:.4g})"]
 
-    # per input: driver, cell under test and its load, the other input at the side level
-    for pin, name in enumerate(topology.inputs):
-        tag = name.lower()
-
-        def inputs(node: str) -> str:
-            return " ".join(node if k == pin else side for k in range(len(topology.inputs)))
-
-        lines += [
-            f"XD{tag} {inputs('in')} 0 0 vpwr vpwr a{tag} {sub}",
-            f"XT{tag} {inputs('a' + tag)} 0 0 vpwr vpwr y{tag} {sub}",
-            f"XL{tag} {inputs('y' + tag)} 0 0 vpwr vpwr z{tag} {sub}",
-            f"CL{tag} y{tag} 0 {LOAD_CAP:g}",
-        ]
-
+    tags = [name.lower() for name in topology.inputs]
+    lines += delay_bench(sub, len(topology.inputs), side, tags, LOAD_CAP)
     lines += ["", ".control", f"option temp={BENCH_TEMPS[corner]}", f"stop after {spice.STEP_LIMIT}",
               f"tran {step:.4g} {start + 2 * window:.4g} 0 {step:.4g}"]
-    for name in topology.inputs:
-        tag = name.lower()
-        lines += [
-            f"meas tran tpd_rise_{tag} trig v(a{tag}) val={half:g} fall=1 targ v(y{tag}) val={half:g} rise=1",
-            f"meas tran tpd_fall_{tag} trig v(a{tag}) val={half:g} rise=1 targ v(y{tag}) val={half:g} fall=1",
-        ]
-    lines += [f"echo mustick {name} $&{name}" for name in delay_names(topology)]
+    lines += delay_measures(tags, half)
     lines += [".endc", ".end", ""]
 
     path = folder / f"{candidate.name}_{corner.name}_tran.spice"

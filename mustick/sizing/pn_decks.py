@@ -137,37 +137,49 @@ def transient_window(candidate: Candidate, corner: Corner, dc: dict[str, float])
     return WINDOW_MARGIN * (swing / dc["iload"] + swing / (dc["ipd"] - dc["iload"]))
 
 
-def write_transient_deck(candidate: Candidate, corner: Corner, window: float, folder: Path) -> Path:
-    topology, vdd, cell = candidate.topology, corner.vdd, candidate.cell
-    start, ramp, tmax = window / 20, window / 1000, window / 1000
-    half = vdd / 2
-    side = "vpwr" if topology.side == 1 else "0"
-    lines = header(f"{cell} delay, {candidate.name} at {corner.label}", corner.process)
-    lines += ["", *candidate.subckt()]
-    lines += ["", f"VDD vpwr 0 {vdd:g}",
-              f"VIN in 0 pulse(0 {vdd:g} {start:.4g} {ramp:.4g} {ramp:.4g} {window:.4g} {4 * window:.4g})"]
-
-    # per input: driver, cell under test and its load, the other input at the side level
-    for pin, tag in enumerate(delay_tags(topology)):
-        def inputs(node: str) -> str:
-            return " ".join(node if k == pin else side for k in range(len(topology.inputs)))
+def delay_bench(cell: str, inputs: int, side: str, tags: list[str], load: float) -> list[str]:
+    """Per input (tag): a driver, the cell under test and its load cell, each with its other
+    inputs on the side node, and the load capacitor on the output under test."""
+    lines = []
+    for pin, tag in enumerate(tags):
+        def pins(node: str) -> str:
+            return " ".join(node if k == pin else side for k in range(inputs))
 
         lines += [
-            f"X1{tag} {inputs('in')} 0 0 vpwr vpwr a{tag} {cell}",
-            f"X2{tag} {inputs('a' + tag)} 0 0 vpwr vpwr y{tag} {cell}",
-            f"X3{tag} {inputs('y' + tag)} 0 0 vpwr vpwr z{tag} {cell}",
-            f"CL{tag} y{tag} 0 {LOAD_CAP:g}",
+            f"XD{tag} {pins('in')} 0 0 vpwr vpwr a{tag} {cell}",
+            f"XT{tag} {pins('a' + tag)} 0 0 vpwr vpwr y{tag} {cell}",
+            f"XL{tag} {pins('y' + tag)} 0 0 vpwr vpwr z{tag} {cell}",
+            f"CL{tag} y{tag} 0 {load:g}",
         ]
+    return lines
 
-    lines += ["", ".control", f"option temp={BENCHES[corner]}", f"stop after {spice.STEP_LIMIT}",
-              f"tran {tmax:.4g} {start + 2 * window:.4g} 0 {tmax:.4g}"]
-    for tag in delay_tags(topology):
+
+def delay_measures(tags: list[str], half: float) -> list[str]:
+    """Rise and fall delay of each input's cell under test, from its input's mid-supply crossing."""
+    lines = []
+    for tag in tags:
         suffix = f"_{tag}" if tag else ""
         lines += [
             f"meas tran tpd_rise{suffix} trig v(a{tag}) val={half:g} fall=1 targ v(y{tag}) val={half:g} rise=1",
             f"meas tran tpd_fall{suffix} trig v(a{tag}) val={half:g} rise=1 targ v(y{tag}) val={half:g} fall=1",
         ]
-    lines += [f"echo mustick {name} $&{name}" for name in delay_names(topology)]
+        lines += [f"echo mustick tpd_{edge}{suffix} $&tpd_{edge}{suffix}" for edge in ("rise", "fall")]
+    return lines
+
+
+def write_transient_deck(candidate: Candidate, corner: Corner, window: float, folder: Path) -> Path:
+    topology, vdd, cell = candidate.topology, corner.vdd, candidate.cell
+    start, ramp, tmax = window / 20, window / 1000, window / 1000
+    side = "vpwr" if topology.side == 1 else "0"
+    tags = delay_tags(topology)
+    lines = header(f"{cell} delay, {candidate.name} at {corner.label}", corner.process)
+    lines += ["", *candidate.subckt()]
+    lines += ["", f"VDD vpwr 0 {vdd:g}",
+              f"VIN in 0 pulse(0 {vdd:g} {start:.4g} {ramp:.4g} {ramp:.4g} {window:.4g} {4 * window:.4g})"]
+    lines += delay_bench(cell, len(topology.inputs), side, tags, LOAD_CAP)
+    lines += ["", ".control", f"option temp={BENCHES[corner]}", f"stop after {spice.STEP_LIMIT}",
+              f"tran {tmax:.4g} {start + 2 * window:.4g} 0 {tmax:.4g}"]
+    lines += delay_measures(tags, vdd / 2)
     lines += [".endc", ".end", ""]
 
     path = folder / f"{candidate.name}_{corner.name}_tran.spice"
