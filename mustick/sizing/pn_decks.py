@@ -1,6 +1,7 @@
 """Decks of the pseudo-NMOS sizing sweep and the figures read back from their runs: static
-levels over every input vector, device currents, delays between copies of the cell, and output-low
-levels of many mismatch instances, every low vector applied to the same instances."""
+levels over every input vector, device currents, delays between copies of the cell, and the levels
+of many mismatch instances, every vector of a side applied to the same instances. The delay bench
+and its measures serve the static CMOS sweep too."""
 
 from __future__ import annotations
 
