@@ -19,15 +19,14 @@ Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-f
 
 | step, on 2 cores | time |
 |---|---|
-| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 13 min 14 s, of which `make test` 789 s |
-| characterisation, within it | 169 s |
-| the settling bench, within it | 100 s, 95 s of it the 1,200 operating points under mismatch |
-| the signoff specification rows, within it | 253 s |
-| the vol bench's mismatch rows alone (`signoff sim signoff/mustick.toml vol`, 200 samples at ss_n40C_0v40 at -40 and 100 C, then at tt_025C_0v40 at 100 C) | 95 s and 46 s |
+| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 40 min 49 s, of which `make test` 2443 s |
+| characterisation, within it | 357 s |
+| the macro's place and route (`make block`), within it | 30 s |
+| the settling bench, within it | 117 s, 111 s of it the 1,200 operating points under mismatch |
+| the signoff specification rows, within it | 1411 s, of which the readout bench's whole-macro run 523 s at tt and 1166 s at ss, in parallel |
 | `make` on a fresh clone, at 2e7066d before the resize | 4 min 21 s, about 1.5 min of it characterisation |
-| `make block` alone | 11 s |
 
-These times are from source commit 5b4848c on an 8-core machine held to two cores with `taskset` (`bash .ci/run` with an empty HOME in a clean clone, and the two vol runs on two other cores while it ran), except the `make` row, which is from 2e7066d. The resized inverter's slower rise makes its characterisation cycles longer, and the step of each table point now follows the shorter edge, which is why characterisation takes longer than before.
+These times are from source commit 354f6d5 on an 8-core machine held to two cores with `taskset` (`bash .ci/run` with an empty HOME in a clean clone, with a second CI run on two other cores for part of the time), except the `make` row, which is from 2e7066d. The NAND2's rise, the slowest of the library, widens every corner's slew index and lengthens its table cycles, so characterisation takes twice as long as with four cells. The readout bench's whole-macro run holds two periods of the slowest ring (the NAND2's, 25 ms at ss) at a step of 1/200 of the fastest ring's period, and it is now the longest step of CI.
 
 ## Known limits
 
