@@ -26,7 +26,7 @@ Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-f
 | the signoff specification rows, within it | 1411 s, of which the readout bench's whole-macro run 523 s at tt and 1166 s at ss, in parallel |
 | `make` on a fresh clone, at 2e7066d before the resize | 4 min 21 s, about 1.5 min of it characterisation |
 
-These times are from source commit 354f6d5 on an 8-core machine held to two cores with `taskset` (`bash .ci/run` with an empty HOME in a clean clone, with a second CI run on two other cores for part of the time), except the `make` row, which is from 2e7066d. The NAND2's rise, the slowest of the library, widens every corner's slew index and lengthens its table cycles, so characterisation takes twice as long as with four cells. The readout bench's whole-macro run holds two periods of the slowest ring (the NAND2's, 25 ms at ss) at a step of 1/200 of the fastest ring's period, and it is now the longest step of CI.
+These times are from source commit 354f6d5 on an 8-core machine held to two cores with `taskset` (`bash .ci/run` with an empty HOME in a clean clone, with a second CI run on two other cores for part of the time), except the `make` row, which is from 2e7066d. The NAND2's rise, the slowest of the library, widens every corner's slew index and lengthens its table cycles, so characterisation takes twice as long as with four cells. The readout bench's whole-macro run holds two periods of the slowest ring (the NAND2's, 25 ms at ss) at a step of 1/200 of the fastest ring's period, and it is now the longest step of CI. In a later CI run at 4f789a8 the ss run passed the bench's time-out of 20 minutes, and signoff reported an error there, so the time-out is now 45 minutes.
 
 ## Known limits
 
