@@ -5,8 +5,12 @@ from pathlib import Path
 import pytest
 
 from mustick.macro import block, views
-from mustick.benches.readout import (OUT_LOAD, ReadoutError, deselected_drift, drift_pct, error_pct, frequency,
-                                     macro_deck, main, path_deck, path_error)
+from mustick.benches.ro.predict import Prediction, Step
+from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency
+from mustick.benches.readout.__main__ import main
+from mustick.benches.readout.path import path_deck, path_error
+from mustick.benches.readout.whole import (EDGES, Edge, Window, converged, drift_pct, judge, macro_deck, probes,
+                                           ring_nets, slowest_edge, window)
 
 VDD = 0.4
 CELLS = Path(__file__).parents[1] / "cells"
@@ -160,56 +164,194 @@ def test_path_error_wants_the_selected_rings_tap(tmp_path):
         path_error(path, rings["ring_cm_nand2"], PERIOD, VDD)
 
 
-# the deselected rings' wave
+# the whole macro's wave
 
-def macro_wave(path, macro, ring, drifts):
-    """Each deselected tap at its stopped level, moved towards the other rail by its drift (% of VDD) at one sample."""
-    others = [one for one in macro.structures if one.kind == "ring" and one is not ring]
-    time = [k * 1e-7 for k in range(200)]
-    columns = [time]
-    for one, drift in zip(others, drifts, strict=True):
-        level = one.stopped[one.output] * VDD
-        towards = -1 if one.stopped[one.output] else 1
-        columns.append([level + (towards * drift / 100 * VDD if k == 120 else 0) for k in range(len(time))])
-    names = ["time"] + [f"v(xm.{views.spice_name(one.output)})" for one in others]
-    return write_wave(path, names, columns)
+WHOLE = 1e-5                      # the selected ring's predicted period
+SLOWEST = Edge(1e-6, "ring_pn_nand2_s03", True)
+
+
+def whole_wave(path, macro, ring, span, tap=None, moves=None, names=None):
+    """out and the selected tap at 1/WHOLE, and every deselected ring net at its stopped level,
+    moved towards the other rail by moves[net] = (from, share of VDD)."""
+    time = [k * WHOLE / 100 for k in range(int(span.stop / (WHOLE / 100)) + 2)]
+    columns = [time, sine(time, 1 / WHOLE), tap(time) if tap else sine(time, 1 / WHOLE)]
+    for net, level in ring_nets(macro, ring):
+        start, share = (moves or {}).get(net, (math.inf, 0.0))
+        towards = -1 if level else 1
+        columns.append([level * VDD + (towards * share * VDD if t >= start else 0.0) for t in time])
+    return write_wave(path, names or ["time", *probes(macro, ring)], columns)
+
+
+def whole(tmp_path, selected="ring_cm_inv", **options):
+    macro, _, rings = structures(THREE)
+    span = window(WHOLE, SLOWEST)
+    return judge(whole_wave(tmp_path / "macro.txt", macro, rings[selected], span, **options), macro, rings[selected],
+                 span, VDD)
 
 
 @pytest.mark.parametrize("selected", ["ring_pn_inv", "ring_cm_inv", "ring_cm_nand2"])
-@pytest.mark.parametrize("drifts, expected", [((7.0, 3.0), 7.0), ((3.0, 9.0), 9.0)])
-def test_greatest_deselected_drift_in_both_orders(tmp_path, selected, drifts, expected):
+def test_whole_macro_at_rest(tmp_path, selected):
+    reading = whole(tmp_path, selected)
+    assert reading.error == pytest.approx(0, abs=1e-6) and reading.drift == pytest.approx(0, abs=1e-9)
+
+
+def test_a_selected_tap_that_never_moves_fails(tmp_path):
+    with pytest.raises(ReadoutError, match="fewer than two periods"):
+        whole(tmp_path, tap=lambda time: [0.0] * len(time))
+
+
+@pytest.mark.parametrize("cut, passes", [(3.0, False), (3.5, True)])
+def test_a_tap_just_short_of_two_periods_fails(tmp_path, cut, passes):
+    # rising mid-supply crossings at 1.25, 2.25, 3.25 ... periods, counted after 1.01
+    def tap(time):
+        return [value if t < cut * WHOLE else 0.0 for t, value in zip(time, sine(time, 1 / WHOLE))]
+
+    if passes:
+        assert whole(tmp_path, tap=tap).error == pytest.approx(0, abs=1e-6)
+    else:
+        with pytest.raises(ReadoutError, match="fewer than two periods"):
+            whole(tmp_path, tap=tap)
+
+
+def test_out_that_never_moves_reads_100(tmp_path):
     macro, _, rings = structures(THREE)
-    path = macro_wave(tmp_path / "macro.txt", macro, rings[selected], drifts)
-    assert deselected_drift(path, macro, rings[selected], VDD) == pytest.approx(expected)
+    ring, span = rings["ring_cm_inv"], window(WHOLE, SLOWEST)
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    rows = path.read_text().splitlines()
+    rows[1:] = [" ".join([row.split()[0], "0.4", *row.split()[2:]]) for row in rows[1:]]
+    path.write_text("\n".join(rows) + "\n")
+    assert judge(path, macro, ring, span, VDD).error == 100
 
 
-def test_each_deselected_tap_against_its_own_stopped_level(tmp_path):
-    macro, _, rings = structures(["mustick_cm_nor2_1", "mustick_cm_inv_1", "mustick_cm_nand2_1"])
-    assert rings["ring_cm_nor2"].stopped["ring_cm_nor2_n12"] == 0
-    assert rings["ring_cm_nand2"].stopped["ring_cm_nand2_n12"] == 1
-    path = macro_wave(tmp_path / "macro.txt", macro, rings["ring_cm_inv"], (2.0, 5.0))
-    assert deselected_drift(path, macro, rings["ring_cm_inv"], VDD) == pytest.approx(5.0)
-    path = macro_wave(tmp_path / "macro.txt", macro, rings["ring_cm_inv"], (5.0, 2.0))
-    assert deselected_drift(path, macro, rings["ring_cm_inv"], VDD) == pytest.approx(5.0)
+def test_a_deselected_ring_whose_first_stage_moves_fails(tmp_path):
+    macro, _, rings = structures(THREE)
+    first = rings["ring_pn_inv"].loop[0][0].pins["Y"]
+    span = window(WHOLE, SLOWEST)
+    reading = whole(tmp_path, moves={first: (2 * span.start + SLOWEST.delay, 0.5)})
+    assert reading.drift == pytest.approx(50) and reading.net == first
+
+
+def test_a_deselected_ring_enabled_from_the_start_at_its_switching_point_fails(tmp_path):
+    # every net sits at mid-supply from the first time point and never moves from there
+    macro, _, rings = structures(THREE)
+    moves = {net: (0.0, 0.5) for net in rings["ring_cm_nand2"].stopped}
+    reading = whole(tmp_path, moves=moves)
+    assert reading.drift == pytest.approx(50) and reading.net.startswith("ring_cm_nand2_n")
+
+
+@pytest.mark.parametrize("share, fails", [(0.1001, True), (0.0999, False)])
+def test_a_ring_net_just_past_ten_percent(tmp_path, share, fails):
+    reading = whole(tmp_path, moves={"ring_cm_nand2_n05": (3 * WHOLE, share)})
+    assert reading.drift == pytest.approx(100 * share) and (reading.drift > 10) == fails
+
+
+def test_only_ring_nets_are_probed():
+    # an inner node of a series stack has no stopped level, so nothing inside a cell is probed
+    macro, _, rings = structures(THREE)
+    ring = rings["ring_cm_inv"]
+    names = probes(macro, ring)
+    assert names[:2] == ["v(out)", "v(xm.ring_cm_inv_n12)"]
+    assert names[2:] == [f"v(xm.{name}_n{k:02d})" for name in ("ring_pn_inv", "ring_cm_nand2") for k in range(block.RING_STAGES)]
+    assert dict(ring_nets(macro, ring)) == rings["ring_pn_inv"].stopped | rings["ring_cm_nand2"].stopped
+
+
+@pytest.mark.parametrize("moves, expected, net", [
+    ({"ring_pn_inv_n03": (0.0, 0.07), "ring_cm_nand2_n08": (0.0, 0.03)}, 7.0, "ring_pn_inv_n03"),
+    ({"ring_pn_inv_n03": (0.0, 0.03), "ring_cm_nand2_n08": (0.0, 0.09)}, 9.0, "ring_cm_nand2_n08"),
+])
+def test_greatest_deselected_drift_in_both_orders(tmp_path, moves, expected, net):
+    reading = whole(tmp_path, moves=moves)
+    assert reading.drift == pytest.approx(expected) and reading.net == net
+
+
+def test_a_wave_missing_one_rings_nets_fails(tmp_path):
+    macro, _, rings = structures(THREE)
+    ring, span = rings["ring_cm_inv"], window(WHOLE, SLOWEST)
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    keep = [k for k, name in enumerate(path.read_text().splitlines()[0].split()) if "ring_cm_nand2" not in name]
+    path.write_text("\n".join(" ".join(row.split()[k] for k in keep) for row in path.read_text().splitlines()) + "\n")
+    with pytest.raises(ReadoutError, match="header"):
+        judge(path, macro, ring, span, VDD)
 
 
 @pytest.mark.parametrize("kind", ["missing", "header", "number", "time"])
-def test_deselected_drift_of_an_unreadable_wave_fails(tmp_path, kind):
+def test_an_unreadable_whole_wave_fails(tmp_path, kind):
     macro, _, rings = structures(THREE)
-    path = macro_wave(tmp_path / "macro.txt", macro, rings["ring_cm_inv"], (1.0, 2.0))
-    assert deselected_drift(path, macro, rings["ring_cm_inv"], VDD) == pytest.approx(2.0)
+    ring, span = rings["ring_cm_inv"], window(WHOLE, SLOWEST)
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
     garble(path, kind)
     with pytest.raises(ReadoutError):
-        deselected_drift(path, macro, rings["ring_cm_inv"], VDD)
+        judge(path, macro, ring, span, VDD)
 
 
-def test_a_macro_of_one_ring_has_no_deselected_drift(tmp_path):
-    # the old bench read 0% here, as if a deselected ring had been seen to stay stopped
+def test_a_wave_that_ends_before_the_window_fails(tmp_path):
+    macro, _, rings = structures(THREE)
+    ring, span = rings["ring_cm_inv"], window(WHOLE, SLOWEST)
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[:-3]) + "\n")
+    with pytest.raises(ReadoutError, match="before the window"):
+        judge(path, macro, ring, span, VDD)
+
+
+def test_a_wave_that_ends_at_the_window_in_nine_digits_passes(tmp_path):
+    # wrdata writes its times in nine digits, so the last one may fall a few parts in 1e9 short
+    macro, _, rings = structures(THREE)
+    ring, span = rings["ring_cm_inv"], window(WHOLE, Edge(3.326666683e-5, "a", True))
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    rows = path.read_text().splitlines()
+    end = float(f"{span.stop:.8e}")
+    kept = [row for row in rows[1:] if float(row.split()[0]) < end]
+    path.write_text("\n".join([rows[0], *kept, " ".join([f"{end:.8e}", *kept[-1].split()[1:]])]) + "\n")
+    assert end < span.stop * (1 - 4e-9)
+    assert judge(path, macro, ring, span, VDD).drift == pytest.approx(0, abs=1e-9)
+
+
+def test_a_macro_of_one_ring_has_no_deselected_nets():
+    # the first bench read 0% here, as if a deselected ring had been seen to stay stopped
     macro, _, rings = structures(["mustick_cm_inv_1"])
-    assert list(rings) == ["ring_cm_inv"]
-    path = write_wave(tmp_path / "macro.txt", ["time"], [[0.0, 1e-7, 2e-7]])
     with pytest.raises(ReadoutError, match="only ring"):
-        deselected_drift(path, macro, rings["ring_cm_inv"], VDD)
+        ring_nets(macro, rings["ring_cm_inv"])
+
+
+# the window and the operating point
+
+def test_window_holds_the_periods_or_three_edges_whichever_is_longer():
+    short = window(WHOLE, Edge(1e-6, "a", True))
+    assert short.stop == pytest.approx(6.01 * WHOLE) and short.step == pytest.approx(WHOLE / 200)
+    long = window(WHOLE, Edge(3e-5, "a", False))
+    assert long.stop == pytest.approx(0.02 * WHOLE + EDGES * 3e-5) and long.step == pytest.approx(WHOLE / 200)
+
+
+@pytest.mark.parametrize("stop, refused", [(2e-7 + 2.999e-5, True), (2e-7 + 3e-5, False)])
+def test_a_window_shorter_than_three_of_the_slowest_edges_is_refused(stop, refused):
+    edge = Edge(1e-5, "ring_pn_nand2_s03", True)
+    if refused:
+        with pytest.raises(ReadoutError, match="fewer than 3 of the slowest edge"):
+            Window(WHOLE, edge, 1e-7, stop, WHOLE / 200)
+    else:
+        assert Window(WHOLE, edge, 1e-7, stop, WHOLE / 200).stop == stop
+
+
+def prediction(*delays):
+    return Prediction(sum(delays), tuple(Step(f"s{k}", k % 2 == 0, 1e-6, 1e-15, delay, 1e-6) for k, delay in enumerate(delays)))
+
+
+@pytest.mark.parametrize("first, second", [((1e-6, 5e-6), (2e-6,)), ((2e-6,), (1e-6, 5e-6))])
+def test_slowest_edge_in_both_orders(first, second):
+    edge = slowest_edge([prediction(*first), prediction(*second)])
+    assert edge.delay == 5e-6 and edge.stage == "s1" and not edge.rising
+    with pytest.raises(ReadoutError, match="no ring"):
+        slowest_edge([])
+
+
+def test_a_log_with_the_transient_fallback_fails():
+    fallback = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                "Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(ReadoutError, match="did not converge"):
+        converged(fallback, Path("macro.spice"))
+    converged("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+              "Note: Source stepping completed\n", Path("macro.spice"))
 
 
 # decks
@@ -274,21 +416,23 @@ def test_path_deck_fails_when_the_tap_cannot_reach_out():
 
 
 @pytest.mark.parametrize("selected", ["ring_pn_inv", "ring_cm_inv", "ring_cm_nand2"])
-def test_macro_deck_selects_the_ring_and_probes_the_others(selected):
+def test_macro_deck_starts_with_en_low_and_probes_every_deselected_ring_net(selected):
     macro, ports, rings = structures(THREE)
-    ring = rings[selected]
-    text = macro_deck(macro, ports, ring, every_net(macro), 1e-4, 5e-8, 1e-7, VDD, "header.spice", "cells.spice", "wave.txt")
+    ring, span = rings[selected], window(WHOLE, SLOWEST)
+    text = macro_deck(macro, ports, ring, every_net(macro), span, VDD, "header.spice", "cells.spice", "wave.txt")
     assert f"code {ring.code}" in text
     sources = deck_lines(text, "vsel")
     assert sources == {f"{bit}": f"vsel{bit} sel{bit} 0 {'{vdd}' if ring.code >> bit & 1 else 0}"
                        for bit in range(block.SEL_BITS)}
-    others = [f"v(xm.{name}_n12)" for name in rings if name != selected]
-    assert f"wrdata wave.txt {' '.join(others)}\n" in text
+    assert f"ven en 0 pwl(0 0 {span.start:.6g} 0 {2 * span.start:.6g} {{vdd}})" in text
+    assert f"tran {span.step:.12g} {span.stop:.12g} 0 {span.step:.12g}" in text
+    assert f"wrdata wave.txt {' '.join(probes(macro, ring))}\n" in text
     assert f"cw_out out vgnd {1e-15 + OUT_LOAD:.6g}" in text
-    assert "ven en 0 pwl(0 0 1e-07 0 2e-07 {vdd})" in text
+
+    # the operating point is the stopped macro's, the selected ring's nets included
     for name in rings:
-        if name != selected:
-            assert f".nodeset v(xm.{name}_n12)={rings[name].stopped[f'{name}_n12'] * VDD:g}" in text
+        for net, level in rings[name].stopped.items():
+            assert f".nodeset v(xm.{net})={level * VDD:g}" in text
 
 
 # the command
