@@ -16,7 +16,7 @@ LIBS := $(CORNERS:%=build/lib/mustick__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard mustick/characterise/*.py) mustick/spice.py mustick/cell.py
 
-.PHONY: all venvs views extract characterise test pytest skew settle ring routed-rings signoff clean
+.PHONY: all venvs views extract characterise test pytest logic skew settle ring routed-rings signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -75,6 +75,10 @@ $(BLOCK)/mustick_macro.gds: flow/stream.py $(BLOCK)/mustick_macro.odb $(GDS) $(L
 	$(KLAYOUT_PYTHON) flow/stream.py $(BLOCK)/mustick_macro.def $@ --tech $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt \
 		$(addprefix --lef ,$(KIT_LEFS) $(LEF)) $(addprefix --gds ,$(GDS) $(KIT_HD)/gds/sky130_fd_sc_hd.gds)
 
+# the macro's Verilog evaluated over every code of sel: out, each ring's enables, each chain's input
+logic: $(BLOCK)/mustick_macro.v mustick/macro/logic.py
+	$(VENV) -m mustick.macro.logic $(BLOCK)/mustick_macro.v $(CELLS)
+
 # netlists with parasitics, from signoff's own extraction
 extract: $(EXTRACTED)
 
@@ -108,7 +112,7 @@ views: $(SPICE) $(LEF) $(LIBS) $(VERILOG)
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
 
-test: all pytest skew settle ring routed-rings signoff
+test: all pytest logic skew settle ring routed-rings signoff
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 

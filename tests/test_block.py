@@ -1,4 +1,3 @@
-import itertools
 import shutil
 from pathlib import Path
 
@@ -26,29 +25,6 @@ def logic_nets(macro, ports, levels):
         assert len(waiting) < len(pending), f"a loop or an undriven net among {[one.name for one in waiting]}"
         pending = waiting
     return levels
-
-
-@pytest.mark.parametrize("cells", [ALL, ["mustick_cm_inv_1"], ["mustick_pn_inv_1"], ["mustick_pn_nand2_1"], ["mustick_pn_nor2_1"], ALL[3:]])
-def test_decoder_gating_and_mux(cells):
-    macro = build(cells)
-    ports = read_cells(cells, "cells")
-    enables = {structure.name: structure.loop[0][0].pins["B"] for structure in macro.structures if structure.kind == "ring"}
-    drives = {structure.name: structure.instances[0].pins["A"] for structure in macro.structures if structure.kind != "ring"}
-    for code, en, chain_in in itertools.product(range(2 ** SEL_BITS), (0, 1), (0, 1)):
-        for pattern in (0, 1, 2):
-            outputs = {structure.output: (k + pattern) % 2 if pattern < 2 else 1 for k, structure in enumerate(macro.structures)}
-            given = outputs | {f"sel[{bit}]": code >> bit & 1 for bit in range(SEL_BITS)} | {"en": en, "chain_in": chain_in}
-            levels = logic_nets(macro, ports, given)
-            chosen = [structure for structure in macro.structures if structure.code == code]
-            assert levels["out"] == (outputs[chosen[0].output] if chosen else 0)
-            for structure in macro.structures:
-                on = structure.code == code
-                if structure.kind == "ring":
-                    level = ring_style(structure.cell, ports)[1]
-                    running = levels[enables[structure.name]] == (0 if level == 0 else 1)
-                    assert running == (on and en == 1), (structure.name, code, en)
-                else:
-                    assert levels[drives[structure.name]] == (chain_in if on else 0)
 
 
 def test_static_levels_of_a_stopped_macro():
