@@ -259,6 +259,72 @@ def test_command_prints_failures_and_exits_1(monkeypatch, capsys, tmp_path):
     assert f"figures from {EXTRACTED / (INV + '.spice')}" in out
 
 
+# verdict against the gate
+
+def fake_clean_run(monkeypatch):
+    monkeypatch.setattr(settle, "measure", lambda benches, processes, temps, jobs, out:
+                        [fake_run(benches[0], p, t, (1.0, 1.0)) for p in processes for t in temps])
+    monkeypatch.setattr(settle, "measure_mismatch", lambda benches, count, jobs, out:
+                        fake_samples(benches[0], count))
+
+
+def run_command(capsys, tmp_path, *options):
+    code = settle.main(["--cells", str(CELLS), "--extracted", str(EXTRACTED), "--out", str(tmp_path),
+                        *options, INV])
+    return code, capsys.readouterr().out
+
+
+def test_full_gate_passes(monkeypatch, capsys, tmp_path):
+    fake_clean_run(monkeypatch)
+
+    code, out = run_command(capsys, tmp_path)
+
+    assert code == 0, out
+    assert "settle bench PASS: 0 failures" in out and "short of the gate" not in out
+    assert "| hand_inv | fs | 100 | 200 | 0 | 0 |" in out
+
+
+@pytest.mark.parametrize("options, short", [
+    (["--samples", "15"], "15 mismatch samples, not the gate's 200"),
+    (["--samples", "199"], "199 mismatch samples, not the gate's 200"),
+    (["--temp", "100"], "no run at -40 25 C of the gate's -40 25 100 C"),
+    (["--temp", "-40", "--temp", "25"], "no run at 100 C of the gate's -40 25 100 C"),
+])
+def test_run_short_of_the_gate_does_not_pass(monkeypatch, capsys, tmp_path, options, short):
+    fake_clean_run(monkeypatch)
+
+    code, out = run_command(capsys, tmp_path, *options)
+
+    assert code != 0 and code == settle.SHORT_CODE, out
+    assert "PASS" not in out
+    assert f"short of the gate: {short}" in out and f"settle bench SHORT: {short}; 0 failures" in out
+
+
+def test_run_short_of_the_gate_with_failures_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(settle, "measure", lambda benches, processes, temps, jobs, out:
+                        [fake_run(benches[0], p, t, (1.0, 12.5)) for p in processes for t in temps])
+    monkeypatch.setattr(settle, "measure_mismatch", lambda benches, count, jobs, out:
+                        fake_samples(benches[0], count))
+
+    code, out = run_command(capsys, tmp_path, "--samples", "15", "--temp", "100")
+
+    assert code == 1, out
+    assert "PASS" not in out and "settle bench SHORT" not in out
+    assert "settle bench FAIL: 2 failures" in out
+    assert "short of the gate: 15 mismatch samples, not the gate's 200" in out
+
+
+def test_extra_temperatures_and_corners_are_not_short(monkeypatch, capsys, tmp_path):
+    fake_clean_run(monkeypatch)
+
+    code, out = run_command(capsys, tmp_path, "--samples", "201", "--process", "tt",
+                            *("--temp 125 --temp 100 --temp 25 --temp -40".split()))
+
+    assert code == 0, out
+    assert "settle bench PASS" in out and "short of the gate" not in out
+    assert "at sf fs tt and 125 100 25 -40 C" in out
+
+
 # real runs of the hand inverter
 
 def test_real_run_settles_at_100(tmp_path, capsys):
@@ -267,8 +333,8 @@ def test_real_run_settles_at_100(tmp_path, capsys):
                         "--temp", "100", "--jobs", "2", "--samples", "15", INV])
     out = capsys.readouterr().out
 
-    assert code == 0, out
-    assert "settle bench PASS" in out and "note: 15 mismatch samples, not the gate's 200" in out
+    assert code == settle.SHORT_CODE, out
+    assert "settle bench SHORT: 15 mismatch samples, not the gate's 200; no run at -40 25 C" in out
     rows = [line.split("|") for line in out.splitlines() if line.startswith("| hand_inv | ")]
     nominal, mismatch = rows[:2], rows[2:]
     assert [row[2].strip() for row in nominal] == ["sf", "fs"]

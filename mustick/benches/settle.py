@@ -40,6 +40,7 @@ SUPPLY_NETS = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
 # signoff's fixed samples are its seeds 1 to 200, one run each
 MISMATCH_SAMPLES = 200
 MISMATCH_TEMP = 100
+SHORT_CODE = 3                    # exit code of a run short of the gate
 
 
 class SettleError(SpiceError):
@@ -515,6 +516,15 @@ def _level_figure(value) -> str:
     return f"{value:.4f}" if _finite(value) else "-"
 
 
+def shortfalls(samples: int, temps) -> list[str]:
+    short = []
+    if samples < MISMATCH_SAMPLES:
+        short.append(f"{samples} mismatch samples, not the gate's {MISMATCH_SAMPLES}")
+    if missing := [temp for temp in TEMPS if temp not in temps]:
+        short.append(f"no run at {' '.join(map(str, missing))} C of the gate's {' '.join(map(str, TEMPS))} C")
+    return short
+
+
 def _count(text: str) -> int:
     count = int(text)
     if count < 1:
@@ -569,18 +579,21 @@ def main(argv: list[str] | None = None) -> int:
     print(mismatch_table(spreads))
     print(f"every vector per sample in {args.out / 'mismatch.md'}")
     print(f"wall time: {nominal_time:.0f} s nominal, {mismatch_time:.0f} s under mismatch, on {args.jobs} workers")
-    if args.samples != MISMATCH_SAMPLES:
-        print(f"note: {args.samples} mismatch samples, not the gate's {MISMATCH_SAMPLES}")
     for message in reported:
         print(f"reported: {message}")
     for message in failures + mismatch_failures:
         print(f"FAIL: {message}")
     failures += mismatch_failures
-    print(f"\nsettle bench {'FAIL' if failures else 'PASS'}: {len(failures)} failures, {len(reported)} reported, "
+    short = shortfalls(args.samples, temps)
+    for message in short:
+        print(f"short of the gate: {message}")
+    verdict, code = ("FAIL", 1) if failures else ("SHORT", SHORT_CODE) if short else ("PASS", 0)
+    lacking = "; ".join(short) + "; " if short and not failures else ""
+    print(f"\nsettle bench {verdict}: {lacking}{len(failures)} failures, {len(reported)} reported, "
           f"{len(benches)} cells at {' '.join(processes)} and {' '.join(map(str, temps))} C, "
           f"limit {LIMIT:g}% of VDD at {' and '.join(JUDGED)}, and at {' and '.join(JUDGED)} {MISMATCH_TEMP} C "
           f"in {args.samples} mismatch samples")
-    return 1 if failures else 0
+    return code
 
 
 if __name__ == "__main__":
