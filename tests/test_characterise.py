@@ -310,9 +310,13 @@ def test_table_point_against_a_finer_step(tmp_path, name, inputs, arc, slew, loa
     names = decks.table_names([slew], [load])
     coarse = spice.parse_measures(spice.run_deck(deck), names)
     fine_step = p.max_step / 20
-    text = deck.read_text().replace(f"tran {p.max_step:.6g} {p.stop:.6g} 0 {p.max_step:.6g}",
-                                    f"tran {fine_step:.6g} {p.stop:.6g} 0 {fine_step:.6g}")
-    text = re.sub(r"stop after (\d+)", lambda m: f"stop after {40 * int(m[1])}", text)
+    coarse_text = deck.read_text()
+    tran = f"tran {p.max_step:.6g} {p.stop:.6g} 0 {p.max_step:.6g}"
+    assert coarse_text.count(tran) == 1, tran
+    text = coarse_text.replace(tran, f"tran {fine_step:.6g} {p.stop:.6g} 0 {fine_step:.6g}")
+    text, stops = re.subn(r"stop after (\d+)", lambda m: f"stop after {40 * int(m[1])}", text)
+    assert stops == 1
+    assert text != coarse_text
     deck.write_text(text)
     fine = spice.parse_measures(spice.run_deck(deck), names)
     for measure in ("delay1_0_0", "slew1_0_0", "delay2_0_0", "slew2_0_0"):
