@@ -5,7 +5,6 @@ shape is an obstruction.
 """
 
 import sys
-from collections import namedtuple
 
 import gdstk
 
@@ -22,7 +21,6 @@ def _rect(rect):
 
 
 ANTENNA = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
-Pin = namedtuple("Pin", "layer rects antenna")
 
 
 def _region(rects):
@@ -97,74 +95,48 @@ def write(geometry, source):
     return "\n".join(lines)
 
 
-def read_pins(text):
-    """Pin name -> Pin(layer, sorted rects, antenna figures) of a one-macro LEF; raises on
-    anything it cannot read."""
-    pins, pin, layer = {}, None, None
+def read_antenna(text):
+    """Pin name -> antenna figures (keyword -> um2) of a one-macro LEF; raises on a pin block or
+    antenna figure it cannot read. Layers and shapes are left to the sign-off tool's LEF check."""
+    pins, pin = {}, None
     for number, raw in enumerate(text.splitlines(), start=1):
         words = raw.split("#", 1)[0].split()
         if not words:
             continue
-        garbled = ValueError(f"line {number}: cannot read '{raw.strip()}'")
         if words[0] == "PIN" and len(words) == 2:
-            pin, layer = words[1], None
-            pins[pin] = Pin(None, [], {})
+            pin = words[1]
+            pins[pin] = {}
         elif pin and words[0] == "END" and words[1:] == [pin]:
             pin = None
-        elif pin and words[0] == "LAYER":
-            if len(words) != 3 or words[2] != ";":
-                raise garbled
-            layer = words[1]
-            pins[pin] = pins[pin]._replace(layer=layer)
-        elif pin and words[0] == "RECT":
-            if len(words) != 6 or words[5] != ";" or layer is None:
-                raise garbled
-            try:
-                pins[pin].rects.append(tuple(float(v) for v in words[1:5]))
-            except ValueError:
-                raise garbled from None
-        # antenna figures: only the two pin-wide forms that the writer gives
+        # only the two pin-wide forms that the writer gives
         elif pin and words[0].startswith("ANTENNA"):
-            if words[0] not in ANTENNA or len(words) != 3 or words[2] != ";" or words[0] in pins[pin].antenna:
+            garbled = ValueError(f"line {number}: cannot read '{raw.strip()}'")
+            if words[0] not in ANTENNA or len(words) != 3 or words[2] != ";" or words[0] in pins[pin]:
                 raise garbled
             try:
-                pins[pin].antenna[words[0]] = float(words[1])
+                pins[pin][words[0]] = float(words[1])
             except ValueError:
                 raise garbled from None
     if pin is not None:
         raise ValueError(f"pin {pin} has no END")
-    return {name: Pin(found.layer, sorted(found.rects), found.antenna) for name, found in pins.items()}
+    return pins
 
 
-def differences(geometry, text):
-    """What the LEF text says of the pins that the geometry does not, as readable lines."""
+def antenna_differences(geometry, text):
+    """Where the LEF text's antenna figures differ from those of the geometry, as readable lines.
+    A signal pin missing from the text is reported by the figures it lacks."""
     found = []
-    pins = read_pins(text)
-    for port in geometry.ports:
-        if port not in pins:
-            found.append(f"pin {port} is missing")
-            continue
-        layer, rects, figures = pins[port]
-        if port in POWER:
-            want_layer = POWER[port][1]
-            want = sorted(geometry.rects(want_layer, port)) if want_layer != "pwell" else [_pwell(geometry)]
-        else:
-            want_layer, want = "li1", sorted(geometry.rects("li", port))
-        if layer != want_layer:
-            found.append(f"pin {port} is on {layer}, not {want_layer}")
-        if [tuple(round(v, 3) for v in x) for x in rects] != [tuple(round(v, 3) for v in x) for x in want]:
-            found.append(f"pin {port} shapes differ")
-        want_figures = {} if port in POWER else antenna(geometry, port)
+    pins = read_antenna(text)
+    for port in dict.fromkeys([*geometry.ports, *pins]):
+        figures = pins.get(port, {})
+        want = antenna(geometry, port) if port in geometry.ports and port not in POWER else {}
         for key in ANTENNA:
-            if key in want_figures and key not in figures:
+            if key in want and key not in figures:
                 found.append(f"pin {port} has no {key}")
-            elif key in figures and key not in want_figures:
+            elif key in figures and key not in want:
                 found.append(f"pin {port} has an {key} that the layout does not give")
-            elif key in figures and round(figures[key], 6) != want_figures[key]:
-                found.append(f"pin {port} {key} is {figures[key]:g}, not {want_figures[key]:g}")
-    for name in pins:
-        if name not in geometry.ports:
-            found.append(f"pin {name} is not a port")
+            elif key in figures and round(figures[key], 6) != want[key]:
+                found.append(f"pin {port} {key} is {figures[key]:g}, not {want[key]:g}")
     return found
 
 
