@@ -1,19 +1,29 @@
 import copy
+import importlib.util
 import math
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from mustick import spice
+from mustick.characterise.corners import read as read_corners
 from mustick.macro import block, views
 from mustick.benches.ro.predict import Prediction, Step
 from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency
-from mustick.benches.readout.__main__ import main
+from mustick.benches.readout.__main__ import main, predictions
 from mustick.benches.readout.path import path_deck, path_error
 from mustick.benches.readout.whole import (EDGES, Edge, Window, converged, drift_pct, judge, macro_deck, probes,
                                            ring_nets, slowest_edge, window)
+from mustick.benches.readout.whole import run as run_whole
+from mustick.views.tables import Library
 
 VDD = 0.4
-CELLS = Path(__file__).parents[1] / "cells"
+ROOT = Path(__file__).parents[1]
+CELLS = ROOT / "cells"
 TWO = ["mustick_pn_inv_1", "mustick_cm_nand2_1"]
 THREE = ["mustick_pn_inv_1", "mustick_cm_inv_1", "mustick_cm_nand2_1"]
 SIGNOFF = {"CORNER": "tt_025C_0v40", "VDD": "0.4", "HEADER": "header.spice", "NETLIST": "cells.spice"}
@@ -433,6 +443,81 @@ def test_macro_deck_starts_with_en_low_and_probes_every_deselected_ring_net(sele
     for name in rings:
         for net, level in rings[name].stopped.items():
             assert f".nodeset v(xm.{net})={level * VDD:g}" in text
+
+
+# a deselected ring enabled from the start, simulated at every corner
+
+PLANTED = Path(__file__).parent / "cases" / "readout" / "nor2_ring_on_the_active_high_enable.patch"
+SMALL = ["mustick_cm_inv_1", "mustick_cm_nor2_1"]
+READOUT_CELLS = ["mustick_cm_inv_1", "mustick_cm_nand2_1", "mustick_cm_nor2_1"]
+
+
+def planted_block(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "mustick" / "macro").mkdir(parents=True)
+    shutil.copy(ROOT / "mustick" / "macro" / "block.py", copy / "mustick" / "macro" / "block.py")
+    applied = subprocess.run(["patch", "-p1", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-d", str(copy),
+                              "-i", str(PLANTED)], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    spec = importlib.util.spec_from_file_location("planted_block", copy / "mustick" / "macro" / "block.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module                 # dataclasses look their module up
+    spec.loader.exec_module(module)
+    return module
+
+
+def small_loads(macro):
+    return {net: 1e-15 for one in macro.instances for net in one.pins.values()}
+
+
+def small_predictions(corner, macro, ports):
+    return predictions(Library(ROOT / "views" / "lib" / f"mustick__{corner.name}.lib"), macro, ports, small_loads(macro))
+
+
+def whole_at(corner, macro, ports, folder):
+    """The whole-macro run of the small macro at a corner of the specification, 1 fF on every net."""
+    header = folder / "header.spice"
+    folder.mkdir(parents=True)
+    header.write_text("\n".join(spice.header(f"readout test at {corner.name}", corner.process)
+                                + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "build" / "extracted" / f"{cell}.spice").read_text() for cell in READOUT_CELLS))
+    try:
+        return run_whole(macro, ports, small_loads(macro), small_predictions(corner, macro, ports), corner.vdd,
+                         spice.prepare_folder(folder), str(header), str(netlist))
+    except ReadoutError as error:
+        return error
+
+
+def both_corners(tmp_path, macro, ports, name):
+    corners = list(read_corners(ROOT / "signoff" / "mustick.limits.toml").values())
+    assert [corner.name for corner in corners] == ["tt_025C_0v40", "ss_n40C_0v40"]
+    with ThreadPoolExecutor(len(corners)) as pool:
+        found = pool.map(lambda corner: whole_at(corner, macro, ports, tmp_path / f"{name}_{corner.name}"), corners)
+        return dict(zip(corners, found))
+
+
+def test_simulated_small_macro_holds_its_deselected_ring_at_every_corner(tmp_path):
+    macro, ports = block.build(SMALL, CELLS), block.read_cells(SMALL, CELLS)
+    for corner, found in both_corners(tmp_path, macro, ports, "good").items():
+        assert not isinstance(found, ReadoutError), f"{corner.name}: {found}"
+        ring, _, reading = found
+        assert ring.name == "ring_cm_inv" and reading.error < 1 and reading.drift < 1, corner.name
+
+
+def test_simulated_nor2_ring_enabled_from_the_start_fails_at_every_corner(tmp_path):
+    planted = planted_block(tmp_path)
+    macro, ports = planted.build(SMALL, CELLS), block.read_cells(SMALL, CELLS)
+    deselected = next(one for one in macro.structures if one.name == "ring_cm_nor2")
+    assert deselected.loop[0][0].pins["B"] == "en_2" and set(deselected.stopped.values()) == {0}
+    for corner, found in both_corners(tmp_path, macro, ports, "planted").items():
+        # the operating point has no stopped state to settle in, and the ring's nets leave their level
+        assert isinstance(found, ReadoutError) and "did not converge" in str(found), corner.name
+        predicted = small_predictions(corner, macro, ports)
+        span = window(predicted["ring_cm_inv"].period, slowest_edge(list(predicted.values())))
+        ring = next(one for one in macro.structures if one.name == "ring_cm_inv")
+        reading = judge(tmp_path / f"planted_{corner.name}" / "macro.txt", macro, ring, span, corner.vdd)
+        assert reading.drift > 10 and reading.net.startswith("ring_cm_nor2_n"), corner.name
 
 
 # the command

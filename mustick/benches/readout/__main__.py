@@ -11,9 +11,8 @@ import sys
 import time as clock
 from pathlib import Path
 
-from mustick.benches.readout import INPUTS
+from mustick.benches.readout import INPUTS, whole
 from mustick.benches.readout.path import path_deck, path_error
-from mustick.benches.readout.whole import converged, judge, macro_deck, slowest_edge, window
 from mustick.benches.ro import RoError
 from mustick.benches.ro.predict import predict
 from mustick.macro import block
@@ -25,20 +24,25 @@ from mustick.views.tables import Library, TableError
 SPEF = Path("build/block/mustick_macro.spef")
 
 
+def predictions(library: Library, macro: block.Macro, ports: dict, loads: dict) -> dict:
+    """Each ring's Liberty prediction at its routed loads."""
+    found = {}
+    for ring in (one for one in macro.structures if one.kind == "ring"):
+        stages = macro_ring(macro, ring, ports).stages
+        found[ring.name] = predict(library, stages, {stage.net: loads[stage.net] for stage in stages})
+    return found
+
+
 def bench(names: list, cells_dir: str, library: Library, spef: Path, vdd: float, folder: Path, header: str,
           netlist: str) -> list:
     macro, ports = block.build(names, cells_dir), block.read_cells(names, cells_dir)
     loads = net_loads(read_spef(spef), [net for one in macro.instances for net in one.pins.values() if net not in INPUTS], spef)
-    rings = [one for one in macro.structures if one.kind == "ring"]
-    predictions = {}
-    for ring in rings:
-        stages = macro_ring(macro, ring, ports).stages
-        predictions[ring.name] = predict(library, stages, {stage.net: loads[stage.net] for stage in stages})
+    predicted = predictions(library, macro, ports, loads)
 
     lines = []
-    for ring in rings:
+    for ring in (one for one in macro.structures if one.kind == "ring"):
         began = clock.monotonic()
-        period = predictions[ring.name].period
+        period = predicted[ring.name].period
         wave = f"path_{ring.name}.txt"
         path = folder / f"path_{ring.name}.spice"
         path.write_text(path_deck(macro, ports, ring, loads, period, vdd, header, netlist, wave))
@@ -48,12 +52,7 @@ def bench(names: list, cells_dir: str, library: Library, spef: Path, vdd: float,
                   f"{clock.monotonic() - began:.1f} s", f"readout_error_pct = {error:.4g}"]
 
     began = clock.monotonic()
-    fastest = min(rings, key=lambda one: predictions[one.name].period)
-    span = window(predictions[fastest.name].period, slowest_edge(list(predictions.values())))
-    path = folder / "macro.spice"
-    path.write_text(macro_deck(macro, ports, fastest, loads, span, vdd, header, netlist, "macro.txt"))
-    converged(run_deck(path), path)
-    reading = judge(folder / "macro.txt", macro, fastest, span, vdd)
+    fastest, span, reading = whole.run(macro, ports, loads, predicted, vdd, folder, header, netlist)
     edge = "rising" if span.edge.rising else "falling"
     return lines + [
         f"* whole macro with {fastest.name} running: window {span.stop * 1e6:.4g} us "

@@ -16,7 +16,7 @@ from pathlib import Path
 from mustick.benches.readout import (COUNT_PERIODS, INPUTS, OP_ITERATIONS, OUT_LOAD, SETTLE_PERIODS, START,
                                      STEPS_PER_PERIOD, ReadoutError, control, error_pct, frequency, given, source)
 from mustick.macro import block, views
-from mustick.spice import SpiceError, read_wave
+from mustick.spice import SpiceError, read_wave, run_deck
 
 EDGES = 3                         # slowest single edges in the window once en is high
 # ngspice's last resort after gmin and source stepping fail: a short transient, which leaves an
@@ -144,3 +144,15 @@ def judge(path: Path, macro: block.Macro, ring: block.Structure, span: Window, v
     drifts = [(drift_pct(column, level, vdd), net) for (net, level), column in zip(nets, values)]
     drift, net = max(drifts)
     return Reading(error_pct(frequency(time, out, vdd, after), own), drift, net)
+
+
+def run(macro: block.Macro, ports: dict, loads: dict, predictions: dict, vdd: float, folder: Path, header: str,
+        netlist: str) -> tuple:
+    """The fastest ring selected: its deck run and judged, with the ring and the window."""
+    rings = [one for one in macro.structures if one.kind == "ring"]
+    fastest = min(rings, key=lambda one: predictions[one.name].period)
+    span = window(predictions[fastest.name].period, slowest_edge(list(predictions.values())))
+    path = folder / "macro.spice"
+    path.write_text(macro_deck(macro, ports, fastest, loads, span, vdd, header, netlist, "macro.txt"))
+    converged(run_deck(path), path)
+    return fastest, span, judge(folder / "macro.txt", macro, fastest, span, vdd)
