@@ -8,12 +8,16 @@ review of the architecture found eleven ways in which the plan could fail
 four in the readout and robustness changes that followed the second review
 below (DR-12 to DR-15), five in the TH22 ring, the bench windows and the
 budget (DR-16 to DR-20), and three in the rule for sizing under mismatch
-(DR-21 to DR-23). The architecture carries the fix for each of the 23, and the
-table below gives the findings in our words together with the test or run that
-covers each fix. A fresh mismatch draw of the built cells found one more
-weakness, MY-1, and the draw of the pseudo-NMOS NAND2's high level another,
-MY-2, both at the end of the table. Where that test comes with a later step, the row names the
-planned key that stands for it in the pending list until the test exists.
+(DR-21 to DR-23). A fourth review found eight in the readout's whole-macro
+run (DR-24 to DR-26 and DR-32 to DR-36) and five in the study (DR-27 to
+DR-31), which come with the study. The architecture carries the fix for each,
+and the table below gives the findings in our words together with the test or
+run that covers each fix. A fresh mismatch draw of the built cells found one
+more weakness, MY-1, and the draw of the pseudo-NMOS NAND2's high level
+another, MY-2. The fourth review also found five faults in what had landed
+(RR-1 to RR-5). All of these are at the end of the table. Where a test comes
+with a later step, the row names the planned key that stands for it in the
+pending list until the test exists.
 
 The ring figures of DR-1 and DR-3 come from one run of the cells as they were
 sized at source commit 2e7066d (mustick_pn_inv_1 with three lvt fingers of
@@ -100,8 +104,8 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        (``planned:cell:mustick_th22_1``). After DR-19 the ring starts from
        c = 10101 and c = 00101 instead of all-0 and all-1. The readout
        bench's row ``readout_deselected_stopped``, from one whole-macro run
-       per corner with the fastest ring selected, which fails when it
-       measures no deselected tap.
+       per corner with the fastest ring selected, which judges every ring
+       net of every other ring against its stopped level (DR-32 to DR-35).
    * - DR-3
      - high
      - The kit's cells cannot build the readout at 0.40 V. Their
@@ -212,8 +216,9 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
      - ``sel[3:0]`` gives 16 codes. Release 1 needs 20 structures, and
        release 2 brings the total to 28.
      - ``sel[4:0]`` with 32 codes.
-     - The macro's port list in ``mustick/macro/block.py``, and the decoder
-       test in ``tests/test_block.py``, which drives all 32 codes. DR-15
+     - The macro's port list in ``mustick/macro/block.py``, and the logic
+       check of the routed Verilog over all 32 codes (``make logic``,
+       DR-25). DR-15
        widens it to ``sel[5:0]``, planned as ``planned:block:mustick_macro``.
    * - DR-12
      - medium
@@ -290,9 +295,11 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        low times.
      - The readout bench's frequency row ``readout_frequency`` in every
        signoff run. With the routed loads it fails for the cm_inv ring at
-       both corners, whose first readout gate swings only 0 to 0.31 V at tt
-       (``make test`` at source commit 2e7066d, in the macro notes),
-       so the row stands in the pending list as
+       ss_n40C_0v40 only, where its reduced deck and the whole-macro run
+       both read 100 because its edges do not reach ``out``. At
+       tt_025C_0v40 they read 0.0059% and 0.0099%, and every other ring
+       reads within 0.031% at both corners (the CI run at source commit
+       efa9c6d). The row stands in the pending list as
        ``mustick:spec:readout_frequency``. Its swing row comes with the
        readout issue, planned as
        ``planned:rule:readout_speed``, and the 100 fF at ``out`` with
@@ -322,10 +329,10 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        measured.
      - Each ring gets a reduced deck with its own path to ``out``. One
        whole-macro run per corner checks the deselected rings, and it fails
-       when it measures no deselected tap.
+       when it measures no deselected ring.
      - The readout bench's tests in ``tests/test_readout.py``, among them
        ``test_path_deck_holds_the_ring_and_its_path_to_out`` for the reduced
-       deck of one ring and ``test_a_macro_of_one_ring_has_no_deselected_drift``,
+       deck of one ring and ``test_a_macro_of_one_ring_has_no_deselected_nets``,
        where a macro with one ring is an error. The 2-core CI time that each
        issue records.
    * - DR-19
@@ -431,8 +438,9 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        high and B low. At sf the pfet_01v8 load is slow and the lvt device
        fast, and at -40 C the load carries 58 fA while an off pull-down leaks
        17 fA, so mismatch takes the level down: 472 of the sweep's 1,000
-       confirmation samples fall below 90% there, down to 4.42%. The NOR2
-       and the inverter keep theirs everywhere (7.73% and less below VDD).
+       confirmation samples fall below 90% there, down to 4.42%. In the
+       same kind of draw the NOR2 stays within 7.73% of VDD and the inverter
+       within 2.23%, both at sf and -40 C.
      - The pseudo-NMOS sweep reports the chosen cell's high level in its
        1,000 samples at every judged corner. sf is a Liberty corner of
        release 2, and the resize that it needs (more pull-down area than
@@ -440,7 +448,188 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        ``planned:sizing:pn_nand2_1_high_level``.
      - ``.venv/bin/python -m mustick.sizing.pn --cell mustick_pn_nand2_1``
        at source commit a598ade, the sweep's reported table of the chosen
-       cell's high level.
+       cell's high level, and the same for ``--cell mustick_pn_nor2_1`` at
+       a598ade and ``--cell mustick_pn_inv_1`` at 3edcc51 (each cell's
+       notes give the table). RR-5 adds a fresh-seed draw of the NAND2.
+   * - DR-24
+     - high
+     - A whole-macro transient that starts from the operating point with
+       ``en`` high starts the selected ring at its metastable point. In the
+       fourth review's stand-in ring at ss and -40 C every node sat at
+       0.295 V for 6 ms (6.8 periods), so a working macro would fail on
+       fewer than two periods. At tt it escaped on round-off one period late.
+     - The whole-macro transient starts from its own operating point with
+       ``en`` low, and ``en`` rises just after the start.
+     - ``test_macro_deck_starts_with_en_low_and_probes_every_deselected_ring_net``
+       in ``tests/test_readout.py``, and the whole-macro run at both corners
+       in every signoff run. In the CI run at source commit efa9c6d the selected cm_inv
+       ring left its stopped state on the rise of ``en`` at both corners and
+       made at least two whole periods at its tap after its settling period
+       (the run fails otherwise), and at tt its frequency at ``out`` was
+       within 0.0099% of its own.
+   * - DR-25
+     - medium
+     - The reduced decks drive the decoder's outputs from ideal sources, and
+       the whole-macro run simulates one code, so the fastest ring is never
+       deselected in any run. A generator that fed that ring's enable stage
+       from ``en`` alone would pass every check, and on silicon the ring
+       would run whenever ``en`` is high.
+     - The decoder's logic is checked over every code on the structural
+       Verilog that the flow routes, every enable pin of every ring stage
+       included.
+     - ``make logic`` in ``make test``, which reads
+       ``build/block/mustick_macro.v`` with ``mustick/macro/logic.py`` and
+       evaluates it over all 32 codes with ``en`` and ``chain_in`` at both
+       levels. ``tests/test_logic.py`` applies the planted generator fault
+       ``tests/cases/block/ring_enable_from_en.patch`` (the inverter rings'
+       enable stage on ``en``) to a copy of the package, and the check fails
+       on the Verilog that the copy writes. The same tests move a later
+       stage's enable of a NAND2 or NOR2 ring to ``en``, and the check fails
+       there too.
+   * - DR-26
+     - medium
+     - "Every node within 10% of its stopped level" has no meaning for the
+       inner nodes of series stacks. In the stand-in the enable stage's
+       middle node sat 81 mV below VDD at tt and 202 mV at ss, so a working
+       macro would fail.
+     - Only ring nets, the stage outputs, are judged.
+     - ``test_only_ring_nets_are_probed``, which holds the probes to the
+       stage outputs of the deselected rings and nothing inside a cell, and
+       ``test_a_ring_net_just_past_ten_percent``, where a ring net 10.01% of
+       VDD from its level reads over the limit and one at 9.99% under it.
+   * - DR-32
+     - high
+     - An operating point with ``en`` high was to prove the deselected rings
+       stopped. On the whole macro at ss (the deck of the CI run at
+       3edcc51, with ``en`` held high and the cm_inv ring selected) gmin and
+       source stepping failed, and ngspice's transient operating point ended
+       with deselected ring nets at 0.10 to 0.15 V, far from their stopped
+       levels.
+     - No operating point with ``en`` high. The transient from ``en`` low
+       holds at least three of the slowest single edges of any ring's stage
+       at that corner, from Liberty at the stage's load and slew, and judges
+       every ring net of every deselected ring over it, since a ring whose
+       enable failed moves its first stage within one edge.
+     - The whole-macro run at both corners in every signoff run. In the CI run at source commit efa9c6d the window was
+       25.47 us at tt, six of the cm_inv ring's periods, which is longer than
+       three of the slowest edge there (5.86 us), and 5.885 ms at ss, three
+       of the slowest edge (1.958 ms, the pn_nand2 ring's tap stage rising).
+       Every ring net of the five deselected rings stayed within 0.30% of
+       VDD of its stopped level at tt and 0.050% at ss.
+       ``test_a_deselected_ring_whose_first_stage_moves_fails`` and
+       ``test_a_window_shorter_than_three_of_the_slowest_edges_is_refused``
+       in ``tests/test_readout.py``.
+   * - DR-33
+     - high
+     - When gmin and source stepping fail, ngspice runs a short transient,
+       prints "Transient op finished successfully" and goes on. At ss one
+       edge takes over 100 us, so the run starts from an unsettled state
+       and a working macro fails as if an enable had failed.
+     - The fallback counts as not converging, and the readout command fails
+       on it.
+     - ``test_a_log_with_the_transient_fallback_fails``, and the simulated
+       test below, in which the planted NOR2 fault makes ngspice fall back
+       at both corners and the command fails.
+   * - DR-34
+     - medium
+     - A deselected NOR2 ring whose B inputs took the non-inverted enable is
+       enabled from the start and sits at its switching point, where it can
+       stay for the whole window. Judged as drift from its starting value,
+       it would pass.
+     - Every ring net is judged from the first time point against the level
+       of the generator's stopped-state table.
+     - ``test_a_deselected_ring_enabled_from_the_start_at_its_switching_point_fails``,
+       on a wave written by the test with every net of one ring at
+       mid-supply from the first point (50% of VDD, against the limit of
+       10%). ``test_simulated_nor2_ring_enabled_from_the_start_fails_at_every_corner``,
+       which applies ``tests/cases/readout/nor2_ring_on_the_active_high_enable.patch``
+       to a copy of the generator and runs the whole-macro deck of a macro of
+       cm_inv_1 and cm_nor2_1 (1 fF a net) at tt_025C_0v40 and
+       ss_n40C_0v40. At both corners the operating point falls back
+       (DR-33), and the NOR2 ring's nets read more than 10% of VDD from
+       their stopped level in the wave that ngspice still writes. The same
+       macro without the patch passes at both corners
+       (``test_simulated_small_macro_holds_its_deselected_ring_at_every_corner``).
+   * - DR-35
+     - medium
+     - The run failed only when it measured no deselected net, so a ring
+       whose nets were missing from the wave went unchecked.
+     - The expected nets come from the generator, and a missing or unparsed
+       net fails the run.
+     - ``test_a_wave_missing_one_rings_nets_fails`` and
+       ``test_an_unreadable_whole_wave_fails``.
+   * - DR-36
+     - low
+     - A NAND2 or NOR2 ring enabled on every B starts with every stage
+       excited at once, a symmetric state that on identical stages would
+       stay at the switching point.
+     - None. On silicon, mismatch breaks the symmetry.
+     - The ro bench's rows show each ring in its one-edge mode after the two
+       start-up crossings that the bench drops, at both corners with stated
+       and routed loads. A harmonic or stuck start would read far outside
+       the 10% limit. In the CI run at source commit efa9c6d the pn_nand2 and
+       pn_nor2 rings read 6.04% and 4.67% at tt and 3.12% and 2.56% at ss
+       with the stated load, and 5.31%, 4.04%, 2.57% and 2.10% with the
+       routed loads (``make routed-rings`` in the same run).
+   * - RR-1
+     - high
+     - CI at 3edcc51 took 43.6 min on 2 cores, and 1,198 s of it was the
+       readout bench's whole-macro run at ss. Its window held two periods of
+       the slowest ring (pn_nand2, 25 ms at ss) at a step of the fastest
+       ring's (cm_inv, 543 us), which needed 18,600 of ngspice's 20,000
+       time points, and the bench's time-out had been raised from 20 to 45
+       minutes so that it passed.
+     - The window of DR-32 at the selected ring's own step. The bench's
+       time-out is back at 20 minutes.
+     - ``.ci/run`` on a clean clone of source commit efa9c6d, held to
+       2 cores with ``taskset -c 0,1`` and an empty HOME: the whole-macro
+       run took 54.4 s at tt and 96.9 s at ss under the 20-minute time-out,
+       the specification rows 309 s, and the whole run 20 min 48 s.
+   * - RR-2
+     - medium
+     - The settling bench printed PASS and exited 0 on a run of fewer
+       samples or temperatures than its gate, with only a note.
+     - A run short of 200 samples at 100 C, or of any of -40, 25 and
+       100 C, prints SHORT and exits 3. A run with failures still prints
+       FAIL.
+     - The settling bench's tests in ``tests/test_settle.py``, among them
+       runs of 15 and 199 samples, one at 100 C alone and one without
+       100 C, none of which prints PASS, and a full-gate run that does.
+   * - RR-3
+     - medium
+     - ``test_table_point_against_a_finer_step`` built its finer-step deck
+       by text substitution and did not check that it happened. Had the
+       ``tran`` line's format changed, the fine deck would have been the
+       coarse one and the comparison would have passed on nothing. The test
+       is the own check that stands in for two ``tool:`` items of the
+       arcs check.
+     - Each substitution must hit exactly once, and the fine deck must
+       differ from the coarse one.
+     - The test itself, in ``tests/test_characterise.py``.
+   * - RR-4
+     - medium
+     - ``tests/test_lef.py`` compared the LEF's pins, layers and shapes with
+       the layout, which is signoff's LEF check done again.
+     - The tests keep the antenna figures only, which signoff does not check
+       and the flow's antenna check relies on, for every cell.
+     - ``tests/test_lef.py``: the antenna figures of all six cells against
+       their layouts, the committed LEF included, the inverter and the CMOS
+       NAND2 by hand, and ``test_pseudo_nmos_nand_by_hand``, where each
+       input of mustick_pn_nand2_1 gives 0.42 x 0.35 = 0.147 um2 of gate
+       and Y gives two diffusion ends of 0.285 by 0.42 um, 0.2394 um2.
+   * - RR-5
+     - medium
+     - A fresh-seed draw at the fourth review (1,000 samples a condition,
+       ngspice seeds 748747088 to 748748087, with signoff's own mismatch
+       set-up) found the pseudo-NMOS NAND2's high level below 90% of VDD at
+       sf and -40 C in 53 of 1,000 samples (worst 3.5% of VDD, with A=0 B=1
+       and A=1 B=0 alike). Every other pseudo-NMOS low level and every
+       static CMOS level held at every judged corner, cm_nor2_1 at fs and
+       100 C the closest (worst 9.75%).
+     - None yet. It is the weakness of MY-2, and its figure stands beside
+       the sweep's in the pending list.
+     - ``planned:sizing:pn_nand2_1_high_level`` in the pending list
+       (release 2).
 
 Second review of the plan
 -------------------------

@@ -10,7 +10,7 @@ On a fresh machine, from the repository's root:
 
 ```
 make          # both venvs, schematics, layouts, LEF, extraction, characterisation, Liberty, Verilog, the routed macro
-make test     # the above, pytest, the skew-corner, settling and ring benches, the rings with routed loads, a whole signoff run, then the open items
+make test     # the above, pytest, the macro's logic check, the skew-corner, settling and ring benches, the rings with routed loads, a whole signoff run, then the open items
 ```
 
 Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-flow-scripts' flow directory, for the sky130hd platform files), `signoff`, ngspice, Magic, Netgen, KLayout, OpenROAD, OpenSTA, Yosys and Icarus Verilog on the PATH, Python 3.11 as `python3` (or `PYTHON=...`), and KLayout's Python module in `$PYTHON_EXE` or `python3`. .ci/run shows the set-up that CI uses.
@@ -19,19 +19,21 @@ Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-f
 
 | step, on 2 cores | time |
 |---|---|
-| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 40 min 49 s, of which `make test` 2443 s |
-| characterisation, within it | 357 s |
-| the macro's place and route (`make block`), within it | 30 s |
-| the settling bench, within it | 117 s, 111 s of it the 1,200 operating points under mismatch |
-| the signoff specification rows, within it | 1411 s, of which the readout bench's whole-macro run 523 s at tt and 1166 s at ss, in parallel |
-| `make` on a fresh clone, at 2e7066d before the resize | 4 min 21 s, about 1.5 min of it characterisation |
+| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 20 min 48 s, of which `make test` 1242 s |
+| characterisation, within it | 316 s |
+| the macro's place and route (`make block`), within it | 28 s |
+| pytest, within it | 105 s |
+| the settling bench, within it | 102 s, 97 s of it the 1,200 operating points under mismatch |
+| the signoff specification rows, within it | 309 s, of which the readout bench's whole-macro run 54 s at tt and 97 s at ss, in parallel |
+| the signoff faults, within it | 94 s |
+| `make` on a fresh clone, 8 cores and `JOBS=6`, at 3edcc51 | 5 min 13 s |
 
-These times are from source commit 354f6d5 on an 8-core machine held to two cores with `taskset` (`bash .ci/run` with an empty HOME in a clean clone, with a second CI run on two other cores for part of the time), except the `make` row, which is from 2e7066d. The NAND2's rise, the slowest of the library, widens every corner's slew index and lengthens its table cycles, so characterisation takes twice as long as with four cells. The readout bench's whole-macro run holds two periods of the slowest ring (the NAND2's, 25 ms at ss) at a step of 1/200 of the fastest ring's period, and it is now the longest step of CI. In a later CI run at 4f789a8 the ss run passed the bench's time-out of 20 minutes, and signoff reported an error there, so the time-out is now 45 minutes.
+These times are from source commit efa9c6d on an 8-core machine held to two cores with `taskset -c 0,1` (`bash .ci/run` with an empty HOME in a clean clone), with other work on the other cores, except the `make` row. The NAND2's rise, the slowest of the library, widens every corner's slew index and lengthens its table cycles, so characterisation takes twice as long as with four cells. The readout bench's whole-macro run holds the selected ring's own periods and three of the slowest stage edge at that ring's step (doc/macro.md), in about 2,200 time points at ss, where its earlier window of two NAND2-ring periods at the same step took 1,198 s on 2 cores at 3edcc51. The bench keeps its time-out of 20 minutes.
 
 ## Known limits
 
 - A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
-- The readout passes the cm_inv ring's edges at ss only with light loads. With the routed readout nets the first readout gate of that ring swung only 0 to 0.31 V at ss_n40C_0v40 in `make test` at 951d152, and its frequency still never reaches `out` there, while at tt it reads within 0.006% (the readout bench in `make test` at d6d6b60, given in doc/macro.md, and mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
+- The readout passes the cm_inv ring's edges at ss only with light loads. With the routed readout nets the first readout gate of that ring swung only 0 to 0.31 V at ss_n40C_0v40 in `make test` at 951d152, and its frequency still never reaches `out` there, in its reduced deck and in the whole-macro run alike, while at tt they read within 0.006% and 0.010% (the readout bench in CI at efa9c6d, given in doc/macro.md, and mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
 - mustick_pn_nand2_1 holds its high level under mismatch at every corner of release 1, but not at sf and -40 C, a Liberty corner of release 2: 472 of the sizing sweep's 1,000 samples fall below 90% of VDD there with A high and B low (`python -m mustick.sizing.pn --cell mustick_pn_nand2_1` at a598ade, the cell's notes and planned:sizing:pn_nand2_1_high_level in signoff/pending). The sweep judges the high level nominally and reports its spread.
 - Two points of mustick_cm_inv_1's ss tables (the 4.86 ms input slew into 0.5 fF) stand open in signoff/pending as signoff's own: its arcs deck runs with reltol 1e-3 and abstol 4.5e-15 and reads the fall 8% off, and the same deck at our tolerances gives the table's figures.
 
@@ -56,8 +58,8 @@ The process kit is sky130A under `$PDK_ROOT`.
 | mustick/views/ | schematic, LEF, Liberty and Verilog writers, and the Liberty tables read back for look-ups (tables.py) |
 | mustick/characterise/ | the characteriser |
 | mustick/sizing/ | sizing sweeps: the pseudo-NMOS one (pn.py, with its cells and grid in pn_cells.py and its decks in pn_decks.py) and the static CMOS one (cm.py), and the corners and draws both judge at (judged.py) |
-| mustick/macro/ | the test macro's description (block.py), its Verilog, SPICE subcircuit and placement plan (views.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
-| mustick/benches/ | the ro bench (ro/), the readout bench, the skew-corner, settling and ring benches |
+| mustick/macro/ | the test macro's description (block.py), its Verilog, SPICE subcircuit and placement plan (views.py), the logic check of that Verilog (logic.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
+| mustick/benches/ | the ro bench (ro/), the readout bench (readout/, a reduced deck per ring and the whole-macro run), the skew-corner, settling and ring benches |
 | mustick/ | cell.toml reader, the ngspice deck runner with its measure and waveform readers (spice.py), and the extracted-netlist reader, which every stage uses |
 | flow/ | the macro's OpenROAD Tcl and its KLayout GDS stream |
 | benches/ | ngspice decks of the specification's rows (vol.sp); the ro and readout benches are commands in mustick/benches |

@@ -36,7 +36,9 @@ Every ring has 13 inverting stages. A cell with a spare input takes the enable o
 
 The decoder predecodes sel[1:0] and sel[3:2] into four active-low lines each (NAND2), joins one of each in a NOR2 and takes sel[4] in a last NAND2, which gives the active-low select line of each used code and, through an inverter, the active-high one. `chain_in` reaches a chain or bank through a NOR2 with its active-low select line, so a deselected chain's input stays low and toggling `chain_in` changes no other structure. A bank joins every input of each copy to that drive, so its joined output is low while `chain_in` is high and the bank is selected.
 
-The readout NANDs each structure's output with its select line. The tree above it alternates NAND2 and NOR2 levels, each of which is an OR in the sense that it receives, and an odd one out at a level passes through an inverter. Fifteen structures make four levels and a last inverter onto `out`. The first level has seven NAND2s (mux_l1_0 to mux_l1_6) and an inverter for the fifteenth leaf (mux_l1_pass), the second four NOR2s, the third two NAND2s and the fourth one NOR2 (mux_l4_0), which mux_out inverts onto `out`. tests/test_block.py drives all 32 codes with `en` and `chain_in` at both levels and checks that `out` follows the selected structure alone, that only the selected ring's enable is on, and that only the selected chain or bank sees `chain_in`.
+The readout NANDs each structure's output with its select line. The tree above it alternates NAND2 and NOR2 levels, each of which is an OR in the sense that it receives, and an odd one out at a level passes through an inverter. Fifteen structures make four levels and a last inverter onto `out`. The first level has seven NAND2s (mux_l1_0 to mux_l1_6) and an inverter for the fifteenth leaf (mux_l1_pass), the second four NOR2s, the third two NAND2s and the fourth one NOR2 (mux_l4_0), which mux_out inverts onto `out`.
+
+The decoder's logic is checked on the structural Verilog that the flow routes, build/block/mustick_macro.v, not on the description it was written from. `make logic` (mustick/macro/logic.py) reads that netlist, evaluates each cell from its cell.toml with the ring nets given as free levels, and drives all 32 codes with `en` and `chain_in` at both levels. `out` must follow the selected structure alone, every enable pin of every ring stage must run the selected ring only while `en` is high and hold every other ring stopped, and only the selected chain or bank may see `chain_in`. This matters because the readout bench drives the decoder's outputs from ideal sources in its reduced decks and simulates one code in its whole-macro run, so a ring whose enable stage took `en` alone would pass every simulation. tests/test_logic.py plants that fault in a copy of the generator (tests/cases/block/ring_enable_from_en.patch) and the check fails on it.
 
 On silicon a ring's energy per cycle is its whole supply energy per period. The supply feeds the whole macro, so the running current less the current with the ring stopped leaves only the ring's dynamic part, and the stopped ring's own static current is added back as its conducting loads times one load's current. mustick/macro/energy.py does this sum, with one load's current taken as a bank's current step over 16. `conducting_loads` in mustick/macro/block.py counts the stopped ring's low pseudo-NMOS stages. There are 6 in ring_pn_inv and 13 in ring_pn_nor2, and ring_pn_nand2 has none, because every stage of it stops high.
 
@@ -91,19 +93,31 @@ These are from `make routed-rings` in the same `make test` run at d6d6b60, which
 
 ## Readout
 
-The readout bench (mustick/benches/readout.py, run by signoff once per corner) works from the extracted cells and the routed block's SPEF, with 2 fF for a bare pin on top of the routed load of `out`. Each ring gets a reduced deck: the ring, its readout path up to `out` and every gate that loads those nets, with each other input of those gates held by a source at the level that the ring's select code gives, and every net at its routed capacitance. The ring's enable steps high after the operating point, and the deck runs for 6 periods that the corner's Liberty predicts with the routed loads. The frequency at `out` is compared with the frequency at the ring's tap over the last 5. One run of the whole macro per corner then selects the fastest ring, for 6 of its periods or 2 of the slowest ring's, whichever is longer, with a largest time step of 1/200 of the fastest ring's period, and every other ring's tap must stay within 10% of VDD of its stopped level. A macro with one ring is an error there, because no deselected tap would be measured. At ss and -40 C ngspice's operating point did not converge in its 100 iterations, and its fallbacks left nets between the rails that took about a millisecond to settle, so every deck starts each net at its logic level and allows 500 iterations.
+The readout bench (mustick/benches/readout, run by signoff once per corner) works from the extracted cells and the routed block's SPEF, with 2 fF for a bare pin on top of the routed load of `out`. Each ring gets a reduced deck: the ring, its readout path up to `out` and every gate that loads those nets, with each other input of those gates held by a source at the level that the ring's select code gives, and every net at its routed capacitance. The ring's enable steps high after the operating point, and the deck runs for 6 periods that the corner's Liberty predicts with the routed loads. The frequency at `out` is compared with the frequency at the ring's tap over the last 5. At ss and -40 C ngspice's operating point did not converge in its 100 iterations, and its fallbacks left nets between the rails that took about a millisecond to settle, so every deck starts each net at its logic level and allows 500 iterations.
+
+One run of the whole macro per corner then selects the fastest ring, through the real decoder, enable gate and mux. It starts from its own operating point with `en` low, and `en` rises just after the start. A transient from an operating point with `en` high would start the selected ring at its metastable point, and on the whole macro at ss such an operating point does not converge. The window holds the selected ring's 6 periods and at least three of the slowest single edge of any ring's stage at that corner (the longest stage delay of the Liberty predictions, at each stage's routed load and input slew), at a largest step of 1/200 of the selected ring's period. A deselected ring whose enable failed moves its first stage within one edge, so three edges are enough, and the window never follows the slowest ring's period. Over the whole window, from the first time point, every stage output of every deselected ring must stay within 10% of VDD of the level that the generator's stopped-state table gives it. A ring enabled from the start and sitting at its switching point therefore fails too, and so does a wave that lacks any of those nets. Inner nodes of series stacks are not judged, because they have no stopped level. The run fails when the selected ring makes fewer than two periods at its tap after its settling period, and when ngspice falls back to its short transient operating point after gmin and source stepping fail, which counts as not converging. The frequency at `out` against the tap's is one more value of readout_error_pct.
 
 | ring | predicted period, tt | error at out, tt | predicted period, ss | error at out, ss |
 |---|---|---|---|---|
-| ring_pn_inv | 20.50 us | 0.0012% | 3.341 ms | 0.00061% |
-| ring_pn_nand2 | 83.74 us | 0.012% | 25.28 ms | 0.052% |
-| ring_pn_nor2 | 44.43 us | 0.0051% | 8.599 ms | 0.038% |
+| ring_pn_inv | 20.50 us | 0.0012% | 3.341 ms | 0.00057% |
+| ring_pn_nand2 | 83.74 us | 0.010% | 25.28 ms | 0.030% |
+| ring_pn_nor2 | 44.43 us | 0.0076% | 8.599 ms | 0.018% |
 | ring_cm_inv | 4.239 us | 0.0059% | 543.4 us | 100% |
-| ring_cm_nand2 | 11.68 us | 0.0047% | 1.722 ms | 0.0037% |
-| ring_cm_nor2 | 7.636 us | 0.000024% | 1.159 ms | 0.00021% |
+| ring_cm_nand2 | 11.68 us | 0.0048% | 1.722 ms | 0.0037% |
+| ring_cm_nor2 | 7.636 us | 0.0000026% | 1.159 ms | 0.00021% |
 
-With ring_cm_inv running, the deselected taps sat at most 0.18% of VDD (tt) and 0.017% (ss) from their stopped levels.
+| whole-macro run | tt_025C_0v40 | ss_n40C_0v40 |
+|---|---|---|
+| selected ring | ring_cm_inv | ring_cm_inv |
+| window | 25.47 us, 6.01 of its periods | 5.885 ms, 10.8 of its periods |
+| slowest single edge | 5.86 us | 1.958 ms |
+| largest step | 21.19 ns | 2.717 us |
+| error at out | 0.0099% | 100% |
+| farthest deselected ring net from its stopped level | 0.30% of VDD (ring_pn_inv_n01) | 0.050% of VDD (ring_pn_inv_n01) |
+| run time on 2 cores | 54.4 s | 96.9 s |
 
-These figures are from `signoff run signoff/mustick.toml` in `make test` at source commit d6d6b60. The bench's limits are 1% and 10% of VDD. The cm_inv ring reads at tt and fails at ss. Its first readout gate, a cm_nand2_1, drives a routed net of 8.2 fF to the mux tree (`make block` at 354f6d5). In `make test` at 951d152, where that net was 8.8 fF, it swung behind the ring's period from 0 to 0.39 V at tt but only from 0 to 0.31 V at ss, where the next NAND's output fell no lower than 0.13 V, so the NOR2 above it never rose and `out` stayed high (that run's own reduced decks rerun with those nodes probed, over the last five sixths of each window, at 951d152). With the previous sizing (`make test` at 2e7066d) the ring's predicted period was 3.72 us at tt, its net 11.9 fF, and it failed at both corners. With the stated 1 fF on every net of the earlier bench, which ran the whole macro for each ring, every ring read within 0.0013% (`make test` at 71a7d77, previous sizing). The row stands in signoff/pending until the readout for silicon (read_en, the taper into 100 fF and the swing rule) replaces this readout.
+The slowest edge at both corners is the output rise of ring_pn_nand2_s12, the NAND2 ring's tap stage with the readout's first gate on it. At tt the window is set by the selected ring's periods and at ss by the three edges.
 
-In the d6d6b60 run each ring's reduced deck took 1.2 to 3.1 s a corner. The whole-macro run took 457.6 s at tt and 1105.9 s at ss, on an 8-core machine with the other corners and benches running at the same time, against 46 s and 79 s at 951d152. Its window now holds two periods of the slowest ring (ring_pn_nand2, 83.74 us at tt and 25.28 ms at ss with routed loads) at a largest step of 1/200 of the fastest ring's period (ring_cm_inv), which is at least 7,900 time points at tt and 18,600 at ss.
+These figures are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit efa9c6d, held to 2 cores. The bench's limits are 1% and 10% of VDD. The cm_inv ring reads at tt and fails at ss, in its reduced deck and in the whole-macro run alike. Its first readout gate, a cm_nand2_1, drives a routed net of 8.2 fF to the mux tree (`make block` at 354f6d5). In `make test` at 951d152, where that net was 8.8 fF, it swung behind the ring's period from 0 to 0.39 V at tt but only from 0 to 0.31 V at ss, where the next NAND's output fell no lower than 0.13 V, so the NOR2 above it never rose and `out` stayed high (that run's own reduced decks rerun with those nodes probed, over the last five sixths of each window, at 951d152). With the previous sizing (`make test` at 2e7066d) the ring's predicted period was 3.72 us at tt, its net 11.9 fF, and it failed at both corners. With the stated 1 fF on every net of the earlier bench, which ran the whole macro for each ring, every ring read within 0.0013% (`make test` at 71a7d77, previous sizing). The row stands in signoff/pending until the readout for silicon (read_en, the taper into 100 fF and the swing rule) replaces this readout.
+
+In the same run each ring's reduced deck took 1.4 to 2.5 s a corner, and the whole-macro run's windows hold about 1,200 time points at tt and 2,200 at ss. The bench's time-out is 20 minutes. Before, the whole-macro window held two periods of the slowest ring (ring_pn_nand2, 25.28 ms at ss) at the fastest ring's step, which needed 18,600 of ngspice's 20,000 time points and took 1,198 s at ss in CI at 3edcc51.

@@ -68,6 +68,16 @@ The nfet_01v8 pull-downs need loads of L 0.3 or longer, and the fastest qualifyi
 
 The mismatch decks hold many instances of the cell, each drawing its own device mismatch. The first instance of a deck draws the sample that a one-instance run with the same seed would, and the others continue the same random sequence, so they are independent samples. The test `test_instances_in_one_deck_spread_as_one_run_per_sample` compares the two ways at 40 samples. All corners use the same seed, so they see the same 1,000 devices at five process corners (sample X277 is the worst everywhere). The decks use KLU, because the default solver spent about 20 s reordering the matrix of a 1,000-instance deck at each operating point, with the same levels to the last printed digit.
 
+The sweep also reports the chosen cell's output-high level in the same 1,000 samples, over every vector that leaves Y high, as its distance below VDD. It is not judged. The worst sample sits 2.23% below VDD, at sf and -40 C, and no sample falls below 90% at any judged corner (`python -m mustick.sizing.pn --cell mustick_pn_inv_1 --jobs 4` at source commit 3edcc51, which chose the committed sizing again).
+
+| corner | -40 C, % below VDD | 25 C | 100 C |
+|---|---|---|---|
+| tt 0.40 V | 0.042 | 0.0095 | 0.022 |
+| ss 0.40 V | 0.12 | 0.0060 | 0.014 |
+| ff 0.40 V | 0.018 | 0.015 | 0.033 |
+| sf 0.40 V | 2.23 | 0.42 | 0.33 |
+| tt 0.50 V | 0.0036 | 0.0018 | 0.0060 |
+
 The specification's mismatch row judges 200 samples at ss_n40C_0v40 at -40 and 100 C, and our own row pn_inv_vol_mismatch_tt judges 200 samples at tt_025C_0v40 at 100 C, both from the extracted layout with signoff's seeds 1 to 200. The sweep's margin and confirmation are set so that the cell passes those rows with room. The ff rows come with the ff corner.
 
 ### Where the cell works
