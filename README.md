@@ -19,16 +19,16 @@ Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-f
 
 | step, on 2 cores | time |
 |---|---|
-| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 20 min 48 s, of which `make test` 1242 s |
-| characterisation, within it | 316 s |
-| the macro's place and route (`make block`), within it | 28 s |
-| pytest, within it | 105 s |
+| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 20 min 16 s, of which `make test` 1211 s |
+| characterisation, within it | 279 s |
+| the macro's place and route (`make block`), within it | 26 s |
+| pytest, within it | 148 s, 43 s more than in the same CI at efa9c6d, before the simulated small macro at both corners |
 | the settling bench, within it | 102 s, 97 s of it the 1,200 operating points under mismatch |
-| the signoff specification rows, within it | 309 s, of which the readout bench's whole-macro run 54 s at tt and 97 s at ss, in parallel |
-| the signoff faults, within it | 94 s |
+| the signoff specification rows, within it | 306 s, of which the readout bench's whole-macro run 62 s at tt and 121 s at ss, in parallel |
+| the signoff faults, within it | 96 s |
 | `make` on a fresh clone, 8 cores and `JOBS=6`, at 3edcc51 | 5 min 13 s |
 
-These times are from source commit efa9c6d on an 8-core machine held to two cores with `taskset -c 0,1` (`bash .ci/run` with an empty HOME in a clean clone), with other work on the other cores, except the `make` row. The NAND2's rise, the slowest of the library, widens every corner's slew index and lengthens its table cycles, so characterisation takes twice as long as with four cells. The readout bench's whole-macro run holds the selected ring's own periods and three of the slowest stage edge at that ring's step (doc/macro.md), in about 2,200 time points at ss, where its earlier window of two NAND2-ring periods at the same step took 1,198 s on 2 cores at 3edcc51. The bench keeps its time-out of 20 minutes.
+These times are from source commit ddfb247 on an 8-core machine held to two cores with `taskset -c 0,1` (`bash .ci/run` with an empty HOME in a clean clone), with other work on the other cores, except the `make` row. The NAND2's rise, the slowest of the library, widens every corner's slew index and lengthens its table cycles, so characterisation takes twice as long as with four cells. The readout bench's whole-macro run holds the selected ring's own periods and three of the slowest stage edge at that ring's step (doc/macro.md), in about 2,200 time points at ss, where its earlier window of two NAND2-ring periods at the same step took 1,198 s on 2 cores at 3edcc51. The bench keeps its time-out of 20 minutes.
 
 ## Known limits
 
