@@ -478,8 +478,7 @@ def whole_at(corner, macro, ports, folder):
     """The whole-macro run of the small macro at a corner of the specification, 1 fF on every net."""
     header = folder / "header.spice"
     folder.mkdir(parents=True)
-    header.write_text("\n".join(spice.header(f"readout test at {corner.name}", corner.process)
-                                + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]))
+    header.write_text("\n".join(corner.header(f"readout test at {corner.name}") + [""]))
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "build" / "extracted" / f"{cell}.spice").read_text() for cell in READOUT_CELLS))
     try:

@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from mustick import spice
 from mustick.spice import PROCESSES
 
 LIMITS = Path("signoff/mustick.limits.toml")
@@ -24,6 +25,10 @@ class Corner:
 
     def as_dict(self) -> dict:
         return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp}
+
+    def header(self, title: str, options: str = spice.OPTIONS) -> list[str]:
+        """A deck's title, models and options at this corner, with its temperature and supply."""
+        return [*spice.header(title, self.process, options=options), f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
 
 
 def read(path: Path = LIMITS) -> dict[str, Corner]:

@@ -102,11 +102,9 @@ def _instance(name: str, cell: Cell, nets: dict[str, str]) -> str:
 
 def _preamble(title: str, cell: Cell, corner: Corner, options: str) -> list[str]:
     return [
-        *spice.header(title, corner.process, options=options),
+        *corner.header(title, options),
         f".option trtol={TRUNCATION_TOLERANCE:g}",
-        f".temp {corner.temp:g}",
         f".include {cell.netlist.resolve()}",
-        f".param vdd={corner.vdd:g}",
         "VDD vpwr 0 {vdd}",
     ]
 

@@ -16,7 +16,7 @@ from mustick.characterise.corners import read as read_corners
 from mustick.macro.block import NAND, BlockError
 from mustick.macro.rings import rings
 from mustick.macro.spef import SpefError, net_loads, read_spef
-from mustick.spice import SpiceError, header, prepare_folder, run_deck, run_pool, signoff_environment
+from mustick.spice import SpiceError, prepare_folder, run_deck, run_pool, signoff_environment
 from mustick.views.tables import Library, TableError
 
 LIBRARY = "{lib_dir}/mustick__{corner}.lib"
@@ -44,13 +44,13 @@ def signoff_bench(cells: list, cells_dir: str, lib_dir: str, environment: dict) 
 
 def run_one(cells: list, corner: Corner, kind: str, wire: float | dict, cells_dir: str, netlists: str, lib_dir: str,
             finer: int, folder: Path) -> list:
-    name, process, temp, vdd = corner.name, corner.process, corner.temp, corner.vdd
+    name, vdd = corner.name, corner.vdd
     library = Library(LIBRARY.format(lib_dir=lib_dir, corner=name))
     found = rings(cells, cells_dir)
     loads = wire if isinstance(wire, dict) else {net: wire for ring in found for net in ring.nets}
     stop, step = ro_deck.window(library, found, loads, finer)
     used = dict.fromkeys([NAND, *(stage.cell for ring in found for stage in ring.stages)])
-    includes = header(f"ro bench at {name}, {kind} wire loads", process)[1:] + [f".temp {temp:g}", f".param vdd={vdd:g}"]
+    includes = corner.header(f"ro bench at {name}, {kind} wire loads")[1:]
     for cell in used:
         path = Path(netlists) / f"{cell}.spice"
         if not path.is_file():
