@@ -37,7 +37,7 @@ venvs: .venv/stamp .venv-hdl21/stamp
 	touch $@
 
 # schematics, in the Hdl21 venv only
-build/spice/%.spice: cells/%/schematic.py mustick/views/schematic.py .venv-hdl21/stamp
+build/spice/%.spice: cells/%/schematic.py cells/%/cell.toml mustick/views/schematic.py mustick/cell.py .venv-hdl21/stamp
 	@mkdir -p $(@D)
 	PYTHONPATH=. $(HDL21) -m mustick.views.schematic $< $* $@
 
@@ -52,7 +52,7 @@ build/lef/%.lef: cells/$$*/$$*.stick mustick/draw/stick.py mustick/draw/layout.p
 
 # the test macro: netlist and plan, our own OpenROAD flow, then the GDS from the DEF and every cell's own GDS
 BLOCK := build/block
-KIT_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_HD = $(if $(PDK_ROOT),$(PDK_ROOT),$(error PDK_ROOT is not set; it names the folder that holds the sky130A kit))/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_LEFS = $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT_HD)/lef/sky130_fd_sc_hd.lef
 OPENROAD ?= openroad
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -135,8 +135,11 @@ ring: .venv/stamp build/extracted/mustick_cm_inv_1.spice build/extracted/$(KIT_I
 # the ro bench's rings with the stated wire load and with each ring net's capacitance from the routed block
 routed-rings: build/ro/report.md
 
-build/ro/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(LIBS) $(wildcard mustick/benches/ro/*.py) mustick/macro/block.py .venv/stamp
-	$(VENV) -m mustick.benches.ro run --out build/ro --spef build/block/mustick_macro.spef --report $@ --jobs $(JOBS) \
+RO_SOURCES := $(wildcard mustick/benches/ro/*.py) mustick/macro/block.py mustick/macro/rings.py mustick/macro/spef.py \
+	mustick/views/tables.py mustick/characterise/corners.py mustick/spice.py mustick/cell.py
+build/ro/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(LIBS) $(CELLS:%=cells/%/cell.toml) signoff/mustick.limits.toml \
+		$(RO_SOURCES) .venv/stamp
+	$(VENV) -m mustick.benches.ro --lib-dir build/lib run --out build/ro --spef build/block/mustick_macro.spef --report $@ --jobs $(JOBS) \
 		$(filter mustick_pn_%,$(CELLS))
 
 signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG) block

@@ -17,7 +17,6 @@ import subprocess
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = "sky130A/libs.tech/combined/continuous"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
@@ -32,17 +31,30 @@ NGSPICE_FAULT = re.compile(
 )
 # ngspice falls back to true gmin stepping after this notice, and a failure there is an error
 NGSPICE_NOTICES = ("Warning: Dynamic gmin stepping failed",)
+# what ngspice prints after the error that stopped it
+NGSPICE_CLOSING = ("Error: incomplete or empty netlist", "ERROR: fatal error in ngspice")
 
 
 class SpiceError(RuntimeError):
     pass
 
 
+def models_folder() -> Path:
+    """The kit's model folder under $PDK_ROOT, read at each call."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set; it names the folder that holds the sky130A kit")
+    folder = Path(root) / MODELS
+    if not folder.is_dir():
+        raise SpiceError(f"PDK_ROOT is {root}, which has no {MODELS}")
+    return folder
+
+
 def header(title: str, process: str, seed: int | None = None, options: str = OPTIONS) -> list[str]:
     """Title, the corner's model files and the options; a seed turns on device mismatch."""
     if process not in PROCESSES:
         raise SpiceError(f"unknown process corner '{process}'")
-    models = PDK_ROOT / MODELS
+    models = models_folder()
     mismatch = 0 if seed is None else 1
     lines = [
         f"* {title}",
@@ -82,15 +94,32 @@ def prepare_folder(folder: Path) -> Path:
     return folder
 
 
+def first_error(stdout: str, stderr: str) -> str:
+    """ngspice's first error line, stdout before stderr: one that says error, else the first
+    fault line. The closing lines of every failed run come last."""
+    lines = [line.strip() for line in (stdout + "\n" + stderr).splitlines()]
+    closing = [line for line in lines if line.startswith(NGSPICE_CLOSING)]
+    lines = [line for line in lines if not line.startswith(NGSPICE_CLOSING)]
+    for line in lines:
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            return line
+    for line in lines:
+        if NGSPICE_FAULT.search(line) and line not in NGSPICE_NOTICES:
+            return line
+    return closing[0] if closing else "no error line"
+
+
 def run_deck(deck: Path) -> str:
     """Run one deck in its own folder and return ngspice's stdout and stderr together."""
     done = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
     )
     text = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(text)
+    log = deck.with_suffix(".log")
+    log.write_text(text)
     if done.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited with {done.returncode}")
+        raise SpiceError(f"{deck}: ngspice exited with {done.returncode}: "
+                         f"{first_error(done.stdout, done.stderr)} (log {log})")
     if re.search(r"condition met: stop\s+after", text):
         raise SpiceError(f"{deck}: transient reached the limit of {STEP_LIMIT} time points")
     return text

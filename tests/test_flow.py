@@ -8,8 +8,9 @@ from mustick.views import lef
 
 ROOT = next(folder for folder in Path(__file__).resolve().parents if (folder / "Makefile").is_file())
 FLOW = ROOT / "flow"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
-LYT = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "sky130hd" / "sky130hd.lyt"
+# each test fails on an unset kit or flow path; the names below stand until then
+KIT = Path(os.environ.get("PDK_ROOT") or "PDK_ROOT-unset") / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+LYT = Path(os.environ.get("FLOW_HOME") or "FLOW_HOME-unset") / "platforms" / "sky130hd" / "sky130hd.lyt"
 INV = "sky130_fd_sc_hd__inv_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 SITE = 460
@@ -17,6 +18,12 @@ ROW = 2720
 CORE = (2760, 2720)     # core origin in nm: 6 sites, 1 row
 ROW_SITES = 19
 TAP_SITE = 3            # the tap in row 0; six inverters of 3 sites then fill the row
+
+
+@pytest.fixture(scope="module", autouse=True)
+def kit_and_flow():
+    if unset := [name for name in ("PDK_ROOT", "FLOW_HOME") if not os.environ.get(name)]:
+        pytest.fail(f"{' and '.join(unset)} not set; the flow tests read the kit and the flow's platform under them")
 
 
 def tiny_verilog(count: int) -> str:
@@ -333,12 +340,18 @@ def test_flow_with_a_bad_plan_fails(tmp_path, plan, message):
     assert not (tmp_path / "mustick_macro.odb").exists()
 
 
-def test_flow_without_its_settings_fails(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if key not in ("BLOCK_DIR", "OWN_LEFS")}
+@pytest.mark.parametrize("changes, message", [
+    ({"BLOCK_DIR": None, "OWN_LEFS": None}, "BLOCK_DIR is not set"),
+    ({"PDK_ROOT": None}, "PDK_ROOT is not set"),
+    ({"PDK_ROOT": ""}, "PDK_ROOT is not set"),
+])
+def test_flow_without_its_settings_fails(tmp_path, changes, message):
+    environment = os.environ | {"BLOCK_DIR": str(tmp_path), "OWN_LEFS": "none.lef"} | changes
+    environment = {key: value for key, value in environment.items() if value is not None}
     run = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "macro.tcl")],
                          capture_output=True, text=True, timeout=60, env=environment, cwd=tmp_path)
     assert run.returncode != 0
-    assert "BLOCK_DIR is not set" in run.stdout + run.stderr
+    assert message in run.stdout + run.stderr
 
 
 # stream

@@ -1,3 +1,5 @@
+import shlex
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,6 +10,7 @@ from mustick.benches.ro import __main__ as command
 from mustick.benches.ro import deck as ro_deck
 from mustick.benches.ro.figures import figures, measured_period
 from mustick.benches.ro.predict import predict
+from mustick.characterise.corners import read as read_corners
 from mustick.macro.block import BlockError
 from mustick.macro.rings import Ring, Stage, rings
 from mustick.views.tables import Library, Table, TableError
@@ -445,3 +448,33 @@ def test_bench_with_a_missing_wave_exits_non_zero(tmp_path, monkeypatch, capsys)
 def test_bench_outside_signoff_exits_2(tmp_path, monkeypatch, capsys, missing):
     assert bench(tmp_path, monkeypatch, TT.parent, missing=missing) == 2
     assert f"SIGNOFF_{missing}" in capsys.readouterr().err
+
+
+# the Makefile's routed-rings rule reads only files it depends on
+
+def make_output(*words):
+    run = subprocess.run(["make", *words], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return run.stdout
+
+
+def report_rule():
+    """The ro run command of the rule and the rule's prerequisites, from make's dry run and database."""
+    lines = make_output("-n", "-B", "build/ro/report.md").replace("\\\n", " ").splitlines()
+    found = [line for line in lines if "-m mustick.benches.ro " in line]
+    assert len(found) == 1, "the rule runs no ro command"
+    words = shlex.split(found[0])
+    database = [line for line in make_output("-p", "-n", "-q", "build/ro/report.md").splitlines()
+                if line.startswith("build/ro/report.md:")]
+    assert database, "make's database holds no rule for build/ro/report.md"
+    return words[words.index("mustick.benches.ro") + 1:], set(database[-1].split(":", 1)[1].split())
+
+
+def test_routed_rings_rule_depends_on_what_it_reads():
+    words, prerequisites = report_rule()
+    args = command.arguments().parse_args(words)
+    read = [command.LIBRARY.format(lib_dir=args.lib_dir, corner=name) for name in read_corners(command.LIMITS)]
+    read += [f"{args.netlists}/{cell}.spice" for cell in args.cells]
+    read += [f"{args.cells_dir}/{cell}/cell.toml" for cell in args.cells]
+    read.append(str(command.LIMITS))
+
+    assert [path for path in read if path not in prerequisites] == []

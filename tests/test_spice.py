@@ -111,3 +111,78 @@ def test_signoff_environment_refused(monkeypatch, changes, message):
 
     with pytest.raises(SpiceError, match=message):
         spice.signoff_environment()
+
+
+# a failed ngspice run names its first error line and its log
+
+CELL = Path(__file__).parents[1] / "views" / "spice" / "mustick_pn_inv_1.spice"
+
+
+def inverter_deck(folder, includes, supplies=("vpwr", "vgnd")):
+    vpwr, vgnd = supplies
+    lines = [*spice.header("inverter at tt", "tt"), *[f".include {path}" for path in includes],
+             f"vdd {vpwr} 0 0.4", f"vss {vgnd} 0 0", "va a 0 0",
+             f"x1 a {vgnd} {vgnd} {vpwr} {vpwr} y mustick_pn_inv_1",
+             ".control", "tran 1n 10n", "echo mustick done 1", ".endc", ".end"]
+    deck = spice.prepare_folder(folder) / "inverter.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def test_the_inverter_deck_runs(tmp_path):
+    netlist = tmp_path / CELL.name
+    netlist.write_text(CELL.read_text())
+
+    assert spice.parse_measures(spice.run_deck(inverter_deck(tmp_path / "run", [netlist])), ["done"]) == {"done": 1}
+
+
+@pytest.mark.parametrize("what", ["missing header", "missing netlist"])
+def test_missing_include_named(tmp_path, what):
+    netlist = tmp_path / CELL.name
+    netlist.write_text(CELL.read_text())
+    missing = tmp_path / ("nokit_header.spice" if what == "missing header" else "cells.spice")
+    deck = inverter_deck(tmp_path / "run", [missing] if what == "missing netlist" else [missing, netlist])
+
+    with pytest.raises(SpiceError) as error:
+        spice.run_deck(deck)
+    message = str(error.value)
+    assert message.startswith(f"{deck}: ngspice exited with 1: Error: Could not find include file {missing}")
+    assert message.endswith(f"(log {deck.with_suffix('.log')})")
+
+
+def test_supply_short_named(tmp_path):
+    netlist = tmp_path / CELL.name
+    netlist.write_text(CELL.read_text())
+    deck = inverter_deck(tmp_path / "run", [netlist], supplies=("vpwr", "vpwr"))
+
+    with pytest.raises(SpiceError, match=r"ngspice exited with 1: Error: Transient op failed.*\(log .*inverter\.log\)$"):
+        spice.run_deck(deck)
+
+
+def test_first_error_line():
+    assert spice.first_error("", "Warning: singular matrix\nError: first\nError: second\n") == "Error: first"
+    assert spice.first_error("Fatal error: instance vss is a shorted VSRC\n",
+                             "Error: incomplete or empty netlist\n") == "Fatal error: instance vss is a shorted VSRC"
+    assert spice.first_error("", "Warning: Dynamic gmin stepping failed\nsource stepping failed\n") == "source stepping failed"
+    assert spice.first_error("", "Error: incomplete or empty netlist\n") == "Error: incomplete or empty netlist"
+    assert spice.first_error("", "") == "no error line"
+
+
+# the kit's path
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_unset_kit_path_named(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        spice.header("title", "tt")
+
+
+def test_kit_path_without_models_named(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+
+    with pytest.raises(SpiceError, match=f"PDK_ROOT is {tmp_path / 'nokit'}, which has no sky130A/libs.tech"):
+        spice.header("title", "tt")

@@ -550,6 +550,7 @@ def main(argv: list[str] | None = None) -> int:
     temps = list(dict.fromkeys(args.temp or TEMPS))
 
     try:
+        spice.models_folder()
         benches = [load_bench(name, args.cell_folder, args.extracted) for name in dict.fromkeys(args.cells)]
         start = time.monotonic()
         runs = measure(benches, processes, temps, args.jobs, args.out)

@@ -1129,6 +1129,10 @@ def main(argv: list[str] | None = None) -> None:
     unknown = [cell for cell in args.cells if cell not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {' '.join(CELLS)}")
+    try:
+        spice.models_folder()
+    except SpiceError as error:
+        raise SystemExit(f"python -m mustick.sizing.cm: {error}") from None
 
     began = time.monotonic()
     try:

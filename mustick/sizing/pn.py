@@ -24,7 +24,7 @@ from mustick.sizing import judged
 from mustick.sizing.judged import Corner
 from mustick.sizing.pn_cells import CELLS, INVERTER, Candidate, SizingError, candidates, committed
 from mustick.sizing.pn_decks import SLOW, TYPICAL, delays, level_pct, simulate, simulate_mismatch
-from mustick.spice import run_pool
+from mustick.spice import SpiceError, models_folder, run_pool
 
 # corners: the judged ones, and fs, where a pseudo-NMOS gate has no low level to keep
 JUDGED = judged.PSEUDO_NMOS
@@ -433,6 +433,10 @@ def main(argv: list[str] | None = None) -> None:
     parser.add_argument("--jobs", type=int, default=3, help="worker processes (default 3)")
     parser.add_argument("--out", type=Path, default=Path("build/sizing"), help="run folder root")
     args = parser.parse_args(argv)
+    try:
+        models_folder()
+    except SpiceError as error:
+        raise SystemExit(f"python -m mustick.sizing.pn: {error}") from None
     args.out.mkdir(parents=True, exist_ok=True)
     report = []
 

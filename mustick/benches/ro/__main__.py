@@ -118,8 +118,7 @@ def _run_command(args) -> int:
     return 0
 
 
-def main(argv: list | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
+def arguments() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="python -m mustick.benches.ro", description=__doc__.splitlines()[0])
     parser.add_argument("--cells-dir", default="cells", help="folder of the cells' cell.toml (default cells)")
     parser.add_argument("--lib-dir", default="views/lib", help="folder of the corners' Liberty (default views/lib)")
@@ -134,7 +133,12 @@ def main(argv: list | None = None) -> int:
     run.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the extracted netlists")
     run.add_argument("--finer", type=int, default=1, help="divide the largest time step by this (default 1)")
     run.add_argument("--jobs", type=int, default=1, help="worker processes (default 1)")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv: list | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    args = arguments().parse_args(argv)
     try:
         if args.command == "bench":
             return _bench_command(args)

@@ -13,7 +13,7 @@ make          # both venvs, schematics, layouts, LEF, extraction, characterisati
 make test     # the above, pytest, the macro's logic check, the skew-corner, settling and ring benches, the rings with routed loads, a whole signoff run, then the open items
 ```
 
-Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-flow-scripts' flow directory, for the sky130hd platform files), `signoff`, ngspice, Magic, Netgen, KLayout, OpenROAD, OpenSTA, Yosys and Icarus Verilog on the PATH, Python 3.11 as `python3` (or `PYTHON=...`), and KLayout's Python module in `$PYTHON_EXE` or `python3`. .ci/run shows the set-up that CI uses.
+Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-flow-scripts' flow directory, for the sky130hd platform files), `signoff`, ngspice, Magic, Netgen, KLayout, OpenROAD, OpenSTA, Yosys and Icarus Verilog on the PATH, Python 3.11 as `python3` (or `PYTHON=...`), and KLayout's Python module in `$PYTHON_EXE` or `python3`. .ci/run shows the set-up that CI uses. An unset or empty `PDK_ROOT` stops every command that reads the kit (the benches, the characteriser, the sizing sweeps, the flow and the macro's GDS) with a message that names it; there is no fixed fallback path.
 
 `make` writes everything into build/: the schematic netlists (build/spice), layouts (build/gds), LEF (build/lef), signoff's extracted netlists (build/extracted), the characteriser's tables (build/char), Liberty (build/lib), Verilog (build/verilog) and the routed macro (build/block). It prints a line as each venv is made and as the characteriser finishes each cell at each corner. `make views` copies the generated SPICE, LEF, Liberty and Verilog views into views/, where they are committed, and the signoff run compares the committed views with the ones just built. `make block` places and routes the macro alone. `JOBS=N` sets the worker count of the characteriser and the benches (default: every core).
 
