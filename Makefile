@@ -37,7 +37,8 @@ venvs: .venv/stamp .venv-hdl21/stamp
 	touch $@
 
 # schematics, in the Hdl21 venv only
-build/spice/%.spice: cells/%/schematic.py cells/%/cell.toml mustick/views/schematic.py mustick/cell.py .venv-hdl21/stamp
+build/spice/%.spice: cells/%/schematic.py cells/%/cell.toml mustick/views/schematic.py mustick/cell.py mustick/netlist.py \
+		mustick/spice.py .venv-hdl21/stamp
 	@mkdir -p $(@D)
 	PYTHONPATH=. $(HDL21) -m mustick.views.schematic $< $* $@
 

@@ -12,6 +12,7 @@ from pathlib import Path
 import hdl21 as h
 
 from mustick import cell as cell_format
+from mustick.netlist import NetlistError, read_ports
 
 HEADER = "* Generated from {source} by `python -m mustick.views.schematic` with Hdl21; do not edit.\n"
 
@@ -34,25 +35,12 @@ def netlist(source, name):
     return HEADER.format(source=source) + "\n".join(lines).strip() + "\n"
 
 
-def subcircuit_ports(text, name):
-    """Ports of .SUBCKT name, with its continuation lines."""
-    lines = text.splitlines()
-    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", name]]
-    if len(starts) != 1:
-        raise SchematicError(f"the netlist holds {len(starts)} subcircuits named {name}")
-    ports = lines[starts[0]].split()[2:]
-    for line in lines[starts[0] + 1:]:
-        if not line.startswith("+"):
-            break
-        ports += line[1:].split()
-    return ports
-
-
-def check_ports(text, source, name):
+def check_ports(out, source, name):
+    """The written subcircuit's ports against cell.toml beside the schematic."""
     cell = cell_format.read(Path(source).parent / "cell.toml")
     if cell.name != name:
         raise SchematicError(f"{source}: {cell.path} is cell {cell.name}, not {name}")
-    found = subcircuit_ports(text, name)
+    found = list(read_ports(Path(out), name))
     if found != cell.ports:
         raise SchematicError(f"{source}: subcircuit {name} has ports {' '.join(found)}; {cell.path} gives "
                              f"{' '.join(cell.ports)} (inputs, {' '.join(cell_format.SUPPLIES)}, outputs)")
@@ -65,13 +53,14 @@ def main(argv=None):
         return 2
     source, name, out = argv
     text = netlist(source, name)
-    try:
-        check_ports(text, source, name)
-    except (SchematicError, cell_format.CellError) as error:
-        print(f"python -m mustick.views.schematic FAIL: {error}", file=sys.stderr)
-        return 1
     with open(out, "w") as handle:
         handle.write(text)
+    try:
+        check_ports(out, source, name)
+    except (SchematicError, NetlistError, cell_format.CellError) as error:
+        Path(out).unlink()
+        print(f"python -m mustick.views.schematic FAIL: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
