@@ -3,9 +3,9 @@
 A stick diagram places each transistor on a poly track of the N or P strip. Columns
 alternate: even columns are diffusion contacts (a net, '-' for shared diffusion with no
 contact, '.' for none) and odd columns are poly tracks (a device name or '.'). The pad row
-says in which column each gate gets its poly contact in the band between the strips (devices
-joined by '+' share one pad, so their gates must be one net), and li lines draw local
-interconnect between nodes COLUMN:LEVEL.
+says in which column each gate gets its poly contact in the band between the strips (a column
+holds one pad, so the gates given it, joined by '+' or in another pad row, must be one net),
+and li lines draw local interconnect between nodes COLUMN:LEVEL.
 """
 
 import re
@@ -187,12 +187,14 @@ def _check(stick):
     for name, (column, line) in stick.pads.items():
         if name not in placed:
             raise StickError(path, line, f"pad for unknown device '{name}'")
-        shared.setdefault((line, column), []).append(stick.devices[name])
-    for (line, column), devices in shared.items():
+        shared.setdefault(column, []).append((stick.devices[name], line))
+    # one pad a column, whichever pad rows name its devices
+    for column, devices in shared.items():
         nets = {}
-        for device in devices:
+        for device, _ in devices:
             nets.setdefault(device.gate, []).append(device.name)
         if len(nets) > 1:
+            line = next(line for device, line in devices if device.gate != devices[0][0].gate)
             joined = " and ".join(f"{net} ({' '.join(names)})" for net, names in nets.items())
             raise StickError(path, line, f"the pad in column {column} joins the gates of {len(nets)} nets, {joined}")
 
