@@ -1,6 +1,6 @@
 # mustick: cells, views and sign-off
 PYTHON ?= python3
-CELLS := mustick_pn_inv_1 mustick_pn_nand2_1 mustick_pn_nor2_1 mustick_cm_inv_1 mustick_cm_nand2_1 mustick_cm_nor2_1
+CELLS := mustick_pn_inv_1 mustick_pn_nand2_1 mustick_pn_nor2_1 mustick_cm_inv_1 mustick_cm_nand2_1 mustick_cm_nor2_1 mustick_cm_inv_4 mustick_cm_inv_16
 CM_CELLS := $(filter mustick_cm_%,$(CELLS))
 KIT_INV := sky130_fd_sc_hd__inv_1
 CORNERS := tt_025C_0v40 ss_n40C_0v40
