@@ -20,6 +20,9 @@ set_thread_count 2
 # margins in sites and rows, for the pins and the straps' ends
 set margin_sites 12
 set margin_rows 2
+# length and width in um of a met3 pin that the plan puts on the left edge: 0.3 um wide, and
+# 0.8 um long for the layer's least area
+set edge_pin_size {0.8 0.3}
 
 # design
 read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef
@@ -79,7 +82,8 @@ add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 check_supply_pins {VPWR VGND}
 
-# pins
+# pins: those of the plan on the left edge beside their rows, the others anywhere
+place_edge_pins $plan(edge_pins) met3 $edge_pin_size
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 2
 
 # groups, then the decoder and mux
@@ -96,6 +100,9 @@ check_placement
 # route
 set_routing_layers -signal met1-met4
 global_route
+# A long met1 run to a gate breaks the side-area ratio, so the router hops it up a layer. Jumpers
+# only: a diode is a device that no schematic here holds.
+repair_antennas sky130_fd_sc_hd__diode_2 -jumper_only
 detailed_route -droute_end_iter 20 -or_seed 1 -output_drc $block_dir/route_drc.rpt
 set violations [detailed_route_num_drvs]
 if {$violations != 0} {

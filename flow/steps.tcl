@@ -205,3 +205,39 @@ proc routed_gate_pins {} {
   }
   return $count
 }
+
+# Places each {pin row} on the die's left edge, on the layer's track nearest the row's middle.
+proc place_edge_pins {pins layer_name size} {
+  set block [ord::get_db_block]
+  set rows [lsort -command compare_rows [$block getRows]]
+  set layer [[ord::get_db_tech] findLayer $layer_name]
+  if {$layer eq "NULL"} {
+    error "the tech LEF has no layer $layer_name"
+  }
+  set grid [$block findTrackGrid $layer]
+  if {$grid eq "NULL" || [llength [$grid getGridY]] == 0} {
+    error "no horizontal tracks on $layer_name"
+  }
+  foreach entry $pins {
+    if {[llength $entry] != 2} {
+      error "edge pin '$entry' is not {pin row}"
+    }
+    lassign $entry name row_index
+    if {[$block findBTerm $name] eq "NULL"} {
+      error "edge pin $name: no such pin"
+    }
+    if {![string is integer -strict $row_index] || $row_index < 0 || $row_index >= [llength $rows]} {
+      error "edge pin $name: row '$row_index' is not one of the [llength $rows] rows"
+    }
+    set box [[lindex $rows $row_index] getBBox]
+    set middle [expr {([$box yMin] + [$box yMax]) / 2}]
+    set best ""
+    foreach track [$grid getGridY] {
+      if {$best eq "" || abs($track - $middle) < abs($best - $middle)} {
+        set best $track
+      }
+    }
+    place_pin -pin_name $name -layer $layer_name -location [list 0 [ord::dbu_to_microns $best]] -pin_size $size \
+      -force_to_die_boundary
+  }
+}

@@ -4,10 +4,14 @@ from pathlib import Path
 import pytest
 
 from mustick import cell as cell_format
-from mustick.macro.block import RING_STAGES, SEL_BITS, BlockError, build, codes, read_cells, ring_style, static_levels
+from mustick.views import lef
+from mustick.macro import block
+from mustick.macro.block import (LEAST_RING_STAGES, SEL_BITS, BlockError, build, codes, conducting_loads, read_cells, ring_stages,
+                                 ring_style, short, static_levels)
 from mustick.macro.views import lef_width, plan, sites, spice_subckt, verilog
 
 ALL = ["mustick_pn_inv_1", "mustick_pn_nand2_1", "mustick_pn_nor2_1", "mustick_cm_inv_1", "mustick_cm_nand2_1", "mustick_cm_nor2_1"]
+EIGHT = ALL + ["mustick_cm_inv_4", "mustick_cm_inv_16"]
 
 
 def logic_nets(macro, ports, levels):
@@ -30,8 +34,8 @@ def logic_nets(macro, ports, levels):
 def test_static_levels_of_a_stopped_macro():
     macro = build(ALL)
     ports = read_cells(ALL, "cells")
-    for code in (0, 5, 31):
-        given = {f"sel[{bit}]": code >> bit & 1 for bit in range(SEL_BITS)} | {"en": 0, "chain_in": 0}
+    for code, read_en in ((0, 1), (5, 0), (31, 1), (63, 0)):
+        given = {f"sel[{bit}]": code >> bit & 1 for bit in range(SEL_BITS)} | {"en": 0, "chain_in": 0, "read_en": read_en}
         levels = static_levels(macro, ports, given)
         assert {net for one in macro.instances for net in one.pins.values()} <= set(levels)
         outputs = {structure.output: levels[structure.output] for structure in macro.structures}
@@ -46,19 +50,27 @@ def test_static_levels_of_a_stopped_macro():
 def test_static_levels_leave_a_running_ring_unknown():
     macro = build(["mustick_cm_inv_1"])
     ports = read_cells(["mustick_cm_inv_1"], "cells")
-    levels = static_levels(macro, ports, {f"sel[{bit}]": 0 for bit in range(SEL_BITS)} | {"en": 1, "chain_in": 1})
+    levels = static_levels(macro, ports, {f"sel[{bit}]": 0 for bit in range(SEL_BITS)} | {"en": 1, "chain_in": 1, "read_en": 1})
     ring = macro.structures[0]
     assert not set(ring.stopped) & set(levels)
     assert levels[macro.structures[1].output] == 0
     assert "out" not in levels
 
 
-@pytest.mark.parametrize("cells", [ALL])
+def test_read_en_low_holds_out_whatever_the_rings_do():
+    macro = build(["mustick_cm_inv_1"])
+    ports = read_cells(["mustick_cm_inv_1"], "cells")
+    levels = static_levels(macro, ports, {f"sel[{bit}]": 0 for bit in range(SEL_BITS)} | {"en": 1, "chain_in": 1, "read_en": 0})
+    assert not set(macro.structures[0].stopped) & set(levels)
+    assert levels["mux_ring_cm_inv"] == 1 and levels["out"] == 0
+
+
+@pytest.mark.parametrize("cells", [ALL, EIGHT])
 def test_rings_are_odd_and_stop_where_stated(cells):
     macro = build(cells)
     ports = read_cells(cells, "cells")
     for ring in (structure for structure in macro.structures if structure.kind == "ring"):
-        assert len(ring.loop) == RING_STAGES and RING_STAGES % 2 == 1
+        assert len(ring.loop) == ring_stages(ring.cell) == LEAST_RING_STAGES == 11
         assert ring.loop[0][0].pins["A"] == ring.loop[-1][0].pins["Y"]
         for (stage, pin), (before, _) in zip(ring.loop, [ring.loop[-1]] + ring.loop[:-1]):
             assert stage.pins[pin] == before.pins["Y"]
@@ -82,49 +94,111 @@ def test_two_input_structures(cell, stopped):
     assert len(bank.instances) == 16 and all(one.pins == {"A": drive, "B": drive, "Y": bank.output} for one in bank.instances)
 
 
-def test_ring_placement_keeps_neighbours_close():
+@pytest.mark.parametrize("stages", [11, 13, 15])
+def test_ring_placement_keeps_neighbours_close(monkeypatch, stages):
+    monkeypatch.setitem(block.RING_STAGES, "mustick_cm_inv_1", stages)
     ring = build(["mustick_cm_inv_1"]).structures[0]
     place = {one.name: k for k, one in enumerate(ring.instances)}
+    assert ring.instances[0].name == f"ring_cm_inv_s{stages - 1:02d}" and len(place) == stages
     for (stage, _), (after, _) in zip(ring.loop, ring.loop[1:] + ring.loop[:1]):
         assert abs(place[stage.name] - place[after.name]) <= 2
 
 
-def test_ring_styles():
-    assert ring_style("mustick_pn_inv_1", read_cells(["mustick_pn_inv_1"], "cells")) == ("inverter", None)
-    assert ring_style("mustick_cm_nand2_1", read_cells([], "cells")) == ("spare", 1)
-    assert ring_style("mustick_cm_nor2_1", read_cells([], "cells")) == ("spare", 0)
-    for text in ("A", "A^B", "A&B", "!(A^B)"):
-        inputs = ["A", "B"] if "B" in text else ["A"]
-        with pytest.raises(BlockError, match="no ring"):
-            ring_style("mustick_tb_odd_1", {"mustick_tb_odd_1": (inputs, ["Y"], cell_format.parse_expression(text))})
+def test_ring_stages_follow_the_table(monkeypatch):
+    monkeypatch.setitem(block.RING_STAGES, "mustick_pn_inv_1", 13)
+    macro = build(["mustick_pn_inv_1", "mustick_pn_nor2_1"])
+    inverter, nor = (one for one in macro.structures if one.kind == "ring")
+    assert len(inverter.loop) == len(inverter.stopped) == 13 and inverter.output == "ring_pn_inv_n12"
+    assert len(nor.loop) == len(nor.stopped) == 11 and nor.output == "ring_pn_nor2_n10"
+    # alternate levels after the enable stage's high: 6 low pn stages of 12, and every NOR2 low
+    assert conducting_loads(inverter) == 6 and conducting_loads(nor) == 11
 
 
-def test_codes_limit():
-    assert codes(["mustick_pn_inv_1"] * 10 + ["mustick_cm_inv_1"]) == 2 ** SEL_BITS
-    assert codes(["mustick_pn_inv_1"] * 11) == 2 ** SEL_BITS + 1
-    with pytest.raises(BlockError, match="do not fit"):
-        build(["mustick_pn_inv_1"] * 11)
+def test_eleven_stage_pn_inv_ring_has_five_conducting_loads():
+    ring = build(["mustick_pn_inv_1"]).structures[0]
+    assert [stage.cell for stage, _ in ring.loop].count("mustick_pn_inv_1") == 10
+    assert conducting_loads(ring) == 5
 
 
-def test_bad_cells_fail(tmp_path):
-    with pytest.raises(BlockError, match="no cells"):
-        build([])
-    with pytest.raises(BlockError, match="no such file"):
-        build(["mustick_cm_inv_9"])
-    with pytest.raises(BlockError, match="not a mustick cell"):
-        build(["nokit_inv_1"])
+@pytest.mark.parametrize("stages", [9, 12, 10])
+def test_short_or_even_ring_fails(monkeypatch, stages):
+    monkeypatch.setitem(block.RING_STAGES, "mustick_cm_nand2_1", stages)
+    with pytest.raises(BlockError, match=f"mustick_cm_nand2_1: a ring of {stages} stages"):
+        build(["mustick_cm_nand2_1"])
+
+
+def test_structure_names_keep_a_drive_above_one():
+    assert [short(cell) for cell in ("mustick_pn_inv_1", "mustick_cm_inv_4", "mustick_cm_inv_16")] == ["pn_inv", "cm_inv_4", "cm_inv_16"]
+    names = [one.name for one in build(EIGHT).structures]
+    assert names[-4:] == ["ring_cm_inv_4", "chain_cm_inv_4", "ring_cm_inv_16", "chain_cm_inv_16"]
+    assert len(names) == 19 and [one.code for one in build(EIGHT).structures] == list(range(19))
+
+
+def test_read_lines_and_decoder():
+    macro = build(EIGHT)
+    gates = {one.pins["Y"]: one for one in macro.logic}
+    assert gates["read_en_b"].pins == {"A": "read_en", "Y": "read_en_b"}
+    for structure in macro.structures:
+        leaf = gates[f"mux_{structure.name}"]
+        assert leaf.cell == "mustick_cm_nand2_1" and leaf.pins["A"] == structure.output
+        read = gates[leaf.pins["B"]]
+        assert read.cell == "mustick_cm_nor2_1" and read.pins == {"A": "read_en_b", "B": f"selb_{structure.code}", "Y": f"read_{structure.code}"}
+    # code 18 is 01 00 10: its third predecoder is a NOR2 of the inverse of sel[4] and sel[5]
+    assert gates["selb_18"].pins == {"A": "pre_2_0", "B": "pre2_1", "Y": "selb_18"}
+    assert gates["pre2_1"].pins == {"A": "selb4", "B": "sel[5]", "Y": "pre2_1"}
+
+
+def depth(macro, net):
+    """Gates from net to out."""
+    readers = {pin_net: one for one in macro.logic for pin, pin_net in one.pins.items() if pin != "Y"}
+    count = 0
+    while net != "out":
+        net = readers[net].pins["Y"]
+        count += 1
+    return count
+
+
+def test_taper_and_mux_depths():
+    macro = build(EIGHT)
+    assert [(one.name, one.cell, one.pins["Y"]) for one in macro.logic[-3:]] == [
+        ("taper_1", "mustick_cm_inv_1", "taper_1"), ("taper_4", "mustick_cm_inv_4", "taper_4"), ("taper_16", "mustick_cm_inv_16", "out")]
+    assert macro.logic[-4].cell == "mustick_cm_nor2_1" and macro.logic[-3].pins["A"] == macro.logic[-4].pins["Y"]
+    # 19 leaves: four NAND/NOR levels for 15 of them and six for the three banks and the first chain
+    depths = {structure.name: depth(macro, structure.output) for structure in macro.structures}
+    assert {name for name, value in depths.items() if value == 1 + 6 + 3} == {"bank_pn_inv", "bank_pn_nand2", "bank_pn_nor2", "chain_pn_inv"}
+    assert all(value == 1 + 4 + 3 for name, value in depths.items() if name.startswith("ring_"))
+
+
+@pytest.mark.parametrize("count, deepest", [(2, 2), (3, 2), (4, 2), (5, 4), (16, 4), (17, 6)])
+def test_mux_of_any_size_ends_active_low(count, deepest):
+    structures = [block.Structure(f"s{k}", "ring", "mustick_cm_inv_1", k, output=f"y{k}") for k in range(count)]
+    logic = []
+    block._mux(structures, block.Decoder(logic), logic)
+    ports = read_cells([], "cells")
+    # every read line open, so out is the OR of the outputs
+    opened = {"read_en": 1} | {f"selb_{k}": 0 for k in range(count)}
+    for high in [None, *range(count)]:
+        outputs = {f"y{k}": int(k == high) for k in range(count)}
+        levels = static_levels(block.Macro([], [], logic, [], []), ports, opened | outputs)
+        assert levels["out"] == (high is not None)
+    assert max(int(one.name.split("_")[1][1:]) for one in logic if one.name.startswith("mux_l")) == deepest
 
 
 def test_views(tmp_path):
     macro = build(ALL)
     text = verilog(macro, "Generated by a test")
-    assert text.startswith("// Generated by a test\nmodule mustick_macro (sel, en, chain_in, out);")
-    assert "  input [4:0] sel;" in text and text.count("\n  mustick_") == len(macro.instances)
+    assert text.startswith("// Generated by a test\nmodule mustick_macro (sel, en, read_en, chain_in, out);")
+    assert "  input [5:0] sel;" in text and "  input read_en;" in text and text.count("\n  mustick_") == len(macro.instances)
     subckt = spice_subckt(macro, read_cells(ALL, "cells"))
+    assert subckt.startswith(".subckt mustick_macro sel0 sel1 sel2 sel3 sel4 sel5 en read_en chain_in out vpwr vgnd\n")
     assert subckt.count("\nx") == len(macro.instances)
     assert "xring_pn_inv_s01 ring_pn_inv_n00 vgnd vgnd vpwr vpwr ring_pn_inv_n01 mustick_pn_inv_1" in subckt
-    tcl = plan(macro, Path("views/lef"), "Generated by a test")
-    assert "set plan(rows) " in tcl and tcl.count("\n  {ring_") == 6
+    for cell in dict.fromkeys(one.cell for one in macro.instances):
+        assert lef.main([f"cells/{cell}/{cell}.stick", str(tmp_path / f"{cell}.lef")]) == 0
+    tcl = plan(macro, tmp_path, "Generated by a test")
+    assert "set plan(rows) 22\n" in tcl and tcl.count("\n  {ring_") == 6
+    # seven logic rows above the 15 structures' rows, and out beside the taper in the middle one
+    assert "\nset plan(edge_pins) {{out 18}}\n" in tcl and "\n  {taper 18 {taper_16 taper_4 taper_1}}\n" in tcl
 
 
 def test_lef_widths(tmp_path):

@@ -286,6 +286,9 @@ endmodule
 """
 
 
+GOOD_PLAN = "set plan(rows) 2\nset plan(sites) 64\nset plan(edge_pins) {{a 0}}\nset plan(groups) {{g0 1 {u0 u1}}}\n"
+
+
 def flow(folder: Path, plan: str, without_gates: str = "") -> subprocess.CompletedProcess:
     """Runs the flow on SMALL with LEFs from the sticks, without_gates naming a cell whose
     LEF loses its ANTENNAGATEAREA lines."""
@@ -305,7 +308,7 @@ def flow(folder: Path, plan: str, without_gates: str = "") -> subprocess.Complet
 
 
 def test_flow_routes_a_small_macro(tmp_path):
-    run = flow(tmp_path, "set plan(rows) 2\nset plan(sites) 64\nset plan(groups) {{g0 1 {u0 u1}}}\n")
+    run = flow(tmp_path, GOOD_PLAN)
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr
     assert "die 40.48 x 16.32 um" in run.stdout
     assert "antenna check: 0 violations" in run.stdout
@@ -317,11 +320,13 @@ def test_flow_routes_a_small_macro(tmp_path):
     assert "- VGND + NET VGND + SPECIAL + DIRECTION INOUT + USE GROUND" in text
     assert "- u0 mustick_cm_inv_1 + FIXED ( 5520 8160 ) FS ;" in text
     assert "- u1 mustick_cm_nand2_1 + FIXED ( 6900 8160 ) FS ;" in text
+    # a on the left edge, on the lower of the two met3 tracks nearest the middle of row 0
+    assert "+ LAYER met3 ( -400 -150 ) ( 400 150 )\n        + FIXED ( 400 6460 ) N ;" in text.split("- a + NET a ", 1)[1]
     assert "decap" not in text
 
 
 def test_flow_with_a_cell_lef_without_gate_areas_fails(tmp_path):
-    run = flow(tmp_path, "set plan(rows) 2\nset plan(sites) 64\nset plan(groups) {{g0 1 {u0 u1}}}\n", "mustick_cm_nand2_1")
+    run = flow(tmp_path, GOOD_PLAN, "mustick_cm_nand2_1")
     assert run.returncode != 0
     # u1's two inputs drop out of the four gate pins on routed nets
     assert "checks 2 of 4 gate pins: a cell LEF may lack ANTENNAGATEAREA" in run.stdout + run.stderr
@@ -329,9 +334,13 @@ def test_flow_with_a_cell_lef_without_gate_areas_fails(tmp_path):
 
 
 @pytest.mark.parametrize("plan, message", [
-    ("set plan(rows) 2\nset plan(sites) 64\n", 'can\'t read "plan(groups)"'),
-    ("set plan(rows) 2\nset plan(sites) 64\nset plan(groups) {{g0 1 {u0 u9}}}\n", "group g0: no instance u9"),
-    ("set plan(rows) 2\nset plan(sites) 62\nset plan(groups) {}\n", "Insufficient width"),
+    ("set plan(rows) 2\nset plan(sites) 64\nset plan(edge_pins) {}\n", 'can\'t read "plan(groups)"'),
+    ("set plan(rows) 2\nset plan(sites) 64\nset plan(groups) {}\n", 'can\'t read "plan(edge_pins)"'),
+    ("set plan(rows) 2\nset plan(sites) 64\nset plan(edge_pins) {}\nset plan(groups) {{g0 1 {u0 u9}}}\n", "group g0: no instance u9"),
+    ("set plan(rows) 2\nset plan(sites) 62\nset plan(edge_pins) {}\nset plan(groups) {}\n", "Insufficient width"),
+    ("set plan(rows) 2\nset plan(sites) 64\nset plan(edge_pins) {{z 1}}\nset plan(groups) {}\n", "edge pin z: no such pin"),
+    ("set plan(rows) 2\nset plan(sites) 64\nset plan(edge_pins) {{y 2}}\nset plan(groups) {}\n", "edge pin y: row '2' is not one of the 2 rows"),
+    ("set plan(rows) 2\nset plan(sites) 64\nset plan(edge_pins) {y}\nset plan(groups) {}\n", "edge pin 'y' is not {pin row}"),
 ])
 def test_flow_with_a_bad_plan_fails(tmp_path, plan, message):
     run = flow(tmp_path, plan)

@@ -182,12 +182,12 @@ def test_missing_table_fails(tmp_path):
 def test_ring_is_the_macros():
     ring = rings(["mustick_pn_inv_1", "mustick_cm_inv_1"], CELLS)[0]
 
-    assert [stage.cell for stage in ring.stages] == ["mustick_cm_nand2_1"] + ["mustick_pn_inv_1"] * 12
+    assert [stage.cell for stage in ring.stages] == ["mustick_cm_nand2_1"] + ["mustick_pn_inv_1"] * 10
     assert ring.stages[0].levels == {"B": 1}
-    assert ring.tap == "ring_pn_inv_n12"
+    assert ring.tap == "ring_pn_inv_n10"
     # the tap carries the enable stage and the readout's first gate
     assert ring.stages[-1].loads == (("mustick_cm_nand2_1", "A"), ("mustick_cm_nand2_1", "A"))
-    assert ring.lines[-1] == "xmux_ring_pn_inv ring_pn_inv_n12 vpwr 0 0 vpwr vpwr mux_ring_pn_inv mustick_cm_nand2_1"
+    assert ring.lines[-1] == "xmux_ring_pn_inv ring_pn_inv_n10 vpwr 0 0 vpwr vpwr mux_ring_pn_inv mustick_cm_nand2_1"
 
 
 def test_cells_without_a_pseudo_nmos_ring_fail():
@@ -214,10 +214,10 @@ def test_deck_holds_the_ring_its_loads_and_the_window():
     assert all(line in lines for line in found[0].lines)
     assert ".param cwire=1e-15" in lines
     assert [line for line in lines if line.startswith("cw_")] == [f"cw_ring_pn_inv_n{k:02d} ring_pn_inv_n{k:02d} 0 {{cwire}}"
-                                                                 for k in range(13)]
+                                                                 for k in range(11)]
     assert f"tran {step:g} {stop:g} 0 {step:g}" in lines
     assert lines[-2:] == [".endc", ".end"]
-    assert "wrdata ring_pn_inv.txt " + " ".join(f"v(ring_pn_inv_n{k:02d})" for k in range(13)) in lines
+    assert "wrdata ring_pn_inv.txt " + " ".join(f"v(ring_pn_inv_n{k:02d})" for k in range(11)) in lines
 
 
 def test_routed_loads_give_each_net_its_own_capacitor():
@@ -226,7 +226,7 @@ def test_routed_loads_give_each_net_its_own_capacitor():
     text = ro_deck.text("t", [], found, wire, stop, 1e-8)
 
     assert "cwire" not in text
-    assert "cw_ring_pn_inv_n12 ring_pn_inv_n12 0 1.3e-14" in text.splitlines()
+    assert "cw_ring_pn_inv_n10 ring_pn_inv_n10 0 1.1e-14" in text.splitlines()
 
 
 @pytest.mark.parametrize("corner", [TT, SS])

@@ -1,8 +1,9 @@
 """Test macro: the one description of mustick_macro's structures, decoder and mux.
 
 Every cell gets a ring oscillator and a delay chain, and every pseudo-NMOS cell a static-current
-bank. A decoder on sel picks one structure: it gates that ring's enable, passes chain_in to that
-chain or bank alone, and a NAND/NOR mux tree of the static CMOS cells carries its output to out.
+bank. A decoder on sel picks one structure. It gates that ring's enable, passes chain_in to that
+chain or bank alone, and opens that structure's first readout gate while read_en is high. A
+NAND/NOR mux tree of the static CMOS cells and a tapered driver carry its output to out.
 mustick/macro/views.py writes the Verilog, the SPICE subcircuit and the flow's placement plan from
 it, and mustick/macro/rings.py the benches' rings.
 """
@@ -17,15 +18,19 @@ from pathlib import Path
 from mustick import cell as cell_format
 
 TOP = "mustick_macro"
-SEL_BITS = 5
-RING_STAGES = 13                  # inverting stages of every ring, the enable stage included
+SEL_BITS = 6
+LEAST_RING_STAGES = 11            # inverting stages of a ring, the enable stage included
+RING_STAGES: dict = {}            # cell -> stages, where the readout's swing rule needs more
 CHAIN_STAGES = 16
 BANK_CELLS = 16
 
 INV = "mustick_cm_inv_1"
 NAND = "mustick_cm_nand2_1"
 NOR = "mustick_cm_nor2_1"
-READOUT = (INV, NAND, NOR)
+INV4 = "mustick_cm_inv_4"
+INV16 = "mustick_cm_inv_16"
+TAPER = (INV, INV4, INV16)
+READOUT = (INV, NAND, NOR, INV4, INV16)
 
 
 class BlockError(ValueError):
@@ -71,11 +76,19 @@ class Macro:
 
 # cells
 
+def ring_stages(cell: str) -> int:
+    stages = RING_STAGES.get(cell, LEAST_RING_STAGES)
+    if stages < LEAST_RING_STAGES or stages % 2 == 0:
+        raise BlockError(f"{cell}: a ring of {stages} stages; it takes an odd number, at least {LEAST_RING_STAGES}")
+    return stages
+
+
 def short(cell: str) -> str:
-    match = re.fullmatch(r"mustick_(\w+)_\d+", cell)
+    """The cell's name in its structures' names: pn_inv for mustick_pn_inv_1, cm_inv_4 for mustick_cm_inv_4."""
+    match = re.fullmatch(r"mustick_(\w+?)_(\d+)", cell)
     if not match:
         raise BlockError(f"{cell} is not a mustick cell name")
-    return match[1]
+    return match[1] if match[2] == "1" else f"{match[1]}_{match[2]}"
 
 
 def read_cells(names: list, cells_dir: str | Path) -> dict:
@@ -135,13 +148,22 @@ class Decoder:
         return self.add(f"pre{group}b_{value}", NAND, {"A": self.literal(low, value & 1),
                                                        "B": self.literal(high, value >> 1 & 1)})
 
+    def predecode_high(self, group: int, value: int) -> str:
+        """Active high from a NOR2 of the opposite literals, one gate like its active-low pair."""
+        low, high = 2 * group, 2 * group + 1
+        return self.add(f"pre{group}_{value}", NOR, {"A": self.literal(low, 1 - (value & 1)),
+                                                     "B": self.literal(high, 1 - (value >> 1 & 1))})
+
     def select_low(self, code: int) -> str:
         both = self.add(f"pre_{code & 3}_{code >> 2 & 3}", NOR,
                         {"A": self.predecode(0, code & 3), "B": self.predecode(1, code >> 2 & 3)})
-        return self.add(f"selb_{code}", NAND, {"A": both, "B": self.literal(4, code >> 4 & 1)})
+        return self.add(f"selb_{code}", NAND, {"A": both, "B": self.predecode_high(2, code >> 4 & 3)})
 
     def select_high(self, code: int) -> str:
         return self.add(f"sel_{code}", INV, {"A": self.select_low(code)})
+
+    def read(self, code: int) -> str:
+        return self.add(f"read_{code}", NOR, {"A": self.inverse("read_en"), "B": self.select_low(code)})
 
     def inverse(self, port: str) -> str:
         return self.add(f"{port}_b", INV, {"A": port})
@@ -152,13 +174,14 @@ class Decoder:
 def _ring(name: str, cell: str, code: int, ports: dict, decoder: Decoder) -> Structure:
     style, level = ring_style(cell, ports)
     ring = Structure(f"ring_{name}", "ring", cell, code)
-    nets = [f"{ring.name}_n{k:02d}" for k in range(RING_STAGES)]
+    count = ring_stages(cell)
+    nets = [f"{ring.name}_n{k:02d}" for k in range(count)]
     if style == "spare" and level == 0:
         enable = decoder.add(f"enb_{code}", NAND, {"A": "en", "B": decoder.select_high(code)})
     else:
         enable = decoder.add(f"en_{code}", NOR, {"A": decoder.inverse("en"), "B": decoder.select_low(code)})
     stages = []
-    for k in range(RING_STAGES):
+    for k in range(count):
         source = nets[k - 1]
         if style == "inverter" and k == 0:
             stage = Instance(f"{ring.name}_s00", NAND, {"A": source, "B": enable, "Y": nets[0]})
@@ -170,8 +193,8 @@ def _ring(name: str, cell: str, code: int, ports: dict, decoder: Decoder) -> Str
     ring.loop = [(stage, "A") for stage in stages]
 
     # Folded order from the tap's stage: each stage lies next to or one cell from the next.
-    order = [index for pair in zip(reversed(range(RING_STAGES)), range(RING_STAGES)) for index in pair]
-    ring.instances = [stages[index] for index in dict.fromkeys(order[:RING_STAGES])]
+    order = [index for pair in zip(reversed(range(count)), range(count)) for index in pair]
+    ring.instances = [stages[index] for index in dict.fromkeys(order[:count])]
     ring.output = nets[-1]
 
     # The enable's stage drives its output to a level that does not depend on the loop, and
@@ -212,36 +235,49 @@ def _chain_input(code: int, decoder: Decoder) -> str:
 
 
 def _mux(structures: list, decoder: Decoder, logic: list) -> None:
-    """Leaves NAND each output with its select line. Levels then alternate NAND2 and NOR2,
-    each an OR of its inputs in the sense it receives; an odd one out goes through an inverter."""
-    level, low, depth = [], True, 0
-    for structure in structures:
+    """Leaves NAND each output with its read line, so every net of the tree is active low after
+    each pair of levels (NAND2 then NOR2, an OR of up to four). Nets that a pair need not merge
+    wait for the next, and banks and chains merge first, so the rings take the shortest path. The
+    tree's last net is active low, and the taper's three inverters turn it onto out."""
+    order = {"bank": 0, "chain": 1, "ring": 2}
+    level = []
+    for structure in sorted(structures, key=lambda one: order[one.kind]):
         leaf = f"mux_{structure.name}"
-        logic.append(Instance(leaf, NAND, {"A": structure.output, "B": decoder.select_high(structure.code), "Y": leaf}))
+        logic.append(Instance(leaf, NAND, {"A": structure.output, "B": decoder.read(structure.code), "Y": leaf}))
         level.append(leaf)
+
+    depth, counts = 0, {}
+
+    def gate(cell: str, pins: dict, at: int) -> str:
+        net = f"mux_l{at}_{counts.get(at, 0)}"
+        counts[at] = counts.get(at, 0) + 1
+        logic.append(Instance(net, cell, pins | {"Y": net}))
+        return net
+
     while len(level) > 1:
-        depth += 1
+        pairs = 1
+        while 4 ** pairs < len(level):
+            pairs += 1
+        excess = len(level) - 4 ** (pairs - 1)
         merged = []
-        if len(level) % 2:
-            passed = f"mux_l{depth}_pass"
-            logic.append(Instance(passed, INV, {"A": level.pop(), "Y": passed}))
-            odd = passed
-        else:
-            odd = None
-        for k in range(0, len(level), 2):
-            net = f"mux_l{depth}_{k // 2}"
-            logic.append(Instance(net, NAND if low else NOR, {"A": level[k], "B": level[k + 1], "Y": net}))
-            merged.append(net)
-        if odd:
-            merged.append(odd)
-        level, low = merged, not low
-    if low:
-        logic.append(Instance("mux_out", INV, {"A": level[0], "Y": "out"}))
-    else:
-        last = logic[-1]
-        last.pins["Y"] = "out"
-        for one in logic:
-            one.pins = {pin: "out" if net == level[0] else net for pin, net in one.pins.items()}
+        while excess > 0:
+            size = min(4, excess + 1)
+            group, level = level[:size], level[size:]
+            high = gate(NAND, {"A": group[0], "B": group[1]}, depth + 1)
+            if size == 2:
+                merged.append(gate(INV, {"A": high}, depth + 2))
+            else:
+                other = gate(NAND, {"A": group[2], "B": group[3]}, depth + 1) if size == 4 else gate(INV, {"A": group[2]}, depth + 1)
+                merged.append(gate(NOR, {"A": high, "B": other}, depth + 2))
+            excess -= size - 1
+        level = merged + level
+        depth += 2
+
+    # taper onto out
+    source = level[0]
+    for cell, net in zip(TAPER, ("taper_1", "taper_4", "out")):
+        logic.append(Instance(f"taper_{cell.rsplit('_', 1)[1]}", cell, {"A": source, "Y": net}))
+        source = net
 
 
 def build(cells: list, cells_dir: str | Path = "cells") -> Macro:
@@ -262,7 +298,8 @@ def build(cells: list, cells_dir: str | Path = "cells") -> Macro:
             structures.append(_bank(name, cell, code, ports, _chain_input(code, decoder)))
             code += 1
     _mux(structures, decoder, logic)
-    macro = Macro(list(cells), structures, logic, [("sel", SEL_BITS), ("en", 1), ("chain_in", 1)], [("out", 1)])
+    inputs = [("sel", SEL_BITS), ("en", 1), ("read_en", 1), ("chain_in", 1)]
+    macro = Macro(list(cells), structures, logic, inputs, [("out", 1)])
     _check(macro, ports)
     return macro
 
@@ -310,7 +347,7 @@ def _check(macro: Macro, ports: dict) -> None:
             raise BlockError(f"{one.name}: pins {sorted(one.pins)} are not those of {one.cell}")
         for pin, net in one.pins.items():
             (drivers if pin in outputs else loads).setdefault(net, []).append(one.name)
-    port_nets = {f"sel[{bit}]" for bit in range(SEL_BITS)} | {"en", "chain_in"}
+    port_nets = {f"sel[{bit}]" for bit in range(SEL_BITS)} | {"en", "read_en", "chain_in"}
     for net, driving in drivers.items():
         if len(driving) > 1 and not net.startswith("bank_"):
             raise BlockError(f"net {net} has {len(driving)} drivers")

@@ -1,16 +1,18 @@
 """Logic check of the test macro's structural Verilog against its description.
 
 The netlist is read as written, each cell evaluated from its cell.toml, and every ring's stage
-outputs are given as free levels, which cuts the loops. For every code of sel, with en and
-chain_in at both levels, out must follow the selected structure alone, every ring stage's enable
-pins must run only the selected ring while en is high, and only the selected chain or bank sees
-chain_in.
+outputs are given as free levels, which cuts the loops. For every code of sel, with en, chain_in
+and read_en at both levels, every ring stage's enable pins must run only the selected ring while
+en is high, and only the selected chain or bank sees chain_in, whatever read_en is. With read_en
+high out follows the selected structure alone and its first readout gate alone passes. With
+read_en low every first readout gate is held and out stays low.
 """
 
 from __future__ import annotations
 
 import itertools
 import re
+from operator import itemgetter
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -220,7 +222,7 @@ def _ring_patterns(macro: Macro, ports: dict) -> list:
     return patterns
 
 
-def _expected(netlist: Netlist, macro: Macro, ports: dict, code: int, en: int, chain_in: int) -> list:
+def _expected(netlist: Netlist, macro: Macro, ports: dict, styles: dict, code: int, en: int, chain_in: int) -> list:
     """(instance, pin, level) that the code, en and chain_in call for, bar out."""
     wanted = []
     for structure in macro.structures:
@@ -230,14 +232,14 @@ def _expected(netlist: Netlist, macro: Macro, ports: dict, code: int, en: int, c
                 found = netlist.instances[stage.name]
                 for pin in ports[found.cell][0]:
                     if pin != loop_pin:
-                        level = ring_style(found.cell, ports)[1]
+                        level = styles[found.cell][1]
                         wanted.append((found, pin, level if selected and en else 1 - level))
         elif structure.kind == "chain":
             first = netlist.instances[structure.instances[0].name]
             wanted.append((first, ports[first.cell][0][0], chain_in if selected else 0))
             for stage in structure.instances:
                 found = netlist.instances[stage.name]
-                wanted += [(found, pin, ring_style(found.cell, ports)[1]) for pin in ports[found.cell][0][1:] if selected]
+                wanted += [(found, pin, styles[found.cell][1]) for pin in ports[found.cell][0][1:] if selected]
         else:
             for copy in structure.instances:
                 found = netlist.instances[copy.name]
@@ -245,8 +247,28 @@ def _expected(netlist: Netlist, macro: Macro, ports: dict, code: int, en: int, c
     return wanted
 
 
+def _leaves(netlist: Netlist, macro: Macro, ports: dict) -> list:
+    """(structure, first readout gate, its pin on the structure's output) of each structure."""
+    found = []
+    for structure in macro.structures:
+        leaf = netlist.instances.get(f"mux_{structure.name}")
+        if leaf is None:
+            continue
+        pins = [pin for pin in ports[leaf.cell][0] if leaf.pins[pin] == structure.output]
+        found.append((structure, leaf, pins[0] if pins else None))
+    return found
+
+
+def _passes(leaf: Instance, pin: str, levels: dict, ports: dict, tables: dict) -> bool:
+    """Whether the gate's output follows pin with its other inputs at their levels."""
+    inputs = ports[leaf.cell][0]
+    outputs = {tables[leaf.cell][tuple(level if name == pin else levels[leaf.pins[name]] for name in inputs)]
+               for level in (0, 1)}
+    return len(outputs) == 2
+
+
 def check(netlist: Netlist, macro: Macro, ports: dict) -> list:
-    """Failures of the netlist, each naming the code, en, chain_in, instance and pin."""
+    """Failures of the netlist, each naming the code, en, chain_in, read_en, instance and pin."""
     faults, usable = _structure_faults(netlist, macro, ports)
     if not usable:
         return faults
@@ -256,19 +278,32 @@ def check(netlist: Netlist, macro: Macro, ports: dict) -> list:
     if left:
         return faults + [f"{', '.join(one.name for one in left)}: in a loop outside the rings"]
     tables = _tables(ports)
+    leaves = _leaves(netlist, macro, ports)
+    faults += [f"{leaf.name}: no input on {structure.output}" for structure, leaf, pin in leaves if pin is None]
+    leaves = [one for one in leaves if one[2] is not None]
+    steps = []
+    for one in order:
+        inputs, outputs, _ = ports[one.cell]
+        table = tables[one.cell] if len(inputs) > 1 else {levels[0]: level for levels, level in tables[one.cell].items()}
+        steps.append((itemgetter(*(one.pins[pin] for pin in inputs)), table, one.pins[outputs[0]], one.name, outputs[0]))
+    styles = {}
+    for structure in macro.structures:
+        for one in structure.instances:
+            found = netlist.instances[one.name].cell
+            if found not in styles:
+                styles[found] = ring_style(found, ports)
     failures = {}
-    for code, en, chain_in in itertools.product(range(2 ** SEL_BITS), (0, 1), (0, 1)):
-        given = {f"sel[{bit}]": code >> bit & 1 for bit in range(SEL_BITS)} | {"en": en, "chain_in": chain_in}
-        when = f"code {code} en {en} chain_in {chain_in}"
-        chosen = [structure.output for structure in macro.structures if structure.code == code]
-        wanted = _expected(netlist, macro, ports, code, en, chain_in)
+    for code, en, chain_in, read_en in itertools.product(range(2 ** SEL_BITS), (0, 1), (0, 1), (0, 1)):
+        given = {f"sel[{bit}]": code >> bit & 1 for bit in range(SEL_BITS)} | {"en": en, "chain_in": chain_in, "read_en": read_en}
+        when = f"code {code} en {en} chain_in {chain_in} read_en {read_en}"
+        chosen = [structure.output for structure in macro.structures if structure.code == code and read_en]
+        wanted = _expected(netlist, macro, ports, styles, code, en, chain_in)
         for pattern in patterns:
             levels = given | pattern
-            for one in order:
-                inputs, outputs, _ = ports[one.cell]
-                net, level = one.pins[outputs[0]], tables[one.cell][tuple(levels[one.pins[pin]] for pin in inputs)]
+            for read, table, net, name, pin in steps:
+                level = table[read(levels)]
                 if levels.setdefault(net, level) != level:
-                    failures.setdefault((when, one.name, outputs[0]), f"{when}: {one.name}.{outputs[0]} fights another driver of {net}")
+                    failures.setdefault((when, name, pin), f"{when}: {name}.{pin} fights another driver of {net}")
             out = levels[chosen[0]] if chosen else 0
             if levels["out"] != out:
                 failures.setdefault((when, "out"), f"{when}: out is {levels['out']}, not {out}" + (f" ({chosen[0]})" if chosen else ""))
@@ -276,6 +311,10 @@ def check(netlist: Netlist, macro: Macro, ports: dict) -> list:
                 if levels[one.pins[pin]] != level:
                     failures.setdefault((when, one.name, pin),
                                         f"{when}: {one.name}.{pin} ({one.pins[pin]}) is {levels[one.pins[pin]]}, not {level}")
+            for structure, leaf, pin in leaves:
+                opened = structure.code == code and read_en == 1
+                if _passes(leaf, pin, levels, ports, tables) != opened:
+                    failures.setdefault((when, leaf.name), f"{when}: {leaf.name} {'holds' if opened else 'passes'} {structure.output}")
     return faults + list(failures.values())
 
 
@@ -299,7 +338,7 @@ def main(argv=None) -> int:
     if failures:
         print(f"logic: {verilog}: {len(failures)} failures")
         return 1
-    print(f"logic: {verilog}: decoder, enables, chain inputs and mux right for all {2 ** SEL_BITS} codes")
+    print(f"logic: {verilog}: decoder, enables, chain inputs, read gates and mux right for all {2 ** SEL_BITS} codes")
     return 0
 
 

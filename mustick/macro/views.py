@@ -9,14 +9,21 @@ import sys
 from pathlib import Path
 
 from mustick import cell as cell_format
-from mustick.macro.block import SEL_BITS, TOP, BlockError, Macro, Structure, build
+from mustick.macro.block import TAPER, TOP, BlockError, Macro, Structure, build
 
 SITE_UM = 0.46
 
-# plan: sites left free in each group row for taps and the placer, and the logic rows' fill
+# plan: sites left free in each group row for the placer, and the logic rows' fill
 ROW_SPARE_SITES = 12
 LOGIC_UTILISATION = 0.5
 LEAST_LOGIC_ROWS = 2
+
+# The flow's tapcell -distance 14 puts a row's taps 60 sites apart, and 30 apart in the first and
+# last rows, at offsets that the plan does not know. A group steps over each tap, and a cell of
+# over half a pitch steps over most of them, so a row is sized for the worst offset.
+TAP_SITES = 1
+TAP_PITCH_SITES = 60
+EDGE_TAP_PITCH_SITES = 30
 
 
 def verilog(macro: Macro, generated: str) -> str:
@@ -39,7 +46,8 @@ def spice_name(net: str) -> str:
 
 def spice_subckt(macro: Macro, ports: dict) -> str:
     """The macro as one subcircuit over the cells, in each cell's kit port order."""
-    pins = [f"sel{bit}" for bit in range(SEL_BITS)] + ["en", "chain_in", "out", "vpwr", "vgnd"]
+    pins = [f"{name}{bit}" if width > 1 else name for name, width in macro.inputs for bit in range(width)]
+    pins += [name for name, _ in macro.outputs] + ["vpwr", "vgnd"]
     lines = [f".subckt {TOP} {' '.join(pins)}"]
     for one in macro.instances:
         inputs, outputs, _ = ports[one.cell]
@@ -75,20 +83,51 @@ def group(structure: Structure, leaves: dict) -> list:
     return [leaf, *structure.instances] if structure.kind == "ring" else [*structure.instances, leaf]
 
 
+def taper(macro: Macro) -> list:
+    """The taper's cells from out inwards, cm_inv_16 first."""
+    found = [one for one in macro.logic if one.cell in TAPER and one.name.startswith("taper_")]
+    return sorted(found, key=lambda one: -TAPER.index(one.cell))
+
+
+def stepped_sites(widths: list, pitch: int) -> int:
+    """Sites that cells of these widths take, abutted from a row's start and stepping over taps
+    every pitch sites, at the worst offset of the taps."""
+    if max(widths) > pitch - TAP_SITES:
+        raise BlockError(f"a cell of {max(widths)} sites does not fit between taps {pitch} sites apart")
+    worst = 0
+    for offset in range(pitch):
+        x = 0
+        for width in widths:
+            while True:
+                tap = offset + (x - offset) // pitch * pitch
+                if tap + TAP_SITES <= x:
+                    tap += pitch
+                if tap >= x + width:
+                    break
+                x = tap + TAP_SITES
+            x += width
+        worst = max(worst, x)
+    return worst
+
+
 def plan(macro: Macro, lef_dir: Path, generated: str) -> str:
-    """Tcl for the flow: core rows and sites, and each group's row and order."""
+    """Tcl for the flow: core rows and sites, each group's row and order, and the row beside which
+    out's pin sits on the left edge, that of the taper."""
     width = {cell: sites(cell, lef_dir) for cell in dict.fromkeys(one.cell for one in macro.instances)}
     leaves = {one.name: one for one in macro.logic}
-    groups = [sum(width[one.cell] for one in group(structure, leaves)) for structure in macro.structures]
+    # the first row has the edge's taps, and the logic rows take the last
+    groups = [stepped_sites([width[one.cell] for one in group(structure, leaves)], EDGE_TAP_PITCH_SITES if row == 0 else TAP_PITCH_SITES)
+              for row, structure in enumerate(macro.structures)]
     row_sites = max(groups) + ROW_SPARE_SITES
     grouped = {one.name for structure in macro.structures for one in group(structure, leaves)}
     logic_sites = sum(width[one.cell] for one in macro.logic if one.name not in grouped)
     logic_rows = max(LEAST_LOGIC_ROWS, math.ceil(logic_sites / (row_sites * LOGIC_UTILISATION)))
+    out_row = len(macro.structures) + logic_rows // 2
     lines = [f"# {generated}", f"set plan(rows) {len(macro.structures) + logic_rows}", f"set plan(sites) {row_sites}",
-             "set plan(groups) {"]
-    leaves = {one.name: one for one in macro.logic}
+             f"set plan(edge_pins) {{{{out {out_row}}}}}", "set plan(groups) {"]
     for row, structure in enumerate(macro.structures):
         lines.append(f"  {{{structure.name} {row} {{{' '.join(one.name for one in group(structure, leaves))}}}}}")
+    lines.append(f"  {{taper {out_row} {{{' '.join(one.name for one in taper(macro))}}}}}")
     lines.append("}")
     return "\n".join(lines) + "\n"
 
