@@ -8,6 +8,7 @@ their own syntax and each arc's sense can be compared with the function it descr
 from __future__ import annotations
 
 import itertools
+import math
 import re
 import sys
 import tomllib
@@ -17,6 +18,7 @@ from pathlib import Path
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 KEYS = {"name", "description", "inputs", "outputs", "supplies", "functions", "arc"}
+OPTIONAL_KEYS = {"drive"}
 ARC_KEYS = {"related", "pin", "sense", "when"}
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01])|([!&*|+^()]))")
@@ -152,6 +154,7 @@ class Cell:
     supplies: list
     functions: dict      # output -> (text, tree)
     arcs: list
+    drive: float = 1.0   # times mustick_cm_inv_1's, for the load index
 
     @property
     def ports(self) -> list:
@@ -195,7 +198,7 @@ def read(path: str | Path) -> Cell:
         raise CellError(f"{path}: {error}") from None
 
     # keys
-    if unknown := sorted(set(data) - KEYS):
+    if unknown := sorted(set(data) - KEYS - OPTIONAL_KEYS):
         raise CellError(f"{path}: unknown key {', '.join(unknown)}")
     if missing := sorted(KEYS - set(data)):
         raise CellError(f"{path}: missing key {', '.join(missing)}")
@@ -206,6 +209,9 @@ def read(path: str | Path) -> Cell:
         raise CellError(f"{path}: name is {name}, but the folder is {path.parent.name}")
     if not isinstance(description, str) or not description.strip():
         raise CellError(f"{path}: description must be a sentence")
+    drive = data.get("drive", 1)
+    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or not math.isfinite(drive) or drive <= 0:
+        raise CellError(f"{path}: drive must be a positive number, not {drive!r}")
 
     # ports in the kit's order
     inputs, outputs, supplies = (_names(path, data, key) for key in ("inputs", "outputs", "supplies"))
@@ -275,7 +281,7 @@ def read(path: str | Path) -> Cell:
             if not any(arc.related == related and arc.pin == output for arc in arcs):
                 raise CellError(f"{path}: no arc from {related} to {output}, which its function uses")
 
-    return Cell(path, name, description, inputs, outputs, supplies, parsed, arcs)
+    return Cell(path, name, description, inputs, outputs, supplies, parsed, arcs, float(drive))
 
 
 def find(name: str, cells: str | Path = "cells") -> Cell:

@@ -170,6 +170,53 @@ def test_load_grid_scales_with_drive():
     assert grid.load_grid(4)[0] == pytest.approx(2e-15)
 
 
+def test_load_grid_of_the_drivers():
+    assert (grid.load_grid(4)[0], grid.load_grid(4)[-1]) == (pytest.approx(2e-15), pytest.approx(80e-15))
+    assert (grid.load_grid(16)[0], grid.load_grid(16)[-1]) == (pytest.approx(8e-15), pytest.approx(150e-15))
+
+
+def test_load_grid_cap_bites_just_past_its_drive():
+    assert grid.load_grid(7.5)[-1] == pytest.approx(150e-15)
+    assert grid.load_grid(7.4)[-1] == pytest.approx(148e-15)
+    assert grid.load_grid(7.6)[-1] == pytest.approx(150e-15)
+    assert grid.load_grid(7.6)[0] == pytest.approx(3.8e-15)
+
+
+@pytest.mark.parametrize("drive", [0, -1, float("nan")])
+def test_load_grid_refuses_a_drive_that_is_not_positive(drive):
+    with pytest.raises(GridError, match="must be positive"):
+        grid.load_grid(drive)
+
+
+def characterised_root(tmp_path, drive_line):
+    """A tree with one inverter's cell.toml, extracted netlist and LEF, as load_cell reads them."""
+    folder = tmp_path / "cells" / "cm_inv"
+    folder.mkdir(parents=True)
+    source = (Path(__file__).parents[1] / "cells" / "mustick_cm_inv_1" / "cell.toml").read_text()
+    (folder / "cell.toml").write_text(source.replace('name = "mustick_cm_inv_1"', 'name = "cm_inv"' + drive_line))
+    for kind, text in (("extracted", (CASES / "cm_inv.spice").read_text()), ("lef", "  SIZE 1.38 BY 2.72 ;\n")):
+        (tmp_path / "build" / kind).mkdir(parents=True)
+        (tmp_path / "build" / kind / f"cm_inv.{'spice' if kind == 'extracted' else 'lef'}").write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("drive_line, drive", [("", 1.0), ("\ndrive = 4", 4.0), ("\ndrive = 16", 16.0)])
+def test_load_cell_reads_the_drive(tmp_path, drive_line, drive):
+    from mustick.characterise.__main__ import load_cell
+    cell, area = load_cell("cm_inv", characterised_root(tmp_path, drive_line))
+    assert cell.drive == drive and area == pytest.approx(3.7536)
+
+
+@pytest.mark.parametrize("drive_line", ["\ndrive = 0", "\ndrive = -4", '\ndrive = "sixteen"'])
+def test_load_cell_refuses_a_bad_drive(tmp_path, drive_line):
+    from mustick.cell import CellError
+    from mustick.characterise.__main__ import load_cell
+    root = characterised_root(tmp_path, drive_line)
+    with pytest.raises(CellError, match="drive must be a positive number") as error:
+        load_cell("cm_inv", root)
+    assert str(root / "cells" / "cm_inv" / "cell.toml") in str(error.value)
+
+
 # decks
 
 def nand(when):

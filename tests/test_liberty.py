@@ -270,7 +270,12 @@ def test_cell_toml_of_the_inverter():
 
 ARC = 'related = "A"\npin = "Y"\nsense = "negative_unate"\nwhen = ""\n'
 CELL_FAULTS = {
-    "unknown key": ([('name = "mustick_pn_inv_1"', 'name = "mustick_pn_inv_1"\ndrive = 1')], "unknown key drive"),
+    "unknown key": ([('name = "mustick_pn_inv_1"', 'name = "mustick_pn_inv_1"\nstrength = 1')], "unknown key strength"),
+    "garbled drive": ([('name = "mustick_pn_inv_1"', 'name = "mustick_pn_inv_1"\ndrive = "4x"')], "drive must be a positive number"),
+    "boolean drive": ([('name = "mustick_pn_inv_1"', 'name = "mustick_pn_inv_1"\ndrive = true')], "drive must be a positive number"),
+    "zero drive": ([('name = "mustick_pn_inv_1"', 'name = "mustick_pn_inv_1"\ndrive = 0')], "drive must be a positive number"),
+    "negative drive": ([('name = "mustick_pn_inv_1"', 'name = "mustick_pn_inv_1"\ndrive = -4')], "drive must be a positive number"),
+    "infinite drive": ([('name = "mustick_pn_inv_1"', 'name = "mustick_pn_inv_1"\ndrive = inf')], "drive must be a positive number"),
     "missing key": ([('description = "pseudo-NMOS inverter with a grounded-gate PMOS load"\n', "")], "missing key description"),
     "bad sense": ([('sense = "negative_unate"', 'sense = "negative"')], "sense 'negative' is not one of"),
     "sense against the function": ([('sense = "negative_unate"', 'sense = "positive_unate"')], "the function makes it negative_unate"),
@@ -296,6 +301,17 @@ def test_cell_toml_refused(tmp_path, name):
     with pytest.raises(cell.CellError) as error:
         cell.read(path)
     assert str(path) in str(error.value) and words in str(error.value)
+
+
+def test_drive_is_one_unless_given(tmp_path):
+    assert cell.read(INV_TOML).drive == 1.0
+    given = inverter_toml(tmp_path, [('name = "mustick_pn_inv_1"', 'name = "mustick_pn_inv_1"\ndrive = 16')])
+    assert cell.read(given).drive == 16.0
+
+
+def test_drive_of_the_taper():
+    assert [cell.find(name, ROOT / "cells").drive for name in ("mustick_cm_inv_1", "mustick_cm_inv_4", "mustick_cm_inv_16")] \
+        == [1.0, 4.0, 16.0]
 
 
 def test_cell_toml_missing(tmp_path):

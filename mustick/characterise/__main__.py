@@ -35,7 +35,8 @@ def load_cell(name: str, root: Path = Path(".")) -> tuple[Cell, float]:
     """The deck's view of a cell and its area from the LEF."""
     source = cell_format.read(root / "cells" / name / "cell.toml")
     arcs = tuple(Arc(a.related, a.pin, a.sense, a.when) for a in source.arcs)
-    cell = Cell(name, tuple(source.inputs), tuple(source.outputs), arcs, root / "build" / "extracted" / f"{name}.spice")
+    cell = Cell(name, tuple(source.inputs), tuple(source.outputs), arcs, root / "build" / "extracted" / f"{name}.spice",
+                source.drive)
     decks.check_ports(cell)
     lef = root / "build" / "lef" / f"{name}.lef"
     match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text() if lef.exists() else "", re.M)

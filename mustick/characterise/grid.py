@@ -7,6 +7,8 @@ import math
 POINTS = 7
 SLEW_MARGIN = 2.0                 # the grid reaches this factor past the slowest and fastest slew seen
 LOADS_F = (0.5e-15, 20e-15)       # drive-1 cell
+# A driver's top load stops here, above the 100 fF that cm_inv_16 drives at the macro's out.
+LOAD_CAP_F = 150e-15
 
 
 class GridError(ValueError):
@@ -41,4 +43,4 @@ def slew_grid(measured: dict[str, list[float]], margin: float = SLEW_MARGIN) -> 
 def load_grid(drive: float = 1.0) -> list[float]:
     if not drive > 0:
         raise GridError(f"drive {drive!r} must be positive")
-    return log_points(LOADS_F[0] * drive, LOADS_F[1] * drive)
+    return log_points(LOADS_F[0] * drive, min(LOADS_F[1] * drive, LOAD_CAP_F))
