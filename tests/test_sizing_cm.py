@@ -5,16 +5,20 @@ from pathlib import Path
 import pytest
 
 from mustick.draw import layout, stick
-from mustick.sizing import cm as sizing_cm
+from mustick.sizing import cm, cm_cells, cm_decks, cm_rule, cm_report
 from mustick.sizing import judged
 from mustick import spice
-from mustick.sizing.cm import Candidate, Corner, Device, Draw, Result, SizingError
+from mustick.sizing.cm_cells import Candidate, Device
+from mustick.sizing.cm_decks import Draw
+from mustick.sizing.cm_rule import Result
+from mustick.sizing.judged import Corner
+from mustick.sizing.pn_cells import SizingError
 from mustick.spice import SpiceError
 
 INV = "mustick_cm_inv_1"
 NAND2 = "mustick_cm_nand2_1"
 NOR2 = "mustick_cm_nor2_1"
-VDD = sizing_cm.VDD
+VDD = cm_cells.VDD
 TT, SS, SF, FS = Corner("tt", 0.40), Corner("ss", 0.40), Corner("sf", 0.40), Corner("fs", 0.40)
 TT50 = Corner("tt", 0.50)
 
@@ -41,14 +45,14 @@ def level(topology, corner, vector, off):
 def fake_draw(topology, corner, samples=3, offsets=None, seed=1):
     """Every sample 0.5% of VDD off its rail, and offsets {(sample, vector, temp): %}."""
     levels = {(v, t): [level(topology, corner, v, (offsets or {}).get((k, v, t), 0.5)) for k in range(samples)]
-              for v in topology.vectors for t in sizing_cm.TEMPS}
+              for v in topology.vectors for t in cm_decks.TEMPS}
     return Draw(corner, seed, samples, levels)
 
 
 def fake_draws(topology, offsets=None, samples=3):
     """A draw at every judged corner, with offsets {(corner, sample, vector, temp): %}."""
     return {c: fake_draw(topology, c, samples, {key[1:]: v for key, v in (offsets or {}).items() if key[0] == c})
-            for c in sizing_cm.CORNERS}
+            for c in cm_decks.CORNERS}
 
 
 def fake_result(candidate=NARROW, tt=(1e-7, 1e-7), ss=(3e-5, 3e-5), offsets=None, drop=None,
@@ -57,10 +61,10 @@ def fake_result(candidate=NARROW, tt=(1e-7, 1e-7), ss=(3e-5, 3e-5), offsets=None
     and mismatch and confirmation draws that pass, with offsets {(corner, sample, vector, temp): %}."""
     topology = candidate.topology
     measures = {}
-    for corner in sizing_cm.CORNERS:
-        measures[corner] = {sizing_cm.level_name(v, t): level(topology, corner, v, (offsets or {}).get((corner, v, t), 0.5))
-                            for v in topology.vectors for t in sizing_cm.TEMPS}
-    measures[TT] |= {sizing_cm.leakage_name(v): 1e-12 for v in topology.vectors}
+    for corner in cm_decks.CORNERS:
+        measures[corner] = {cm_decks.level_name(v, t): level(topology, corner, v, (offsets or {}).get((corner, v, t), 0.5))
+                            for v in topology.vectors for t in cm_decks.TEMPS}
+    measures[TT] |= {cm_decks.leakage_name(v): 1e-12 for v in topology.vectors}
     for corner, (rise, fall) in ((TT, tt), (SS, ss)):
         for pin in topology.inputs:
             measures[corner] |= {f"tpd_rise_{pin.lower()}": rise, f"tpd_fall_{pin.lower()}": fall}
@@ -74,7 +78,7 @@ def fake_result(candidate=NARROW, tt=(1e-7, 1e-7), ss=(3e-5, 3e-5), offsets=None
 # cells and candidates
 
 def test_vectors_and_expected_outputs():
-    inv, nand2, nor2 = (sizing_cm.CELLS[cell] for cell in (INV, NAND2, NOR2))
+    inv, nand2, nor2 = (cm_cells.CELLS[cell] for cell in (INV, NAND2, NOR2))
     assert [inv.output(v) for v in inv.vectors] == [1, 0]
     assert [nand2.output(v) for v in nand2.vectors] == [1, 1, 1, 0]
     assert [nor2.output(v) for v in nor2.vectors] == [1, 0, 0, 0]
@@ -153,7 +157,7 @@ def test_a_high_level_is_judged_from_vdd(corner, volts, distance):
 
     draw = fake_draw(NARROW.topology, corner)
     draw.levels[("0", 25)][1] = volts
-    assert sizing_cm.worst_sample(sizing_cm.distances(draw, NARROW.topology)).distance == pytest.approx(distance)
+    assert cm_rule.worst_sample(cm_rule.distances(draw, NARROW.topology)).distance == pytest.approx(distance)
 
 
 @pytest.mark.parametrize("slower", ["a", "b"])
@@ -167,48 +171,48 @@ def test_delays_take_the_slowest_input(slower):
 
 @pytest.mark.parametrize("low, high", [(1e-12, 3e-12), (3e-12, 1e-12)])
 def test_on_currents_take_the_least(low, high):
-    nand2 = sizing_cm.CELLS[NAND2]
-    currents = sizing_cm.on_currents(nand2, {"up01": low, "up10": high, "dn11": 2e-10})
+    nand2 = cm_cells.CELLS[NAND2]
+    currents = cm_decks.on_currents(nand2, {"up01": low, "up10": high, "dn11": 2e-10})
     assert currents == (min(low, high), 2e-10)
 
 
 def test_window_needs_positive_currents():
     with pytest.raises(SizingError, match="no swing"):
-        sizing_cm.transient_window(NARROW, 0.0, 1e-9)
+        cm_decks.transient_window(NARROW, 0.0, 1e-9)
 
 
 # selection
 
 def test_a_sound_candidate_qualifies():
-    assert sizing_cm.shortfalls(fake_result()) == []
+    assert cm_rule.shortfalls(fake_result()) == []
 
 
 def test_the_judged_corners():
-    assert [c.label for c in sizing_cm.CORNERS] == ["tt 0.40 V", "ss 0.40 V", "ff 0.40 V", "sf 0.40 V", "tt 0.50 V", "fs 0.40 V"]
-    assert sizing_cm.TEMPS == (-40, 25, 100)
+    assert [c.label for c in cm_decks.CORNERS] == ["tt 0.40 V", "ss 0.40 V", "ff 0.40 V", "sf 0.40 V", "tt 0.50 V", "fs 0.40 V"]
+    assert cm_decks.TEMPS == (-40, 25, 100)
 
 
-@pytest.mark.parametrize("corner", sizing_cm.CORNERS)
+@pytest.mark.parametrize("corner", cm_decks.CORNERS)
 @pytest.mark.parametrize("offset, fails", [(4.99, False), (5.01, True)])
 def test_level_limit(corner, offset, fails):
     result = fake_result(Candidate(NAND2, n(), p()), offsets={(corner, "10", 25): offset})
-    reasons = sizing_cm.shortfalls(result)
+    reasons = cm_rule.shortfalls(result)
     assert bool(reasons) == fails
     if fails:
         assert reasons == [f"level 5.01% off its rail at {corner.label} 25 C, AB=10"]
 
 
 def test_sites_limit():
-    assert sizing_cm.shortfalls(fake_result(WIDER)) == []
-    assert sizing_cm.shortfalls(fake_result(TOO_WIDE)) == ["5 sites"]
+    assert cm_rule.shortfalls(fake_result(WIDER)) == []
+    assert cm_rule.shortfalls(fake_result(TOO_WIDE)) == ["5 sites"]
 
 
 def test_a_two_input_cell_may_take_a_fifth_site():
     five = Candidate(NAND2, n(0.5, 0.25), p(0.675, 0.2))
     six = Candidate(NAND2, n(0.5, 0.5), p(0.675, 0.5))
     assert (five.sites, six.sites) == (5, 6)
-    assert sizing_cm.static_shortfalls(fake_result(five)) == []
-    assert sizing_cm.static_shortfalls(fake_result(six)) == ["6 sites"]
+    assert cm_rule.static_shortfalls(fake_result(five)) == []
+    assert cm_rule.static_shortfalls(fake_result(six)) == ["6 sites"]
 
 
 @pytest.mark.parametrize("tt, ok", [
@@ -220,8 +224,8 @@ def test_a_two_input_cell_may_take_a_fifth_site():
 def test_balance_limit_both_ways(tt, ok):
     good = fake_result(WIDER, ss=(4e-5, 4e-5))
     result = fake_result(NARROW, tt=tt)
-    assert sizing_cm.shortfalls(result) == []
-    assert sizing_cm.choose([result, good]).candidate == (NARROW if ok else WIDER)
+    assert cm_rule.shortfalls(result) == []
+    assert cm_rule.choose([result, good]).candidate == (NARROW if ok else WIDER)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -230,10 +234,10 @@ def test_a_tie_goes_to_fewer_sites(reverse, wider_delay, chosen):
     # within 1% of the fastest the narrower cell wins, just past 1% the faster one
     results = [fake_result(NARROW, ss=(30e-6, 20e-6)), fake_result(WIDER, ss=(20e-6, wider_delay))]
     results = results[::-1] if reverse else results
-    order = sizing_cm.ranking(results)
+    order = cm_rule.ranking(results)
     assert order[0].candidate == chosen
-    assert sizing_cm.choose(results).candidate == chosen
-    assert ("tie" if chosen == NARROW else "longer") in sizing_cm.why(order[0], order[1])
+    assert cm_rule.choose(results).candidate == chosen
+    assert ("tie" if chosen == NARROW else "longer") in cm_rule.why(order[0], order[1])
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -242,14 +246,14 @@ def test_equal_sites_tie_goes_to_the_smaller_gate_area(reverse):
     assert smaller.sites == larger.sites and smaller.gate_area < larger.gate_area
     results = [fake_result(smaller, ss=(30e-6, 1e-6)), fake_result(larger, ss=(29.9e-6, 1e-6))]
     results = results[::-1] if reverse else results
-    assert sizing_cm.choose(results).candidate == smaller
+    assert cm_rule.choose(results).candidate == smaller
 
 
 def test_no_balanced_candidate_is_said():
     results = [fake_result(tt=(2e-7, 1e-7)), fake_result(WIDER, tt=(1e-7, 1.5e-7))]
-    with pytest.raises(sizing_cm.Unbalanced, match="best-balanced has 1.5"):
-        sizing_cm.choose(results)
-    text = sizing_cm.report(sizing_cm.CellRun(INV, results, results[0], 3, mismatch_pool=results))
+    with pytest.raises(cm_rule.Unbalanced, match="best-balanced has 1.5"):
+        cm_rule.choose(results)
+    text = cm_report.report(cm_rule.CellRun(INV, results, results[0], 3, mismatch_pool=results))
     assert "no sizing chosen" in text
     # the best-balanced that passes mismatch and confirmation is reported, not chosen
     assert "best-balanced candidate that passes mismatch and confirmation (not chosen): n nfet_01v8_lvt 0.42/0.15, p pfet_01v8 2x0.42/0.15" in text
@@ -257,7 +261,7 @@ def test_no_balanced_candidate_is_said():
 
 def test_none_qualifies():
     with pytest.raises(SizingError, match="none of 2 candidates qualifies"):
-        sizing_cm.choose([fake_result(TOO_WIDE), fake_result(offsets={(FS, "1", 100): 48.8})])
+        cm_rule.choose([fake_result(TOO_WIDE), fake_result(offsets={(FS, "1", 100): 48.8})])
 
 
 # missing, garbled and failed figures fail the candidate
@@ -265,22 +269,22 @@ def test_none_qualifies():
 @pytest.mark.parametrize("drop", [(FS, "y1_100"), (TT50, "y0_m40"), (SS, "tpd_fall_a"), (TT, "tpd_rise_a")])
 def test_a_missing_measure_fails_the_candidate(drop):
     broken = fake_result(drop=drop)
-    reasons = sizing_cm.shortfalls(broken)
+    reasons = cm_rule.shortfalls(broken)
     assert len(reasons) == 1 and f"measure {drop[1]} at {drop[0].label} is missing" in reasons[0]
-    assert sizing_cm.choose([broken, fake_result(WIDER)]).candidate == WIDER
+    assert cm_rule.choose([broken, fake_result(WIDER)]).candidate == WIDER
 
 
 @pytest.mark.parametrize("value", [float("nan"), "0.4x", None])
 def test_a_garbled_measure_fails_the_candidate(value):
     broken = fake_result()
     broken.measures[SF]["y0_m40"] = value
-    assert "figures incomplete" in sizing_cm.shortfalls(broken)[0]
+    assert "figures incomplete" in cm_rule.shortfalls(broken)[0]
 
 
 def static_output(cell, corner, count, skip=None, replace=None):
     lines = []
     for k in range(count):
-        for name in sizing_cm.static_names(sizing_cm.CELLS[cell], corner):
+        for name in cm_decks.static_names(cm_cells.CELLS[cell], corner):
             full = f"c{k}_{name}"
             if full != skip:
                 lines.append(f"mustick {full} {replace if full == 'c1_y0_25' and replace else 0.2}")
@@ -288,19 +292,19 @@ def static_output(cell, corner, count, skip=None, replace=None):
 
 
 def test_static_measures_per_candidate():
-    measures = sizing_cm.static_measures(static_output(INV, TT, 2), INV, TT, 2)
+    measures = cm_decks.static_measures(static_output(INV, TT, 2), INV, TT, 2)
     assert len(measures) == 2
     assert set(measures[1]) == {"y0_m40", "y0_25", "y0_100", "y1_m40", "y1_25", "y1_100", "i0", "i1", "up0", "dn1"}
 
 
 def test_static_measures_missing_fails():
     with pytest.raises(SpiceError, match="missing measures: c1_dn11"):
-        sizing_cm.static_measures(static_output(NAND2, SS, 2, skip="c1_dn11"), NAND2, SS, 2)
+        cm_decks.static_measures(static_output(NAND2, SS, 2, skip="c1_dn11"), NAND2, SS, 2)
 
 
 def test_static_measures_garbled_fails():
     with pytest.raises(SpiceError, match="c1_y0_25"):
-        sizing_cm.static_measures(static_output(INV, SF, 2, replace="0.0x1"), INV, SF, 2)
+        cm_decks.static_measures(static_output(INV, SF, 2, replace="0.0x1"), INV, SF, 2)
 
 
 FAILURE = "deck.spice: line 12: ngspice reported 'Error: no such vector tpd_rise_a'"
@@ -311,8 +315,8 @@ def failing_run(folder):
 
 
 def test_attempt_returns_the_error():
-    assert sizing_cm.attempt(failing_run, Path("worker0")) == (None, FAILURE)
-    assert sizing_cm.attempt(lambda folder: 3, Path("worker0")) == (3, None)
+    assert cm.attempt(failing_run, Path("worker0")) == (None, FAILURE)
+    assert cm.attempt(lambda folder: 3, Path("worker0")) == (3, None)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -322,9 +326,9 @@ def test_a_failed_candidate_cannot_be_chosen(reverse):
     results = [fake_result(NARROW), broken]
     results = results[::-1] if reverse else results
 
-    assert sizing_cm.shortfalls(broken) == [f"run failed: {FAILURE}"]
-    assert sizing_cm.choose(results).candidate == NARROW
-    rows = sizing_cm.table(results).splitlines()[2:]
+    assert cm_rule.shortfalls(broken) == [f"run failed: {FAILURE}"]
+    assert cm_rule.choose(results).candidate == NARROW
+    rows = cm_report.table(results).splitlines()[2:]
     assert "run failed" in rows[results.index(broken)]
     assert "run failed" not in rows[1 - results.index(broken)]
 
@@ -334,21 +338,21 @@ def test_a_failed_candidate_cannot_be_chosen(reverse):
 NAND = Candidate(NAND2, n(), p())
 
 
-@pytest.mark.parametrize("corner", sizing_cm.CORNERS)
+@pytest.mark.parametrize("corner", cm_decks.CORNERS)
 @pytest.mark.parametrize("offset, fails", [(7.99, False), (8.01, True)])
 def test_mismatch_margin(corner, offset, fails):
     result = fake_result(NAND, mismatch={(corner, 2, "01", 100): offset})
-    reasons = sizing_cm.shortfalls(result)
+    reasons = cm_rule.shortfalls(result)
     assert bool(reasons) == fails
     if fails:
         assert reasons == [f"mismatch: 1 of 3 samples over 8%, worst 8.01% at {corner.label} 100 C, AB=01, sample 2"]
 
 
-@pytest.mark.parametrize("corner", sizing_cm.CORNERS)
+@pytest.mark.parametrize("corner", cm_decks.CORNERS)
 @pytest.mark.parametrize("offset, fails", [(9.99, False), (10.01, True)])
 def test_confirmation_limit(corner, offset, fails):
     result = fake_result(NAND, confirmation={(corner, 4, "11", -40): offset})
-    reasons = sizing_cm.confirmation_shortfalls(result)
+    reasons = cm_rule.confirmation_shortfalls(result)
     assert bool(reasons) == fails
     if fails:
         assert reasons == [f"confirmation: 1 of 5 samples over 10%, worst 10% at {corner.label} -40 C, AB=11, sample 4"]
@@ -357,8 +361,8 @@ def test_confirmation_limit(corner, offset, fails):
 def test_samples_over_the_limit_are_counted_once_per_sample():
     offsets = {(FS, 1, "11", 100): 12.0, (FS, 1, "11", 25): 11.0, (FS, 3, "00", -40): 30.0, (SF, 0, "10", 25): 10.5}
     result = fake_result(NAND, confirmation=offsets)
-    figures = sizing_cm.draw_figures(result.confirmation, NAND.topology, judged.LIMIT, "confirmation")
-    assert [figures[c].over for c in sizing_cm.CORNERS] == [0, 0, 0, 1, 0, 2]
+    figures = cm_rule.draw_figures(result.confirmation, NAND.topology, judged.LIMIT, "confirmation")
+    assert [figures[c].over for c in cm_decks.CORNERS] == [0, 0, 0, 1, 0, 2]
     assert (figures[FS].worst.distance, figures[FS].worst.index, figures[FS].worst.vector) == (pytest.approx(30.0), 3, "00")
 
 
@@ -366,9 +370,9 @@ def test_samples_over_the_limit_are_counted_once_per_sample():
 @pytest.mark.parametrize("first, second", [(9.0, 9.5), (9.5, 9.0)])
 def test_worst_sample_in_either_order(reverse, first, second):
     result = fake_result(NAND, confirmation={(SF, 0, "01", 25): first, (FS, 3, "10", 100): second})
-    samples = [s for c in sizing_cm.CORNERS for s in sizing_cm.distances(result.confirmation[c], NAND.topology)]
+    samples = [s for c in cm_decks.CORNERS for s in cm_rule.distances(result.confirmation[c], NAND.topology)]
     samples = samples[::-1] if reverse else samples
-    found = sizing_cm.worst_sample(samples)
+    found = cm_rule.worst_sample(samples)
     assert found.distance == pytest.approx(max(first, second))
     assert (found.corner, found.index) == ((SF, 0) if first > second else (FS, 3))
 
@@ -376,7 +380,7 @@ def test_worst_sample_in_either_order(reverse, first, second):
 @pytest.mark.parametrize("cold, hot", [(6.0, 7.0), (7.0, 6.0)])
 def test_worst_per_temperature(cold, hot):
     draw = fake_draw(NAND.topology, FS, offsets={(0, "11", -40): cold, (2, "00", -40): hot, (1, "01", 100): 3.0})
-    found = sizing_cm.worst_per_temp(draw, NAND.topology)
+    found = cm_rule.worst_per_temp(draw, NAND.topology)
     assert found[-40].distance == pytest.approx(7.0) and found[-40].index == (2 if hot > cold else 0)
     assert found[100].distance == pytest.approx(3.0) and found[25].distance == pytest.approx(0.5)
 
@@ -386,7 +390,7 @@ def test_worst_per_temperature(cold, hot):
 def test_a_missing_corner_fails(what, corner):
     result = fake_result(NAND)
     del getattr(result, what)[corner]
-    reasons = sizing_cm.mismatch_shortfalls(result) if what == "mismatch" else sizing_cm.confirmation_shortfalls(result)
+    reasons = cm_rule.mismatch_shortfalls(result) if what == "mismatch" else cm_rule.confirmation_shortfalls(result)
     assert reasons == [f"{what} figures incomplete: no {what} figures at {corner.label}"]
 
 
@@ -400,31 +404,31 @@ def test_a_damaged_draw_fails(damage):
         levels[("10", 100)].pop()
     else:
         levels[("10", 100)][1] = float("nan") if damage == "nan" else "0.01x"
-    reasons = sizing_cm.shortfalls(result)
+    reasons = cm_rule.shortfalls(result)
     assert len(reasons) == 1 and reasons[0].startswith("mismatch figures incomplete")
 
 
 def test_no_mismatch_run_does_not_qualify():
     result = fake_result(NAND)
     result.mismatch = {}
-    assert sizing_cm.shortfalls(result) == ["no mismatch run"]
+    assert cm_rule.shortfalls(result) == ["no mismatch run"]
     result.mismatch_errors.append(FAILURE)
-    assert sizing_cm.shortfalls(result) == [f"mismatch run failed: {FAILURE}"]
+    assert cm_rule.shortfalls(result) == [f"mismatch run failed: {FAILURE}"]
 
 
 def mismatch_output(topology, samples, skip=None, replace=None):
     lines = []
     for vector in topology.vectors:
-        for temp in sizing_cm.TEMPS:
+        for temp in cm_decks.TEMPS:
             for k in range(samples):
-                name = sizing_cm.sample_name(k, vector, temp)
+                name = cm_decks.sample_name(k, vector, temp)
                 if name != skip:
                     lines.append(f"mustick {name} {replace if replace and name == 's1_01_100' else 0.01}")
     return "\n".join(lines) + "\n"
 
 
 def test_mismatch_measures_read_back():
-    draw = sizing_cm.mismatch_draw(mismatch_output(NAND.topology, 3), NAND.topology, FS, 3, 7)
+    draw = cm_decks.mismatch_draw(mismatch_output(NAND.topology, 3), NAND.topology, FS, 3, 7)
     assert (draw.corner, draw.seed, draw.samples) == (FS, 7, 3)
     assert set(draw.levels) == {(v, t) for v in ("00", "01", "10", "11") for t in (-40, 25, 100)}
     assert all(values == [0.01] * 3 for values in draw.levels.values())
@@ -432,13 +436,13 @@ def test_mismatch_measures_read_back():
 
 def test_mismatch_measure_missing_fails():
     with pytest.raises(SpiceError, match="missing measures: s2_11_m40"):
-        sizing_cm.mismatch_draw(mismatch_output(NAND.topology, 3, skip="s2_11_m40"), NAND.topology, FS, 3, 1)
+        cm_decks.mismatch_draw(mismatch_output(NAND.topology, 3, skip="s2_11_m40"), NAND.topology, FS, 3, 1)
 
 
 @pytest.mark.parametrize("value", ["0.0x1", "nan"])
 def test_mismatch_measure_garbled_fails(value):
     with pytest.raises(SpiceError, match="s1_01_100"):
-        sizing_cm.mismatch_draw(mismatch_output(NAND.topology, 3, replace=value), NAND.topology, FS, 3, 1)
+        cm_decks.mismatch_draw(mismatch_output(NAND.topology, 3, replace=value), NAND.topology, FS, 3, 1)
 
 
 def control(deck):
@@ -447,23 +451,23 @@ def control(deck):
 
 
 def test_the_050_decks_use_050(tmp_path):
-    body, commands = control(sizing_cm.write_mismatch_deck(NAND, TT50, 3, 1, tmp_path))
+    body, commands = control(cm_decks.write_mismatch_deck(NAND, TT50, 3, 1, tmp_path))
     assert "VPWR vpwr 0 0.5" in body and "VIN_A in_a 0 0" in body and "VIN_B in_b 0 0" in body
     assert [line for line in commands if line.startswith("alter")] == [
         "alter vin_a dc = 0", "alter vin_b dc = 0", "alter vin_a dc = 0", "alter vin_b dc = 0.5",
         "alter vin_a dc = 0.5", "alter vin_b dc = 0", "alter vin_a dc = 0.5", "alter vin_b dc = 0.5"]
     assert not any("0.4" in line for line in body if line.startswith("V"))
 
-    body = sizing_cm.write_static_deck(NAND2, TT50, [NAND], tmp_path).read_text().splitlines()
+    body = cm_decks.write_static_deck(NAND2, TT50, [NAND], tmp_path).read_text().splitlines()
     sources = [line for line in body if line.startswith("V")]
     assert "VHI hi 0 0.5" in sources and "VPWR vpwr 0 0.5" in sources
     assert all(line.endswith(" 0.5") for line in sources)
-    assert [line for line in sizing_cm.write_static_deck(NAND2, TT, [NAND], tmp_path).read_text().splitlines()
+    assert [line for line in cm_decks.write_static_deck(NAND2, TT, [NAND], tmp_path).read_text().splitlines()
             if line.startswith("VHI")] == ["VHI hi 0 0.4"]
 
 
 def test_the_mismatch_deck_gives_every_vector_to_the_same_instances(tmp_path):
-    deck = sizing_cm.write_mismatch_deck(NAND, FS, 3, 20261220, tmp_path)
+    deck = cm_decks.write_mismatch_deck(NAND, FS, 3, 20261220, tmp_path)
     body, commands = control(deck)
     assert ".option klu abstol=1e-16 gmin=1e-16 reltol=1e-4 seed=20261220" in body
     assert ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1" in body
@@ -483,7 +487,7 @@ def test_the_mismatch_deck_gives_every_vector_to_the_same_instances(tmp_path):
             steps[-1][2].append(line.split()[2:])
     assert [(v, t) for v, t, _ in steps] == [(v, t) for v in ("00", "01", "10", "11") for t in (-40, 25, 100)]
     for v, t, echoes in steps:
-        assert echoes == [[sizing_cm.sample_name(k, v, t), f"$&v(y{k})"] for k in range(3)]
+        assert echoes == [[cm_decks.sample_name(k, v, t), f"$&v(y{k})"] for k in range(3)]
     assert commands.count("op") == 12 and commands.count("destroy all") == 12
 
 
@@ -504,33 +508,33 @@ def test_a_finalist_failing_confirmation_is_dropped(reverse):
     results = balanced_results(3, {0: {(FS, 2, "1", 100): 10.01}})
     first, second = results[0], results[1]
     results = results[::-1] if reverse else results
-    assert sizing_cm.ranking(results)[:2] == [first, second]
-    assert sizing_cm.choose(results) is second
-    assert sizing_cm.tried(sizing_cm.ranking(results)) == [first, second]
+    assert cm_rule.ranking(results)[:2] == [first, second]
+    assert cm_rule.choose(results) is second
+    assert cm_rule.tried(cm_rule.ranking(results)) == [first, second]
 
 
 def test_a_finalist_without_a_confirmation_run_fails():
     results = balanced_results(2, {0: {(FS, 2, "1", 100): 12.0}})
     results[1].confirmation = {}
     with pytest.raises(SizingError, match="finalist has no confirmation run"):
-        sizing_cm.choose(results)
+        cm_rule.choose(results)
     results[1].confirmation_errors.append(FAILURE)
     with pytest.raises(SizingError, match="none of 2 finalists keeps every one of 1000 samples within 10%"):
-        sizing_cm.choose(results)
+        cm_rule.choose(results)
 
 
 def test_none_confirmed_raises():
     results = balanced_results(3, {k: {(TT50, 0, "0", -40): 40.0} for k in range(3)})
     with pytest.raises(SizingError, match="none of 3 finalists keeps every one of 1000 samples within 10%"):
-        sizing_cm.choose(results)
+        cm_rule.choose(results)
 
 
 def test_the_finalists_stop_at_the_fixed_count():
-    count = sizing_cm.FINALISTS
+    count = cm_rule.FINALISTS
     results = balanced_results(count + 1, {k: {(FS, 0, "1", 100): 11.0} for k in range(count)})
-    assert not sizing_cm.confirmation_shortfalls(results[count])
+    assert not cm_rule.confirmation_shortfalls(results[count])
     with pytest.raises(SizingError, match=f"none of {count} finalists"):
-        sizing_cm.choose(results)
+        cm_rule.choose(results)
 
 
 def test_the_confirmation_rounds(monkeypatch):
@@ -549,13 +553,13 @@ def test_the_confirmation_rounds(monkeypatch):
         calls.append([(r, c) for r, c in runs])
         return [(planned[id(r)][c], None) for r, c in runs]
 
-    monkeypatch.setattr(sizing_cm, "run_draws", fake_run)
-    run = sizing_cm.CellRun(INV, results, committed, 4)
-    sizing_cm.confirm([run], 4, Path("unused"), 0.0)
+    monkeypatch.setattr(cm, "run_draws", fake_run)
+    run = cm_rule.CellRun(INV, results, committed, 4)
+    cm.confirm([run], 4, Path("unused"), 0.0)
 
-    assert [[r for r, _ in call[::len(sizing_cm.CORNERS)]] for call in calls] == [[results[0], committed], [results[1]]]
-    assert sizing_cm.choose(results) is results[1] and results[2].confirmation == {}
-    text = sizing_cm.report(run)
+    assert [[r for r, _ in call[::len(cm_decks.CORNERS)]] for call in calls] == [[results[0], committed], [results[1]]]
+    assert cm_rule.choose(results) is results[1] and results[2].confirmation == {}
+    text = cm_report.report(run)
     assert "dropped: " + results[0].candidate.name in text and "confirmed: " + results[1].candidate.name in text
     assert "| fs 0.40 V | 20 (100 C, A=1, 1) | 1 |" in text
     assert "misses: level 6% off its rail at fs 0.40 V 100 C, A=1" in text
@@ -563,21 +567,21 @@ def test_the_confirmation_rounds(monkeypatch):
 
 def test_mismatch_runs_for_every_balanced_candidate_at_once():
     results = [fake_result(tt=(1e-7, 1e-7)), fake_result(WIDER, tt=(1.5e-7, 1e-7)), fake_result(TOO_WIDE)]
-    assert sizing_cm.mismatch_batch(results, []) == [results[0]]
-    assert sizing_cm.mismatch_batch(results, [results[0]]) == []
+    assert cm_rule.mismatch_batch(results, []) == [results[0]]
+    assert cm_rule.mismatch_batch(results, [results[0]]) == []
 
 
 def test_without_a_balanced_candidate_mismatch_runs_in_batches_until_one_passes():
-    count = sizing_cm.FINALISTS
+    count = cm_rule.FINALISTS
     ratios = [1.3 + 0.01 * k for k in range(2 * count + 3)]
     results = [fake_result(tt=(ratio * 1e-7, 1e-7), mismatch={(FS, 0, "1", 100): 9.0}) for ratio in ratios[::-1]]
-    first = sizing_cm.mismatch_batch(results, [])
+    first = cm_rule.mismatch_batch(results, [])
     assert first == results[::-1][:count]
-    second = sizing_cm.mismatch_batch(results, first)
+    second = cm_rule.mismatch_batch(results, first)
     assert second == results[::-1][count:2 * count]
     second[4].mismatch = fake_draws(NARROW.topology)
-    assert sizing_cm.mismatch_batch(results, first + second) == []
-    order, is_balanced = sizing_cm.finalists(results)
+    assert cm_rule.mismatch_batch(results, first + second) == []
+    order, is_balanced = cm_rule.finalists(results)
     assert order == [second[4]] and not is_balanced
 
 
@@ -586,13 +590,13 @@ def test_when_no_balanced_candidate_keeps_the_margin_the_best_balanced_follow():
     balanced_ones = [fake_result(tt=(1.1e-7, 1e-7), mismatch=failing), fake_result(WIDER, tt=(1.15e-7, 1e-7), mismatch=failing)]
     unbalanced = [fake_result(tt=(ratio * 1e-7, 1e-7), mismatch={(FS, 0, "1", 100): 7.99}) for ratio in (1.5, 1.3)]
     results = balanced_ones + unbalanced
-    first = sizing_cm.mismatch_batch(results, [])
+    first = cm_rule.mismatch_batch(results, [])
     assert first == balanced_ones
-    second = sizing_cm.mismatch_batch(results, first)
+    second = cm_rule.mismatch_batch(results, first)
     assert second == unbalanced[::-1]
-    with pytest.raises(sizing_cm.Unbalanced, match="none of 2 balanced qualifying candidates keeps"):
-        sizing_cm.ranking(results)
-    order, is_balanced = sizing_cm.finalists(results)
+    with pytest.raises(cm_rule.Unbalanced, match="none of 2 balanced qualifying candidates keeps"):
+        cm_rule.ranking(results)
+    order, is_balanced = cm_rule.finalists(results)
     assert order == unbalanced[::-1] and not is_balanced
 
 
@@ -625,24 +629,24 @@ def drawn(tmp_path):
 
 @pytest.mark.parametrize("cell, nfet, pfet", COMMITTED)
 def test_the_committed_sizing_is_read_from_the_stick(drawn, cell, nfet, pfet):
-    assert sizing_cm.committed(cell, drawn) == (Candidate(cell, nfet, pfet), 4)
+    assert cm_cells.committed(cell, drawn) == (Candidate(cell, nfet, pfet), 4)
 
 
 def test_the_working_tree_is_read_when_asked(drawn):
-    assert sizing_cm.committed(INV, drawn, None) == (Candidate(INV, n(0.42, 0.5), p(0.675)), 3)
-    assert sizing_cm.committed(NAND2, drawn, None) == (Candidate(NAND2, n(0.5, 0.25), p(0.675, 0.175)), 4)
+    assert cm_cells.committed(INV, drawn, None) == (Candidate(INV, n(0.42, 0.5), p(0.675)), 3)
+    assert cm_cells.committed(NAND2, drawn, None) == (Candidate(NAND2, n(0.5, 0.25), p(0.675, 0.175)), 4)
 
 
 def test_a_missing_revision_fails(drawn):
     with pytest.raises(SizingError, match="at nosuchrev"):
-        sizing_cm.committed(INV, drawn, "nosuchrev")
+        cm_cells.committed(INV, drawn, "nosuchrev")
 
 
 def test_unequal_committed_devices_fail(drawn):
     source = drawn / NAND2 / f"{NAND2}.stick"
     source.write_text(source.read_text().replace("device NB nfet_01v8_lvt B w=0.5 l=0.25", "device NB nfet_01v8_lvt B w=0.5 l=0.35"))
     with pytest.raises(SizingError, match="expected nfet devices of one model and size"):
-        sizing_cm.committed(NAND2, drawn, None)
+        cm_cells.committed(NAND2, drawn, None)
 
 
 # real runs
@@ -654,7 +658,7 @@ FALL_SLOW = Candidate(INV, n(), p(0.675, 0.15, fingers=3))
 @pytest.fixture(scope="module")
 def static_tt(tmp_path_factory):
     folder = spice.prepare_folder(tmp_path_factory.mktemp("static") / "worker0")
-    return folder, sizing_cm.simulate_static(INV, TT, [RISE_SLOW, FALL_SLOW], folder)
+    return folder, cm_decks.simulate_static(INV, TT, [RISE_SLOW, FALL_SLOW], folder)
 
 
 def test_static_levels_at_tt(static_tt):
@@ -688,7 +692,7 @@ def node_capacitance(candidates, folder):
     for k, candidate in enumerate(candidates):
         sub = f"cell{k}"
         lines += [*candidate.subckt(sub), f"VIN{k} in{k} 0 0", f"XT{k} in{k} 0 0 vpwr vpwr y{k} {sub}",
-                  f"XL{k} y{k} 0 0 vpwr vpwr z{k} {sub}", f"CL{k} y{k} 0 {sizing_cm.LOAD_CAP:g}", f"VY{k} y{k} 0 dc 0 ac 1"]
+                  f"XL{k} y{k} 0 0 vpwr vpwr z{k} {sub}", f"CL{k} y{k} 0 {cm_cells.LOAD_CAP:g}", f"VY{k} y{k} 0 dc 0 ac 1"]
     lines += ["VDD vpwr 0 0.4", ".control", "option temp=25"]
     names = []
     for side in (0, 1):
@@ -718,12 +722,12 @@ def test_tt_delays_against_charge_over_current(static_tt):
     folder, measures = static_tt
     capacitances = node_capacitance([RISE_SLOW, FALL_SLOW], folder)
     for candidate, measured, (rising, falling) in zip([RISE_SLOW, FALL_SLOW], measures, capacitances):
-        up, down = sizing_cm.on_currents(candidate.topology, measured)
-        delays = sizing_cm.simulate_transient(candidate, TT, up, down, folder)
+        up, down = cm_decks.on_currents(candidate.topology, measured)
+        delays = cm_decks.simulate_transient(candidate, TT, up, down, folder)
         hand = {"rise": rising * VDD / 2 / up, "fall": falling * VDD / 2 / down}
         slow, fast = ("rise", "fall") if up < down else ("fall", "rise")
         assert max(up, down) > 4 * min(up, down)
-        assert rising > sizing_cm.LOAD_CAP and falling > sizing_cm.LOAD_CAP
+        assert rising > cm_cells.LOAD_CAP and falling > cm_cells.LOAD_CAP
 
         assert 0.5 < delays[f"tpd_{slow}_a"] / hand[slow] < 2
         assert 0.5 * hand[fast] < delays[f"tpd_{fast}_a"] < delays[f"tpd_{slow}_a"]
@@ -732,7 +736,7 @@ def test_tt_delays_against_charge_over_current(static_tt):
 def test_transient_stops_at_the_step_limit(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "STEP_LIMIT", 50)
     folder = spice.prepare_folder(tmp_path / "worker0")
-    deck = sizing_cm.write_transient_deck(NARROW, TT, 1e-5, folder)
+    deck = cm_decks.write_transient_deck(NARROW, TT, 1e-5, folder)
 
     with pytest.raises(SpiceError, match="limit of 50 time points"):
         spice.run_deck(deck)
@@ -740,9 +744,9 @@ def test_transient_stops_at_the_step_limit(tmp_path, monkeypatch):
 
 def test_the_first_sample_of_a_deck_is_the_single_draw_of_its_seed(tmp_path):
     folder = spice.prepare_folder(tmp_path / "worker0")
-    one = sizing_cm.simulate_mismatch(NARROW, TT, 1, 5, folder)
-    three = sizing_cm.simulate_mismatch(NARROW, TT, 3, 5, folder)
-    nominal = sizing_cm.simulate_static(INV, TT, [NARROW], folder)[0]
+    one = cm_decks.simulate_mismatch(NARROW, TT, 1, 5, folder)
+    three = cm_decks.simulate_mismatch(NARROW, TT, 3, 5, folder)
+    nominal = cm_decks.simulate_static(INV, TT, [NARROW], folder)[0]
     for key, values in one.levels.items():
         assert three.levels[key][0] == values[0]
     # the low level at 100 C moves between samples and away from the nominal level
