@@ -752,3 +752,136 @@ def test_the_first_sample_of_a_deck_is_the_single_draw_of_its_seed(tmp_path):
     # the low level at 100 C moves between samples and away from the nominal level
     low = three.levels[("1", 100)]
     assert len(set(low)) == 3 and nominal["y1_100"] not in low
+
+
+# the out taper's drivers
+
+INV4, INV16 = "mustick_cm_inv_4", "mustick_cm_inv_16"
+
+
+def driver(cell=INV16, n_length=0.5, p_width=0.675):
+    k = cm_cells.CELLS[cell].drive
+    return Candidate(cell, n(0.42, n_length, k), p(p_width, 0.15, k))
+
+
+def test_a_driver_takes_exactly_its_fingers():
+    with pytest.raises(ValueError, match="3 nfet_01v8_lvt fingers, the cell takes 4 to 4"):
+        Candidate(INV4, n(fingers=3), p(fingers=4))
+    with pytest.raises(ValueError, match="4 pfet_01v8 fingers, the cell takes 16 to 16"):
+        Candidate(INV16, n(fingers=16), p(fingers=4))
+    assert {c.n.fingers for c in cm_cells.candidates(INV4)} == {c.p.fingers for c in cm_cells.candidates(INV4)} == {4}
+
+
+def test_a_driver_fits_its_committed_sites():
+    assert (driver(INV4).sites, driver(INV16).sites) == (8, 29)
+    for cell in (INV4, INV16):
+        assert cm_cells.committed(cell, revision=None)[0].sites <= cm_rule.SITES_LIMIT[cell]
+
+
+@pytest.mark.parametrize("cell, n_length, sites", [(INV4, 0.5, 8), (INV4, 0.51, 9), (INV16, 0.51, 29), (INV16, 0.52, 30)])
+def test_driver_sites_limit(cell, n_length, sites):
+    candidate = driver(cell, n_length=n_length)
+    assert candidate.sites == sites
+    assert cm_rule.static_shortfalls(fake_result(candidate)) == ([] if sites <= cm_rule.SITES_LIMIT[cell] else [f"{sites} sites"])
+
+
+def test_the_delay_load_scales_with_the_drive(tmp_path):
+    assert (NARROW.load, driver(INV4).load, driver(INV16).load) == (1e-15, 4e-15, 16e-15)
+    text = cm_decks.write_transient_deck(driver(INV16), TT, 1e-5, tmp_path).read_text()
+    assert "CLa ya 0 1.6e-14" in text.splitlines()
+    assert text.count("sky130_fd_pr__nfet_01v8_lvt") == 16
+
+
+@pytest.mark.parametrize("candidate, samples, seed, parts", [
+    (Candidate(INV, n(fingers=2), p(fingers=3)), 1000, 20261220, [(1000, 20261220)]),
+    (Candidate(INV, n(fingers=2), p(fingers=3)), 1001, 20261220, [(501, 20261220), (500, 20261221)]),
+    (driver(INV4), 200, 1, [(200, 1)]),
+    (driver(INV16), 200, 1, [(100, 1), (100, 2)]),
+])
+def test_draw_parts_just_at_and_past_the_deck_limit(candidate, samples, seed, parts):
+    assert cm_decks.draw_parts(candidate, samples, seed) == parts
+
+
+def test_a_large_draw_keeps_every_deck_within_the_limit():
+    parts = cm_decks.draw_parts(driver(INV16), 1000, 20261220)
+    assert sum(count for count, _ in parts) == 1000
+    assert [seed for _, seed in parts] == list(range(20261220, 20261220 + len(parts)))
+    assert all(count * 32 <= cm_decks.DECK_DEVICES for count, _ in parts)
+
+
+def test_merged_draw_numbers_samples_in_deck_order():
+    topology = driver(INV4).topology
+    first = fake_draw(topology, FS, samples=2, seed=7)
+    second = fake_draw(topology, FS, samples=3, offsets={(1, "1", 100): 9.0}, seed=8)
+    merged = cm_decks.merge_draws([first, second])
+    assert (merged.samples, merged.seed) == (5, 7)
+    worst = cm_rule.worst_sample(cm_rule.distances(merged, topology))
+    assert worst.index == 3 and worst.distance == pytest.approx(9.0)
+
+
+def test_merging_refuses_unlike_decks():
+    topology = driver(INV4).topology
+    with pytest.raises(SizingError, match="no mismatch decks"):
+        cm_decks.merge_draws([])
+    with pytest.raises(SizingError, match="differ in corner"):
+        cm_decks.merge_draws([fake_draw(topology, FS), fake_draw(topology, SF)])
+    garbled = fake_draw(topology, FS)
+    del garbled.levels[("1", 100)]
+    with pytest.raises(SizingError, match="differ in corner"):
+        cm_decks.merge_draws([fake_draw(topology, FS), garbled])
+
+
+def undrawn(candidate, slower, confirmation=None):
+    """A driver that qualifies nominally and balances, with no draw run yet."""
+    result = fake_result(candidate, ss=(slower, slower / 2))
+    result.mismatch, result.confirmation = {}, {}
+    return result
+
+
+def draw(result, offsets=None):
+    result.mismatch = fake_draws(result.candidate.topology, offsets)
+
+
+DRIVERS = [driver(INV16, 0.5), driver(INV16, 0.35), driver(INV16, 0.25)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("second, settles", [(30.29e-6, False), (30.31e-6, True)])
+def test_a_driver_draws_in_order_until_the_tie_band_settles(reverse, second, settles):
+    results = [undrawn(DRIVERS[0], 30e-6), undrawn(DRIVERS[1], second), undrawn(DRIVERS[2], 40e-6)]
+    listed = results[::-1] if reverse else results
+    assert cm_rule.mismatch_batch(listed, []) == [results[0]]
+
+    draw(results[0])
+    batch = cm_rule.mismatch_batch(listed, [results[0]])
+    assert batch == ([] if settles else [results[1]])
+    assert cm_rule.finalists(listed)[0] == ([results[0]] if settles else [])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_driver_draws_the_next_when_the_fastest_fails(reverse):
+    results = [undrawn(DRIVERS[0], 30e-6), undrawn(DRIVERS[1], 35e-6), undrawn(DRIVERS[2], 40e-6)]
+    listed = results[::-1] if reverse else results
+    draw(results[0], {(FS, 1, "1", 100): 8.1})
+    assert cm_rule.mismatch_batch(listed, [results[0]]) == [results[1]]
+    draw(results[1], {(FS, 1, "1", 100): 7.9})
+    assert cm_rule.mismatch_batch(listed, results[:2]) == []
+    assert cm_rule.finalists(listed)[0] == [results[1]]
+
+
+def test_a_driver_draws_again_when_its_settled_finalist_fails_confirmation():
+    results = [undrawn(DRIVERS[0], 30e-6), undrawn(DRIVERS[1], 35e-6), undrawn(DRIVERS[2], 40e-6)]
+    draw(results[0])
+    results[0].confirmation = fake_draws(results[0].candidate.topology, {(FS, 1, "1", 100): 10.1}, samples=5)
+    assert cm_rule.mismatch_batch(results, [results[0]]) == [results[1]]
+    draw(results[1])
+    results[1].confirmation = fake_draws(results[1].candidate.topology, samples=5)
+    assert cm_rule.mismatch_batch(results, results[:2]) == []
+    assert cm_rule.choose(results) is results[1]
+
+
+def test_a_driver_with_a_missing_delay_is_never_drawn():
+    broken = fake_result(DRIVERS[0], drop=(SS, "tpd_rise_a"))
+    broken.mismatch = {}
+    sound = undrawn(DRIVERS[1], 35e-6)
+    assert cm_rule.mismatch_batch([broken, sound], []) == [sound]

@@ -1,4 +1,4 @@
-"""Sizing sweep for the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1.
+"""Sizing sweep for the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1, mustick_cm_nor2_1 and the drivers mustick_cm_inv_4 and mustick_cm_inv_16.
 
 The candidates of a cell share DC decks, a few dozen to a deck per judged corner, with one
 instance per input vector and an operating point per temperature. They give every static
@@ -19,7 +19,8 @@ from pathlib import Path
 from mustick import spice
 from mustick.sizing import judged
 from mustick.sizing.cm_cells import CELLS, N_LENGTHS, N_WIDTHS, P_LENGTHS, P_WIDTHS, Candidate, candidates, commit, committed
-from mustick.sizing.cm_decks import BENCH_TEMPS, CORNERS, Draw, on_currents, simulate_mismatch, simulate_static, simulate_transient
+from mustick.sizing.cm_decks import (BENCH_TEMPS, CORNERS, Draw, draw_parts, merge_draws, on_currents, simulate_mismatch,
+                                     simulate_static, simulate_transient)
 from mustick.sizing.cm_report import chosen_or_none, report, table
 from mustick.sizing.cm_rule import (RULE, CellRun, Result, confirmation_shortfalls, finalists, mismatch_batch,
                                     static_shortfalls)
@@ -28,7 +29,8 @@ from mustick.sizing.pn import attempt
 from mustick.spice import SpiceError, run_pool
 
 # ngspice's time grows faster than the deck: all 432 inverter candidates in one deck took 192 s
-# and 4 GB at tt, and a deck of 72 takes 4 s.
+# and 4 GB at tt, and a deck of 72 takes 4 s. A driver's deck holds as many fingers, so fewer
+# candidates.
 GROUP = 72
 
 
@@ -37,8 +39,19 @@ def progress(stage: str, began: float) -> None:
 
 
 def run_draws(runs: list[tuple[Result, Corner]], samples: int, seed: int, jobs: int, out: Path) -> list[tuple[Draw | None, str | None]]:
-    calls = [(simulate_mismatch, result.candidate, corner, samples, seed) for result, corner in runs]
-    return run_pool(attempt, calls, jobs, out)
+    calls, owners = [], []
+    for index, (result, corner) in enumerate(runs):
+        for part_samples, part_seed in draw_parts(result.candidate, samples, seed):
+            calls.append((simulate_mismatch, result.candidate, corner, part_samples, part_seed))
+            owners.append(index)
+    parts = [[] for _ in runs]
+    for index, outcome in zip(owners, run_pool(attempt, calls, jobs, out)):
+        parts[index].append(outcome)
+    found = []
+    for outcomes in parts:
+        errors = [error for _, error in outcomes if error]
+        found.append((None, "; ".join(errors)) if errors else (merge_draws([draw for draw, _ in outcomes]), None))
+    return found
 
 
 def confirm(runs: list[CellRun], jobs: int, out: Path, began: float) -> None:
@@ -96,8 +109,9 @@ def sweep(cells: list[str], jobs: int, out: Path, grids: dict[str, list[Candidat
     # static levels, one deck per group of candidates of a cell and corner
     calls, owners = [], []
     for cell, group_all in everyone.items():
-        for first in range(0, len(group_all), GROUP):
-            group = group_all[first:first + GROUP]
+        size = max(1, GROUP // CELLS[cell].drive)
+        for first in range(0, len(group_all), size):
+            group = group_all[first:first + size]
             for corner in CORNERS:
                 calls.append((simulate_static, cell, corner, [r.candidate for r in group]))
                 owners.append((group, corner))
@@ -128,24 +142,33 @@ def sweep(cells: list[str], jobs: int, out: Path, grids: dict[str, list[Candidat
         else:
             result.measures[corner] |= measures
 
+    first_round = True
     # Mismatch only for the candidates that can be chosen, the balanced nominal qualifiers, or
-    # where none is balanced, for the best-balanced ones a batch at a time.
+    # where none is balanced, for the best-balanced ones a batch at a time. A driver's
+    # confirmation can call for more of its draws, so the two stages take turns.
     while True:
-        work = []
-        for run in runs:
-            batch = mismatch_batch(run.results, run.mismatch_pool)
-            run.mismatch_pool += batch
-            work += [(result, corner) for result in batch for corner in CORNERS]
-        if not work:
-            break
-        progress(f"mismatch: {len(work) // len(CORNERS)} candidates, {len(work)} decks", began)
-        for (result, corner), (draw, error) in zip(work, run_draws(work, judged.SAMPLES, judged.SEED, jobs, out)):
-            if error:
-                result.mismatch_errors.append(error)
-            else:
-                result.mismatch[corner] = draw
+        drawn = False
+        while True:
+            work = []
+            for run in runs:
+                batch = mismatch_batch(run.results, run.mismatch_pool)
+                run.mismatch_pool += batch
+                work += [(result, corner) for result in batch for corner in CORNERS]
+            if not work:
+                break
+            drawn = True
+            progress(f"mismatch: {len(work) // len(CORNERS)} candidates, {len(work)} draws", began)
+            for (result, corner), (draw, error) in zip(work, run_draws(work, judged.SAMPLES, judged.SEED, jobs, out)):
+                if error:
+                    result.mismatch_errors.append(error)
+                else:
+                    result.mismatch[corner] = draw
 
-    confirm(runs, jobs, out, began)
+        if not drawn and not first_round:
+            break
+        first_round = False
+        confirm(runs, jobs, out, began)
+
     progress("done", began)
     return runs
 

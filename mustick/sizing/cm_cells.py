@@ -30,6 +30,7 @@ class Topology:
     inputs: tuple[str, ...]
     side: int | None            # the other input's level that lets Y move
     fingers: tuple[range, range]
+    drive: int = 1              # times mustick_cm_inv_1, which scales the delay bench's load
 
     def output(self, vector: str) -> int:
         bits = [int(b) for b in vector]
@@ -65,6 +66,9 @@ CELLS = {
     "mustick_cm_inv_1": Topology("mustick_cm_inv_1", ("A",), None, (range(1, 3), range(1, 4))),
     "mustick_cm_nand2_1": Topology("mustick_cm_nand2_1", ("A", "B"), 1, (range(1, 2), range(1, 2))),
     "mustick_cm_nor2_1": Topology("mustick_cm_nor2_1", ("A", "B"), 0, (range(1, 2), range(1, 2))),
+    # the out taper: k fingers of a pull-down and a pull-up of one size each
+    "mustick_cm_inv_4": Topology("mustick_cm_inv_4", ("A",), None, (range(4, 5), range(4, 5)), 4),
+    "mustick_cm_inv_16": Topology("mustick_cm_inv_16", ("A",), None, (range(16, 17), range(16, 17)), 16),
 }
 
 
@@ -107,7 +111,7 @@ class Candidate:
 
     def devices(self) -> list[tuple[str, Device, str, str, str]]:
         """(name, device, drain, gate, source) of each transistor, in the stick compiler's order."""
-        if self.cell == "mustick_cm_inv_1":
+        if len(self.topology.inputs) == 1:
             return ([(f"N{k + 1}", self.n, "Y", "A", "VGND") for k in range(self.n.fingers)]
                     + [(f"P{k + 1}", self.p, "Y", "A", "VPWR") for k in range(self.p.fingers)])
         if self.cell == "mustick_cm_nand2_1":
@@ -117,7 +121,7 @@ class Candidate:
                 ("PB", self.p, "X", "B", "VPWR"), ("PA", self.p, "Y", "A", "X")]
 
     def strips(self) -> tuple[list[str], list[str]]:
-        if self.cell == "mustick_cm_inv_1":
+        if len(self.topology.inputs) == 1:
             n = ["VGND"] + [t for k in range(self.n.fingers) for t in (f"N{k + 1}", ("Y", "VGND")[k % 2])]
             p = ["VPWR"] + [t for k in range(self.p.fingers) for t in (f"P{k + 1}", ("Y", "VPWR")[k % 2])]
             return n, p
@@ -146,10 +150,15 @@ class Candidate:
             lines.append(device.line(device_name, d, g, s, "VNB" if device.model.startswith("n") else "VPB"))
         return lines + [".ends"]
 
+    @property
+    def load(self) -> float:
+        """The delay bench's capacitor beside the next copy of the cell."""
+        return LOAD_CAP * self.topology.drive
+
     def node_capacitance(self) -> float:
         """Rough upper estimate of the output node's capacitance between two copies, for the window."""
         width = (self.n.w * self.n.fingers + self.p.w * self.p.fingers) * len(self.topology.inputs) * 1e-6
-        return LOAD_CAP + COX * self.gate_area * 1e-12 + JUNCTION_PER_WIDTH * width
+        return self.load + COX * self.gate_area * 1e-12 + JUNCTION_PER_WIDTH * width
 
 
 N_WIDTHS, N_LENGTHS = (0.42, 0.5), (0.15, 0.2, 0.25, 0.35, 0.5)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from mustick import spice
 from mustick.sizing import judged
-from mustick.sizing.cm_cells import CELLS, LOAD_CAP, VDD, Candidate, Topology
+from mustick.sizing.cm_cells import CELLS, VDD, Candidate, Topology
 from mustick.sizing.judged import Corner
 from mustick.sizing.pn_cells import WINDOW_MARGIN, SizingError
 from mustick.sizing.pn_decks import delay_bench, delay_measures
@@ -21,6 +21,11 @@ TEMPS = judged.TEMPS
 TT, SS = Corner("tt", VDD), Corner("ss", VDD)
 BENCH_TEMPS = {TT: 25, SS: -40}
 LEAKAGE_CORNER, LEAKAGE_TEMP = TT, 25
+
+# Devices in one mismatch deck, the most that a drive-1 cell puts there (1,000 samples of a
+# five-finger inverter). ngspice holds about 0.6 MB a device with mismatch, so a driver's draw is
+# split into decks on consecutive seeds; 1,000 samples of cm_inv_16 in one deck would take 20 GB.
+DECK_DEVICES = 5000
 
 # transient window
 RAMP = 1e-3                       # of the window
@@ -160,7 +165,7 @@ def write_transient_deck(candidate: Candidate, corner: Corner, window: float, fo
               f"VIN in 0 pulse(0 {vdd:g} {start:.4g} {ramp:.4g} {ramp:.4g} {window:.4g} {4 * window:.4g})"]
 
     tags = [name.lower() for name in topology.inputs]
-    lines += delay_bench(sub, len(topology.inputs), side, tags, LOAD_CAP)
+    lines += delay_bench(sub, len(topology.inputs), side, tags, candidate.load)
     lines += ["", ".control", f"option temp={BENCH_TEMPS[corner]}", f"stop after {spice.STEP_LIMIT}",
               f"tran {step:.4g} {start + 2 * window:.4g} 0 {step:.4g}"]
     lines += delay_measures(tags, half)
@@ -234,6 +239,28 @@ def mismatch_draw(text: str, topology: Topology, corner: Corner, samples: int, s
     measures = parse_measures(text, names.values())
     levels = {(v, t): [measures[names[(k, v, t)]] for k in range(samples)] for v in topology.vectors for t in TEMPS}
     return Draw(corner, seed, samples, levels)
+
+
+def draw_parts(candidate: Candidate, samples: int, seed: int) -> list[tuple[int, int]]:
+    """(samples, seed) of each deck of a draw: one deck while it holds at most DECK_DEVICES
+    devices, else equal parts on the seeds that follow."""
+    devices = samples * len(candidate.devices())
+    parts = max(1, -(-devices // DECK_DEVICES))
+    size = -(-samples // parts)
+    return [(min(size, samples - k * size), seed + k) for k in range(parts) if samples > k * size]
+
+
+def merge_draws(parts: list[Draw]) -> Draw:
+    """One draw from its decks, the samples numbered in deck order."""
+    if not parts:
+        raise SizingError("no mismatch decks to merge")
+    first = parts[0]
+    for part in parts[1:]:
+        if part.corner != first.corner or set(part.levels) != set(first.levels):
+            raise SizingError(f"mismatch decks of one draw differ in corner, vectors or temperatures "
+                              f"({first.corner.label} and {part.corner.label})")
+    levels = {key: [value for part in parts for value in part.levels[key]] for key in first.levels}
+    return Draw(first.corner, first.seed, sum(part.samples for part in parts), levels)
 
 
 def simulate_mismatch(candidate: Candidate, corner: Corner, samples: int, seed: int, folder: Path) -> Draw:

@@ -5,7 +5,7 @@ from __future__ import annotations
 from mustick.sizing import judged
 from mustick.sizing.cm_decks import CORNERS, SS, TEMPS, TT
 from mustick.sizing.cm_rule import (FINALISTS, CellRun, Result, Unbalanced, balanced, choose, confirmation_shortfalls,
-                                    corner_draws, corner_figures, draw_figures, finalists, first_confirmed,
+                                    corner_draws, corner_figures, draw_figures, finalists, first_confirmed, in_order,
                                     mismatch_shortfalls, nominal_shortfalls, ranking, shortfalls, tried, why,
                                     worst_per_temp, worst_sample)
 from mustick.sizing.judged import Corner
@@ -35,13 +35,18 @@ def mismatch_cell(result: Result) -> str:
     return worst_sample([f.worst for f in figures.values()]).describe(topology)
 
 
+def load_label(result: Result) -> str:
+    return f"into a copy and {result.candidate.load * 1e15:g} fF"
+
+
 def table(results: list[Result]) -> str:
     if not results:
         return "(none)"
     topology = results[0].candidate.topology
     vectors = "/".join(topology.vectors)
     rows = [
-        f"| n W/L | p W/L | sites | gate area, um2 | tpd tt 25 C rise / fall, ns | tpd ss -40 C rise / fall, us "
+        f"| n W/L | p W/L | sites | gate area, um2 | tpd tt 25 C rise / fall, ns, {load_label(results[0])} "
+        f"| tpd ss -40 C rise / fall, us "
         f"| rise/fall tt | worst level, % of VDD (corner, C, vector) "
         f"| worst of {judged.SAMPLES} mismatch samples, % of VDD "
         f"| leakage tt 25 C, {''.join(topology.inputs)}={vectors}, pA | notes |",
@@ -71,6 +76,7 @@ def describe(result: Result) -> str:
     lines = [
         f"n nfet_01v8_lvt {candidate.n.size}, p pfet_01v8 {candidate.p.size}, {candidate.sites} sites, "
         f"gate area {candidate.gate_area:.4g} um2",
+        f"  delays driving {load_label(result)}",
         f"  tt 25 C: rise {rise_tt * 1e9:.4g} ns, fall {fall_tt * 1e9:.4g} ns, rise/fall {result.balance():.3g}",
         f"  ss -40 C: rise {rise_ss * 1e6:.4g} us, fall {fall_ss * 1e6:.4g} us",
         "  worst nominal level, % of VDD: " + ", ".join(f"{c.label} {level_cell(result, c)}" for c in CORNERS),
@@ -127,7 +133,8 @@ def cost_table(pick: Result, label: str, run: CellRun) -> str:
             return [candidate.n.size, candidate.p.size, sites, candidate.gate_area, None, None, None, str(error)]
 
     vectors = "/".join(pick.candidate.topology.vectors)
-    rows = [f"| | n W/L | p W/L | sites | gate area, um2 | tpd tt 25 C rise / fall, ns | tpd ss -40 C rise / fall, us "
+    rows = [f"| | n W/L | p W/L | sites | gate area, um2 | tpd tt 25 C rise / fall, ns, {load_label(pick)} "
+            f"| tpd ss -40 C rise / fall, us "
             f"| static current tt 25 C, {''.join(pick.candidate.topology.inputs)}={vectors}, pA |",
             "|---|---|---|---|---|---|---|---|"]
     ours, theirs = figures(pick, pick.candidate.sites), figures(run.committed, run.committed_sites)
@@ -177,7 +184,11 @@ def report(run: CellRun) -> str:
     pool = run.mismatch_pool
     lines.append(f"{len(nominal)} candidates qualify on nominal levels, delays and sites, {count} of them balanced.")
     extra = sum(not balanced(r.balance()) for r in pool)
-    if count and not extra:
+    if count and not extra and in_order(results):
+        lines.append(f"Mismatch decks ran for {len(pool)} of those {count} balanced candidates, one at a time from the "
+                     f"fastest at ss -40 C, until no candidate left could enter the rule's order ahead of a finalist "
+                     f"still to confirm or confirmed; the other {len(results) - len(pool)} were skipped.")
+    elif count and not extra:
         lines.append(f"Mismatch decks ran for those {len(pool)} balanced candidates only, since no other can be "
                      f"chosen; the other {len(results) - len(pool)} were skipped.")
     elif count:

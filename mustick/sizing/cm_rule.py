@@ -8,8 +8,8 @@ import math
 from dataclasses import dataclass, field
 
 from mustick.sizing import judged
-from mustick.sizing.cm_cells import Candidate, Topology
-from mustick.sizing.cm_decks import CORNERS, LEAKAGE_CORNER, SS, TEMPS, TT, Draw, leakage_name, level_name
+from mustick.sizing.cm_cells import LOAD_CAP, Candidate, Topology
+from mustick.sizing.cm_decks import CORNERS, DECK_DEVICES, LEAKAGE_CORNER, SS, TEMPS, TT, Draw, leakage_name, level_name
 from mustick.sizing.judged import Corner
 from mustick.sizing.pn import worst
 from mustick.sizing.pn_cells import SizingError
@@ -18,7 +18,9 @@ from mustick.sizing.pn_cells import SizingError
 LEVEL_LIMIT = 5.0
 # A two-input cell needs a fifth site for a pull-up of L 0.2 um or longer, the length at which
 # the pfet_01v8's leakage lets the low level hold at fs and 100 C under mismatch.
-SITES_LIMIT = {"mustick_cm_inv_1": 4, "mustick_cm_nand2_1": 5, "mustick_cm_nor2_1": 5}
+# The taper's inverters get what k fingers of mustick_cm_inv_1's devices take.
+SITES_LIMIT = {"mustick_cm_inv_1": 4, "mustick_cm_nand2_1": 5, "mustick_cm_nor2_1": 5,
+               "mustick_cm_inv_4": 8, "mustick_cm_inv_16": 29}
 BALANCE_LIMIT = 1.2
 
 # finalists confirmed before the sweep gives up on a cell
@@ -35,7 +37,10 @@ Selection rule (choose):
   4. Order: shortest slower delay at ss -40 C; delays within {100 * judged.DELAY_TIE:g}% of it tie, and then
      fewer sites, then smaller gate area win.
   5. Confirmation: in that order, the first of at most {FINALISTS} finalists whose {judged.CONFIRM_SAMPLES} samples
-     of seed {judged.CONFIRM_SEED} all stay within {judged.LIMIT:g}% of VDD of their rail wherever step 3 looks."""
+     of seed {judged.CONFIRM_SEED} all stay within {judged.LIMIT:g}% of VDD of their rail wherever step 3 looks.
+  A draw whose deck would hold more than {DECK_DEVICES} devices runs in equal parts on the seeds that follow.
+  The drivers (cm_inv_4, cm_inv_16) are judged at a load of {LOAD_CAP * 1e15:g} fF times their drive beside the next
+  copy, and their mismatch draws run one candidate at a time from the fastest, until the order is settled."""
 
 
 class Unbalanced(SizingError):
@@ -245,10 +250,48 @@ def fallback_order(results: list[Result]) -> list[Result]:
     return sorted(nominal, key=lambda r: abs(math.log(r.balance())))
 
 
+def in_order(results: list[Result]) -> bool:
+    """Whether the cell's mismatch draws run one candidate at a time in the rule's order. A
+    driver's decks hold 4 or 16 times the devices, so its draws stop once the choice is settled."""
+    return bool(results) and results[0].candidate.topology.drive > 1
+
+
+def unresolved(results: list[Result], done: list[Result]) -> list[Result]:
+    """Balanced nominal qualifiers not yet drawn, fastest at ss -40 C first."""
+    nominal = [r for r in results if not nominal_shortfalls(r)]
+    waiting = [r for r in nominal if balanced(r.balance()) and all(r is not d for d in done)]
+    return sorted(waiting, key=Result.slower_delay)
+
+
+def settled(results: list[Result], done: list[Result]) -> list[Result]:
+    """The start of the rule's order that no candidate still undrawn can enter: each pick holds
+    while every undrawn candidate is slower than the tie band of the fastest one left."""
+    waiting = unresolved(results, done)
+    bound = waiting[0].slower_delay() if waiting else math.inf
+    try:
+        order = ranking(results)
+    except SizingError:
+        return []
+    found, left = [], list(order)
+    for pick in order:
+        if not min(r.slower_delay() for r in left) * (1 + judged.DELAY_TIE) < bound:
+            break
+        found.append(pick)
+        left.remove(pick)
+    return found
+
+
 def mismatch_batch(results: list[Result], done: list[Result]) -> list[Result]:
     """The next candidates to get a mismatch deck: every balanced nominal qualifier at once, or
     where none is balanced, the next few best-balanced nominal qualifiers while none run so far
-    keeps the margin."""
+    keeps the margin. A driver takes its balanced qualifiers one at a time, fastest first, until
+    a settled finalist is left to confirm."""
+    if in_order(results) and (waiting := unresolved(results, done)):
+        found = settled(results, done)
+        order = found[:FINALISTS]
+        if len(tried(order)) < len(order) or any(not confirmation_shortfalls(r) for r in order) or len(found) >= FINALISTS:
+            return []
+        return waiting[:1]
     nominal = [r for r in results if not nominal_shortfalls(r)]
     found = [r for r in nominal if balanced(r.balance())]
     waiting = [r for r in found if all(r is not d for d in done)]
@@ -262,7 +305,10 @@ def mismatch_batch(results: list[Result], done: list[Result]) -> list[Result]:
 def finalists(results: list[Result]) -> tuple[list[Result], bool]:
     """Candidates to confirm in order, and whether they are balanced (else the best-balanced)."""
     try:
-        return ranking(results)[:FINALISTS], True
+        order = ranking(results)
+        if in_order(results):
+            order = settled(results, [r for r in results if r.mismatch or r.mismatch_errors])
+        return order[:FINALISTS], True
     except Unbalanced:
         return [r for r in fallback_order(results) if not mismatch_shortfalls(r)][:FINALISTS], False
     except SizingError:
