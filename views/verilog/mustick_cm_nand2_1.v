@@ -29,10 +29,10 @@ module mustick_cm_nand2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (1172.910:1172.910:226392.000, 889.645:889.645:127965.000);
-        // B to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (1231.350:1231.350:234419.000, 940.573:940.573:135007.000);
+        // A to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
+        if (B) (A -=> Y) = (1133.020:1133.020:218426.000, 854.989:854.989:122702.000);
+        // B to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
+        if (A) (B -=> Y) = (1191.500:1191.500:226453.000, 903.346:903.346:129391.000);
     endspecify
 endmodule
 `endcelldefine

@@ -29,10 +29,10 @@ module mustick_cm_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (834.555:834.555:179107.000, 852.737:852.737:126063.000);
-        // B to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (960.491:960.491:196314.000, 874.008:874.008:127904.000);
+        // A to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (812.408:812.408:172655.000, 818.017:818.017:120828.000);
+        // B to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (932.506:932.506:188982.000, 838.031:838.031:122551.000);
     endspecify
 endmodule
 `endcelldefine

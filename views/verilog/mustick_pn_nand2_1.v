@@ -29,10 +29,10 @@ module mustick_pn_nand2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (4741.170:4741.170:1696370.000, 885.162:885.162:126141.000);
-        // B to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (5479.250:5479.250:1901750.000, 929.863:929.863:134166.000);
+        // A to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
+        if (B) (A -=> Y) = (4756.740:4756.740:1698990.000, 849.903:849.903:120833.000);
+        // B to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
+        if (A) (B -=> Y) = (5495.950:5495.950:1904480.000, 892.422:892.422:128518.000);
     endspecify
 endmodule
 `endcelldefine

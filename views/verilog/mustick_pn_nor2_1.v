@@ -29,10 +29,10 @@ module mustick_pn_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (1943.510:1943.510:447565.000, 822.887:822.887:112148.000);
-        // B to Y: cell_rise and cell_fall at 1330 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (1928.200:1928.200:444536.000, 822.336:822.336:112075.000);
+        // A to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (1958.370:1958.370:449519.000, 788.385:788.385:107446.000);
+        // B to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (1943.050:1943.050:446490.000, 787.844:787.844:107377.000);
     endspecify
 endmodule
 `endcelldefine
