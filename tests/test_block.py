@@ -8,7 +8,7 @@ from mustick.views import lef
 from mustick.macro import block
 from mustick.macro.block import (LEAST_RING_STAGES, SEL_BITS, BlockError, build, codes, conducting_loads, read_cells, ring_stages,
                                  ring_style, short, static_levels)
-from mustick.macro.views import lef_width, plan, sites, spice_subckt, verilog
+from mustick.macro.views import lef_width, plan, sites, spice_subckt, stepped_sites, verilog
 
 ALL = ["mustick_pn_inv_1", "mustick_pn_nand2_1", "mustick_pn_nor2_1", "mustick_cm_inv_1", "mustick_cm_nand2_1", "mustick_cm_nor2_1"]
 EIGHT = ALL + ["mustick_cm_inv_4", "mustick_cm_inv_16"]
@@ -211,3 +211,16 @@ def test_lef_widths(tmp_path):
     shutil.copy("tests/cases/block/off_site.lef", tmp_path / "mustick_cm_inv_1.lef")
     with pytest.raises(BlockError, match="sites wide"):
         sites("mustick_cm_inv_1", tmp_path)
+
+
+def test_stepped_sites_take_the_worst_tap_offset():
+    # taps at 28 and 88: the first cell moves to 29 and the second ends at 87
+    assert stepped_sites([29, 29], 60) == 87
+    # a tap under the only cell moves it by one site at worst
+    assert stepped_sites([1], 60) == 2
+    # a cell of a pitch less the tap fits, after the tap at 58 at worst; one site more does not
+    assert stepped_sites([59], 60) == 118
+    with pytest.raises(BlockError, match="a cell of 60 sites does not fit between taps 60 sites apart"):
+        stepped_sites([60], 60)
+    # unequal widths in either order: a tap just inside the 30-site cell leaves 30 sites empty, 30 + 46 = 76
+    assert stepped_sites([30, 8, 8], 60) == stepped_sites([8, 8, 30], 60) == 76
