@@ -1,67 +1,92 @@
 # Test macro
 
-mustick_macro puts every cell of the library on silicon in structures that a tester can measure through one output. Each cell gets a ring oscillator and a 16-stage delay chain, and every pseudo-NMOS cell also gets a 16-cell static-current bank. A decoder on `sel` picks one structure, gates that ring's enable, passes `chain_in` to that chain or bank alone, and a mux tree carries its output to `out`. The decoder and mux are built from our static CMOS cells, because the kit's cells do not hold their levels at 0.40 V. The macro is described once, in mustick/macro/block.py, and mustick/macro/views.py makes its views from that description. `python -m mustick.macro.views` writes the structural Verilog and the flow's placement plan, and the readout bench takes the macro's SPICE subcircuit from the same module. mustick/macro/rings.py gives the benches the same rings.
+mustick_macro puts every cell of the library on silicon in structures that a tester can measure through one output. Each cell gets a ring oscillator and a 16-stage delay chain, and every pseudo-NMOS cell also gets a 16-cell static-current bank. A decoder on `sel` picks one structure, gates that ring's enable, passes `chain_in` to that chain or bank alone, and opens that structure's first readout gate while `read_en` is high. A mux tree carries its output to a tapered driver onto `out`. The decoder and mux are built from our static CMOS cells, because the kit's cells do not hold their levels at 0.40 V. The macro is described once, in mustick/macro/block.py, and mustick/macro/views.py makes its views from that description. `python -m mustick.macro.views` writes the structural Verilog and the flow's placement plan, and the readout bench takes the macro's SPICE subcircuit from the same module. mustick/macro/rings.py gives the benches the same rings.
 
 | port | direction | function |
 |---|---|---|
-| sel[4:0] | input | selects one structure by its code |
+| sel[5:0] | input | selects one structure by its code |
 | en | input | high starts the selected ring, low stops every ring |
+| read_en | input | high passes the selected structure to `out`, low holds every first readout gate and `out` low |
 | chain_in | input | drives the selected chain or bank |
-| out | output | the selected structure's output |
+| out | output | the selected structure's output, through the cm_inv_1, cm_inv_4 and cm_inv_16 taper, for at most 100 fF |
 | VPWR, VGND | supply | one test supply, 0.40 V; met4 straps |
+
+The SPICE subcircuit takes its pins in this order, with the bus bit by bit (sel0 to sel5), then vpwr and vgnd.
 
 ## Structures
 
 | code | structure | cells | stopped state |
 |---|---|---|---|
-| 0 | ring_pn_inv | 12 mustick_pn_inv_1 and a cm_nand2 enable stage | alternate levels, enable stage high, 6 pn stages low |
+| 0 | ring_pn_inv | 10 mustick_pn_inv_1 and a cm_nand2 enable stage | alternate levels, enable stage high, 5 pn stages low |
 | 1 | chain_pn_inv | 16 mustick_pn_inv_1 | |
 | 2 | bank_pn_inv | 16 mustick_pn_inv_1, inputs and outputs joined | |
-| 3 | ring_pn_nand2 | 13 mustick_pn_nand2_1, enable on every B | every output high |
+| 3 | ring_pn_nand2 | 11 mustick_pn_nand2_1, enable on every B | every output high |
 | 4 | chain_pn_nand2 | 16 mustick_pn_nand2_1, B on the select line | |
 | 5 | bank_pn_nand2 | 16 mustick_pn_nand2_1, A and B of every copy on the drive, outputs joined | |
-| 6 | ring_pn_nor2 | 13 mustick_pn_nor2_1, inverted enable on every B | every output low |
+| 6 | ring_pn_nor2 | 11 mustick_pn_nor2_1, inverted enable on every B | every output low |
 | 7 | chain_pn_nor2 | 16 mustick_pn_nor2_1, B on the inverted select line | |
 | 8 | bank_pn_nor2 | 16 mustick_pn_nor2_1, A and B of every copy on the drive, outputs joined | |
-| 9 | ring_cm_inv | 12 mustick_cm_inv_1 and a cm_nand2 enable stage | alternate levels, enable stage high |
+| 9 | ring_cm_inv | 10 mustick_cm_inv_1 and a cm_nand2 enable stage | alternate levels, enable stage high |
 | 10 | chain_cm_inv | 16 mustick_cm_inv_1 | |
-| 11 | ring_cm_nand2 | 13 mustick_cm_nand2_1, enable on every B | every output high |
+| 11 | ring_cm_nand2 | 11 mustick_cm_nand2_1, enable on every B | every output high |
 | 12 | chain_cm_nand2 | 16 mustick_cm_nand2_1, B on the select line | |
-| 13 | ring_cm_nor2 | 13 mustick_cm_nor2_1, inverted enable on every B | every output low |
+| 13 | ring_cm_nor2 | 11 mustick_cm_nor2_1, inverted enable on every B | every output low |
 | 14 | chain_cm_nor2 | 16 mustick_cm_nor2_1, B on the inverted select line | |
+| 15 | ring_cm_inv_4 | 10 mustick_cm_inv_4 and a cm_nand2 enable stage | alternate levels, enable stage high |
+| 16 | chain_cm_inv_4 | 16 mustick_cm_inv_4 | |
+| 17 | ring_cm_inv_16 | 10 mustick_cm_inv_16 and a cm_nand2 enable stage | alternate levels, enable stage high |
+| 18 | chain_cm_inv_16 | 16 mustick_cm_inv_16 | |
 
-Codes 15 to 31 select nothing and hold `out` low. Later cells join in the Makefile's order, so their codes follow. The 15 structures hold 222 cells, and the decoder, enable gating and mux another 106, all of them ours.
+Codes 19 to 63 select nothing and hold `out` low. Later cells join in the Makefile's order, so their codes follow. A structure's name carries the cell's drive when it is above 1 (ring_cm_inv_4). The 19 structures hold 264 cells, and the decoder, enable gating, read gating, mux and taper another 135, all of them ours.
 
-Every ring has 13 inverting stages. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for a NAND2, low for a NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage and so has 12 stages of the cell. A NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line. A NOR2 ring takes the inverse of that, made by a NAND2 of `en` and the active-high select line.
+Every ring has an odd number of inverting stages, at least 11, the enable stage included. `RING_STAGES` in mustick/macro/block.py gives a cell more stages where the readout's swing rule needs them, and every ring now has 11, because the table holds no entry yet. The stopped-state table, the folded placement order, `conducting_loads` and the ro bench's rings all follow the count. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for a NAND2, low for a NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage and so has 10 stages of the cell. A NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line. A NOR2 ring takes the inverse of that, made by a NAND2 of `en` and the active-high select line.
 
-The decoder predecodes sel[1:0] and sel[3:2] into four active-low lines each (NAND2), joins one of each in a NOR2 and takes sel[4] in a last NAND2, which gives the active-low select line of each used code and, through an inverter, the active-high one. `chain_in` reaches a chain or bank through a NOR2 with its active-low select line, so a deselected chain's input stays low and toggling `chain_in` changes no other structure. A bank joins every input of each copy to that drive, so its joined output is low while `chain_in` is high and the bank is selected.
+The decoder predecodes sel[1:0] and sel[3:2] into four active-low lines each (NAND2) and sel[5:4] into four active-high lines (a NOR2 of the opposite literals, so one gate as well). A NOR2 joins the first two, and a NAND2 of that and the third gives the active-low select line of each used code and, through an inverter where a structure needs it, the active-high one. `chain_in` reaches a chain or bank through a NOR2 with its active-low select line, so a deselected chain's input stays low and toggling `chain_in` changes no other structure. A bank joins every input of each copy to that drive, so its joined output is low while `chain_in` is high and the bank is selected.
 
-The readout NANDs each structure's output with its select line. The tree above it alternates NAND2 and NOR2 levels, each of which is an OR in the sense that it receives, and an odd one out at a level passes through an inverter. Fifteen structures make four levels and a last inverter onto `out`. The first level has seven NAND2s (mux_l1_0 to mux_l1_6) and an inverter for the fifteenth leaf (mux_l1_pass), the second four NOR2s, the third two NAND2s and the fourth one NOR2 (mux_l4_0), which mux_out inverts onto `out`.
+## Readout path
 
-The decoder's logic is checked on the structural Verilog that the flow routes, build/block/mustick_macro.v, not on the description it was written from. `make logic` (mustick/macro/logic.py) reads that netlist, evaluates each cell from its cell.toml with the ring nets given as free levels, and drives all 32 codes with `en` and `chain_in` at both levels. `out` must follow the selected structure alone, every enable pin of every ring stage must run the selected ring only while `en` is high and hold every other ring stopped, and only the selected chain or bank may see `chain_in`. This matters because the readout bench drives the decoder's outputs from ideal sources in its reduced decks and simulates one code in its whole-macro run, so a ring whose enable stage took `en` alone would pass every simulation. tests/test_logic.py plants that fault in a copy of the generator (tests/cases/block/ring_enable_from_en.patch) and the check fails on it.
+Each structure's output enters the readout through its first readout gate, a NAND2 (mux_ring_pn_inv, for example) whose other input is the structure's read line. The read line of code C is a NOR2 of `read_en`'s inverse and the active-low select line, so it is high only while C is selected and `read_en` is high, in the same way as the ring enables are made from `en`. With `read_en` low every first readout gate sits high whatever its structure does, so the rest of the readout does not switch and `out` stays low. We measure frequency with `read_en` high, and running and stopped supply currents with it low, so that the readout's own switching is not counted as ring energy. `en` and `chain_in` do exactly the same at both levels of `read_en`.
 
-On silicon a ring's energy per cycle is its whole supply energy per period. The supply feeds the whole macro, so the running current less the current with the ring stopped leaves only the ring's dynamic part, and the stopped ring's own static current is added back as its conducting loads times one load's current. mustick/macro/energy.py does this sum, with one load's current taken as a bank's current step over 16. `conducting_loads` in mustick/macro/block.py counts the stopped ring's low pseudo-NMOS stages. There are 6 in ring_pn_inv and 13 in ring_pn_nor2, and ring_pn_nand2 has none, because every stage of it stops high.
+The first readout gates give their structures' outputs active low. The tree above them works in pairs of levels, a NAND2 level and then a NOR2 level, which together OR up to four active-low nets into one active-low net. Where a pair has fewer nets to merge than it could take, the other nets wait for the next pair, and the banks and chains merge first, so the rings take the shortest path. An odd one out within a pair goes through an inverter. With 19 structures the three banks and chain_pn_inv pass six levels (mux_l1 to mux_l6) and the other 15 structures four (mux_l3 to mux_l6). The tree's last net (mux_l6_0) is active low, and the taper's three inverters turn it onto `out` in the selected structure's own sense. The taper is taper_1 (mustick_cm_inv_1), taper_4 (mustick_cm_inv_4) and taper_16 (mustick_cm_inv_16), because a drive-1 gate cannot swing 100 fF at the fast rings' frequency.
+
+## Logic check
+
+The decoder's logic is checked on the structural Verilog that the flow routes, build/block/mustick_macro.v, not on the description it was written from. `make logic` (mustick/macro/logic.py) reads that netlist, evaluates each cell from its cell.toml with the ring nets given as free levels, and drives all 64 codes with `en`, `chain_in` and `read_en` at both levels. With `read_en` high, `out` must follow the selected structure alone and only its first readout gate may pass its input. With `read_en` low, every first readout gate must be held and `out` must stay low whatever the ring nets do. At both levels of `read_en`, every enable pin of every ring stage must run the selected ring only while `en` is high and hold every other ring stopped, and only the selected chain or bank may see `chain_in`. This matters because the readout bench drives the decoder's outputs from ideal sources in its reduced decks and simulates one code in its whole-macro run, so a ring whose enable stage took `en` alone would pass every simulation. tests/test_logic.py plants two faults in copies of the generator and the check fails on both. In tests/cases/block/ring_enable_from_en.patch the inverter rings' enable stages take `en` itself, and in tests/cases/block/leaf_on_select_line.patch ring_cm_inv's first readout gate takes the plain select line in place of its read line.
+
+## Energy
+
+On silicon a ring's energy per cycle is its whole supply energy per period. The supply feeds the whole macro, so the running current less the current with the ring stopped leaves only the ring's dynamic part, and the stopped ring's own static current is added back as its conducting loads times one load's current. mustick/macro/energy.py does this sum, with one load's current taken as a bank's current step over 16. `conducting_loads` in mustick/macro/block.py counts the stopped ring's low pseudo-NMOS stages. With 11-stage rings there are 5 in ring_pn_inv and 11 in ring_pn_nor2, and ring_pn_nand2 has none, because every stage of it stops high.
 
 ## Placement and routing
 
-flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/views.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. A ring's stages go in folded order (12, 0, 11, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits at the row's left end beside the tap's stage. A chain's or bank's first readout gate sits at the right end beside its last stage. The placer takes the decoder and mux, the kit's fill cells close the rows, and the router uses met1 to met4. The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. OpenROAD's antenna check then reads the gate and diffusion areas that our LEF gives each pin, and the flow stops on any violation, on a report it cannot read, and on a routed input pin that the check did not see (a cell LEF without ANTENNAGATEAREA). flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
+flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/views.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. The plan puts `out` on the die's left edge, on the met3 track nearest the middle of the taper's row, and the other pins go where OpenROAD's pin placer puts them. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. A ring's stages go in folded order (10, 0, 9, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits at the row's left end beside the tap's stage. A chain's or bank's first readout gate sits at the right end beside its last stage. The taper is one more group, placed from the left end of the taper's row with taper_16 beside the `out` pin. The placer takes the decoder and mux, the kit's fill cells close the rows, and the router uses met1 to met4.
 
-The block that `make block` built at source commit 354f6d5 has a die of 77.74 by 68.00 um in 21 rows of 145 sites, one row for each structure and six for the decoder and mux. It holds 328 of our cells, 46 taps and 248 fill cells. Its GDS is the same file (by SHA-256) as the one that `signoff run signoff/mustick.toml` checked in `make test` at source commit d6d6b60, whose netlist and plan differ from those of 354f6d5 only in their generator comment. In that run signoff's routed check passed: KLayout's and Magic's DRC of the whole GDS, LVS of its 1074 devices against our schematics, and every cell used as now drawn.
+Tapcell sets a row's taps 60 sites (27.6 um) apart, offset by half a pitch from the next row's, and those of the first and last rows 30 sites apart. The plan does not know their offsets. A cell of more than half a pitch steps over most taps, so the plan sizes the rows for the worst offset of the taps. The logic rows are the last, so the structures' rows have the wider pitch except the first.
 
-The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules, in the same `make block` at 354f6d5) gives each ring net's wire capacitance, read from build/block/mustick_macro.spef with the reader that the benches use. The readout's own nets are longer, and the last column gives the net from each ring's first readout gate to the mux tree.
+The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. A long met1 run to a gate can break the side-area antenna ratio, so after global routing OpenROAD's repair_antennas breaks such a run with a jumper to a higher layer. It inserts no diode, because a diode is a device that no schematic here holds. Without that step, `make block` on the sources of 6a3bc8e stopped on the read line of chain_cm_inv_16 (read_18), whose met1 side-area ratio was 814 against 400 in a die of 460 um, when mustick_cm_inv_16 was 30 sites wide and fitted only once between two taps. OpenROAD's antenna check then reads the gate and diffusion areas that our LEF gives each pin, and the flow stops on any violation, on a report it cannot read, and on a routed input pin that the check did not see (a cell LEF without ANTENNAGATEAREA). flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
+
+The block that `make block` built at source commit 3f0146b has a die of 253.00 by 70.72 um in 22 rows of 526 sites, one row for each of the 19 structures and three for the decoder, mux and taper. It holds 399 of our cells, 204 taps and 1,432 fill cells. chain_cm_inv_16 sets the row length, because two of its 29-site cells fit between a row's taps. In that run global routing found no antenna violation, so no jumper was inserted, and the router and the antenna check (663 gate pins on 363 nets) left no violation. `make logic` passed on its netlist, and `signoff run signoff/mustick.toml --only routed` passed on its GDS at the same commit: KLayout's and Magic's DRC of the whole GDS, LVS of its 2254 devices against our schematics, and every cell used as now drawn.
+
+The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules, in the same `make block`) gives each ring net's wire capacitance, read from build/block/mustick_macro.spef with the reader that the benches use. The readout's own nets are longer, and the last column gives the net from each ring's first readout gate to the mux tree.
 
 | ring | least (fF) | most (fF) | mean (fF) | tap (fF) | first readout gate's output (fF) |
 |---|---|---|---|---|---|
-| ring_pn_inv | 0.64 | 1.74 | 0.96 | 0.72 | 8.7 |
-| ring_pn_nand2 | 0.41 | 2.28 | 1.31 | 1.17 | 12.6 |
-| ring_pn_nor2 | 0.99 | 2.57 | 1.53 | 1.30 | 13.2 |
-| ring_cm_inv | 0.13 | 1.19 | 0.57 | 0.71 | 8.2 |
-| ring_cm_nand2 | 0.59 | 1.31 | 0.95 | 1.20 | 5.3 |
-| ring_cm_nor2 | 0.49 | 1.36 | 0.97 | 1.02 | 8.5 |
+| ring_pn_inv | 0.28 | 1.24 | 0.85 | 0.73 | 6.3 |
+| ring_pn_nand2 | 0.48 | 2.41 | 1.33 | 0.95 | 5.7 |
+| ring_pn_nor2 | 1.13 | 2.08 | 1.53 | 1.13 | 4.4 |
+| ring_cm_inv | 0.13 | 1.07 | 0.61 | 0.84 | 3.0 |
+| ring_cm_nand2 | 0.64 | 1.25 | 0.98 | 1.15 | 4.1 |
+| ring_cm_nor2 | 0.46 | 1.21 | 0.90 | 0.97 | 3.1 |
+| ring_cm_inv_4 | 0.28 | 1.86 | 1.11 | 0.82 | 2.1 |
+| ring_cm_inv_16 | 0.60 | 6.45 | 3.78 | 0.93 | 1.2 |
 
-The readout bench below uses every net's routed capacitance.
+The ring_cm_inv_16 nets are the longest because a tap falls between every second stage. Above the mux tree, the tree's last net (mux_l6_0) has 0.61 fF of wire, and the taper's nets taper_1, taper_4 and `out` have 0.64, 1.77 and 1.68 fF. Beyond the pin, `out` drives the 100 fF that the architecture states for the chip-level wire and level shifter.
+
+The readout bench uses every net's routed capacitance.
 
 ## Ring agreement
+
+The figures of this section and the next came from the 13-stage rings of the earlier macro (sel[4:0], a drive-1 mux gate into a bare pin), before the rings took 11 stages and the readout took `read_en` and the taper. They stand until they are rerun on this macro.
 
 The ro bench (mustick/benches/ro, run by signoff once per corner as `python -m mustick.benches.ro bench`) holds the three pseudo-NMOS rings exactly as the macro builds them, from the extracted cells, with 1 fF on every ring node and the readout's first gate on each tap. `en` is low at the operating point (the NOR2 ring's inverted enable high) and changes after 10 ns. Each corner's window comes from that corner's own Liberty prediction. It holds 8 periods of the slowest ring, and the largest time step is a hundredth of the fastest ring's period. The bench takes the period from the tap's rising mid-supply crossings, after dropping the first two, and predicts it from the corner's Liberty tables. Each stage's delay and output slew are looked up at its load, with its input slew the previous stage's output slew, until the slews repeat round the loop. The error is the difference of the two frequencies over the predicted one, and a ring with fewer than two whole periods reads 100. A stage whose slew or load lies outside its table fails the run. The stopped figure is the farthest any ring node sits from its stopped level at the operating point.
 
