@@ -28,9 +28,9 @@ def test_ring_net_missing_from_the_spef_fails():
 
 def test_routed_loads_of_every_ring_net(tmp_path):
     found = rings(["mustick_pn_inv_1"], CELLS)
-    spef = {f"ring_pn_inv_n{k:02d}": (k + 1) * FF for k in range(13)} | {"other": 1.0}
+    spef = {f"ring_pn_inv_n{k:02d}": (k + 1) * FF for k in range(11)} | {"other": 1.0}
 
-    assert net_loads(spef, found[0].nets, tmp_path) == {f"ring_pn_inv_n{k:02d}": (k + 1) * FF for k in range(13)}
+    assert net_loads(spef, found[0].nets, tmp_path) == {f"ring_pn_inv_n{k:02d}": (k + 1) * FF for k in range(11)}
 
 
 @pytest.mark.parametrize("old, new, message", [
