@@ -3,8 +3,9 @@ import hdl21 as h
 from sky130_hdl21 import Sky130MosParams as Mos
 from sky130_hdl21 import primitives as sky130
 
+# sizes from the sizing sweep, see notes.md
 FINGERS = 4
-PULL_DOWN_FINGER = Mos(w=0.42, l=0.5)
+PULL_DOWN_FINGER = Mos(w=0.42, l=0.35)
 PULL_UP_FINGER = Mos(w=0.675, l=0.15)
 
 
