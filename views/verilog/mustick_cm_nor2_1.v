@@ -29,10 +29,10 @@ module mustick_cm_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (812.408:812.408:172655.000, 818.017:818.017:120828.000);
-        // B to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (932.506:932.506:188982.000, 838.031:838.031:122551.000);
+        // A to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (822.003:822.003:174277.000, 832.958:832.958:122143.000);
+        // B to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (944.607:944.607:190816.000, 853.509:853.509:123896.000);
     endspecify
 endmodule
 `endcelldefine

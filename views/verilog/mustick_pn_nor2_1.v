@@ -29,10 +29,10 @@ module mustick_pn_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (1958.370:1958.370:449519.000, 788.385:788.385:107446.000);
-        // B to Y: cell_rise and cell_fall at 1260 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (1943.050:1943.050:446490.000, 787.844:787.844:107377.000);
+        // A to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (1951.960:1951.960:449026.000, 803.222:803.222:108626.000);
+        // B to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (1936.650:1936.650:445998.000, 802.680:802.680:108559.000);
     endspecify
 endmodule
 `endcelldefine
