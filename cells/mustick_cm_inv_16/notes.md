@@ -17,7 +17,7 @@ cell.toml gives the cell `drive = 16`, so the characteriser scales its load inde
 
 The cell is 24 sites wide (11.04 by 2.72 um) in the sky130_fd_sc_hd row, the fewest that the stick compiler fits. It is drawn as mustick_cm_inv_4 is, with sixteen poly columns. Each holds one pull-down finger under one pull-up finger, the contacts alternate between the rails and Y along both strips, and one li1 wire across the band joins the eight Y columns. A single poly contact at the left end of the band feeds every gate through the poly of the band, which runs the whole width of the cell. The pull-ups sit in a hole of the row's hvtp band, and the lvtn of the pull-downs keeps 0.19 um from the rail edge.
 
-SIGNOFF_DRAWN
+In `signoff run signoff/mustick.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt` on the tree of source commit eba7c61, every item of this cell passed, with an area of 30.03 um2. The run left out lock, routed, spec, goals and faults, and its only open items are the two of mustick_cm_inv_1 that signoff/pending lists.
 
 ## Sizing
 
@@ -54,8 +54,26 @@ These delays equal those of mustick_cm_inv_4 at a quarter of the load, as the sc
 
 ## Where the cell works
 
-SETTLE
+The settling bench (mustick/benches/settle.py) holds the cell's output within 10% of a rail at sf and fs, loaded by a copy of itself and 1 fF, nominally at -40, 25 and 100 C and under mismatch at 100 C in signoff's 200 samples, as the notes of mustick_cm_inv_1 describe. The cell settles at every corner and temperature. The worst vector ends 2.33% of VDD from its rail at fs and 100 C, the nominal static level of the sweep, and the bench estimated the node at 58.7 fF.
+
+| process | temperature, C | worst vector | distance from the rail, % of VDD |
+|---|---|---|---|
+| sf | -40 | A=0 | 0.008 |
+| sf | 25 | A=0 | 0.0105 |
+| sf | 100 | A=0 | 0.0178 |
+| fs | -40 | A=1 | 0.00921 |
+| fs | 25 | A=1 | 0.253 |
+| fs | 100 | A=1 | 2.33 |
+
+Under mismatch no sample lies beyond 10% and no run failed. The worst sample at fs is 3.01% of VDD (seed 123, A=1) and at sf 0.0233% (seed 6, A=0). These figures come from `make JOBS=2 settle` on the tree of source commit eba7c61 (`python -m mustick.benches.settle --jobs 2 --out build/settle` with the five cm cells), which ended with `settle bench PASS`.
 
 ## Characterisation
 
-CHARACTERISATION
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 8 to 150 fF. The figures come from views/lib as committed at source commit eba7c61, written by `make JOBS=3 views` (`python -m mustick.characterise --jobs 3`, build/char) on the tree of source commit c46e78f.
+
+| figure | tt_025C_0v40 | ss_n40C_0v40 |
+|---|---|---|
+| slew index | 26 ns to 63.9 us | 2.22 us to 22.3 ms |
+| load index | 8 to 150 fF | 8 to 150 fF |
+| pin capacitance of A | 23.8 fF | 22.0 fF |
+| leakage with A low and A high | 1.07 pW and 37.5 pW | 0.812 fW and 3.02 fW |

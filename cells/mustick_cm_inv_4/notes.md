@@ -17,7 +17,7 @@ cell.toml gives the cell `drive = 4`, so the characteriser scales its load index
 
 The cell is 7 sites wide (3.22 by 2.72 um) in the sky130_fd_sc_hd row, the fewest that the stick compiler fits. Each of the four poly columns holds one pull-down finger under one pull-up finger. The contacts alternate between the rails and Y along both strips (VGND, Y, VGND, Y, VGND below and VPWR, Y, VPWR, Y, VPWR above), so neighbouring fingers share their contacts. The two Y columns are joined across the band in li1. A single poly contact at the left end of the band feeds every gate, and the poly of the band runs from it to the last gate. The pull-ups sit in a hole of the row's hvtp band as in cm_inv_1, and the lvtn of the pull-downs keeps 0.19 um from the rail edge.
 
-SIGNOFF_DRAWN
+In `signoff run signoff/mustick.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt` on the tree of source commit eba7c61, every item of this cell passed, with an area of 8.758 um2. The run left out lock, routed, spec, goals and faults, and its only open items are the two of mustick_cm_inv_1 that signoff/pending lists.
 
 ## Sizing
 
@@ -60,8 +60,26 @@ The worst level is again at fs and 100 C with A high, where the lvt pull-downs h
 
 ## Where the cell works
 
-SETTLE
+The settling bench (mustick/benches/settle.py) holds the cell's output within 10% of a rail at sf and fs, loaded by a copy of itself and 1 fF, nominally at -40, 25 and 100 C and under mismatch at 100 C in signoff's 200 samples, as the notes of mustick_cm_inv_1 describe. The cell settles at every corner and temperature. The worst vector ends 2.33% of VDD from its rail at fs and 100 C, the nominal static level of the sweep, and the bench estimated the node at 15.4 fF.
+
+| process | temperature, C | worst vector | distance from the rail, % of VDD |
+|---|---|---|---|
+| sf | -40 | A=1 | 0.0108 |
+| sf | 25 | A=0 | 0.0105 |
+| sf | 100 | A=0 | 0.0178 |
+| fs | -40 | A=1 | 0.00921 |
+| fs | 25 | A=1 | 0.253 |
+| fs | 100 | A=1 | 2.33 |
+
+Under mismatch no sample lies beyond 10% and no run failed. The worst sample at fs is 4.12% of VDD (seed 15, A=1) and at sf 0.03% (seed 63, A=0). These figures come from `make JOBS=2 settle` on the tree of source commit eba7c61 (`python -m mustick.benches.settle --jobs 2 --out build/settle` with the five cm cells), which ended with `settle bench PASS`.
 
 ## Characterisation
 
-CHARACTERISATION
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 2 to 80 fF. The figures come from views/lib as committed at source commit eba7c61, written by `make JOBS=3 views` (`python -m mustick.characterise --jobs 3`, build/char) on the tree of source commit c46e78f.
+
+| figure | tt_025C_0v40 | ss_n40C_0v40 |
+|---|---|---|
+| slew index | 26 ns to 63.9 us | 2.22 us to 22.3 ms |
+| load index | 2 to 80 fF | 2 to 80 fF |
+| pin capacitance of A | 5.98 fF | 5.53 fF |
+| leakage with A low and A high | 0.268 pW and 9.38 pW | 0.259 fW and 0.729 fW |
