@@ -67,7 +67,8 @@ def measure(macro: block.Macro, ports: dict, ring: block.Structure, loads: dict,
     name = ring.name
     lines = [
         f"* {name} at {corner.name}: predicted period {predicted * 1e6:.4g} us; {reading.running_periods.count} whole "
-        f"periods at the tap with read_en low, {reading.read_periods.count} at out with read_en high; "
+        f"periods of {reading.running_periods.period * 1e6:.5g} us at the tap with read_en low, "
+        f"{reading.read_periods.count} of {reading.read_periods.period * 1e6:.5g} us at out with read_en high; "
         f"{clock.monotonic() - began:.1f} s",
         f"{name}_frequency_khz = {reading.frequency * 1e-3:.6g}",
         f"{name}_running_na = {reading.running * 1e9:.6g}",
