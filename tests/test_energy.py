@@ -5,10 +5,11 @@ import pytest
 
 from mustick.benches.energy import AGREEMENT, EnergyBenchError
 from mustick.benches.energy.__main__ import main
-from mustick.benches.energy.deck import WAVE, Timeline
+from mustick.benches.energy.deck import RING_RAIL, WAVE, Timeline, bank_deck, extent, ring_deck, states
 from mustick.benches.energy.figures import (Energy, Periods, Reading, average, energy, integral, read_bank, read_ring,
                                             whole_periods)
 from mustick.benches.energy.hand import switched_energy, within
+from mustick.benches.readout import OUT_LOAD
 from mustick.macro import block
 from mustick.macro.block import build, conducting_loads
 from mustick.macro.energy import EnergyError, energy_per_cycle, load_current
@@ -270,7 +271,6 @@ def test_hand_range(direct, inside):
 # the command
 
 def test_macro_without_read_en_fails():
-    from mustick.benches.energy.deck import states
     macro = build(["mustick_pn_inv_1", "mustick_cm_inv_1"], ROOT / "cells")
     macro.inputs = [one for one in macro.inputs if one[0] != "read_en"]
     ring = next(one for one in macro.structures if one.name == "ring_pn_inv")
@@ -284,3 +284,83 @@ def test_missing_spef_fails(tmp_path, monkeypatch, capsys):
                  "mustick_pn_inv_1", "mustick_cm_inv_1"])
     assert code == 1
     assert "none.spef" in capsys.readouterr().err
+
+
+# the deck's extent, on a small macro of our own
+
+def small_macro(readout_select="rsel_0"):
+    """A three-stage pn_inv ring on code 0 and a two-cell bank on code 1, with read_en on the
+    ring's first readout gate. sel[0] alone picks the code."""
+    def gate(name, cell, **pins):
+        return block.Instance(name, cell, pins)
+    nand, nor, inv, pn = block.NAND, block.NOR, block.INV, "mustick_pn_inv_1"
+    stages = [gate("s00", nand, A="n02", B="en_0", Y="n00"), gate("s01", pn, A="n00", Y="n01"),
+              gate("s02", pn, A="n01", Y="n02")]
+    ring = block.Structure("ring_pn_inv", "ring", pn, 0, list(stages), "n02", [(one, "A") for one in stages],
+                           {"n00": 1, "n01": 0, "n02": 1})
+    bank = block.Structure("bank_pn_inv", "bank", pn, 1, [gate(f"b{k}", pn, A="cin_1", Y="bank_y") for k in range(2)],
+                           "bank_y")
+    logic = [gate("en_b", inv, A="en", Y="en_b"), gate("en_0", nor, A="en_b", B="sel[0]", Y="en_0"),
+             gate("read_b", inv, A="read_en", Y="read_b"), gate("rsel_0", nor, A="read_b", B="sel[0]", Y="rsel_0"),
+             gate("sel_0", inv, A="sel[0]", Y="sel_0"),
+             gate("chain_b", inv, A="chain_in", Y="chain_b"), gate("selb_1", inv, A="sel[0]", Y="selb_1"),
+             gate("cin_1", nor, A="chain_b", B="selb_1", Y="cin_1"),
+             gate("m0", nand, A="n02", B=readout_select, Y="m0"), gate("m1", nand, A="bank_y", B="sel[0]", Y="m1"),
+             gate("mux", nand, A="m0", B="m1", Y="out")]
+    macro = block.Macro([pn], [ring, bank], logic, [("sel", block.SEL_BITS), ("en", 1), ("chain_in", 1), ("read_en", 1)],
+                        [("out", 1)])
+    return macro, block.read_cells([pn], ROOT / "cells"), ring
+
+
+def test_extent_of_a_small_macro():
+    macro, ports, ring = small_macro()
+    found = extent(macro, ports, ring)
+    assert [one.name for one in found.stages] == ["s00", "s01", "s02"]
+    assert [one.name for one in found.others] == ["en_0", "m0", "mux", "b0", "b1", "cin_1"]
+    assert found.bank.name == "bank_pn_inv"
+    assert found.held["en_b"] == {"stopped": 1, "running": 0, "read": 0, "chain_in_low": 1, "chain_in_high": 1}
+    assert found.held["rsel_0"] == {"stopped": 0, "running": 0, "read": 1, "chain_in_low": 0, "chain_in_high": 0}
+    assert found.held["m1"] == {"stopped": 1, "running": 1, "read": 1, "chain_in_low": 0, "chain_in_high": 1}
+    assert found.held["chain_b"]["chain_in_high"] == 0 and found.held["chain_b"]["chain_in_low"] == 1
+    assert set(found.held) == {"en_b", "sel[0]", "rsel_0", "m1", "chain_b", "selb_1"}
+    assert found.starts["stopped"]["n01"] == 0 and found.starts["chain_in_high"]["bank_y"] == 0
+
+
+def test_readout_gate_that_ignores_read_en_fails():
+    macro, ports, ring = small_macro(readout_select="sel_0")
+    with pytest.raises(EnergyBenchError, match="read_en low leaves"):
+        extent(macro, ports, ring)
+
+
+def test_ring_deck_starts_stopped_and_keeps_the_ring_on_its_own_source():
+    macro, ports, ring = small_macro()
+    found = extent(macro, ports, ring)
+    loads = {net: 1e-15 for net in found.driven}
+    text = ring_deck(found, ports, loads, SPAN, VDD, ["* title"], "wave.txt")
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    on_ring = sorted(line.split()[0] for line in lines if line.startswith("x") and RING_RAIL in line.split())
+    assert on_ring == ["xs00", "xs01", "xs02"]
+    en_b = next(line for line in lines if line.startswith("v_en_b "))
+    assert en_b.startswith("v_en_b en_b 0 pwl(0 {vdd} ")
+    read = next(line for line in lines if line.startswith("v_rsel_0 ")).split("pwl(")[1].rstrip(")").split()
+    assert read[0::2][-2:] == [f"{SPAN.read:.6g}", f"{SPAN.read + 0.01 * SPAN.period:.6g}"]
+    assert read[1::2] == ["0", "0", "0", "0", "{vdd}"]
+    assert "v_m1 m1 0 {vdd}" in lines
+    capacitors = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("cw_")}
+    assert set(capacitors) == set(found.driven)
+    assert capacitors["out"] == pytest.approx(1e-15 + OUT_LOAD)
+    assert ".nodeset v(n01)=0" in lines and ".nodeset v(n00)=0.4" in lines
+
+
+def test_bank_deck_steps_chain_in():
+    macro, ports, ring = small_macro()
+    found = extent(macro, ports, ring)
+    text = bank_deck(found, ports, {net: 1e-15 for net in found.driven}, VDD, ["* title"])
+    lines = text.splitlines()
+    assert "v_chain_b chain_b 0 {vdd}" in lines and "v_m1 m1 0 0" in lines and "v_sel0 sel0 0 {vdd}" in lines
+    control = lines[lines.index(".control"):]
+    assert control[:2] == [".control", "op"]
+    assert sorted(line for line in control if line.startswith("alter")) == ["alter v_chain_b dc = 0",
+                                                                               "alter v_m1 dc = 0.4"]
+    assert [line.split()[2] for line in control if line.startswith("echo")] == ["chain_in_low", "chain_in_high"]
