@@ -74,10 +74,12 @@ def test_bad_bank_fails(step, loads):
         load_current(step, loads)
 
 
-def test_stopped_pn_inv_ring_has_six_conducting_loads():
+def test_stopped_pn_inv_ring_conducting_loads():
+    stages = block.ring_stages("mustick_pn_inv_1")
     ring = next(one for one in build(["mustick_pn_inv_1"]).structures if one.name == "ring_pn_inv")
-    assert sum(stage.cell == "mustick_pn_inv_1" for stage, _ in ring.loop) == 12
-    assert conducting_loads(ring) == 6
+    assert sum(stage.cell == "mustick_pn_inv_1" for stage, _ in ring.loop) == stages - 1
+    # The NAND2 enable stage stops high, so every second pn_inv stage after it stops low.
+    assert conducting_loads(ring) == (stages - 1) // 2
 
 
 def test_just_past_zero_own_current_fails():
@@ -364,3 +366,27 @@ def test_bank_deck_steps_chain_in():
     assert sorted(line for line in control if line.startswith("alter")) == ["alter v_chain_b dc = 0",
                                                                                "alter v_m1 dc = 0.4"]
     assert [line.split()[2] for line in control if line.startswith("echo")] == ["chain_in_low", "chain_in_high"]
+
+
+def test_ngspice_error_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    cells = ["mustick_pn_inv_1", "mustick_cm_inv_1"]
+    macro = build(cells, ROOT / "cells")
+    nets = sorted({net for one in macro.instances for net in one.pins.values()})
+    spef = tmp_path / "block.spef"
+    spef.write_text("*C_UNIT 1 FF\n" + "".join(f"*D_NET {net} 1.0\n" for net in nets))
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for cell in block.read_cells(cells, ROOT / "cells"):
+        (netlists / f"{cell}.spice").write_text(f".subckt {cell} A\nxbroken A\n")
+    code = main(["--spef", str(spef), "--netlists", str(netlists), "--out", str(tmp_path / "run"),
+                 "--ring", "ring_cm_inv", *cells])
+    assert code == 1
+    assert "ngspice exited" in capsys.readouterr().err
+
+
+def test_unknown_ring_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    code = main(["--out", str(tmp_path), "--ring", "ring_cm_nand2", "mustick_pn_inv_1", "mustick_cm_inv_1"])
+    assert code == 1
+    assert "ring_cm_nand2" in capsys.readouterr().err
