@@ -191,7 +191,7 @@ def ring_deck(found: Extent, ports: dict, loads: dict, span: Timeline, vdd: floa
     lines = [*header, f"* energy bench: {found.ring.name} (code {found.ring.code}) stopped, running, then read out", "",
              *_body(found, ports, loads, "stopped", ramps, vdd)]
     return "\n".join(lines + [
-        "", ".control", f"stop after {STEP_LIMIT}", f"tran {span.step:.6g} {span.stop:.6g} 0 {span.step:.6g}",
+        "", ".control", f"stop after {STEP_LIMIT}", f"tran {span.step:.12g} {span.stop:.12g} 0 {span.step:.12g}",
         f"let tap = v({views.spice_name(found.ring.output)})", "let out = v(out)", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {wave} {' '.join(WAVE[1:])}", ".endc", ".end", ""])
 
