@@ -7,12 +7,12 @@ gates comes from a source at the level that the code on sel gives, as in the rea
 reduced decks. One supply feeds the whole deck, and the ring's stages draw their share through
 a 0 V source of their own, so one run gives both the current that silicon sees and the ring's.
 
-The deck stands in for the whole macro because the silicon method only ever takes differences
-of that one supply's current: running less stopped, read_en high less low, and the bank's output
-low less high. A gate outside the deck keeps its inputs in every one of those states, apart from
-the inverters and gates that buffer en, read_en and chain_in themselves, so its current is the
-same in each and cancels. Those buffers only change which static level they hold, and the
-decoder keeps sel fixed throughout.
+The deck stands in for the whole macro because the silicon method only takes differences of that
+one supply's current, each between two states at one code on sel: running less stopped, read_en
+high less low, and the bank's output low less high. A gate outside the deck holds its output in
+both states of each pair. Only the inverters on en, read_en and chain_in and the decoder gates
+that they feed see an input move, and they trade one static level for another, which moves their
+leakage and nothing else. The deck is refused when a net that feeds it has no fixed level.
 """
 
 from __future__ import annotations
