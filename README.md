@@ -57,7 +57,7 @@ The process kit is sky130A under `$PDK_ROOT`.
 | mustick/draw/ | stick parser, layout compiler and the rule table |
 | mustick/views/ | schematic, LEF, Liberty and Verilog writers, and the Liberty tables read back for look-ups (tables.py) |
 | mustick/characterise/ | the characteriser |
-| mustick/sizing/ | sizing sweeps: the pseudo-NMOS one (pn.py, with its cells and grid in pn_cells.py and its decks in pn_decks.py) and the static CMOS one (cm.py), and the corners and draws both judge at (judged.py) |
+| mustick/sizing/ | sizing sweeps: the pseudo-NMOS one (pn.py, with its cells and grid in pn_cells.py and its decks in pn_decks.py) and the static CMOS one (cm.py, with its cells in cm_cells.py, decks in cm_decks.py, rule in cm_rule.py and tables in cm_report.py), and the corners and draws both judge at (judged.py) |
 | mustick/macro/ | the test macro's description (block.py), its Verilog, SPICE subcircuit and placement plan (views.py), the logic check of that Verilog (logic.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
 | mustick/benches/ | the ro bench (ro/), the readout bench (readout/, a reduced deck per ring and the whole-macro run), the skew-corner, settling and ring benches |
 | mustick/ | cell.toml reader, the ngspice deck runner with its measure and waveform readers (spice.py), and the extracted-netlist reader, which every stage uses |

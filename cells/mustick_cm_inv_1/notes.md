@@ -26,7 +26,7 @@ In `make test` at source commit 951d152, `signoff run signoff/mustick.toml` pass
 
 The pull-down is lvt because the readout reads lvt pull-down cells and must keep up with them. The pull-up is pfet_01v8, in a hole of the hvtp band, because the kit's pfet_01v8_hvt carries femtoamperes at ss and -40 C, which is why the kit's mux2_1 fails there. pfet_01v8_lvt does not fit the row.
 
-The sizing sweep (`choose` and `confirm` in mustick/sizing/cm.py) chose these sizes. It simulates each candidate from its own netlist without layout parasitics. Static levels come from operating points for every input vector, with ideal inputs. Delays come from the cell driven by a copy of itself and driving another copy plus 1 fF, at tt and 25 C and at ss and -40 C. The rule is as follows.
+The sizing sweep (`choose` in mustick/sizing/cm_rule.py and `confirm` in mustick/sizing/cm.py) chose these sizes. It simulates each candidate from its own netlist without layout parasitics. Static levels come from operating points for every input vector, with ideal inputs. Delays come from the cell driven by a copy of itself and driving another copy plus 1 fF, at tt and 25 C and at ss and -40 C. The rule is as follows.
 1. A candidate qualifies when every nominal static level lies within 5% of VDD of its rail at tt, ss, ff and sf at 0.40 V, at tt at 0.50 V and at fs at 0.40 V, at -40, 25 and 100 C and for every input vector. It must also fit 4 sites for the inverter, or 5 for the two-input cells. The 5% is half the settling bench's limit and leaves margin for the layout's parasitics. The width limit keeps a drive-1 cell near the kit's own, which are 3 sites.
 2. Rise over fall at tt and 25 C must lie between 1/1.2 and 1.2.
 3. In 200 mismatch samples of seed 1, every sample must stay within 8% of VDD of its rail at every corner, temperature and vector of step 1. The samples are drawn as the notes of mustick_pn_inv_1 describe (Mismatch draws).
