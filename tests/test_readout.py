@@ -13,11 +13,14 @@ from mustick import spice
 from mustick.characterise.corners import read as read_corners
 from mustick.macro import block, views
 from mustick.benches.ro.predict import Prediction, Step
-from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency
-from mustick.benches.readout.__main__ import main, predictions
-from mustick.benches.readout.path import path_deck, path_error
-from mustick.benches.readout.whole import (EDGES, Edge, Window, converged, drift_pct, judge, macro_deck, probes,
-                                           ring_nets, slowest_edge, window)
+from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency, given, readout_stages
+from mustick.benches.readout.__main__ import duration, main, predictions, table
+from mustick.benches.readout.delays import Delay, Tap, edge_delays, slowest, stage_delay, tap_phases
+from mustick.benches.readout.path import PathReading, path_deck, path_reading
+from mustick.benches.readout.path import probes as path_probes
+from mustick.benches.readout.swing import distance_pct, swing_pct
+from mustick.benches.readout.whole import (EDGES, Edge, Window, converged, drift_pct, judge, macro_deck, ports_line,
+                                           probes, ring_nets, slowest_edge, window)
 from mustick.benches.readout.whole import run as run_whole
 from mustick.views.tables import Library
 
@@ -114,64 +117,231 @@ def test_drift_takes_the_farthest_sample_from_the_level():
 PERIOD = 1e-5
 
 
-def path_wave(path, ring, ratio, names=None):
-    """8 periods of the tap at 1/PERIOD, and out at ratio times that."""
-    time = [k * PERIOD / 500 for k in range(8 * 500 + 1)]
-    names = names or ("time", "v(out)", f"v({views.spice_name(ring.output)})")
-    return write_wave(path, names, [time, sine(time, ratio / PERIOD), sine(time, 1 / PERIOD)])
+def pn_inv_path():
+    macro, ports, rings = structures(TWO)
+    ring = rings["ring_pn_inv"]
+    return ring, readout_stages(macro, ports, ring)
+
+
+def path_wave(path, ring, stages, ratio=1.0, delay=0.0, out=None, nodes=None, names=None, points=500):
+    """8 periods of the tap at 1/PERIOD; each readout node inverts the one before it a delay later,
+    and out runs at ratio times the tap's frequency unless given. nodes[net](time) replaces a node."""
+    time = [k * PERIOD / points for k in range(8 * points + 1)]
+    waves = {}
+    for k, (_, _, net) in enumerate(stages):
+        shifted = sine([t - (k + 1) * delay for t in time], 1 / PERIOD)
+        waves[net] = [VDD - value for value in shifted] if k % 2 == 0 else shifted
+    if ratio != 1.0:
+        waves["out"] = sine(time, ratio / PERIOD)
+    if out is not None:
+        waves["out"] = out(time)
+    for net, wave in (nodes or {}).items():
+        waves[net] = wave(time)
+    columns = [time, waves["out"], sine(time, 1 / PERIOD), *(waves[net] for _, _, net in stages if net != "out")]
+    return write_wave(path, names or ("time", *path_probes(ring, stages)), columns)
+
+
+def reading_of(tmp_path, **options):
+    ring, stages = pn_inv_path()
+    return path_reading(path_wave(tmp_path / "wave.txt", ring, stages, **options), ring, stages, PERIOD, VDD)
 
 
 @pytest.mark.parametrize("ratio, expected", [(1.0101, 1.01), (1 / 1.0101, 100 * (1 - 1 / 1.0101)),
                                              (1.0099, 0.99), (1 / 1.0099, 100 * (1 - 1 / 1.0099))])
 def test_path_error_just_past_and_just_inside_one_percent(tmp_path, ratio, expected):
-    _, _, rings = structures(TWO)
-    ring = rings["ring_pn_inv"]
-    error = path_error(path_wave(tmp_path / "wave.txt", ring, ratio), ring, PERIOD, VDD)
+    error = reading_of(tmp_path, ratio=ratio).error
     assert error == pytest.approx(expected, abs=1e-4)
     assert (error > 1) == (expected > 1)
 
 
 def test_path_error_of_a_stopped_out_and_a_stopped_tap(tmp_path):
-    _, _, rings = structures(TWO)
-    ring = rings["ring_pn_inv"]
-    time = [k * PERIOD / 100 for k in range(801)]
-    names = ("time", "v(out)", "v(ring_pn_inv_n12)")
-    stopped = write_wave(tmp_path / "out.txt", names, [time, [VDD] * len(time), sine(time, 1 / PERIOD)])
-    assert path_error(stopped, ring, PERIOD, VDD) == 100
-    stopped = write_wave(tmp_path / "tap.txt", names, [time, sine(time, 1 / PERIOD), [0.0] * len(time)])
+    assert reading_of(tmp_path, out=lambda time: [VDD] * len(time)).error == 100
+    ring, stages = pn_inv_path()
+    path = path_wave(tmp_path / "tap.txt", ring, stages)
+    rows = path.read_text().splitlines()
+    rows[1:] = [" ".join([*row.split()[:2], "0", *row.split()[3:]]) for row in rows[1:]]
+    path.write_text("\n".join(rows) + "\n")
     with pytest.raises(ReadoutError, match="did not oscillate"):
-        path_error(stopped, ring, PERIOD, VDD)
+        path_reading(path, ring, stages, PERIOD, VDD)
 
 
 def test_path_error_leaves_out_a_glitch_before_the_settling_period(tmp_path):
-    _, _, rings = structures(TWO)
-    ring = rings["ring_pn_inv"]
-    time = [k * PERIOD / 500 for k in range(8 * 500 + 1)]
-    tap = sine(time, 1 / PERIOD)
-    out = [0.0 if 0.6 * PERIOD < t < 0.65 * PERIOD else value for t, value in zip(time, tap)]
-    path = write_wave(tmp_path / "wave.txt", ("time", "v(out)", "v(ring_pn_inv_n12)"), [time, out, tap])
-    assert path_error(path, ring, PERIOD, VDD) == pytest.approx(0, abs=1e-6)
-    late = [0.0 if 1.6 * PERIOD < t < 1.65 * PERIOD else value for t, value in zip(time, tap)]
-    path = write_wave(tmp_path / "wave.txt", ("time", "v(out)", "v(ring_pn_inv_n12)"), [time, late, tap])
-    assert path_error(path, ring, PERIOD, VDD) > 1
+    def glitch(begin):
+        def out(time):
+            return [0.0 if begin * PERIOD < t < (begin + 0.05) * PERIOD else value
+                    for t, value in zip(time, sine(time, 1 / PERIOD))]
+        return out
+
+    assert reading_of(tmp_path, out=glitch(0.6)).error == pytest.approx(0, abs=1e-6)
+    assert reading_of(tmp_path, out=glitch(1.6)).error > 1
 
 
 @pytest.mark.parametrize("kind", ["missing", "header", "number", "time"])
-def test_path_error_of_an_unreadable_wave_fails(tmp_path, kind):
-    _, _, rings = structures(TWO)
-    ring = rings["ring_pn_inv"]
-    path = path_wave(tmp_path / "wave.txt", ring, 1.0)
-    assert path_error(path, ring, PERIOD, VDD) == pytest.approx(0, abs=1e-6)
+def test_path_reading_of_an_unreadable_wave_fails(tmp_path, kind):
+    ring, stages = pn_inv_path()
+    path = path_wave(tmp_path / "wave.txt", ring, stages)
+    assert path_reading(path, ring, stages, PERIOD, VDD).error == pytest.approx(0, abs=1e-6)
     garble(path, kind)
     with pytest.raises(ReadoutError):
-        path_error(path, ring, PERIOD, VDD)
+        path_reading(path, ring, stages, PERIOD, VDD)
 
 
-def test_path_error_wants_the_selected_rings_tap(tmp_path):
-    _, _, rings = structures(TWO)
-    path = path_wave(tmp_path / "wave.txt", rings["ring_pn_inv"], 1.0)
+def test_path_reading_wants_the_selected_rings_tap_and_path(tmp_path):
+    macro, ports, rings = structures(TWO)
+    ring, stages = pn_inv_path()
+    path = path_wave(tmp_path / "wave.txt", ring, stages)
+    other = rings["ring_cm_nand2"]
     with pytest.raises(ReadoutError, match="header"):
-        path_error(path, rings["ring_cm_nand2"], PERIOD, VDD)
+        path_reading(path, other, readout_stages(macro, ports, other), PERIOD, VDD)
+
+
+def test_path_reading_of_a_clean_path(tmp_path):
+    reading = reading_of(tmp_path, delay=PERIOD / 50)
+    assert reading.error == pytest.approx(0, abs=1e-6)
+    assert reading.swing == pytest.approx(0, abs=1e-6)
+    assert reading.tap.half_period == pytest.approx(PERIOD / 2, rel=1e-4)
+    assert reading.slowest.delay == pytest.approx(PERIOD / 50, rel=1e-3)
+
+
+@pytest.mark.parametrize("net", ["mux_ring_pn_inv", "mux_l1_0", "out"])
+def test_path_reading_finds_a_short_swing_on_any_node(tmp_path, net):
+    # the node swings 0.04 to 0.35992 V: 10.02% short of the high rail, 10% from the low one
+    def short(time):
+        return [0.04 + 0.7998 * value for value in sine(time, 1 / PERIOD)]
+
+    reading = reading_of(tmp_path, nodes={net: short})
+    assert reading.swing == pytest.approx(10.02) and reading.node == net
+
+
+def test_path_reading_counts_the_swing_after_the_settling_period(tmp_path):
+    # a node that starts stuck and swings in full from the counting window on
+    def late(time):
+        return [0.2 if t < 0.9 * PERIOD else value for t, value in zip(time, sine(time, 1 / PERIOD))]
+
+    assert reading_of(tmp_path, nodes={"mux_l1_0": late}).swing == pytest.approx(0, abs=1e-6)
+
+
+def test_the_tap_is_not_a_readout_node(tmp_path):
+    ring, stages = pn_inv_path()
+    assert ring.output not in [net for _, _, net in stages]
+    assert path_probes(ring, stages) == ["v(out)", f"v({ring.output})", "v(mux_ring_pn_inv)", "v(mux_l1_0)", "v(mux_l2_0)"]
+
+
+# the swing rule
+
+@pytest.mark.parametrize("high, fails", [(0.8999, True), (0.9001, False)])
+def test_a_node_just_short_of_ninety_percent(high, fails):
+    distance = distance_pct([0.0, high * VDD, 0.0], VDD)
+    assert distance == pytest.approx(100 * (1 - high)) and (distance > 10) == fails
+
+
+@pytest.mark.parametrize("low, fails", [(0.1001, True), (0.0999, False)])
+def test_a_node_just_past_ten_percent_at_its_low_end(low, fails):
+    distance = distance_pct([VDD, low * VDD, VDD], VDD)
+    assert distance == pytest.approx(100 * low) and (distance > 10) == fails
+
+
+def test_a_node_takes_the_farther_of_its_two_rails():
+    assert distance_pct([0.02, 0.37], VDD) == pytest.approx(7.5)
+    assert distance_pct([0.03, 0.39], VDD) == pytest.approx(7.5)
+
+
+def test_a_node_beyond_its_rails_is_at_them():
+    assert distance_pct([-0.001, 0.401], VDD) == 0.0
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_the_worst_node_in_both_orders(first, second):
+    waves = {first: [0.0, 0.37], second: [0.02, 0.4]}       # 7.5 and 5
+    assert swing_pct(waves, VDD) == (pytest.approx(7.5), first)
+    waves = {first: [0.02, 0.4], second: [0.0, 0.37]}
+    assert swing_pct(waves, VDD) == (pytest.approx(7.5), second)
+
+
+@pytest.mark.parametrize("values", [[], [0.0, math.nan, 0.4], [0.0, math.inf]])
+def test_an_empty_or_garbled_node_fails(values):
+    with pytest.raises(ReadoutError):
+        swing_pct({"a": [0.0, 0.4], "b": values}, VDD)
+
+
+def test_no_node_fails():
+    with pytest.raises(ReadoutError, match="no readout node"):
+        swing_pct({}, VDD)
+
+
+# stage delays
+
+def edges(step, rises, falls, stop, high_first=False):
+    """A sampled logic wave that rises and falls at the given times, with edges of one step."""
+    time = [k * step for k in range(int(stop / step) + 1)]
+    changes = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    values = []
+    for t in time:
+        level = int(high_first)
+        for at, to in changes:
+            if at <= t:
+                level = to
+        values.append(level * VDD)
+    return time, values
+
+
+def inverted(rises, falls, rise_delay, fall_delay):
+    """An inverter's output: it falls after its input rises and rises after its input falls."""
+    return [t + rise_delay for t in falls], [t + fall_delay for t in rises]
+
+
+def test_delay_of_each_edge():
+    step = 1e-9
+    rises, falls = [k * 1e-6 for k in range(1, 9)], [k * 1e-6 + 0.5e-6 for k in range(1, 9)]
+    time, before = edges(step, rises, falls, 9e-6)
+    out_rises, out_falls = inverted(rises, falls, 30e-9, 70e-9)
+    _, after = edges(step, out_rises, out_falls, 9e-6, high_first=True)
+    rising, falling = stage_delay("s", time, before, after, VDD, 2e-6)
+    assert rising.rising and rising.delay == pytest.approx(70e-9, abs=2 * step)
+    assert not falling.rising and falling.delay == pytest.approx(30e-9, abs=2 * step)
+
+
+def test_the_last_input_edge_has_no_bound_and_is_left_out():
+    time = [k * 1e-9 for k in range(4001)]
+    before = [VDD if 1e-6 <= t < 2e-6 or t >= 3e-6 else 0.0 for t in time]
+    after = [0.0 if 1.01e-6 <= t < 2.01e-6 or t >= 3.01e-6 else VDD for t in time]
+    assert edge_delays(time, before, after, VDD, 0, True) == [pytest.approx(10e-9, abs=2e-9)]
+
+
+def test_an_output_that_misses_an_edge_has_no_delay():
+    time = [k * 1e-9 for k in range(6001)]
+    before = [VDD if (t % 1e-6) >= 0.5e-6 else 0.0 for t in time]
+    after = [VDD - value if t < 3e-6 else 0.3 for t, value in zip(time, before)]
+    found = stage_delay("s", time, before, after, VDD, 0)
+    assert [one.delay for one in found] == [None, None]
+
+
+def test_a_stage_whose_input_never_moves_is_left_out():
+    time = [k * 1e-9 for k in range(2001)]
+    assert stage_delay("s", time, [0.1] * len(time), [0.3] * len(time), VDD, 0) == []
+
+
+@pytest.mark.parametrize("first, second", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_slowest_stage_in_both_orders(first, second):
+    found = slowest([Delay("a", True, first), Delay("a", False, 1e-6), Delay("b", False, second)])
+    assert found.delay == 5e-6 and found.stage == ("b" if second > first else "a")
+
+
+def test_a_missed_edge_is_slower_than_any_delay():
+    found = slowest([Delay("a", True, 1.0), Delay("b", False, None)])
+    assert found.stage == "b" and found.delay is None
+    with pytest.raises(ReadoutError, match="no readout stage"):
+        slowest([])
+
+
+def test_tap_phases_of_an_unequal_wave():
+    time = [k * 1e-8 for k in range(1001)]
+    values = [VDD if (t % 1e-6) < 0.3e-6 else 0.0 for t in time]
+    tap = tap_phases(time, values, VDD, 0)
+    assert tap.half_period == pytest.approx(0.5e-6, rel=1e-3)
+    assert tap.high == pytest.approx(0.3e-6, rel=1e-2) and tap.low == pytest.approx(0.7e-6, rel=1e-2)
+    with pytest.raises(ReadoutError, match="fewer than two periods"):
+        tap_phases(time, values, VDD, 8.5e-6)
 
 
 # the whole macro's wave
@@ -180,23 +350,30 @@ WHOLE = 1e-5                      # the selected ring's predicted period
 SLOWEST = Edge(1e-6, "ring_pn_nand2_s03", True)
 
 
-def whole_wave(path, macro, ring, span, tap=None, moves=None, names=None):
-    """out and the selected tap at 1/WHOLE, and every deselected ring net at its stopped level,
-    moved towards the other rail by moves[net] = (from, share of VDD)."""
+def chosen(selected="ring_cm_inv", cells=THREE):
+    """The macro, the selected ring, its readout stages and the window."""
+    macro, ports, rings = structures(cells)
+    return macro, rings[selected], readout_stages(macro, ports, rings[selected]), window(WHOLE, SLOWEST)
+
+
+def whole_wave(path, macro, ring, stages, span, tap=None, moves=None, nodes=None, names=None):
+    """out, the selected tap and its readout nodes at 1/WHOLE in full swing, and every deselected
+    ring net at its stopped level, moved towards the other rail by moves[net] = (from, share of VDD).
+    nodes[net](time) replaces a readout node or out."""
     time = [k * WHOLE / 100 for k in range(int(span.stop / (WHOLE / 100)) + 2)]
-    columns = [time, sine(time, 1 / WHOLE), tap(time) if tap else sine(time, 1 / WHOLE)]
+    waves = {net: sine(time, 1 / WHOLE) for _, _, net in stages} | {net: wave(time) for net, wave in (nodes or {}).items()}
+    columns = [time, waves["out"], tap(time) if tap else sine(time, 1 / WHOLE)]
     for net, level in ring_nets(macro, ring):
         start, share = (moves or {}).get(net, (math.inf, 0.0))
         towards = -1 if level else 1
         columns.append([level * VDD + (towards * share * VDD if t >= start else 0.0) for t in time])
-    return write_wave(path, names or ["time", *probes(macro, ring)], columns)
+    columns += [waves[net] for _, _, net in stages if net != "out"]
+    return write_wave(path, names or ["time", *probes(macro, ring, stages)], columns)
 
 
 def whole(tmp_path, selected="ring_cm_inv", **options):
-    macro, _, rings = structures(THREE)
-    span = window(WHOLE, SLOWEST)
-    return judge(whole_wave(tmp_path / "macro.txt", macro, rings[selected], span, **options), macro, rings[selected],
-                 span, VDD)
+    macro, ring, stages, span = chosen(selected)
+    return judge(whole_wave(tmp_path / "macro.txt", macro, ring, stages, span, **options), macro, ring, stages, span, VDD)
 
 
 @pytest.mark.parametrize("selected", ["ring_pn_inv", "ring_cm_inv", "ring_cm_nand2"])
@@ -224,27 +401,25 @@ def test_a_tap_just_short_of_two_periods_fails(tmp_path, cut, passes):
 
 
 def test_out_that_never_moves_reads_100(tmp_path):
-    macro, _, rings = structures(THREE)
-    ring, span = rings["ring_cm_inv"], window(WHOLE, SLOWEST)
-    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    macro, ring, stages, span = chosen()
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, stages, span)
     rows = path.read_text().splitlines()
     rows[1:] = [" ".join([row.split()[0], "0.4", *row.split()[2:]]) for row in rows[1:]]
     path.write_text("\n".join(rows) + "\n")
-    assert judge(path, macro, ring, span, VDD).error == 100
+    assert judge(path, macro, ring, stages, span, VDD).error == 100
 
 
 def test_a_deselected_ring_whose_first_stage_moves_fails(tmp_path):
-    macro, _, rings = structures(THREE)
-    first = rings["ring_pn_inv"].loop[0][0].pins["Y"]
-    span = window(WHOLE, SLOWEST)
+    macro, _, _, span = chosen()
+    first = next(one for one in macro.structures if one.name == "ring_pn_inv").loop[0][0].pins["Y"]
     reading = whole(tmp_path, moves={first: (2 * span.start + SLOWEST.delay, 0.5)})
     assert reading.drift == pytest.approx(50) and reading.net == first
 
 
 def test_a_deselected_ring_enabled_from_the_start_at_its_switching_point_fails(tmp_path):
     # every net sits at mid-supply from the first time point and never moves from there
-    macro, _, rings = structures(THREE)
-    moves = {net: (0.0, 0.5) for net in rings["ring_cm_nand2"].stopped}
+    macro, _, _, _ = chosen()
+    moves = {net: (0.0, 0.5) for net in next(one for one in macro.structures if one.name == "ring_cm_nand2").stopped}
     reading = whole(tmp_path, moves=moves)
     assert reading.drift == pytest.approx(50) and reading.net.startswith("ring_cm_nand2_n")
 
@@ -255,14 +430,39 @@ def test_a_ring_net_just_past_ten_percent(tmp_path, share, fails):
     assert reading.drift == pytest.approx(100 * share) and (reading.drift > 10) == fails
 
 
-def test_only_ring_nets_are_probed():
+def test_only_ring_nets_and_the_selected_path_are_probed():
     # an inner node of a series stack has no stopped level, so nothing inside a cell is probed
-    macro, _, rings = structures(THREE)
-    ring = rings["ring_cm_inv"]
-    names = probes(macro, ring)
+    macro, ring, stages, _ = chosen()
+    rings = {one.name: one for one in macro.structures}
+    names = probes(macro, ring, stages)
+    deselected = [f"v(xm.{name}_n{k:02d})" for name in ("ring_pn_inv", "ring_cm_nand2") for k in range(block.RING_STAGES)]
     assert names[:2] == ["v(out)", "v(xm.ring_cm_inv_n12)"]
-    assert names[2:] == [f"v(xm.{name}_n{k:02d})" for name in ("ring_pn_inv", "ring_cm_nand2") for k in range(block.RING_STAGES)]
+    assert names[2:2 + len(deselected)] == deselected
+    assert names[2 + len(deselected):] == [f"v(xm.{net})" for _, _, net in stages[:-1]]
+    assert [net for _, _, net in stages][-1] == "out"
     assert dict(ring_nets(macro, ring)) == rings["ring_pn_inv"].stopped | rings["ring_cm_nand2"].stopped
+
+
+@pytest.mark.parametrize("high, fails", [(0.8999, True), (0.9001, False)])
+def test_a_selected_path_node_just_short_of_ninety_percent(tmp_path, high, fails):
+    _, _, stages, _ = chosen()
+    net = stages[1][2]
+
+    def short(time):
+        return [high * value for value in sine(time, 1 / WHOLE)]
+
+    reading = whole(tmp_path, nodes={net: short})
+    assert reading.swing == pytest.approx(100 * (1 - high)) and reading.node == net and (reading.swing > 10) == fails
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_worst_selected_path_node_in_both_orders(tmp_path, first, second):
+    _, _, stages, _ = chosen()
+    nets = [stages[first][2], stages[second][2]]
+    waves = {nets[0]: lambda time: [0.03 * VDD + 0.97 * value for value in sine(time, 1 / WHOLE)],
+             nets[1]: lambda time: [0.92 * value for value in sine(time, 1 / WHOLE)]}
+    reading = whole(tmp_path, nodes=waves)
+    assert reading.swing == pytest.approx(8) and reading.node == nets[1]
 
 
 @pytest.mark.parametrize("moves, expected, net", [
@@ -275,46 +475,43 @@ def test_greatest_deselected_drift_in_both_orders(tmp_path, moves, expected, net
 
 
 def test_a_wave_missing_one_rings_nets_fails(tmp_path):
-    macro, _, rings = structures(THREE)
-    ring, span = rings["ring_cm_inv"], window(WHOLE, SLOWEST)
-    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    macro, ring, stages, span = chosen()
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, stages, span)
     keep = [k for k, name in enumerate(path.read_text().splitlines()[0].split()) if "ring_cm_nand2" not in name]
     path.write_text("\n".join(" ".join(row.split()[k] for k in keep) for row in path.read_text().splitlines()) + "\n")
     with pytest.raises(ReadoutError, match="header"):
-        judge(path, macro, ring, span, VDD)
+        judge(path, macro, ring, stages, span, VDD)
 
 
 @pytest.mark.parametrize("kind", ["missing", "header", "number", "time"])
 def test_an_unreadable_whole_wave_fails(tmp_path, kind):
-    macro, _, rings = structures(THREE)
-    ring, span = rings["ring_cm_inv"], window(WHOLE, SLOWEST)
-    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    macro, ring, stages, span = chosen()
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, stages, span)
     garble(path, kind)
     with pytest.raises(ReadoutError):
-        judge(path, macro, ring, span, VDD)
+        judge(path, macro, ring, stages, span, VDD)
 
 
 def test_a_wave_that_ends_before_the_window_fails(tmp_path):
-    macro, _, rings = structures(THREE)
-    ring, span = rings["ring_cm_inv"], window(WHOLE, SLOWEST)
-    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    macro, ring, stages, span = chosen()
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, stages, span)
     rows = path.read_text().splitlines()
     path.write_text("\n".join(rows[:-3]) + "\n")
     with pytest.raises(ReadoutError, match="before the window"):
-        judge(path, macro, ring, span, VDD)
+        judge(path, macro, ring, stages, span, VDD)
 
 
 def test_a_wave_that_ends_at_the_window_in_nine_digits_passes(tmp_path):
     # wrdata writes its times in nine digits, so the last one may fall a few parts in 1e9 short
-    macro, _, rings = structures(THREE)
-    ring, span = rings["ring_cm_inv"], window(WHOLE, Edge(3.326666683e-5, "a", True))
-    path = whole_wave(tmp_path / "macro.txt", macro, ring, span)
+    macro, ring, stages, _ = chosen()
+    span = window(WHOLE, Edge(3.326666683e-5, "a", True))
+    path = whole_wave(tmp_path / "macro.txt", macro, ring, stages, span)
     rows = path.read_text().splitlines()
     end = float(f"{span.stop:.8e}")
     kept = [row for row in rows[1:] if float(row.split()[0]) < end]
     path.write_text("\n".join([rows[0], *kept, " ".join([f"{end:.8e}", *kept[-1].split()[1:]])]) + "\n")
     assert end < span.stop * (1 - 4e-9)
-    assert judge(path, macro, ring, span, VDD).drift == pytest.approx(0, abs=1e-9)
+    assert judge(path, macro, ring, stages, span, VDD).drift == pytest.approx(0, abs=1e-9)
 
 
 def test_a_macro_of_one_ring_has_no_deselected_nets():
@@ -388,12 +585,15 @@ def readout_path(macro, start):
 def test_path_deck_holds_the_ring_and_its_path_to_out():
     macro, ports, rings = structures(TWO)
     ring = rings["ring_pn_inv"]
-    text = path_deck(macro, ports, ring, every_net(macro), PERIOD, VDD, "header.spice", "cells.spice", "wave.txt")
+    readout = readout_stages(macro, ports, ring)
+    text = path_deck(macro, ports, ring, every_net(macro), PERIOD, VDD, "header.spice", "cells.spice", "wave.txt", readout)
     instances = deck_lines(text, "x")
     stages = {stage.name for stage, _ in ring.loop}
     path = readout_path(macro, "mux_ring_pn_inv")
     assert len(stages) == block.RING_STAGES and stages <= set(instances)
     assert path == ["mux_ring_pn_inv", "mux_l1_0", "mux_l2_0", "mux_l3_0"]
+    assert readout == [("mux_ring_pn_inv", "ring_pn_inv_n12", "mux_ring_pn_inv"), ("mux_l1_0", "mux_ring_pn_inv", "mux_l1_0"),
+                      ("mux_l2_0", "mux_l1_0", "mux_l2_0"), ("mux_l3_0", "mux_l2_0", "out")]
     assert set(instances) == stages | set(path)
     assert not [name for name in instances if name.startswith(("ring_cm_nand2", "chain_", "bank_"))]
 
@@ -411,7 +611,7 @@ def test_path_deck_holds_the_ring_and_its_path_to_out():
     assert loads["mux_l2_0"] == "cw_mux_l2_0 mux_l2_0 0 1e-15"
     assert set(loads) == {f"ring_pn_inv_n{k:02d}" for k in range(block.RING_STAGES)} | {
         "mux_ring_pn_inv", "mux_l1_0", "mux_l2_0", "out"}
-    assert "wrdata wave.txt v(out) v(ring_pn_inv_n12)" in text
+    assert "wrdata wave.txt v(out) v(ring_pn_inv_n12) v(mux_ring_pn_inv) v(mux_l1_0) v(mux_l2_0)\n" in text
 
 
 def test_path_deck_fails_when_the_tap_cannot_reach_out():
@@ -422,21 +622,78 @@ def test_path_deck_fails_when_the_tap_cannot_reach_out():
     leaf.pins["B"] = "sel_1"              # low while code 0 is selected
     ring = next(one for one in broken.structures if one.name == "ring_pn_inv")
     with pytest.raises(ReadoutError, match="does not let its tap reach out"):
-        path_deck(broken, ports, ring, every_net(broken), PERIOD, VDD, "header.spice", "cells.spice", "wave.txt")
+        path_deck(broken, ports, ring, every_net(broken), PERIOD, VDD, "header.spice", "cells.spice", "wave.txt", [])
+
+
+def test_readout_stages_end_at_out_for_every_ring():
+    macro, ports, rings = structures(THREE)
+    for ring in rings.values():
+        stages = readout_stages(macro, ports, ring)
+        assert stages[0][1] == ring.output and stages[-1][2] == "out"
+        assert all(before[2] == after[1] for before, after in zip(stages, stages[1:]))
+
+
+def test_a_tap_that_feeds_two_moving_gates_fails():
+    macro, ports, rings = structures(TWO)
+    forked = copy.deepcopy(macro)
+    ring = next(one for one in forked.structures if one.name == "ring_pn_inv")
+    forked.logic.append(block.Instance("spare", block.INV, {"A": ring.output, "Y": "spare_y"}))
+    with pytest.raises(ReadoutError, match="2 gates"):
+        readout_stages(forked, ports, ring)
+
+
+def test_a_tap_that_reaches_no_gate_fails():
+    macro, ports, rings = structures(TWO)
+    broken = copy.deepcopy(macro)
+    leaf = next(one for one in broken.logic if one.name == "mux_ring_pn_inv")
+    leaf.pins["B"] = "sel_1"
+    ring = next(one for one in broken.structures if one.name == "ring_pn_inv")
+    with pytest.raises(ReadoutError, match="0 gates"):
+        readout_stages(broken, ports, ring)
+
+
+@pytest.mark.parametrize("line", ["* nothing", ".subckt other a b", ".subckt mustick_macro"])
+def test_a_subcircuit_that_does_not_open_with_the_macro_fails(line):
+    with pytest.raises(ReadoutError, match="opens with"):
+        ports_line([line, ".ends"])
+
+
+def test_a_macro_port_with_no_level_fails(monkeypatch):
+    macro, ports, rings = structures(THREE)
+    ring = rings["ring_cm_inv"]
+    stages = readout_stages(macro, ports, ring)
+    real = views.spice_subckt
+
+    def extra(*args):
+        lines = real(*args).splitlines()
+        lines[0] = lines[0].replace(" out ", " test_mode out ")
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(views, "spice_subckt", extra)
+    with pytest.raises(ReadoutError, match="test_mode"):
+        macro_deck(macro, ports, ring, every_net(macro), window(WHOLE, SLOWEST), VDD, "h", "c", "w", stages)
+
+
+def test_read_en_is_high_while_the_ring_is_read():
+    macro, ports, rings = structures(THREE)
+    assert given(rings["ring_cm_inv"], 1)["read_en"] == 1 and given(rings["ring_cm_inv"], 0)["read_en"] == 1
 
 
 @pytest.mark.parametrize("selected", ["ring_pn_inv", "ring_cm_inv", "ring_cm_nand2"])
 def test_macro_deck_starts_with_en_low_and_probes_every_deselected_ring_net(selected):
     macro, ports, rings = structures(THREE)
     ring, span = rings[selected], window(WHOLE, SLOWEST)
-    text = macro_deck(macro, ports, ring, every_net(macro), span, VDD, "header.spice", "cells.spice", "wave.txt")
+    stages = readout_stages(macro, ports, ring)
+    text = macro_deck(macro, ports, ring, every_net(macro), span, VDD, "header.spice", "cells.spice", "wave.txt", stages)
     assert f"code {ring.code}" in text
     sources = deck_lines(text, "vsel")
     assert sources == {f"{bit}": f"vsel{bit} sel{bit} 0 {'{vdd}' if ring.code >> bit & 1 else 0}"
                        for bit in range(block.SEL_BITS)}
     assert f"ven en 0 pwl(0 0 {span.start:.6g} 0 {2 * span.start:.6g} {{vdd}})" in text
     assert f"tran {span.step:.12g} {span.stop:.12g} 0 {span.step:.12g}" in text
-    assert f"wrdata wave.txt {' '.join(probes(macro, ring))}\n" in text
+    assert f"wrdata wave.txt {' '.join(probes(macro, ring, stages))}\n" in text
+    pins = views.spice_subckt(macro, ports).splitlines()[0].split()[2:]
+    assert f"xm {' '.join('0' if pin == 'vgnd' else pin for pin in pins)} {block.TOP}" in text
     assert f"cw_out out vgnd {1e-15 + OUT_LOAD:.6g}" in text
 
     # the operating point is the stopped macro's, the selected ring's nets included
@@ -515,8 +772,27 @@ def test_simulated_nor2_ring_enabled_from_the_start_fails_at_every_corner(tmp_pa
         predicted = small_predictions(corner, macro, ports)
         span = window(predicted["ring_cm_inv"].period, slowest_edge(list(predicted.values())))
         ring = next(one for one in macro.structures if one.name == "ring_cm_inv")
-        reading = judge(tmp_path / f"planted_{corner.name}" / "macro.txt", macro, ring, span, corner.vdd)
+        stages = readout_stages(macro, ports, ring)
+        reading = judge(tmp_path / f"planted_{corner.name}" / "macro.txt", macro, ring, stages, span, corner.vdd)
         assert reading.drift > 10 and reading.net.startswith("ring_cm_nor2_n"), corner.name
+
+
+# the run folder's table
+
+def test_duration_picks_its_unit():
+    assert [duration(value) for value in (2.5e-3, 1.85e-6, 96e-9, None)] == ["2.5 ms", "1.85 us", "96 ns", "no edge"]
+
+
+def test_table_has_a_row_for_each_ring():
+    one = PathReading(0.01, 4.2, "mux_l1_0", Tap(1.85e-6, 1.2e-6, 2.5e-6), Delay("mux_ring_cm_inv", True, 0.96e-6))
+    missed = PathReading(100.0, 35.0, "mux_l1_0", Tap(10e-6, 10e-6, 10e-6), Delay("mux_l1_0", False, None))
+    whole = type("Whole", (), {"error": 0.02, "swing": 5.0, "node": "out"})()
+    text = table("tt_025C_0v40", {"ring_cm_inv": one, "ring_pn_inv": missed}, "ring_cm_inv", whole)
+    rows = [line for line in text.splitlines() if line.startswith("| ring_")]
+    assert text.splitlines()[0].startswith("<!-- Generated by")
+    assert rows == ["| ring_cm_inv | 1.85 us | mux_ring_cm_inv | 960 ns (rising input) | 4.2% of VDD (mux_l1_0) | 0.01% |",
+                    "| ring_pn_inv | 10 us | mux_l1_0 | no edge (falling input) | 35% of VDD (mux_l1_0) | 100% |"]
+    assert "ring_cm_inv selected reads 0.02% at out" in text
 
 
 # the command

@@ -1,4 +1,4 @@
-"""Readout bench: each ring's frequency at out against its own, and the deselected rings stopped."""
+"""Readout bench: each ring read at out, its readout nodes swinging to the rails, and the deselected rings stopped."""
 
 from __future__ import annotations
 
@@ -6,13 +6,13 @@ from mustick.benches.ro.figures import whole_period
 from mustick.macro import block
 from mustick.spice import STEP_LIMIT, SpiceError, crossings
 
-OUT_LOAD = 2e-15                  # a bare pin, on top of the routed net
+OUT_LOAD = 100e-15                # the chip-level wire and a level shifter, on top of the routed net
 SETTLE_PERIODS = 1                # predicted periods before counting
 COUNT_PERIODS = 5                 # predicted periods counted
 STEPS_PER_PERIOD = 200            # largest time step, as a share of the selected ring's predicted period
 START = 0.01                      # en rises after this share of a period
 OP_ITERATIONS = 500
-INPUTS = {f"sel[{bit}]" for bit in range(block.SEL_BITS)} | {"en", "chain_in"}
+INPUTS = {f"sel[{bit}]" for bit in range(block.SEL_BITS)} | {"en", "read_en", "chain_in"}
 
 
 class ReadoutError(SpiceError):
@@ -20,7 +20,34 @@ class ReadoutError(SpiceError):
 
 
 def given(ring: block.Structure, enable: int) -> dict:
-    return {f"sel[{bit}]": ring.code >> bit & 1 for bit in range(block.SEL_BITS)} | {"en": enable, "chain_in": 0}
+    return ({f"sel[{bit}]": ring.code >> bit & 1 for bit in range(block.SEL_BITS)}
+            | {"en": enable, "read_en": 1, "chain_in": 0})
+
+
+def moving(macro: block.Macro, ports: dict, ring: block.Structure) -> set:
+    """Nets that no level fixes while the ring is selected and enabled."""
+    fixed = block.static_levels(macro, ports, given(ring, 1))
+    return {net for one in macro.instances for net in one.pins.values()} - set(fixed)
+
+
+def readout_stages(macro: block.Macro, ports: dict, ring: block.Structure) -> list:
+    """(instance, input net, output net) of each gate from the ring's tap to out, in signal order."""
+    free = moving(macro, ports, ring)
+    loop = {one.name for one, _ in ring.loop}
+    stages, net = [], ring.output
+    while net != "out":
+        found = [one for one in macro.instances if one.name not in loop
+                 and net in (one.pins[pin] for pin in ports[one.cell][0])
+                 and one.pins[ports[one.cell][1][0]] in free]
+        if len(found) != 1:
+            raise ReadoutError(f"{ring.name}: {net} passes its edges to {len(found)} gates, not one "
+                               f"({', '.join(one.name for one in found) or 'none'})")
+        stage = found[0]
+        stages.append((stage.name, net, stage.pins[ports[stage.cell][1][0]]))
+        net = stages[-1][2]
+        if len(stages) > len(macro.instances):
+            raise ReadoutError(f"{ring.name}: its readout path loops")
+    return stages
 
 
 def source(level: int) -> str:

@@ -14,7 +14,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mustick.benches.readout import (COUNT_PERIODS, INPUTS, OP_ITERATIONS, OUT_LOAD, SETTLE_PERIODS, START,
-                                     STEPS_PER_PERIOD, ReadoutError, control, error_pct, frequency, given, source)
+                                     STEPS_PER_PERIOD, ReadoutError, control, error_pct, frequency, given, readout_stages,
+                                     source)
+from mustick.benches.readout.swing import swing_pct
 from mustick.macro import block, views
 from mustick.spice import SpiceError, read_wave, run_deck
 
@@ -51,6 +53,8 @@ class Reading:
     error: float                  # % at out against the selected tap
     drift: float                  # % of VDD, the farthest deselected ring net from its stopped level
     net: str                      # that net
+    swing: float                  # % of VDD, the selected path's readout node farthest from a rail
+    node: str                     # that node
 
 
 def slowest_edge(predictions: list) -> Edge:
@@ -86,22 +90,38 @@ def probe(net: str) -> str:
     return f"v(xm.{views.spice_name(net)})"
 
 
-def probes(macro: block.Macro, ring: block.Structure) -> list:
-    return ["v(out)", probe(ring.output), *(probe(net) for net, _ in ring_nets(macro, ring))]
+def probes(macro: block.Macro, ring: block.Structure, stages: list) -> list:
+    """out, the selected tap, every deselected ring net, then the selected path's readout nodes before out."""
+    return ["v(out)", probe(ring.output), *(probe(net) for net, _ in ring_nets(macro, ring)),
+            *(probe(net) for _, _, net in stages if net != "out")]
+
+
+def ports_line(subckt: list) -> list:
+    """The subcircuit's ports as its .subckt line gives them."""
+    words = subckt[0].split()
+    if len(words) < 3 or words[0].lower() != ".subckt" or words[1] != block.TOP:
+        raise ReadoutError(f"the macro's subcircuit opens with '{subckt[0]}', not '.subckt {block.TOP} ...'")
+    return words[2:]
 
 
 def macro_deck(macro: block.Macro, ports: dict, ring: block.Structure, loads: dict, span: Window, vdd: float,
-               header: str, netlist: str, wave: str) -> str:
+               header: str, netlist: str, wave: str, stages: list) -> str:
     subckt = views.spice_subckt(macro, ports).splitlines()
     nets = sorted({net for one in macro.instances for net in one.pins.values()} - INPUTS)
     subckt[-1:-1] = [f"cw_{views.spice_name(net)} {views.spice_name(net)} vgnd "
                      f"{loads[net] + (OUT_LOAD if net == 'out' else 0):.6g}" for net in nets]
+    pins = ports_line(subckt)
+    inputs = {views.spice_name(net): level for net, level in given(ring, 1).items()}
+    if unknown := [pin for pin in pins if pin not in inputs and pin not in ("out", "vpwr", "vgnd")]:
+        raise ReadoutError(f"the macro's ports {', '.join(unknown)} have no level in the bench")
     lines = [f"* readout bench: the whole macro, {ring.name} selected (code {ring.code})", f'.include "{header}"',
              f'.include "{netlist}"', *subckt, "",
-             f"xm {' '.join(f'sel{bit}' for bit in range(block.SEL_BITS))} en chain_in out vpwr 0 {block.TOP}",
-             "vpwr vpwr 0 {vdd}", "vchain chain_in 0 0",
-             f"ven en 0 pwl(0 0 {span.start:.6g} 0 {2 * span.start:.6g} {{vdd}})"]
-    lines += [f"vsel{bit} sel{bit} 0 {source(ring.code >> bit & 1)}" for bit in range(block.SEL_BITS)]
+             f"xm {' '.join('0' if pin == 'vgnd' else pin for pin in pins)} {block.TOP}", "vpwr vpwr 0 {vdd}"]
+    for pin in pins:
+        if pin == "en":
+            lines.append(f"ven en 0 pwl(0 0 {span.start:.6g} 0 {2 * span.start:.6g} {{vdd}})")
+        elif pin not in ("out", "vpwr", "vgnd"):
+            lines.append(f"v{pin} {pin} 0 {source(inputs[pin])}")
     # At ss and -40 C ngspice's 100 operating-point iterations ran out, and its fallbacks left nets
     # between the rails that took a millisecond to settle. Every net starts at its logic level, and
     # from there Newton's method converges within 500 iterations.
@@ -109,7 +129,7 @@ def macro_deck(macro: block.Macro, ports: dict, ring: block.Structure, loads: di
     lines += ["", f".option itl1={OP_ITERATIONS}",
               *(f".nodeset v({'out' if net == 'out' else f'xm.{views.spice_name(net)}'})={level * vdd:g}"
                 for net, level in sorted(levels.items()) if net not in INPUTS)]
-    return "\n".join(lines + control(span.step, span.stop, wave, probes(macro, ring)))
+    return "\n".join(lines + control(span.step, span.stop, wave, probes(macro, ring, stages)))
 
 
 def converged(log: str, deck: Path) -> None:
@@ -124,11 +144,13 @@ def drift_pct(values: list, level: int, vdd: float) -> float:
     return max(abs(value - level * vdd) for value in values) / vdd * 100
 
 
-def judge(path: Path, macro: block.Macro, ring: block.Structure, span: Window, vdd: float) -> Reading:
-    """The selected ring's frequency at out against its tap's, and the farthest deselected ring net."""
+def judge(path: Path, macro: block.Macro, ring: block.Structure, stages: list, span: Window, vdd: float) -> Reading:
+    """The selected ring's frequency at out against its tap's, the farthest deselected ring net, and
+    the selected path's readout node farthest from a rail over the counting window."""
     nets = ring_nets(macro, ring)
+    inner = [net for _, _, net in stages if net != "out"]
     try:
-        time, out, tap, *values = read_wave(path, ("time", *probes(macro, ring)))
+        time, out, tap, *values = read_wave(path, ("time", *probes(macro, ring, stages)))
     except SpiceError as error:
         raise ReadoutError(str(error)) from None
     if time[0] != 0:
@@ -143,7 +165,10 @@ def judge(path: Path, macro: block.Macro, ring: block.Structure, span: Window, v
                            f"{after:g} s")
     drifts = [(drift_pct(column, level, vdd), net) for (net, level), column in zip(nets, values)]
     drift, net = max(drifts)
-    return Reading(error_pct(frequency(time, out, vdd, after), own), drift, net)
+    first = next(k for k, t in enumerate(time) if t >= after)
+    waves = {"out": out} | dict(zip(inner, values[len(nets):]))
+    swing, node = swing_pct({net: waves[net][first:] for _, _, net in stages}, vdd)
+    return Reading(error_pct(frequency(time, out, vdd, after), own), drift, net, swing, node)
 
 
 def run(macro: block.Macro, ports: dict, loads: dict, predictions: dict, vdd: float, folder: Path, header: str,
@@ -151,8 +176,9 @@ def run(macro: block.Macro, ports: dict, loads: dict, predictions: dict, vdd: fl
     """The fastest ring selected: its deck run and judged, with the ring and the window."""
     rings = [one for one in macro.structures if one.kind == "ring"]
     fastest = min(rings, key=lambda one: predictions[one.name].period)
+    stages = readout_stages(macro, ports, fastest)
     span = window(predictions[fastest.name].period, slowest_edge(list(predictions.values())))
     path = folder / "macro.spice"
-    path.write_text(macro_deck(macro, ports, fastest, loads, span, vdd, header, netlist, "macro.txt"))
+    path.write_text(macro_deck(macro, ports, fastest, loads, span, vdd, header, netlist, "macro.txt", stages))
     converged(run_deck(path), path)
-    return fastest, span, judge(folder / "macro.txt", macro, fastest, span, vdd)
+    return fastest, span, judge(folder / "macro.txt", macro, fastest, stages, span, vdd)
