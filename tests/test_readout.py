@@ -16,6 +16,7 @@ from mustick.benches.ro.predict import Prediction, Step
 from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency, given, readout_stages
 from mustick.benches.readout.__main__ import duration, main, predictions, table
 from mustick.benches.readout.delays import Delay, Tap, edge_delays, slowest, stage_delay, tap_phases
+from mustick.benches.readout.lengths import stretched
 from mustick.benches.readout.path import PathReading, path_deck, path_reading
 from mustick.benches.readout.path import probes as path_probes
 from mustick.benches.readout.swing import distance_pct, swing_pct
@@ -775,6 +776,26 @@ def test_simulated_nor2_ring_enabled_from_the_start_fails_at_every_corner(tmp_pa
         stages = readout_stages(macro, ports, ring)
         reading = judge(tmp_path / f"planted_{corner.name}" / "macro.txt", macro, ring, stages, span, corner.vdd)
         assert reading.drift > 10 and reading.net.startswith("ring_cm_nor2_n"), corner.name
+
+
+# longer rings
+
+def test_a_longer_ring_takes_the_routed_tap_and_the_least_stage_load(monkeypatch):
+    routed = block.build(TWO, CELLS)
+    loads = {net: 2e-15 for one in routed.instances for net in one.pins.values()}
+    ring = next(one for one in routed.structures if one.name == "ring_pn_inv")
+    loads[ring.output] = 9e-15
+    loads["ring_pn_inv_n03"] = 0.5e-15
+    loads["ring_pn_inv_n07"] = 3e-15
+    monkeypatch.setattr(block, "RING_STAGES", block.RING_STAGES + 4)
+    longer = block.build(TWO, CELLS)
+    found = stretched(loads, routed, longer)
+    tap = next(one for one in longer.structures if one.name == "ring_pn_inv").output
+    assert tap != ring.output and found[tap] == 9e-15
+    # the routed tap's name is an ordinary stage net of the longer ring
+    added = [f"ring_pn_inv_n{k:02d}" for k in range(block.RING_STAGES - 5, block.RING_STAGES - 1)]
+    assert added[0] == ring.output and [found[net] for net in added] == [0.5e-15] * 4
+    assert found["ring_pn_inv_n07"] == 3e-15 and found["mux_ring_pn_inv"] == loads["mux_ring_pn_inv"]
 
 
 # the run folder's table
