@@ -204,7 +204,7 @@ def test_path_reading_of_a_clean_path(tmp_path):
     assert reading.slowest.delay == pytest.approx(PERIOD / 50, rel=1e-3)
 
 
-@pytest.mark.parametrize("net", ["mux_ring_pn_inv", "mux_l1_0", "out"])
+@pytest.mark.parametrize("net", ["mux_ring_pn_inv", "mux_l4_0", "taper_4", "out"])
 def test_path_reading_finds_a_short_swing_on_any_node(tmp_path, net):
     # the node swings 0.04 to 0.35992 V: 10.02% short of the high rail, 10% from the low one
     def short(time):
@@ -225,7 +225,8 @@ def test_path_reading_counts_the_swing_after_the_settling_period(tmp_path):
 def test_the_tap_is_not_a_readout_node(tmp_path):
     ring, stages = pn_inv_path()
     assert ring.output not in [net for _, _, net in stages]
-    assert path_probes(ring, stages) == ["v(out)", f"v({ring.output})", "v(mux_ring_pn_inv)", "v(mux_l1_0)", "v(mux_l2_0)"]
+    assert path_probes(ring, stages) == ["v(out)", f"v({ring.output})", "v(mux_ring_pn_inv)", "v(mux_l3_1)", "v(mux_l4_0)",
+                                         "v(taper_1)", "v(taper_4)"]
 
 
 # the swing rule
@@ -436,11 +437,11 @@ def test_only_ring_nets_and_the_selected_path_are_probed():
     macro, ring, stages, _ = chosen()
     rings = {one.name: one for one in macro.structures}
     names = probes(macro, ring, stages)
-    deselected = [f"v(xm.{name}_n{k:02d})" for name in ("ring_pn_inv", "ring_cm_nand2") for k in range(block.RING_STAGES)]
-    assert names[:2] == ["v(out)", "v(xm.ring_cm_inv_n12)"]
+    deselected = [f"v(xm.{name}_n{k:02d})" for name in ("ring_pn_inv", "ring_cm_nand2") for k in range(block.LEAST_RING_STAGES)]
+    assert names[:2] == ["v(out)", "v(xm.ring_cm_inv_n10)"]
     assert names[2:2 + len(deselected)] == deselected
     assert names[2 + len(deselected):] == [f"v(xm.{net})" for _, _, net in stages[:-1]]
-    assert [net for _, _, net in stages][-1] == "out"
+    assert [net for _, _, net in stages][-3:] == ["taper_1", "taper_4", "out"]
     assert dict(ring_nets(macro, ring)) == rings["ring_pn_inv"].stopped | rings["ring_cm_nand2"].stopped
 
 
@@ -591,10 +592,11 @@ def test_path_deck_holds_the_ring_and_its_path_to_out():
     instances = deck_lines(text, "x")
     stages = {stage.name for stage, _ in ring.loop}
     path = readout_path(macro, "mux_ring_pn_inv")
-    assert len(stages) == block.RING_STAGES and stages <= set(instances)
-    assert path == ["mux_ring_pn_inv", "mux_l1_0", "mux_l2_0", "mux_l3_0"]
-    assert readout == [("mux_ring_pn_inv", "ring_pn_inv_n12", "mux_ring_pn_inv"), ("mux_l1_0", "mux_ring_pn_inv", "mux_l1_0"),
-                      ("mux_l2_0", "mux_l1_0", "mux_l2_0"), ("mux_l3_0", "mux_l2_0", "out")]
+    assert len(stages) == block.LEAST_RING_STAGES and stages <= set(instances)
+    assert path == ["mux_ring_pn_inv", "mux_l3_1", "mux_l4_0", "taper_1", "taper_4", "taper_16"]
+    assert readout == [("mux_ring_pn_inv", "ring_pn_inv_n10", "mux_ring_pn_inv"), ("mux_l3_1", "mux_ring_pn_inv", "mux_l3_1"),
+                       ("mux_l4_0", "mux_l3_1", "mux_l4_0"), ("taper_1", "mux_l4_0", "taper_1"),
+                       ("taper_4", "taper_1", "taper_4"), ("taper_16", "taper_4", "out")]
     assert set(instances) == stages | set(path)
     assert not [name for name in instances if name.startswith(("ring_cm_nand2", "chain_", "bank_"))]
 
@@ -602,25 +604,26 @@ def test_path_deck_holds_the_ring_and_its_path_to_out():
     enable = ring.loop[0][0].pins["B"]
     sources = deck_lines(text, "v_")
     assert sources[enable] == f"v_{enable} {enable} 0 pwl(0 0 1e-07 0 2e-07 {{vdd}})"
-    held = {"sel_0": "{vdd}", "mux_chain_pn_inv": "{vdd}", "mux_l1_1": "0", "mux_l2_pass": "{vdd}"}
+    held = {"read_0": "{vdd}", "mux_ring_cm_nand2": "{vdd}", "mux_l3_0": "0"}
     assert {name: line for name, line in sources.items() if name != enable} == {
         name: f"v_{name} {name} 0 {level}" for name, level in held.items()}
 
-    # routed loads, with a pin's worth more on out
+    # routed loads, with 100 fF more on out
     loads = deck_lines(text, "cw_")
-    assert loads["out"] == f"cw_out out 0 {1e-15 + OUT_LOAD:.6g}"
-    assert loads["mux_l2_0"] == "cw_mux_l2_0 mux_l2_0 0 1e-15"
-    assert set(loads) == {f"ring_pn_inv_n{k:02d}" for k in range(block.RING_STAGES)} | {
-        "mux_ring_pn_inv", "mux_l1_0", "mux_l2_0", "out"}
-    assert "wrdata wave.txt v(out) v(ring_pn_inv_n12) v(mux_ring_pn_inv) v(mux_l1_0) v(mux_l2_0)\n" in text
+    assert OUT_LOAD == 100e-15 and loads["out"] == f"cw_out out 0 {1e-15 + OUT_LOAD:.6g}"
+    assert loads["taper_4"] == "cw_taper_4 taper_4 0 1e-15"
+    assert set(loads) == {f"ring_pn_inv_n{k:02d}" for k in range(block.LEAST_RING_STAGES)} | {
+        "mux_ring_pn_inv", "mux_l3_1", "mux_l4_0", "taper_1", "taper_4", "out"}
+    assert ("wrdata wave.txt v(out) v(ring_pn_inv_n10) v(mux_ring_pn_inv) v(mux_l3_1) v(mux_l4_0) v(taper_1) "
+            "v(taper_4)\n") in text
 
 
 def test_path_deck_fails_when_the_tap_cannot_reach_out():
     macro, ports, rings = structures(TWO)
     broken = copy.deepcopy(macro)
     leaf = next(one for one in broken.logic if one.name == "mux_ring_pn_inv")
-    assert leaf.pins["B"] == "sel_0"
-    leaf.pins["B"] = "sel_1"              # low while code 0 is selected
+    assert leaf.pins["B"] == "read_0"
+    leaf.pins["B"] = "read_1"             # low while code 0 is selected
     ring = next(one for one in broken.structures if one.name == "ring_pn_inv")
     with pytest.raises(ReadoutError, match="does not let its tap reach out"):
         path_deck(broken, ports, ring, every_net(broken), PERIOD, VDD, "header.spice", "cells.spice", "wave.txt", [])
@@ -647,7 +650,7 @@ def test_a_tap_that_reaches_no_gate_fails():
     macro, ports, rings = structures(TWO)
     broken = copy.deepcopy(macro)
     leaf = next(one for one in broken.logic if one.name == "mux_ring_pn_inv")
-    leaf.pins["B"] = "sel_1"
+    leaf.pins["B"] = "read_1"
     ring = next(one for one in broken.structures if one.name == "ring_pn_inv")
     with pytest.raises(ReadoutError, match="0 gates"):
         readout_stages(broken, ports, ring)
@@ -707,7 +710,7 @@ def test_macro_deck_starts_with_en_low_and_probes_every_deselected_ring_net(sele
 
 PLANTED = Path(__file__).parent / "cases" / "readout" / "nor2_ring_on_the_active_high_enable.patch"
 SMALL = ["mustick_cm_inv_1", "mustick_cm_nor2_1"]
-READOUT_CELLS = ["mustick_cm_inv_1", "mustick_cm_nand2_1", "mustick_cm_nor2_1"]
+READOUT_CELLS = list(block.READOUT)
 
 
 def planted_block(tmp_path):
@@ -760,6 +763,7 @@ def test_simulated_small_macro_holds_its_deselected_ring_at_every_corner(tmp_pat
         assert not isinstance(found, ReadoutError), f"{corner.name}: {found}"
         ring, _, reading = found
         assert ring.name == "ring_cm_inv" and reading.error < 1 and reading.drift < 1, corner.name
+        assert reading.swing < 10 and reading.node in {net for _, _, net in readout_stages(macro, ports, ring)}, corner.name
 
 
 def test_simulated_nor2_ring_enabled_from_the_start_fails_at_every_corner(tmp_path):
@@ -768,13 +772,17 @@ def test_simulated_nor2_ring_enabled_from_the_start_fails_at_every_corner(tmp_pa
     deselected = next(one for one in macro.structures if one.name == "ring_cm_nor2")
     assert deselected.loop[0][0].pins["B"] == "en_2" and set(deselected.stopped.values()) == {0}
     for corner, found in both_corners(tmp_path, macro, ports, "planted").items():
-        # the operating point has no stopped state to settle in, and the ring's nets leave their level
-        assert isinstance(found, ReadoutError) and "did not converge" in str(found), corner.name
-        predicted = small_predictions(corner, macro, ports)
-        span = window(predicted["ring_cm_inv"].period, slowest_edge(list(predicted.values())))
-        ring = next(one for one in macro.structures if one.name == "ring_cm_inv")
-        stages = readout_stages(macro, ports, ring)
-        reading = judge(tmp_path / f"planted_{corner.name}" / "macro.txt", macro, ring, stages, span, corner.vdd)
+        # Whether or not the operating point converges, the ring has no stopped state, and its nets
+        # leave their level. A failed operating point still leaves a wave to judge.
+        if isinstance(found, ReadoutError):
+            assert "did not converge" in str(found), corner.name
+            predicted = small_predictions(corner, macro, ports)
+            span = window(predicted["ring_cm_inv"].period, slowest_edge(list(predicted.values())))
+            ring = next(one for one in macro.structures if one.name == "ring_cm_inv")
+            stages = readout_stages(macro, ports, ring)
+            reading = judge(tmp_path / f"planted_{corner.name}" / "macro.txt", macro, ring, stages, span, corner.vdd)
+        else:
+            _, _, reading = found
         assert reading.drift > 10 and reading.net.startswith("ring_cm_nor2_n"), corner.name
 
 
@@ -787,13 +795,13 @@ def test_a_longer_ring_takes_the_routed_tap_and_the_least_stage_load(monkeypatch
     loads[ring.output] = 9e-15
     loads["ring_pn_inv_n03"] = 0.5e-15
     loads["ring_pn_inv_n07"] = 3e-15
-    monkeypatch.setattr(block, "RING_STAGES", block.RING_STAGES + 4)
+    monkeypatch.setattr(block, "RING_STAGES", {"mustick_pn_inv_1": block.LEAST_RING_STAGES + 4})
     longer = block.build(TWO, CELLS)
     found = stretched(loads, routed, longer)
     tap = next(one for one in longer.structures if one.name == "ring_pn_inv").output
     assert tap != ring.output and found[tap] == 9e-15
     # the routed tap's name is an ordinary stage net of the longer ring
-    added = [f"ring_pn_inv_n{k:02d}" for k in range(block.RING_STAGES - 5, block.RING_STAGES - 1)]
+    added = [f"ring_pn_inv_n{k:02d}" for k in range(block.LEAST_RING_STAGES - 1, block.LEAST_RING_STAGES + 3)]
     assert added[0] == ring.output and [found[net] for net in added] == [0.5e-15] * 4
     assert found["ring_pn_inv_n07"] == 3e-15 and found["mux_ring_pn_inv"] == loads["mux_ring_pn_inv"]
 

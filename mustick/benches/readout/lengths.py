@@ -1,7 +1,8 @@
 """The smallest odd ring length at which each named ring's readout meets the swing rule with a margin.
 
-Each length rebuilds the macro with that many stages in every ring and runs only the named ring's
-reduced deck, at the corner that $SIGNOFF_* gives, as the readout bench does. The readout path keeps
+Each length rebuilds the macro with that many stages in the named ring and runs only its
+reduced deck, at the corner that $SIGNOFF_* gives, as the readout bench does, with the window from
+that ring's own Liberty prediction. The readout path keeps
 its routed loads and the tap the routed load of the macro's own tap. A ring net that the routed
 block does not have takes the least routed load of that ring's other nets, so a longer ring is
 never estimated slower than it would be routed.
@@ -14,16 +15,17 @@ import sys
 from pathlib import Path
 
 from mustick.benches.readout import INPUTS, readout_stages
-from mustick.benches.readout.__main__ import SPEF, duration, predictions
+from mustick.benches.readout.__main__ import SPEF, duration, edge
 from mustick.benches.readout.path import path_deck, path_reading
 from mustick.benches.ro import RoError
+from mustick.benches.ro.predict import predict
 from mustick.macro import block
+from mustick.macro.rings import macro_ring
 from mustick.macro.spef import SpefError, net_loads, read_spef
 from mustick.spice import SpiceError, prepare_folder, run_deck, signoff_environment
 from mustick.views.tables import Library, TableError
 
 LIMIT = 10.0                      # % of VDD, the swing rule
-FEWEST = 11                       # inverting stages of the shortest ring
 
 
 def routed_loads(names: list, cells_dir: str, spef: Path) -> dict:
@@ -45,11 +47,14 @@ def stretched(loads: dict, routed: block.Macro, macro: block.Macro) -> dict:
     return found
 
 
-def run_length(names: list, cells_dir: str, library: Library, loads: dict, stages: int, ring_name: str, vdd: float,
+def run_length(names: list, cells_dir: str, library: Library, loads: dict, count: int, ring_name: str, vdd: float,
                folder: Path, header: str, netlist: str):
     routed = block.build(names, cells_dir)
+    cell = next((one.cell for one in routed.structures if one.name == ring_name), None)
+    if cell is None:
+        raise block.BlockError(f"the macro has no {ring_name}")
     saved = block.RING_STAGES
-    block.RING_STAGES = stages
+    block.RING_STAGES = saved | {cell: count}
     try:
         macro = block.build(names, cells_dir)
     finally:
@@ -57,10 +62,11 @@ def run_length(names: list, cells_dir: str, library: Library, loads: dict, stage
     ports = block.read_cells(names, cells_dir)
     every = stretched(loads, routed, macro)
     ring = next(one for one in macro.structures if one.name == ring_name)
-    period = predictions(library, macro, ports, every)[ring_name].period
+    loop = macro_ring(macro, ring, ports).stages
+    period = predict(library, loop, {stage.net: every[stage.net] for stage in loop}).period
     readout = readout_stages(macro, ports, ring)
-    wave = f"length_{ring_name}_{stages}.txt"
-    deck = folder / f"length_{ring_name}_{stages}.spice"
+    wave = f"length_{ring_name}_{count}.txt"
+    deck = folder / f"length_{ring_name}_{count}.spice"
     deck.write_text(path_deck(macro, ports, ring, every, period, vdd, header, netlist, wave, readout))
     run_deck(deck)
     return period, path_reading(folder / wave, ring, readout, period, vdd)
@@ -82,15 +88,16 @@ def main(argv=None) -> int:
         folder = prepare_folder(Path(environment["DIR"]) / "lengths")
         loads = routed_loads(options.names, options.cells, options.spef)
         for ring in options.ring:
-            for stages in range(FEWEST, options.most + 1, 2):
-                period, reading = run_length(options.names, options.cells, library, loads, stages, ring,
+            for count in range(block.LEAST_RING_STAGES, options.most + 1, 2):
+                period, reading = run_length(options.names, options.cells, library, loads, count, ring,
                                              environment["VDD"], folder, environment["HEADER"], environment["NETLIST"])
-                print(f"* {ring}: {stages} stages, predicted period {duration(period)}, half-period at its tap "
+                print(f"* {ring}: {count} stages, predicted period {duration(period)}, half-period at its tap "
                       f"{duration(reading.tap.half_period)}, worst swing distance {reading.swing:.3g}% of VDD "
-                      f"({reading.node}), slowest stage {reading.slowest.stage} at {duration(reading.slowest.delay)}, "
+                      f"({reading.node}), slowest stage {reading.slowest.stage} at {duration(reading.slowest.delay)} "
+                      f"({edge(reading.slowest.rising)}), "
                       f"error at out {reading.error:.3g}%", flush=True)
                 if reading.swing <= LIMIT - options.margin:
-                    print(f"{ring} {stages}")
+                    print(f"{ring} {count}")
                     break
             else:
                 print(f"{ring} none up to {options.most}")
