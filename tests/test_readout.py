@@ -253,6 +253,12 @@ def test_a_node_beyond_its_rails_is_at_them():
 
 
 @pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_among_nodes_beyond_their_rails_the_least_overshoot_is_named(first, second):
+    waves = {first: [-0.002, 0.402], second: [-0.001, 0.4004]}        # -0.5% and -0.1% of VDD
+    assert swing_pct(waves, VDD) == (0.0, second)
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
 def test_the_worst_node_in_both_orders(first, second):
     waves = {first: [0.0, 0.37], second: [0.02, 0.4]}       # 7.5 and 5
     assert swing_pct(waves, VDD) == (pytest.approx(7.5), first)
