@@ -16,6 +16,7 @@ from mustick.benches.ro.predict import Prediction, Step
 from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency, given, readout_stages
 from mustick.benches.readout.__main__ import duration, main, predictions, table
 from mustick.benches.readout.delays import Delay, Tap, edge_delays, slowest, stage_delay, tap_phases
+from mustick.benches.readout.lengths import main as lengths_main
 from mustick.benches.readout.lengths import stretched
 from mustick.benches.readout.path import PathReading, path_deck, path_reading
 from mustick.benches.readout.path import probes as path_probes
@@ -810,6 +811,18 @@ def test_a_longer_ring_takes_the_routed_tap_and_the_least_stage_load(monkeypatch
     added = [f"ring_pn_inv_n{k:02d}" for k in range(block.LEAST_RING_STAGES - 1, block.LEAST_RING_STAGES + 3)]
     assert added[0] == ring.output and [found[net] for net in added] == [0.5e-15] * 4
     assert found["ring_pn_inv_n07"] == 3e-15 and found["mux_ring_pn_inv"] == loads["mux_ring_pn_inv"]
+
+
+@pytest.mark.parametrize("least", ["10", "9"])
+def test_a_length_search_from_an_even_or_short_ring_is_refused(least):
+    with pytest.raises(SystemExit):
+        lengths_main(["--ring", "ring_pn_inv", "--least", least, "mustick_pn_inv_1"])
+
+
+def test_a_length_search_outside_signoff_fails(monkeypatch, tmp_path, capsys):
+    signoff(monkeypatch, tmp_path, "HEADER")
+    assert lengths_main(["--ring", "ring_pn_inv", "--cells", str(CELLS), "mustick_pn_inv_1"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
 # the run folder's table

@@ -79,16 +79,20 @@ def main(argv=None) -> int:
     parser.add_argument("--spef", type=Path, default=SPEF)
     parser.add_argument("--ring", action="append", required=True, help="a ring to lengthen, such as ring_pn_inv")
     parser.add_argument("--margin", type=float, default=2.0, help="% of VDD under the rule's 10 (default 2)")
+    parser.add_argument("--least", type=int, default=block.LEAST_RING_STAGES,
+                        help=f"the shortest ring tried (default {block.LEAST_RING_STAGES})")
     parser.add_argument("--most", type=int, default=41, help="the longest ring tried (default 41)")
     parser.add_argument("names", nargs="+", metavar="CELL")
     options = parser.parse_args(argv)
+    if options.least < block.LEAST_RING_STAGES or options.least % 2 == 0:
+        parser.error(f"--least takes an odd count of at least {block.LEAST_RING_STAGES}")
     try:
         environment = signoff_environment()
         library = Library(Path(options.lib_dir) / f"mustick__{environment['CORNER']}.lib")
         folder = prepare_folder(Path(environment["DIR"]) / "lengths")
         loads = routed_loads(options.names, options.cells, options.spef)
         for ring in options.ring:
-            for count in range(block.LEAST_RING_STAGES, options.most + 1, 2):
+            for count in range(options.least, options.most + 1, 2):
                 period, reading = run_length(options.names, options.cells, library, loads, count, ring,
                                              environment["VDD"], folder, environment["HEADER"], environment["NETLIST"])
                 print(f"* {ring}: {count} stages, predicted period {duration(period)}, half-period at its tap "
