@@ -11,7 +11,7 @@ SETTLE_PERIODS = 1                # predicted periods before counting
 COUNT_PERIODS = 5                 # predicted periods counted
 STEPS_PER_PERIOD = 200            # largest time step, as a share of the selected ring's predicted period
 START = 0.01                      # en rises after this share of a period
-OP_ITERATIONS = 500
+OP_ITERATIONS = 3000              # the whole macro at ss needs 1,720 from its logic levels
 INPUTS = {f"sel[{bit}]" for bit in range(block.SEL_BITS)} | {"en", "read_en", "chain_in"}
 
 

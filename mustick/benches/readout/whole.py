@@ -124,7 +124,7 @@ def macro_deck(macro: block.Macro, ports: dict, ring: block.Structure, loads: di
             lines.append(f"v{pin} {pin} 0 {source(inputs[pin])}")
     # At ss and -40 C ngspice's 100 operating-point iterations ran out, and its fallbacks left nets
     # between the rails that took a millisecond to settle. Every net starts at its logic level, and
-    # from there Newton's method converges within 500 iterations.
+    # from there Newton's method converges, in 1,720 iterations on the macro with the taper.
     levels = block.static_levels(macro, ports, given(ring, 0))
     lines += ["", f".option itl1={OP_ITERATIONS}",
               *(f".nodeset v({'out' if net == 'out' else f'xm.{views.spice_name(net)}'})={level * vdd:g}"
