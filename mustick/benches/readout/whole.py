@@ -1,5 +1,6 @@
-"""The whole macro with its fastest ring selected: the frequency at out through the real decoder,
-enable gate and mux, and every ring net of every other ring at its stopped level.
+"""The whole macro with its fastest ring selected: the frequency at out and the swing of its readout
+nodes through the real decoder, enable gate and mux, and every ring net of every other ring at its
+stopped level.
 
 The deck starts from its own operating point with en low, and en rises just after the start. Its
 window holds the selected ring's settling and counting periods and at least three of the slowest
