@@ -71,4 +71,4 @@ Every ring keeps the least length of 11 stages except the cm_inv ring, which nee
 | 13 stages | 279.0 us | 4.37% (mux_l4_2) | 0.024% | 0% |
 | 15 stages | 310.9 us | 0% | 0.0034% | not run |
 
-At 13 stages the worst node is 5.6% of VDD inside the limit. The added ring nets of these runs carry the least routed load of the cm_inv ring's nets, so the routed 13-stage ring will run a little slower and swing a little further. The count goes into `RING_STAGES` in mustick/macro/block.py. The cm_inv_16 ring cannot be checked until its enable stage's load fits cm_nand2_1's tables.
+At 13 stages the worst node is 5.6% of VDD inside the limit. The added ring nets of these runs carry the least routed load of the cm_inv ring's nets, so the routed 13-stage ring will run a little slower and swing a little further. The count goes into `RING_STAGES` in mustick/macro/block.py. Note that at 13 stages the cm_inv ring is no longer the fastest ring that Liberty predicts (4.207 us at tt and 539.0 us at ss against the cm_inv_4 ring's 4.076 us and 515.9 us), so the whole-macro run would then select the cm_inv_4 ring, unless the cm_inv_16 ring turns out faster. The cm_inv_16 ring cannot be checked until its enable stage's load fits cm_nand2_1's tables.
