@@ -33,7 +33,7 @@ When a ring fails the swing rule, `python -m mustick.benches.readout.lengths` fi
 
 The bench itself does not run on the current macro. The cm_inv_16 ring takes its enable through a cm_nand2_1 stage, which drives the first cm_inv_16 stage's input, 33.1 fF at tt and 30.7 fF at ss with its wire. cm_nand2_1's Liberty tables stop at 20 fF, so that ring's prediction fails, and the bench stops with an error at both corners before any figure is printed (`signoff sim signoff/mustick.toml readout --corner tt_025C_0v40` and the same at ss_n40C_0v40, at source commit 6f611ba). The whole-macro run needs every ring's prediction for its window, so it did not run either, and readout_deselected_pct has no figure on this macro.
 
-The figures below are each ring's reduced deck, run by the length search at the routed length of 11 stages, where its deck is the bench's own. The cm_inv_16 ring is missing for the same reason. They come from `python -m mustick.benches.readout.lengths --most 11` with every ring named, at source commit 6f611ba, with the SIGNOFF_* variables set as signoff sets them and the header and extracted cells that `signoff sim` wrote for each corner. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every node reached or overshot both rails.
+The figures below are each ring's reduced deck, run by the length search at the routed length of 11 stages, where its deck is the bench's own. The cm_inv_16 ring is missing for the same reason. They come from `python -m mustick.benches.readout.lengths --most 11` with every ring named, at source commit 6f611ba, with the SIGNOFF_* variables set as signoff sets them and the header and extracted cells that `signoff sim` wrote for each corner. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every node reached or overshot both rails. At tt_025C_0v40 the reduced decks give these figures.
 
 | ring | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The figures below are each ring's reduced deck, run by the length search at the 
 | ring_cm_nor2 | 3.281 us | mux_ring_cm_nor2 | 614.0 ns (falling input) | 0% | 0.0011% |
 | ring_cm_inv_4 | 2.058 us | mux_l3_7 | 492.4 ns (rising input) | 0% | 0.00036% |
 
-Reduced decks at tt_025C_0v40, 11-stage rings.
+At ss_n40C_0v40 they give these.
 
 | ring | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|
@@ -57,13 +57,11 @@ Reduced decks at tt_025C_0v40, 11-stage rings.
 | ring_cm_nor2 | 482.9 us | mux_ring_cm_nor2 | 100.3 us (falling input) | 0% | 0.000027% |
 | ring_cm_inv_4 | 260.1 us | mux_ring_cm_inv_4 | 82.45 us (falling input) | 0% | 0.0018% |
 
-Reduced decks at ss_n40C_0v40, 11-stage rings.
-
 Every ring reads at `out` within 0.072% at both corners, so the frequency rule alone would pass them all. The swing rule fails only the cm_inv ring at ss. Its slowest node is mux_l4_2, a NOR2 with 4.9 fF of wire, the most on the path. Its output rises through two series pull-ups, and with a half-period of 247.7 us it stops 15.9% of VDD short of the high rail, although its mid-supply delay is only 39% of the half-period. The pseudo-NMOS rings are slow enough that every readout node settles well within a half-period.
 
 ## Ring lengths
 
-Every ring keeps the least length of 11 stages except the cm_inv ring, which needs 13. We ask for a margin of at least 2% of VDD (8 mV at 0.40 V) under the 10% limit, in the reduced deck at both corners. The length search gives these figures, at the same commit and with the same setting (`python -m mustick.benches.readout.lengths --ring ring_cm_inv` at both corners for 11 and 13 stages, and with `--least 13 --most 15 --margin 10` at ss for 15).
+Every ring keeps the least length of 11 stages except the cm_inv ring, which needs 13. We ask for a margin of at least 2% of VDD (8 mV at 0.40 V) under the 10% limit, in the reduced deck at both corners. The length search gives these figures, at the same commit and with the same setting (`python -m mustick.benches.readout.lengths --ring ring_cm_inv`, and the same with `--least 13 --most 15 --margin 10`, at both corners). The second command stops at the first length with no distance at all, so it did not run 15 stages at tt.
 
 | ring_cm_inv | half-period at its tap, ss | worst swing distance, ss | error at out, ss | worst swing distance, tt |
 |---|---|---|---|---|
