@@ -13,7 +13,7 @@ from mustick import spice
 from mustick.characterise.corners import read as read_corners
 from mustick.macro import block, views
 from mustick.benches.ro.predict import Prediction, Step
-from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency, given, readout_stages
+from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency, given, readout_stages, settled
 from mustick.benches.readout.__main__ import duration, main, predictions, table
 from mustick.benches.readout.delays import Delay, Tap, edge_delays, slowest, stage_delay, tap_phases
 from mustick.benches.readout.lengths import main as lengths_main
@@ -117,6 +117,7 @@ def test_drift_takes_the_farthest_sample_from_the_level():
 # one ring's wave
 
 PERIOD = 1e-5
+PATH_PERIODS = 14                 # the settling and counting periods and a spare one
 
 
 def pn_inv_path():
@@ -126,9 +127,9 @@ def pn_inv_path():
 
 
 def path_wave(path, ring, stages, ratio=1.0, delay=0.0, out=None, nodes=None, names=None, points=500):
-    """8 periods of the tap at 1/PERIOD; each readout node inverts the one before it a delay later,
+    """PATH_PERIODS of the tap at 1/PERIOD; each readout node inverts the one before it a delay later,
     and out runs at ratio times the tap's frequency unless given. nodes[net](time) replaces a node."""
-    time = [k * PERIOD / points for k in range(8 * points + 1)]
+    time = [k * PERIOD / points for k in range(PATH_PERIODS * points + 1)]
     waves = {}
     for k, (_, _, net) in enumerate(stages):
         shifted = sine([t - (k + 1) * delay for t in time], 1 / PERIOD)
@@ -174,8 +175,9 @@ def test_path_error_leaves_out_a_glitch_before_the_settling_period(tmp_path):
                     for t, value in zip(time, sine(time, 1 / PERIOD))]
         return out
 
-    assert reading_of(tmp_path, out=glitch(0.6)).error == pytest.approx(0, abs=1e-6)
-    assert reading_of(tmp_path, out=glitch(1.6)).error > 1
+    # counting starts at 8.01 periods
+    assert reading_of(tmp_path, out=glitch(7.6)).error == pytest.approx(0, abs=1e-6)
+    assert reading_of(tmp_path, out=glitch(8.6)).error > 1
 
 
 @pytest.mark.parametrize("kind", ["missing", "header", "number", "time"])
@@ -218,7 +220,7 @@ def test_path_reading_finds_a_short_swing_on_any_node(tmp_path, net):
 def test_path_reading_counts_the_swing_after_the_settling_period(tmp_path):
     # a node that starts stuck and swings in full from the counting window on
     def late(time):
-        return [0.2 if t < 0.9 * PERIOD else value for t, value in zip(time, sine(time, 1 / PERIOD))]
+        return [0.2 if t < 7.9 * PERIOD else value for t, value in zip(time, sine(time, 1 / PERIOD))]
 
     assert reading_of(tmp_path, nodes={"mux_l1_0": late}).swing == pytest.approx(0, abs=1e-6)
 
@@ -228,6 +230,61 @@ def test_the_tap_is_not_a_readout_node(tmp_path):
     assert ring.output not in [net for _, _, net in stages]
     assert path_probes(ring, stages) == ["v(out)", f"v({ring.output})", "v(mux_ring_pn_inv)", "v(mux_l3_1)", "v(mux_l4_0)",
                                          "v(taper_1)", "v(taper_4)"]
+
+
+def pulses(rises, stop, width=PERIOD / 2, step=PERIOD / 1000):
+    """High for a width from each rise, with linear edges of four steps centred on each time."""
+    time = [k * step for k in range(int(stop / step) + 1)]
+
+    def level(t):
+        for at in rises:
+            if at - 2 * step <= t < at + width + 2 * step:
+                rise = min(1.0, (t - at + 2 * step) / (4 * step))
+                fall = min(1.0, (at + width + 2 * step - t) / (4 * step))
+                return VDD * min(rise, fall)
+        return 0.0
+
+    return time, [level(t) for t in time]
+
+
+@pytest.mark.parametrize("spread, fails", [(0.0201, True), (0.0199, False)])
+def test_a_tap_period_just_past_two_percent_from_the_mean_fails(spread, fails):
+    # periods of 1, 1, 1 + s and 1: the long one lies 3s / (4 + s) from their mean
+    share = 4 * spread / (3 - spread)
+    rises = [k * PERIOD for k in range(1, 4)] + [(4 + share) * PERIOD, (5 + share) * PERIOD]
+    time, values = pulses(rises, 6.5 * PERIOD)
+    if fails:
+        with pytest.raises(ReadoutError, match="not settled to one wave"):
+            settled(time, values, VDD, 0, "ring_pn_nor2")
+    else:
+        settled(time, values, VDD, 0, "ring_pn_nor2")
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 1.0), (1.0, 0.5)])
+def test_unequal_tap_periods_in_both_orders_fail(first, second):
+    # waves that have not merged give short periods, before or after the full ones
+    rises = [PERIOD]
+    for gap in [first] * 3 + [second] * 3:
+        rises.append(rises[-1] + gap * PERIOD)
+    time, values = pulses(rises, rises[-1] + PERIOD, PERIOD / 4)
+    with pytest.raises(ReadoutError, match="not settled"):
+        settled(time, values, VDD, 0, "ring_pn_nor2")
+
+
+def test_path_reading_of_a_ring_with_several_waves_fails(tmp_path):
+    # three waves run round the ring until 10 periods, two into the counting window
+    ring, stages = pn_inv_path()
+    path = path_wave(tmp_path / "wave.txt", ring, stages)
+    rows = path.read_text().splitlines()
+    for k, row in enumerate(rows[1:], 1):
+        words = row.split()
+        moment = float(words[0])
+        if moment < 10 * PERIOD:
+            words[2] = f"{sine([moment], 3 / PERIOD)[0]:.12g}"
+        rows[k] = " ".join(words)
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(ReadoutError, match="not settled"):
+        path_reading(path, ring, stages, PERIOD, VDD)
 
 
 # the swing rule

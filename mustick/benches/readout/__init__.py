@@ -7,7 +7,12 @@ from mustick.macro import block
 from mustick.spice import STEP_LIMIT, SpiceError, crossings
 
 OUT_LOAD = 100e-15                # the chip-level wire and a level shifter, on top of the routed net
-SETTLE_PERIODS = 1                # predicted periods before counting
+SETTLE_PERIODS = 1                # predicted periods before counting in the whole-macro run
+# A NOR2 ring's enable releases every stage at once, so several waves run until they merge. In one
+# routed block the pn_nor2 ring's reduced deck took 3.3 predicted periods at ss and 4.2 at tt to
+# settle to one wave, so reduced decks settle for longer, and a counted tap must hold one period.
+PATH_SETTLE_PERIODS = 8
+SETTLED_SPREAD = 0.02             # largest distance of a counted tap period from their mean, as a share
 COUNT_PERIODS = 5                 # predicted periods counted
 STEPS_PER_PERIOD = 200            # largest time step, as a share of the selected ring's predicted period
 START = 0.01                      # en rises after this share of a period
@@ -63,6 +68,21 @@ def frequency(time: list, values: list, vdd: float, after: float) -> float | Non
     """From the rising mid-supply crossings after a time; None with fewer than two periods."""
     period = whole_period([t for t in crossings(time, values, vdd / 2, True) if t >= after])
     return None if period is None else 1 / period
+
+
+def settled(time: list, values: list, vdd: float, after: float, name: str) -> None:
+    """Fails unless every whole period of the rising mid-supply crossings after a time lies within
+    SETTLED_SPREAD of their mean, as one wave round the ring gives. Fewer than two periods are left
+    to the frequency."""
+    rises = [t for t in crossings(time, values, vdd / 2, True) if t >= after]
+    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    if len(periods) < 2:
+        return
+    mean = sum(periods) / len(periods)
+    spread = max(abs(period - mean) for period in periods) / mean
+    if spread > SETTLED_SPREAD:
+        raise ReadoutError(f"{name}: a period at the tap after {after:g} s lies {100 * spread:.3g}% from their mean, "
+                           f"so the ring has not settled to one wave")
 
 
 def error_pct(at_out: float | None, own: float | None) -> float:

@@ -5,8 +5,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from mustick.benches.readout import (COUNT_PERIODS, OP_ITERATIONS, OUT_LOAD, SETTLE_PERIODS, START, STEPS_PER_PERIOD,
-                                     ReadoutError, control, error_pct, frequency, given, moving, source)
+from mustick.benches.readout import (COUNT_PERIODS, OP_ITERATIONS, OUT_LOAD, PATH_SETTLE_PERIODS, START,
+                                     STEPS_PER_PERIOD, ReadoutError, control, error_pct, frequency, given, moving,
+                                     settled, source)
 from mustick.benches.readout.delays import Delay, Tap, slowest, stage_delay, tap_phases
 from mustick.benches.readout.swing import swing_pct
 from mustick.macro import block, views
@@ -34,7 +35,7 @@ def path_deck(macro: block.Macro, ports: dict, ring: block.Structure, loads: dic
     if not free or ring.output not in free or "out" not in free:
         raise ReadoutError(f"{ring.name}: selecting code {ring.code} with en high does not let its tap reach out")
 
-    start, stop = START * period, (START + SETTLE_PERIODS + COUNT_PERIODS) * period
+    start, stop = START * period, (START + PATH_SETTLE_PERIODS + COUNT_PERIODS) * period
     lines = [f"* readout bench: {ring.name} (code {ring.code}) and its path to out", f'.include "{header}"',
              f'.include "{netlist}"', "", "vpwr vpwr 0 {vdd}"]
     for net in held:
@@ -72,12 +73,13 @@ def path_reading(path: Path, ring: block.Structure, stages: list, period: float,
         raise ReadoutError(str(error)) from None
     inner = [net for _, _, net in stages if net != "out"]
     waves = {"out": columns[0], ring.output: columns[1]} | dict(zip(inner, columns[2:]))
-    after = (START + SETTLE_PERIODS) * period
+    after = (START + PATH_SETTLE_PERIODS) * period
     counted = [k for k, t in enumerate(time) if t >= after]
     if not counted:
         raise ReadoutError(f"{path}: ends at {time[-1]:g} s, before the counting window at {after:g} s")
 
     error = error_pct(frequency(time, waves["out"], vdd, after), frequency(time, waves[ring.output], vdd, after))
+    settled(time, waves[ring.output], vdd, after, ring.name)
     swing, node = swing_pct({net: waves[net][counted[0]:] for _, _, net in stages}, vdd)
     delays = [delay for name, before, net in stages
               for delay in stage_delay(name, time, waves[before], waves[net], vdd, after)]

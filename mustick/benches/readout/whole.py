@@ -16,7 +16,7 @@ from pathlib import Path
 
 from mustick.benches.readout import (COUNT_PERIODS, INPUTS, OP_ITERATIONS, OUT_LOAD, SETTLE_PERIODS, START,
                                      STEPS_PER_PERIOD, ReadoutError, control, error_pct, frequency, given, readout_stages,
-                                     source)
+                                     settled, source)
 from mustick.benches.readout.swing import swing_pct
 from mustick.macro import block, views
 from mustick.spice import SpiceError, read_wave, run_deck
@@ -164,6 +164,7 @@ def judge(path: Path, macro: block.Macro, ring: block.Structure, stages: list, s
     if own is None:
         raise ReadoutError(f"{path}: the selected {ring.name} made fewer than two periods at its tap after "
                            f"{after:g} s")
+    settled(time, tap, vdd, after, ring.name)
     drifts = [(drift_pct(column, level, vdd), net) for (net, level), column in zip(nets, values)]
     drift, net = max(drifts)
     first = next(k for k, t in enumerate(time) if t >= after)
