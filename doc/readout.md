@@ -25,7 +25,9 @@ The rule replaced a rule on stage delay (DR-12), which asked every readout stage
 
 ## The bench
 
-The readout bench (mustick/benches/readout, run by signoff once per corner) builds a reduced deck for each ring: the ring, its readout path to `out` and every gate on those nets, with each other input held by a source at the level that the ring's code gives (`read_en` high). Every net carries its routed capacitance from the block's SPEF, and `out` carries 100 fF more. The deck runs for 6 periods that the corner's Liberty predicts, and the bench counts the last 5. It measures the frequency at `out` against the tap's (readout_error_pct), each readout node's extremes (readout_swing_pct), the tap's half-period, and each readout stage's delay from its input's mid-supply crossing to its output's next opposite crossing, for both edges, the longest over the counting window. A stage whose output misses an edge of its input counts as the slowest. The whole-macro run then selects the fastest ring through the real decoder and probes its readout path as well, so it gives one more readout_error_pct and readout_swing_pct beside readout_deselected_pct. The bench writes a table of the rings into its run folder (readout/readout.md).
+The readout bench (mustick/benches/readout, run by signoff once per corner) builds a reduced deck for each ring: the ring, its readout path to `out` and every gate on those nets, with each other input held by a source at the level that the ring's code gives (`read_en` high). Every net carries its routed capacitance from the block's SPEF, and `out` carries 100 fF more. The deck runs for 13 periods that the corner's Liberty predicts, and the bench counts the last 5. Over those it measures the frequency at `out` against the tap's (readout_error_pct), each readout node's extremes (readout_swing_pct), the tap's half-period, and each readout stage's delay from its input's mid-supply crossing to its output's next opposite crossing, for both edges, the longest over the counting window. A stage whose output misses an edge of its input counts as the slowest.
+
+The NOR2 rings need the long settling time. Their enable releases every stage at once, so several waves run round the ring until they merge, and in one routed block that took 3.3 predicted periods at ss and 4.2 at tt. A counted tap period that lies more than 2% from their mean therefore fails the deck, because the ring has not settled to one wave. The whole-macro run selects the fastest ring (so far always an inverter ring, whose enable stage launches a single wave) through the real decoder, counts 5 of its periods after the first, and probes its readout path as well, so it gives one more readout_error_pct and readout_swing_pct beside readout_deselected_pct. The bench writes a table of the rings into its run folder (readout/readout.md).
 
 When a ring fails the swing rule, `python -m mustick.benches.readout.lengths` finds the smallest odd ring length that meets it with a stated margin. It rebuilds the macro with that many stages in the named ring and runs that ring's reduced deck alone, as the bench does. The readout path keeps its routed loads, the new tap takes the routed tap's load, and every other ring net takes the least routed load among that ring's nets, so a longer ring is never estimated slower than it would be routed. At the routed length its deck is the bench's own.
 
@@ -33,40 +35,44 @@ When a ring fails the swing rule, `python -m mustick.benches.readout.lengths` fi
 
 The bench itself does not run on the current macro. The cm_inv_16 ring takes its enable through a cm_nand2_1 stage, which drives the first cm_inv_16 stage's input, 33.1 fF at tt and 30.7 fF at ss with its wire. cm_nand2_1's Liberty tables stop at 20 fF, so that ring's prediction fails, and the bench stops with an error at both corners before any figure is printed (`signoff sim signoff/mustick.toml readout --corner tt_025C_0v40` and the same at ss_n40C_0v40, at source commit 6f611ba). The whole-macro run needs every ring's prediction for its window, so it did not run either, and readout_deselected_pct has no figure on this macro.
 
-The figures below are each ring's reduced deck, run by the length search at the routed length of 11 stages, where its deck is the bench's own. The cm_inv_16 ring is missing for the same reason. They come from `python -m mustick.benches.readout.lengths --most 11` with every ring named, at source commit 6f611ba, with the SIGNOFF_* variables set as signoff sets them and the header and extracted cells that `signoff sim` wrote for each corner. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every node reached or overshot both rails. At tt_025C_0v40 the reduced decks give these figures.
+The figures below are each ring's reduced deck, run by the length search at the routed length of 11 stages, where its deck is the bench's own. The cm_inv_16 ring is missing for the same reason. They come from `python -m mustick.benches.readout.lengths --most 11` with every ring named, at source commit 7c6b38a, on the block that `make JOBS=2 block` routed from the sources of 3f0146b. The SIGNOFF_* variables were set as signoff sets them, with the header and extracted cells that `signoff sim` wrote for each corner. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every node reached or overshot both rails. At tt_025C_0v40 the reduced decks give these figures.
 
 | ring | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|
-| ring_pn_inv | 7.912 us | mux_ring_pn_inv | 1.193 us (rising input) | 0% | 0.0047% |
-| ring_pn_nand2 | 33.94 us | mux_ring_pn_nand2 | 3.622 us (rising input) | 0% | 0.0021% |
-| ring_pn_nor2 | 18.12 us | mux_ring_pn_nor2 | 2.069 us (rising input) | 0% | 0.0051% |
-| ring_cm_inv | 1.948 us | mux_l3_5 | 635.9 ns (rising input) | 0% | 0.0058% |
-| ring_cm_nand2 | 5.071 us | mux_ring_cm_nand2 | 752.9 ns (falling input) | 0% | 0.0036% |
-| ring_cm_nor2 | 3.281 us | mux_ring_cm_nor2 | 614.0 ns (falling input) | 0% | 0.0011% |
-| ring_cm_inv_4 | 2.058 us | mux_l3_7 | 492.4 ns (rising input) | 0% | 0.00036% |
+| ring_pn_inv | 7.912 us | mux_ring_pn_inv | 1.193 us (rising input) | 0% | 0.00049% |
+| ring_pn_nand2 | 33.94 us | mux_ring_pn_nand2 | 3.620 us (rising input) | 0% | 0.0053% |
+| ring_pn_nor2 | 18.12 us | mux_ring_pn_nor2 | 2.069 us (rising input) | 0% | 0.0024% |
+| ring_cm_inv | 1.948 us | mux_l3_5 | 635.8 ns (rising input) | 0% | 0.0010% |
+| ring_cm_nand2 | 5.071 us | mux_ring_cm_nand2 | 752.9 ns (falling input) | 0% | 0.000019% |
+| ring_cm_nor2 | 3.281 us | mux_ring_cm_nor2 | 614.0 ns (falling input) | 0% | 0.000085% |
+| ring_cm_inv_4 | 2.058 us | mux_l3_7 | 492.3 ns (rising input) | 0% | 0.000094% |
 
 At ss_n40C_0v40 they give these.
 
 | ring | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|
-| ring_pn_inv | 1.314 ms | mux_ring_pn_inv | 177.1 us (rising input) | 0% | 0.0087% |
-| ring_pn_nand2 | 10.52 ms | mux_ring_pn_nand2 | 912.2 us (rising input) | 0% | 0.0080% |
-| ring_pn_nor2 | 3.575 ms | mux_ring_pn_nor2 | 383.8 us (rising input) | 0% | 0.00017% |
-| ring_cm_inv | 247.7 us | mux_l4_2 | 96.84 us (falling input) | 15.9% (mux_l4_2) | 0.072% |
-| ring_cm_nand2 | 752.1 us | mux_ring_cm_nand2 | 120.0 us (falling input) | 0% | 0.0018% |
-| ring_cm_nor2 | 482.9 us | mux_ring_cm_nor2 | 100.3 us (falling input) | 0% | 0.000027% |
-| ring_cm_inv_4 | 260.1 us | mux_ring_cm_inv_4 | 82.45 us (falling input) | 0% | 0.0018% |
+| ring_pn_inv | 1.314 ms | mux_ring_pn_inv | 177.2 us (rising input) | 0% | 0.0024% |
+| ring_pn_nand2 | 10.52 ms | mux_ring_pn_nand2 | 913.0 us (rising input) | 0% | 0.00079% |
+| ring_pn_nor2 | 3.575 ms | mux_ring_pn_nor2 | 383.8 us (rising input) | 0% | 0.00018% |
+| ring_cm_inv | 247.6 us | mux_l4_2 | 96.84 us (falling input) | 16.0% (mux_l4_2) | 0.000016% |
+| ring_cm_nand2 | 752.1 us | mux_ring_cm_nand2 | 119.9 us (falling input) | 0% | 0.00000037% |
+| ring_cm_nor2 | 482.9 us | mux_ring_cm_nor2 | 100.3 us (falling input) | 0% | 0.00000078% |
+| ring_cm_inv_4 | 260.0 us | mux_ring_cm_inv_4 | 82.35 us (falling input) | 0% | 0.0012% |
 
-Every ring reads at `out` within 0.072% at both corners, so the frequency rule alone would pass them all. The swing rule fails only the cm_inv ring at ss. Its slowest node is mux_l4_2, a NOR2 with 4.9 fF of wire, the most on the path. Its output rises through two series pull-ups, and with a half-period of 247.7 us it stops 15.9% of VDD short of the high rail, although its mid-supply delay is only 39% of the half-period. The pseudo-NMOS rings are slow enough that every readout node settles well within a half-period.
+Every ring reads at `out` within 0.006% at both corners, so the frequency rule alone would pass them all. The swing rule fails only the cm_inv ring at ss. Its worst node is mux_l4_2, a NOR2 whose output rises through two series pull-ups into 4.9 fF of wire, the most on the path. With a half-period of 247.6 us it stops 16.0% of VDD short of the high rail, although its mid-supply delay is only 39% of the half-period. The pseudo-NMOS rings are slow enough that every readout node settles well within a half-period.
 
 ## Ring lengths
 
-Every ring keeps the least length of 11 stages except the cm_inv ring, which needs 13. We ask for a margin of at least 2% of VDD (8 mV at 0.40 V) under the 10% limit, in the reduced deck at both corners. The length search gives these figures, at the same commit and with the same setting (`python -m mustick.benches.readout.lengths --ring ring_cm_inv`, and the same with `--least 13 --most 15 --margin 10`, at both corners). The second command stops at the first length with no distance at all, so it did not run 15 stages at tt.
+We ask for a margin of at least 2% of VDD (8 mV at 0.40 V) under the 10% limit at both corners. Every ring meets the rule at the least length of 11 stages except the cm_inv ring. On the routed block, the length search estimates 13 stages for it, with the readout path's routed loads kept and the added ring nets at the least routed load of its other nets (`python -m mustick.benches.readout.lengths --ring ring_cm_inv --most 19 --margin 10` at ss, same commit and setting). That estimate did not hold once the ring was routed at its new length. We routed the macro with the cm_inv ring at 13, 15, 17 and 19 stages and ran the length search on each block at its own length. Each block's views came from `mustick.macro.views` called from Python after setting `block.RING_STAGES = {"mustick_cm_inv_1": N}`, flow/macro.tcl routed it as the Makefile runs it, and the length search ran with the same setting (`--least N --most N`). The first two readout nets of the ring took 6.4 to 8.7 fF and 5.3 to 6.6 fF of wire in those blocks, against 3.0 and 2.1 fF in the routed 11-stage block.
 
-| ring_cm_inv | half-period at its tap, ss | worst swing distance, ss | error at out, ss | worst swing distance, tt |
-|---|---|---|---|---|
-| 11 stages | 247.7 us | 15.9% (mux_l4_2) | 0.072% | 0% |
-| 13 stages | 279.0 us | 4.37% (mux_l4_2) | 0.024% | 0% |
-| 15 stages | 310.9 us | 0% | 0.0034% | not run |
+| ring_cm_inv | loads estimated from the 11-stage block, ss | routed at this length, ss | routed at this length, tt |
+|---|---|---|---|
+| 11 stages | 16.0% (mux_l4_2) | 16.0% (mux_l4_2) | 0% |
+| 13 stages | 4.39% (mux_l4_2) | 100% (`out` stuck, mux_l6_0 misses its edges) | 1.19% (mux_l3_5) |
+| 15 stages | 0% | 100% (`out` stuck, mux_l5_1 misses its edges) | 0% |
+| 17 stages | not run | 5.75% (mux_l4_2) | 0% |
+| 19 stages | not run | 13.5% (mux_l4_2) | 0% |
 
-At 13 stages the worst node is 5.6% of VDD inside the limit. The added ring nets of these runs carry the least routed load of the cm_inv ring's nets, so the routed 13-stage ring will run a little slower and swing a little further. The count goes into `RING_STAGES` in mustick/macro/block.py. Note that at 13 stages the cm_inv ring is no longer the fastest ring that Liberty predicts (4.207 us at tt and 539.0 us at ss against the cm_inv_4 ring's 4.076 us and 515.9 us), so the whole-macro run would then select the cm_inv_4 ring, unless the cm_inv_16 ring turns out faster. The cm_inv_16 ring cannot be checked until its enable stage's load fits cm_nand2_1's tables.
+Worst swing distance of the cm_inv ring's readout nodes.
+
+The smallest count that meets the rule with the margin on its own route is 17 stages, 4.25% of VDD inside the limit at ss. In the block routed with 17 stages, every other ring still meets the rule at both corners with 0%, and reads within 0.024%. We still do not consider 17 a safe setting on its own, because 19 stages on its own route fails. The swing at ss is decided by the wire on the ring's first readout nets more than by the ring's length, so keeping those nets short in placement would be the firmer fix, and the search should be rerun on the block that is finally routed. The count goes into `RING_STAGES` in mustick/macro/block.py. At 17 stages the cm_inv ring is no longer the fastest ring that Liberty predicts (5.376 us at tt and 686.0 us at ss against the cm_inv_4 ring's 4.076 us and 515.9 us), so the whole-macro run would select the cm_inv_4 ring, unless the cm_inv_16 ring turns out faster. The cm_inv_16 ring cannot be checked until its enable stage's load fits cm_nand2_1's tables.
