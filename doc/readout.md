@@ -27,7 +27,7 @@ The rule replaced a rule on stage delay (DR-12), which asked every readout stage
 
 The readout bench (mustick/benches/readout, run by signoff once per corner) builds a reduced deck for each ring: the ring, its readout path to `out` and every gate on those nets, with each other input held by a source at the level that the ring's code gives (`read_en` high). Every net carries its routed capacitance from the block's SPEF, and `out` carries 100 fF more. The deck runs for 13 periods that the corner's Liberty predicts, and the bench counts the last 5. Over those it measures the frequency at `out` against the tap's (readout_error_pct), each readout node's extremes (readout_swing_pct), the tap's half-period, and each readout stage's delay from its input's mid-supply crossing to its output's next opposite crossing, for both edges, the longest over the counting window. A stage whose output misses an edge of its input counts as the slowest.
 
-The NOR2 rings need the long settling time. Their enable releases every stage at once, so several waves run round the ring until they merge, and in one routed block that took 3.3 predicted periods at ss and 4.2 at tt. A counted tap period that lies more than 2% from their mean therefore fails the deck, because the ring has not settled to one wave. The whole-macro run selects the fastest ring (so far always an inverter ring, whose enable stage launches a single wave) through the real decoder, counts 5 of its periods after the first, and probes its readout path as well, so it gives one more readout_error_pct and readout_swing_pct beside readout_deselected_pct. The bench writes a table of the rings into its run folder (readout/readout.md).
+The NOR2 rings need the long settling time. Their enable releases every stage at once, so several waves run round the ring until they merge, and in one routed block that took 3.3 predicted periods at ss and 4.2 at tt. A counted tap period that lies more than 2% from their mean therefore fails the deck, because the ring has not settled to one wave. The whole-macro run selects the fastest ring (so far always an inverter ring, whose enable stage launches a single wave) through the real decoder, counts its periods after the first, and probes its readout path as well, so it gives one more readout_error_pct and readout_swing_pct beside readout_deselected_pct. The bench writes a table of the rings into its run folder (readout/readout.md).
 
 When a ring fails the swing rule, `python -m mustick.benches.readout.lengths` finds the smallest odd ring length that meets it with a stated margin. It rebuilds the macro with that many stages in the named ring and runs that ring's reduced deck alone, as the bench does. The readout path keeps its routed loads, the new tap takes the routed tap's load, and every other ring net takes the least routed load among that ring's nets, so a longer ring is never estimated slower than it would be routed. At the routed length its deck is the bench's own.
 
