@@ -70,7 +70,7 @@ def test_rings_are_odd_and_stop_where_stated(cells):
     macro = build(cells)
     ports = read_cells(cells, "cells")
     for ring in (structure for structure in macro.structures if structure.kind == "ring"):
-        assert len(ring.loop) == ring_stages(ring.cell) == LEAST_RING_STAGES == 11
+        assert len(ring.loop) == ring_stages(ring.cell) == (17 if ring.cell == "mustick_cm_inv_1" else LEAST_RING_STAGES)
         assert ring.loop[0][0].pins["A"] == ring.loop[-1][0].pins["Y"]
         for (stage, pin), (before, _) in zip(ring.loop, [ring.loop[-1]] + ring.loop[:-1]):
             assert stage.pins[pin] == before.pins["Y"]
@@ -112,6 +112,23 @@ def test_ring_stages_follow_the_table(monkeypatch):
     assert len(nor.loop) == len(nor.stopped) == 11 and nor.output == "ring_pn_nor2_n10"
     # alternate levels after the enable stage's high: 6 low pn stages of 12, and every NOR2 low
     assert conducting_loads(inverter) == 6 and conducting_loads(nor) == 11
+
+
+def test_only_the_cm_inv_ring_is_longer_than_eleven():
+    assert LEAST_RING_STAGES == 11 and block.RING_STAGES == {"mustick_cm_inv_1": 17}
+
+
+def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_4():
+    ring = build(["mustick_cm_inv_16"]).structures[0]
+    cells = [stage.cell for stage, _ in ring.loop]
+    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 9
+    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 5 + [1]
+
+
+@pytest.mark.parametrize("cell", ["mustick_cm_inv_1", "mustick_cm_inv_4", "mustick_pn_inv_1", "mustick_cm_nand2_1"])
+def test_other_rings_have_no_pre_driver(cell):
+    ring = build([cell]).structures[0]
+    assert {stage.cell for stage, _ in ring.loop[1:]} == {cell}
 
 
 def test_eleven_stage_pn_inv_ring_has_five_conducting_loads():

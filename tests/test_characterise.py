@@ -167,19 +167,19 @@ def test_log_points_refuses_reversed_or_equal_ends():
 
 def test_load_grid_scales_with_drive():
     assert grid.load_grid(1)[-1] == pytest.approx(20e-15)
-    assert grid.load_grid(4)[0] == pytest.approx(2e-15)
+    assert grid.load_grid(4)[0] == grid.load_grid(1)[0] == pytest.approx(0.5e-15)
 
 
 def test_load_grid_of_the_drivers():
-    assert (grid.load_grid(4)[0], grid.load_grid(4)[-1]) == (pytest.approx(2e-15), pytest.approx(80e-15))
-    assert (grid.load_grid(16)[0], grid.load_grid(16)[-1]) == (pytest.approx(8e-15), pytest.approx(150e-15))
+    assert (grid.load_grid(4)[0], grid.load_grid(4)[-1]) == (pytest.approx(0.5e-15), pytest.approx(80e-15))
+    assert (grid.load_grid(16)[0], grid.load_grid(16)[-1]) == (pytest.approx(0.5e-15), pytest.approx(150e-15))
 
 
 def test_load_grid_cap_bites_just_past_its_drive():
     assert grid.load_grid(7.5)[-1] == pytest.approx(150e-15)
     assert grid.load_grid(7.4)[-1] == pytest.approx(148e-15)
     assert grid.load_grid(7.6)[-1] == pytest.approx(150e-15)
-    assert grid.load_grid(7.6)[0] == pytest.approx(3.8e-15)
+    assert grid.load_grid(7.6)[0] == pytest.approx(0.5e-15)
 
 
 @pytest.mark.parametrize("drive", [0, -1, float("nan")])

@@ -1,4 +1,4 @@
-"""Index grids of a corner: slews from a measured output-slew sweep, loads scaled to each cell's drive."""
+"""Index grids of a corner: slews from a measured output-slew sweep, loads up to a top scaled to each cell's drive."""
 
 from __future__ import annotations
 
@@ -41,6 +41,8 @@ def slew_grid(measured: dict[str, list[float]], margin: float = SLEW_MARGIN) -> 
 
 
 def load_grid(drive: float = 1.0) -> list[float]:
+    """Every cell's grid starts at the least load, because a driver's ring stage can drive no more than a
+    drive-1 gate and its wire (cm_inv_16's tap stage drives 4.6 fF); the top scales with the drive."""
     if not drive > 0:
         raise GridError(f"drive {drive!r} must be positive")
-    return log_points(LOADS_F[0] * drive, min(LOADS_F[1] * drive, LOAD_CAP_F))
+    return log_points(LOADS_F[0], min(LOADS_F[1] * drive, LOAD_CAP_F))

@@ -20,7 +20,6 @@ from mustick import cell as cell_format
 TOP = "mustick_macro"
 SEL_BITS = 6
 LEAST_RING_STAGES = 11            # inverting stages of a ring, the enable stage included
-RING_STAGES: dict = {}            # cell -> stages, where the readout's swing rule needs more
 CHAIN_STAGES = 16
 BANK_CELLS = 16
 
@@ -30,7 +29,11 @@ NOR = "mustick_cm_nor2_1"
 INV4 = "mustick_cm_inv_4"
 INV16 = "mustick_cm_inv_16"
 TAPER = (INV, INV4, INV16)
+RING_STAGES = {INV: 17}           # cell -> stages, where the readout's swing rule needs more
 READOUT = (INV, NAND, NOR, INV4, INV16)
+# A cm_nand2_1 enable stage would drive cm_inv_16's 30 fF alone, past its load index, and set the
+# ring's period, so that ring's enable stage drives a cm_inv_4 first, in the taper's order.
+PRE_DRIVERS = {INV16: (INV4,)}
 
 
 class BlockError(ValueError):
@@ -181,10 +184,13 @@ def _ring(name: str, cell: str, code: int, ports: dict, decoder: Decoder) -> Str
     else:
         enable = decoder.add(f"en_{code}", NOR, {"A": decoder.inverse("en"), "B": decoder.select_low(code)})
     stages = []
+    drivers = PRE_DRIVERS.get(cell, ()) if style == "inverter" else ()
     for k in range(count):
         source = nets[k - 1]
         if style == "inverter" and k == 0:
             stage = Instance(f"{ring.name}_s00", NAND, {"A": source, "B": enable, "Y": nets[0]})
+        elif 0 < k <= len(drivers):
+            stage = Instance(f"{ring.name}_s{k:02d}", drivers[k - 1], {"A": source, "Y": nets[k]})
         elif style == "inverter":
             stage = Instance(f"{ring.name}_s{k:02d}", cell, {"A": source, "Y": nets[k]})
         else:

@@ -27,8 +27,8 @@ module mustick_cm_inv_16 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1290 ns and 34.6 fF in the first library, at the same index in the others
-        (A -=> Y) = (607.210:607.210:143052.000, 754.924:754.924:112056.000);
+        // A to Y: cell_rise and cell_fall at 1180 ns and 8.66 fF in the first library, at the same index in the others
+        (A -=> Y) = (376.793:376.793:109621.000, 583.301:583.301:88729.400);
     endspecify
 endmodule
 `endcelldefine

@@ -27,8 +27,8 @@ module mustick_cm_inv_4 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1290 ns and 12.6 fF in the first library, at the same index in the others
-        (A -=> Y) = (694.020:694.020:153381.000, 804.697:804.697:118537.000);
+        // A to Y: cell_rise and cell_fall at 1180 ns and 6.32 fF in the first library, at the same index in the others
+        (A -=> Y) = (519.018:519.018:127306.000, 669.224:669.224:100416.000);
     endspecify
 endmodule
 `endcelldefine

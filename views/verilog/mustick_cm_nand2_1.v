@@ -29,10 +29,10 @@ module mustick_cm_nand2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (1150.110:1150.110:220417.000, 869.899:869.899:124025.000);
-        // B to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (1208.580:1208.580:228444.000, 919.344:919.344:130802.000);
+        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        if (B) (A -=> Y) = (1087.460:1087.460:209135.000, 814.705:814.705:116469.000);
+        // B to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        if (A) (B -=> Y) = (1145.990:1145.990:217161.000, 860.143:860.143:122743.000);
     endspecify
 endmodule
 `endcelldefine

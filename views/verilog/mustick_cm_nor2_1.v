@@ -29,10 +29,10 @@ module mustick_cm_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (822.003:822.003:174277.000, 832.958:832.958:122143.000);
-        // B to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (944.607:944.607:190816.000, 853.509:853.509:123896.000);
+        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (786.031:786.031:165002.000, 777.688:777.688:114627.000);
+        // B to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (899.382:899.382:180417.000, 796.259:796.259:116214.000);
     endspecify
 endmodule
 `endcelldefine

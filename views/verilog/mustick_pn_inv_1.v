@@ -27,8 +27,8 @@ module mustick_pn_inv_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        (A -=> Y) = (580.903:580.903:112876.000, 766.225:766.225:111808.000);
+        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        (A -=> Y) = (612.672:612.672:117372.000, 712.971:712.971:104727.000);
     endspecify
 endmodule
 `endcelldefine

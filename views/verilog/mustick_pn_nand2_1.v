@@ -29,10 +29,10 @@ module mustick_pn_nand2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (4749.990:4749.990:1698330.000, 865.055:865.055:122167.000);
-        // B to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (5488.720:5488.720:1903790.000, 908.535:908.535:130048.000);
+        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        if (B) (A -=> Y) = (4775.270:4775.270:1702170.000, 808.813:808.813:114612.000);
+        // B to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        if (A) (B -=> Y) = (5515.740:5515.740:1907780.000, 849.048:849.048:121955.000);
     endspecify
 endmodule
 `endcelldefine

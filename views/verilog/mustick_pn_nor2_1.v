@@ -29,10 +29,10 @@ module mustick_pn_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (1951.960:1951.960:449026.000, 803.222:803.222:108626.000);
-        // B to Y: cell_rise and cell_fall at 1290 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (1936.650:1936.650:445998.000, 802.680:802.680:108559.000);
+        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (1975.780:1975.780:451858.000, 748.451:748.451:101911.000);
+        // B to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (1960.450:1960.450:448828.000, 747.933:747.933:101846.000);
     endspecify
 endmodule
 `endcelldefine

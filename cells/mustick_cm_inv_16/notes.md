@@ -11,7 +11,7 @@ mustick_cm_inv_16 is a static CMOS inverter (Y = !A) with sixteen times the driv
 | VPWR | supply | 0.40 V |
 | Y | output | Y = !A |
 
-cell.toml gives the cell `drive = 16`, so the characteriser scales its load index by sixteen and stops it at 150 fF (8 to 150 fF).
+cell.toml gives the cell `drive = 16`, so the top of its load index is sixteen times a drive-1 cell's and stops at 150 fF. The index starts at 0.5 fF, as every cell's does, because the tap stage of its own ring drives only two drive-1 gates and their wire (4.6 fF).
 
 ## Layout
 
@@ -69,11 +69,11 @@ Under mismatch no sample lies beyond 10% and no run failed. The worst sample at 
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 8 to 150 fF. The figures come from views/lib as committed at source commit eba7c61, written by `make JOBS=3 views` (`python -m mustick.characterise --jobs 3`, build/char) on the tree of source commit c46e78f.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 0.5 to 150 fF. The figures come from views/lib as committed at source commit eba7c61, written by `make JOBS=3 views` (`python -m mustick.characterise --jobs 3`, build/char) on the tree of source commit c46e78f.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 26 ns to 63.9 us | 2.22 us to 22.3 ms |
-| load index | 8 to 150 fF | 8 to 150 fF |
+| slew index | 21.7 ns to 63.9 us | 1.88 us to 22.3 ms |
+| load index | 0.5 to 150 fF | 0.5 to 150 fF |
 | pin capacitance of A | 23.8 fF | 22.0 fF |
 | leakage with A low and A high | 1.07 pW and 37.5 pW | 0.812 fW and 3.02 fW |

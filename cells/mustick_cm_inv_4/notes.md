@@ -11,7 +11,7 @@ mustick_cm_inv_4 is a static CMOS inverter (Y = !A) with four times the drive of
 | VPWR | supply | 0.40 V |
 | Y | output | Y = !A |
 
-cell.toml gives the cell `drive = 4`, so the characteriser scales its load index by four (2 to 80 fF).
+cell.toml gives the cell `drive = 4`, so the top of its load index is four times a drive-1 cell's (0.5 to 80 fF).
 
 ## Layout
 
@@ -75,11 +75,11 @@ Under mismatch no sample lies beyond 10% and no run failed. The worst sample at 
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 2 to 80 fF. The figures come from views/lib as committed at source commit eba7c61, written by `make JOBS=3 views` (`python -m mustick.characterise --jobs 3`, build/char) on the tree of source commit c46e78f.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 0.5 to 80 fF. The figures come from views/lib as committed at source commit eba7c61, written by `make JOBS=3 views` (`python -m mustick.characterise --jobs 3`, build/char) on the tree of source commit c46e78f.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 26 ns to 63.9 us | 2.22 us to 22.3 ms |
-| load index | 2 to 80 fF | 2 to 80 fF |
+| slew index | 21.7 ns to 63.9 us | 1.88 us to 22.3 ms |
+| load index | 0.5 to 80 fF | 0.5 to 80 fF |
 | pin capacitance of A | 5.98 fF | 5.53 fF |
 | leakage with A low and A high | 0.268 pW and 9.38 pW | 0.259 fW and 0.729 fW |
