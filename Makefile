@@ -113,7 +113,7 @@ views: $(SPICE) $(LEF) $(LIBS) $(VERILOG)
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
 
-test: all pytest logic skew settle ring routed-rings signoff
+test: all pytest logic skew settle ring routed-rings energy signoff
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
@@ -144,7 +144,7 @@ build/ro/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(LIBS) $(CELLS:%
 		$(filter mustick_pn_%,$(CELLS))
 
 # energy per cycle of two rings by the silicon method against their own supply, at tt and 0.40 V;
-# the odb rule writes the SPEF, and the committed Liberty gives the window and the hand figure
+# the odb rule writes the SPEF, and the built Liberty gives the window and the hand figure
 .PHONY: energy
 energy: build/energy/report.md
 
@@ -152,9 +152,9 @@ ENERGY_SOURCES := $(wildcard mustick/benches/energy/*.py) mustick/benches/readou
 	mustick/benches/ro/__init__.py mustick/benches/ro/predict.py mustick/macro/block.py mustick/macro/energy.py mustick/macro/rings.py \
 	mustick/macro/spef.py mustick/macro/views.py mustick/views/tables.py mustick/views/liberty.py mustick/characterise/corners.py \
 	mustick/spice.py mustick/cell.py
-build/energy/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(CELLS:%=cells/%/cell.toml) views/lib/mustick__tt_025C_0v40.lib \
+build/energy/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(CELLS:%=cells/%/cell.toml) build/lib/mustick__tt_025C_0v40.lib \
 		signoff/mustick.limits.toml $(ENERGY_SOURCES) .venv/stamp
-	$(VENV) -m mustick.benches.energy --lib-dir views/lib --spef build/block/mustick_macro.spef --out build/energy --report $@ \
+	$(VENV) -m mustick.benches.energy --lib-dir build/lib --spef build/block/mustick_macro.spef --out build/energy --report $@ \
 		--ring ring_pn_inv --ring ring_cm_inv $(CELLS)
 
 signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG) block

@@ -70,7 +70,7 @@ def test_rings_are_odd_and_stop_where_stated(cells):
     macro = build(cells)
     ports = read_cells(cells, "cells")
     for ring in (structure for structure in macro.structures if structure.kind == "ring"):
-        assert len(ring.loop) == ring_stages(ring.cell) == (17 if ring.cell == "mustick_cm_inv_1" else LEAST_RING_STAGES)
+        assert len(ring.loop) == ring_stages(ring.cell) == block.RING_STAGES.get(ring.cell, LEAST_RING_STAGES)
         assert ring.loop[0][0].pins["A"] == ring.loop[-1][0].pins["Y"]
         for (stage, pin), (before, _) in zip(ring.loop, [ring.loop[-1]] + ring.loop[:-1]):
             assert stage.pins[pin] == before.pins["Y"]
@@ -114,15 +114,16 @@ def test_ring_stages_follow_the_table(monkeypatch):
     assert conducting_loads(inverter) == 6 and conducting_loads(nor) == 11
 
 
-def test_only_the_cm_inv_ring_is_longer_than_eleven():
-    assert LEAST_RING_STAGES == 11 and block.RING_STAGES == {"mustick_cm_inv_1": 17}
+def test_only_the_fast_cm_inverter_rings_are_longer_than_eleven():
+    assert LEAST_RING_STAGES == 11
+    assert block.RING_STAGES == {"mustick_cm_inv_1": 21, "mustick_cm_inv_4": 23, "mustick_cm_inv_16": 21}
 
 
 def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_4():
     ring = build(["mustick_cm_inv_16"]).structures[0]
     cells = [stage.cell for stage, _ in ring.loop]
-    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 9
-    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 5 + [1]
+    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 19
+    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 10 + [1]
 
 
 @pytest.mark.parametrize("cell", ["mustick_cm_inv_1", "mustick_cm_inv_4", "mustick_pn_inv_1", "mustick_cm_nand2_1"])

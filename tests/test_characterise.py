@@ -368,3 +368,12 @@ def test_table_point_against_a_finer_step(tmp_path, name, inputs, arc, slew, loa
     fine = spice.parse_measures(spice.run_deck(deck), names)
     for measure in ("delay1_0_0", "slew1_0_0", "delay2_0_0", "slew2_0_0"):
         assert coarse[measure] == pytest.approx(fine[measure], rel=0.02), measure
+
+
+@pytest.mark.parametrize("drive, copies", [(1, 3), (4, 2), (16, 2)])
+def test_slew_sweep_receives_with_a_copy_at_drive_1_only(tmp_path, drive, copies):
+    cell = Cell("rc_inv", ("A",), ("Y",), (INVERTING,), CASES / "rc_inv.spice", drive)
+    deck = decks.write_slew_sweep(cell, TT, grid.load_grid(drive), 0.2, 1e-9, 1e-9, tmp_path).read_text()
+    instances = [line.split()[0] for line in deck.splitlines() if line.startswith("X")]
+    assert instances == [f"X{k}" for k in range(1, copies + 1)]
+    assert "v(n2)" in deck

@@ -502,7 +502,7 @@ def test_only_ring_nets_and_the_selected_path_are_probed():
     rings = {one.name: one for one in macro.structures}
     names = probes(macro, ring, stages)
     deselected = [f"v(xm.{name}_n{k:02d})" for name in ("ring_pn_inv", "ring_cm_nand2") for k in range(block.LEAST_RING_STAGES)]
-    assert names[:2] == ["v(out)", "v(xm.ring_cm_inv_n16)"]
+    assert names[:2] == ["v(out)", "v(xm.ring_cm_inv_n20)"]
     assert names[2:2 + len(deselected)] == deselected
     assert names[2 + len(deselected):] == [f"v(xm.{net})" for _, _, net in stages[:-1]]
     assert [net for _, _, net in stages][-3:] == ["taper_1", "taper_4", "out"]
@@ -821,7 +821,9 @@ def both_corners(tmp_path, macro, ports, name):
         return dict(zip(corners, found))
 
 
-def test_simulated_small_macro_holds_its_deselected_ring_at_every_corner(tmp_path):
+def test_simulated_small_macro_holds_its_deselected_ring_at_every_corner(tmp_path, monkeypatch):
+    # both rings at the least length, so the cm_inv ring is the faster one
+    monkeypatch.setattr(block, "RING_STAGES", {})
     macro, ports = block.build(SMALL, CELLS), block.read_cells(SMALL, CELLS)
     for corner, found in both_corners(tmp_path, macro, ports, "good").items():
         assert not isinstance(found, ReadoutError), f"{corner.name}: {found}"
@@ -830,8 +832,9 @@ def test_simulated_small_macro_holds_its_deselected_ring_at_every_corner(tmp_pat
         assert reading.swing < 10 and reading.node in {net for _, _, net in readout_stages(macro, ports, ring)}, corner.name
 
 
-def test_simulated_nor2_ring_enabled_from_the_start_fails_at_every_corner(tmp_path):
+def test_simulated_nor2_ring_enabled_from_the_start_fails_at_every_corner(tmp_path, monkeypatch):
     planted = planted_block(tmp_path)
+    monkeypatch.setattr(planted, "RING_STAGES", {})
     macro, ports = planted.build(SMALL, CELLS), block.read_cells(SMALL, CELLS)
     deselected = next(one for one in macro.structures if one.name == "ring_cm_nor2")
     assert deselected.loop[0][0].pins["B"] == "en_2" and set(deselected.stopped.values()) == {0}

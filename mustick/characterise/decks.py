@@ -261,7 +261,7 @@ def _edges(arc: Arc) -> tuple[str, str]:
     return ("rise", "fall") if first_output_rises(arc) else ("fall", "rise")
 
 
-# output-slew sweep for the grid: the cell drives a copy of itself through each load
+# output-slew sweep for the grid: the cell drives each load and, at drive 1, a copy of itself
 
 def slew_names(cell: Cell, loads: list[float]) -> list[str]:
     return [f"{kind}{j}" for j in range(len(loads)) for kind in ("srise", "sfall")]
@@ -276,8 +276,10 @@ def write_slew_sweep(cell: Cell, corner: Corner, loads: list[float], node: float
     side = side_levels(cell, arc)
     lines += [f"VSIDE_{pin} side_{pin} 0 {vdd if level else 0:g}" for pin, level in side.items()]
 
-    # driver, cell under test, receiver
-    for index, (source, target) in enumerate((("in", "n1"), ("n1", "n2"), ("n2", "n3")), 1):
+    # Driver, cell under test and a receiving copy. A driver cell's ring taps drive drive-1 gates, far
+    # below its own input, so its sweep leaves the copy out and the slew index reaches its fastest edge.
+    chain = (("in", "n1"), ("n1", "n2"), ("n2", "n3")) if cell.drive <= 1 else (("in", "n1"), ("n1", "n2"))
+    for index, (source, target) in enumerate(chain, 1):
         nets = {pin: f"side_{pin}" for pin in side} | {arc.related: source, arc.pin: target}
         nets |= {pin: f"x{index}_{pin}" for pin in cell.outputs if pin != arc.pin}
         nets |= {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}

@@ -27,8 +27,8 @@ module mustick_cm_inv_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        (A -=> Y) = (691.975:691.975:147745.000, 724.919:724.919:99998.200);
+        // A to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        (A -=> Y) = (606.392:606.392:138432.000, 605.974:605.974:93445.600);
     endspecify
 endmodule
 `endcelldefine

@@ -27,8 +27,8 @@ module mustick_cm_inv_16 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1180 ns and 8.66 fF in the first library, at the same index in the others
-        (A -=> Y) = (376.793:376.793:109621.000, 583.301:583.301:88729.400);
+        // A to Y: cell_rise and cell_fall at 934 ns and 8.66 fF in the first library, at the same index in the others
+        (A -=> Y) = (348.392:348.392:103181.000, 492.011:492.011:83175.300);
     endspecify
 endmodule
 `endcelldefine

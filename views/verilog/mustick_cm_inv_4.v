@@ -27,8 +27,8 @@ module mustick_cm_inv_4 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1180 ns and 6.32 fF in the first library, at the same index in the others
-        (A -=> Y) = (519.018:519.018:127306.000, 669.224:669.224:100416.000);
+        // A to Y: cell_rise and cell_fall at 934 ns and 6.32 fF in the first library, at the same index in the others
+        (A -=> Y) = (465.742:465.742:119532.000, 561.277:561.277:93883.100);
     endspecify
 endmodule
 `endcelldefine

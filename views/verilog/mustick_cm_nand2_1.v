@@ -29,10 +29,10 @@ module mustick_cm_nand2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (1087.460:1087.460:209135.000, 814.705:814.705:116469.000);
-        // B to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (1145.990:1145.990:217161.000, 860.143:860.143:122743.000);
+        // A to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        if (B) (A -=> Y) = (947.705:947.705:197858.000, 685.506:685.506:108754.000);
+        // B to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        if (A) (B -=> Y) = (1006.310:1006.310:205882.000, 722.119:722.119:114522.000);
     endspecify
 endmodule
 `endcelldefine

@@ -29,10 +29,10 @@ module mustick_cm_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (786.031:786.031:165002.000, 777.688:777.688:114627.000);
-        // B to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (899.382:899.382:180417.000, 796.259:796.259:116214.000);
+        // A to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (696.771:696.771:155514.000, 648.610:648.610:106954.000);
+        // B to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (788.898:788.898:170007.000, 662.733:662.733:108378.000);
     endspecify
 endmodule
 `endcelldefine

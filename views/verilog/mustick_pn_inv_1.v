@@ -27,8 +27,8 @@ module mustick_pn_inv_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        (A -=> Y) = (612.672:612.672:117372.000, 712.971:712.971:104727.000);
+        // A to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        (A -=> Y) = (690.244:690.244:122082.000, 590.320:590.320:97538.300);
     endspecify
 endmodule
 `endcelldefine

@@ -29,10 +29,10 @@ module mustick_pn_nand2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (4775.270:4775.270:1702170.000, 808.813:808.813:114612.000);
-        // B to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (5515.740:5515.740:1907780.000, 849.048:849.048:121955.000);
+        // A to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        if (B) (A -=> Y) = (4838.230:4838.230:1706230.000, 677.763:677.763:106918.000);
+        // B to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        if (A) (B -=> Y) = (5582.220:5582.220:1911960.000, 710.916:710.916:113686.000);
     endspecify
 endmodule
 `endcelldefine

@@ -29,10 +29,10 @@ module mustick_pn_nor2_1 (
     buf Y_buffer (Y, Y_function);
 
     specify
-        // A to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (1975.780:1975.780:451858.000, 748.451:748.451:101911.000);
-        // B to Y: cell_rise and cell_fall at 1180 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (1960.450:1960.450:448828.000, 747.933:747.933:101846.000);
+        // A to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        if (~B) (A -=> Y) = (2032.830:2032.830:454791.000, 621.533:621.533:95076.300);
+        // B to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
+        if (~A) (B -=> Y) = (2017.380:2017.380:451762.000, 621.055:621.055:95014.600);
     endspecify
 endmodule
 `endcelldefine

@@ -78,7 +78,7 @@ def main(argv=None) -> int:
     parser.add_argument("--lib-dir", default="views/lib")
     parser.add_argument("--spef", type=Path, default=SPEF)
     parser.add_argument("--ring", action="append", required=True, help="a ring to lengthen, such as ring_pn_inv")
-    parser.add_argument("--margin", type=float, default=2.0, help="% of VDD under the rule's 10 (default 2)")
+    parser.add_argument("--margin", type=float, default=2.0, help="%% of VDD under the rule's 10 (default 2)")
     parser.add_argument("--least", type=int, default=block.LEAST_RING_STAGES,
                         help=f"the shortest ring tried (default {block.LEAST_RING_STAGES})")
     parser.add_argument("--most", type=int, default=41, help="the longest ring tried (default 41)")

@@ -2,7 +2,7 @@
 
 mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
 
-The library holds the pseudo-NMOS cells mustick_pn_inv_1, mustick_pn_nand2_1 and mustick_pn_nor2_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the output-low rows of the three pseudo-NMOS cells in one deck, every vector that pulls a cell's output low applied to the same instance, with our own row for each of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for each pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds each pseudo-NMOS cell's ring to the period that the Liberty tables predict, and the readout bench holds the frequency at the macro's output to the selected ring's own.
+The library holds the pseudo-NMOS cells mustick_pn_inv_1, mustick_pn_nand2_1 and mustick_pn_nor2_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study, with mustick_cm_inv_4 and mustick_cm_inv_16, the taper that drives the macro's output into 100 fF. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the output-low rows of the three pseudo-NMOS cells in one deck, every vector that pulls a cell's output low applied to the same instance, with our own row for each of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for each pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output through the taper, with `read_en` holding every structure's first readout gate still while the ring currents are measured, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds each pseudo-NMOS cell's ring to the period that the Liberty tables predict. The readout bench holds the frequency at the macro's output to the selected ring's own with 100 fF on it, and every readout node to within 10% of both rails while the ring runs. The energy bench compares a ring's energy per cycle as silicon will measure it with the ring's own supply energy.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ On a fresh machine, from the repository's root:
 
 ```
 make          # both venvs, schematics, layouts, LEF, extraction, characterisation, Liberty, Verilog, the routed macro
-make test     # the above, pytest, the macro's logic check, the skew-corner, settling and ring benches, the rings with routed loads, a whole signoff run, then the open items
+make test     # the above, pytest, the macro's logic check, the skew-corner, settling and ring benches, the rings with routed loads, the energy bench, a whole signoff run, then the open items
 ```
 
 Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-flow-scripts' flow directory, for the sky130hd platform files), `signoff`, ngspice, Magic, Netgen, KLayout, OpenROAD, OpenSTA, Yosys and Icarus Verilog on the PATH, Python 3.11 as `python3` (or `PYTHON=...`), and KLayout's Python module in `$PYTHON_EXE` or `python3`. .ci/run shows the set-up that CI uses. An unset or empty `PDK_ROOT` stops every command that reads the kit (the benches, the characteriser, the sizing sweeps, the flow and the macro's GDS) with a message that names it; there is no fixed fallback path.
@@ -33,7 +33,6 @@ These times are from source commit ddfb247 on an 8-core machine held to two core
 ## Known limits
 
 - A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
-- The readout passes the cm_inv ring's edges at ss only with light loads. With the routed readout nets the first readout gate of that ring swung only 0 to 0.31 V at ss_n40C_0v40 in `make test` at 951d152, and its frequency still never reaches `out` there, in its reduced deck and in the whole-macro run alike, while at tt they read within 0.006% and 0.010% (the readout bench in CI at efa9c6d, given in doc/macro.md, and mustick:spec:readout_frequency in signoff/pending). The readout for silicon, with read_en and the taper into 100 fF, replaces it.
 - mustick_pn_nand2_1 holds its high level under mismatch at every corner of release 1, but not at sf and -40 C, a Liberty corner of release 2: 472 of the sizing sweep's 1,000 samples fall below 90% of VDD there with A high and B low (`python -m mustick.sizing.pn --cell mustick_pn_nand2_1` at a598ade, the cell's notes and planned:sizing:pn_nand2_1_high_level in signoff/pending). The sweep judges the high level nominally and reports its spread.
 - Two points of mustick_cm_inv_1's ss tables (the 4.86 ms input slew into 0.5 fF) stand open in signoff/pending as signoff's own: its arcs deck runs with reltol 1e-3 and abstol 4.5e-15 and reads the fall 8% off, and the same deck at our tolerances gives the table's figures.
 
@@ -59,13 +58,13 @@ The process kit is sky130A under `$PDK_ROOT`.
 | mustick/characterise/ | the characteriser |
 | mustick/sizing/ | sizing sweeps: the pseudo-NMOS one (pn.py, with its cells and grid in pn_cells.py and its decks in pn_decks.py) and the static CMOS one (cm.py, with its cells in cm_cells.py, decks in cm_decks.py, rule in cm_rule.py and tables in cm_report.py), and the corners and draws both judge at (judged.py) |
 | mustick/macro/ | the test macro's description (block.py), its Verilog, SPICE subcircuit and placement plan (views.py), the logic check of that Verilog (logic.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
-| mustick/benches/ | the ro bench (ro/), the readout bench (readout/, a reduced deck per ring and the whole-macro run), the skew-corner, settling and ring benches |
+| mustick/benches/ | the ro bench (ro/), the readout bench (readout/, a reduced deck per ring and the whole-macro run, the swing rule, and the ring-length search), the energy bench (energy/), the skew-corner, settling and ring benches |
 | mustick/ | cell.toml reader, the ngspice deck runner with its measure and waveform readers (spice.py), and the extracted-netlist reader, which every stage uses |
 | flow/ | the macro's OpenROAD Tcl and its KLayout GDS stream |
 | benches/ | ngspice decks of the specification's rows (vol.sp); the ro and readout benches are commands in mustick/benches |
 | views/ | committed generated views (spice, lef, lib, verilog) |
 | signoff/ | mustick.toml, the locked mustick.limits.toml, and pending, the list of open items |
-| doc/ | design_review.rst, cm_inv_vs_kit.md (the CMOS inverter against the kit's inv_1 in one ring bench), macro.md (the test macro) |
+| doc/ | design_review.rst, cm_inv_vs_kit.md (the CMOS inverter against the kit's inv_1 in one ring bench), macro.md (the test macro), readout.md (the readout, its swing rule and the ring lengths) |
 | tests/ | pytest suites, cases/ (inputs we write), faults/ |
 
 ## Stick diagrams

@@ -73,7 +73,7 @@ The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 21.7 ns to 63.9 us | 1.88 us to 22.3 ms |
+| slew index | 13.6 ns to 63.9 us | 1.59 us to 22.3 ms |
 | load index | 0.5 to 150 fF | 0.5 to 150 fF |
 | pin capacitance of A | 23.8 fF | 22.0 fF |
 | leakage with A low and A high | 1.07 pW and 37.5 pW | 0.812 fW and 3.02 fW |

@@ -79,7 +79,7 @@ The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| slew index | 21.7 ns to 63.9 us | 1.88 us to 22.3 ms |
+| slew index | 13.6 ns to 63.9 us | 1.59 us to 22.3 ms |
 | load index | 0.5 to 80 fF | 0.5 to 80 fF |
 | pin capacitance of A | 5.98 fF | 5.53 fF |
 | leakage with A low and A high | 0.268 pW and 9.38 pW | 0.259 fW and 0.729 fW |
