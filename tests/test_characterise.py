@@ -337,23 +337,25 @@ def test_point_takes_the_shorter_edge():
 
 # table points against the same deck at a twentieth of the step
 
-FAST_FALL = ("pn_nand2", ("A", "B"), Arc("A", "Y", "negative_unate", "B"), 2.4e-6, 3.16e-15)
-SLOW_RAMP = ("cm_inv", ("A",), INVERTING, 4.86e-3, 0.5e-15)
+SS = Corner("ss_n40C_0v40", "ss", 0.4, -40.0)
+FAST_FALL = ("pn_nand2", ("A", "B"), Arc("A", "Y", "negative_unate", "B"), 2.4e-6, 3.16e-15, SS)
+SLOW_RAMP = ("cm_inv", ("A",), INVERTING, 4.54e-3, 0.5e-15, SS)
+DRIVER_FALL = ("cm_inv_4", ("A",), INVERTING, 1.56e-5, 0.5e-15, TT)
 
 
-@pytest.mark.parametrize("name, inputs, arc, slew, load", [FAST_FALL, SLOW_RAMP])
-def test_table_point_against_a_finer_step(tmp_path, name, inputs, arc, slew, load):
+@pytest.mark.parametrize("name, inputs, arc, slew, load, corner", [FAST_FALL, SLOW_RAMP, DRIVER_FALL])
+def test_table_point_against_a_finer_step(tmp_path, name, inputs, arc, slew, load, corner):
     """At ss: the NAND2's fall beside its millisecond rise, where the step floor is a ten-thousandth
     of the cycle and about as long as the fall, and the CMOS inverter under its slowest ramp, the
-    point where signoff's arcs check reads 8% off with its looser tolerances."""
+    point where signoff's arcs check reads 8% off with its looser tolerances. At tt: the drive-4
+    inverter's fast fall under the slowest ramp into the least load, where it reads 5.3% off."""
     folder = spice.prepare_folder(tmp_path / "worker0")
     cell = Cell(name, inputs, ("Y",), (arc,), CASES / f"{name}.spice")
-    ss = Corner("ss_n40C_0v40", "ss", 0.4, -40.0)
-    static = spice.parse_measures(spice.run_deck(decks.write_static(cell, ss, folder)), decks.static_names(cell))
-    points = decks.table_points([slew], [load], static["cnode0"], ss.vdd, arc, static["iup0"], static["idown0"])
+    static = spice.parse_measures(spice.run_deck(decks.write_static(cell, corner, folder)), decks.static_names(cell))
+    points = decks.table_points([slew], [load], static["cnode0"], corner.vdd, arc, static["iup0"], static["idown0"])
     p = points[0][0]
 
-    deck = decks.write_table(cell, ss, arc, points, folder)
+    deck = decks.write_table(cell, corner, arc, points, folder)
     names = decks.table_names([slew], [load])
     coarse = spice.parse_measures(spice.run_deck(deck), names)
     fine_step = p.max_step / 20

@@ -19,22 +19,24 @@ Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-f
 
 | step, on 2 cores | time |
 |---|---|
-| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 20 min 16 s, of which `make test` 1211 s |
-| characterisation, within it | 279 s |
-| the macro's place and route (`make block`), within it | 26 s |
-| pytest, within it | 148 s, 43 s more than in the same CI at efa9c6d, before the simulated small macro at both corners |
-| the settling bench, within it | 102 s, 97 s of it the 1,200 operating points under mismatch |
-| the signoff specification rows, within it | 306 s, of which the readout bench's whole-macro run 62 s at tt and 121 s at ss, in parallel |
-| the signoff faults, within it | 96 s |
+| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 33 min 2 s |
+| characterisation, within it | 528 s, of which mustick_cm_inv_16 at ss, with its loads up to 150 fF, ended 136 s after the cell before it |
+| the macro's place and route (`make block`), within it | 41 s |
+| pytest, within it | 163 s |
+| the settling bench, within it | 167 s, 159 s of it the 2,000 operating points under mismatch |
+| the energy bench, within it | about 15 s |
+| the signoff specification rows, within it | 622 s, of which the readout bench's whole-macro run 188 s at tt and 327 s at ss, in parallel |
+| the signoff faults, within it | 105 s |
 | `make` on a fresh clone, 8 cores and `JOBS=6`, at 3edcc51 | 5 min 13 s |
 
-These times are from source commit ddfb247 on an 8-core machine held to two cores with `taskset -c 0,1` (`bash .ci/run` with an empty HOME in a clean clone), with other work on the other cores, except the `make` row. The NAND2's rise, the slowest of the library, widens every corner's slew index and lengthens its table cycles, so characterisation takes twice as long as with four cells. The readout bench's whole-macro run holds the selected ring's own periods and three of the slowest stage edge at that ring's step (doc/macro.md), in about 2,200 time points at ss, where its earlier window of two NAND2-ring periods at the same step took 1,198 s on 2 cores at 3edcc51. The bench keeps its time-out of 20 minutes.
+These times are from source commit 0d0c8fb on an 8-core machine held to two cores with `taskset -c 0,1` (`bash .ci/run` with an empty HOME in a clean clone), except the `make` row. In that run `make test` stopped at signoff's verdict after every step had run, because one arcs item of mustick_cm_inv_4 was not yet listed in signoff/pending. The readout bench doubled the specification rows against source commit ddfb247 (306 s), with eight rings, 100 fF on `out` and 3,000 operating-point iterations.
 
 ## Known limits
 
+- The lengths of the cm_inv, cm_inv_4 and cm_inv_16 rings (21, 23 and 21 stages) were set by the readout's swing rule on the routed block, and they depend on the route: the wire on a ring's first readout nets decides the swing at ss, and 17 stages of the cm_inv ring passed on one route and read 23.3% on the next. The readout bench checks the rule on every run, so a change of the macro's rows that breaks it fails CI, and the counts are then to be searched again.
 - A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
 - mustick_pn_nand2_1 holds its high level under mismatch at every corner of release 1, but not at sf and -40 C, a Liberty corner of release 2: 472 of the sizing sweep's 1,000 samples fall below 90% of VDD there with A high and B low (`python -m mustick.sizing.pn --cell mustick_pn_nand2_1` at a598ade, the cell's notes and planned:sizing:pn_nand2_1_high_level in signoff/pending). The sweep judges the high level nominally and reports its spread.
-- Two points of mustick_cm_inv_1's ss tables (the 4.86 ms input slew into 0.5 fF) stand open in signoff/pending as signoff's own: its arcs deck runs with reltol 1e-3 and abstol 4.5e-15 and reads the fall 8% off, and the same deck at our tolerances gives the table's figures.
+- Two table points stand open in signoff/pending as signoff's own: mustick_cm_inv_1's fall delay at ss under the 4.54 ms input slew into 0.5 fF, and mustick_cm_inv_4's fall slew at tt under the 15.6 us input slew into 0.5 fF. signoff's arcs decks run with reltol 1e-3 and a looser abstol than ours and read them 7.0% and 5.3% off, and the same decks at our tolerances or a finer step give the tables' figures.
 
 ## Tools
 

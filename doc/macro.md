@@ -26,20 +26,20 @@ The SPICE subcircuit takes its pins in this order, with the bus bit by bit (sel0
 | 6 | ring_pn_nor2 | 11 mustick_pn_nor2_1, inverted enable on every B | every output low |
 | 7 | chain_pn_nor2 | 16 mustick_pn_nor2_1, B on the inverted select line | |
 | 8 | bank_pn_nor2 | 16 mustick_pn_nor2_1, A and B of every copy on the drive, outputs joined | |
-| 9 | ring_cm_inv | 10 mustick_cm_inv_1 and a cm_nand2 enable stage | alternate levels, enable stage high |
+| 9 | ring_cm_inv | 20 mustick_cm_inv_1 and a cm_nand2 enable stage | alternate levels, enable stage high |
 | 10 | chain_cm_inv | 16 mustick_cm_inv_1 | |
 | 11 | ring_cm_nand2 | 11 mustick_cm_nand2_1, enable on every B | every output high |
 | 12 | chain_cm_nand2 | 16 mustick_cm_nand2_1, B on the select line | |
 | 13 | ring_cm_nor2 | 11 mustick_cm_nor2_1, inverted enable on every B | every output low |
 | 14 | chain_cm_nor2 | 16 mustick_cm_nor2_1, B on the inverted select line | |
-| 15 | ring_cm_inv_4 | 10 mustick_cm_inv_4 and a cm_nand2 enable stage | alternate levels, enable stage high |
+| 15 | ring_cm_inv_4 | 22 mustick_cm_inv_4 and a cm_nand2 enable stage | alternate levels, enable stage high |
 | 16 | chain_cm_inv_4 | 16 mustick_cm_inv_4 | |
-| 17 | ring_cm_inv_16 | 10 mustick_cm_inv_16 and a cm_nand2 enable stage | alternate levels, enable stage high |
+| 17 | ring_cm_inv_16 | 19 mustick_cm_inv_16, a cm_nand2 enable stage and a cm_inv_4 after it | alternate levels, enable stage high |
 | 18 | chain_cm_inv_16 | 16 mustick_cm_inv_16 | |
 
-Codes 19 to 63 select nothing and hold `out` low. Later cells join in the Makefile's order, so their codes follow. A structure's name carries the cell's drive when it is above 1 (ring_cm_inv_4). The 19 structures hold 264 cells, and the decoder, enable gating, read gating, mux and taper another 135, all of them ours.
+Codes 19 to 63 select nothing and hold `out` low. Later cells join in the Makefile's order, so their codes follow. A structure's name carries the cell's drive when it is above 1 (ring_cm_inv_4). The 19 structures hold 296 cells, and the decoder, enable gating, read gating, mux and taper another 135, all of them ours.
 
-Every ring has an odd number of inverting stages, at least 11, the enable stage included. `RING_STAGES` in mustick/macro/block.py gives a cell more stages where the readout's swing rule needs them, and every ring now has 11, because the table holds no entry yet. The stopped-state table, the folded placement order, `conducting_loads` and the ro bench's rings all follow the count. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for a NAND2, low for a NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage and so has 10 stages of the cell. A NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line. A NOR2 ring takes the inverse of that, made by a NAND2 of `en` and the active-high select line.
+Every ring has an odd number of inverting stages, at least 11, the enable stage included. `RING_STAGES` in mustick/macro/block.py gives a cell more stages where the readout's swing rule needs them. It gives the cm_inv ring 21, the cm_inv_4 ring 23 and the cm_inv_16 ring 21, and every other ring has 11. The readout document (section Ring lengths) gives the runs that set these counts. The stopped-state table, the folded placement order, `conducting_loads` and the ro bench's rings all follow the count. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for a NAND2, low for a NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage, so an 11-stage ring has 10 stages of the cell. The cm_inv_16 ring puts a cm_inv_4 after its enable stage, in the taper's order, because a cm_nand2_1 alone would drive the 30 fF of a cm_inv_16 input, past its load index, and that one stage would set the ring's period. A NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line. A NOR2 ring takes the inverse of that, made by a NAND2 of `en` and the active-high select line.
 
 The decoder predecodes sel[1:0] and sel[3:2] into four active-low lines each (NAND2) and sel[5:4] into four active-high lines (a NOR2 of the opposite literals, so one gate as well). A NOR2 joins the first two, and a NAND2 of that and the third gives the active-low select line of each used code and, through an inverter where a structure needs it, the active-high one. `chain_in` reaches a chain or bank through a NOR2 with its active-low select line, so a deselected chain's input stays low and toggling `chain_in` changes no other structure. A bank joins every input of each copy to that drive, so its joined output is low while `chain_in` is high and the bank is selected.
 
@@ -57,6 +57,15 @@ The decoder's logic is checked on the structural Verilog that the flow routes, b
 
 On silicon a ring's energy per cycle is its whole supply energy per period. The supply feeds the whole macro, so the running current less the current with the ring stopped leaves only the ring's dynamic part, and the stopped ring's own static current is added back as its conducting loads times one load's current. mustick/macro/energy.py does this sum, with one load's current taken as a bank's current step over 16. `conducting_loads` in mustick/macro/block.py counts the stopped ring's low pseudo-NMOS stages. With 11-stage rings there are 5 in ring_pn_inv and 11 in ring_pn_nor2, and ring_pn_nand2 has none, because every stage of it stops high.
 
+The frequency is read with `read_en` high, and both currents are taken with `read_en` low, so that the readout's own switching into the 100 fF at `out` does not count as ring energy. The energy bench (mustick/benches/energy, `make energy`) checks this method in simulation at tt_025C_0v40 for the pn_inv and cm_inv rings. Each ring's deck holds the ring, its enable gate, its readout path to `out` with 100 fF on it and, for the pn_inv ring, its bank with the gate that drives it, every net at its routed capacitance and every other input from a source at the level its code gives. The silicon figure is built from that deck's one supply exactly as a tester would build it. The direct figure is the supply energy per period of the ring's own stages, which draw through a 0 V source of their own in the same run. The bench fails when the two differ by more than 5% of the direct figure.
+
+| ring | frequency at out | running current | stopped current | conducting loads and one load's current | silicon method | direct | difference | readout with `read_en` high |
+|---|---|---|---|---|---|---|---|---|
+| ring_pn_inv | 62.95 kHz | 7.029 nA | 6.108 nA | 5 x 1.197 nA | 43.87 fJ | 43.82 fJ | +0.12% | 30.16 fJ (68.8% of the ring's) |
+| ring_cm_inv | 142.1 kHz | 4.844 nA | 0.171 nA | none | 13.15 fJ | 13.31 fJ | -1.18% | 29.96 fJ (225% of the ring's) |
+
+These figures are from `make energy` in `.ci/run` on a clean clone of source commit 0d0c8fb, held to 2 cores, where the bench took about 15 s. The last column is the extra supply energy per cycle with `read_en` high. Had the running current been taken with `read_en` high, the CMOS ring would read 43.1 fJ and the pseudo-NMOS ring 74.0 fJ, a CMOS-to-pseudo-NMOS ratio of 0.58 instead of 0.30. As a check on the direct figure, the sum of C VDD^2 over the cm_inv ring's 21 nets (routed wire and the Liberty input capacitance of each net's gates) is 8.58 fJ, and the direct figure is 1.55 times that. The sum leaves out drain and in-cell wiring capacitance and the current through both devices during the slow edges, and the bench fails when the ratio lies outside 1 to 2, which catches a factor of 2 either way.
+
 ## Placement and routing
 
 flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/views.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. The plan puts `out` on the die's left edge, on the met3 track nearest the middle of the taper's row, and the other pins go where OpenROAD's pin placer puts them. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. A ring's stages go in folded order (10, 0, 9, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits at the row's left end beside the tap's stage. A chain's or bank's first readout gate sits at the right end beside its last stage. The taper is one more group, placed from the left end of the taper's row with taper_16 beside the `out` pin. The placer takes the decoder and mux, the kit's fill cells close the rows, and the router uses met1 to met4.
@@ -65,84 +74,55 @@ Tapcell sets a row's taps 60 sites (27.6 um) apart, offset by half a pitch from 
 
 The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. A long met1 run to a gate can break the side-area antenna ratio, so after global routing OpenROAD's repair_antennas breaks such a run with a jumper to a higher layer. It inserts no diode, because a diode is a device that no schematic here holds. Without that step, `make block` on the sources of 6a3bc8e stopped on the read line of chain_cm_inv_16 (read_18), whose met1 side-area ratio was 814 against 400 in a die of 460 um, when mustick_cm_inv_16 was 30 sites wide and fitted only once between two taps. OpenROAD's antenna check then reads the gate and diffusion areas that our LEF gives each pin, and the flow stops on any violation, on a report it cannot read, and on a routed input pin that the check did not see (a cell LEF without ANTENNAGATEAREA). flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
 
-The block that `make block` built at source commit 3f0146b has a die of 253.00 by 70.72 um in 22 rows of 526 sites, one row for each of the 19 structures and three for the decoder, mux and taper. It holds 399 of our cells, 204 taps and 1,432 fill cells. chain_cm_inv_16 sets the row length, because two of its 29-site cells fit between a row's taps. In that run global routing found no antenna violation, so no jumper was inserted, and the router and the antenna check (663 gate pins on 363 nets) left no violation. `make logic` passed on its netlist, and `signoff run signoff/mustick.toml --only routed` passed on its GDS at the same commit: KLayout's and Magic's DRC of the whole GDS, LVS of its 2254 devices against our schematics, and every cell used as now drawn.
+The block that `make block` built in `.ci/run` on a clean clone of source commit 0d0c8fb has a die of 291.64 by 68.00 um in 21 rows of 610 sites, one row for each of the 19 structures and two for the decoder, mux and taper. It holds 431 of our cells, 230 taps and 1,584 fill cells. ring_cm_inv_16 sets the row length, with 19 cells of 24 sites, a cm_inv_4 and its enable stage. In that run global routing found no antenna violation, so no jumper was inserted, and the router and the antenna check (695 gate pins on 395 nets) left no violation. `make logic` passed on its netlist, and the same run's `signoff run signoff/mustick.toml` passed its routed check on the GDS: KLayout's and Magic's DRC of the whole GDS, LVS of its 2666 devices against our schematics, and every cell used as now drawn.
 
 The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules, in the same `make block`) gives each ring net's wire capacitance, read from build/block/mustick_macro.spef with the reader that the benches use. The readout's own nets are longer, and the last column gives the net from each ring's first readout gate to the mux tree.
 
-| ring | least (fF) | most (fF) | mean (fF) | tap (fF) | first readout gate's output (fF) |
-|---|---|---|---|---|---|
-| ring_pn_inv | 0.28 | 1.24 | 0.85 | 0.73 | 6.3 |
-| ring_pn_nand2 | 0.48 | 2.41 | 1.33 | 0.95 | 5.7 |
-| ring_pn_nor2 | 1.13 | 2.08 | 1.53 | 1.13 | 4.4 |
-| ring_cm_inv | 0.13 | 1.07 | 0.61 | 0.84 | 3.0 |
-| ring_cm_nand2 | 0.64 | 1.25 | 0.98 | 1.15 | 4.1 |
-| ring_cm_nor2 | 0.46 | 1.21 | 0.90 | 0.97 | 3.1 |
-| ring_cm_inv_4 | 0.28 | 1.86 | 1.11 | 0.82 | 2.1 |
-| ring_cm_inv_16 | 0.60 | 6.45 | 3.78 | 0.93 | 1.2 |
+| ring | stages | least (fF) | most (fF) | mean (fF) | tap (fF) | first readout gate's output (fF) |
+|---|---|---|---|---|---|---|
+| ring_pn_inv | 11 | 0.28 | 1.18 | 0.87 | 0.72 | 7.0 |
+| ring_pn_nand2 | 11 | 0.50 | 2.21 | 1.29 | 0.93 | 8.2 |
+| ring_pn_nor2 | 11 | 1.02 | 2.08 | 1.48 | 1.10 | 7.6 |
+| ring_cm_inv | 21 | 0.13 | 1.25 | 0.67 | 1.25 | 5.4 |
+| ring_cm_nand2 | 11 | 0.65 | 1.25 | 0.95 | 0.90 | 3.5 |
+| ring_cm_nor2 | 11 | 0.55 | 1.38 | 1.00 | 0.78 | 2.8 |
+| ring_cm_inv_4 | 23 | 0.27 | 1.73 | 1.02 | 0.96 | 2.0 |
+| ring_cm_inv_16 | 21 | 0.96 | 6.26 | 3.42 | 0.96 | 1.0 |
 
-The ring_cm_inv_16 nets are the longest because a tap falls between every second stage. Above the mux tree, the tree's last net (mux_l6_0) has 0.61 fF of wire, and the taper's nets taper_1, taper_4 and `out` have 0.64, 1.77 and 1.68 fF. Beyond the pin, `out` drives the 100 fF that the architecture states for the chip-level wire and level shifter.
+The ring_cm_inv_16 nets are the longest because a tap falls between every second stage. Above the mux tree, the tree's last net (mux_l6_0) has 0.33 fF of wire, and the taper's nets taper_1, taper_4 and `out` have 0.54, 1.77 and 0.76 fF. Beyond the pin, `out` drives the 100 fF that the architecture states for the chip-level wire and level shifter.
 
 The readout bench uses every net's routed capacitance.
 
 ## Ring agreement
 
-The figures of this section and the next came from the 13-stage rings of the earlier macro (sel[4:0], a drive-1 mux gate into a bare pin), before the rings took 11 stages and the readout took `read_en` and the taper. They stand until they are rerun on this macro.
-
 The ro bench (mustick/benches/ro, run by signoff once per corner as `python -m mustick.benches.ro bench`) holds the three pseudo-NMOS rings exactly as the macro builds them, from the extracted cells, with 1 fF on every ring node and the readout's first gate on each tap. `en` is low at the operating point (the NOR2 ring's inverted enable high) and changes after 10 ns. Each corner's window comes from that corner's own Liberty prediction. It holds 8 periods of the slowest ring, and the largest time step is a hundredth of the fastest ring's period. The bench takes the period from the tap's rising mid-supply crossings, after dropping the first two, and predicts it from the corner's Liberty tables. Each stage's delay and output slew are looked up at its load, with its input slew the previous stage's output slew, until the slews repeat round the loop. The error is the difference of the two frequencies over the predicted one, and a ring with fewer than two whole periods reads 100. A stage whose slew or load lies outside its table fails the run. The stopped figure is the farthest any ring node sits from its stopped level at the operating point.
 
 | corner | window | largest step | ring | simulated period | Liberty's prediction | error | stopped state, farthest node from its level |
 |---|---|---|---|---|---|---|---|
-| tt_025C_0v40 | 620 us | 210 ns | ring_pn_inv | 19.33 us | 20.68 us | 6.99% | 0.30% of VDD |
-| | | | ring_pn_nand2 | 72.74 us | 77.13 us | 6.04% | 0.0071% of VDD |
-| | | | ring_pn_nor2 | 37.29 us | 39.03 us | 4.67% | 0.17% of VDD |
-| ss_n40C_0v40 | 190 ms | 34 us | ring_pn_inv | 3.222 ms | 3.372 ms | 4.66% | 0.050% of VDD |
-| | | | ring_pn_nand2 | 22.51 ms | 23.21 ms | 3.12% | 0.0027% of VDD |
-| | | | ring_pn_nor2 | 7.316 ms | 7.504 ms | 2.56% | 0.015% of VDD |
+| tt_025C_0v40 | 530 us | 170 ns | ring_pn_inv | 16.37 us | 17.38 us | 6.15% | 0.30% of VDD |
+| | | | ring_pn_nand2 | 61.99 us | 65.33 us | 5.38% | 0.0071% of VDD |
+| | | | ring_pn_nor2 | 31.75 us | 33.38 us | 5.14% | 0.17% of VDD |
+| ss_n40C_0v40 | 160 ms | 28 us | ring_pn_inv | 2.727 ms | 2.841 ms | 4.19% | 0.050% of VDD |
+| | | | ring_pn_nand2 | 19.18 ms | 19.71 ms | 2.75% | 0.0027% of VDD |
+| | | | ring_pn_nor2 | 6.228 ms | 6.402 ms | 2.79% | 0.015% of VDD |
 
-The specification's limit on the error is 10%, and on the stopped state 10% of VDD. These figures are from `signoff run signoff/mustick.toml` in `make test` at source commit d6d6b60. Of the three rings the NAND2 ring is the slowest at both corners and the inverter ring the fastest. At tt the window holds about 8.5 periods of the NAND2 ring, where a window sized from ss alone would hold about 2,600.
+The specification's limit on the error is 10%, and on the stopped state 10% of VDD. These figures are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 0d0c8fb, held to 2 cores, with the 11-stage rings. Of the three rings the NAND2 ring is the slowest at both corners and the inverter ring the fastest. At tt the window holds about 8.5 periods of the NAND2 ring, where a window sized from ss alone would hold about 2,600.
 
-The fault entries tests/faults/pn_inv_load_gate_to_output.patch, pn_nand2_load_gate_to_output.patch and pn_nor2_load_gate_to_output.patch each tie one cell's load gate to Y in the schematic and the stick diagram, so the cell still matches in LVS. In the same run each fault was caught by its own ring's agreement row (spec:pn_inv_ro_agreement, spec:pn_nand2_ro_agreement and spec:pn_nor2_ro_agreement), with an error of 100 at both corners. The NAND2's and NOR2's taps made no rising mid-supply crossing after the two start-up ones in either window, and the inverter's made two at tt and none at ss, which is fewer than two whole periods.
+The fault entries tests/faults/pn_inv_load_gate_to_output.patch, pn_nand2_load_gate_to_output.patch and pn_nor2_load_gate_to_output.patch each tie one cell's load gate to Y in the schematic and the stick diagram, so the cell still matches in LVS. In the same run each fault was caught by its own ring's agreement row (spec:pn_inv_ro_agreement, spec:pn_nand2_ro_agreement and spec:pn_nor2_ro_agreement), with an error of 100 at both corners, which the bench prints when the tap makes fewer than two whole periods.
 
 The second run of the same rings, `make routed-rings` (`python -m mustick.benches.ro run` with the block's SPEF), puts each ring net's routed capacitance in place of the stated 1 fF. It is the silicon prediction. The same command with `--finer 2` halves the largest time step.
 
 | ring | corner | simulated period, stated load | simulated period, routed load | Liberty's prediction, routed load | error, routed load |
 |---|---|---|---|---|---|
-| ring_pn_inv | tt_025C_0v40 | 19.33 us | 19.16 us | 20.50 us | 6.99% |
-| ring_pn_inv | ss_n40C_0v40 | 3.222 ms | 3.191 ms | 3.341 ms | 4.70% |
-| ring_pn_nand2 | tt_025C_0v40 | 72.74 us | 79.52 us | 83.74 us | 5.31% |
-| ring_pn_nand2 | ss_n40C_0v40 | 22.51 ms | 24.65 ms | 25.28 ms | 2.57% |
-| ring_pn_nor2 | tt_025C_0v40 | 37.29 us | 42.71 us | 44.43 us | 4.04% |
-| ring_pn_nor2 | ss_n40C_0v40 | 7.316 ms | 8.422 ms | 8.599 ms | 2.10% |
+| ring_pn_inv | tt_025C_0v40 | 16.37 us | 15.93 us | 16.96 us | 6.44% |
+| ring_pn_inv | ss_n40C_0v40 | 2.727 ms | 2.650 ms | 2.768 ms | 4.47% |
+| ring_pn_nand2 | tt_025C_0v40 | 61.99 us | 67.45 us | 70.49 us | 4.51% |
+| ring_pn_nand2 | ss_n40C_0v40 | 19.18 ms | 20.90 ms | 21.40 ms | 2.36% |
+| ring_pn_nor2 | tt_025C_0v40 | 31.75 us | 35.93 us | 37.57 us | 4.57% |
+| ring_pn_nor2 | ss_n40C_0v40 | 6.228 ms | 7.079 ms | 7.248 ms | 2.39% |
 
-These are from `make routed-rings` in the same `make test` run at d6d6b60, which wrote build/ro/report.md. The inverter's routed ring nets average 0.96 fF, and with them its ring runs about 1% faster than with the stated 1 fF at both corners. The NAND2's and NOR2's average 1.31 fF and 1.53 fF, and those rings run about 9% and 15% slower. Keeping the ring nets this short is the reason for placing each ring as one folded, abutted group. The step was checked on the inverter ring alone, at 951d152. There, halving it (`--finer 2` against `--finer 1`) moved no period by more than 0.08%.
+These are from `make routed-rings` in the same run at 0d0c8fb, which wrote build/ro/report.md. The inverter's routed ring nets average 0.87 fF, and with them its ring runs about 3% faster than with the stated 1 fF at both corners. The NAND2's and NOR2's average 1.29 fF and 1.48 fF, and those rings run about 9% and 13% slower. Keeping the ring nets this short is the reason for placing each ring as one folded, abutted group. The step was checked on the inverter ring alone, at 951d152. There, halving it (`--finer 2` against `--finer 1`) moved no period by more than 0.08%.
 
 ## Readout
 
-The readout bench (mustick/benches/readout, run by signoff once per corner) works from the extracted cells and the routed block's SPEF, with 2 fF for a bare pin on top of the routed load of `out`. Each ring gets a reduced deck: the ring, its readout path up to `out` and every gate that loads those nets, with each other input of those gates held by a source at the level that the ring's select code gives, and every net at its routed capacitance. The ring's enable steps high after the operating point, and the deck runs for 6 periods that the corner's Liberty predicts with the routed loads. The frequency at `out` is compared with the frequency at the ring's tap over the last 5. At ss and -40 C ngspice's operating point did not converge in its 100 iterations, and its fallbacks left nets between the rails that took about a millisecond to settle, so every deck starts each net at its logic level and allows 500 iterations.
-
-One run of the whole macro per corner then selects the fastest ring, through the real decoder, enable gate and mux. It starts from its own operating point with `en` low, and `en` rises just after the start. A transient from an operating point with `en` high would start the selected ring at its metastable point, and on the whole macro at ss such an operating point does not converge. The window holds the selected ring's 6 periods and at least three of the slowest single edge of any ring's stage at that corner (the longest stage delay of the Liberty predictions, at each stage's routed load and input slew), at a largest step of 1/200 of the selected ring's period. A deselected ring whose enable failed moves its first stage within one edge, so three edges are enough, and the window never follows the slowest ring's period. Over the whole window, from the first time point, every stage output of every deselected ring must stay within 10% of VDD of the level that the generator's stopped-state table gives it. A ring enabled from the start and sitting at its switching point therefore fails too, and so does a wave that lacks any of those nets. Inner nodes of series stacks are not judged, because they have no stopped level. The run fails when the selected ring makes fewer than two periods at its tap after its settling period, and when ngspice falls back to its short transient operating point after gmin and source stepping fail, which counts as not converging. The frequency at `out` against the tap's is one more value of readout_error_pct.
-
-| ring | predicted period, tt | error at out, tt | predicted period, ss | error at out, ss |
-|---|---|---|---|---|
-| ring_pn_inv | 20.50 us | 0.0012% | 3.341 ms | 0.00057% |
-| ring_pn_nand2 | 83.74 us | 0.010% | 25.28 ms | 0.030% |
-| ring_pn_nor2 | 44.43 us | 0.0076% | 8.599 ms | 0.018% |
-| ring_cm_inv | 4.239 us | 0.0059% | 543.4 us | 100% |
-| ring_cm_nand2 | 11.68 us | 0.0048% | 1.722 ms | 0.0037% |
-| ring_cm_nor2 | 7.636 us | 0.0000026% | 1.159 ms | 0.00021% |
-
-| whole-macro run | tt_025C_0v40 | ss_n40C_0v40 |
-|---|---|---|
-| selected ring | ring_cm_inv | ring_cm_inv |
-| window | 25.47 us, 6.01 of its periods | 5.885 ms, 10.8 of its periods |
-| slowest single edge | 5.86 us | 1.958 ms |
-| largest step | 21.19 ns | 2.717 us |
-| error at out | 0.0099% | 100% |
-| farthest deselected ring net from its stopped level | 0.30% of VDD (ring_pn_inv_n01) | 0.050% of VDD (ring_pn_inv_n01) |
-| run time on 2 cores | 54.4 s | 96.9 s |
-
-The slowest edge at both corners is the output rise of ring_pn_nand2_s12, the NAND2 ring's tap stage with the readout's first gate on it. At tt the window is set by the selected ring's periods and at ss by the three edges.
-
-These figures are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit efa9c6d, held to 2 cores. The bench's limits are 1% and 10% of VDD. The cm_inv ring reads at tt and fails at ss, in its reduced deck and in the whole-macro run alike. Its first readout gate, a cm_nand2_1, drives a routed net of 8.2 fF to the mux tree (`make block` at 354f6d5). In `make test` at 951d152, where that net was 8.8 fF, it swung behind the ring's period from 0 to 0.39 V at tt but only from 0 to 0.31 V at ss, where the next NAND's output fell no lower than 0.13 V, so the NOR2 above it never rose and `out` stayed high (that run's own reduced decks rerun with those nodes probed, over the last five sixths of each window, at 951d152). With the previous sizing (`make test` at 2e7066d) the ring's predicted period was 3.72 us at tt, its net 11.9 fF, and it failed at both corners. With the stated 1 fF on every net of the earlier bench, which ran the whole macro for each ring, every ring read within 0.0013% (`make test` at 71a7d77, previous sizing). The row stands in signoff/pending until the readout for silicon (read_en, the taper into 100 fF and the swing rule) replaces this readout.
-
-In the same run each ring's reduced deck took 1.4 to 2.5 s a corner, and the whole-macro run's windows hold about 1,200 time points at tt and 2,200 at ss. The bench's time-out is 20 minutes. Before, the whole-macro window held two periods of the slowest ring (ring_pn_nand2, 25.28 ms at ss) at the fastest ring's step, which needed 18,600 of ngspice's 20,000 time points and took 1,198 s at ss in CI at 3edcc51.
+The readout bench (mustick/benches/readout, run by signoff once per corner) simulates each ring with its path to `out` and 100 fF on it, and then the whole macro with the fastest ring selected. It holds the frequency at `out` to the ring's own within 1% (readout_frequency), every readout node to within 10% of both rails while the ring runs (readout_swing), and every ring net of every deselected ring to its stopped level within 10% of VDD (readout_deselected_stopped). The readout document describes the bench, the swing rule and the ring lengths it set, with each ring's figures at both corners. In `.ci/run` on a clean clone of source commit 0d0c8fb every ring read within 0.061% at `out`, every readout node swung to both rails, and no deselected ring net moved further than 0.30% of VDD from its stopped level.

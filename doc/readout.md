@@ -6,22 +6,22 @@ Above the first gates, a tree of alternating NAND2 and NOR2 levels merges the st
 
 | stage | instance | cell | routed wire on its output |
 |---|---|---|---|
-| first readout gate | mux_ring_cm_inv | mustick_cm_nand2_1 | 3.0 fF |
-| tree | mux_l3_5 | mustick_cm_nand2_1 | 2.1 fF |
-| tree | mux_l4_2 | mustick_cm_nor2_1 | 4.9 fF |
-| tree | mux_l5_1 | mustick_cm_nand2_1 | 1.0 fF |
-| tree | mux_l6_0 | mustick_cm_nor2_1 | 0.6 fF |
-| taper | taper_1 | mustick_cm_inv_1 | 0.6 fF |
-| taper | taper_4 | mustick_cm_inv_4 | 1.8 fF |
-| taper | taper_16 | mustick_cm_inv_16 | 1.7 fF and 100 fF at `out` |
+| first readout gate | mux_ring_cm_inv | mustick_cm_nand2_1 | 5.45 fF |
+| tree | mux_l3_5 | mustick_cm_nand2_1 | 4.62 fF |
+| tree | mux_l4_2 | mustick_cm_nor2_1 | 4.30 fF |
+| tree | mux_l5_1 | mustick_cm_nand2_1 | 0.20 fF |
+| tree | mux_l6_0 | mustick_cm_nor2_1 | 0.33 fF |
+| taper | taper_1 | mustick_cm_inv_1 | 0.54 fF |
+| taper | taper_4 | mustick_cm_inv_4 | 1.77 fF |
+| taper | taper_16 | mustick_cm_inv_16 | 0.76 fF and 100 fF at `out` |
 
-The table gives the cm_inv ring's path as an example, with the wire of each net from the routed block's SPEF (`make JOBS=2 block` on the sources of 3f0146b). Every ring's path has the same eight stages, and the last five are shared by all of them.
+The table gives the cm_inv ring's path as an example, with the wire of each net from the routed block's SPEF (`make block` in `.ci/run` on a clean clone of source commit 0d0c8fb). Every ring's path has the same eight stages, and the last five are shared by all of them.
 
 ## The swing rule
 
 While the selected ring runs, every readout node must reach within 10% of both rails, with its routed load and 100 fF on `out`. The readout nodes are the nets of the ring's path from its first readout gate's output to `out`, the taper's nets and `out` included. The ring's own tap is not one of them. The figure is readout_swing_pct, the largest distance of a node's extreme from its rail over the counting window, max(v_min / VDD, 1 - v_max / VDD) x 100, worst over the path's nodes. A node that overshoots a rail counts as having reached it. The specification row readout_swing holds it to at most 10% of VDD at every corner, beside readout_frequency, which holds the frequency at `out` to within 1% of the ring's own.
 
-The rule replaced a rule on stage delay (DR-12), which asked every readout stage's slow edge to take at most a tenth of the shortest half-period of any ring. That rule could not be met (DR-16). The cm_inv ring's half-period was 1.85 us at tt and 192 us at ss, so a tenth is 185 ns and 19.2 us, while the first readout gate (cm_nand2_1 at 9.2 fF routed) took 0.96 us and 166 us. Meeting it would have needed a cm_inv ring of about 113 stages. A tenth is far stricter than the readout needs. What the tester needs is that each node swings fully in every cycle, so that the next gate switches fully and `out` toggles once per ring period. A stage can take a fifth or a third of the half-period and still do that, and in sub-threshold logic it is the slow tail of an edge, not its mid-supply delay, that decides whether a node reaches its rail. Uneven rise and fall delays narrow a pulse as it passes a chain of like stages, but the NAND2 and NOR2 levels alternate, so most of that narrowing cancels. The stage delays are still printed as report lines, beside the ring's half-period at its tap, because they show where the readout is slowest.
+The rule replaced an earlier rule of the design review on stage delay, which asked every readout stage's slow edge to take at most a tenth of the shortest half-period of any ring. A later finding of the same review showed that it could not be met. The cm_inv ring's half-period was 1.85 us at tt and 192 us at ss, so a tenth is 185 ns and 19.2 us, while the first readout gate (cm_nand2_1 at 9.2 fF routed) took 0.96 us and 166 us. Meeting it would have needed a cm_inv ring of about 113 stages. A tenth is far stricter than the readout needs. What the tester needs is that each node swings fully in every cycle, so that the next gate switches fully and `out` toggles once per ring period. A stage can take a fifth or a third of the half-period and still do that, and in sub-threshold logic it is the slow tail of an edge, not its mid-supply delay, that decides whether a node reaches its rail. Uneven rise and fall delays narrow a pulse as it passes a chain of like stages, but the NAND2 and NOR2 levels alternate, so most of that narrowing cancels. The stage delays are still printed as report lines, beside the ring's half-period at its tap, because they show where the readout is slowest.
 
 ## The bench
 
@@ -33,46 +33,57 @@ When a ring fails the swing rule, `python -m mustick.benches.readout.lengths` fi
 
 ## Results
 
-The bench itself does not run on the current macro. The cm_inv_16 ring takes its enable through a cm_nand2_1 stage, which drives the first cm_inv_16 stage's input, 33.1 fF at tt and 30.7 fF at ss with its wire. cm_nand2_1's Liberty tables stop at 20 fF, so that ring's prediction fails, and the bench stops with an error at both corners before any figure is printed (`signoff sim signoff/mustick.toml readout --corner tt_025C_0v40` and the same at ss_n40C_0v40, at source commit 6f611ba). The whole-macro run needs every ring's prediction for its window, so it did not run either, and readout_deselected_pct has no figure on this macro.
+The figures below are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 0d0c8fb, held to 2 cores, and from the table that the bench wrote into its run folder. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every readout node reached or overshot both rails, and the node named in the bench's table is then the one that overshot least. At tt_025C_0v40 each ring's reduced deck gives these figures.
 
-The figures below are each ring's reduced deck, run by the length search at the routed length of 11 stages, where its deck is the bench's own. The cm_inv_16 ring is missing for the same reason. They come from `python -m mustick.benches.readout.lengths --most 11` with every ring named, at source commit 7c6b38a, on the block that `make JOBS=2 block` routed from the sources of 3f0146b. The SIGNOFF_* variables were set as signoff sets them, with the header and extracted cells that `signoff sim` wrote for each corner. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every node reached or overshot both rails. At tt_025C_0v40 the reduced decks give these figures.
-
-| ring | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
-|---|---|---|---|---|---|
-| ring_pn_inv | 7.912 us | mux_ring_pn_inv | 1.193 us (rising input) | 0% | 0.00049% |
-| ring_pn_nand2 | 33.94 us | mux_ring_pn_nand2 | 3.620 us (rising input) | 0% | 0.0053% |
-| ring_pn_nor2 | 18.12 us | mux_ring_pn_nor2 | 2.069 us (rising input) | 0% | 0.0024% |
-| ring_cm_inv | 1.948 us | mux_l3_5 | 635.8 ns (rising input) | 0% | 0.0010% |
-| ring_cm_nand2 | 5.071 us | mux_ring_cm_nand2 | 752.9 ns (falling input) | 0% | 0.000019% |
-| ring_cm_nor2 | 3.281 us | mux_ring_cm_nor2 | 614.0 ns (falling input) | 0% | 0.000085% |
-| ring_cm_inv_4 | 2.058 us | mux_l3_7 | 492.3 ns (rising input) | 0% | 0.000094% |
+| ring | stages | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
+|---|---|---|---|---|---|---|
+| ring_pn_inv | 11 | 7.942 us | mux_ring_pn_inv | 1.218 us (rising input) | 0% | 0.00000047% |
+| ring_pn_nand2 | 11 | 33.55 us | mux_ring_pn_nand2 | 3.934 us (rising input) | 0% | 0.0025% |
+| ring_pn_nor2 | 11 | 17.88 us | mux_ring_pn_nor2 | 2.300 us (rising input) | 0% | 0.00038% |
+| ring_cm_inv | 21 | 3.518 us | mux_l3_5 | 896 ns (rising input) | 0% | 0.0039% |
+| ring_cm_nand2 | 11 | 5.040 us | mux_ring_cm_nand2 | 694.9 ns (falling input) | 0% | 0.00010% |
+| ring_cm_nor2 | 11 | 3.356 us | mux_ring_cm_nor2 | 586 ns (falling input) | 0% | 0.0012% |
+| ring_cm_inv_4 | 23 | 3.276 us | mux_l3_7 | 489.7 ns (rising input) | 0% | 0.000061% |
+| ring_cm_inv_16 | 21 | 3.428 us | mux_l3_7 | 466.2 ns (falling input) | 0% | 0.00043% |
 
 At ss_n40C_0v40 they give these.
 
-| ring | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
-|---|---|---|---|---|---|
-| ring_pn_inv | 1.314 ms | mux_ring_pn_inv | 177.2 us (rising input) | 0% | 0.0024% |
-| ring_pn_nand2 | 10.52 ms | mux_ring_pn_nand2 | 913.0 us (rising input) | 0% | 0.00079% |
-| ring_pn_nor2 | 3.575 ms | mux_ring_pn_nor2 | 383.8 us (rising input) | 0% | 0.00018% |
-| ring_cm_inv | 247.6 us | mux_l4_2 | 96.84 us (falling input) | 16.0% (mux_l4_2) | 0.000016% |
-| ring_cm_nand2 | 752.1 us | mux_ring_cm_nand2 | 119.9 us (falling input) | 0% | 0.00000037% |
-| ring_cm_nor2 | 482.9 us | mux_ring_cm_nor2 | 100.3 us (falling input) | 0% | 0.00000078% |
-| ring_cm_inv_4 | 260.0 us | mux_ring_cm_inv_4 | 82.35 us (falling input) | 0% | 0.0012% |
+| ring | stages | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
+|---|---|---|---|---|---|---|
+| ring_pn_inv | 11 | 1.319 ms | mux_ring_pn_inv | 180 us (rising input) | 0% | 0.00074% |
+| ring_pn_nand2 | 11 | 10.40 ms | mux_ring_pn_nand2 | 993.3 us (rising input) | 0% | 0.061% |
+| ring_pn_nor2 | 11 | 3.526 ms | mux_ring_pn_nor2 | 421.1 us (rising input) | 0% | 0.0068% |
+| ring_cm_inv | 21 | 441.9 us | mux_l3_5 | 133 us (falling input) | 0% | 0.0026% |
+| ring_cm_nand2 | 11 | 747.2 us | mux_ring_cm_nand2 | 110.4 us (falling input) | 0% | 0.00000028% |
+| ring_cm_nor2 | 11 | 494.4 us | mux_ring_cm_nor2 | 95.66 us (falling input) | 0% | 0.00015% |
+| ring_cm_inv_4 | 23 | 419.8 us | mux_ring_cm_inv_4 | 81.53 us (falling input) | 0% | 0.0028% |
+| ring_cm_inv_16 | 21 | 443.4 us | mux_l3_7 | 67.72 us (falling input) | 0% | 0.000011% |
 
-Every ring reads at `out` within 0.006% at both corners, so the frequency rule alone would pass them all. The swing rule fails only the cm_inv ring at ss. Its worst node is mux_l4_2, a NOR2 whose output rises through two series pull-ups into 4.9 fF of wire, the most on the path. With a half-period of 247.6 us it stops 16.0% of VDD short of the high rail, although its mid-supply delay is only 39% of the half-period. The pseudo-NMOS rings are slow enough that every readout node settles well within a half-period.
+The whole-macro run selects the cm_inv_4 ring, the fastest that Liberty predicts at both corners.
+
+| whole-macro run | tt_025C_0v40 | ss_n40C_0v40 |
+|---|---|---|
+| window | 37.9 us, 6.01 of its periods | 5.617 ms, 7 of its periods |
+| slowest single edge | 5.567 us | 1.867 ms |
+| largest step | 31.53 ns | 4.014 us |
+| error at out | 0.0012% | 0.0014% |
+| worst swing distance on its path | 0% | 0% |
+| farthest deselected ring net from its stopped level | 0.30% of VDD (ring_pn_inv_n01) | 0.050% of VDD (ring_pn_inv_n01) |
+| run time on 2 cores | 188.0 s | 326.6 s |
+
+The slowest edge at both corners is the falling input of ring_pn_nand2_s10, the NAND2 ring's tap stage with the readout's first gate on it, so at ss the window holds three of those edges rather than the selected ring's periods. The slowest readout stage takes at most 30% of its ring's half-period (mux_l3_5 behind the cm_inv ring at ss, 133 us of 441.9 us), and every readout node still swings fully. A stage-delay rule of a tenth would have failed every CMOS ring.
 
 ## Ring lengths
 
-We ask for a margin of at least 2% of VDD (8 mV at 0.40 V) under the 10% limit at both corners. Every ring meets the rule at the least length of 11 stages except the cm_inv ring. On the routed block, the length search estimates 13 stages for it, with the readout path's routed loads kept and the added ring nets at the least routed load of its other nets (`python -m mustick.benches.readout.lengths --ring ring_cm_inv --most 19 --margin 10` at ss, same commit and setting). That estimate did not hold once the ring was routed at its new length. We routed the macro with the cm_inv ring at 13, 15, 17 and 19 stages and ran the length search on each block at its own length. Each block's views came from `mustick.macro.views` called from Python after setting `block.RING_STAGES = {"mustick_cm_inv_1": N}`, flow/macro.tcl routed it as the Makefile runs it, and the length search ran with the same setting (`--least N --most N`). The first two readout nets of the ring took 6.4 to 8.7 fF and 5.3 to 6.6 fF of wire in those blocks, against 3.0 and 2.1 fF in the routed 11-stage block.
+Every ring has at least 11 stages, and only the three fast CMOS inverter rings need more. We took each count as the least that left every readout node of that ring at 0% at both corners on the block routed with it, and the search below shows why a margin of a few stages was kept. The reduced decks were run on routed blocks of the tree of source commit 9a32a64 and its successors, by `signoff sim signoff/mustick.toml readout --corner CORNER --out ...` and by `python -m mustick.benches.readout.lengths --ring RING --least N --most N` with the header and extracted cells that `signoff sim` wrote for each corner.
 
-| ring_cm_inv | loads estimated from the 11-stage block, ss | routed at this length, ss | routed at this length, tt |
+| block routed with the counts (cm_inv, cm_inv_4, cm_inv_16) | worst swing distance at ss, cm_inv ring | cm_inv_4 ring | cm_inv_16 ring |
 |---|---|---|---|
-| 11 stages | 16.0% (mux_l4_2) | 16.0% (mux_l4_2) | 0% |
-| 13 stages | 4.39% (mux_l4_2) | 100% (`out` stuck, mux_l6_0 misses its edges) | 1.19% (mux_l3_5) |
-| 15 stages | 0% | 100% (`out` stuck, mux_l5_1 misses its edges) | 0% |
-| 17 stages | not run | 5.75% (mux_l4_2) | 0% |
-| 19 stages | not run | 13.5% (mux_l4_2) | 0% |
+| 11, 11, 11 (source commit 3f0146b, before the cm_inv_16 ring took its cm_inv_4) | 16.0% (mux_l4_2) | 0% | not run |
+| 17, 11, 11 (source commit 9a32a64) | 0.55% (mux_l6_0) | 100% (`out` stuck) | 100% (`out` stuck) |
+| 17, 23, 21 (a tree between 9a32a64 and 0d0c8fb) | 23.3% (mux_l4_2) | 0% | 0% |
+| 21, 23, 21 (source commit 0d0c8fb) | 0% | 0% | 0% |
 
-Worst swing distance of the cm_inv ring's readout nodes.
+At tt every ring passed at 0% in the last two blocks, while on the block of 9a32a64 the cm_inv_4 ring read 100% and the cm_inv_16 ring 10.7%. The driver rings fail at their least length because their enable stage, a cm_nand2_1 driving a driver's input, falls slowly, so the tap spends much less than half the period high (165 us of 504 us for the cm_inv_4 ring at ss on the block of 9a32a64) and the narrow pulse dies in the tree. The length search on that block (`--least 13 --most 25` at ss) gave 23 stages for the cm_inv_4 ring (15.2% at 19 and 9.39% at 21) and 19 for the cm_inv_16 ring (10.1%, so we took 21).
 
-The smallest count that meets the rule with the margin on its own route is 17 stages, 4.25% of VDD inside the limit at ss. In the block routed with 17 stages, every other ring still meets the rule at both corners with 0%, and reads within 0.024%. We still do not consider 17 a safe setting on its own, because 19 stages on its own route fails. The swing at ss is decided by the wire on the ring's first readout nets more than by the ring's length, so keeping those nets short in placement would be the firmer fix, and the search should be rerun on the block that is finally routed. The count goes into `RING_STAGES` in mustick/macro/block.py. At 17 stages the cm_inv ring is no longer the fastest ring that Liberty predicts (5.376 us at tt and 686.0 us at ss against the cm_inv_4 ring's 4.076 us and 515.9 us), so the whole-macro run would select the cm_inv_4 ring, unless the cm_inv_16 ring turns out faster. The cm_inv_16 ring cannot be checked until its enable stage's load fits cm_nand2_1's tables.
+The counts depend on the route. The swing at ss is decided more by the wire on a ring's first two readout nets than by the ring's length, and those nets moved from 3.0 and 2.1 fF to 8.72 and 6.81 fF between routes of the cm_inv ring's readout when other rows changed. That is how 17 stages passed on one block and failed on the next, and why the bench's earlier routes of the cm_inv ring alone at 13 and 15 stages read 100% and at 19 stages 13.5%. The counts must therefore be rechecked with the readout bench whenever the macro's rows change, as they will when the XOR2 and TH22 structures join. Placing the readout tree next to the first readout gates, so that those nets stay short, would make the counts far less sensitive.

@@ -17,7 +17,7 @@ cell.toml gives the cell `drive = 16`, so the top of its load index is sixteen t
 
 The cell is 24 sites wide (11.04 by 2.72 um) in the sky130_fd_sc_hd row, the fewest that the stick compiler fits. It is drawn as mustick_cm_inv_4 is, with sixteen poly columns. Each holds one pull-down finger under one pull-up finger, the contacts alternate between the rails and Y along both strips, and one li1 wire across the band joins the eight Y columns. A single poly contact at the left end of the band feeds every gate through the poly of the band, which runs the whole width of the cell. The pull-ups sit in a hole of the row's hvtp band, and the lvtn of the pull-downs keeps 0.19 um from the rail edge.
 
-In `signoff run signoff/mustick.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt` on the tree of source commit eba7c61, every item of this cell passed, with an area of 30.03 um2. The run left out lock, routed, spec, goals and faults, and its only open items are the two of mustick_cm_inv_1 that signoff/pending lists.
+In `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 0d0c8fb, every item of this cell passed (drc, abutment, lvs, pex, lef, original, liberty, logic, arcs and rebuilt), with an area of 30.03 um2. The cell's ring and chain and the taper's last stage passed the routed check and the readout rows in the same run.
 
 ## Sizing
 
@@ -69,7 +69,7 @@ Under mismatch no sample lies beyond 10% and no run failed. The worst sample at 
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 0.5 to 150 fF. The figures come from views/lib as committed at source commit eba7c61, written by `make JOBS=3 views` (`python -m mustick.characterise --jobs 3`, build/char) on the tree of source commit c46e78f.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 0.5 to 150 fF. The figures come from views/lib as committed at source commit 0d0c8fb, written by `make views` (`python -m mustick.characterise`, build/char) on that tree.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|

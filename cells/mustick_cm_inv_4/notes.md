@@ -17,7 +17,7 @@ cell.toml gives the cell `drive = 4`, so the top of its load index is four times
 
 The cell is 7 sites wide (3.22 by 2.72 um) in the sky130_fd_sc_hd row, the fewest that the stick compiler fits. Each of the four poly columns holds one pull-down finger under one pull-up finger. The contacts alternate between the rails and Y along both strips (VGND, Y, VGND, Y, VGND below and VPWR, Y, VPWR, Y, VPWR above), so neighbouring fingers share their contacts. The two Y columns are joined across the band in li1. A single poly contact at the left end of the band feeds every gate, and the poly of the band runs from it to the last gate. The pull-ups sit in a hole of the row's hvtp band as in cm_inv_1, and the lvtn of the pull-downs keeps 0.19 um from the rail edge.
 
-In `signoff run signoff/mustick.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt` on the tree of source commit eba7c61, every item of this cell passed, with an area of 8.758 um2. The run left out lock, routed, spec, goals and faults, and its only open items are the two of mustick_cm_inv_1 that signoff/pending lists.
+In `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 0d0c8fb, the cell passed drc, abutment, lvs, pex, lef, original, liberty, logic and rebuilt, with an area of 8.758 um2, and every arcs item but one. That one, the fall slew at tt under the 15.6 us input slew into 0.5 fF, reads 5.3% off in signoff's deck at its looser tolerances and agrees with the table in the same deck at ours. It stands in signoff/pending with a reason that starts with 'tool:', and the characteriser's deck at a twentieth of the step stands in for it (test_table_point_against_a_finer_step). The cell's ring and chain passed the routed check and the readout rows in the same run.
 
 ## Sizing
 
@@ -75,7 +75,7 @@ Under mismatch no sample lies beyond 10% and no run failed. The worst sample at 
 
 ## Characterisation
 
-The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 0.5 to 80 fF. The figures come from views/lib as committed at source commit eba7c61, written by `make JOBS=3 views` (`python -m mustick.characterise --jobs 3`, build/char) on the tree of source commit c46e78f.
+The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that `signoff extract` writes, as the notes of mustick_pn_inv_1 describe, on the slew index that all cells share at each corner and on a load index of 0.5 to 80 fF. The figures come from views/lib as committed at source commit 0d0c8fb, written by `make views` (`python -m mustick.characterise`, build/char) on that tree.
 
 | figure | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|

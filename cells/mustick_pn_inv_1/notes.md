@@ -106,7 +106,7 @@ The cell is characterised at tt_025C_0v40 and ss_n40C_0v40 from the netlist that
 | pin capacitance of A | 2.12 fF | 1.91 fF |
 | leakage with A low and A high | 0.156 pW and 0.479 nW | 0.153 fW and 2.75 pW |
 
-The slew index of each corner runs from half the fastest to twice the slowest output slew that any cell of the library gives when it drives a copy of itself through each load of the load index, so the slews of every cell's rings and chains lie inside the tables. A driver cell (mustick_cm_inv_4 and mustick_cm_inv_16) drives each load without a copy, because the tap stage of its ring drives only drive-1 gates. Since the drivers joined, cm_inv_16 into 0.5 fF gives the fastest slew, so it sets the bottom of each index (13.6 ns at tt and 1.59 us at ss in the views of this issue's commit, against 27.8 ns and 2.40 us in the table below). The rise of mustick_pn_nand2_1 into 20 fF (31.9 us at tt and 11.1 ms at ss) is the slowest at both corners, so it sets the top of each index. Before the NAND2 joined the library this cell's rise set it, and in the tables at source commit 951d152 the index ended at 11.5 us and 2.14 ms. The middle of the table now lies at a slower input slew than there (566 ns and 71.7 us), so middle delays of the two tables cannot be compared directly. Delays are negative where a slow input meets a light load. The output rises as soon as A falls below the cell's switching point, which lies above VDD/2, so a falling input of 63.9 us at tt gives a rise delay of -18.5 us into 0.5 fF. For the same reason the rise delay at the middle of the table is now the shorter at both corners.
+The slew index of each corner runs from half the fastest to twice the slowest output slew that any cell of the library gives when it drives a copy of itself through each load of the load index, so the slews of every cell's rings and chains lie inside the tables. A driver cell (mustick_cm_inv_4 and mustick_cm_inv_16) drives each load without a copy, because the tap stage of its ring drives only drive-1 gates. Since the drivers joined, cm_inv_16 into 0.5 fF gives the fastest slew, so it sets the bottom of each index (13.6 ns at tt and 1.59 us at ss in views/lib at source commit 0d0c8fb, against 27.8 ns and 2.40 us in the table below). The rise of mustick_pn_nand2_1 into 20 fF (31.9 us at tt and 11.1 ms at ss) is the slowest at both corners, so it sets the top of each index. Before the NAND2 joined the library this cell's rise set it, and in the tables at source commit 951d152 the index ended at 11.5 us and 2.14 ms. The middle of the table now lies at a slower input slew than there (566 ns and 71.7 us), so middle delays of the two tables cannot be compared directly. Delays are negative where a slow input meets a light load. The output rises as soon as A falls below the cell's switching point, which lies above VDD/2, so a falling input of 63.9 us at tt gives a rise delay of -18.5 us into 0.5 fF. For the same reason the rise delay at the middle of the table is now the shorter at both corners.
 
 Internal energy follows the arcs check's definition. It is the supply energy over each edge's window, less each input state's static power for the time spent in that state (the state changes where the input crosses VDD/2), less the load's C VDD^2 on the rising edge. The load keeps charging Y after A has fallen, and with A high the cell draws 1.20 nA at tt, so the rising edge carries most of the energy. The falling edge's figure is small, and it is negative from an input slew of 367 ns at tt and 50.4 us at ss. The rising edge's figure is negative at the slowest input slews, from 4.84 us at tt and 1.06 ms at ss. A figure is negative where the static power taken off over the window exceeds what the supplies give beyond it. Leakage is given for each input state with `when`, and the cell's leakage is their mean.
 
