@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from mustick.benches.energy import (COUNT_PERIODS, OP_ITERATIONS, SETTLE_PERIODS, START, STEPS_PER_PERIOD,
                                     EnergyBenchError)
-from mustick.benches.readout import OUT_LOAD
+from mustick.benches.readout import OUT_LOAD, moving, source
 from mustick.macro import block, views
 from mustick.spice import STEP_LIMIT
 
@@ -116,11 +116,10 @@ def extent(macro: block.Macro, ports: dict, ring: block.Structure) -> Extent:
 
     enables = [drivers[net] for net in dict.fromkeys(net for one in stages for net in _inputs(one, ports))
                if net not in ring_nets and net in drivers]
-    everything = {net for one in macro.instances for net in one.pins.values()}
-    moving = everything - set(levels["read"])
-    if ring.output not in moving or "out" not in moving:
+    free = moving(macro, ports, ring)
+    if ring.output not in free or "out" not in free:
         raise EnergyBenchError(f"{ring.name}: with code {ring.code}, en and read_en high, its tap does not reach out")
-    readout = [one for one in macro.instances if one.name not in names and moving & set(one.pins.values())]
+    readout = [one for one in macro.instances if one.name not in names and free & set(one.pins.values())]
     banked = []
     if bank is not None:
         feeds = dict.fromkeys(net for one in bank.instances for net in _inputs(one, ports))
@@ -151,10 +150,6 @@ def _source(net: str) -> str:
     return f"v_{views.spice_name(net)}"
 
 
-def _level(level: int) -> str:
-    return "{vdd}" if level else "0"
-
-
 def _instance_line(one: block.Instance, ports: dict, rail: str) -> str:
     inputs, outputs, _ = ports[one.cell]
     nodes = [views.spice_name(one.pins[pin]) for pin in inputs] + ["0", "0", rail, rail]
@@ -166,7 +161,7 @@ def _body(found: Extent, ports: dict, loads: dict, state: str, extra: dict, vdd:
     extra gives a line of their own."""
     lines = [f"{SUPPLY} {SUPPLY} 0 {{vdd}}", f"{RING_SUPPLY} {SUPPLY} {RING_RAIL} 0"]
     for net, level in found.held.items():
-        lines.append(extra.get(net, f"{_source(net)} {views.spice_name(net)} 0 {_level(level[state])}"))
+        lines.append(extra.get(net, f"{_source(net)} {views.spice_name(net)} 0 {source(level[state])}"))
     lines += [_instance_line(one, ports, RING_RAIL) for one in found.stages]
     lines += [_instance_line(one, ports, SUPPLY) for one in found.others]
     for net in found.driven:
@@ -187,7 +182,7 @@ def ring_deck(found: Extent, ports: dict, loads: dict, span: Timeline, vdd: floa
             points = [(0, stopped), (START * span.period, stopped), (span.running, running), (span.read, running),
                       (span.read + START * span.period, read)]
             ramps[net] = (f"{_source(net)} {views.spice_name(net)} 0 pwl("
-                          + " ".join(f"{time:.6g} {_level(value)}" for time, value in points) + ")")
+                          + " ".join(f"{time:.6g} {source(value)}" for time, value in points) + ")")
     lines = [*header, f"* energy bench: {found.ring.name} (code {found.ring.code}) stopped, running, then read out", "",
              *_body(found, ports, loads, "stopped", ramps, vdd)]
     return "\n".join(lines + [
