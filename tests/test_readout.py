@@ -14,6 +14,7 @@ from mustick.characterise.corners import read as read_corners
 from mustick.macro import block, views
 from mustick.benches.ro.predict import Prediction, Step
 from mustick.benches.readout import OUT_LOAD, ReadoutError, error_pct, frequency, given, readout_stages, settled
+from mustick.benches.readout.__main__ import chosen as named_rings
 from mustick.benches.readout.__main__ import duration, main, predictions, table
 from mustick.benches.readout.delays import Delay, Tap, edge_delays, slowest, stage_delay, tap_phases
 from mustick.benches.readout.lengths import main as lengths_main
@@ -903,6 +904,26 @@ def test_table_has_a_row_for_each_ring():
     assert "ring_cm_inv selected reads 0.02% at out" in text
 
 
+def test_table_of_named_rings_has_no_whole_macro_line():
+    one = PathReading(0.01, 4.2, "mux_l1_0", Tap(1.85e-6, 1.2e-6, 2.5e-6), Delay("mux_ring_cm_inv", True, 0.96e-6))
+    text = table("ss_n40C_0v40", {"ring_cm_inv": one})
+    assert "| ring_cm_inv | 1.85 us |" in text and "whole-macro" not in text and text.endswith("|\n")
+
+
+# the rings run
+
+@pytest.mark.parametrize("named", [["ring_cm_nand2", "ring_pn_inv"], ["ring_pn_inv", "ring_cm_nand2"]])
+def test_named_rings_run_in_the_macros_order(named):
+    macro = block.build(THREE, CELLS)
+    assert [one.name for one in named_rings(macro, named)] == ["ring_pn_inv", "ring_cm_nand2"]
+    assert [one.name for one in named_rings(macro, None)] == ["ring_pn_inv", "ring_cm_inv", "ring_cm_nand2"]
+
+
+def test_an_unknown_ring_fails():
+    with pytest.raises(block.BlockError, match="the macro has no ring ring_nokit"):
+        named_rings(block.build(THREE, CELLS), ["ring_cm_inv", "ring_nokit"])
+
+
 # the command
 
 def signoff(monkeypatch, tmp_path, missing=None):
@@ -920,6 +941,15 @@ def test_main_without_the_liberty_file_fails(monkeypatch, tmp_path, capsys):
     assert main(["--lib-dir", str(empty), "--cells", str(CELLS), "mustick_cm_inv_1"]) == 1
     captured = capsys.readouterr()
     assert "mustick__tt_025C_0v40.lib" in captured.err and "readout_" not in captured.out
+
+
+def test_main_with_an_unknown_ring_fails(monkeypatch, tmp_path, capsys):
+    signoff(monkeypatch, tmp_path)
+    spef = tmp_path / "block.spef"
+    spef.write_text("*SPEF \"IEEE 1481-1998\"\n")
+    code = main(["--ring", "ring_cm_invx", "--spef", str(spef), "--cells", str(CELLS), "mustick_cm_inv_1"])
+    captured = capsys.readouterr()
+    assert code == 1 and "ring_cm_invx" in captured.err and "readout_" not in captured.out
 
 
 @pytest.mark.parametrize("missing", ["DIR", "CORNER", "VDD", "HEADER", "NETLIST"])
