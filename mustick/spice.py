@@ -39,6 +39,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+class StepLimitError(SpiceError):
+    pass
+
+
 def models_folder() -> Path:
     """The kit's model folder under $PDK_ROOT, read at each call."""
     root = os.environ.get("PDK_ROOT", "")
@@ -121,7 +125,7 @@ def run_deck(deck: Path) -> str:
         raise SpiceError(f"{deck}: ngspice exited with {done.returncode}: "
                          f"{first_error(done.stdout, done.stderr)} (log {log})")
     if re.search(r"condition met: stop\s+after", text):
-        raise SpiceError(f"{deck}: transient reached the limit of {STEP_LIMIT} time points")
+        raise StepLimitError(f"{deck}: transient reached the limit of {STEP_LIMIT} time points")
     return text
 
 
