@@ -10,7 +10,7 @@ from mustick.benches.readout import COUNT_PERIODS, PATH_SETTLE_PERIODS, START, r
 from mustick.benches.readout import sweep
 from mustick.benches.readout.delays import Delay, Tap
 from mustick.benches.readout.path import PathReading, probes
-from mustick.benches.readout.sweep import (MOST_DECKS, OUT_STOPPED, PERIOD_FACTOR, READOUT_FREQUENCY, READOUT_SWING,
+from mustick.benches.readout.sweep import (LONGER, MOST_DECKS, OUT_STOPPED, READOUT_FREQUENCY, READOUT_SWING, SHORTER,
                                            TAP_STOPPED, Condition, Nominal, Row, Sample, Setup, SweepError, judge,
                                            limits, main, outcome, search, seed_list, table, worst)
 from mustick.macro import block
@@ -186,20 +186,21 @@ def test_a_tap_of_several_waves_fails_rather_than_counting(tmp_path):
 # period search
 
 class Runs:
-    """A fake nominal deck: the tap at true(assumed) or still, the assumed periods kept in order."""
+    """A fake nominal deck: the tap at true(assumed) or still, the assumed periods kept in order. A deck
+    that limited(assumed) stops writes a partial wave of partial(assumed) seconds."""
 
-    def __init__(self, folder, true=None, limited=None):
-        self.folder, self.true, self.limited, self.periods = folder, true, limited, []
+    def __init__(self, folder, true=None, limited=None, partial=None):
+        self.folder, self.true, self.limited, self.partial, self.periods = folder, true, limited, partial, []
         _, _, self.ring, self.stages = cm_inv()
 
     def __call__(self, period, deck):
         self.periods.append(period)
-        if self.limited and self.limited(period):
-            raise spice.StepLimitError("transient reached the limit")
         path = self.folder / f"nominal{deck}.txt"
+        stopped = bool(self.limited and self.limited(period))
+        stop = self.partial(period) if stopped else window(period)
         if self.true is None:
-            return ring_wave(path, self.ring, self.stages, window(period), tap=flat(0.0))
-        return ring_wave(path, self.ring, self.stages, window(period), self.true(period))
+            return ring_wave(path, self.ring, self.stages, stop, tap=flat(0.0)), stopped
+        return ring_wave(path, self.ring, self.stages, stop, self.true(period)), stopped
 
     def search(self, predicted=PERIOD):
         return search(self, predicted, self.ring, self.stages, VDD)
@@ -221,20 +222,46 @@ def test_a_period_just_past_and_just_inside_the_tolerance(tmp_path, share, decks
 def test_too_few_periods_lengthen_the_window(tmp_path):
     runs = Runs(tmp_path, lambda period: 5 * PERIOD)
     period, _, _, decks = runs.search()
-    assert runs.periods[:2] == [PERIOD, PERIOD_FACTOR * PERIOD]
+    assert runs.periods[:2] == [PERIOD, LONGER * PERIOD]
     assert decks == 3 and period == pytest.approx(5 * PERIOD, rel=1e-4)
 
 
-def test_a_deck_past_the_step_limit_shortens_the_window(tmp_path):
-    runs = Runs(tmp_path, lambda period: PERIOD / 10, limited=lambda period: period > PERIOD / 2)
+def test_a_deck_past_the_step_limit_takes_the_period_of_its_partial_wave(tmp_path):
+    runs = Runs(tmp_path, lambda period: PERIOD / 100, limited=lambda period: period > PERIOD / 2,
+                partial=lambda period: 30 * PERIOD / 100)
     period, _, _, decks = runs.search()
-    assert runs.periods[:2] == [PERIOD, PERIOD / PERIOD_FACTOR]
+    assert runs.periods[1] == pytest.approx(PERIOD / 100, rel=1e-4)
+    assert decks == 2 and period == pytest.approx(PERIOD / 100, rel=1e-4)
+
+
+def test_a_partial_wave_without_a_period_shortens_the_window(tmp_path):
+    # the partial wave holds 2.5 of the tap's periods, so its later half holds no whole one
+    runs = Runs(tmp_path, lambda period: PERIOD / 10, limited=lambda period: period > PERIOD / 2,
+                partial=lambda period: 2.5 * PERIOD / 10)
+    period, _, _, decks = runs.search()
+    assert runs.periods[:2] == [PERIOD, PERIOD / SHORTER]
     assert decks == 3 and period == pytest.approx(PERIOD / 10, rel=1e-4)
+
+
+def test_a_deck_past_the_step_limit_without_a_wave_fails(tmp_path):
+    def stopped(period, deck):
+        return tmp_path / "none.txt", True
+
+    _, _, ring, stages = cm_inv()
+    with pytest.raises(SweepError, match="none.txt"):
+        search(stopped, PERIOD, ring, stages, VDD)
 
 
 def test_a_tap_that_never_moves_fails_after_the_most_decks(tmp_path):
     runs = Runs(tmp_path)
     with pytest.raises(SweepError, match=f"in {MOST_DECKS} decks"):
+        runs.search()
+    assert len(runs.periods) == MOST_DECKS
+
+
+def test_decks_always_past_the_step_limit_fail_after_the_most_decks(tmp_path):
+    runs = Runs(tmp_path, limited=lambda period: True, partial=window)
+    with pytest.raises(SweepError, match="no nominal deck"):
         runs.search()
     assert len(runs.periods) == MOST_DECKS
 
@@ -350,7 +377,8 @@ def test_a_sample_header_turns_mismatch_on_with_its_seed(monkeypatch, tmp_path):
 # the sweep with a fake ngspice
 
 def fake_ngspice(monkeypatch, tmp_path, shape=None):
-    """run_deck writes the wave that shape(stem) gives, the tap at PERIOD; decks run in this process."""
+    """run_deck writes the wave that shape(stem) gives, the tap at PERIOD, and stops at the time-point
+    limit where shape gives a partial span; decks run in this process."""
     monkeypatch.setattr(spice, "models_folder", lambda: tmp_path)
     monkeypatch.setattr(sweep, "run_pool", lambda function, jobs, workers, out:
                         [function(*args, spice.prepare_folder(out)) for args in jobs])
@@ -362,8 +390,11 @@ def fake_ngspice(monkeypatch, tmp_path, shape=None):
         text = deck.read_text()
         stop = float(re.search(r"^tran \S+ (\S+)", text, re.MULTILINE)[1])
         wave = re.search(r"^wrdata (\S+)", text, re.MULTILINE)[1]
-        options = shape(deck.stem) if shape else {}
-        ring_wave(deck.parent / wave, ring, stages, stop, **options)
+        options = dict(shape(deck.stem) if shape else {})
+        partial = options.pop("partial", None)
+        ring_wave(deck.parent / wave, ring, stages, partial or stop, **options)
+        if partial:
+            raise spice.StepLimitError(f"{deck}: transient reached the limit")
         return ""
 
     monkeypatch.setattr(sweep, "run_deck", run)
@@ -396,6 +427,16 @@ def test_the_sweep_counts_lost_samples(monkeypatch, tmp_path, capsys):
     assert "2 of 4 samples lost" in capsys.readouterr().out
     folder = tmp_path / "run" / "ff_n40C_0v40"
     assert not (folder / "ring_cm_inv_seed1.txt").exists() and (folder / "ring_cm_inv_seed2.txt").exists()
+
+
+def test_a_nominal_deck_at_the_step_limit_restarts_from_its_partial_wave(monkeypatch, tmp_path):
+    def shape(stem):
+        return {"partial": 30 * PERIOD} if stem.endswith("nominal1") else {}
+
+    decks = fake_ngspice(monkeypatch, tmp_path, shape)
+    rows = run_sweep(tmp_path)
+    assert decks[:3] == ["ring_cm_inv_nominal1", "ring_cm_inv_nominal2", "ring_cm_inv_seed1"]
+    assert rows[0].nominal.measured == pytest.approx(PERIOD, rel=1e-4) and outcome(rows) == 0
 
 
 def test_a_sweep_that_keeps_the_ring_passes(monkeypatch, tmp_path):

@@ -40,7 +40,11 @@ NETLISTS = Path("build/extracted")
 LIBRARIES = {"ss": "ss_n40C_0v40"}        # process -> Liberty corner that starts its period search
 TYPICAL = "tt_025C_0v40"
 PERIOD_TOLERANCE = 0.01           # measured tap period against the deck's, as a share
-PERIOD_FACTOR = 4                 # on too few periods the period is lengthened by this, on too many steps shortened
+LONGER = 4                        # the assumed period's factor after a deck with too few periods at its tap
+# A reduced deck reaches the time-point limit only with some 300 tap periods in its window of 13
+# assumed ones, so a sixteenth of the assumed period still leaves whole periods to count. It takes
+# that share only where the partial wave of the stopped deck gives no period.
+SHORTER = 16
 MOST_DECKS = 8                    # nominal decks of one ring's period search
 TAP_STOPPED = "the tap made fewer than two periods after settling"
 OUT_STOPPED = "out made fewer than two periods after settling"
@@ -117,12 +121,18 @@ def counting_start(period: float) -> float:
     return (START + PATH_SETTLE_PERIODS) * period
 
 
-def read(path: Path, ring: block.Structure, stages: list, period: float) -> tuple:
-    """Time, out and the tap of a reduced deck's wave, which must reach the counting window."""
+def columns(path: Path, ring: block.Structure, stages: list) -> tuple:
+    """Time, out and the tap of a reduced deck's wave."""
     try:
         time, out, tap, *_ = read_wave(path, ("time", *probes(ring, stages)))
     except SpiceError as error:
         raise SweepError(str(error)) from None
+    return time, out, tap
+
+
+def read(path: Path, ring: block.Structure, stages: list, period: float) -> tuple:
+    """Time, out and the tap of a reduced deck's wave, which must reach the counting window."""
+    time, out, tap = columns(path, ring, stages)
     if time[-1] < counting_start(period):
         raise SweepError(f"{path}: ends at {time[-1]:g} s, before the counting window at {counting_start(period):g} s")
     return time, out, tap
@@ -132,6 +142,14 @@ def tap_period(path: Path, ring: block.Structure, stages: list, period: float, v
     """From the tap's rising mid-supply crossings after the settling time; None under two periods."""
     time, _, tap = read(path, ring, stages, period)
     found = frequency(time, tap, vdd, counting_start(period))
+    return None if found is None else 1 / found
+
+
+def partial_period(path: Path, ring: block.Structure, stages: list, vdd: float) -> float | None:
+    """The tap's period over the later half of the wave that a deck stopped at the time-point limit
+    wrote; None under two periods. By then the ring has run some hundred periods, so it has settled."""
+    time, _, tap = columns(path, ring, stages)
+    found = frequency(time, tap, vdd, time[-1] / 2)
     return None if found is None else 1 / found
 
 
@@ -163,17 +181,17 @@ def judge(path: Path, ring: block.Structure, stages: list, period: float, vdd: f
 
 def search(run, predicted: float, ring: block.Structure, stages: list, vdd: float) -> tuple:
     """(period, measured period, wave, decks) of the first nominal deck whose tap period lies within
-    PERIOD_TOLERANCE of its own. run(period, deck) runs one and gives its wave."""
+    PERIOD_TOLERANCE of its own. run(period, deck) runs one and gives its wave and whether it stopped
+    at the time-point limit."""
     assumed = predicted
     for deck in range(1, MOST_DECKS + 1):
-        try:
-            wave = run(assumed, deck)
-        except StepLimitError:
-            assumed /= PERIOD_FACTOR
+        wave, limited = run(assumed, deck)
+        if limited:
+            assumed = partial_period(wave, ring, stages, vdd) or assumed / SHORTER
             continue
         measured = tap_period(wave, ring, stages, assumed, vdd)
         if measured is None:
-            assumed *= PERIOD_FACTOR
+            assumed *= LONGER
         elif abs(measured - assumed) <= PERIOD_TOLERANCE * assumed:
             return assumed, measured, wave, deck
         else:
@@ -206,10 +224,13 @@ def nominal(setup: Setup, name: str, condition: Condition, predicted: float, fol
     ring, stages = structure(setup, name)
     decks = 0
 
-    def run(period: float, deck: int) -> Path:
+    def run(period: float, deck: int) -> tuple:
         nonlocal decks
-        decks = deck
-        return run_path(setup, ring, stages, condition, None, period, f"{name}_nominal{deck}", folder)
+        decks, stem = deck, f"{name}_nominal{deck}"
+        try:
+            return run_path(setup, ring, stages, condition, None, period, stem, folder), False
+        except StepLimitError:
+            return folder / f"{stem}.txt", True
 
     try:
         period, measured, wave, decks = search(run, predicted, ring, stages, condition.vdd)
