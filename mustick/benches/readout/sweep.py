@@ -1,11 +1,10 @@
-"""Readout sweep: chosen rings' reduced readout decks under device mismatch, at conditions outside
-signoff's two Liberty corners, counting the samples in which out loses the ring.
+"""Readout sweep: the samples under mismatch in which out loses a ring, outside the Liberty corners.
 
-No Liberty exists at these conditions, so each ring's nominal period is found by measurement,
-starting from the Liberty prediction of the same process and rerunning the nominal deck until the
-tap's period agrees with the one that set the window. The mismatch samples then run at that period
-across the worker pool, and each is judged by the limits of the rows readout_frequency and
-readout_swing.
+Each chosen ring's reduced readout deck runs at conditions beyond signoff's two corners, where no
+Liberty exists, so its nominal period is found by measurement. The search starts from the Liberty
+prediction of the same process and reruns the nominal deck until the tap's period agrees with the one
+that set the window. The mismatch samples then run at that period across the worker pool, and each is
+judged by the limits of the rows readout_frequency and readout_swing.
 """
 
 from __future__ import annotations
@@ -356,6 +355,8 @@ def prepare(names: list, rings: list, cells_dir: str, spef: Path, netlists: Path
     known = {one.name for one in macro.structures if one.kind == "ring"}
     if unknown := [name for name in rings if name not in known]:
         raise SweepError(f"the macro of {' '.join(names)} has no ring {', '.join(unknown)}")
+
+    # extracted cells in one netlist
     texts = []
     for cell in dict.fromkeys(one.cell for one in macro.instances):
         path = netlists / f"{cell}.spice"
@@ -370,6 +371,7 @@ def prepare(names: list, rings: list, cells_dir: str, spef: Path, netlists: Path
     netlist = out / "cells.spice"
     netlist.write_text("".join(texts))
 
+    # Liberty of the same process, else tt's
     predicted = {}
     for process in processes:
         library = Library(lib_dir / f"mustick__{LIBRARIES.get(process, TYPICAL)}.lib")
@@ -420,12 +422,13 @@ def main(argv=None) -> int:
     parser.add_argument("--out", type=Path, default=Path("build/readout_sweep"), help="run folder")
     parser.add_argument("--jobs", type=count, default=1, help="worker processes, one ngspice thread each (default 1)")
     parser.add_argument("--samples", type=count, default=SAMPLES, help=f"mismatch seeds 1 to N (default {SAMPLES})")
-    parser.add_argument("--ring", action="append", dest="rings", help=f"repeatable (default {' '.join(RINGS)})")
-    parser.add_argument("--process", action="append", dest="processes", choices=spice.PROCESSES,
-                        help=f"repeatable (default {' '.join(PROCESSES)})")
-    parser.add_argument("--vdd", action="append", dest="supplies", type=supply,
+    parser.add_argument("--ring", action="append", dest="rings", metavar="RING",
+                        help=f"repeatable (default {' '.join(RINGS)})")
+    parser.add_argument("--process", action="append", dest="processes", choices=spice.PROCESSES, metavar="PROCESS",
+                        help=f"{', '.join(spice.PROCESSES)}, repeatable (default {' '.join(PROCESSES)})")
+    parser.add_argument("--vdd", action="append", dest="supplies", type=supply, metavar="VDD",
                         help=f"V, repeatable (default {' '.join(f'{value:.2f}' for value in SUPPLIES)})")
-    parser.add_argument("--temp", action="append", dest="temperatures", type=temperature,
+    parser.add_argument("--temp", action="append", dest="temperatures", type=temperature, metavar="TEMP",
                         help=f"C, repeatable (default {' '.join(f'{value:g}' for value in TEMPERATURES)})")
     parser.add_argument("--spef", type=Path, default=SPEF, help=f"the routed block's SPEF (default {SPEF})")
     parser.add_argument("--netlist-dir", type=Path, default=NETLISTS, help=f"extracted cells (default {NETLISTS})")
