@@ -157,6 +157,12 @@ build/energy/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(CELLS:%=cel
 	$(VENV) -m mustick.benches.energy --lib-dir build/lib --spef build/block/mustick_macro.spef --out build/energy --report $@ \
 		--ring ring_pn_inv --ring ring_cm_inv $(CELLS)
 
+# the static CMOS rings' readout under mismatch at tt, ss and ff, 0.40 and 0.50 V, -40 to 100 C: a
+# recorded run outside make test (doc/readout.md gives its time)
+.PHONY: readout-sweep
+readout-sweep: build/block/mustick_macro.odb $(EXTRACTED) $(CELLS:%=cells/%/cell.toml) .venv/stamp
+	$(VENV) -m mustick.benches.readout.sweep --out build/sweep --jobs $(JOBS) --report build/sweep/sweep.md $(CELLS)
+
 signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG) block
 	signoff run signoff/mustick.toml
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from mustick.macro import logic
-from mustick.macro.block import build, read_cells
+from mustick.macro.block import RING_STAGES, build, read_cells
 from mustick.macro.views import verilog
 from mustick.views import lef
 
@@ -78,6 +78,9 @@ def planted(tmp_path, name, lefs):
     return out / "mustick_macro.v"
 
 
+CM_INV_TAP = f"ring_cm_inv_n{RING_STAGES['mustick_cm_inv_1'] - 1:02d}"
+
+
 def test_planted_ring_enable_from_en_fails(tmp_path, lefs):
     path = planted(tmp_path, "ring_enable_from_en.patch", lefs)
     assert "ring_pn_inv_s00 (.A(ring_pn_inv_n10), .B(en)," in path.read_text()
@@ -88,9 +91,9 @@ def test_planted_ring_enable_from_en_fails(tmp_path, lefs):
 
 def test_planted_leaf_on_select_line_fails(tmp_path, lefs):
     path = planted(tmp_path, "leaf_on_select_line.patch", lefs)
-    assert "mux_ring_cm_inv (.A(ring_cm_inv_n20), .B(sel_9)," in path.read_text()
+    assert f"mux_ring_cm_inv (.A({CM_INV_TAP}), .B(sel_9)," in path.read_text()
     failures = run(path)
-    assert "code 9 en 0 chain_in 0 read_en 0: mux_ring_cm_inv passes ring_cm_inv_n20" in failures
+    assert f"code 9 en 0 chain_in 0 read_en 0: mux_ring_cm_inv passes {CM_INV_TAP}" in failures
     assert "code 9 en 1 chain_in 1 read_en 0: out is 1, not 0" in failures
     # the description's read line is missing, and its select line is new
     assert failures[:2] == ["dec_read_9: missing", "dec_sel_9: not in the description"]
@@ -115,15 +118,15 @@ def test_mux_leaf_on_another_read_line_fails(tmp_path, text):
 
 def test_mux_leaf_on_read_en_alone_fails(tmp_path, text):
     failures = run(edited(tmp_path, text, r"(mux_ring_cm_inv \(.*\.B\()read_9\)", r"\1read_en)"))
-    assert "code 0 en 0 chain_in 0 read_en 1: mux_ring_cm_inv passes ring_cm_inv_n20" in failures
+    assert f"code 0 en 0 chain_in 0 read_en 1: mux_ring_cm_inv passes {CM_INV_TAP}" in failures
     assert not any(failure.startswith("code 9 ") or " read_en 0: " in failure for failure in failures)
 
 
 def test_read_line_open_while_read_en_is_low_fails(tmp_path, text):
     failures = run(edited(tmp_path, text, r"(dec_read_9 \(\.A\()read_en_b\)", r"\1read_en)"))
-    assert "code 9 en 0 chain_in 0 read_en 0: mux_ring_cm_inv passes ring_cm_inv_n20" in failures
-    assert "code 9 en 0 chain_in 0 read_en 1: mux_ring_cm_inv holds ring_cm_inv_n20" in failures
-    assert "code 9 en 1 chain_in 0 read_en 1: out is 0, not 1 (ring_cm_inv_n20)" in failures
+    assert f"code 9 en 0 chain_in 0 read_en 0: mux_ring_cm_inv passes {CM_INV_TAP}" in failures
+    assert f"code 9 en 0 chain_in 0 read_en 1: mux_ring_cm_inv holds {CM_INV_TAP}" in failures
+    assert f"code 9 en 1 chain_in 0 read_en 1: out is 0, not 1 ({CM_INV_TAP})" in failures
 
 
 def test_ring_enable_from_read_en_fails(tmp_path, text):

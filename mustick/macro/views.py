@@ -89,6 +89,64 @@ def taper(macro: Macro) -> list:
     return sorted(found, key=lambda one: -TAPER.index(one.cell))
 
 
+def ring_tree(macro: Macro) -> tuple:
+    """The mux gates on the rings' readout paths: (in-order list of the rings' first readout gates
+    and the gates that merge rings alone, gates that join rings to the other structures from the
+    rings towards out). In the in-order list each merging gate lies between its two inputs' subtrees."""
+    driving = {one.pins["Y"]: one for one in macro.logic}
+    firsts = {f"mux_{one.name}": one.kind for one in macro.structures}
+    joining = []
+
+    def walk(net: str, depth: int) -> tuple:
+        """(in-order list, holds a ring, holds another structure) of the subtree that drives net."""
+        one = driving.get(net)
+        if one is None or not one.name.startswith("mux_"):
+            raise BlockError(f"the readout net {net} is not driven by a mux gate")
+        if one.name in firsts:
+            ring = firsts[one.name] == "ring"
+            return [one] if ring else [], ring, not ring
+        parts = [walk(one.pins[pin], depth + 1) for pin in ("A", "B") if pin in one.pins]
+        rings, others = any(part[1] for part in parts), any(part[2] for part in parts)
+        if rings and others:
+            joining.append((depth, one))
+            return [*parts[0][0], *(found for part in parts[1:] for found in part[0])], rings, others
+        if not rings:
+            return [], rings, others
+        return [*parts[0][0], one, *(found for part in parts[1:] for found in part[0])], rings, others
+
+    order, rings, _ = walk(taper(macro)[-1].pins["A"], 0)
+    if not rings:
+        raise BlockError("no ring reaches the taper")
+    return order, [one for _, one in sorted(joining, key=lambda pair: -pair[0])]
+
+
+def ring_rows(macro: Macro) -> tuple:
+    """Rows of the rings and the taper, from the bottom: each ring's row holds the gates that follow
+    its first readout gate in the tree's in-order list, left of that gate, so every gate sits within a
+    few rows of its inputs. The taper's row follows the row of the ring gate that feeds the joining
+    gate nearest out, and starts with the joining gates, so that the net to out's pin on the left
+    edge is the long one, beside its 100 fF."""
+    order, joining = ring_tree(macro)
+    structures = {f"mux_{one.name}": one for one in macro.structures}
+    rows = []
+    for one in order:
+        if one.name in structures:
+            rows.append(([], one, structures[one.name]))
+        elif not rows:
+            raise BlockError(f"{one.name} comes before every ring's first readout gate")
+        else:
+            rows[-1][0].append(one)
+    row_of = {one.pins["Y"]: k for k, (gates, leaf, _) in enumerate(rows) for one in [*gates, leaf]}
+    feeds = [one.pins["A"] for one in taper(macro)[-1:]] if not joining else \
+        [net for one in reversed(joining) for pin, net in one.pins.items() if pin != "Y"]
+    top = next((row_of[net] for net in feeds if net in row_of), None)
+    if top is None:
+        raise BlockError("no ring row holds a gate that feeds the taper or a joining gate")
+    named = [(structure.name, [*gates, leaf, *structure.instances]) for gates, leaf, structure in rows]
+    ends = [*joining, *reversed(taper(macro))]
+    return [*named[:top + 1], ("taper", ends), *named[top + 1:]]
+
+
 def stepped_sites(widths: list, pitch: int) -> int:
     """Sites that cells of these widths take, abutted from a row's start and stepping over taps
     every pitch sites, at the worst offset of the taps."""
@@ -112,22 +170,25 @@ def stepped_sites(widths: list, pitch: int) -> int:
 
 def plan(macro: Macro, lef_dir: Path, generated: str) -> str:
     """Tcl for the flow: core rows and sites, each group's row and order, and the row beside which
-    out's pin sits on the left edge, that of the taper."""
+    out's pin sits on the left edge, that of the taper. The chains and banks take the bottom rows,
+    the rings with the readout tree and the taper the next, and the decoder and the rest of the mux
+    the logic rows at the top."""
     width = {cell: sites(cell, lef_dir) for cell in dict.fromkeys(one.cell for one in macro.instances)}
     leaves = {one.name: one for one in macro.logic}
+    groups = [(structure.name, group(structure, leaves)) for structure in macro.structures if structure.kind != "ring"]
+    groups += ring_rows(macro)
     # the first row has the edge's taps, and the logic rows take the last
-    groups = [stepped_sites([width[one.cell] for one in group(structure, leaves)], EDGE_TAP_PITCH_SITES if row == 0 else TAP_PITCH_SITES)
-              for row, structure in enumerate(macro.structures)]
-    row_sites = max(groups) + ROW_SPARE_SITES
-    grouped = {one.name for structure in macro.structures for one in group(structure, leaves)}
+    used = [stepped_sites([width[one.cell] for one in members], EDGE_TAP_PITCH_SITES if row == 0 else TAP_PITCH_SITES)
+            for row, (_, members) in enumerate(groups)]
+    row_sites = max(used) + ROW_SPARE_SITES
+    grouped = {one.name for _, members in groups for one in members}
     logic_sites = sum(width[one.cell] for one in macro.logic if one.name not in grouped)
     logic_rows = max(LEAST_LOGIC_ROWS, math.ceil(logic_sites / (row_sites * LOGIC_UTILISATION)))
-    out_row = len(macro.structures) + logic_rows // 2
-    lines = [f"# {generated}", f"set plan(rows) {len(macro.structures) + logic_rows}", f"set plan(sites) {row_sites}",
+    out_row = next(row for row, (name, _) in enumerate(groups) if name == "taper")
+    lines = [f"# {generated}", f"set plan(rows) {len(groups) + logic_rows}", f"set plan(sites) {row_sites}",
              f"set plan(edge_pins) {{{{out {out_row}}}}}", "set plan(groups) {"]
-    for row, structure in enumerate(macro.structures):
-        lines.append(f"  {{{structure.name} {row} {{{' '.join(one.name for one in group(structure, leaves))}}}}}")
-    lines.append(f"  {{taper {out_row} {{{' '.join(one.name for one in taper(macro))}}}}}")
+    for row, (name, members) in enumerate(groups):
+        lines.append(f"  {{{name} {row} {{{' '.join(one.name for one in members)}}}}}")
     lines.append("}")
     return "\n".join(lines) + "\n"
 
