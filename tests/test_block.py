@@ -114,16 +114,16 @@ def test_ring_stages_follow_the_table(monkeypatch):
     assert conducting_loads(inverter) == 6 and conducting_loads(nor) == 11
 
 
-def test_only_the_fast_cm_inverter_rings_are_longer_than_eleven():
+def test_only_the_fast_static_cmos_rings_are_longer_than_eleven():
     assert LEAST_RING_STAGES == 11
-    assert block.RING_STAGES == {"mustick_cm_inv_1": 25, "mustick_cm_inv_4": 23, "mustick_cm_inv_16": 21}
+    assert block.RING_STAGES == {"mustick_cm_inv_1": 25, "mustick_cm_nor2_1": 15, "mustick_cm_inv_4": 29, "mustick_cm_inv_16": 27}
 
 
 def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_4():
     ring = build(["mustick_cm_inv_16"]).structures[0]
     cells = [stage.cell for stage, _ in ring.loop]
-    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 19
-    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 10 + [1]
+    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 25
+    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 13 + [1]
 
 
 @pytest.mark.parametrize("cell", ["mustick_cm_inv_1", "mustick_cm_inv_4", "mustick_pn_inv_1", "mustick_cm_nand2_1"])
