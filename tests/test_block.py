@@ -114,9 +114,9 @@ def test_ring_stages_follow_the_table(monkeypatch):
     assert conducting_loads(inverter) == 6 and conducting_loads(nor) == 11
 
 
-def test_only_the_fast_static_cmos_rings_are_longer_than_eleven():
+def test_only_the_fast_cm_inverter_rings_are_longer_than_eleven():
     assert LEAST_RING_STAGES == 11
-    assert block.RING_STAGES == {"mustick_cm_inv_1": 25, "mustick_cm_nor2_1": 15, "mustick_cm_inv_4": 29, "mustick_cm_inv_16": 27}
+    assert block.RING_STAGES == {"mustick_cm_inv_1": 25, "mustick_cm_inv_4": 29, "mustick_cm_inv_16": 27}
 
 
 def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_4():

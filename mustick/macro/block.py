@@ -29,7 +29,7 @@ NOR = "mustick_cm_nor2_1"
 INV4 = "mustick_cm_inv_4"
 INV16 = "mustick_cm_inv_16"
 TAPER = (INV, INV4, INV16)
-RING_STAGES = {INV: 25, NOR: 15, INV4: 29, INV16: 27}   # cell -> stages, where the readout needs more
+RING_STAGES = {INV: 25, INV4: 29, INV16: 27}   # cell -> stages, where the readout needs more
 READOUT = (INV, NAND, NOR, INV4, INV16)
 # A cm_nand2_1 enable stage would drive cm_inv_16's 30 fF alone, past its load index, and set the
 # ring's period, so that ring's enable stage drives a cm_inv_4 first, in the taper's order.
