@@ -630,6 +630,13 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
        the sweep's in the pending list.
      - ``planned:sizing:pn_nand2_1_high_level`` in the pending list
        (release 2).
+   * - MY-3
+     - high
+     - The cm_inv ring's readout failed in 6 of 30 mismatch samples at ss
+       (4 to 5 fF routes).
+     - The rings' mux tree placed beside their first readout gates, and
+       longer static CMOS rings.
+     - ``readout_swing_mismatch``, the readout sweep.
 
 Second review of the plan
 -------------------------

@@ -2,7 +2,7 @@
 
 mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
 
-The library holds the pseudo-NMOS cells mustick_pn_inv_1, mustick_pn_nand2_1 and mustick_pn_nor2_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study, with mustick_cm_inv_4 and mustick_cm_inv_16, the taper that drives the macro's output into 100 fF. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the output-low rows of the three pseudo-NMOS cells in one deck, every vector that pulls a cell's output low applied to the same instance, with our own row for each of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for each pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output through the taper, with `read_en` holding every structure's first readout gate still while the ring currents are measured, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds each pseudo-NMOS cell's ring to the period that the Liberty tables predict. The readout bench holds the frequency at the macro's output to the selected ring's own with 100 fF on it, and every readout node to within 10% of both rails while the ring runs. The energy bench compares a ring's energy per cycle as silicon will measure it with the ring's own supply energy.
+The library holds the pseudo-NMOS cells mustick_pn_inv_1, mustick_pn_nand2_1 and mustick_pn_nor2_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study, with mustick_cm_inv_4 and mustick_cm_inv_16, the taper that drives the macro's output into 100 fF. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the output-low rows of the three pseudo-NMOS cells in one deck, every vector that pulls a cell's output low applied to the same instance, with our own row for each of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for each pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output through the taper, with `read_en` holding every structure's first readout gate still while the ring currents are measured, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds each pseudo-NMOS cell's ring to the period that the Liberty tables predict. The readout bench holds the frequency at the macro's output to the selected ring's own with 100 fF on it, and every readout node to within 10% of both rails while the ring runs, nominally for every ring at both corners and for the cm_inv ring in 30 mismatch samples at ss, and the readout sweep (`make readout-sweep`, a recorded run outside `make test`) does the same for every ring under mismatch at tt, ss and ff, 0.40 and 0.50 V, -40 and 100 C (the cm_inv_16 ring at -40 C only). The energy bench compares a ring's energy per cycle as silicon will measure it with the ring's own supply energy.
 
 ## Set-up
 
@@ -19,21 +19,21 @@ Both need `PDK_ROOT` (the directory that holds sky130A), `FLOW_HOME` (OpenROAD-f
 
 | step, on 2 cores | time |
 |---|---|
-| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 33 min 2 s |
-| characterisation, within it | 528 s, of which mustick_cm_inv_16 at ss, with its loads up to 150 fF, ended 136 s after the cell before it |
-| the macro's place and route (`make block`), within it | 41 s |
-| pytest, within it | 163 s |
-| the settling bench, within it | 167 s, 159 s of it the 2,000 operating points under mismatch |
-| the energy bench, within it | about 15 s |
-| the signoff specification rows, within it | 622 s, of which the readout bench's whole-macro run 188 s at tt and 327 s at ss, in parallel |
-| the signoff faults, within it | 105 s |
+| .ci/run on a fresh clone (apt, then `make test`, which makes everything first) | 32 min 56 s |
+| characterisation, within it | 471 s, of which mustick_cm_inv_16 at ss, with its loads up to 150 fF, ended 114 s after the cell before it |
+| the macro's place and route (`make block`), within it | 23 s |
+| pytest, within it | 196 s |
+| the settling bench, within it | 181 s, 170 s of it the 2,000 operating points under mismatch (from its run folder's file times) |
+| the energy bench, within it | about 14 s |
+| the signoff specification rows, within it | 644 s, of which the readout bench's whole-macro run 182 s at tt and 321 s at ss, and the cm_inv ring's 30 mismatch samples at ss about 3 min, in parallel |
+| the signoff faults, within it | 99 s |
 | `make` on a fresh clone, 8 cores and `JOBS=6`, at 3edcc51 | 5 min 13 s |
 
-These times are from source commit 0d0c8fb on an 8-core machine held to two cores with `taskset -c 0,1` (`bash .ci/run` with an empty HOME in a clean clone), except the `make` row. In that run `make test` stopped at signoff's verdict after every step had run, because one arcs item of mustick_cm_inv_4 was not yet listed in signoff/pending. The readout bench doubled the specification rows against source commit ddfb247 (306 s), with eight rings, 100 fF on `out` and 3,000 operating-point iterations.
+These times are from source commit 29c8747 on an 8-core machine held to two cores with `taskset -c 0,1` (`bash .ci/run` with an empty HOME in a clean clone), except the last row. The readout sweep ran on the other six cores throughout, so these times may be longer than on an idle machine. The run ended SIGNOFF OPEN with every open item in signoff/pending.
 
 ## Known limits
 
-- The lengths of the cm_inv, cm_inv_4 and cm_inv_16 rings (21, 23 and 21 stages) were set by the readout's swing rule on the routed block, and they depend on the route: the wire on a ring's first readout nets decides the swing at ss, and 17 stages of the cm_inv ring passed on one route and read 23.3% on the next. The readout bench checks the rule on every run, so a change of the macro's rows that breaks it fails CI, and the counts are then to be searched again.
+- The ring lengths (25, 29 and 27 stages for the cm_inv, cm_inv_4 and cm_inv_16 rings, 11 for the others) were checked with the readout's mux tree as it is now. The XOR2 and TH22 structures will change the tree's shape, and the readout document (section Ring lengths) says what must then be run again.
 - A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
 - mustick_pn_nand2_1 holds its high level under mismatch at every corner of release 1, but not at sf and -40 C, a Liberty corner of release 2: 472 of the sizing sweep's 1,000 samples fall below 90% of VDD there with A high and B low (`python -m mustick.sizing.pn --cell mustick_pn_nand2_1` at a598ade, the cell's notes and planned:sizing:pn_nand2_1_high_level in signoff/pending). The sweep judges the high level nominally and reports its spread.
 - Two table points stand open in signoff/pending as signoff's own: mustick_cm_inv_1's fall delay at ss under the 4.54 ms input slew into 0.5 fF, and mustick_cm_inv_4's fall slew at tt under the 15.6 us input slew into 0.5 fF. signoff's arcs decks run with reltol 1e-3 and a looser abstol than ours and read them 7.0% and 5.3% off, and the same decks at our tolerances or a finer step give the tables' figures.
@@ -60,13 +60,13 @@ The process kit is sky130A under `$PDK_ROOT`.
 | mustick/characterise/ | the characteriser |
 | mustick/sizing/ | sizing sweeps: the pseudo-NMOS one (pn.py, with its cells and grid in pn_cells.py and its decks in pn_decks.py) and the static CMOS one (cm.py, with its cells in cm_cells.py, decks in cm_decks.py, rule in cm_rule.py and tables in cm_report.py), and the corners and draws both judge at (judged.py) |
 | mustick/macro/ | the test macro's description (block.py), its Verilog, SPICE subcircuit and placement plan (views.py), the logic check of that Verilog (logic.py), its rings as the benches see them (rings.py), the routed block's SPEF reader (spef.py) and the energy-per-cycle calculation (energy.py) |
-| mustick/benches/ | the ro bench (ro/), the readout bench (readout/, a reduced deck per ring and the whole-macro run, the swing rule, and the ring-length search), the energy bench (energy/), the skew-corner, settling and ring benches |
+| mustick/benches/ | the ro bench (ro/), the readout bench (readout/, a reduced deck per ring and the whole-macro run, the swing rule, the ring-length search and the mismatch sweep), the energy bench (energy/), the skew-corner, settling and ring benches |
 | mustick/ | cell.toml reader, the ngspice deck runner with its measure and waveform readers (spice.py), and the extracted-netlist reader, which every stage uses |
 | flow/ | the macro's OpenROAD Tcl and its KLayout GDS stream |
 | benches/ | ngspice decks of the specification's rows (vol.sp); the ro and readout benches are commands in mustick/benches |
 | views/ | committed generated views (spice, lef, lib, verilog) |
 | signoff/ | mustick.toml, the locked mustick.limits.toml, and pending, the list of open items |
-| doc/ | design_review.rst, cm_inv_vs_kit.md (the CMOS inverter against the kit's inv_1 in one ring bench), macro.md (the test macro), readout.md (the readout, its swing rule and the ring lengths) |
+| doc/ | design_review.rst, cm_inv_vs_kit.md (the CMOS inverter against the kit's inv_1 in one ring bench), macro.md (the test macro), readout.md (the readout, its placement, its swing rule, its mismatch sweep and the ring lengths) |
 | tests/ | pytest suites, cases/ (inputs we write), faults/ |
 
 ## Stick diagrams

@@ -4,24 +4,26 @@ The readout carries the selected structure's output to `out`, where a tester cou
 
 Above the first gates, a tree of alternating NAND2 and NOR2 levels merges the structures. After each NAND2 and NOR2 pair every net is active low again. The banks and chains are merged first, so a ring's output passes fewer levels than a chain's or a bank's. The tree's last net is active low, and a taper of three inverters turns it onto `out`. `out` must drive a chip-level wire and a level shifter, which we take as 100 fF. A cm_inv_1 alone cannot swing that load at the fast rings' frequency, so the taper steps up by four at each stage.
 
+The rings' part of the tree is placed with them. The chains and banks take the bottom rows of the macro, and the rings take the rows above them in the tree's order, with each ring's first readout gate on the left beside the tap's stage. Each gate that merges rings sits at the left end of a ring row between its two inputs' rows, and the taper's row lies among the ring rows, just above the gate that merges every ring. Every net of a ring's path thus runs at most three rows (8.2 um) from its driver, and the long net is the one from the taper to the `out` pin on the left edge, beside the 100 fF that it drives anyway. The placer puts the rest of the tree and the decoder in the logic rows at the top.
+
 | stage | instance | cell | routed wire on its output |
 |---|---|---|---|
-| first readout gate | mux_ring_cm_inv | mustick_cm_nand2_1 | 5.45 fF |
-| tree | mux_l3_5 | mustick_cm_nand2_1 | 4.62 fF |
-| tree | mux_l4_2 | mustick_cm_nor2_1 | 4.30 fF |
-| tree | mux_l5_1 | mustick_cm_nand2_1 | 0.20 fF |
-| tree | mux_l6_0 | mustick_cm_nor2_1 | 0.33 fF |
-| taper | taper_1 | mustick_cm_inv_1 | 0.54 fF |
-| taper | taper_4 | mustick_cm_inv_4 | 1.77 fF |
-| taper | taper_16 | mustick_cm_inv_16 | 0.76 fF and 100 fF at `out` |
+| first readout gate | mux_ring_cm_inv | mustick_cm_nand2_1 | 0.92 fF |
+| tree | mux_l3_5 | mustick_cm_nand2_1 | 0.38 fF |
+| tree | mux_l4_2 | mustick_cm_nor2_1 | 0.68 fF |
+| tree | mux_l5_1 | mustick_cm_nand2_1 | 0.44 fF |
+| tree | mux_l6_0 | mustick_cm_nor2_1 | 0.22 fF |
+| taper | taper_1 | mustick_cm_inv_1 | 0.13 fF |
+| taper | taper_4 | mustick_cm_inv_4 | 0.28 fF |
+| taper | taper_16 | mustick_cm_inv_16 | 2.18 fF and 100 fF at `out` |
 
-The table gives the cm_inv ring's path as an example, with the wire of each net from the routed block's SPEF (`make block` in `.ci/run` on a clean clone of source commit 0d0c8fb). Every ring's path has the same eight stages, and the last five are shared by all of them.
+The table gives the cm_inv ring's path as an example, with the wire of each net from the routed block's SPEF (`make block` in `.ci/run` on a clean clone of source commit 29c8747). Every ring's path has the same eight stages, and the last five are shared by all of them.
 
 ## The swing rule
 
 While the selected ring runs, every readout node must reach within 10% of both rails, with its routed load and 100 fF on `out`. The readout nodes are the nets of the ring's path from its first readout gate's output to `out`, the taper's nets and `out` included. The ring's own tap is not one of them. The figure is readout_swing_pct, the largest distance of a node's extreme from its rail over the counting window, max(v_min / VDD, 1 - v_max / VDD) x 100, worst over the path's nodes. A node that overshoots a rail counts as having reached it. The specification row readout_swing holds it to at most 10% of VDD at every corner, beside readout_frequency, which holds the frequency at `out` to within 1% of the ring's own.
 
-The rule replaced an earlier rule of the design review on stage delay, which asked every readout stage's slow edge to take at most a tenth of the shortest half-period of any ring. A later finding of the same review showed that it could not be met. The cm_inv ring's half-period was 1.85 us at tt and 192 us at ss, so a tenth is 185 ns and 19.2 us, while the first readout gate (cm_nand2_1 at 9.2 fF routed) took 0.96 us and 166 us. Meeting it would have needed a cm_inv ring of about 113 stages. A tenth is far stricter than the readout needs. What the tester needs is that each node swings fully in every cycle, so that the next gate switches fully and `out` toggles once per ring period. A stage can take a fifth or a third of the half-period and still do that, and in sub-threshold logic it is the slow tail of an edge, not its mid-supply delay, that decides whether a node reaches its rail. Uneven rise and fall delays narrow a pulse as it passes a chain of like stages, but the NAND2 and NOR2 levels alternate, so most of that narrowing cancels. The stage delays are still printed as report lines, beside the ring's half-period at its tap, because they show where the readout is slowest.
+The rule replaced an earlier rule of the design review on stage delay, which asked every readout stage's slow edge to take at most a tenth of the shortest half-period of any ring. A later finding of the same review showed that it could not be met. The cm_inv ring's half-period was 1.85 us at tt and 192 us at ss, so a tenth is 185 ns and 19.2 us, while the first readout gate (cm_nand2_1 at 9.2 fF routed) took 0.96 us and 166 us. Meeting it would have needed a cm_inv ring of about 113 stages. A tenth is far stricter than the readout needs. What the tester needs is that each node swings fully in every cycle, so that the next gate switches fully and `out` toggles once per ring period. A stage can take a fifth or a third of the half-period and still do that, and in sub-threshold logic it is the slow tail of an edge, not its mid-supply delay, that decides whether a node reaches its rail. Uneven rise and fall delays narrow a pulse as it passes a chain of like stages. The NAND2 and NOR2 levels alternate, so nominally most of that narrowing cancels, but not under mismatch (section Mismatch). The stage delays are still printed as report lines, beside the ring's half-period at its tap, because they show where the readout is slowest.
 
 ## The bench
 
@@ -29,61 +31,88 @@ The readout bench (mustick/benches/readout, run by signoff once per corner) buil
 
 The NOR2 rings need the long settling time. Their enable releases every stage at once, so several waves run round the ring until they merge, and in one routed block that took 3.3 predicted periods at ss and 4.2 at tt. A counted tap period that lies more than 2% from their mean therefore fails the deck, because the ring has not settled to one wave. The whole-macro run selects the fastest ring (so far always an inverter ring, whose enable stage launches a single wave) through the real decoder, counts its periods after the first, and probes its readout path as well, so it gives one more readout_error_pct and readout_swing_pct beside readout_deselected_pct. The bench writes a table of the rings into its run folder (readout/readout.md).
 
+With `--ring RING`, the bench runs only the named rings' reduced decks and no whole-macro run. Signoff runs it that way for the cm_inv ring in 30 mismatch samples at ss_n40C_0v40 (seeds 1 to 30), where the rows readout_frequency_mismatch and readout_swing_mismatch hold every sample to the same limits as readout_frequency and readout_swing.
+
 When a ring fails the swing rule, `python -m mustick.benches.readout.lengths` finds the smallest odd ring length that meets it with a stated margin. It rebuilds the macro with that many stages in the named ring and runs that ring's reduced deck alone, as the bench does. The readout path keeps its routed loads, the new tap takes the routed tap's load, and every other ring net takes the least routed load among that ring's nets, so a longer ring is never estimated slower than it would be routed. At the routed length its deck is the bench's own.
 
 ## Results
 
-The figures below are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 0d0c8fb, held to 2 cores, and from the table that the bench wrote into its run folder. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every readout node reached or overshot both rails, and the node named in the bench's table is then the one that overshot least. At tt_025C_0v40 each ring's reduced deck gives these figures.
+The figures below are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 29c8747, held to 2 cores, and from the table that the bench wrote into its run folder. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every readout node reached or overshot both rails, and the node named in the bench's table is then the one that overshot least. At tt_025C_0v40 each ring's reduced deck gives these figures.
 
 | ring | stages | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|---|
-| ring_pn_inv | 11 | 7.942 us | mux_ring_pn_inv | 1.218 us (rising input) | 0% | 0.00000047% |
-| ring_pn_nand2 | 11 | 33.55 us | mux_ring_pn_nand2 | 3.934 us (rising input) | 0% | 0.0025% |
-| ring_pn_nor2 | 11 | 17.88 us | mux_ring_pn_nor2 | 2.300 us (rising input) | 0% | 0.00038% |
-| ring_cm_inv | 21 | 3.518 us | mux_l3_5 | 896 ns (rising input) | 0% | 0.0039% |
-| ring_cm_nand2 | 11 | 5.040 us | mux_ring_cm_nand2 | 694.9 ns (falling input) | 0% | 0.00010% |
-| ring_cm_nor2 | 11 | 3.356 us | mux_ring_cm_nor2 | 586 ns (falling input) | 0% | 0.0012% |
-| ring_cm_inv_4 | 23 | 3.276 us | mux_l3_7 | 489.7 ns (rising input) | 0% | 0.000061% |
-| ring_cm_inv_16 | 21 | 3.428 us | mux_l3_7 | 466.2 ns (falling input) | 0% | 0.00043% |
+| ring_pn_inv | 11 | 8.076 us | mux_ring_pn_inv | 882.2 ns (rising input) | 0% | 0.0040% |
+| ring_pn_nand2 | 11 | 34.82 us | mux_ring_pn_nand2 | 2.848 us (rising input) | 0% | 0.023% |
+| ring_pn_nor2 | 11 | 17.4 us | mux_ring_pn_nor2 | 1.66 us (rising input) | 0% | 0.0021% |
+| ring_cm_inv | 25 | 4.05 us | mux_l3_5 | 453 ns (falling input) | 0% | 0.00031% |
+| ring_cm_nand2 | 11 | 5.283 us | mux_ring_cm_nand2 | 522.6 ns (rising input) | 0% | 0.000034% |
+| ring_cm_nor2 | 11 | 3.36 us | mux_l3_6 | 493.5 ns (falling input) | 0% | 0.00088% |
+| ring_cm_inv_4 | 29 | 4.016 us | mux_l5_1 | 438.2 ns (falling input) | 0% | 0.0018% |
+| ring_cm_inv_16 | 27 | 4.111 us | mux_l3_7 | 444.3 ns (falling input) | 0% | 0.0000070% |
 
 At ss_n40C_0v40 they give these.
 
 | ring | stages | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|---|
-| ring_pn_inv | 11 | 1.319 ms | mux_ring_pn_inv | 180 us (rising input) | 0% | 0.00074% |
-| ring_pn_nand2 | 11 | 10.40 ms | mux_ring_pn_nand2 | 993.3 us (rising input) | 0% | 0.061% |
-| ring_pn_nor2 | 11 | 3.526 ms | mux_ring_pn_nor2 | 421.1 us (rising input) | 0% | 0.0068% |
-| ring_cm_inv | 21 | 441.9 us | mux_l3_5 | 133 us (falling input) | 0% | 0.0026% |
-| ring_cm_nand2 | 11 | 747.2 us | mux_ring_cm_nand2 | 110.4 us (falling input) | 0% | 0.00000028% |
-| ring_cm_nor2 | 11 | 494.4 us | mux_ring_cm_nor2 | 95.66 us (falling input) | 0% | 0.00015% |
-| ring_cm_inv_4 | 23 | 419.8 us | mux_ring_cm_inv_4 | 81.53 us (falling input) | 0% | 0.0028% |
-| ring_cm_inv_16 | 21 | 443.4 us | mux_l3_7 | 67.72 us (falling input) | 0% | 0.000011% |
+| ring_pn_inv | 11 | 1.343 ms | mux_ring_pn_inv | 136.5 us (rising input) | 0% | 0.0013% |
+| ring_pn_nand2 | 11 | 10.8 ms | taper_1 | no edge (rising input) | 0% | 0.035% |
+| ring_pn_nor2 | 11 | 3.427 ms | mux_ring_pn_nor2 | 310.8 us (rising input) | 0% | 0.041% |
+| ring_cm_inv | 25 | 507.8 us | mux_l3_5 | 66.71 us (falling input) | 0% | 0.00000047% |
+| ring_cm_nand2 | 11 | 784.3 us | mux_ring_cm_nand2 | 74.72 us (rising input) | 0% | 0.0011% |
+| ring_cm_nor2 | 11 | 495.1 us | mux_l3_6 | 74.94 us (falling input) | 0% | 0.000055% |
+| ring_cm_inv_4 | 29 | 514.1 us | mux_l5_1 | 69.21 us (falling input) | 0% | 0.0016% |
+| ring_cm_inv_16 | 27 | 528.1 us | mux_l5_1 | 69.33 us (falling input) | 0% | 0.000077% |
 
-The whole-macro run selects the cm_inv_4 ring, the fastest that Liberty predicts at both corners.
+The "no edge" of the pn_nand2 ring at ss is the stage-delay report line, not a missed edge at `out`. On one slow edge, taper_1's output crossed mid-supply 0.3 us before its input mux_l6_0 did, and the delay reading looks only for an output crossing after the input's, so it counts the edge as missed. Every node of that path reached both rails and `out` followed the tap within 0.035%.
+
+The whole-macro run selects the ring that Liberty predicts fastest at each corner, the cm_nor2 ring at tt and the cm_inv ring at ss.
 
 | whole-macro run | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| window | 37.9 us, 6.01 of its periods | 5.617 ms, 7 of its periods |
-| slowest single edge | 5.567 us | 1.867 ms |
-| largest step | 31.53 ns | 4.014 us |
-| error at out | 0.0012% | 0.0014% |
+| selected ring | ring_cm_nor2 | ring_cm_inv |
+| window | 39.1 us, 6.01 of its periods | 5.893 ms, 6.06 of its periods |
+| slowest single edge | 5.826 us | 1.958 ms |
+| largest step | 32.53 ns | 4.865 us |
+| error at out | 0.00016% | 0.00010% |
 | worst swing distance on its path | 0% | 0% |
 | farthest deselected ring net from its stopped level | 0.30% of VDD (ring_pn_inv_n01) | 0.050% of VDD (ring_pn_inv_n01) |
-| run time on 2 cores | 188.0 s | 326.6 s |
+| run time on 2 cores | 182.4 s | 321.2 s |
 
-The slowest edge at both corners is the falling input of ring_pn_nand2_s10, the NAND2 ring's tap stage with the readout's first gate on it, so at ss the window holds three of those edges rather than the selected ring's periods. The slowest readout stage takes at most 30% of its ring's half-period (mux_l3_5 behind the cm_inv ring at ss, 133 us of 441.9 us), and every readout node still swings fully. A stage-delay rule of a tenth would have failed every CMOS ring.
+The slowest edge at both corners is the falling input of ring_pn_nand2_s10, the NAND2 ring's tap stage with the readout's first gate on it, so at ss the window holds three of those edges rather than the selected ring's periods. The slowest readout stage of a static CMOS ring takes at most 15% of its ring's half-period at ss (mux_l3_6 behind the cm_nor2 ring, 74.94 us of 495.1 us), and every readout node swings fully.
+
+In the same run, the rows readout_frequency_mismatch and readout_swing_mismatch read the cm_inv ring in 30 mismatch samples at ss_n40C_0v40. Every readout node of every sample reached both rails (0%), and the largest error at `out` was 0.061% (sample 29).
+
+## Mismatch
+
+The readout must carry every edge on every die. Under mismatch the rising and falling edges of each NAND2 and NOR2 level no longer match, so a pulse can narrow along the path until one node no longer crosses the next gate's threshold, and every node after it stops. The readout is therefore also judged in mismatch samples. In signoff, the rows readout_frequency_mismatch and readout_swing_mismatch run the cm_inv ring's reduced deck in 30 samples at ss_n40C_0v40 (section The bench).
+
+The readout sweep (mustick/benches/readout/sweep.py, run by `make readout-sweep` outside `make test`) runs each ring's reduced deck at conditions where no Liberty exists, in 30 samples each, with mismatch seeds 1 to 30 of the kit's combined models as signoff's rows take them. It finds each ring's nominal period at each condition by measurement. Starting from the Liberty prediction of the same process, it reruns the nominal deck until the tap's period lies within 1% of the period that set the window, and the samples then take that window. A sample loses the ring when the error at `out` is above 1%, a readout node stays farther than 10% of VDD from a rail, or the tap or `out` stops. A sample whose wave cannot be read, or whose tap has not settled to one wave by the counting window, is not judged, and the sweep then fails.
+
+The sweep's samples are signoff's own draws. On the block routed at 8633aca, the sweep at ss, 0.40 V and -40 C (`--ring ring_cm_inv --process ss --vdd 0.40 --temp -40`) lost the cm_inv ring in seeds 7, 14, 17, 20 and 27, and signoff's rows at ss_n40C_0v40 (`signoff sim signoff/mustick.toml readout_mismatch --corner ss_n40C_0v40 --samples 30` at source commit 5d33e17) lost it in seeds 7, 14, 17, 20, 23 and 27, with seed 17 at 27.5% in both. Seed 23 read 9.72% of VDD in the sweep against 10.27% in signoff's run, because the sweep's window follows the measured period (886.5 us) and signoff's the Liberty prediction (850.4 us).
+
+Each cell gives the samples of 30 in which `out` lost the ring, then the worst swing distance over them, from `make readout-sweep`'s three commands on the block that `make block` routes at source commit 29c8747, run as one command per condition with the same options, on 6 to 8 cores (1 h 56 min, with `.ci/run` on two of the cores for the first 33 min). The cm_inv_16 ring, whose deck takes 75 to 200 s a sample, was swept at -40 C at 0.40 V and at ff and 0.50 V, because every other ring read 0% at 100 C and was closest to the limits at -40 C; a dash marks a condition that was not run.
+
+| condition | pn_inv | pn_nand2 | pn_nor2 | cm_inv | cm_nand2 | cm_nor2 | cm_inv_4 | cm_inv_16 |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 3.09% | 0, 0% | 0, 0% |
+| tt, 0.40 V, 100 C | 0, 0% | 0, 0.161% | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| tt, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| tt, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 1.87% | 0, 0% | 0, 0% |
+| ss, 0.40 V, 100 C | 0, 0% | ring stopped | 1, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| ss, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| ss, 0.50 V, 100 C | 0, 0% | ring stopped | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| ff, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0.832% | 0, 0% | 0, 8.01% | 0, 0% | 0, 1.65% |
+| ff, 0.40 V, 100 C | 0, 0% | 0, 0.314% | 0, 0.127% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| ff, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0.421% | 0, 0% | 0, 3.59% | 0, 0% | 0, 2.99% |
+| ff, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+
+Apart from one pn_nor2 sample explained below, no ring lost a sample. The closest was the cm_nor2 ring at ff, 0.40 V and -40 C, 8.01% of VDD (seed 20), and the largest error at `out` was 0.327% (the cm_inv_16 ring at ff, 0.50 V and -40 C, seed 28). The entries at 100 C that are not plain counts are misses of the rings themselves, not of the readout, and both stand in signoff/pending. The pn_nand2 ring does not oscillate nominally at ss and 100 C: its tap settles at 74% of VDD at 0.40 V and 71% at 0.50 V, so its period search fails (planned:sizing:pn_nand2_1_ring_at_ss_hot). The pn_nor2 ring, whose enable releases every stage at once, had not settled to one wave by the counting window in seed 2 at tt and ss at 0.40 V and 100 C and in seed 6 at ss, 0.50 V and 100 C, which the sweep does not judge, and in seed 13 at ss, 0.40 V and 100 C it settled so late that the readout carried its last extra wave into the window and `out` read 16.3% from the tap (planned:rule:nor2_ring_one_wave). `make readout-sweep` therefore exits with a failure.
 
 ## Ring lengths
 
-Every ring has at least 11 stages, and only the three fast CMOS inverter rings need more. We took each count as the least that left every readout node of that ring at 0% at both corners on the block routed with it, and the search below shows why a margin of a few stages was kept. The reduced decks were run on routed blocks of the tree of source commit 9a32a64 and its successors, by `signoff sim signoff/mustick.toml readout --corner CORNER --out ...` and by `python -m mustick.benches.readout.lengths --ring RING --least N --most N` with the header and extracted cells that `signoff sim` wrote for each corner.
+Every ring has at least 11 stages, and three static CMOS inverter rings have more: 25 for the cm_inv ring, 29 for the cm_inv_4 ring and 27 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. At 21 stages the cm_inv ring kept all of signoff's 30 samples at ss_n40C_0v40 within the limits, but one left mux_l5_1 8.73% of VDD from a rail (seed 17), and at 25 stages every readout node of every sample reached both rails (the bench's reduced deck run by hand with signoff's header at each length). At 23 stages the cm_inv_4 ring lost no sample of the sweep on the block of source commit eb2ac4b, but at ff, 0.50 V and -40 C it left a node 9.64% of VDD from a rail (seed 29), so it took six more stages, and the cm_inv_16 ring, whose enable stage drives a cm_inv_4 in the same way, took six more as well (its sweep at 21 stages was not finished). The cm_inv_16 ring sets the row length, so its 27 stages make the die 374.44 um wide (Test macro, section Placement and routing).
 
-| block routed with the counts (cm_inv, cm_inv_4, cm_inv_16) | worst swing distance at ss, cm_inv ring | cm_inv_4 ring | cm_inv_16 ring |
-|---|---|---|---|
-| 11, 11, 11 (source commit 3f0146b, before the cm_inv_16 ring took its cm_inv_4) | 16.0% (mux_l4_2) | 0% | not run |
-| 17, 11, 11 (source commit 9a32a64) | 0.55% (mux_l6_0) | 100% (`out` stuck) | 100% (`out` stuck) |
-| 17, 23, 21 (a tree between 9a32a64 and 0d0c8fb) | 23.3% (mux_l4_2) | 0% | 0% |
-| 21, 23, 21 (source commit 0d0c8fb) | 0% | 0% | 0% |
+The cm_nor2 ring keeps 11 stages, although it leaves a node 8.01% of VDD from a rail at ff, 0.40 V and -40 C (seed 20, section Mismatch). Its enable releases every stage at once, and at 15 stages (the sweep on the block of source commit 58264eb) the waves that this starts did not merge within the deck's settling time in up to 5 of 30 samples (tt and ss at 100 C), with tap periods up to 163% from their mean, so a tester could have counted a multiple of the ring's frequency.
 
-At tt every ring passed at 0% in the last two blocks, while on the block of 9a32a64 the cm_inv_4 ring read 100% and the cm_inv_16 ring 10.7%. The driver rings fail at their least length because their enable stage, a cm_nand2_1 driving a driver's input, falls slowly, so the tap spends much less than half the period high (165 us of 504 us for the cm_inv_4 ring at ss on the block of 9a32a64) and the narrow pulse dies in the tree. The length search on that block (`--least 13 --most 25` at ss) gave 23 stages for the cm_inv_4 ring (15.2% at 19 and 9.39% at 21) and 19 for the cm_inv_16 ring (10.1%, so we took 21).
-
-The counts depend on the route. The swing at ss is decided more by the wire on a ring's first two readout nets than by the ring's length, and those nets moved from 3.0 and 2.1 fF to 8.72 and 6.81 fF between routes of the cm_inv ring's readout when other rows changed. That is how 17 stages passed on one block and failed on the next, and why the bench's earlier routes of the cm_inv ring alone at 13 and 15 stages read 100% and at 19 stages 13.5%. The counts must therefore be rechecked with the readout bench whenever the macro's rows change, as they will when the XOR2 and TH22 structures join. Placing the readout tree next to the first readout gates, so that those nets stay short, would make the counts far less sensitive.
+The counts do not depend on where the placer puts the tree, because the plan places every gate of a ring's path. They do depend on the tree's shape, which decides which gates lie on a ring's path. When the XOR2 and TH22 structures join, the readout bench, its mismatch rows and the readout sweep must be run again, and a ring that fails is lengthened with the length search above.
