@@ -158,15 +158,17 @@ build/energy/report.md: build/block/mustick_macro.odb $(EXTRACTED) $(CELLS:%=cel
 		--ring ring_pn_inv --ring ring_cm_inv $(CELLS)
 
 # every ring but the cm_inv_16 one, read out in 30 mismatch samples at tt, ss and ff, 0.40 and 0.50 V,
-# -40 and 100 C, and the cm_inv_16 ring at -40 C alone: a recorded run outside make test (Readout,
-# section Mismatch)
+# -40 and 100 C, the cm_inv_16 ring at -40 C alone, and the cm_inv_4 and cm_inv_16 rings in 150
+# samples at ff, 0.40 V, -40 C: a recorded run outside make test (Readout, section Mismatch)
 SWEEP := $(VENV) -m mustick.benches.readout.sweep --jobs $(JOBS) --temp -40
 .PHONY: readout-sweep
 readout-sweep: build/block/mustick_macro.odb $(EXTRACTED) $(CELLS:%=cells/%/cell.toml) .venv/stamp
 	$(SWEEP) --temp 100 $(foreach ring,pn_inv pn_nand2 pn_nor2 cm_inv cm_nand2 cm_nor2 cm_inv_4,--ring ring_$(ring)) \
 		--out build/sweep/rings --report build/sweep/rings.md $(CELLS)
-	$(SWEEP) --ring ring_cm_inv_16 --vdd 0.40 --out build/sweep/inv_16 --report build/sweep/inv_16.md $(CELLS)
+	$(SWEEP) --ring ring_cm_inv_16 --process tt --process ss --vdd 0.40 --out build/sweep/inv_16 --report build/sweep/inv_16.md $(CELLS)
 	$(SWEEP) --ring ring_cm_inv_16 --process ff --vdd 0.50 --out build/sweep/inv_16_ff --report build/sweep/inv_16_ff.md $(CELLS)
+	$(SWEEP) --ring ring_cm_inv_4 --ring ring_cm_inv_16 --process ff --vdd 0.40 --samples 150 \
+		--out build/sweep/ff_cold --report build/sweep/ff_cold.md $(CELLS)
 
 signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG) block
 	signoff run signoff/mustick.toml
