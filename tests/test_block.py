@@ -104,6 +104,17 @@ def test_ring_placement_keeps_neighbours_close(monkeypatch, stages):
         assert abs(place[stage.name] - place[after.name]) <= 2
 
 
+def test_pre_drivers_follow_the_enable_stage_in_a_run():
+    ring = build(["mustick_cm_inv_16"]).structures[0]
+    stages = len(ring.loop)
+    place = {one.name: k for k, one in enumerate(ring.instances)}
+    assert [one.name for one in ring.instances[:5]] == ["ring_cm_inv_16_s26", "ring_cm_inv_16_s00", "ring_cm_inv_16_s01",
+                                                       "ring_cm_inv_16_s02", "ring_cm_inv_16_s25"]
+    assert sorted(place.values()) == list(range(stages))
+    for (stage, _), (after, _) in zip(ring.loop, ring.loop[1:] + ring.loop[:1]):
+        assert abs(place[stage.name] - place[after.name]) <= (4 if after.name.endswith("s26") else 2)
+
+
 def test_ring_stages_follow_the_table(monkeypatch):
     monkeypatch.setitem(block.RING_STAGES, "mustick_pn_inv_1", 13)
     macro = build(["mustick_pn_inv_1", "mustick_pn_nor2_1"])
@@ -119,14 +130,21 @@ def test_only_the_fast_cm_inverter_rings_are_longer_than_eleven():
     assert block.RING_STAGES == {"mustick_cm_inv_1": 25, "mustick_cm_inv_4": 29, "mustick_cm_inv_16": 27}
 
 
-def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_4():
+def test_cm_inv_4_ring_takes_its_enable_through_a_cm_inv_1():
+    ring = build(["mustick_cm_inv_4"]).structures[0]
+    cells = [stage.cell for stage, _ in ring.loop]
+    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_1"] + ["mustick_cm_inv_4"] * 27
+    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 14 + [1]
+
+
+def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_1_and_a_cm_inv_4():
     ring = build(["mustick_cm_inv_16"]).structures[0]
     cells = [stage.cell for stage, _ in ring.loop]
-    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 25
+    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 24
     assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 13 + [1]
 
 
-@pytest.mark.parametrize("cell", ["mustick_cm_inv_1", "mustick_cm_inv_4", "mustick_pn_inv_1", "mustick_cm_nand2_1"])
+@pytest.mark.parametrize("cell", ["mustick_cm_inv_1", "mustick_pn_inv_1", "mustick_cm_nand2_1"])
 def test_other_rings_have_no_pre_driver(cell):
     ring = build([cell]).structures[0]
     assert {stage.cell for stage, _ in ring.loop[1:]} == {cell}

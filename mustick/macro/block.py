@@ -31,9 +31,11 @@ INV16 = "mustick_cm_inv_16"
 TAPER = (INV, INV4, INV16)
 RING_STAGES = {INV: 25, INV4: 29, INV16: 27}   # cell -> stages, where the readout needs more
 READOUT = (INV, NAND, NOR, INV4, INV16)
-# A cm_nand2_1 enable stage would drive cm_inv_16's 30 fF alone, past its load index, and set the
-# ring's period, so that ring's enable stage drives a cm_inv_4 first, in the taper's order.
-PRE_DRIVERS = {INV16: (INV4,)}
+# An inverter ring's cm_nand2_1 enable stage pulls up slowly, and a large input after it answers
+# with a slow fall, so both skew the duty of every ring node the same way and the readout's NAND2
+# and NOR2 levels narrow the short phase further. The enable stage of a drive-4 or drive-16 ring
+# therefore drives a cm_inv_1, and the larger cells follow in the taper's order.
+PRE_DRIVERS = {INV4: (INV,), INV16: (INV, INV4)}
 
 
 class BlockError(ValueError):
@@ -198,9 +200,12 @@ def _ring(name: str, cell: str, code: int, ports: dict, decoder: Decoder) -> Str
         stages.append(stage)
     ring.loop = [(stage, "A") for stage in stages]
 
-    # Folded order from the tap's stage: each stage lies next to or one cell from the next.
-    order = [index for pair in zip(reversed(range(count)), range(count)) for index in pair]
-    ring.instances = [stages[index] for index in dict.fromkeys(order[:count])]
+    # Folded order from the tap's stage: each stage lies next to or one cell from the next. The
+    # enable stage and its pre-drivers follow the tap's stage in a run, so that the enable stage's
+    # slow rise drives the shortest wire; the stage before the tap's then lies past that run.
+    rest = range(len(drivers) + 1, count - 1)
+    folded = [index for pair in zip(reversed(rest), rest) for index in pair]
+    ring.instances = [stages[index] for index in dict.fromkeys([count - 1, *range(len(drivers) + 1), *folded])]
     ring.output = nets[-1]
 
     # The enable's stage drives its output to a level that does not depend on the loop, and

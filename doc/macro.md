@@ -32,14 +32,14 @@ The SPICE subcircuit takes its pins in this order, with the bus bit by bit (sel0
 | 12 | chain_cm_nand2 | 16 mustick_cm_nand2_1, B on the select line | |
 | 13 | ring_cm_nor2 | 11 mustick_cm_nor2_1, inverted enable on every B | every output low |
 | 14 | chain_cm_nor2 | 16 mustick_cm_nor2_1, B on the inverted select line | |
-| 15 | ring_cm_inv_4 | 28 mustick_cm_inv_4 and a cm_nand2 enable stage | alternate levels, enable stage high |
+| 15 | ring_cm_inv_4 | 27 mustick_cm_inv_4, a cm_nand2 enable stage and a cm_inv_1 after it | alternate levels, enable stage high |
 | 16 | chain_cm_inv_4 | 16 mustick_cm_inv_4 | |
-| 17 | ring_cm_inv_16 | 25 mustick_cm_inv_16, a cm_nand2 enable stage and a cm_inv_4 after it | alternate levels, enable stage high |
+| 17 | ring_cm_inv_16 | 24 mustick_cm_inv_16, a cm_nand2 enable stage, and a cm_inv_1 and a cm_inv_4 after it | alternate levels, enable stage high |
 | 18 | chain_cm_inv_16 | 16 mustick_cm_inv_16 | |
 
 Codes 19 to 63 select nothing and hold `out` low. Later cells join in the Makefile's order, so their codes follow. A structure's name carries the cell's drive when it is above 1 (ring_cm_inv_4). The 19 structures hold 312 cells, and the decoder, enable gating, read gating, mux and taper another 135, all of them ours.
 
-Every ring has an odd number of inverting stages, at least 11, the enable stage included. `RING_STAGES` in mustick/macro/block.py gives a cell more stages where the readout needs them under mismatch. It gives the cm_inv ring 25, the cm_inv_4 ring 29 and the cm_inv_16 ring 27, and every other ring has 11. The readout document (section Ring lengths) gives the runs behind these counts. The stopped-state table, the folded placement order, `conducting_loads` and the ro bench's rings all follow the count. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for a NAND2, low for a NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage, so an 11-stage ring has 10 stages of the cell. The cm_inv_16 ring puts a cm_inv_4 after its enable stage, in the taper's order, because a cm_nand2_1 alone would drive the 30 fF of a cm_inv_16 input, past its load index, and that one stage would set the ring's period. A NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line. A NOR2 ring takes the inverse of that, made by a NAND2 of `en` and the active-high select line.
+Every ring has an odd number of inverting stages, at least 11, the enable stage included. `RING_STAGES` in mustick/macro/block.py gives a cell more stages where the readout needs them under mismatch. It gives the cm_inv ring 25, the cm_inv_4 ring 29 and the cm_inv_16 ring 27, and every other ring has 11. The readout document (section Ring lengths) gives the runs behind these counts. The stopped-state table, the folded placement order, `conducting_loads` and the ro bench's rings all follow the count. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for a NAND2, low for a NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage, so an 11-stage ring has 10 stages of the cell. The cm_inv_4 and cm_inv_16 rings put a cm_inv_1 after their enable stage, and the cm_inv_16 ring a cm_inv_4 after that, in the taper's order. The cm_nand2_1 enable stage pulls up slowly, and a large input after it answers with a slow fall, so the two skew the duty of every node of the ring the same way, and the readout narrows the short phase further (the readout document, section Mismatch). A cm_nand2_1 alone would also drive the 30 fF of a cm_inv_16 input, past its load index. A NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line. A NOR2 ring takes the inverse of that, made by a NAND2 of `en` and the active-high select line.
 
 The decoder predecodes sel[1:0] and sel[3:2] into four active-low lines each (NAND2) and sel[5:4] into four active-high lines (a NOR2 of the opposite literals, so one gate as well). A NOR2 joins the first two, and a NAND2 of that and the third gives the active-low select line of each used code and, through an inverter where a structure needs it, the active-high one. `chain_in` reaches a chain or bank through a NOR2 with its active-low select line, so a deselected chain's input stays low and toggling `chain_in` changes no other structure. A bank joins every input of each copy to that drive, so its joined output is low while `chain_in` is high and the bank is selected.
 
@@ -68,7 +68,7 @@ These figures are from `make energy` in `.ci/run` on a clean clone of source com
 
 ## Placement and routing
 
-flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/views.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. The plan puts `out` on the die's left edge, on the met3 track nearest the middle of the taper's row, and the other pins go where OpenROAD's pin placer puts them. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. The chains and banks take the bottom rows and the rings the rows above them. A ring's stages go in folded order (10, 0, 9, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits on the left beside the tap's stage. A chain's or bank's first readout gate sits at the right end beside its last stage. The gates of the mux tree that merge rings sit at the left ends of the ring rows, and the taper's row lies among them, holding mux_l6_0, taper_1, taper_4 and taper_16 from the left (the readout document gives the order). The placer takes the decoder and the rest of the mux, the kit's fill cells close the rows, and the router uses met1 to met4.
+flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/views.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. The plan puts `out` on the die's left edge, on the met3 track nearest the middle of the taper's row, and the other pins go where OpenROAD's pin placer puts them. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own, stepping over the taps. The chains and banks take the bottom rows and the rings the rows above them. A ring's stages go in folded order (10, 0, 9, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits on the left beside the tap's stage. Where cells follow the enable stage before the ring's own, they follow it in a run (26, 0, 1, 2, 25, 3, ... in the cm_inv_16 ring), so that the enable stage drives the shortest wire, and the stage before the tap's lies beyond that run. A chain's or bank's first readout gate sits at the right end beside its last stage. The gates of the mux tree that merge rings sit at the left ends of the ring rows, and the taper's row lies among them, holding mux_l6_0, taper_1, taper_4 and taper_16 from the left (the readout document gives the order). The placer takes the decoder and the rest of the mux, the kit's fill cells close the rows, and the router uses met1 to met4.
 
 Tapcell sets a row's taps 60 sites (27.6 um) apart, offset by half a pitch from the next row's, and those of the first and last rows 30 sites apart. The plan does not know their offsets. A cell of more than half a pitch steps over most taps, so the plan sizes the rows for the worst offset of the taps. The logic rows are the last, so the structures' rows have the wider pitch except the first.
 
