@@ -374,6 +374,24 @@ def test_a_sample_header_turns_mismatch_on_with_its_seed(monkeypatch, tmp_path):
     assert not any("seed=" in line for line in nominal) and seeded_header[-3].endswith(" seed=7")
 
 
+def test_a_relative_run_folder_gives_includes_that_the_deck_finds(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(spice, "models_folder", lambda: tmp_path)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    _, _, ring, stages = cm_inv()
+    folder = Path("run") / "worker0"
+    folder.mkdir(parents=True)
+    found = []
+
+    def run(deck):
+        for name in re.findall(r'^\.include "([^"]+)"', deck.read_text(), re.MULTILINE):
+            found.append((deck.parent / name).is_file())
+
+    monkeypatch.setattr(sweep, "run_deck", run)
+    sweep.run_path(setup(tmp_path), ring, stages, CONDITION, 3, PERIOD, "ring_cm_inv_seed3", folder)
+    assert found == [True, True]
+
+
 # the sweep with a fake ngspice
 
 def fake_ngspice(monkeypatch, tmp_path, shape=None):

@@ -203,7 +203,8 @@ def search(run, predicted: float, ring: block.Structure, stages: list, vdd: floa
 
 def run_path(setup: Setup, ring: block.Structure, stages: list, condition: Condition, seed: int | None,
              period: float, stem: str, folder: Path) -> Path:
-    header = folder / f"{stem}_header.spice"
+    # ngspice runs in the deck's folder, so the deck includes the header by its whole path.
+    header = (folder / f"{stem}_header.spice").resolve()
     header.write_text("\n".join(condition.header(seed)) + "\n")
     wave = f"{stem}.txt"
     deck = folder / f"{stem}.spice"
