@@ -637,6 +637,13 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
      - The rings' mux tree placed beside their first readout gates, and
        longer static CMOS rings.
      - ``readout_swing_mismatch``, the readout sweep.
+   * - MY-4
+     - high
+     - The cm_inv_4 ring's readout failed in 3 of 150 samples at ff,
+       0.40 V, -40 C (tap high 38% of the period).
+     - A cm_inv_1 after the enable stage of the cm_inv_4 and cm_inv_16
+       rings.
+     - The readout sweep's ff command.
 
 Second review of the plan
 -------------------------

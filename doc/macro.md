@@ -61,10 +61,10 @@ The frequency is read with `read_en` high, and both currents are taken with `rea
 
 | ring | frequency at out | running current | stopped current | conducting loads and one load's current | silicon method | direct | difference | readout with `read_en` high |
 |---|---|---|---|---|---|---|---|---|
-| ring_pn_inv | 61.91 kHz | 7.021 nA | 6.108 nA | 5 x 1.197 nA | 44.56 fJ | 44.46 fJ | +0.22% | 27.64 fJ (62.2% of the ring's) |
-| ring_cm_inv | 123.4 kHz | 4.911 nA | 0.183 nA | none | 15.32 fJ | 15.53 fJ | -1.38% | 27.92 fJ (180% of the ring's) |
+| ring_pn_inv | 62.96 kHz | 7.020 nA | 6.108 nA | 5 x 1.197 nA | 43.81 fJ | 43.71 fJ | +0.22% | 27.61 fJ (63.2% of the ring's) |
+| ring_cm_inv | 123.5 kHz | 4.917 nA | 0.183 nA | none | 15.34 fJ | 15.56 fJ | -1.39% | 27.89 fJ (179% of the ring's) |
 
-These figures are from `make energy` in `.ci/run` on a clean clone of source commit 29c8747, held to 2 cores, where the bench took about 13 s. The last column is the extra supply energy per cycle with `read_en` high. Had the running current been taken with `read_en` high, the CMOS ring would read 43.2 fJ and the pseudo-NMOS ring 72.2 fJ, a CMOS-to-pseudo-NMOS ratio of 0.60 instead of 0.34. As a check on the direct figure, the sum of C VDD^2 over the cm_inv ring's 25 nets (routed wire and the Liberty input capacitance of each net's gates) is 9.87 fJ, and the direct figure is 1.57 times that. The sum leaves out drain and in-cell wiring capacitance and the current through both devices during the slow edges, and the bench fails when the ratio lies outside 1 to 2, which catches a factor of 2 either way.
+These figures are from `make energy` in `.ci/run` on a clean clone of source commit da08d7a, held to 2 cores, where its two ring decks took 12.3 s and 10.2 s. The last column is the extra supply energy per cycle with `read_en` high. Had the running current been taken with `read_en` high, the CMOS ring would read 43.2 fJ and the pseudo-NMOS ring 71.4 fJ, a CMOS-to-pseudo-NMOS ratio of 0.61 instead of 0.35. As a check on the direct figure, the sum of C VDD^2 over the cm_inv ring's 25 nets (routed wire and the Liberty input capacitance of each net's gates) is 9.89 fJ, and the direct figure is 1.57 times that. The sum leaves out drain and in-cell wiring capacitance and the current through both devices during the slow edges, and the bench fails when the ratio lies outside 1 to 2, which catches a factor of 2 either way.
 
 ## Placement and routing
 
@@ -74,22 +74,22 @@ Tapcell sets a row's taps 60 sites (27.6 um) apart, offset by half a pitch from 
 
 The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. A long met1 run to a gate can break the side-area antenna ratio, so after global routing OpenROAD's repair_antennas breaks such a run with a jumper to a higher layer. It inserts no diode, because a diode is a device that no schematic here holds. Without that step, `make block` on the sources of 6a3bc8e stopped on the read line of chain_cm_inv_16 (read_18), whose met1 side-area ratio was 814 against 400 in a die of 460 um, when mustick_cm_inv_16 was 30 sites wide and fitted only once between two taps. OpenROAD's antenna check then reads the gate and diffusion areas that our LEF gives each pin, and the flow stops on any violation, on a report it cannot read, and on a routed input pin that the check did not see (a cell LEF without ANTENNAGATEAREA). flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
 
-The block that `make block` built in `.ci/run` on a clean clone of source commit 29c8747 has a die of 374.44 by 70.72 um in 22 rows of 790 sites, one row for each of the 19 structures, one for the taper and two for the decoder and the rest of the mux. It holds 447 of our cells, 312 taps and 2,240 fill cells. ring_cm_inv_16 sets the row length, with 25 cells of 24 sites, a cm_inv_4 and its enable stage. In that run global routing found no antenna violation, so no jumper was inserted, and the router and the antenna check (711 gate pins on 411 nets) left no violation. `make logic` passed on its netlist, and the same run's `signoff run signoff/mustick.toml` passed its routed check on the GDS: KLayout's and Magic's DRC of the whole GDS, LVS of its 2914 devices against our schematics, and every cell used as now drawn.
+The block that `make block` built in `.ci/run` on a clean clone of source commit da08d7a has a die of 372.14 by 70.72 um in 22 rows of 785 sites, one row for each of the 19 structures, one for the taper and two for the decoder and the rest of the mux. It holds 447 of our cells, 312 taps and 2,224 fill cells. ring_cm_inv_16 sets the row length, with 24 cells of 24 sites, its enable stage, a cm_inv_1 and a cm_inv_4. In that run global routing found no antenna violation, so no jumper was inserted, and the router and the antenna check (711 gate pins on 411 nets) left no violation. `make logic` passed on its netlist, and the same run's `signoff run signoff/mustick.toml` passed its routed check on the GDS: KLayout's and Magic's DRC of the whole GDS, LVS of its 2878 devices against our schematics, and every cell used as now drawn.
 
 The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules, in the same `make block`) gives each ring net's wire capacitance, read from build/block/mustick_macro.spef with the reader that the benches use. The last column gives the net from each ring's first readout gate to the mux tree.
 
 | ring | stages | least (fF) | most (fF) | mean (fF) | tap (fF) | first readout gate's output (fF) |
 |---|---|---|---|---|---|---|
-| ring_pn_inv | 11 | 0.40 | 1.49 | 0.94 | 0.68 | 0.36 |
-| ring_pn_nand2 | 11 | 0.94 | 2.41 | 1.42 | 1.16 | 1.00 |
-| ring_pn_nor2 | 11 | 0.99 | 1.99 | 1.36 | 1.28 | 0.36 |
-| ring_cm_inv | 25 | 0.13 | 1.06 | 0.60 | 0.56 | 0.92 |
-| ring_cm_nand2 | 11 | 0.54 | 2.27 | 1.16 | 0.90 | 0.50 |
-| ring_cm_nor2 | 11 | 0.63 | 1.43 | 1.00 | 0.73 | 0.77 |
-| ring_cm_inv_4 | 29 | 0.26 | 2.07 | 1.12 | 1.16 | 0.26 |
-| ring_cm_inv_16 | 27 | 0.98 | 6.26 | 3.48 | 0.98 | 0.42 |
+| ring_pn_inv | 11 | 0.39 | 1.51 | 0.86 | 0.59 | 0.40 |
+| ring_pn_nand2 | 11 | 0.75 | 2.20 | 1.42 | 1.12 | 1.02 |
+| ring_pn_nor2 | 11 | 0.77 | 1.99 | 1.41 | 1.29 | 0.36 |
+| ring_cm_inv | 25 | 0.13 | 1.08 | 0.61 | 0.62 | 0.95 |
+| ring_cm_nand2 | 11 | 0.60 | 1.41 | 1.04 | 0.90 | 0.49 |
+| ring_cm_nor2 | 11 | 0.55 | 1.28 | 0.99 | 1.00 | 0.73 |
+| ring_cm_inv_4 | 29 | 0.26 | 2.26 | 1.22 | 0.77 | 0.24 |
+| ring_cm_inv_16 | 27 | 0.09 | 6.22 | 3.58 | 1.54 | 0.41 |
 
-The ring_cm_inv_16 nets are the longest because a tap falls between every second stage. Above the mux tree, the tree's last net (mux_l6_0) has 0.22 fF of wire, and the taper's nets taper_1, taper_4 and `out` have 0.13, 0.28 and 2.18 fF. Beyond the pin, `out` drives the 100 fF that the architecture states for the chip-level wire and level shifter. The longest net of the mux tree is mux_l5_0 (9.00 fF), which merges the chains and banks and carries no ring, and the longest on a ring's path is mux_l4_3 (1.27 fF).
+The ring_cm_inv_16 nets are the longest because a tap falls between every second stage; the least is the net from its cm_inv_1 to its cm_inv_4, which abut. Above the mux tree, the tree's last net (mux_l6_0) has 0.21 fF of wire, and the taper's nets taper_1, taper_4 and `out` have 0.12, 0.28 and 1.79 fF. Beyond the pin, `out` drives the 100 fF that the architecture states for the chip-level wire and level shifter. The longest net of the mux tree is mux_l5_0 (15.25 fF), which merges the chains and banks and carries no ring, and the longest on a ring's path is mux_l4_3 (1.27 fF).
 
 The readout bench uses every net's routed capacitance.
 
@@ -106,7 +106,7 @@ The ro bench (mustick/benches/ro, run by signoff once per corner as `python -m m
 | | | | ring_pn_nand2 | 19.18 ms | 19.71 ms | 2.75% | 0.0027% of VDD |
 | | | | ring_pn_nor2 | 6.228 ms | 6.402 ms | 2.79% | 0.015% of VDD |
 
-The specification's limit on the error is 10%, and on the stopped state 10% of VDD. These figures are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 29c8747, held to 2 cores, with the 11-stage rings. Of the three rings the NAND2 ring is the slowest at both corners and the inverter ring the fastest. At tt the window holds about 8.5 periods of the NAND2 ring, where a window sized from ss alone would hold about 2,600.
+The specification's limit on the error is 10%, and on the stopped state 10% of VDD. These figures are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit da08d7a, held to 2 cores, with the 11-stage rings. Of the three rings the NAND2 ring is the slowest at both corners and the inverter ring the fastest. At tt the window holds about 8.5 periods of the NAND2 ring, where a window sized from ss alone would hold about 2,600.
 
 The fault entries tests/faults/pn_inv_load_gate_to_output.patch, pn_nand2_load_gate_to_output.patch and pn_nor2_load_gate_to_output.patch each tie one cell's load gate to Y in the schematic and the stick diagram, so the cell still matches in LVS. In the same run each fault was caught by its own ring's agreement row (spec:pn_inv_ro_agreement, spec:pn_nand2_ro_agreement and spec:pn_nor2_ro_agreement), with an error of 100 at both corners, which the bench prints when the tap makes fewer than two whole periods.
 
@@ -114,15 +114,15 @@ The second run of the same rings, `make routed-rings` (`python -m mustick.benche
 
 | ring | corner | simulated period, stated load | simulated period, routed load | Liberty's prediction, routed load | error, routed load |
 |---|---|---|---|---|---|
-| ring_pn_inv | tt_025C_0v40 | 16.37 us | 16.18 us | 17.20 us | 6.26% |
-| ring_pn_inv | ss_n40C_0v40 | 2.727 ms | 2.693 ms | 2.810 ms | 4.35% |
-| ring_pn_nand2 | tt_025C_0v40 | 61.99 us | 69.89 us | 72.82 us | 4.19% |
-| ring_pn_nand2 | ss_n40C_0v40 | 19.18 ms | 21.67 ms | 22.15 ms | 2.19% |
-| ring_pn_nor2 | tt_025C_0v40 | 31.75 us | 34.89 us | 36.53 us | 4.70% |
-| ring_pn_nor2 | ss_n40C_0v40 | 6.228 ms | 6.868 ms | 7.038 ms | 2.48% |
+| ring_pn_inv | tt_025C_0v40 | 16.37 us | 15.92 us | 16.94 us | 6.43% |
+| ring_pn_inv | ss_n40C_0v40 | 2.727 ms | 2.646 ms | 2.766 ms | 4.54% |
+| ring_pn_nand2 | tt_025C_0v40 | 61.99 us | 69.80 us | 72.73 us | 4.21% |
+| ring_pn_nand2 | ss_n40C_0v40 | 19.18 ms | 21.64 ms | 22.12 ms | 2.20% |
+| ring_pn_nor2 | tt_025C_0v40 | 31.75 us | 35.31 us | 36.95 us | 4.66% |
+| ring_pn_nor2 | ss_n40C_0v40 | 6.228 ms | 6.953 ms | 7.124 ms | 2.46% |
 
-These are from `make routed-rings` in the same run at 29c8747, which wrote build/ro/report.md. The inverter's routed ring nets average 0.94 fF, and with them its ring runs about 1% faster than with the stated 1 fF at both corners. The NAND2's and NOR2's average 1.42 fF and 1.36 fF, and those rings run about 13% and 10% slower. Keeping the ring nets this short is the reason for placing each ring as one folded, abutted group. The step was checked on the inverter ring alone, at 951d152. There, halving it (`--finer 2` against `--finer 1`) moved no period by more than 0.08%.
+These are from `make routed-rings` in the same run at da08d7a, which wrote build/ro/report.md. The inverter's routed ring nets average 0.86 fF, and with them its ring runs about 3% faster than with the stated 1 fF at both corners. The NAND2's and NOR2's average 1.42 fF and 1.41 fF, and those rings run about 13% and 11% slower. Keeping the ring nets this short is the reason for placing each ring as one folded, abutted group. The step was checked on the inverter ring alone, at 951d152. There, halving it (`--finer 2` against `--finer 1`) moved no period by more than 0.08%.
 
 ## Readout
 
-The readout bench (mustick/benches/readout, run by signoff once per corner) simulates each ring with its path to `out` and 100 fF on it, and then the whole macro with the fastest ring selected. It holds the frequency at `out` to the ring's own within 1% (readout_frequency), every readout node to within 10% of both rails while the ring runs (readout_swing), and every ring net of every deselected ring to its stopped level within 10% of VDD (readout_deselected_stopped). Its mismatch rows (readout_frequency_mismatch and readout_swing_mismatch) hold the cm_inv ring to the same limits in 30 mismatch samples at ss_n40C_0v40. The readout document describes the bench, the swing rule, the readout sweep under mismatch and the ring lengths, with each ring's figures at both corners. In `.ci/run` on a clean clone of source commit 29c8747 every ring read within 0.041% at `out`, every readout node swung to both rails, every readout node of the cm_inv ring swung to both rails in all 30 mismatch samples, and no deselected ring net moved further than 0.30% of VDD from its stopped level.
+The readout bench (mustick/benches/readout, run by signoff once per corner) simulates each ring with its path to `out` and 100 fF on it, and then the whole macro with the fastest ring selected. It holds the frequency at `out` to the ring's own within 1% (readout_frequency), every readout node to within 10% of both rails while the ring runs (readout_swing), and every ring net of every deselected ring to its stopped level within 10% of VDD (readout_deselected_stopped). Its mismatch rows (readout_frequency_mismatch and readout_swing_mismatch) hold the cm_inv ring to the same limits in 30 mismatch samples at ss_n40C_0v40. The readout document describes the bench, the swing rule, the readout sweep under mismatch and the ring lengths, with each ring's figures at both corners. In `.ci/run` on a clean clone of source commit da08d7a every ring read within 0.075% at `out`, every readout node swung to both rails, every readout node of the cm_inv ring swung to both rails in all 30 mismatch samples, and no deselected ring net moved further than 0.30% of VDD from its stopped level.

@@ -8,16 +8,16 @@ The rings' part of the tree is placed with them. The chains and banks take the b
 
 | stage | instance | cell | routed wire on its output |
 |---|---|---|---|
-| first readout gate | mux_ring_cm_inv | mustick_cm_nand2_1 | 0.92 fF |
+| first readout gate | mux_ring_cm_inv | mustick_cm_nand2_1 | 0.95 fF |
 | tree | mux_l3_5 | mustick_cm_nand2_1 | 0.38 fF |
-| tree | mux_l4_2 | mustick_cm_nor2_1 | 0.68 fF |
-| tree | mux_l5_1 | mustick_cm_nand2_1 | 0.44 fF |
-| tree | mux_l6_0 | mustick_cm_nor2_1 | 0.22 fF |
-| taper | taper_1 | mustick_cm_inv_1 | 0.13 fF |
+| tree | mux_l4_2 | mustick_cm_nor2_1 | 0.85 fF |
+| tree | mux_l5_1 | mustick_cm_nand2_1 | 0.43 fF |
+| tree | mux_l6_0 | mustick_cm_nor2_1 | 0.21 fF |
+| taper | taper_1 | mustick_cm_inv_1 | 0.12 fF |
 | taper | taper_4 | mustick_cm_inv_4 | 0.28 fF |
-| taper | taper_16 | mustick_cm_inv_16 | 2.18 fF and 100 fF at `out` |
+| taper | taper_16 | mustick_cm_inv_16 | 1.79 fF and 100 fF at `out` |
 
-The table gives the cm_inv ring's path as an example, with the wire of each net from the routed block's SPEF (`make block` in `.ci/run` on a clean clone of source commit 29c8747). Every ring's path has the same eight stages, and the last five are shared by all of them.
+The table gives the cm_inv ring's path as an example, with the wire of each net from the routed block's SPEF (`make block` in `.ci/run` on a clean clone of source commit da08d7a). Every ring's path has the same eight stages, and the last five are shared by all of them.
 
 ## The swing rule
 
@@ -37,82 +37,99 @@ When a ring fails the swing rule, `python -m mustick.benches.readout.lengths` fi
 
 ## Results
 
-The figures below are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 29c8747, held to 2 cores, and from the table that the bench wrote into its run folder. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every readout node reached or overshot both rails, and the node named in the bench's table is then the one that overshot least. At tt_025C_0v40 each ring's reduced deck gives these figures.
+The figures below are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit da08d7a, held to 2 cores, and from the table that the bench wrote into its run folder. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every readout node reached or overshot both rails, and the node named in the bench's table is then the one that overshot least. At tt_025C_0v40 each ring's reduced deck gives these figures.
 
 | ring | stages | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|---|
-| ring_pn_inv | 11 | 8.076 us | mux_ring_pn_inv | 882.2 ns (rising input) | 0% | 0.0040% |
-| ring_pn_nand2 | 11 | 34.82 us | mux_ring_pn_nand2 | 2.848 us (rising input) | 0% | 0.023% |
-| ring_pn_nor2 | 11 | 17.4 us | mux_ring_pn_nor2 | 1.66 us (rising input) | 0% | 0.0021% |
-| ring_cm_inv | 25 | 4.05 us | mux_l3_5 | 453 ns (falling input) | 0% | 0.00031% |
-| ring_cm_nand2 | 11 | 5.283 us | mux_ring_cm_nand2 | 522.6 ns (rising input) | 0% | 0.000034% |
-| ring_cm_nor2 | 11 | 3.36 us | mux_l3_6 | 493.5 ns (falling input) | 0% | 0.00088% |
-| ring_cm_inv_4 | 29 | 4.016 us | mux_l5_1 | 438.2 ns (falling input) | 0% | 0.0018% |
-| ring_cm_inv_16 | 27 | 4.111 us | mux_l3_7 | 444.3 ns (falling input) | 0% | 0.0000070% |
+| ring_pn_inv | 11 | 7.942 us | mux_ring_pn_inv | 875.1 ns (rising input) | 0% | 0.000075% |
+| ring_pn_nand2 | 11 | 34.77 us | mux_ring_pn_nand2 | 2.839 us (rising input) | 0% | 0.0062% |
+| ring_pn_nor2 | 11 | 17.61 us | mux_ring_pn_nor2 | 1.661 us (rising input) | 0% | 0.0000045% |
+| ring_cm_inv | 25 | 4.049 us | mux_l3_5 | 453.6 ns (falling input) | 0% | 0.0036% |
+| ring_cm_nand2 | 11 | 5.142 us | mux_ring_cm_nand2 | 523.5 ns (rising input) | 0% | 0.0000067% |
+| ring_cm_nor2 | 11 | 3.349 us | mux_l3_6 | 493.7 ns (falling input) | 0% | 0.000016% |
+| ring_cm_inv_4 | 29 | 3.837 us | mux_l5_1 | 437.6 ns (falling input) | 0% | 0.00070% |
+| ring_cm_inv_16 | 27 | 3.689 us | mux_l3_7 | 444.2 ns (falling input) | 0% | 0.00000033% |
 
 At ss_n40C_0v40 they give these.
 
 | ring | stages | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|---|
-| ring_pn_inv | 11 | 1.343 ms | mux_ring_pn_inv | 136.5 us (rising input) | 0% | 0.0013% |
-| ring_pn_nand2 | 11 | 10.8 ms | taper_1 | no edge (rising input) | 0% | 0.035% |
-| ring_pn_nor2 | 11 | 3.427 ms | mux_ring_pn_nor2 | 310.8 us (rising input) | 0% | 0.041% |
-| ring_cm_inv | 25 | 507.8 us | mux_l3_5 | 66.71 us (falling input) | 0% | 0.00000047% |
-| ring_cm_nand2 | 11 | 784.3 us | mux_ring_cm_nand2 | 74.72 us (rising input) | 0% | 0.0011% |
-| ring_cm_nor2 | 11 | 495.1 us | mux_l3_6 | 74.94 us (falling input) | 0% | 0.000055% |
-| ring_cm_inv_4 | 29 | 514.1 us | mux_l5_1 | 69.21 us (falling input) | 0% | 0.0016% |
-| ring_cm_inv_16 | 27 | 528.1 us | mux_l5_1 | 69.33 us (falling input) | 0% | 0.000077% |
+| ring_pn_inv | 11 | 1.32 ms | mux_ring_pn_inv | 135.1 us (rising input) | 0% | 0.00020% |
+| ring_pn_nand2 | 11 | 10.79 ms | mux_ring_pn_nand2 | 695.4 us (rising input) | 0% | 0.074% |
+| ring_pn_nor2 | 11 | 3.469 ms | mux_ring_pn_nor2 | 311 us (rising input) | 0% | 0.064% |
+| ring_cm_inv | 25 | 507.4 us | mux_l3_5 | 66.75 us (falling input) | 0% | 0.00000020% |
+| ring_cm_nand2 | 11 | 763.2 us | mux_ring_cm_nand2 | 74.97 us (rising input) | 0% | 0.00045% |
+| ring_cm_nor2 | 11 | 493.1 us | mux_l3_6 | 75.23 us (falling input) | 0% | 0.00016% |
+| ring_cm_inv_4 | 29 | 486.5 us | mux_l5_1 | 69.06 us (falling input) | 0% | 0.0000075% |
+| ring_cm_inv_16 | 27 | 464 us | mux_l5_1 | 69.03 us (falling input) | 0% | 0.0019% |
 
-The "no edge" of the pn_nand2 ring at ss is the stage-delay report line, not a missed edge at `out`. On one slow edge, taper_1's output crossed mid-supply 0.3 us before its input mux_l6_0 did, and the delay reading looks only for an output crossing after the input's, so it counts the edge as missed. Every node of that path reached both rails and `out` followed the tap within 0.035%.
-
-The whole-macro run selects the ring that Liberty predicts fastest at each corner, the cm_nor2 ring at tt and the cm_inv ring at ss.
+The whole-macro run selects the ring that Liberty predicts fastest at each corner, the cm_nor2 ring at tt and the cm_inv_16 ring at ss.
 
 | whole-macro run | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| selected ring | ring_cm_nor2 | ring_cm_inv |
-| window | 39.1 us, 6.01 of its periods | 5.893 ms, 6.06 of its periods |
-| slowest single edge | 5.826 us | 1.958 ms |
-| largest step | 32.53 ns | 4.865 us |
-| error at out | 0.00016% | 0.00010% |
+| selected ring | ring_cm_nor2 | ring_cm_inv_16 |
+| window | 38.98 us, 6.01 of its periods | 5.84 ms, 6.63 of its periods |
+| slowest single edge | 5.769 us | 1.941 ms |
+| largest step | 32.43 ns | 4.402 us |
+| error at out | 0.00035% | 0.015% |
 | worst swing distance on its path | 0% | 0% |
 | farthest deselected ring net from its stopped level | 0.30% of VDD (ring_pn_inv_n01) | 0.050% of VDD (ring_pn_inv_n01) |
-| run time on 2 cores | 182.4 s | 321.2 s |
+| run time on 2 cores, with the readout sweep on the other six | 263.3 s | 466.9 s |
 
-The slowest edge at both corners is the falling input of ring_pn_nand2_s10, the NAND2 ring's tap stage with the readout's first gate on it, so at ss the window holds three of those edges rather than the selected ring's periods. The slowest readout stage of a static CMOS ring takes at most 15% of its ring's half-period at ss (mux_l3_6 behind the cm_nor2 ring, 74.94 us of 495.1 us), and every readout node swings fully.
+The slowest edge at both corners is the falling input of ring_pn_nand2_s10, the NAND2 ring's tap stage with the readout's first gate on it, so at ss the window holds three of those edges rather than the selected ring's periods. The slowest readout stage of a static CMOS ring takes at most 15.3% of its ring's half-period at ss (mux_l3_6 behind the cm_nor2 ring, 75.23 us of 493.1 us), and every readout node swings fully.
 
-In the same run, the rows readout_frequency_mismatch and readout_swing_mismatch read the cm_inv ring in 30 mismatch samples at ss_n40C_0v40. Every readout node of every sample reached both rails (0%), and the largest error at `out` was 0.061% (sample 29).
+In the same run, the rows readout_frequency_mismatch and readout_swing_mismatch read the cm_inv ring in 30 mismatch samples at ss_n40C_0v40. Every readout node of every sample reached both rails (0%), and the largest error at `out` was 0.067% (sample 29).
 
 ## Mismatch
 
-The readout must carry every edge on every die. Under mismatch the rising and falling edges of each NAND2 and NOR2 level no longer match, so a pulse can narrow along the path until one node no longer crosses the next gate's threshold, and every node after it stops. The readout is therefore also judged in mismatch samples. In signoff, the rows readout_frequency_mismatch and readout_swing_mismatch run the cm_inv ring's reduced deck in 30 samples at ss_n40C_0v40 (section The bench).
+The readout must carry every edge on every die. Under mismatch the rising and falling edges of each NAND2 and NOR2 level no longer match, so a pulse can narrow along the path until one node no longer crosses the next gate's threshold, and every node after it stops. An inverter ring's enable stage adds to this. Its cm_nand2_1 pulls up slowly, and the stage after it answers that slow rise with a slow fall, so the two skew every node of the ring the same way, away from half the period, and the readout's levels narrow the short phase further. The cm_inv_4 and cm_inv_16 rings therefore put a cm_inv_1 beside the enable stage (Test macro, section Structures). The readout is therefore also judged in mismatch samples. In signoff, the rows readout_frequency_mismatch and readout_swing_mismatch run the cm_inv ring's reduced deck in 30 samples at ss_n40C_0v40 (section The bench).
 
-The readout sweep (mustick/benches/readout/sweep.py, run by `make readout-sweep` outside `make test`) runs each ring's reduced deck at conditions where no Liberty exists, in 30 samples each, with mismatch seeds 1 to 30 of the kit's combined models as signoff's rows take them. It finds each ring's nominal period at each condition by measurement. Starting from the Liberty prediction of the same process, it reruns the nominal deck until the tap's period lies within 1% of the period that set the window, and the samples then take that window. A sample loses the ring when the error at `out` is above 1%, a readout node stays farther than 10% of VDD from a rail, or the tap or `out` stops. A sample whose wave cannot be read, or whose tap has not settled to one wave by the counting window, is not judged, and the sweep then fails.
+The readout sweep (mustick/benches/readout/sweep.py, run by `make readout-sweep` outside `make test`) runs each ring's reduced deck at conditions where no Liberty exists, in 30 samples each (150 for the cm_inv_4 and cm_inv_16 rings at ff, 0.40 V and -40 C), with mismatch seeds from 1 of the kit's combined models as signoff's rows take them. It finds each ring's nominal period at each condition by measurement. Starting from the Liberty prediction of the same process, it reruns the nominal deck until the tap's period lies within 1% of the period that set the window, and the samples then take that window. A sample loses the ring when the error at `out` is above 1%, a readout node stays farther than 10% of VDD from a rail, or the tap or `out` stops. A sample whose wave cannot be read, or whose tap has not settled to one wave by the counting window, is not judged, and the sweep then fails.
 
 The sweep's samples are signoff's own draws. On the block routed at 8633aca, the sweep at ss, 0.40 V and -40 C (`--ring ring_cm_inv --process ss --vdd 0.40 --temp -40`) lost the cm_inv ring in seeds 7, 14, 17, 20 and 27, and signoff's rows at ss_n40C_0v40 (`signoff sim signoff/mustick.toml readout_mismatch --corner ss_n40C_0v40 --samples 30` at source commit 5d33e17) lost it in seeds 7, 14, 17, 20, 23 and 27, with seed 17 at 27.5% in both. Seed 23 read 9.72% of VDD in the sweep against 10.27% in signoff's run, because the sweep's window follows the measured period (886.5 us) and signoff's the Liberty prediction (850.4 us).
 
-Each cell gives the samples of 30 in which `out` lost the ring, then the worst swing distance over them, from `make readout-sweep`'s three commands on the block that `make block` routes at source commit 29c8747, run as one command per condition with the same options, on 6 to 8 cores (1 h 56 min, with `.ci/run` on two of the cores for the first 33 min). The cm_inv_16 ring, whose deck takes 75 to 200 s a sample, was swept at -40 C at 0.40 V and at ff and 0.50 V, because every other ring read 0% at 100 C and was closest to the limits at -40 C; a dash marks a condition that was not run.
+Each cell gives the samples of 30 in which `out` lost the ring, then the worst swing distance over them, on the block that `make block` routes at source commit da08d7a, from `make readout-sweep`'s commands run one ring group at a time with the same options on 2 to 6 cores (the cm_inv_4 ring alone at all twelve conditions; the cm_inv_16 ring's two commands; the cm_inv, cm_nand2 and cm_nor2 rings at -40 C). A dash marks a condition that was not run on this block.
 
-| condition | pn_inv | pn_nand2 | pn_nor2 | cm_inv | cm_nand2 | cm_nor2 | cm_inv_4 | cm_inv_16 |
-|---|---|---|---|---|---|---|---|---|
-| tt, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 3.09% | 0, 0% | 0, 0% |
-| tt, 0.40 V, 100 C | 0, 0% | 0, 0.161% | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
-| tt, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
-| tt, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
-| ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 1.87% | 0, 0% | 0, 0% |
-| ss, 0.40 V, 100 C | 0, 0% | ring stopped | 1, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
-| ss, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
-| ss, 0.50 V, 100 C | 0, 0% | ring stopped | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
-| ff, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0.832% | 0, 0% | 0, 8.01% | 0, 0% | 0, 1.65% |
-| ff, 0.40 V, 100 C | 0, 0% | 0, 0.314% | 0, 0.127% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
-| ff, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0.421% | 0, 0% | 0, 3.59% | 0, 0% | 0, 2.99% |
-| ff, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| condition | cm_inv | cm_nand2 | cm_nor2 | cm_inv_4 | cm_inv_16 |
+|---|---|---|---|---|---|
+| tt, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 4.3% | 0, 0% | 0, 1.21% |
+| tt, 0.40 V, 100 C | - | - | - | 0, 0% | - |
+| tt, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| tt, 0.50 V, 100 C | - | - | - | 0, 0% | - |
+| ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 2.84% | 0, 0% | 0, 0% |
+| ss, 0.40 V, 100 C | - | - | - | 0, 0% | - |
+| ss, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
+| ss, 0.50 V, 100 C | - | - | - | 0, 0% | - |
+| ff, 0.40 V, -40 C | 0, 0.787% | 0, 0% | 0, 9.67% | 0, 0% | see below |
+| ff, 0.40 V, 100 C | - | - | - | 0, 0% | - |
+| ff, 0.50 V, -40 C | 0, 0.322% | 0, 0% | 0, 5.05% | 0, 0% | 1, 11.5% |
+| ff, 0.50 V, 100 C | - | - | - | 0, 0% | - |
 
-Apart from one pn_nor2 sample explained below, no ring lost a sample. The closest was the cm_nor2 ring at ff, 0.40 V and -40 C, 8.01% of VDD (seed 20), and the largest error at `out` was 0.327% (the cm_inv_16 ring at ff, 0.50 V and -40 C, seed 28). The entries at 100 C that are not plain counts are misses of the rings themselves, not of the readout, and both stand in signoff/pending. The pn_nand2 ring does not oscillate nominally at ss and 100 C: its tap settles at 74% of VDD at 0.40 V and 71% at 0.50 V, so its period search fails (planned:sizing:pn_nand2_1_ring_at_ss_hot). The pn_nor2 ring, whose enable releases every stage at once, had not settled to one wave by the counting window in seed 2 at tt and ss at 0.40 V and 100 C and in seed 6 at ss, 0.50 V and 100 C, which the sweep does not judge, and in seed 13 at ss, 0.40 V and 100 C it settled so late that the readout carried its last extra wave into the window and `out` read 16.3% from the tap (planned:rule:nor2_ring_one_wave). `make readout-sweep` therefore exits with a failure.
+In 150 samples at ff, 0.40 V and -40 C, `out` lost neither the cm_inv_4 ring (worst swing distance 2.9% of VDD, seed 87) nor the cm_inv_16 ring (9.73%, seed 17). The cm_inv_16 ring is lost in seed 17 at ff, 0.50 V and -40 C, where mux_l5_1 stays 11.5% of VDD from a rail, and that miss stands in signoff/pending (planned:rule:readout_cm_inv_16_ring_ff_cold). The cm_nor2 ring comes within 0.33% of VDD of the limit at ff, 0.40 V and -40 C (seed 20, mux_l5_1). The largest error at `out` was 0.259% (the cm_inv_16 ring, ff, 0.50 V, -40 C, seed 5).
+
+The pn rings and the hot conditions of the cm_inv, cm_nand2 and cm_nor2 rings were not run again on this block. On the block of source commit 29c8747, which differs from it by at most 1.22 fF on those rings' nets and 0.17 fF on their readout nodes before `out`, the same sweep gave these.
+
+| condition | pn_inv | pn_nand2 | pn_nor2 | cm_inv | cm_nand2 | cm_nor2 |
+|---|---|---|---|---|---|---|
+| tt, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
+| tt, 0.40 V, 100 C | 0, 0% | 0, 0.161% | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
+| tt, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
+| tt, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
+| ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
+| ss, 0.40 V, 100 C | 0, 0% | ring stopped | 1, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
+| ss, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
+| ss, 0.50 V, 100 C | 0, 0% | ring stopped | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
+| ff, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
+| ff, 0.40 V, 100 C | 0, 0% | 0, 0.314% | 0, 0.127% | 0, 0% | 0, 0% | 0, 0% |
+| ff, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
+| ff, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
+
+The entries that are not plain counts are misses of the rings themselves, not of the readout, and both stand in signoff/pending. The pn_nand2 ring's period search failed at ss and 100 C, where its tap stayed at 74% of VDD at 0.40 V and 71% at 0.50 V (planned:sizing:pn_nand2_1_ring_at_ss_hot). The pn_nor2 ring, whose enable releases every stage at once, had not settled to one wave by the counting window in seed 2 at tt and ss at 0.40 V and 100 C and in seed 6 at ss, 0.50 V and 100 C, which the sweep does not judge, and in seed 13 at ss, 0.40 V and 100 C it settled so late that the readout carried its last extra wave into the window and `out` read 16.3% from the tap (planned:rule:nor2_ring_one_wave). `make readout-sweep` therefore exits with a failure.
 
 ## Ring lengths
 
-Every ring has at least 11 stages, and three static CMOS inverter rings have more: 25 for the cm_inv ring, 29 for the cm_inv_4 ring and 27 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. At 21 stages the cm_inv ring kept all of signoff's 30 samples at ss_n40C_0v40 within the limits, but one left mux_l5_1 8.73% of VDD from a rail (seed 17), and at 25 stages every readout node of every sample reached both rails (the bench's reduced deck run by hand with signoff's header at each length). At 23 stages the cm_inv_4 ring lost no sample of the sweep on the block of source commit eb2ac4b, but at ff, 0.50 V and -40 C it left a node 9.64% of VDD from a rail (seed 29), so it took six more stages, and the cm_inv_16 ring, whose enable stage drives a cm_inv_4 in the same way, took six more as well (its sweep at 21 stages was not finished). The cm_inv_16 ring sets the row length, so its 27 stages make the die 374.44 um wide (Test macro, section Placement and routing).
+Every ring has at least 11 stages, and three static CMOS inverter rings have more: 25 for the cm_inv ring, 29 for the cm_inv_4 ring and 27 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. At 21 stages the cm_inv ring kept all of signoff's 30 samples at ss_n40C_0v40 within the limits, but one left mux_l5_1 8.73% of VDD from a rail (seed 17), and at 25 stages every readout node of every sample reached both rails (the bench's reduced deck run by hand with signoff's header at each length). At 23 stages the cm_inv_4 ring lost no sample of the sweep on the block of source commit eb2ac4b, but at ff, 0.50 V and -40 C it left a node 9.64% of VDD from a rail (seed 29), so it took six more stages, and the cm_inv_16 ring, whose enable stage then drove a cm_inv_4 in the same way, took six more as well (its sweep at 21 stages was not finished). The cm_inv_16 ring sets the row length, so its 27 stages make the die 372.14 um wide (Test macro, section Placement and routing).
 
-The cm_nor2 ring keeps 11 stages, although it leaves a node 8.01% of VDD from a rail at ff, 0.40 V and -40 C (seed 20, section Mismatch). Its enable releases every stage at once, and at 15 stages (the sweep on the block of source commit 58264eb) the waves that this starts did not merge within the deck's settling time in up to 5 of 30 samples (tt and ss at 100 C), with tap periods up to 163% from their mean, so a tester could have counted a multiple of the ring's frequency.
+The cm_nor2 ring keeps 11 stages, although it leaves a node 9.67% of VDD from a rail at ff, 0.40 V and -40 C (seed 20, section Mismatch). Its enable releases every stage at once, and at 15 stages (the sweep on the block of source commit 58264eb) the waves that this starts did not merge within the deck's settling time in up to 5 of 30 samples (tt and ss at 100 C), with tap periods up to 163% from their mean, so a tester could have counted a multiple of the ring's frequency.
 
 The counts do not depend on where the placer puts the tree, because the plan places every gate of a ring's path. They do depend on the tree's shape, which decides which gates lie on a ring's path. When the XOR2 and TH22 structures join, the readout bench, its mismatch rows and the readout sweep must be run again, and a ring that fails is lengthened with the length search above.
