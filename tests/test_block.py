@@ -105,14 +105,26 @@ def test_ring_placement_keeps_neighbours_close(monkeypatch, stages):
 
 
 def test_pre_drivers_follow_the_enable_stage_in_a_run():
-    ring = build(["mustick_cm_inv_16"]).structures[0]
+    ring = build(["mustick_cm_inv_4"]).structures[0]
     stages = len(ring.loop)
     place = {one.name: k for k, one in enumerate(ring.instances)}
-    assert [one.name for one in ring.instances[:5]] == ["ring_cm_inv_16_s26", "ring_cm_inv_16_s00", "ring_cm_inv_16_s01",
-                                                       "ring_cm_inv_16_s02", "ring_cm_inv_16_s25"]
-    assert sorted(place.values()) == list(range(stages))
+    assert [one.name for one in ring.instances[:4]] == ["ring_cm_inv_4_s28", "ring_cm_inv_4_s00", "ring_cm_inv_4_s01",
+                                                       "ring_cm_inv_4_s27"]
+    assert sorted(place.values()) == list(range(stages)) and ring.fold == 0
     for (stage, _), (after, _) in zip(ring.loop, ring.loop[1:] + ring.loop[:1]):
-        assert abs(place[stage.name] - place[after.name]) <= (4 if after.name.endswith("s26") else 2)
+        assert abs(place[stage.name] - place[after.name]) <= (3 if after.name.endswith("s28") else 2)
+
+
+def test_cm_inv_16_ring_runs_out_along_one_row_and_back_along_the_next():
+    ring = build(["mustick_cm_inv_16"]).structures[0]
+    lower, upper = ring.instances[:ring.fold], ring.instances[ring.fold:]
+    assert ring.fold == 23 and len(upper) == 22
+    assert [one.name for one in lower] == ["ring_cm_inv_16_s44", *(f"ring_cm_inv_16_s{k:02d}" for k in range(22))]
+    assert [one.name for one in upper] == [f"ring_cm_inv_16_s{k:02d}" for k in range(43, 21, -1)]
+    # each stage lies beside the next, or above it at the row's ends
+    column = {one.name: k for k, one in enumerate(lower)} | {one.name: k for k, one in enumerate(upper)}
+    for (stage, _), (after, _) in zip(ring.loop, ring.loop[1:] + ring.loop[:1]):
+        assert abs(column[stage.name] - column[after.name]) <= 1, after.name
 
 
 def test_ring_stages_follow_the_table(monkeypatch):
@@ -127,7 +139,8 @@ def test_ring_stages_follow_the_table(monkeypatch):
 
 def test_only_the_fast_cm_inverter_rings_are_longer_than_eleven():
     assert LEAST_RING_STAGES == 11
-    assert block.RING_STAGES == {"mustick_cm_inv_1": 25, "mustick_cm_inv_4": 29, "mustick_cm_inv_16": 27}
+    assert block.RING_STAGES == {"mustick_cm_inv_1": 25, "mustick_cm_inv_4": 29, "mustick_cm_inv_16": 45}
+    assert block.RING_ROWS == {"mustick_cm_inv_16": 2}
 
 
 def test_cm_inv_4_ring_takes_its_enable_through_a_cm_inv_1():
@@ -140,8 +153,8 @@ def test_cm_inv_4_ring_takes_its_enable_through_a_cm_inv_1():
 def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_1_and_a_cm_inv_4():
     ring = build(["mustick_cm_inv_16"]).structures[0]
     cells = [stage.cell for stage, _ in ring.loop]
-    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 24
-    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 13 + [1]
+    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_1", "mustick_cm_inv_4"] + ["mustick_cm_inv_16"] * 42
+    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 22 + [1]
 
 
 @pytest.mark.parametrize("cell", ["mustick_cm_inv_1", "mustick_pn_inv_1", "mustick_cm_nand2_1"])
@@ -271,7 +284,8 @@ def test_ring_rows_hold_each_merging_gate_after_its_first_input(tmp_path):
     rows = {name: [one.name for one in members] for name, members in ring_rows(build(EIGHT))}
     assert rows["ring_pn_inv"][:2] == ["mux_l3_4", "mux_ring_pn_inv"]
     assert rows["ring_cm_inv"][:3] == ["mux_l5_1", "mux_ring_cm_inv", "ring_cm_inv_s24"]
-    assert rows["ring_cm_inv_16"][0] == "mux_ring_cm_inv_16"
+    assert rows["ring_cm_inv_16"][:2] == ["mux_ring_cm_inv_16", "ring_cm_inv_16_s44"]
+    assert rows["ring_cm_inv_16_upper"][0] == "ring_cm_inv_16_s43" and list(rows)[-1] == "ring_cm_inv_16_upper"
     assert rows["taper"] == ["mux_l6_0", "taper_1", "taper_4", "taper_16"]
     assert list(rows).index("taper") == list(rows).index("ring_cm_inv") + 1
 

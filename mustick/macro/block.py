@@ -29,7 +29,8 @@ NOR = "mustick_cm_nor2_1"
 INV4 = "mustick_cm_inv_4"
 INV16 = "mustick_cm_inv_16"
 TAPER = (INV, INV4, INV16)
-RING_STAGES = {INV: 25, INV4: 29, INV16: 27}   # cell -> stages, where the readout needs more
+RING_STAGES = {INV: 25, INV4: 29, INV16: 45}   # cell -> stages, where the readout needs more
+RING_ROWS = {INV16: 2}            # cell -> rows of its ring, where one row would set the die's width
 READOUT = (INV, NAND, NOR, INV4, INV16)
 # An inverter ring's cm_nand2_1 enable stage pulls up slowly, and a large input after it answers
 # with a slow fall, so both skew the duty of every ring node the same way and the readout's NAND2
@@ -58,6 +59,7 @@ class Structure:
     instances: list = field(default_factory=list)    # in placement order
     output: str = ""              # the net that the readout takes
     loop: list = field(default_factory=list)         # rings: (instance, driven pin), the first fed by the last
+    fold: int = 0                 # rings in two rows: instances of the lower row, the rest left to right above
     stopped: dict = field(default_factory=dict)      # rings: net -> level with the enable low
 
 
@@ -202,10 +204,17 @@ def _ring(name: str, cell: str, code: int, ports: dict, decoder: Decoder) -> Str
 
     # Folded order from the tap's stage: each stage lies next to or one cell from the next. The
     # enable stage and its pre-drivers follow the tap's stage in a run, so that the enable stage's
-    # slow rise drives the shortest wire; the stage before the tap's then lies past that run.
-    rest = range(len(drivers) + 1, count - 1)
-    folded = [index for pair in zip(reversed(rest), rest) for index in pair]
-    ring.instances = [stages[index] for index in dict.fromkeys([count - 1, *range(len(drivers) + 1), *folded])]
+    # slow rise drives the shortest wire; the stage before the tap's then lies past that run. A ring
+    # in two rows runs out along the lower row and back along the upper one instead.
+    if RING_ROWS.get(cell, 1) == 2:
+        ring.fold = (count + 1) // 2
+        lower = [count - 1, *range(ring.fold - 1)]
+        order = lower + list(range(count - 2, ring.fold - 2, -1))
+    else:
+        rest = range(len(drivers) + 1, count - 1)
+        folded = [index for pair in zip(reversed(rest), rest) for index in pair]
+        order = [count - 1, *range(len(drivers) + 1), *folded]
+    ring.instances = [stages[index] for index in dict.fromkeys(order)]
     ring.output = nets[-1]
 
     # The enable's stage drives its output to a level that does not depend on the loop, and

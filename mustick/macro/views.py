@@ -125,7 +125,7 @@ def ring_rows(macro: Macro) -> tuple:
     its first readout gate in the tree's in-order list, left of that gate, so every gate sits within a
     few rows of its inputs. The taper's row follows the row of the ring gate that feeds the joining
     gate nearest out, and starts with the joining gates, so that the net to out's pin on the left
-    edge is the long one, beside its 100 fF."""
+    edge is the long one, beside its 100 fF. A ring in two rows takes the row above its first as well."""
     order, joining = ring_tree(macro)
     structures = {f"mux_{one.name}": one for one in macro.structures}
     rows = []
@@ -142,9 +142,15 @@ def ring_rows(macro: Macro) -> tuple:
     top = next((row_of[net] for net in feeds if net in row_of), None)
     if top is None:
         raise BlockError("no ring row holds a gate that feeds the taper or a joining gate")
-    named = [(structure.name, [*gates, leaf, *structure.instances]) for gates, leaf, structure in rows]
+    named = []
+    for gates, leaf, structure in rows:
+        fold = structure.fold or len(structure.instances)
+        named.append([(structure.name, [*gates, leaf, *structure.instances[:fold]])])
+        if structure.fold:
+            named[-1].append((f"{structure.name}_upper", structure.instances[fold:]))
     ends = [*joining, *reversed(taper(macro))]
-    return [*named[:top + 1], ("taper", ends), *named[top + 1:]]
+    return [*(row for one in named[:top + 1] for row in one), ("taper", ends),
+            *(row for one in named[top + 1:] for row in one)]
 
 
 def stepped_sites(widths: list, pitch: int) -> int:
