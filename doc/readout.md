@@ -8,16 +8,16 @@ The rings' part of the tree is placed with them. The chains and banks take the b
 
 | stage | instance | cell | routed wire on its output |
 |---|---|---|---|
-| first readout gate | mux_ring_cm_inv | mustick_cm_nand2_1 | 0.95 fF |
+| first readout gate | mux_ring_cm_inv | mustick_cm_nand2_1 | 0.94 fF |
 | tree | mux_l3_5 | mustick_cm_nand2_1 | 0.38 fF |
-| tree | mux_l4_2 | mustick_cm_nor2_1 | 0.85 fF |
-| tree | mux_l5_1 | mustick_cm_nand2_1 | 0.43 fF |
-| tree | mux_l6_0 | mustick_cm_nor2_1 | 0.21 fF |
-| taper | taper_1 | mustick_cm_inv_1 | 0.12 fF |
+| tree | mux_l4_2 | mustick_cm_nor2_1 | 0.66 fF |
+| tree | mux_l5_1 | mustick_cm_nand2_1 | 0.44 fF |
+| tree | mux_l6_0 | mustick_cm_nor2_1 | 0.22 fF |
+| taper | taper_1 | mustick_cm_inv_1 | 0.13 fF |
 | taper | taper_4 | mustick_cm_inv_4 | 0.28 fF |
-| taper | taper_16 | mustick_cm_inv_16 | 1.79 fF and 100 fF at `out` |
+| taper | taper_16 | mustick_cm_inv_16 | 2.91 fF and 100 fF at `out` |
 
-The table gives the cm_inv ring's path as an example, with the wire of each net from the routed block's SPEF (`make block` in `.ci/run` on a clean clone of source commit da08d7a). Every ring's path has the same eight stages, and the last five are shared by all of them.
+The table gives the cm_inv ring's path as an example, with the wire of each net from the routed block's SPEF (`make block` in `.ci/run` on a clean clone of source commit 41ea75d). Every ring's path has the same eight stages, and the last five are shared by all of them.
 
 ## The swing rule
 
@@ -37,77 +37,77 @@ When a ring fails the swing rule, `python -m mustick.benches.readout.lengths` fi
 
 ## Results
 
-The figures below are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit da08d7a, held to 2 cores, and from the table that the bench wrote into its run folder. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every readout node reached or overshot both rails, and the node named in the bench's table is then the one that overshot least. At tt_025C_0v40 each ring's reduced deck gives these figures.
+The figures below are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 41ea75d, held to 2 cores, and from the table that the bench wrote into its run folder. The limits are 10% of VDD for the swing and 1% for the error at `out`. A worst swing distance of 0% means that every readout node reached or overshot both rails, and the node named in the bench's table is then the one that overshot least. At tt_025C_0v40 each ring's reduced deck gives these figures.
 
 | ring | stages | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|---|
-| ring_pn_inv | 11 | 7.942 us | mux_ring_pn_inv | 875.1 ns (rising input) | 0% | 0.000075% |
-| ring_pn_nand2 | 11 | 34.77 us | mux_ring_pn_nand2 | 2.839 us (rising input) | 0% | 0.0062% |
-| ring_pn_nor2 | 11 | 17.61 us | mux_ring_pn_nor2 | 1.661 us (rising input) | 0% | 0.0000045% |
-| ring_cm_inv | 25 | 4.049 us | mux_l3_5 | 453.6 ns (falling input) | 0% | 0.0036% |
-| ring_cm_nand2 | 11 | 5.142 us | mux_ring_cm_nand2 | 523.5 ns (rising input) | 0% | 0.0000067% |
-| ring_cm_nor2 | 11 | 3.349 us | mux_l3_6 | 493.7 ns (falling input) | 0% | 0.000016% |
-| ring_cm_inv_4 | 29 | 3.837 us | mux_l5_1 | 437.6 ns (falling input) | 0% | 0.00070% |
-| ring_cm_inv_16 | 27 | 3.689 us | mux_l3_7 | 444.2 ns (falling input) | 0% | 0.00000033% |
+| ring_pn_inv | 11 | 7.782 us | mux_ring_pn_inv | 873.7 ns (rising input) | 0% | 0.00000031% |
+| ring_pn_nand2 | 11 | 35.28 us | mux_ring_pn_nand2 | 2.835 us (rising input) | 0% | 0.0044% |
+| ring_pn_nor2 | 11 | 17.32 us | mux_ring_pn_nor2 | 1.667 us (rising input) | 0% | 0.00038% |
+| ring_cm_inv | 25 | 4.044 us | mux_l3_5 | 453.2 ns (falling input) | 0% | 0.0088% |
+| ring_cm_nand2 | 11 | 5.065 us | mux_ring_cm_nand2 | 531.1 ns (rising input) | 0% | 0.0000057% |
+| ring_cm_nor2 | 11 | 3.356 us | mux_l3_6 | 494.6 ns (falling input) | 0% | 0.0000044% |
+| ring_cm_inv_4 | 29 | 3.804 us | mux_l5_1 | 437.8 ns (falling input) | 0% | 0.000000085% |
+| ring_cm_inv_16 | 45 | 5.439 us | mux_l3_7 | 446.5 ns (falling input) | 0% | 0.00012% |
 
 At ss_n40C_0v40 they give these.
 
 | ring | stages | half-period at its tap | slowest readout stage | its delay | worst swing distance | error at out |
 |---|---|---|---|---|---|---|
-| ring_pn_inv | 11 | 1.32 ms | mux_ring_pn_inv | 135.1 us (rising input) | 0% | 0.00020% |
-| ring_pn_nand2 | 11 | 10.79 ms | mux_ring_pn_nand2 | 695.4 us (rising input) | 0% | 0.074% |
-| ring_pn_nor2 | 11 | 3.469 ms | mux_ring_pn_nor2 | 311 us (rising input) | 0% | 0.064% |
-| ring_cm_inv | 25 | 507.4 us | mux_l3_5 | 66.75 us (falling input) | 0% | 0.00000020% |
-| ring_cm_nand2 | 11 | 763.2 us | mux_ring_cm_nand2 | 74.97 us (rising input) | 0% | 0.00045% |
-| ring_cm_nor2 | 11 | 493.1 us | mux_l3_6 | 75.23 us (falling input) | 0% | 0.00016% |
-| ring_cm_inv_4 | 29 | 486.5 us | mux_l5_1 | 69.06 us (falling input) | 0% | 0.0000075% |
-| ring_cm_inv_16 | 27 | 464 us | mux_l5_1 | 69.03 us (falling input) | 0% | 0.0019% |
+| ring_pn_inv | 11 | 1.292 ms | mux_ring_pn_inv | 135.1 us (rising input) | 0% | 0.0072% |
+| ring_pn_nand2 | 11 | 10.95 ms | mux_ring_pn_nand2 | 694.1 us (rising input) | 0% | 0.022% |
+| ring_pn_nor2 | 11 | 3.412 ms | mux_ring_pn_nor2 | 312.4 us (rising input) | 0% | 0.000023% |
+| ring_cm_inv | 25 | 506.9 us | mux_l3_5 | 66.71 us (falling input) | 0% | 0.0000017% |
+| ring_cm_nand2 | 11 | 751.6 us | mux_ring_cm_nand2 | 76 us (rising input) | 0% | 0.000032% |
+| ring_cm_nor2 | 11 | 494.4 us | mux_l3_6 | 75.14 us (falling input) | 0% | 0.000068% |
+| ring_cm_inv_4 | 29 | 481.9 us | mux_l5_1 | 69.07 us (falling input) | 0% | 0.027% |
+| ring_cm_inv_16 | 45 | 681.2 us | mux_l5_1 | 69.56 us (falling input) | 0% | 0.025% |
 
-The whole-macro run selects the ring that Liberty predicts fastest at each corner, the cm_nor2 ring at tt and the cm_inv_16 ring at ss.
+The whole-macro run selects the ring that Liberty predicts fastest at each corner, the cm_nor2 ring at tt and the cm_inv_4 ring at ss.
 
 | whole-macro run | tt_025C_0v40 | ss_n40C_0v40 |
 |---|---|---|
-| selected ring | ring_cm_nor2 | ring_cm_inv_16 |
-| window | 38.98 us, 6.01 of its periods | 5.84 ms, 6.63 of its periods |
-| slowest single edge | 5.769 us | 1.941 ms |
-| largest step | 32.43 ns | 4.402 us |
-| error at out | 0.00035% | 0.015% |
+| selected ring | ring_cm_nor2 | ring_cm_inv_4 |
+| window | 39.05 us, 6.01 of its periods | 5.84 ms, 6.44 of its periods |
+| slowest single edge | 5.767 us | 1.941 ms |
+| largest step | 32.49 ns | 4.532 us |
+| error at out | 0.000074% | 0.0065% |
 | worst swing distance on its path | 0% | 0% |
 | farthest deselected ring net from its stopped level | 0.30% of VDD (ring_pn_inv_n01) | 0.050% of VDD (ring_pn_inv_n01) |
-| run time on 2 cores, with the readout sweep on the other six | 263.3 s | 466.9 s |
+| run time on 2 cores, with the readout sweep on the other six | 103.2 s | 161.0 s |
 
-The slowest edge at both corners is the falling input of ring_pn_nand2_s10, the NAND2 ring's tap stage with the readout's first gate on it, so at ss the window holds three of those edges rather than the selected ring's periods. The slowest readout stage of a static CMOS ring takes at most 15.3% of its ring's half-period at ss (mux_l3_6 behind the cm_nor2 ring, 75.23 us of 493.1 us), and every readout node swings fully.
+The slowest edge at both corners is the falling input of ring_pn_nand2_s10, the NAND2 ring's tap stage with the readout's first gate on it, so at ss the window holds three of those edges rather than the selected ring's periods. The slowest readout stage of a static CMOS ring takes at most 15.2% of its ring's half-period at ss (mux_l3_6 behind the cm_nor2 ring, 75.14 us of 494.4 us), and every readout node swings fully.
 
-In the same run, the rows readout_frequency_mismatch and readout_swing_mismatch read the cm_inv ring in 30 mismatch samples at ss_n40C_0v40. Every readout node of every sample reached both rails (0%), and the largest error at `out` was 0.067% (sample 29).
+In the same run, the rows readout_frequency_mismatch and readout_swing_mismatch read the cm_inv ring in 30 mismatch samples at ss_n40C_0v40. Every readout node of every sample reached both rails (0%), and the largest error at `out` was 0.061% (sample 1).
 
 ## Mismatch
 
-The readout must carry every edge on every die. Under mismatch the rising and falling edges of each NAND2 and NOR2 level no longer match, so a pulse can narrow along the path until one node no longer crosses the next gate's threshold, and every node after it stops. An inverter ring's enable stage adds to this. Its cm_nand2_1 pulls up slowly, and the stage after it answers that slow rise with a slow fall, so the two skew every node of the ring the same way, away from half the period, and the readout's levels narrow the short phase further. The cm_inv_4 and cm_inv_16 rings therefore put a cm_inv_1 beside the enable stage (Test macro, section Structures). The readout is therefore also judged in mismatch samples. In signoff, the rows readout_frequency_mismatch and readout_swing_mismatch run the cm_inv ring's reduced deck in 30 samples at ss_n40C_0v40 (section The bench).
+The readout must carry every edge on every die. Under mismatch the rising and falling edges of each NAND2 and NOR2 level no longer match, so a pulse can narrow along the path until one node no longer crosses the next gate's threshold, and every node after it stops. An inverter ring's enable stage adds to this. Its cm_nand2_1 pulls up slowly, and the stage after it answers that slow rise with a slow fall, so the two skew every node of the ring the same way, away from half the period, and the readout's levels narrow the short phase further. The cm_inv_4 and cm_inv_16 rings therefore put a cm_inv_1 beside the enable stage (Test macro, section Structures). The readout is also judged in mismatch samples. In signoff, the rows readout_frequency_mismatch and readout_swing_mismatch run the cm_inv ring's reduced deck in 30 samples at ss_n40C_0v40 (section The bench).
 
 The readout sweep (mustick/benches/readout/sweep.py, run by `make readout-sweep` outside `make test`) runs each ring's reduced deck at conditions where no Liberty exists, in 30 samples each (150 for the cm_inv_4 and cm_inv_16 rings at ff, 0.40 V and -40 C), with mismatch seeds from 1 of the kit's combined models as signoff's rows take them. It finds each ring's nominal period at each condition by measurement. Starting from the Liberty prediction of the same process, it reruns the nominal deck until the tap's period lies within 1% of the period that set the window, and the samples then take that window. A sample loses the ring when the error at `out` is above 1%, a readout node stays farther than 10% of VDD from a rail, or the tap or `out` stops. A sample whose wave cannot be read, or whose tap has not settled to one wave by the counting window, is not judged, and the sweep then fails.
 
 The sweep's samples are signoff's own draws. On the block routed at 8633aca, the sweep at ss, 0.40 V and -40 C (`--ring ring_cm_inv --process ss --vdd 0.40 --temp -40`) lost the cm_inv ring in seeds 7, 14, 17, 20 and 27, and signoff's rows at ss_n40C_0v40 (`signoff sim signoff/mustick.toml readout_mismatch --corner ss_n40C_0v40 --samples 30` at source commit 5d33e17) lost it in seeds 7, 14, 17, 20, 23 and 27, with seed 17 at 27.5% in both. Seed 23 read 9.72% of VDD in the sweep against 10.27% in signoff's run, because the sweep's window follows the measured period (886.5 us) and signoff's the Liberty prediction (850.4 us).
 
-Each cell gives the samples of 30 in which `out` lost the ring, then the worst swing distance over them, on the block that `make block` routes at source commit da08d7a, from `make readout-sweep`'s commands run one ring group at a time with the same options on 2 to 6 cores (the cm_inv_4 ring alone at all twelve conditions; the cm_inv_16 ring's two commands; the cm_inv, cm_nand2 and cm_nor2 rings at -40 C). A dash marks a condition that was not run on this block.
+Each cell gives the samples of 30 in which `out` lost the ring, then the worst swing distance over them, on the block that `make block` routes at source commit 41ea75d, from `make readout-sweep`'s commands run one ring group at a time with the same options on 2 to 6 cores (the cm_inv, cm_nand2 and cm_nor2 rings at -40 C; the cm_inv_4 ring alone at all twelve conditions and in the 150 samples at ff, 0.40 V and -40 C; the cm_inv_16 ring's three commands). A dash marks a condition that was not run on this block.
 
 | condition | cm_inv | cm_nand2 | cm_nor2 | cm_inv_4 | cm_inv_16 |
 |---|---|---|---|---|---|
-| tt, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 4.3% | 0, 0% | 0, 1.21% |
+| tt, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 4.08% | 0, 0% | 0, 0% |
 | tt, 0.40 V, 100 C | - | - | - | 0, 0% | - |
 | tt, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
 | tt, 0.50 V, 100 C | - | - | - | 0, 0% | - |
-| ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 2.84% | 0, 0% | 0, 0% |
+| ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 2.68% | 0, 0% | 0, 0% |
 | ss, 0.40 V, 100 C | - | - | - | 0, 0% | - |
 | ss, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
 | ss, 0.50 V, 100 C | - | - | - | 0, 0% | - |
-| ff, 0.40 V, -40 C | 0, 0.787% | 0, 0% | 0, 9.67% | 0, 0% | see below |
+| ff, 0.40 V, -40 C | 0, 0.823% | 0, 0% | 0, 9.33% | see below | see below |
 | ff, 0.40 V, 100 C | - | - | - | 0, 0% | - |
-| ff, 0.50 V, -40 C | 0, 0.322% | 0, 0% | 0, 5.05% | 0, 0% | 1, 11.5% |
+| ff, 0.50 V, -40 C | 0, 0.499% | 0, 0% | 0, 4.79% | 0, 0% | 0, 0% |
 | ff, 0.50 V, 100 C | - | - | - | 0, 0% | - |
 
-In 150 samples at ff, 0.40 V and -40 C, `out` lost neither the cm_inv_4 ring (worst swing distance 2.9% of VDD, seed 87) nor the cm_inv_16 ring (9.73%, seed 17). The cm_inv_16 ring is lost in seed 17 at ff, 0.50 V and -40 C, where mux_l5_1 stays 11.5% of VDD from a rail, and that miss stands in signoff/pending (planned:rule:readout_cm_inv_16_ring_ff_cold). The cm_nor2 ring comes within 0.33% of VDD of the limit at ff, 0.40 V and -40 C (seed 20, mux_l5_1). The largest error at `out` was 0.259% (the cm_inv_16 ring, ff, 0.50 V, -40 C, seed 5).
+In 150 samples at ff, 0.40 V and -40 C, `out` lost neither the cm_inv_4 ring (worst swing distance 3.56% of VDD, seed 87) nor the cm_inv_16 ring, every readout node of whose samples reached both rails (0%). The cm_nor2 ring comes within 0.67% of VDD of the limit at ff, 0.40 V and -40 C (seed 20, mux_l5_1). The largest error at `out` was 0.414% (the cm_inv_16 ring, ff, 0.50 V, -40 C, seed 6).
 
-The pn rings and the hot conditions of the cm_inv, cm_nand2 and cm_nor2 rings were not run again on this block. On the block of source commit 29c8747, which differs from it by at most 1.22 fF on those rings' nets and 0.17 fF on their readout nodes before `out`, the same sweep gave these.
+The pn rings and the hot conditions of the cm_inv, cm_nand2 and cm_nor2 rings were not run again on this block. On the block of source commit 29c8747, which differs from it by at most 0.93 fF on those rings' nets, 0.04 fF on their readout nodes before `out` and 0.73 fF on `out`, the same sweep gave these.
 
 | condition | pn_inv | pn_nand2 | pn_nor2 | cm_inv | cm_nand2 | cm_nor2 |
 |---|---|---|---|---|---|---|
@@ -128,8 +128,8 @@ The entries that are not plain counts are misses of the rings themselves, not of
 
 ## Ring lengths
 
-Every ring has at least 11 stages, and three static CMOS inverter rings have more: 25 for the cm_inv ring, 29 for the cm_inv_4 ring and 27 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. At 21 stages the cm_inv ring kept all of signoff's 30 samples at ss_n40C_0v40 within the limits, but one left mux_l5_1 8.73% of VDD from a rail (seed 17), and at 25 stages every readout node of every sample reached both rails (the bench's reduced deck run by hand with signoff's header at each length). At 23 stages the cm_inv_4 ring lost no sample of the sweep on the block of source commit eb2ac4b, but at ff, 0.50 V and -40 C it left a node 9.64% of VDD from a rail (seed 29), so it took six more stages, and the cm_inv_16 ring, whose enable stage then drove a cm_inv_4 in the same way, took six more as well (its sweep at 21 stages was not finished). The cm_inv_16 ring sets the row length, so its 27 stages make the die 372.14 um wide (Test macro, section Placement and routing).
+Every ring has at least 11 stages, and three static CMOS inverter rings have more: 25 for the cm_inv ring, 29 for the cm_inv_4 ring and 45 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. At 21 stages the cm_inv ring kept all of signoff's 30 samples at ss_n40C_0v40 within the limits, but one left mux_l5_1 8.73% of VDD from a rail (seed 17), and at 25 stages every readout node of every sample reached both rails (the bench's reduced deck run by hand with signoff's header at each length). At 23 stages the cm_inv_4 ring lost no sample of the sweep on the block of source commit eb2ac4b, but at ff, 0.50 V and -40 C it left a node 9.64% of VDD from a rail (seed 29), so it took six more stages, and the cm_inv_16 ring, whose enable stage then drove a cm_inv_4 in the same way, took six more as well (its sweep at 21 stages was not finished). At 27 stages, with a cm_inv_1 and a cm_inv_4 after its enable stage, the cm_inv_16 ring lost seed 17 at ff, 0.50 V and -40 C on the block of source commit da08d7a. There mux_l5_1, a cm_nand2_1, rose in 3.4 us (20 to 80%) against a 13 us period, so its short phase narrowed to 24% of the period and the node stayed 11.5% of VDD from a rail. At ff and -40 C the cm_nand2_1's rise is the slow edge of the tree (1.6 to 1.8 us at 0.50 V nominally on the ring's path, against falls of 0.05 to 0.23 us), and a longer period leaves each stage's mismatch a smaller share of it. In seeds 1 to 40 at ff, 0.50 V and -40 C the narrowest phase at the tap or a readout node was 15.75% of the period at 27 stages (seed 17) and 25.9% at 45 stages, and the fifth narrowest 24.3% and 34.7% (the reduced deck with each node's phases measured by a script that is not committed, the 45-stage ring then in one row). The ring therefore has 45 stages. In one row they made the die 620.54 um wide, so the ring runs out along its row and back along the row above, and its upper row, 22 cells long, sets the die's width of 325.68 um (Test macro, section Placement and routing).
 
-The cm_nor2 ring keeps 11 stages, although it leaves a node 9.67% of VDD from a rail at ff, 0.40 V and -40 C (seed 20, section Mismatch). Its enable releases every stage at once, and at 15 stages (the sweep on the block of source commit 58264eb) the waves that this starts did not merge within the deck's settling time in up to 5 of 30 samples (tt and ss at 100 C), with tap periods up to 163% from their mean, so a tester could have counted a multiple of the ring's frequency.
+The cm_nor2 ring keeps 11 stages, although it leaves a node 9.33% of VDD from a rail at ff, 0.40 V and -40 C (seed 20, section Mismatch). Its enable releases every stage at once, and at 15 stages (the sweep on the block of source commit 58264eb) the waves that this starts did not merge within the deck's settling time in up to 5 of 30 samples (tt and ss at 100 C), with tap periods up to 163% from their mean, so a tester could have counted a multiple of the ring's frequency.
 
 The counts do not depend on where the placer puts the tree, because the plan places every gate of a ring's path. They do depend on the tree's shape, which decides which gates lie on a ring's path. When the XOR2 and TH22 structures join, the readout bench, its mismatch rows and the readout sweep must be run again, and a ring that fails is lengthened with the length search above.
