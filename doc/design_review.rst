@@ -639,19 +639,11 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
      - ``readout_swing_mismatch``, the readout sweep.
    * - MY-4
      - high
-     - The cm_inv_4 ring's readout failed in 3 of 150 samples at ff,
-       0.40 V, -40 C (tap high 38% of the period).
-     - A cm_inv_1 after the enable stage of the cm_inv_4 and cm_inv_16
-       rings.
-     - The readout sweep's ff command.
-   * - MY-5
-     - high
-     - The cm_inv_16 ring's readout failed in 1 of 30 samples at ff,
-       0.50 V, -40 C: mux_l5_1, a cm_nand2_1, rose in 3.4 us against a
-       13 us period.
-     - 45 stages for the cm_inv_16 ring, out along one row and back along
-       the next.
-     - The readout sweep's cm_inv_16 commands.
+     - The cm_inv_4 and cm_inv_16 rings' readout failed at ff, -40 C (3 of
+       150 and 1 of 30 samples).
+     - A cm_inv_1 after the enable stage; a 45-stage cm_inv_16 ring in two
+       rows.
+     - The readout sweep's ff commands.
 
 Second review of the plan
 -------------------------
