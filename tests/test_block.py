@@ -127,6 +127,13 @@ def test_cm_inv_16_ring_runs_out_along_one_row_and_back_along_the_next():
         assert abs(column[stage.name] - column[after.name]) <= 1, after.name
 
 
+@pytest.mark.parametrize("rows", [0, 3])
+def test_a_ring_in_other_than_one_or_two_rows_fails(monkeypatch, rows):
+    monkeypatch.setitem(block.RING_ROWS, "mustick_cm_inv_16", rows)
+    with pytest.raises(BlockError, match=f"mustick_cm_inv_16: a ring in {rows} rows; it takes one or two"):
+        build(["mustick_cm_inv_16"])
+
+
 def test_ring_stages_follow_the_table(monkeypatch):
     monkeypatch.setitem(block.RING_STAGES, "mustick_pn_inv_1", 13)
     macro = build(["mustick_pn_inv_1", "mustick_pn_nor2_1"])

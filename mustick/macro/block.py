@@ -90,6 +90,13 @@ def ring_stages(cell: str) -> int:
     return stages
 
 
+def ring_row_count(cell: str) -> int:
+    rows = RING_ROWS.get(cell, 1)
+    if rows not in (1, 2):
+        raise BlockError(f"{cell}: a ring in {rows} rows; it takes one or two")
+    return rows
+
+
 def short(cell: str) -> str:
     """The cell's name in its structures' names: pn_inv for mustick_pn_inv_1, cm_inv_4 for mustick_cm_inv_4."""
     match = re.fullmatch(r"mustick_(\w+?)_(\d+)", cell)
@@ -206,7 +213,7 @@ def _ring(name: str, cell: str, code: int, ports: dict, decoder: Decoder) -> Str
     # enable stage and its pre-drivers follow the tap's stage in a run, so that the enable stage's
     # slow rise drives the shortest wire; the stage before the tap's then lies past that run. A ring
     # in two rows runs out along the lower row and back along the upper one instead.
-    if RING_ROWS.get(cell, 1) == 2:
+    if ring_row_count(cell) == 2:
         ring.fold = (count + 1) // 2
         lower = [count - 1, *range(ring.fold - 1)]
         order = lower + list(range(count - 2, ring.fold - 2, -1))

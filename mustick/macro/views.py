@@ -142,15 +142,15 @@ def ring_rows(macro: Macro) -> tuple:
     top = next((row_of[net] for net in feeds if net in row_of), None)
     if top is None:
         raise BlockError("no ring row holds a gate that feeds the taper or a joining gate")
-    named = []
-    for gates, leaf, structure in rows:
+    groups = []
+    for k, (gates, leaf, structure) in enumerate(rows):
         fold = structure.fold or len(structure.instances)
-        named.append([(structure.name, [*gates, leaf, *structure.instances[:fold]])])
+        groups.append((structure.name, [*gates, leaf, *structure.instances[:fold]]))
         if structure.fold:
-            named[-1].append((f"{structure.name}_upper", structure.instances[fold:]))
-    ends = [*joining, *reversed(taper(macro))]
-    return [*(row for one in named[:top + 1] for row in one), ("taper", ends),
-            *(row for one in named[top + 1:] for row in one)]
+            groups.append((f"{structure.name}_upper", structure.instances[fold:]))
+        if k == top:
+            groups.append(("taper", [*joining, *reversed(taper(macro))]))
+    return groups
 
 
 def stepped_sites(widths: list, pitch: int) -> int:

@@ -128,7 +128,7 @@ The entries that are not plain counts are misses of the rings themselves, not of
 
 ## Ring lengths
 
-Every ring has at least 11 stages, and three static CMOS inverter rings have more: 25 for the cm_inv ring, 29 for the cm_inv_4 ring and 45 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. At 21 stages the cm_inv ring kept all of signoff's 30 samples at ss_n40C_0v40 within the limits, but one left mux_l5_1 8.73% of VDD from a rail (seed 17), and at 25 stages every readout node of every sample reached both rails (the bench's reduced deck run by hand with signoff's header at each length). At 23 stages the cm_inv_4 ring lost no sample of the sweep on the block of source commit eb2ac4b, but at ff, 0.50 V and -40 C it left a node 9.64% of VDD from a rail (seed 29), so it took six more stages, and the cm_inv_16 ring, whose enable stage then drove a cm_inv_4 in the same way, took six more as well (its sweep at 21 stages was not finished). The cm_inv_16 ring has 45 stages. At ff and -40 C the tree's cm_nand2_1 gates rise in 1.6 to 1.8 us at 0.50 V nominally (20 to 80%), against falls of 0.05 to 0.23 us, and under mismatch one such rise can take a quarter of a short ring's period: at 27 stages the ring lost 1 of 30 samples at ff, 0.50 V and -40 C. In one row its 45 stages would make the die 620.54 um wide, so the ring runs out along its row and back along the row above, and its upper row sets the die's width of 325.68 um (Test macro, section Placement and routing).
+Every ring has at least 11 stages, and three static CMOS inverter rings have more: 25 for the cm_inv ring, 29 for the cm_inv_4 ring and 45 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. At 21 stages the cm_inv ring kept all of signoff's 30 samples at ss_n40C_0v40 within the limits, but one left mux_l5_1 8.73% of VDD from a rail (seed 17), and at 25 stages every readout node of every sample reached both rails (the bench's reduced deck run by hand with signoff's header at each length). At 23 stages the cm_inv_4 ring lost no sample of the sweep on the block of source commit eb2ac4b, but at ff, 0.50 V and -40 C it left a node 9.64% of VDD from a rail (seed 29), so it took six more stages, and the cm_inv_16 ring, whose enable stage then drove a cm_inv_4 in the same way, took six more as well (its sweep at 21 stages was not finished). The cm_inv_16 ring has 45 stages. At ff and -40 C the tree's cm_nand2_1 gates on its path rise in 1.6 to 1.8 us at 0.50 V (20 to 80%), against falls of 0.05 to 0.23 us (its nominal reduced deck at 27 stages, run by hand on the block of source commit 797fac4), and under mismatch one such rise can take a quarter of a short ring's period: at 27 stages the sweep on the block of source commit da08d7a lost the ring in 1 of 30 samples at ff, 0.50 V and -40 C. In one row its 45 stages made the die 620.54 um wide (`make block` on the sources of 797fac4 with the count raised to 45, not committed), so the ring runs out along its row and back along the row above, and its upper row sets the die's width of 325.68 um (Test macro, section Placement and routing).
 
 The cm_nor2 ring keeps 11 stages, although it leaves a node 9.33% of VDD from a rail at ff, 0.40 V and -40 C (seed 20, section Mismatch). Its enable releases every stage at once, and at 15 stages (the sweep on the block of source commit 58264eb) the waves that this starts did not merge within the deck's settling time in up to 5 of 30 samples (tt and ss at 100 C), with tap periods up to 163% from their mean, so a tester could have counted a multiple of the ring's frequency.
 
