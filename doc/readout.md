@@ -107,24 +107,24 @@ Each cell gives the samples of 30 in which `out` lost the ring, then the worst s
 
 In 150 samples at ff, 0.40 V and -40 C, `out` lost neither the cm_inv_4 ring (worst swing distance 3.56% of VDD, seed 87) nor the cm_inv_16 ring, every readout node of whose samples reached both rails (0%). The cm_nor2 ring comes within 0.67% of VDD of the limit at ff, 0.40 V and -40 C (seed 20, mux_l5_1). The largest error at `out` was 0.414% (the cm_inv_16 ring, ff, 0.50 V, -40 C, seed 6).
 
-The pn rings and the hot conditions of the cm_inv, cm_nand2 and cm_nor2 rings were not run again on this block. On the block of source commit 29c8747, which differs from it by at most 0.93 fF on those rings' nets, 0.04 fF on their readout nodes before `out` and 0.73 fF on `out`, the same sweep gave these.
+The pn rings, and the cm_inv, cm_nand2 and cm_nor2 rings at 100 C, gave these on the same block, from the same commands run one ring group at a time on 2 cores each. The pn_nand2 ring was not run at ss and 100 C (a dash), where its period search ran eight ever longer nominal decks without finding a period on the block of source commit 29c8747. A blank cell is a condition of the table above.
 
 | condition | pn_inv | pn_nand2 | pn_nor2 | cm_inv | cm_nand2 | cm_nor2 |
 |---|---|---|---|---|---|---|
-| tt, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
-| tt, 0.40 V, 100 C | 0, 0% | 0, 0.161% | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
-| tt, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
+| tt, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
+| tt, 0.40 V, 100 C | 0, 0% | 0, 0.141% | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
+| tt, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
 | tt, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
-| ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
-| ss, 0.40 V, 100 C | 0, 0% | ring stopped | 1, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
-| ss, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
-| ss, 0.50 V, 100 C | 0, 0% | ring stopped | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
-| ff, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
-| ff, 0.40 V, 100 C | 0, 0% | 0, 0.314% | 0, 0.127% | 0, 0% | 0, 0% | 0, 0% |
-| ff, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | | | |
+| ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
+| ss, 0.40 V, 100 C | 0, 0% | - | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
+| ss, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
+| ss, 0.50 V, 100 C | 0, 0% | - | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
+| ff, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
+| ff, 0.40 V, 100 C | 0, 0% | 0, 0.306% | 0, 0.126% | 0, 0% | 0, 0% | 0, 0% |
+| ff, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
 | ff, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
 
-The entries that are not plain counts are misses of the rings themselves, not of the readout, and both stand in signoff/pending. The pn_nand2 ring's period search failed at ss and 100 C, where its tap stayed at 74% of VDD at 0.40 V and 71% at 0.50 V (planned:sizing:pn_nand2_1_ring_at_ss_hot). The pn_nor2 ring, whose enable releases every stage at once, had not settled to one wave by the counting window in seed 2 at tt and ss at 0.40 V and 100 C and in seed 6 at ss, 0.50 V and 100 C, which the sweep does not judge, and in seed 13 at ss, 0.40 V and 100 C it settled so late that the readout carried its last extra wave into the window and `out` read 16.3% from the tap (planned:rule:nor2_ring_one_wave). `make readout-sweep` therefore exits with a failure.
+The misses here are the rings' own, not the readout's, and both stand in signoff/pending. The pn_nand2 ring does not oscillate nominally at ss and 100 C: on the block of 29c8747 its tap stayed at 74% of VDD at 0.40 V and 71% at 0.50 V (planned:sizing:pn_nand2_1_ring_at_ss_hot). The pn_nor2 ring, whose enable releases every stage at once, had not settled to one wave by the counting window in seed 13 at ss, 0.40 V and 100 C (a tap period 56.4% from their mean), which the sweep does not judge (planned:rule:nor2_ring_one_wave). `make readout-sweep` therefore exits with a failure.
 
 ## Ring lengths
 
