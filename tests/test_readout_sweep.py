@@ -10,9 +10,10 @@ from mustick.benches.readout import COUNT_PERIODS, PATH_SETTLE_PERIODS, START, r
 from mustick.benches.readout import sweep
 from mustick.benches.readout.delays import Delay, Tap
 from mustick.benches.readout.path import PathReading, probes
-from mustick.benches.readout.sweep import (LONGER, MOST_DECKS, OUT_STOPPED, READOUT_FREQUENCY, READOUT_SWING, SHORTER,
-                                           TAP_STOPPED, Condition, Nominal, Row, Sample, Setup, SweepError, judge,
-                                           limits, main, outcome, search, seed_list, table, worst)
+from mustick.benches.readout.sweep import (LONGER, MOST_DECKS, OUT_STOPPED, RAIL, READOUT_FREQUENCY, READOUT_SWING,
+                                           SHORTER, STILL, TAP_STOPPED, Condition, Nominal, Row, Sample, Setup,
+                                           SweepError, counting_start, judge, limits, main, outcome, search,
+                                           seed_list, table, worst)
 from mustick.macro import block
 
 VDD = 0.4
@@ -187,10 +188,12 @@ def test_a_tap_of_several_waves_fails_rather_than_counting(tmp_path):
 
 class Runs:
     """A fake nominal deck: the tap at true(assumed) or still, the assumed periods kept in order. A deck
-    that limited(assumed) stops writes a partial wave of partial(assumed) seconds."""
+    that limited(assumed) stops writes a partial wave of partial(assumed) seconds, and one that
+    coarse(assumed) makes too coarse holds the tap at rest(time)."""
 
-    def __init__(self, folder, true=None, limited=None, partial=None):
+    def __init__(self, folder, true=None, limited=None, partial=None, coarse=None, rest=None):
         self.folder, self.true, self.limited, self.partial, self.periods = folder, true, limited, partial, []
+        self.coarse, self.rest = coarse, rest
         _, _, self.ring, self.stages = cm_inv()
 
     def __call__(self, period, deck):
@@ -198,6 +201,8 @@ class Runs:
         path = self.folder / f"nominal{deck}.txt"
         stopped = bool(self.limited and self.limited(period))
         stop = self.partial(period) if stopped else window(period)
+        if self.coarse and self.coarse(period):
+            return ring_wave(path, self.ring, self.stages, stop, tap=self.rest), stopped
         if self.true is None:
             return ring_wave(path, self.ring, self.stages, stop, tap=flat(0.0)), stopped
         return ring_wave(path, self.ring, self.stages, stop, self.true(period)), stopped
@@ -241,6 +246,38 @@ def test_a_partial_wave_without_a_period_shortens_the_window(tmp_path):
     period, _, _, decks = runs.search()
     assert runs.periods[:2] == [PERIOD, PERIOD / SHORTER]
     assert decks == 3 and period == pytest.approx(PERIOD / 10, rel=1e-4)
+
+
+def test_a_tap_at_rest_between_the_rails_at_a_coarse_step_shortens_the_window(tmp_path):
+    # a step of many ring periods holds the tap at the ring's equilibrium, 73.8% of VDD
+    true = PERIOD / 1000
+    runs = Runs(tmp_path, lambda period: true, coarse=lambda period: period > 20 * true, rest=flat(0.738 * VDD))
+    period, _, _, decks = runs.search()
+    assert runs.periods[:3] == [PERIOD, PERIOD / SHORTER, PERIOD / SHORTER ** 2]
+    assert decks == 4 and period == pytest.approx(true, rel=1e-4)
+
+
+def drift(low, high):
+    """From low to high % of VDD, straight, over the counting window of the assumed PERIOD."""
+    start, stop = counting_start(PERIOD), window(PERIOD)
+    return lambda time: [VDD / 100 * (low + (high - low) * min(max((t - start) / (stop - start), 0), 1)) for t in time]
+
+
+@pytest.mark.parametrize("low, high, shorter", [
+    (73.0, 73.0 + STILL - 0.01, True), (73.0, 73.0 + STILL + 0.01, False),
+    (RAIL + 0.01, RAIL + 0.5, True), (RAIL - 0.01, RAIL + 0.5, False),
+    (100 - RAIL - 0.5, 100 - RAIL - 0.01, True), (100 - RAIL - 0.5, 100 - RAIL + 0.01, False)])
+def test_a_tap_at_rest_just_inside_and_just_past_each_bound(tmp_path, low, high, shorter):
+    # only the first deck holds the tap; every later one runs at its own period
+    runs = Runs(tmp_path, lambda period: period, coarse=lambda period: period == PERIOD, rest=drift(low, high))
+    assert runs.search()[3] == 2
+    assert runs.periods[1] == (PERIOD / SHORTER if shorter else LONGER * PERIOD)
+
+
+def test_a_tap_falling_just_past_the_still_bound_lengthens_the_window(tmp_path):
+    runs = Runs(tmp_path, lambda period: period, coarse=lambda period: period == PERIOD,
+                rest=drift(73.0 + STILL + 0.01, 73.0))
+    assert runs.search()[3] == 2 and runs.periods[1] == LONGER * PERIOD
 
 
 def test_a_deck_past_the_step_limit_without_a_wave_fails(tmp_path):

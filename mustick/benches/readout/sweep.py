@@ -42,8 +42,13 @@ PERIOD_TOLERANCE = 0.01           # measured tap period against the deck's, as a
 LONGER = 4                        # the assumed period's factor after a deck with too few periods at its tap
 # A reduced deck reaches the time-point limit only with some 300 tap periods in its window of 13
 # assumed ones, so a sixteenth of the assumed period still leaves whole periods to count. It takes
-# that share only where the partial wave of the stopped deck gives no period.
+# that share where the partial wave of the stopped deck gives no period, and where the tap rests.
 SHORTER = 16
+# A tap at rest between the rails without a period sits at the ring's equilibrium: at a step of many
+# of its periods the growing mode does not build up. A tap at a rail, or one that moves, only waits
+# for an edge that the window is too short to hold.
+STILL = 1.0                       # % of VDD, the most that a tap at rest moves through the counting window
+RAIL = 10.0                       # % of VDD, the band at each rail that a tap at rest stays out of
 MOST_DECKS = 8                    # nominal decks of one ring's period search
 TAP_STOPPED = "the tap made fewer than two periods after settling"
 OUT_STOPPED = "out made fewer than two periods after settling"
@@ -152,6 +157,14 @@ def partial_period(path: Path, ring: block.Structure, stages: list, vdd: float) 
     return None if found is None else 1 / found
 
 
+def at_rest(path: Path, ring: block.Structure, stages: list, period: float, vdd: float) -> bool:
+    """Whether the tap stays between the rails, out of RAIL of each, and moves no more than STILL
+    through the counting window."""
+    time, _, tap = read(path, ring, stages, period)
+    counted = [100 * value / vdd for t, value in zip(time, tap) if t >= counting_start(period)]
+    return RAIL < min(counted) and max(counted) < 100 - RAIL and max(counted) - min(counted) <= STILL
+
+
 def limits(reading: PathReading, out_stopped: bool = False) -> list:
     """Why out loses the ring; a stopped out reads 100% at out, which its own reason covers."""
     reasons = [OUT_STOPPED] if out_stopped else []
@@ -190,7 +203,7 @@ def search(run, predicted: float, ring: block.Structure, stages: list, vdd: floa
             continue
         measured = tap_period(wave, ring, stages, assumed, vdd)
         if measured is None:
-            assumed *= LONGER
+            assumed = assumed / SHORTER if at_rest(wave, ring, stages, assumed, vdd) else assumed * LONGER
         elif abs(measured - assumed) <= PERIOD_TOLERANCE * assumed:
             return assumed, measured, wave, deck
         else:
