@@ -84,7 +84,7 @@ In the same run, the rows readout_frequency_mismatch and readout_swing_mismatch 
 
 The readout must carry every edge on every die. Under mismatch the rising and falling edges of each NAND2 and NOR2 level no longer match, so a pulse can narrow along the path until one node no longer crosses the next gate's threshold, and every node after it stops. An inverter ring's enable stage adds to this. Its cm_nand2_1 pulls up slowly, and the stage after it answers that slow rise with a slow fall, so the two skew every node of the ring the same way, away from half the period, and the readout's levels narrow the short phase further. The cm_inv_4 and cm_inv_16 rings therefore put a cm_inv_1 beside the enable stage (Test macro, section Structures). The readout is also judged in mismatch samples. In signoff, the rows readout_frequency_mismatch and readout_swing_mismatch run the cm_inv ring's reduced deck in 30 samples at ss_n40C_0v40 (section The bench).
 
-The readout sweep (mustick/benches/readout/sweep.py, run by `make readout-sweep` outside `make test`) runs each ring's reduced deck at conditions where no Liberty exists, in 30 samples each (150 for the cm_inv_4 and cm_inv_16 rings at ff, 0.40 V and -40 C), with mismatch seeds from 1 of the kit's combined models as signoff's rows take them. It finds each ring's nominal period at each condition by measurement. Starting from the Liberty prediction of the same process, it reruns the nominal deck until the tap's period lies within 1% of the period that set the window, and the samples then take that window. A sample loses the ring when the error at `out` is above 1%, a readout node stays farther than 10% of VDD from a rail, or the tap or `out` stops. A sample whose wave cannot be read, or whose tap has not settled to one wave by the counting window, is not judged, and the sweep then fails.
+The readout sweep (mustick/benches/readout/sweep.py, run by `make readout-sweep` outside `make test`) runs each ring's reduced deck at conditions where no Liberty exists, in 30 samples each (150 for the cm_inv_4 and cm_inv_16 rings at ff, 0.40 V and -40 C), with mismatch seeds from 1 of the kit's combined models as signoff's rows take them. It finds each ring's nominal period at each condition by measurement. Starting from the Liberty prediction of the same process, it reruns the nominal deck until the tap's period lies within 1% of the period that set the window, and the samples then take that window. A tap that rests between the rails without a period means a step too coarse for the ring, and the next deck takes a sixteenth of the period. A sample loses the ring when the error at `out` is above 1%, a readout node stays farther than 10% of VDD from a rail, or the tap or `out` stops. A sample whose wave cannot be read, or whose tap has not settled to one wave by the counting window, is not judged, and the sweep then fails.
 
 The sweep's samples are signoff's own draws. On the block routed at 8633aca, the sweep at ss, 0.40 V and -40 C (`--ring ring_cm_inv --process ss --vdd 0.40 --temp -40`) lost the cm_inv ring in seeds 7, 14, 17, 20 and 27, and signoff's rows at ss_n40C_0v40 (`signoff sim signoff/mustick.toml readout_mismatch --corner ss_n40C_0v40 --samples 30` at source commit 5d33e17) lost it in seeds 7, 14, 17, 20, 23 and 27, with seed 17 at 27.5% in both. Seed 23 read 9.72% of VDD in the sweep against 10.27% in signoff's run, because the sweep's window follows the measured period (886.5 us) and signoff's the Liberty prediction (850.4 us).
 
@@ -107,7 +107,7 @@ Each cell gives the samples of 30 in which `out` lost the ring, then the worst s
 
 In 150 samples at ff, 0.40 V and -40 C, `out` lost neither the cm_inv_4 ring (worst swing distance 3.56% of VDD, seed 87) nor the cm_inv_16 ring, every readout node of whose samples reached both rails (0%). The cm_nor2 ring comes within 0.67% of VDD of the limit at ff, 0.40 V and -40 C (seed 20, mux_l5_1). The largest error at `out` was 0.414% (the cm_inv_16 ring, ff, 0.50 V, -40 C, seed 6).
 
-The pn rings, and the cm_inv, cm_nand2 and cm_nor2 rings at 100 C, gave these on the same block, from the same commands run one ring group at a time on 2 cores each. The pn_nand2 ring was not run at ss and 100 C (a dash), where its period search ran eight ever longer nominal decks without finding a period on the block of source commit 29c8747. A blank cell is a condition of the table above.
+The pn rings, and the cm_inv, cm_nand2 and cm_nor2 rings at 100 C, gave these on the same block, from the same commands run one ring group at a time on 2 cores each, except the pn_nand2 ring at ss and 100 C, which ran on 6 cores with the period search of source commit 1d39525. A blank cell is a condition of the table above.
 
 | condition | pn_inv | pn_nand2 | pn_nor2 | cm_inv | cm_nand2 | cm_nor2 |
 |---|---|---|---|---|---|---|
@@ -116,15 +116,15 @@ The pn rings, and the cm_inv, cm_nand2 and cm_nor2 rings at 100 C, gave these on
 | tt, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
 | tt, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
 | ss, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
-| ss, 0.40 V, 100 C | 0, 0% | - | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
+| ss, 0.40 V, 100 C | 0, 0% | 0, 0.0398% | 0, 0%, 1 not judged | 0, 0% | 0, 0% | 0, 0% |
 | ss, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
-| ss, 0.50 V, 100 C | 0, 0% | - | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
+| ss, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
 | ff, 0.40 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
 | ff, 0.40 V, 100 C | 0, 0% | 0, 0.306% | 0, 0.126% | 0, 0% | 0, 0% | 0, 0% |
 | ff, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% |  |  |  |
 | ff, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% |
 
-The misses here are the rings' own, not the readout's, and both stand in signoff/pending. The pn_nand2 ring does not oscillate nominally at ss and 100 C: on the block of 29c8747 its tap stayed at 74% of VDD at 0.40 V and 71% at 0.50 V (planned:sizing:pn_nand2_1_ring_at_ss_hot). The pn_nor2 ring, whose enable releases every stage at once, had not settled to one wave by the counting window in seed 13 at ss, 0.40 V and 100 C (a tap period 56.4% from their mean), which the sweep does not judge (planned:rule:nor2_ring_one_wave). `make readout-sweep` therefore exits with a failure.
+The miss here is the ring's own, not the readout's, and it stands in signoff/pending. The pn_nor2 ring, whose enable releases every stage at once, had not settled to one wave by the counting window in seed 13 at ss, 0.40 V and 100 C (a tap period 56.4% from their mean), which the sweep does not judge (planned:rule:nor2_ring_one_wave). `make readout-sweep` therefore exits with a failure.
 
 ## Ring lengths
 
