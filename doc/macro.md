@@ -1,6 +1,6 @@
 # Test macro
 
-mustick_macro puts every cell of the library on silicon in structures that a tester can measure through one output. Each cell gets a ring oscillator and a 16-stage delay chain, and every pseudo-NMOS cell also gets a 16-cell static-current bank. A decoder on `sel` picks one structure, gates that ring's enable, passes `chain_in` to that chain or bank alone, and opens that structure's first readout gate while `read_en` is high. A mux tree carries its output to a tapered driver onto `out`. The decoder and mux are built from our static CMOS cells, because the kit's cells do not hold their levels at 0.40 V. The macro is described once, in mustick/macro/block.py, and mustick/macro/views.py makes its views from that description. `python -m mustick.macro.views` writes the structural Verilog and the flow's placement plan, and the readout bench takes the macro's SPICE subcircuit from the same module. mustick/macro/rings.py gives the benches the same rings.
+mustick_macro puts every cell of the library on silicon in structures that a tester can measure through one output. Each cell gets a ring oscillator and a 16-stage delay chain, and every pseudo-NMOS cell also gets a 16-cell static-current bank. A decoder on `sel` picks one structure, gates that ring's enable, passes `chain_in` to that chain or bank alone, and opens that structure's first readout gate while `read_en` is high. A mux tree carries its output to a tapered driver onto `out`. The decoder and mux are built from our static CMOS cells, because the kit's cells do not hold their levels at 0.40 V. The macro is described once, in mustick/macro/block.py, and mustick/macro/views.py makes its views from that description. `python -m mustick.macro.views` writes the structural Verilog and the flow's placement plan, and the readout bench takes the macro's SPICE subcircuit from the same module. OpenROAD reads that Verilog, but it names 39 instances after the nets that they drive, which Verilog does not allow, so Icarus, Yosys and Verilator refuse it. mustick/macro/rings.py gives the benches the same rings.
 
 | port | direction | function |
 |---|---|---|
