@@ -117,7 +117,7 @@ test: all pytest logic skew settle ring routed-rings energy signoff
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-pytest: .venv/stamp .venv-hdl21/stamp build/extracted/$(KIT_INV).spice
+pytest: .venv/stamp .venv-hdl21/stamp build/extracted/$(KIT_INV).spice build/extracted/mustick_pn_nor2_1.spice
 	$(VENV) -m pytest -q
 
 # fails if a skew corner of the combined models ever has the other sense

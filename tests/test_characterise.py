@@ -341,16 +341,22 @@ SS = Corner("ss_n40C_0v40", "ss", 0.4, -40.0)
 FAST_FALL = ("pn_nand2", ("A", "B"), Arc("A", "Y", "negative_unate", "B"), 2.4e-6, 3.16e-15, SS)
 SLOW_RAMP = ("cm_inv", ("A",), INVERTING, 4.54e-3, 0.5e-15, SS)
 DRIVER_FALL = ("cm_inv_4", ("A",), INVERTING, 1.56e-5, 0.5e-15, TT)
+# the extracted cell, as the characteriser reads it
+NOR2_FIRST_POINT = ("mustick_pn_nor2_1", ("A", "B"), Arc("B", "Y", "negative_unate", "!A"), 1.59e-6, 0.5e-15, SS)
+EXTRACTED = Path(__file__).parents[1] / "build" / "extracted"
 
 
-@pytest.mark.parametrize("name, inputs, arc, slew, load, corner", [FAST_FALL, SLOW_RAMP, DRIVER_FALL])
+@pytest.mark.parametrize("name, inputs, arc, slew, load, corner", [FAST_FALL, SLOW_RAMP, DRIVER_FALL, NOR2_FIRST_POINT],
+                         ids=["pn_nand2_fall", "cm_inv_slow_ramp", "cm_inv_4_fall", "pn_nor2_first_point"])
 def test_table_point_against_a_finer_step(tmp_path, name, inputs, arc, slew, load, corner):
     """At ss: the NAND2's fall beside its millisecond rise, where the step floor is a ten-thousandth
     of the cycle and about as long as the fall, and the CMOS inverter under its slowest ramp, the
     point where signoff's arcs check reads 8% off with its looser tolerances. At tt: the drive-4
-    inverter's fast fall under the slowest ramp into the least load, where it reads 5.3% off."""
+    inverter's fast fall under the slowest ramp into the least load, where it reads 5.3% off. At ss
+    again: the NOR2's first slew index into the least load, its shortest fall beside its slow rise."""
     folder = spice.prepare_folder(tmp_path / "worker0")
-    cell = Cell(name, inputs, ("Y",), (arc,), CASES / f"{name}.spice")
+    netlist = EXTRACTED / f"{name}.spice" if name.startswith("mustick_") else CASES / f"{name}.spice"
+    cell = Cell(name, inputs, ("Y",), (arc,), netlist)
     static = spice.parse_measures(spice.run_deck(decks.write_static(cell, corner, folder)), decks.static_names(cell))
     points = decks.table_points([slew], [load], static["cnode0"], corner.vdd, arc, static["iup0"], static["idown0"])
     p = points[0][0]
