@@ -58,7 +58,7 @@ def rc_point(tmp_path_factory):
     p = points[0][0]
     own = {name: measures[f"{name}_0_0"] for name in decks.TABLE_MEASURES}
     result = measure.figures(own, vdd=TT.vdd, load=load, second_start=p.second_start, end=p.end, first_rises=False,
-                             start=p.start)
+                             steps=p.edge_steps, start=p.start)
     return result, rc_hand(load, TT.vdd)
 
 
@@ -88,9 +88,9 @@ def good_measures():
             "iend": -1e-13, "ymid1": 0.01, "yend1": 0.01, "ymid2": 0.4, "yend2": 0.4}
 
 
-def figures(m):
-    return measure.figures(m, vdd=0.4, load=1e-15, second_start=10e-6, end=30e-6, first_rises=False, where="here",
-                           start=1e-6)
+def figures(m, steps=(1e-8, 1e-8)):
+    return measure.figures(m, vdd=0.4, load=1e-15, second_start=10e-6, end=30e-6, first_rises=False, steps=steps,
+                           where="here", start=1e-6)
 
 
 def test_energy_by_definition():
@@ -125,6 +125,23 @@ def test_point_just_past_each_limit_fails(change, message):
 def test_point_within_limits_passes():
     m = good_measures() | {"yend1": 0.01 + 0.0007, "iend": -1.2e-12}
     figures(m)
+
+
+# slew1 2e-7 s and slew2 8e-7 s span whole edges of 3.33e-7 and 1.33e-6 s
+@pytest.mark.parametrize("steps, message", [
+    ((2e-7 / 0.6 / 20 * 1.001, 1e-8), "slew1"), ((1e-8, 8e-7 / 0.6 / 20 * 1.001), "slew2"),
+    ((2e-7 / 0.6 / 20 * 0.999, 8e-7 / 0.6 / 20 * 0.999), None)])
+def test_a_step_just_past_and_just_inside_a_twentieth_of_each_edge(steps, message):
+    if message:
+        with pytest.raises(MeasureError, match=f"{message} of .* fewer than 20"):
+            figures(good_measures(), steps)
+    else:
+        figures(good_measures(), steps)
+
+
+def test_a_missing_edge_step_fails():
+    with pytest.raises(ValueError):
+        figures(good_measures(), (1e-8,))
 
 
 def test_missing_measure_fails():
@@ -317,7 +334,7 @@ def test_step_follows_the_shorter_edge_down_to_the_floor():
     # slow rise, fast fall: 38.5 us ramp, windows of 80 us and 7.28 ms
     long = decks.Point(23.1e-6, 3.16e-15, 80e-6, 7.28e-3)
     assert long.max_step == pytest.approx((long.stop - long.start) / 2000)
-    short = decks.Point(23.1e-6, 3.16e-15, 80e-6, 7.28e-3, edge=4e-6)
+    short = decks.Point(23.1e-6, 3.16e-15, 80e-6, 7.28e-3, first_edge=4e-6)
     cycle = short.stop - short.start
     assert short.max_step == pytest.approx(cycle / (2 * decks.POINTS_PER_WINDOW))
     assert short.max_step < long.max_step / 4
@@ -326,13 +343,96 @@ def test_step_follows_the_shorter_edge_down_to_the_floor():
 @pytest.mark.parametrize("edge, expected", [(1e-6, 1e-6 / 20), (2e-5, 1e-5 / 10)])
 def test_step_takes_the_least_bound(edge, expected):
     # ramp 1e-5 / 0.6, cycle about 2e-3
-    point = decks.Point(0.6e-5, 1e-15, 1e-3, 1e-3, edge=edge)
+    point = decks.Point(0.6e-5, 1e-15, 1e-3, 1e-3, first_edge=edge)
     assert point.max_step == pytest.approx(max(expected, (point.stop - point.start) / 10000))
 
 
 def test_point_takes_the_shorter_edge():
     point = decks.point(1e-6, 1e-15, 1e-15, 0.4, first_current=1e-9, second_current=1e-10)
     assert point.edge == pytest.approx(2e-15 * 0.4 / 1e-9)
+    assert (point.first_edge, point.second_edge) == (pytest.approx(8e-16 / 1e-9), pytest.approx(8e-16 / 1e-10))
+
+
+# time-point corners across a fast edge
+
+# the NOR2's first slew index into the least load at ss: a fall of 0.78 us beside a rise of 0.43 ms
+NOR2_FALL = decks.Point(1.59e-6, 0.5e-15, 18.327e-6, 8.5195e-3, first_edge=7.8386e-7, second_edge=4.25e-4)
+
+
+def test_a_fast_edge_beside_a_slow_one_gets_corners_at_a_twentieth_of_its_edge():
+    p = NOR2_FALL
+    assert p.max_step == pytest.approx((p.stop - p.start) / 10000)
+    start, spacing, count = p.corners[0]
+    assert start == p.origin and spacing == pytest.approx(p.first_edge / 20)
+    assert count * spacing == pytest.approx(p.ramp + 4 * p.first_edge, abs=spacing)
+    assert p.corners[1] is None
+    assert p.edge_steps == (pytest.approx(p.first_edge / 20), p.max_step)
+
+
+@pytest.mark.parametrize("share, corners", [(0.999, True), (1.001, False)])
+def test_corners_only_where_the_step_is_just_longer_than_the_edge_asks(share, corners):
+    floor = (1.02 * 18.327e-6 + 8.5195e-3) / 10000
+    # a ramp of 10 us, so that its tenth does not bind
+    p = decks.Point(6e-6, 0.5e-15, 18.327e-6, 8.5195e-3, first_edge=20 * floor * share, second_edge=4.25e-4)
+    assert (p.corners[0] is not None) is corners
+    assert p.edge_steps[0] <= p.first_edge / 20 * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("first_edge", [7.8386e-7, 4.25e-4])
+def test_the_second_edge_gets_its_own_corners_in_either_order(first_edge):
+    second_edge = 4.25e-4 if first_edge < 1e-5 else 7.8386e-7
+    windows = (18.327e-6, 8.5195e-3) if first_edge < 1e-5 else (8.5195e-3, 18.327e-6)
+    p = decks.Point(1.59e-6, 0.5e-15, *windows, first_edge=first_edge, second_edge=second_edge)
+    fast = 0 if first_edge < second_edge else 1
+    assert p.corners[fast][0] == (p.origin, p.second_start)[fast] and p.corners[1 - fast] is None
+
+
+def test_corners_under_a_slow_ramp_space_out_to_their_most():
+    p = decks.Point(38.3e-6, 0.5e-15, 80e-6, 8.6e-3, first_edge=7.8386e-7, second_edge=4.25e-4)
+    start, spacing, count = p.corners[0]
+    assert spacing == pytest.approx((p.ramp + 4 * p.first_edge) / decks.MOST_CORNERS)
+    assert count <= decks.MOST_CORNERS and spacing > p.first_edge / 20
+
+
+def slews(one, two):
+    return {"slew1_0_0": one, "slew2_0_0": two}
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_an_edge_shorter_than_its_estimate_is_narrowed_in_either_order(first):
+    # the NAND2's B input at tt, 55.8 ns into 0.5 fF, whose fall was shorter than its estimate
+    p = decks.Point(5.58e-8, 0.5e-15, 3e-6, 3e-6, first_edge=1.102e-7, second_edge=1.102e-7)
+    step = p.edge_steps[0 if first else 1]
+    short = 19.9 * step * 0.6
+    [[q]] = decks.narrowed([[p]], slews(short, 1e-6) if first else slews(1e-6, short))
+    narrowed, kept = (q.first_edge, q.second_edge) if first else (q.second_edge, q.first_edge)
+    assert narrowed == pytest.approx(decks.NARROWED * short / 0.6) and kept == 1.102e-7
+    assert q.edge_steps[0 if first else 1] <= short / 0.6 / 20
+
+
+def test_an_edge_just_long_enough_is_kept():
+    p = decks.Point(5.58e-8, 0.5e-15, 3e-6, 3e-6, first_edge=1.102e-7, second_edge=1.102e-7)
+    enough = 20.001 * max(p.edge_steps) * 0.6
+    assert decks.narrowed([[p]], slews(enough, enough)) == [[p]]
+
+
+def test_narrowing_without_a_slew_fails():
+    with pytest.raises(KeyError):
+        decks.narrowed([[NOR2_FALL]], {"slew1_0_0": 1e-7})
+
+
+def test_the_deck_sets_and_clears_each_points_corners(tmp_path):
+    cell = Cell("rc_inv", ("A",), ("Y",), (INVERTING,), CASES / "rc_inv.spice")
+    points = [[NOR2_FALL, decks.Point(1e-6, 1e-15, 1e-3, 1e-3, first_edge=1e-4, second_edge=1e-4)]]
+    text = decks.write_table(cell, SS, INVERTING, points, tmp_path).read_text()
+    alters = re.findall(r"^alter @vstep(\d)\[pwl\] = \[ (.*) \]$", text, re.MULTILINE)
+    assert [k for k, _ in alters] == ["1", "2", "1", "2"]
+    times = [[float(t) for t in corners.split()[::2]] for _, corners in alters]
+    assert all(b > a for one in times for a, b in zip(one, one[1:]))
+    start, spacing, count = NOR2_FALL.corners[0]
+    assert times[0][1:] == pytest.approx([start + n * spacing for n in range(count + 1)], rel=1e-11)
+    assert [len(one) for one in times[1:]] == [2, 2, 2] and all(one[0] == 0.0 for one in times)
+    assert max(len(corners.split()) for _, corners in alters) < 1000 - 5
 
 
 # table points against the same deck at a twentieth of the step
@@ -344,6 +444,24 @@ DRIVER_FALL = ("cm_inv_4", ("A",), INVERTING, 1.56e-5, 0.5e-15, TT)
 # the extracted cell, as the characteriser reads it
 NOR2_FIRST_POINT = ("mustick_pn_nor2_1", ("A", "B"), Arc("B", "Y", "negative_unate", "!A"), 1.59e-6, 0.5e-15, SS)
 EXTRACTED = Path(__file__).parents[1] / "build" / "extracted"
+
+
+def finer_corners(text, share=20, most=400):
+    """Each gap between the deck's time-point corners cut into share, spread over sources of at
+    most most corners each, since one alter line takes some 1,000 words."""
+    sources, alters = [], []
+    for line in re.findall(r"^alter @vstep\d\[pwl\] = \[ .* \]$", text, re.MULTILINE):
+        times = [float(t) for t in line.split("[ ")[1].removesuffix(" ]").split()[::2]][1:]
+        fine = [a + (b - a) * k / share for a, b in zip(times, times[1:]) for k in range(share)] + times[-1:]
+        parts = []
+        for first in range(0, len(fine), most):
+            name = f"vfine{len(sources) + 1}"
+            sources.append(f"{name.upper()} {name} 0 pwl(0 0 1 0)")
+            parts.append(f"alter @{name}[pwl] = [ 0 0 {' '.join(f'{t:.12g} 0' for t in fine[first:first + most])} ]")
+        alters.append((line, parts))
+    for line, parts in alters:
+        text = text.replace(line, "\n".join(parts), 1)
+    return text.replace("\n.control\n", "\n" + "\n".join(sources) + "\n.control\n", 1)
 
 
 @pytest.mark.parametrize("name, inputs, arc, slew, load, corner", [FAST_FALL, SLOW_RAMP, DRIVER_FALL, NOR2_FIRST_POINT],
@@ -371,6 +489,7 @@ def test_table_point_against_a_finer_step(tmp_path, name, inputs, arc, slew, loa
     text = coarse_text.replace(tran, f"tran {fine_step:.6g} {p.stop:.6g} 0 {fine_step:.6g}")
     text, stops = re.subn(r"stop after (\d+)", lambda m: f"stop after {40 * int(m[1])}", text)
     assert stops == 1
+    text = finer_corners(text)
     assert text != coarse_text
     deck.write_text(text)
     fine = spice.parse_measures(spice.run_deck(deck), names)

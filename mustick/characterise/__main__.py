@@ -71,6 +71,12 @@ def table(cell: Cell, corner: Corner, index: int, slews: list[float], loads: lis
     points = decks.table_points(slews, loads, node, corner.vdd, arc, up, down)
     deck = decks.write_table(cell, corner, arc, points, folder, options)
     measures = spice.parse_measures(spice.run_deck(deck), decks.table_names(slews, loads))
+    # an edge shorter than its estimate runs again at a twentieth of what it measured
+    narrowed = decks.narrowed(points, measures)
+    if narrowed != points:
+        points = narrowed
+        deck = decks.write_table(cell, corner, arc, points, folder, options)
+        measures = spice.parse_measures(spice.run_deck(deck), decks.table_names(slews, loads))
 
     rises = decks.first_output_rises(arc)
     tables = {key: [[0.0] * len(loads) for _ in slews] for key in
@@ -82,7 +88,7 @@ def table(cell: Cell, corner: Corner, index: int, slews: list[float], loads: lis
             own = {name: measures[name + tag] for name in decks.TABLE_MEASURES}
             where = f"{deck.name} slew {p.slew:g} s load {p.load:g} F"
             result = measure.figures(own, vdd=corner.vdd, load=p.load, second_start=p.second_start,
-                                     end=p.end, first_rises=rises, where=where, start=p.start)
+                                     end=p.end, first_rises=rises, steps=p.edge_steps, where=where, start=p.start)
             for edge in ("rise", "fall"):
                 tables[f"cell_{edge}_s"][i][j] = result.delay[edge]
                 tables[f"{edge}_transition_s"][i][j] = result.slew[edge]

@@ -12,7 +12,7 @@ from __future__ import annotations
 import math
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from mustick import spice
@@ -28,7 +28,14 @@ LEAD_SHARE = 0.02                 # steady time before the first edge, as a shar
 SETTLE_SHARE = 0.25               # least settling time after a ramp, as a share of the ramp
 POINTS_PER_WINDOW = 5000          # least step, as a share of a window
 AVERAGE_STEPS = 4                 # least time steps in a static-current average
-EDGE_STEPS = 20                   # time steps in the shorter estimated edge time
+EDGE_STEPS = measure.EDGE_STEPS   # time steps in each estimated edge time
+# A slow edge beside a fast one makes the cycle long, and its floor step can span the fast edge. Each
+# measured edge then gets time-point corners from its ramp's start, spaced by at most a twentieth of
+# its own edge time, through FINE_EDGES edge times after the ramp. Under a slow ramp the ramp sets
+# the output's edge, so the corners space out to MOST_CORNERS over the span.
+FINE_EDGES = 4
+MOST_CORNERS = 400                # of one edge; ngspice's alter takes some 1,000 words a line
+NARROWED = 0.9                    # of a measured edge that is shorter than its estimate, for the rerun
 # ngspice's default trtol of 7 let the floor step of a long cycle cross a fast edge in two steps:
 # mustick_pn_nand2_1's fall slew at ss read 14% long. At 0.5 the steps follow the edges.
 TRUNCATION_TOLERANCE = 0.5
@@ -165,11 +172,16 @@ class Point:
     load: float
     first_window: float           # from the first edge's start to the second's
     second_window: float          # from the second edge's start to the end
-    edge: float = math.inf        # the shorter estimated edge time of the two
+    first_edge: float = math.inf  # estimated edge times of the output's first and second edge
+    second_edge: float = math.inf
 
     @property
     def ramp(self) -> float:
         return self.slew / RAMP_SHARE
+
+    @property
+    def edge(self) -> float:
+        return min(self.first_edge, self.second_edge)
 
     # An identical conditioning cycle runs first, so that an inner node that is still moving
     # at the end of the second window (the middle of a series stack) starts the measured
@@ -208,6 +220,22 @@ class Point:
         cycle = self.stop - self.start
         return max(min(self.ramp / 10, cycle / 2000, self.edge / EDGE_STEPS), cycle / (2 * POINTS_PER_WINDOW))
 
+    @property
+    def corners(self) -> tuple:
+        """(start, spacing, count) of each measured edge's time-point corners, or None where the
+        deck's step is already as short."""
+        found = []
+        for start, edge in ((self.origin, self.first_edge), (self.second_start, self.second_edge)):
+            span = self.ramp + FINE_EDGES * edge
+            spacing = max(min(self.ramp / 10, edge / EDGE_STEPS), span / MOST_CORNERS)
+            found.append((start, spacing, math.ceil(span / spacing)) if spacing < self.max_step else None)
+        return tuple(found)
+
+    @property
+    def edge_steps(self) -> tuple:
+        """The longest time step across the first and the second measured edge."""
+        return tuple(self.max_step if one is None else one[1] for one in self.corners)
+
 
 def edge_time(load: float, node: float, vdd: float, current: float) -> float:
     if not current > 0:
@@ -222,7 +250,7 @@ def point(slew: float, load: float, node: float, vdd: float, first_current: floa
     ramp = slew / RAMP_SHARE
     edges = [edge_time(load, node, vdd, current) for current in (first_current, second_current)]
     windows = [ramp + max(SETTLE_WINDOWS * stages * edge, SETTLE_SHARE * ramp) for edge in edges]
-    return Point(slew, load, *windows, edge=min(edges))
+    return Point(slew, load, *windows, *edges)
 
 
 def average_start(end: float, tail: float, step: float) -> float:
@@ -250,6 +278,16 @@ def _ramp_source(name: str, node: str, vdd: float) -> str:
 def _cycles_source(name: str, node: str, vdd: float) -> str:
     return (f"{name} {node} 0 pwl(0 0 {{lead}} 0 {{lead + ramp}} {vdd:g} {{second}} {vdd:g} {{second + ramp}} 0 "
             f"{{origin}} 0 {{origin + ramp}} {vdd:g} {{second2}} {vdd:g} {{second2 + ramp}} 0)")
+
+
+def _step_corners(p: Point) -> list[str]:
+    """One flat source for each measured edge, whose corners are breakpoints: ngspice lands on each
+    and cuts its step to a tenth of the gap to the next. A point without corners clears them."""
+    lines = []
+    for k, one in enumerate(p.corners, 1):
+        times = [0.0, p.stop] if one is None else [0.0] + [one[0] + n * one[1] for n in range(one[2] + 1)]
+        lines.append(f"alter @vstep{k}[pwl] = [ {' '.join(f'{t:.12g} 0' for t in times)} ]")
+    return lines
 
 
 def _tran(p: Point, cycles: int = 1) -> list[str]:
@@ -316,6 +354,22 @@ def table_points(slews: list[float], loads: list[float], node: float, vdd: float
     return [[point(slew, load, node, vdd, first, second) for load in loads] for slew in slews]
 
 
+def narrowed(points: list[list[Point]], measures: dict) -> list[list[Point]]:
+    """The points again, each estimated edge that its measured slew shows to span fewer than
+    EDGE_STEPS of its step cut to NARROWED of the measured edge, so that the rerun keeps the rule."""
+    found = []
+    for i, row in enumerate(points):
+        found.append([])
+        for j, p in enumerate(row):
+            edges = [p.first_edge, p.second_edge]
+            for k, step in enumerate(p.edge_steps):
+                edge = measures[f"slew{k + 1}_{i}_{j}"] / measure.SLEW_SHARE
+                if edge < EDGE_STEPS * step:
+                    edges[k] = min(edges[k], NARROWED * edge)
+            found[-1].append(replace(p, first_edge=edges[0], second_edge=edges[1]))
+    return found
+
+
 def write_table(cell: Cell, corner: Corner, arc: Arc, points: list[list[Point]], folder: Path,
                 options: str = spice.OPTIONS) -> Path:
     vdd = corner.vdd
@@ -328,7 +382,8 @@ def write_table(cell: Cell, corner: Corner, arc: Arc, points: list[list[Point]],
     nets = {pin: f"side_{pin}" for pin in side} | {arc.related: "in", arc.pin: "out"}
     nets |= {pin: f"other_{pin}" for pin in cell.outputs if pin != arc.pin}
     nets |= {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
-    lines += [_instance("XDUT", cell, nets), "CL out 0 {cl}", "", ".control"]
+    lines += [_instance("XDUT", cell, nets), "CL out 0 {cl}", "VSTEP1 step1 0 pwl(0 0 1 0)", "VSTEP2 step2 0 pwl(0 0 1 0)",
+              "", ".control"]
 
     one, two = _edges(arc)
     span = {"rise": (low, high), "fall": (high, low)}
@@ -338,7 +393,7 @@ def write_table(cell: Cell, corner: Corner, arc: Arc, points: list[list[Point]],
             mid0 = average_start(p.origin, p.second_window - p.ramp, p.max_step)
             mid1 = average_start(p.second_start, p.first_window - p.ramp, p.max_step)
             mid2 = average_start(p.end, p.second_window - p.ramp, p.max_step)
-            lines += _set_point(p) + _tran(p, cycles=2)
+            lines += _set_point(p) + _step_corners(p) + _tran(p, cycles=2)
             lines += [
                 f"meas tran delay1{tag} trig v(in) val={half:g} rise=2 targ v(out) val={half:g} {one}=2",
                 f"meas tran slew1{tag} trig v(out) val={span[one][0]:g} {one}=2 targ v(out) val={span[one][1]:g} {one}=2",

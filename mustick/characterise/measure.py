@@ -14,6 +14,8 @@ from dataclasses import dataclass
 SETTLE_SHARE = 0.002              # of VDD, over the static-current average at the end of a window
 STATIC_AGREE = 0.02               # share of an edge's energy that the end state's unsettled current may move
 ENERGY_FLOOR = 1e-19              # J, below which that share does not matter
+EDGE_STEPS = 20                   # least time steps across an output edge
+SLEW_SHARE = 0.6                  # of an edge that its 20-80% slew spans, as for a straight ramp
 
 
 NAMES = ("delay1", "slew1", "delay2", "slew2", "input1", "input2", "cross1", "cross2", "q1", "q2", "qin1", "qin2",
@@ -33,14 +35,18 @@ class Figures:
 
 
 def figures(m: dict[str, float], *, vdd: float, load: float, second_start: float, end: float,
-            first_rises: bool, where: str = "", start: float = 0.0) -> Figures:
-    """Figures of one point; m holds the deck's TABLE_MEASURES for it, without the point's tag."""
+            first_rises: bool, steps: tuple, where: str = "", start: float = 0.0) -> Figures:
+    """Figures of one point; m holds the deck's TABLE_MEASURES for it, without the point's tag, and
+    steps the longest time step across its first and second edge."""
     if missing := [name for name in NAMES if name not in m]:
         raise MeasureError(f"{where}: missing measures {', '.join(missing)}")
     # a slow input can move the output past mid-supply before itself, so delays may be negative
-    for name in ("slew1", "slew2"):
+    for name, step in zip(("slew1", "slew2"), steps, strict=True):
         if not m[name] > 0:
             raise MeasureError(f"{where}: {name} is {m[name]:g} s, not positive")
+        if m[name] / SLEW_SHARE < EDGE_STEPS * step:
+            raise MeasureError(f"{where}: {name} of {m[name]:.6g} s spans fewer than {EDGE_STEPS} of its "
+                               f"{step:.6g} s steps over its whole edge")
     for window, (mid, last) in enumerate((("ymid1", "yend1"), ("ymid2", "yend2")), 1):
         if abs(m[mid] - m[last]) > SETTLE_SHARE * vdd:
             raise MeasureError(f"{where}: output not settled in window {window} "

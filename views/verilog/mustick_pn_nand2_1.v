@@ -30,9 +30,9 @@ module mustick_pn_nand2_1 (
 
     specify
         // A to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
-        if (B) (A -=> Y) = (4838.230:4838.230:1706230.000, 677.763:677.763:106918.000);
+        if (B) (A -=> Y) = (4838.230:4838.230:1706230.000, 678.007:678.007:107220.000);
         // B to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
-        if (A) (B -=> Y) = (5582.220:5582.220:1911960.000, 710.916:710.916:113686.000);
+        if (A) (B -=> Y) = (5582.220:5582.220:1911960.000, 711.060:711.060:113974.000);
     endspecify
 endmodule
 `endcelldefine

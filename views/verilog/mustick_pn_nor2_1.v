@@ -30,9 +30,9 @@ module mustick_pn_nor2_1 (
 
     specify
         // A to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
-        if (~B) (A -=> Y) = (2032.830:2032.830:454791.000, 621.533:621.533:95076.300);
+        if (~B) (A -=> Y) = (2032.830:2032.830:454791.000, 621.635:621.635:95099.100);
         // B to Y: cell_rise and cell_fall at 934 ns and 3.16 fF in the first library, at the same index in the others
-        if (~A) (B -=> Y) = (2017.380:2017.380:451762.000, 621.055:621.055:95014.600);
+        if (~A) (B -=> Y) = (2017.380:2017.380:451762.000, 621.158:621.158:95035.200);
     endspecify
 endmodule
 `endcelldefine
