@@ -25,8 +25,9 @@ OPTIONS = "abstol=1e-16 gmin=1e-16 reltol=1e-4"
 STEP_LIMIT = 20000
 
 MEASURE = re.compile(r"^mustick ([a-z0-9_]+) (\S+)$")
+# "alter: too many args" is all that ngspice says when it keeps a source's old vector
 NGSPICE_FAULT = re.compile(
-    r"error|fail|interrupted|abort|too small|singular|not available|unknown",
+    r"error|fail|interrupted|abort|too small|singular|not available|unknown|too many args",
     re.IGNORECASE,
 )
 # ngspice falls back to true gmin stepping after this notice, and a failure there is an error

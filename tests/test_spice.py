@@ -57,6 +57,13 @@ def test_ngspice_error_raises():
 
 
 
+def test_an_alter_that_ngspice_refused_raises():
+    text = "alter: too many args.\n" + GOOD
+
+    with pytest.raises(SpiceError, match="too many args"):
+        spice.parse_measures(text, pn_decks.dc_names(pn_cells.CELLS[pn_cells.INVERTER]))
+
+
 def test_header_refuses_an_unknown_corner():
     with pytest.raises(SpiceError, match="nokit"):
         spice.header("title", "nokit")
