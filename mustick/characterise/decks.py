@@ -22,7 +22,7 @@ from mustick.netlist import NetlistError, read_ports
 
 LITERAL = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-RAMP_SHARE = 0.6                  # a straight ramp spends 60% of its time between 20% and 80%
+RAMP_SHARE = measure.SLEW_SHARE   # a straight ramp spends 60% of its time between 20% and 80%
 SETTLE_WINDOWS = 20               # estimated edge times after each input edge
 LEAD_SHARE = 0.02                 # steady time before the first edge, as a share of its window
 SETTLE_SHARE = 0.25               # least settling time after a ramp, as a share of the ramp
@@ -363,9 +363,9 @@ def narrowed(points: list[list[Point]], measures: dict) -> list[list[Point]]:
         for j, p in enumerate(row):
             edges = [p.first_edge, p.second_edge]
             for k, step in enumerate(p.edge_steps):
-                edge = measures[f"slew{k + 1}_{i}_{j}"] / measure.SLEW_SHARE
-                if edge < EDGE_STEPS * step:
-                    edges[k] = min(edges[k], NARROWED * edge)
+                slew = measures[f"slew{k + 1}_{i}_{j}"]
+                if measure.edge_too_short(slew, step):
+                    edges[k] = min(edges[k], NARROWED * slew / measure.SLEW_SHARE)
             found[-1].append(replace(p, first_edge=edges[0], second_edge=edges[1]))
     return found
 

@@ -18,6 +18,11 @@ EDGE_STEPS = 20                   # least time steps across an output edge
 SLEW_SHARE = 0.6                  # of an edge that its 20-80% slew spans, as for a straight ramp
 
 
+def edge_too_short(slew: float, step: float) -> bool:
+    """Whether an output edge, its 20-80% slew over SLEW_SHARE, spans fewer than EDGE_STEPS steps."""
+    return slew / SLEW_SHARE < EDGE_STEPS * step
+
+
 NAMES = ("delay1", "slew1", "delay2", "slew2", "input1", "input2", "cross1", "cross2", "q1", "q2", "qin1", "qin2",
          "ilead", "isecond", "iend", "ymid1", "yend1", "ymid2", "yend2")
 
@@ -44,7 +49,7 @@ def figures(m: dict[str, float], *, vdd: float, load: float, second_start: float
     for name, step in zip(("slew1", "slew2"), steps, strict=True):
         if not m[name] > 0:
             raise MeasureError(f"{where}: {name} is {m[name]:g} s, not positive")
-        if m[name] / SLEW_SHARE < EDGE_STEPS * step:
+        if edge_too_short(m[name], step):
             raise MeasureError(f"{where}: {name} of {m[name]:.6g} s spans fewer than {EDGE_STEPS} of its "
                                f"{step:.6g} s steps over its whole edge")
     for window, (mid, last) in enumerate((("ymid1", "yend1"), ("ymid2", "yend2")), 1):

@@ -116,7 +116,7 @@ The figures were checked against four other sources.
 - The arcs check of `signoff run signoff/mustick.toml` simulates several points of each table again (`make test` at source commit d6d6b60). Pin capacitance and leakage agree within 0.3%. Delays and slews agree within 1.4% at tt and within 1.1% at ss, where the fall slew under a 1.06 ms input slew into 0.5 fF differs most (99.4 us in the table against 100.4 us in signoff's ngspice, -1.0%). The rise plus fall energy at the smallest slew and load is 0.3011 fJ in the Liberty file against 0.3007 fJ in signoff's ngspice at tt, and 0.3064 fJ against 0.3079 fJ at ss.
 - The test `test_rc_fixture_against_hand_calculation` characterises one point of a resistor-and-switch inverter and compares its delays, slews and energies with their closed form within 2%, one case per figure, and `test_rc_fixture_input_capacitance` compares pin capacitance the same way. All seven cases pass with the characteriser of source commit 93d230f (`make pytest` on that tree). The fixture's ideal switch closes at the first time point past 0.2 V, so its fall delay moves with the step grid. Its fast fall now gets time-point corners at a tenth of its ramp and reads 435.25 ps against the closed form's 435.55 ps; at the cycle's own step of 26.8 ps it read 425.1 ps (-2.4%).
 - The test `test_table_point_against_a_finer_step` runs four table points again with the same deck at a twentieth of the step, with the gaps between the time-point corners cut by 20 as well, and compares delays and slews within 2%. At ss they are a fall of the pseudo-NMOS NAND2 beside its slow rise (2.4 us, 3.16 fF) and the CMOS inverter under a 4.54 ms ramp into 0.5 fF, both from schematics with the drawn devices, and the extracted mustick_pn_nor2_1 from B at the first slew index into the least load (1.59 us, 0.5 fF); at tt, the drive-4 inverter under a 15.6 us ramp into 0.5 fF. With the characteriser of source commit 93d230f all four agree within 0.3%. Before it, the NOR2 point read its fall delay 1.469 us and its fall slew 570.6 ns against 1.570 us and 476.2 ns at the finer step.
-- Every delay and slew entry of the tables that the characteriser of source commit 93d230f wrote was compared with its own table deck rerun at a twentieth of the step, the corners' gaps cut by 20 as well (`make views` at that source, then a script run by hand, not committed, on the decks in build/char/runs). 23 of the 24 decks finished, 4,508 entries of both corners: the largest difference is 0.444%, a fall delay of mustick_cm_nor2_1 from A at tt at the first slew index into the least load (38.50 ns against 38.67 ns), and 0.290% for a pseudo-NMOS cell (mustick_pn_nor2_1's rise delay from A at ss at the same point). The deck of mustick_pn_nand2_1 from A at tt had not finished after 35 minutes and was stopped. At a twentieth of the step a pseudo-NMOS deck runs for half an hour to an hour on one core, so this comparison is not part of `make test`.
+- Every delay and slew entry of the tables that the characteriser of source commit 93d230f wrote was compared with its own table deck rerun at a twentieth of the step, the corners' gaps cut by 20 as well (`make views` at that source, then a script run by hand, not committed, on the decks in build/char/runs). All 24 decks, 4,704 entries of both corners, agree: the largest difference is 0.444%, a fall delay of mustick_cm_nor2_1 from A at tt at the first slew index into the least load (38.50 ns against 38.67 ns), and 0.290% for a pseudo-NMOS cell (mustick_pn_nor2_1's rise delay from A at ss at the same point). The deck of mustick_pn_nand2_1 from A at tt ran alone after the others (largest difference 0.050%). At a twentieth of the step a pseudo-NMOS deck runs for half an hour to an hour on one core, so this comparison is not part of `make test`.
 - On the previous sizing of all four cells (this one's three fingers of 0.5/0.35 against a 0.42/0.15 load), halving abstol and gmin moved no delay of any cell's tables by more than 0.032% (the largest, a fall delay of mustick_cm_nand2_1 from B). Run: `.venv/bin/python -m mustick.characterise --jobs 3 --out build/char_half --grid build/char --options "abstol=5e-17 gmin=5e-17 reltol=1e-4"` with the four cells and then `.venv/bin/python -m mustick.characterise.compare build/char build/char_half`, at source commit 77e8ed2. A change is taken against the larger of the entry and a hundredth of its table's largest delay, because entries near zero occur. It was not repeated on the present sizing, nor on the present tables at trtol 0.5.
 
 ## Ring oscillator
