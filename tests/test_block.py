@@ -108,11 +108,11 @@ def test_pre_drivers_follow_the_enable_stage_in_a_run():
     ring = build(["mustick_cm_inv_4"]).structures[0]
     stages = len(ring.loop)
     place = {one.name: k for k, one in enumerate(ring.instances)}
-    assert [one.name for one in ring.instances[:4]] == ["ring_cm_inv_4_s28", "ring_cm_inv_4_s00", "ring_cm_inv_4_s01",
-                                                       "ring_cm_inv_4_s27"]
+    assert [one.name for one in ring.instances[:4]] == [f"ring_cm_inv_4_s{stages - 1}", "ring_cm_inv_4_s00",
+                                                       "ring_cm_inv_4_s01", f"ring_cm_inv_4_s{stages - 2}"]
     assert sorted(place.values()) == list(range(stages)) and ring.fold == 0
     for (stage, _), (after, _) in zip(ring.loop, ring.loop[1:] + ring.loop[:1]):
-        assert abs(place[stage.name] - place[after.name]) <= (3 if after.name.endswith("s28") else 2)
+        assert abs(place[stage.name] - place[after.name]) <= (3 if after.name.endswith(f"s{stages - 1}") else 2)
 
 
 def test_cm_inv_16_ring_runs_out_along_one_row_and_back_along_the_next():
@@ -146,15 +146,15 @@ def test_ring_stages_follow_the_table(monkeypatch):
 
 def test_only_the_fast_cm_inverter_rings_are_longer_than_eleven():
     assert LEAST_RING_STAGES == 11
-    assert block.RING_STAGES == {"mustick_cm_inv_1": 25, "mustick_cm_inv_4": 29, "mustick_cm_inv_16": 45}
+    assert block.RING_STAGES == {"mustick_cm_inv_1": 35, "mustick_cm_inv_4": 41, "mustick_cm_inv_16": 45}
     assert block.RING_ROWS == {"mustick_cm_inv_16": 2}
 
 
 def test_cm_inv_4_ring_takes_its_enable_through_a_cm_inv_1():
     ring = build(["mustick_cm_inv_4"]).structures[0]
     cells = [stage.cell for stage, _ in ring.loop]
-    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_1"] + ["mustick_cm_inv_4"] * 27
-    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 14 + [1]
+    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_1"] + ["mustick_cm_inv_4"] * 39
+    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 20 + [1]
 
 
 def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_1_and_a_cm_inv_4():
@@ -290,7 +290,7 @@ def test_every_ring_readout_gate_lies_within_three_rows_of_its_inputs(tmp_path):
 def test_ring_rows_hold_each_merging_gate_after_its_first_input(tmp_path):
     rows = {name: [one.name for one in members] for name, members in ring_rows(build(EIGHT))}
     assert rows["ring_pn_inv"][:2] == ["mux_l3_4", "mux_ring_pn_inv"]
-    assert rows["ring_cm_inv"][:3] == ["mux_l5_1", "mux_ring_cm_inv", "ring_cm_inv_s24"]
+    assert rows["ring_cm_inv"][:3] == ["mux_l5_1", "mux_ring_cm_inv", "ring_cm_inv_s34"]
     assert rows["ring_cm_inv_16"][:2] == ["mux_ring_cm_inv_16", "ring_cm_inv_16_s44"]
     assert rows["ring_cm_inv_16_upper"][0] == "ring_cm_inv_16_s43" and list(rows)[-1] == "ring_cm_inv_16_upper"
     assert rows["taper"] == ["mux_l6_0", "taper_1", "taper_4", "taper_16"]

@@ -29,7 +29,7 @@ NOR = "mustick_cm_nor2_1"
 INV4 = "mustick_cm_inv_4"
 INV16 = "mustick_cm_inv_16"
 TAPER = (INV, INV4, INV16)
-RING_STAGES = {INV: 25, INV4: 29, INV16: 45}   # cell -> stages, where the readout needs more
+RING_STAGES = {INV: 35, INV4: 41, INV16: 45}   # cell -> stages, where the readout needs more
 RING_ROWS = {INV16: 2}            # cell -> rows of its ring, where one row would set the die's width
 READOUT = (INV, NAND, NOR, INV4, INV16)
 # An inverter ring's cm_nand2_1 enable stage pulls up slowly, and a large input after it answers

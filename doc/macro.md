@@ -68,7 +68,7 @@ These figures are from `make energy` in `.ci/run` on a clean clone of source com
 
 ## Placement and routing
 
-flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/views.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. The plan puts `out` on the die's left edge, on the met3 track nearest the middle of the taper's row, and the other pins go where OpenROAD's pin placer puts them. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own (the cm_inv_16 ring in two rows), stepping over the taps. The chains and banks take the bottom rows and the rings the rows above them. A ring's stages go in folded order (10, 0, 9, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits on the left beside the tap's stage. Where cells follow the enable stage before the ring's own, they follow it in a run (28, 0, 1, 27, 2, ... in the cm_inv_4 ring), so that the enable stage drives the shortest wire, and the stage before the tap's lies beyond that run. `RING_ROWS` gives the cm_inv_16 ring two rows, because its 45 stages in one row made the die 620.54 um wide (`make block` on the sources of 797fac4 with the count raised to 45, not committed). It runs out along its own row (44, 0, 1, ..., 21) and back along the row above (43, 42, ..., 22 from the left), so every stage lies beside the one it drives or above it at a row's end. A chain's or bank's first readout gate sits at the right end beside its last stage. The gates of the mux tree that merge rings sit at the left ends of the ring rows, and the taper's row lies among them, holding mux_l6_0, taper_1, taper_4 and taper_16 from the left (the readout document gives the order). The placer takes the decoder and the rest of the mux, the kit's fill cells close the rows, and the router uses met1 to met4.
+flow/macro.tcl is our own OpenROAD script. It reads the kit's technology and cell LEF and ours, makes the floorplan from the plan that mustick/macro/views.py writes, places the kit's tapvpwrvgnd_1 cells 14 um apart, and builds the power grid from met1 followpins and 1.6 um met4 straps, which are the block's supply pins. The plan puts `out` on the die's left edge, on the met3 track nearest the middle of the taper's row, and the other pins go where OpenROAD's pin placer puts them. Each ring, chain and bank is then placed as one abutted run of cells in a row of its own (the cm_inv_16 ring in two rows), stepping over the taps. The chains and banks take the bottom rows and the rings the rows above them. A ring's stages go in folded order (10, 0, 9, 1, ...), so that every stage lies next to or one cell from the one it drives, and the readout's first gate sits on the left beside the tap's stage. Where cells follow the enable stage before the ring's own, they follow it in a run (40, 0, 1, 39, 2, ... in the cm_inv_4 ring), so that the enable stage drives the shortest wire, and the stage before the tap's lies beyond that run. `RING_ROWS` gives the cm_inv_16 ring two rows, because its 45 stages in one row made the die 620.54 um wide (`make block` on the sources of 797fac4 with the count raised to 45, not committed). It runs out along its own row (44, 0, 1, ..., 21) and back along the row above (43, 42, ..., 22 from the left), so every stage lies beside the one it drives or above it at a row's end. A chain's or bank's first readout gate sits at the right end beside its last stage. The gates of the mux tree that merge rings sit at the left ends of the ring rows, and the taper's row lies among them, holding mux_l6_0, taper_1, taper_4 and taper_16 from the left (the readout document gives the order). The placer takes the decoder and the rest of the mux, the kit's fill cells close the rows, and the router uses met1 to met4.
 
 Tapcell sets a row's taps 60 sites (27.6 um) apart, offset by half a pitch from the next row's, and those of the first and last rows 30 sites apart. The plan does not know their offsets. A cell of more than half a pitch steps over most taps, so the plan sizes the rows for the worst offset of the taps. The logic rows are the last, so the structures' rows have the wider pitch except the first.
 
