@@ -167,8 +167,10 @@ readout-sweep: build/block/mustick_macro.odb $(EXTRACTED) $(CELLS:%=cells/%/cell
 		--out build/sweep/rings --report build/sweep/rings.md $(CELLS)
 	$(SWEEP) --ring ring_cm_inv_16 --process tt --process ss --vdd 0.40 --out build/sweep/inv_16 --report build/sweep/inv_16.md $(CELLS)
 	$(SWEEP) --ring ring_cm_inv_16 --process ff --vdd 0.50 --out build/sweep/inv_16_ff --report build/sweep/inv_16_ff.md $(CELLS)
-	$(SWEEP) --ring ring_cm_inv_4 --ring ring_cm_inv_16 --process ff --vdd 0.40 --samples 150 \
+	$(SWEEP) --ring ring_cm_inv --ring ring_cm_inv_4 --process ff --vdd 0.40 --samples 600 \
 		--out build/sweep/ff_cold --report build/sweep/ff_cold.md $(CELLS)
+	$(SWEEP) --ring ring_cm_inv_16 --process ff --vdd 0.40 --samples 300 \
+		--out build/sweep/inv_16_ff_cold --report build/sweep/inv_16_ff_cold.md $(CELLS)
 
 signoff: $(SPICE) $(GDS) $(LEF) $(LIBS) $(VERILOG) block
 	signoff run signoff/mustick.toml

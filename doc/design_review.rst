@@ -644,6 +644,12 @@ In this run that is the stopped current less two loads' current, 1.4 pA.
      - A cm_inv_1 after the enable stage; a 45-stage cm_inv_16 ring in two
        rows.
      - The readout sweep's ff commands.
+   * - MY-5
+     - high
+     - The cm_inv and cm_inv_4 rings' readout failed at ff, 0.40 V, -40 C in
+       2 and 3 of 600 samples.
+     - Rings of 35 and 41 stages.
+     - The readout sweep's 600 samples at ff, 0.40 V, -40 C.
 
 Second review of the plan
 -------------------------

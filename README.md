@@ -2,7 +2,7 @@
 
 mustick is a set of SKY130 standard cells and test structures for a shuttle run. It compares sub-threshold (0.40 to 0.50 V) pseudo-NMOS gates with a grounded PMOS load, static CMOS gates and null-convention threshold gates, with numbers after extraction, at corners and under mismatch. Every cell sits in the sky130_fd_sc_hd row (site unithd, 2.72 um high), so it abuts the kit's cells and uses the kit's tap and fill cells.
 
-The library holds the pseudo-NMOS cells mustick_pn_inv_1, mustick_pn_nand2_1 and mustick_pn_nor2_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study, with mustick_cm_inv_4 and mustick_cm_inv_16, the taper that drives the macro's output into 100 fF. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the output-low rows of the three pseudo-NMOS cells in one deck, every vector that pulls a cell's output low applied to the same instance, with our own row for each of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for each pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output through the taper, with `read_en` holding every structure's first readout gate still while the ring currents are measured, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds each pseudo-NMOS cell's ring to the period that the Liberty tables predict. The readout bench holds the frequency at the macro's output to the selected ring's own with 100 fF on it, and every readout node to within 10% of both rails while the ring runs, nominally for every ring at both corners and for the cm_inv ring in 30 mismatch samples at ss, and the readout sweep (`make readout-sweep`, a recorded run outside `make test`) does the same for every ring under mismatch at tt, ss and ff, 0.40 and 0.50 V, -40 and 100 C (the cm_inv_16 ring at -40 C only), in 30 samples and, for the cm_inv_4 and cm_inv_16 rings at ff, 0.40 V and -40 C, in 150. The energy bench compares a ring's energy per cycle as silicon will measure it with the ring's own supply energy.
+The library holds the pseudo-NMOS cells mustick_pn_inv_1, mustick_pn_nand2_1 and mustick_pn_nor2_1 and the static CMOS cells mustick_cm_inv_1, mustick_cm_nand2_1 and mustick_cm_nor2_1, which build the test macro's readout and are the CMOS twins of the study, with mustick_cm_inv_4 and mustick_cm_inv_16, the taper that drives the macro's output into 100 fF. Every cell is characterised at both corners of the specification into views/lib, with a Verilog model in views/verilog. Each cell is sized by a sweep (mustick/sizing) that judges its static levels under mismatch at every Liberty corner of the library, present and planned (tt, ss, ff and sf at 0.40 V, tt at 0.50 V), from -40 to 100 C, and a CMOS cell also at fs, and that confirms its choice on 1,000 samples outside signoff's seeds. The vol bench holds the output-low rows of the three pseudo-NMOS cells in one deck, every vector that pulls a cell's output low applied to the same instance, with our own row for each of 200 mismatch samples at tt and 100 C beside the specification's at ss, and the settling bench holds each CMOS cell's output within 10% of a rail at the skew corners sf and fs, nominally and in signoff's 200 mismatch samples at 100 C. The test macro mustick_macro holds a ring oscillator and a 16-stage delay chain for every cell and a 16-cell static-current bank for each pseudo-NMOS one, selected by a decoder and a mux tree of the CMOS cells onto one output through the taper, with `read_en` holding every structure's first readout gate still while the ring currents are measured, and is placed and routed by our own OpenROAD flow (doc/macro.md). The ro bench holds each pseudo-NMOS cell's ring to the period that the Liberty tables predict. The readout bench holds the frequency at the macro's output to the selected ring's own with 100 fF on it, and every readout node to within 10% of both rails while the ring runs, nominally for every ring at both corners and for the cm_inv ring in 30 mismatch samples at ss, and the readout sweep (`make readout-sweep`, a recorded run outside `make test`) does the same for every ring under mismatch at tt, ss and ff, 0.40 and 0.50 V, -40 and 100 C (the cm_inv_16 ring at -40 C only), in 30 samples and, at ff, 0.40 V and -40 C, in 600 for the cm_inv and cm_inv_4 rings and 300 for the cm_inv_16 ring. The energy bench compares a ring's energy per cycle as silicon will measure it with the ring's own supply energy.
 
 ## Set-up
 
@@ -33,10 +33,10 @@ These times are from source commit 29c8747 on an 8-core machine held to two core
 
 ## Known limits
 
-- The ring lengths (25, 29 and 45 stages for the cm_inv, cm_inv_4 and cm_inv_16 rings, 11 for the others) were checked with the readout's mux tree as it is now. The XOR2 and TH22 structures will change the tree's shape, and the readout document (section Ring lengths) says what must then be run again.
+- The ring lengths (35, 41 and 45 stages for the cm_inv, cm_inv_4 and cm_inv_16 rings, 11 for the others) were checked with the readout's mux tree as it is now. The XOR2 and TH22 structures will change the tree's shape, and the readout document (section Ring lengths) says what must then be run again.
 - A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
 - mustick_pn_nand2_1 holds its high level under mismatch at every corner of release 1, but not at sf and -40 C, a Liberty corner of release 2: 472 of the sizing sweep's 1,000 samples fall below 90% of VDD there with A high and B low (`python -m mustick.sizing.pn --cell mustick_pn_nand2_1` at a598ade, the cell's notes and planned:sizing:pn_nand2_1_high_level in signoff/pending). The sweep judges the high level nominally and reports its spread.
-- The readout is not assured at the skewed corners. At sf, 0.40 V and -40 C the cm_inv ring's edges fail to reach `out` in some mismatch samples: on the block of source commit 41ea75d, 10 of 30 samples lost the ring by the sweep's limits, and in 2 of them `out` stopped (the readout sweep's decks for `--process sf --vdd 0.40 --temp -40 --ring ring_cm_inv` at source commit 7f0d38d, rerun by hand at a tenth of their time step, which at sf is too coarse for the ring's edges).
+- The readout is not assured at the skewed corners. At sf, 0.40 V and -40 C the cm_inv ring's edges fail to reach `out` in some mismatch samples: on the block of source commit 41ea75d, with the cm_inv ring at 25 stages (not run again at its 35), 10 of 30 samples lost the ring by the sweep's limits, and in 2 of them `out` stopped (the readout sweep's decks for `--process sf --vdd 0.40 --temp -40 --ring ring_cm_inv` at source commit 7f0d38d, rerun by hand at a tenth of their time step, which at sf is too coarse for the ring's edges).
 - Two table points stand open in signoff/pending as signoff's own: mustick_cm_inv_1's fall delay at ss under the 4.54 ms input slew into 0.5 fF, and mustick_cm_inv_4's fall slew at tt under the 15.6 us input slew into 0.5 fF. signoff's arcs decks run with reltol 1e-3 and a looser abstol than ours and read them 7.0% and 5.3% off, and the same decks at our tolerances or a finer step give the tables' figures.
 
 ## Tools

@@ -39,7 +39,7 @@ The SPICE subcircuit takes its pins in this order, with the bus bit by bit (sel0
 
 Codes 19 to 63 select nothing and hold `out` low. Later cells join in the Makefile's order, so their codes follow. A structure's name carries the cell's drive when it is above 1 (ring_cm_inv_4). The 19 structures hold 330 cells, and the decoder, enable gating, read gating, mux and taper another 135, all of them ours.
 
-Every ring has an odd number of inverting stages, at least 11, the enable stage included. `RING_STAGES` in mustick/macro/block.py gives a cell more stages where the readout needs them under mismatch. It gives the cm_inv ring 25, the cm_inv_4 ring 29 and the cm_inv_16 ring 45, and every other ring has 11. The readout document (section Ring lengths) gives the runs behind these counts. The stopped-state table, the folded placement order, `conducting_loads` and the ro bench's rings all follow the count. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for a NAND2, low for a NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage, so an 11-stage ring has 10 stages of the cell. The cm_inv_4 and cm_inv_16 rings put a cm_inv_1 after their enable stage, and the cm_inv_16 ring a cm_inv_4 after that, in the taper's order. The cm_nand2_1 enable stage pulls up slowly, and a large input after it answers with a slow fall, so the two skew the duty of every node of the ring the same way, and the readout narrows the short phase further (the readout document, section Mismatch). A cm_nand2_1 alone would also drive the 30 fF of a cm_inv_16 input, past its load index. A NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line. A NOR2 ring takes the inverse of that, made by a NAND2 of `en` and the active-high select line.
+Every ring has an odd number of inverting stages, at least 11, the enable stage included. `RING_STAGES` in mustick/macro/block.py gives a cell more stages where the readout needs them under mismatch. It gives the cm_inv ring 35, the cm_inv_4 ring 41 and the cm_inv_16 ring 45, and every other ring has 11. The readout document (section Ring lengths) gives the runs behind these counts. The stopped-state table, the folded placement order, `conducting_loads` and the ro bench's rings all follow the count. A cell with a spare input takes the enable on it in every stage, in the sense that holds its output still (high for a NAND2, low for a NOR2), so a stopped ring sits in one state that does not depend on when `en` fell. An inverter ring takes its enable through one cm_nand2 stage, so an 11-stage ring has 10 stages of the cell. The cm_inv_4 and cm_inv_16 rings put a cm_inv_1 after their enable stage, and the cm_inv_16 ring a cm_inv_4 after that, in the taper's order. The cm_nand2_1 enable stage pulls up slowly, and a large input after it answers with a slow fall, so the two skew the duty of every node of the ring the same way, and the readout narrows the short phase further (the readout document, section Mismatch). A cm_nand2_1 alone would also drive the 30 fF of a cm_inv_16 input, past its load index. A NOR2 ring takes the inverted enable, so it runs only while it is selected and `en` is high. The enable of ring C is `en` AND code C, made by a NOR2 of `en`'s inverse and the active-low select line. A NOR2 ring takes the inverse of that, made by a NAND2 of `en` and the active-high select line.
 
 The decoder predecodes sel[1:0] and sel[3:2] into four active-low lines each (NAND2) and sel[5:4] into four active-high lines (a NOR2 of the opposite literals, so one gate as well). A NOR2 joins the first two, and a NAND2 of that and the third gives the active-low select line of each used code and, through an inverter where a structure needs it, the active-high one. `chain_in` reaches a chain or bank through a NOR2 with its active-low select line, so a deselected chain's input stays low and toggling `chain_in` changes no other structure. A bank joins every input of each copy to that drive, so its joined output is low while `chain_in` is high and the bank is selected.
 
@@ -61,10 +61,10 @@ The frequency is read with `read_en` high, and both currents are taken with `rea
 
 | ring | frequency at out | running current | stopped current | conducting loads and one load's current | silicon method | direct | difference | readout with `read_en` high |
 |---|---|---|---|---|---|---|---|---|
-| ring_pn_inv | 64.24 kHz | 7.024 nA | 6.108 nA | 5 x 1.197 nA | 42.96 fJ | 42.86 fJ | +0.23% | 27.77 fJ (64.8% of the ring's) |
-| ring_cm_inv | 123.6 kHz | 4.919 nA | 0.183 nA | none | 15.32 fJ | 15.54 fJ | -1.38% | 28.04 fJ (180.5% of the ring's) |
+| ring_pn_inv | 62.03 kHz | 7.024 nA | 6.108 nA | 5 x 1.197 nA | 44.49 fJ | 44.39 fJ | +0.22% | 27.58 fJ (62.1% of the ring's) |
+| ring_cm_inv | 90.58 kHz | 5.011 nA | 0.213 nA | none | 21.19 fJ | 21.62 fJ | -2.01% | 27.83 fJ (128.7% of the ring's) |
 
-These figures are from `make energy` in `.ci/run` on a clean clone of source commit 41ea75d, held to 2 cores, where its two ring decks took 5.4 s and 4.2 s. The last column is the extra supply energy per cycle with `read_en` high. Had the running current been taken with `read_en` high, the CMOS ring would read 43.4 fJ and the pseudo-NMOS ring 70.7 fJ, a CMOS-to-pseudo-NMOS ratio of 0.61 instead of 0.36. As a check on the direct figure, the sum of C VDD^2 over the cm_inv ring's 25 nets (routed wire and the Liberty input capacitance of each net's gates) is 9.88 fJ, and the direct figure is 1.57 times that. The sum leaves out drain and in-cell wiring capacitance and the current through both devices during the slow edges, and the bench fails when the ratio lies outside 1 to 2, which catches a factor of 2 either way.
+These figures are from `make energy` in `.ci/run` on a clean clone of source commit b345504, held to 2 cores, where its two ring decks took 6.0 s and 8.6 s. The last column is the extra supply energy per cycle with `read_en` high. Had the running current been taken with `read_en` high, the CMOS ring would read 49.0 fJ and the pseudo-NMOS ring 72.1 fJ, a CMOS-to-pseudo-NMOS ratio of 0.68 instead of 0.48. As a check on the direct figure, the sum of C VDD^2 over the cm_inv ring's 35 nets (routed wire and the Liberty input capacitance of each net's gates) is 13.57 fJ, and the direct figure is 1.59 times that. The sum leaves out drain and in-cell wiring capacitance and the current through both devices during the slow edges, and the bench fails when the ratio lies outside 1 to 2, which catches a factor of 2 either way.
 
 ## Placement and routing
 
@@ -74,22 +74,22 @@ Tapcell sets a row's taps 60 sites (27.6 um) apart, offset by half a pitch from 
 
 The flow resizes, buffers, moves and removes nothing, and it stops with an error if any cell of the netlist was changed or the router leaves a violation. A long met1 run to a gate can break the side-area antenna ratio, so after global routing OpenROAD's repair_antennas breaks such a run with a jumper to a higher layer. It inserts no diode, because a diode is a device that no schematic here holds. Without that step, `make block` on the sources of 6a3bc8e stopped on the read line of chain_cm_inv_16 (read_18), whose met1 side-area ratio was 814 against 400 in a die of 460 um, when mustick_cm_inv_16 was 30 sites wide and fitted only once between two taps. OpenROAD's antenna check then reads the gate and diffusion areas that our LEF gives each pin, and the flow stops on any violation, on a report it cannot read, and on a routed input pin that the check did not see (a cell LEF without ANTENNAGATEAREA). flow/stream.py writes the GDS from the DEF with each cell's own GDS, ours and the kit's.
 
-The block that `make block` built in `.ci/run` on a clean clone of source commit 41ea75d has a die of 325.68 by 73.44 um in 23 rows of 684 sites: one row for each of the 19 structures, a second for the cm_inv_16 ring, one for the taper and two for the decoder and the rest of the mux. It holds 465 of our cells, 275 taps and 1,949 fill cells. The upper row of ring_cm_inv_16 sets the row length, with 22 cells of 24 sites. In that run global routing found no antenna violation, so no jumper was inserted, and the router and the antenna check (729 gate pins on 429 nets) left no violation. `make logic` passed on its netlist, and the same run's `signoff run signoff/mustick.toml` passed its routed check on the GDS: KLayout's and Magic's DRC of the whole GDS, LVS of its 3454 devices against our schematics, and every cell used as now drawn.
+The block that `make block` built in `.ci/run` on a clean clone of source commit b345504 has a die of 325.68 by 73.44 um in 23 rows of 684 sites: one row for each of the 19 structures, a second for the cm_inv_16 ring, one for the taper and two for the decoder and the rest of the mux. It holds 487 of our cells, 275 taps and 1,925 fill cells. The upper row of ring_cm_inv_16 sets the row length, with 22 cells of 24 sites. In that run global routing found no antenna violation, so no jumper was inserted, and the router and the antenna check (751 gate pins on 451 nets) left no violation. `make logic` passed on its netlist, and the same run's `signoff run signoff/mustick.toml` passed its routed check on the GDS: KLayout's and Magic's DRC of the whole GDS, LVS of its 3570 devices against our schematics, and every cell used as now drawn.
 
 The routed block's extraction (OpenROAD's extract_parasitics with the platform's rules, in the same `make block`) gives each ring net's wire capacitance, read from build/block/mustick_macro.spef with the reader that the benches use. The last column gives the net from each ring's first readout gate to the mux tree.
 
 | ring | stages | least (fF) | most (fF) | mean (fF) | tap (fF) | first readout gate's output (fF) |
 |---|---|---|---|---|---|---|
-| ring_pn_inv | 11 | 0.40 | 1.26 | 0.77 | 0.59 | 0.38 |
-| ring_pn_nand2 | 11 | 1.12 | 1.95 | 1.47 | 1.12 | 1.00 |
-| ring_pn_nor2 | 11 | 0.62 | 1.99 | 1.34 | 1.29 | 0.40 |
-| ring_cm_inv | 25 | 0.13 | 0.89 | 0.60 | 0.62 | 0.94 |
-| ring_cm_nand2 | 11 | 0.41 | 1.35 | 0.97 | 1.02 | 0.50 |
-| ring_cm_nor2 | 11 | 0.51 | 1.30 | 1.00 | 1.01 | 0.78 |
-| ring_cm_inv_4 | 29 | 0.20 | 2.61 | 1.13 | 0.95 | 0.26 |
-| ring_cm_inv_16 | 45 | 0.08 | 3.73 | 1.29 | 1.18 | 0.46 |
+| ring_pn_inv | 11 | 0.39 | 1.26 | 0.93 | 0.77 | 0.36 |
+| ring_pn_nand2 | 11 | 1.01 | 2.42 | 1.44 | 1.03 | 1.12 |
+| ring_pn_nor2 | 11 | 0.88 | 1.99 | 1.46 | 1.55 | 0.36 |
+| ring_cm_inv | 35 | 0.13 | 1.13 | 0.58 | 0.62 | 0.93 |
+| ring_cm_nand2 | 11 | 0.77 | 1.59 | 1.13 | 0.78 | 0.49 |
+| ring_cm_nor2 | 11 | 0.55 | 1.30 | 1.00 | 1.02 | 0.73 |
+| ring_cm_inv_4 | 41 | 0.20 | 2.40 | 1.20 | 0.94 | 0.24 |
+| ring_cm_inv_16 | 45 | 0.08 | 2.99 | 1.23 | 1.27 | 0.40 |
 
-The cm_inv_16 ring's nets take 0.48 to 3.73 fF in its upper row and 0.08 to 1.27 fF in its lower row, where the least is the net from its cm_inv_1 to its cm_inv_4, which abut. Above the mux tree, the tree's last net (mux_l6_0) has 0.22 fF of wire, and the taper's nets taper_1, taper_4 and `out` have 0.13, 0.28 and 2.91 fF. Beyond the pin, `out` drives the 100 fF that the architecture states for the chip-level wire and level shifter. The longest net of the mux tree is mux_l5_0 (11.93 fF), which merges the chains and banks and carries no ring, and the longest on a ring's path is mux_l4_3 (1.29 fF).
+The cm_inv_16 ring's nets take 0.43 to 2.99 fF in its upper row and 0.08 to 2.03 fF in its lower row, where the least is the net from its cm_inv_1 to its cm_inv_4, which abut. Above the mux tree, the tree's last net (mux_l6_0) has 0.22 fF of wire, and the taper's nets taper_1, taper_4 and `out` have 0.13, 0.28 and 1.80 fF. Beyond the pin, `out` drives the 100 fF that the architecture states for the chip-level wire and level shifter. The longest net of the mux tree is mux_l5_0 (12.92 fF), which merges the chains and banks and carries no ring, and the longest on a ring's path is mux_l4_3 (1.28 fF).
 
 The readout bench uses every net's routed capacitance.
 
@@ -106,7 +106,7 @@ The ro bench (mustick/benches/ro, run by signoff once per corner as `python -m m
 | | | | ring_pn_nand2 | 19.18 ms | 19.71 ms | 2.75% | 0.0027% of VDD |
 | | | | ring_pn_nor2 | 6.228 ms | 6.402 ms | 2.79% | 0.015% of VDD |
 
-The specification's limit on the error is 10%, and on the stopped state 10% of VDD. These figures are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit 41ea75d, held to 2 cores, with the 11-stage rings. Of the three rings the NAND2 ring is the slowest at both corners and the inverter ring the fastest. At tt the window holds about 8.5 periods of the NAND2 ring, where a window sized from ss alone would hold about 2,600.
+The specification's limit on the error is 10%, and on the stopped state 10% of VDD. These figures are from `signoff run signoff/mustick.toml` in `.ci/run` on a clean clone of source commit b345504, held to 2 cores, with the 11-stage rings. Of the three rings the NAND2 ring is the slowest at both corners and the inverter ring the fastest. At tt the window holds about 8.5 periods of the NAND2 ring, where a window sized from ss alone would hold about 2,600.
 
 The fault entries tests/faults/pn_inv_load_gate_to_output.patch, pn_nand2_load_gate_to_output.patch and pn_nor2_load_gate_to_output.patch each tie one cell's load gate to Y in the schematic and the stick diagram, so the cell still matches in LVS. In the same run each fault was caught by its own ring's agreement row (spec:pn_inv_ro_agreement, spec:pn_nand2_ro_agreement and spec:pn_nor2_ro_agreement), with an error of 100 at both corners, which the bench prints when the tap makes fewer than two whole periods.
 
@@ -114,15 +114,15 @@ The second run of the same rings, `make routed-rings` (`python -m mustick.benche
 
 | ring | corner | simulated period, stated load | simulated period, routed load | Liberty's prediction, routed load | error, routed load |
 |---|---|---|---|---|---|
-| ring_pn_inv | tt_025C_0v40 | 16.37 us | 15.60 us | 16.64 us | 6.68% |
-| ring_pn_inv | ss_n40C_0v40 | 2.727 ms | 2.592 ms | 2.714 ms | 4.68% |
-| ring_pn_nand2 | tt_025C_0v40 | 61.99 us | 70.79 us | 73.63 us | 4.01% |
-| ring_pn_nand2 | ss_n40C_0v40 | 19.18 ms | 21.96 ms | 22.42 ms | 2.11% |
-| ring_pn_nor2 | tt_025C_0v40 | 31.75 us | 34.74 us | 36.39 us | 4.73% |
-| ring_pn_nor2 | ss_n40C_0v40 | 6.228 ms | 6.838 ms | 7.009 ms | 2.51% |
+| ring_pn_inv | tt_025C_0v40 | 16.37 us | 16.15 us | 17.17 us | 6.30% |
+| ring_pn_inv | ss_n40C_0v40 | 2.727 ms | 2.687 ms | 2.804 ms | 4.37% |
+| ring_pn_nand2 | tt_025C_0v40 | 61.99 us | 70.31 us | 73.24 us | 4.16% |
+| ring_pn_nand2 | ss_n40C_0v40 | 19.18 ms | 21.81 ms | 22.28 ms | 2.18% |
+| ring_pn_nor2 | tt_025C_0v40 | 31.75 us | 35.79 us | 37.43 us | 4.61% |
+| ring_pn_nor2 | ss_n40C_0v40 | 6.228 ms | 7.050 ms | 7.221 ms | 2.43% |
 
-These are from `make routed-rings` in the same run at 41ea75d, which wrote build/ro/report.md. The inverter's routed ring nets average 0.77 fF, and with them its ring runs about 5% faster than with the stated 1 fF at both corners. The NAND2's and NOR2's average 1.47 fF and 1.34 fF, and those rings run about 14% and 10% slower. Keeping the ring nets this short is the reason for placing each ring as one folded, abutted group. The step was checked on the inverter ring alone, at 951d152. There, halving it (`--finer 2` against `--finer 1`) moved no period by more than 0.08%.
+These are from `make routed-rings` in the same run at b345504, which wrote build/ro/report.md. The inverter's routed ring nets average 0.93 fF, and with them its ring runs 1.3% faster at tt and 1.5% at ss than with the stated 1 fF. The NAND2's and NOR2's average 1.44 fF and 1.46 fF, and those rings run about 14% and 13% slower. Keeping the ring nets this short is the reason for placing each ring as one folded, abutted group. The step was checked on the inverter ring alone, at 951d152. There, halving it (`--finer 2` against `--finer 1`) moved no period by more than 0.08%.
 
 ## Readout
 
-The readout bench (mustick/benches/readout, run by signoff once per corner) simulates each ring with its path to `out` and 100 fF on it, and then the whole macro with the fastest ring selected. It holds the frequency at `out` to the ring's own within 1% (readout_frequency), every readout node to within 10% of both rails while the ring runs (readout_swing), and every ring net of every deselected ring to its stopped level within 10% of VDD (readout_deselected_stopped). Its mismatch rows (readout_frequency_mismatch and readout_swing_mismatch) hold the cm_inv ring to the same limits in 30 mismatch samples at ss_n40C_0v40. The readout document describes the bench, the swing rule, the readout sweep under mismatch and the ring lengths, with each ring's figures at both corners. In `.ci/run` on a clean clone of source commit 41ea75d every ring read within 0.028% at `out`, every readout node swung to both rails, every readout node of the cm_inv ring swung to both rails in all 30 mismatch samples, and no deselected ring net moved further than 0.30% of VDD from its stopped level.
+The readout bench (mustick/benches/readout, run by signoff once per corner) simulates each ring with its path to `out` and 100 fF on it, and then the whole macro with the fastest ring selected. It holds the frequency at `out` to the ring's own within 1% (readout_frequency), every readout node to within 10% of both rails while the ring runs (readout_swing), and every ring net of every deselected ring to its stopped level within 10% of VDD (readout_deselected_stopped). Its mismatch rows (readout_frequency_mismatch and readout_swing_mismatch) hold the cm_inv ring to the same limits in 30 mismatch samples at ss_n40C_0v40. The readout document describes the bench, the swing rule, the readout sweep under mismatch and the ring lengths, with each ring's figures at both corners. In `.ci/run` on a clean clone of source commit b345504 every ring read within 0.064% at `out`, every readout node swung to both rails, every readout node of the cm_inv ring swung to both rails in all 30 mismatch samples, and no deselected ring net moved further than 0.30% of VDD from its stopped level.
