@@ -153,8 +153,9 @@ def test_only_the_fast_cm_inverter_rings_are_longer_than_eleven():
 def test_cm_inv_4_ring_takes_its_enable_through_a_cm_inv_1():
     ring = build(["mustick_cm_inv_4"]).structures[0]
     cells = [stage.cell for stage, _ in ring.loop]
-    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_1"] + ["mustick_cm_inv_4"] * 39
-    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * 20 + [1]
+    stages = ring_stages("mustick_cm_inv_4")
+    assert cells == ["mustick_cm_nand2_1", "mustick_cm_inv_1"] + ["mustick_cm_inv_4"] * (stages - 2)
+    assert [ring.stopped[stage.pins["Y"]] for stage, _ in ring.loop] == [1, 0] * (stages // 2) + [1]
 
 
 def test_cm_inv_16_ring_takes_its_enable_through_a_cm_inv_1_and_a_cm_inv_4():
@@ -290,7 +291,7 @@ def test_every_ring_readout_gate_lies_within_three_rows_of_its_inputs(tmp_path):
 def test_ring_rows_hold_each_merging_gate_after_its_first_input(tmp_path):
     rows = {name: [one.name for one in members] for name, members in ring_rows(build(EIGHT))}
     assert rows["ring_pn_inv"][:2] == ["mux_l3_4", "mux_ring_pn_inv"]
-    assert rows["ring_cm_inv"][:3] == ["mux_l5_1", "mux_ring_cm_inv", "ring_cm_inv_s34"]
+    assert rows["ring_cm_inv"][:3] == ["mux_l5_1", "mux_ring_cm_inv", f"ring_cm_inv_s{ring_stages('mustick_cm_inv_1') - 1}"]
     assert rows["ring_cm_inv_16"][:2] == ["mux_ring_cm_inv_16", "ring_cm_inv_16_s44"]
     assert rows["ring_cm_inv_16_upper"][0] == "ring_cm_inv_16_s43" and list(rows)[-1] == "ring_cm_inv_16_upper"
     assert rows["taper"] == ["mux_l6_0", "taper_1", "taper_4", "taper_16"]

@@ -503,7 +503,7 @@ def test_only_ring_nets_and_the_selected_path_are_probed():
     rings = {one.name: one for one in macro.structures}
     names = probes(macro, ring, stages)
     deselected = [f"v(xm.{name}_n{k:02d})" for name in ("ring_pn_inv", "ring_cm_nand2") for k in range(block.LEAST_RING_STAGES)]
-    assert names[:2] == ["v(out)", f"v(xm.{ring.output})"] and ring.output == "ring_cm_inv_n34"
+    assert names[:2] == ["v(out)", f"v(xm.{ring.output})"] and ring.output == f"ring_cm_inv_n{block.ring_stages('mustick_cm_inv_1') - 1}"
     assert names[2:2 + len(deselected)] == deselected
     assert names[2 + len(deselected):] == [f"v(xm.{net})" for _, _, net in stages[:-1]]
     assert [net for _, _, net in stages][-3:] == ["taper_1", "taper_4", "out"]

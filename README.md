@@ -36,7 +36,7 @@ These times are from source commit 29c8747 on an 8-core machine held to two core
 - The ring lengths (35, 41 and 45 stages for the cm_inv, cm_inv_4 and cm_inv_16 rings, 11 for the others) were checked with the readout's mux tree as it is now. The XOR2 and TH22 structures will change the tree's shape, and the readout document (section Ring lengths) says what must then be run again.
 - A design cannot yet be synthesised onto the library. Yosys's `abc -liberty views/lib/mustick__tt_025C_0v40.lib` on an 8-bit adder ends with "ERROR: ABC failed with status B" (Yosys 0.69, run by hand on the Liberty committed at 2e7066d), because ABC's mapper needs a buffer and the library has none. The buffers mustick_cm_buf_1 and mustick_cm_buf_4 of release 2 bring one (planned:flow:synthesis in signoff/pending).
 - mustick_pn_nand2_1 holds its high level under mismatch at every corner of release 1, but not at sf and -40 C, a Liberty corner of release 2: 472 of the sizing sweep's 1,000 samples fall below 90% of VDD there with A high and B low (`python -m mustick.sizing.pn --cell mustick_pn_nand2_1` at a598ade, the cell's notes and planned:sizing:pn_nand2_1_high_level in signoff/pending). The sweep judges the high level nominally and reports its spread.
-- The readout is not assured at the skewed corners. At sf, 0.40 V and -40 C the cm_inv ring's edges fail to reach `out` in some mismatch samples: on the block of source commit 41ea75d, with the cm_inv ring at 25 stages (not run again at its 35), 10 of 30 samples lost the ring by the sweep's limits, and in 2 of them `out` stopped (the readout sweep's decks for `--process sf --vdd 0.40 --temp -40 --ring ring_cm_inv` at source commit 7f0d38d, rerun by hand at a tenth of their time step, which at sf is too coarse for the ring's edges).
+- The readout is not assured at the skewed corners. At sf, 0.40 V and -40 C the cm_inv ring's edges fail to reach `out` in some mismatch samples: on the block of source commit 41ea75d, with the cm_inv ring at 25 stages (not run again at its 35), 10 of 30 samples lost the ring by the sweep's limits, and in 2 of them `out` stopped (the readout sweep's decks for `--process sf --vdd 0.40 --temp -40 --ring ring_cm_inv` at source commit 7f0d38d, rerun by hand at a tenth of their time step, which at sf is too coarse for the ring's edges; planned:rule:readout_sf_cold in signoff/pending).
 - Two table points stand open in signoff/pending as signoff's own: mustick_cm_inv_1's fall delay at ss under the 4.54 ms input slew into 0.5 fF, and mustick_cm_inv_4's fall slew at tt under the 15.6 us input slew into 0.5 fF. signoff's arcs decks run with reltol 1e-3 and a looser abstol than ours and read them 7.0% and 5.3% off, and the same decks at our tolerances or a finer step give the tables' figures.
 
 ## Tools

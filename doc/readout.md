@@ -105,13 +105,13 @@ Each cell gives the samples of 30 in which `out` lost the ring, or of the count 
 | ff, 0.50 V, -40 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 4.99% | 0, 0% | 0, 0% |
 | ff, 0.50 V, 100 C | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | 0, 0% | - |
 
-At ff, 0.40 V and -40 C every readout node of the cm_inv ring's 600 samples reached both rails (0%), and the cm_inv_4 ring's came within 0.0235% of VDD of them (seed 233, mux_l5_1). Every readout node of the cm_inv_16 ring's 300 samples there reached both rails as well. That ring is counted in 300 samples, not 600, because its sample deck takes about two minutes on one core (125.5 s there, against 17.2 s for the cm_inv_4 ring's). The cm_nor2 ring comes within 0.39% of VDD of the limit at ff, 0.40 V and -40 C (seed 20, mux_l5_1). The largest error at `out` was 0.508% (the cm_inv_16 ring, ff, 0.50 V, -40 C, seed 28).
+At ff, 0.40 V and -40 C every readout node of the cm_inv ring's 600 samples reached both rails (0%), and the cm_inv_4 ring's came within 0.0235% of VDD of them (seed 233, mux_l5_1). Every readout node of the cm_inv_16 ring's 300 samples there reached both rails as well. That ring is counted in 300 samples, not 600, because its sample deck takes about two minutes on one core (125.5 s there, against 17.2 s for the cm_inv_4 ring's), and the count that is short stands in signoff/pending (planned:rule:readout_ff_cold_inv_16_count). The cm_nor2 ring comes within 0.39% of VDD of the limit at ff, 0.40 V and -40 C (seed 20, mux_l5_1). The largest error at `out` was 0.508% (the cm_inv_16 ring, ff, 0.50 V, -40 C, seed 28).
 
 The misses here are the pn_nor2 ring's own, not the readout's, and they stand in signoff/pending. That ring's enable releases every stage at once, and in seed 6 at tt, 0.40 V and 100 C, at tt, 0.50 V and 100 C and at ss, 0.50 V and 100 C it had not settled to one wave by the counting window (tap periods 65.4%, 66.3% and 86.5% from their mean), which the sweep does not judge (planned:rule:nor2_ring_one_wave). `make readout-sweep` therefore exits with a failure.
 
 ## Ring lengths
 
-Every ring has at least 11 stages, and three static CMOS inverter rings have more: 35 for the cm_inv ring, 41 for the cm_inv_4 ring and 45 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. The condition that sets them is ff at -40 C, where the tree's cm_nand2_1 gates rise far more slowly than they fall. At ff, 0.40 V and -40 C the sweep on the block of source commit 41ea75d lost the cm_inv ring at 25 stages in 2 of 600 samples (seeds 52 and 125, mux_l3_5 peaking at 85.9% and 86.8% of VDD) and the cm_inv_4 ring at 29 stages in 3 of 600 (seeds 209, 278 and 418, mux_l5_1 peaking at 68.5 to 78.9% of VDD, and `out` stopped in the last two). In each of them one tree node's phase had narrowed until the next gate's rise no longer reached its rail. The narrowing is a time of the tree's own, so a longer half-period leaves it a smaller share, and at 35 and 41 stages neither ring lost a sample of 600 (section Mismatch). At ff and -40 C the tree's cm_nand2_1 gates on the cm_inv_16 ring's path rise in 1.6 to 1.8 us at 0.50 V (20 to 80%), against falls of 0.05 to 0.23 us (its nominal reduced deck at 27 stages, run by hand on the block of source commit 797fac4), and at 27 stages the sweep on the block of source commit da08d7a lost that ring in 1 of 30 samples at ff, 0.50 V and -40 C. It has 45 stages. The cm_inv and cm_inv_4 rings fit in one row each, but in one row the cm_inv_16 ring's 45 stages made the die 620.54 um wide (`make block` on the sources of 797fac4 with the count raised to 45, not committed), so that ring runs out along its row and back along the row above, and its upper row sets the die's width of 325.68 um (Test macro, section Placement and routing).
+Every ring has at least 11 stages, and three static CMOS inverter rings have more: 35 for the cm_inv ring, 41 for the cm_inv_4 ring and 45 for the cm_inv_16 ring. A ring's half-period is the time that each readout node has to reach its rail, so a longer ring gives the readout more margin against mismatch, at the cost of the row's length. The counts were set with the tree placed as above. The condition that sets them is ff at -40 C, where the tree's cm_nand2_1 gates rise far more slowly than they fall. At ff, 0.40 V and -40 C the sweep on the block of source commit 41ea75d (`--process ff --vdd 0.40 --temp -40 --samples 600`, at source commit 1d39525 for the cm_inv_4 ring and aababcb for the cm_inv ring) lost the cm_inv ring at 25 stages in 2 of 600 samples (seeds 52 and 125, mux_l3_5 peaking at 85.9% and 86.8% of VDD in the waves that the sweep kept) and the cm_inv_4 ring at 29 stages in 3 of 600 (seeds 209, 278 and 418, mux_l5_1 peaking at 68.5 to 78.9% of VDD, and `out` stopped in the last two). In each of them one tree node's phase had narrowed until the next gate's rise no longer reached its rail. The narrowing is a time of the tree's own, so a longer half-period leaves it a smaller share, and at 35 and 41 stages neither ring lost a sample of 600 (section Mismatch). At ff and -40 C the tree's cm_nand2_1 gates on the cm_inv_16 ring's path rise in 1.6 to 1.8 us at 0.50 V (20 to 80%), against falls of 0.05 to 0.23 us (its nominal reduced deck at 27 stages, run by hand on the block of source commit 797fac4), and at 27 stages the sweep on the block of source commit da08d7a lost that ring in 1 of 30 samples at ff, 0.50 V and -40 C. It has 45 stages. The cm_inv and cm_inv_4 rings fit in one row each, but in one row the cm_inv_16 ring's 45 stages made the die 620.54 um wide (`make block` on the sources of 797fac4 with the count raised to 45, not committed), so that ring runs out along its row and back along the row above, and its upper row sets the die's width of 325.68 um (Test macro, section Placement and routing).
 
 The cm_nor2 ring keeps 11 stages, although it leaves a node 9.61% of VDD from a rail at ff, 0.40 V and -40 C (seed 20, section Mismatch). Its enable releases every stage at once, and at 15 stages (the sweep on the block of source commit 58264eb) the waves that this starts did not merge within the deck's settling time in up to 5 of 30 samples (tt and ss at 100 C), with tap periods up to 163% from their mean, so a tester could have counted a multiple of the ring's frequency.
 
